@@ -1,0 +1,198 @@
+Design review
+=============
+
+Before any design work, the architecture went through a design review by
+reviewers who had only the requirements and the plan. Every finding came with a
+failing case, and the plan was changed to fix each one before it was built. The
+tables below keep the result, with the test or run that covers each finding, or
+the pending key that stands for it while its part is not built yet.
+
+First design review
+-------------------
+
+.. list-table:: Table 1. Findings of the first design review
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - For nfet_01v8_lvt (W 1, L 0.15, tt, 27 C) at 1000 ps and 1 fF the
+       output crossings give a ratio of 0.77, below the 0.93 that a ramp behind
+       a resistor can reach, so 9 to 14 of the 25 grid points have no fit.
+     - high
+     - Rth is set per point as (∂t50/∂C)/ln 2, and t0 and Δt match the 50%
+       crossing and the 20-80% slew exactly. The 20% and 80% residuals are
+       reported. Where no solution exists, Rth is lowered until one does and
+       the point is flagged.
+     - Not built yet (``unbuilt:device:command``).
+   * - R2
+     - At (17.3 ps, 128 fF) a log-axis lookup in the driver table makes Δt
+       25% long and the delay 258.6 ps against 230.8 ps (+12%).
+     - high
+     - Interpolate linearly in slew and load as NLDM readers do, judge at
+       arithmetic midpoints, and add grid points where a midpoint misses.
+     - Not built yet (``unbuilt:device:command``).
+   * - R3
+     - A dfxtp_1 setup probe with D late finds no clock-to-Q crossing, and the
+       failed ``meas`` ends the session, so dfxtp_1 loses every table at every
+       corner.
+     - high
+     - Constraint decks print a pass flag that always exists and measure
+       clock-to-Q only on passing probes. Each deck marks its required
+       measurements, and only a missing required one fails the session.
+     - The runner unit tests in ``tests/test_runner.py`` (an optional
+       measurement that fails leaves the session passing, a required one
+       fails it) and the deck rule. The constraint decks themselves come
+       with dfxtp_1 (``unbuilt:liberty:sky130_fd_sc_hd__dfxtp_1``).
+   * - R4
+     - Yosys 0.69 stops on a 4-bit counter with a library of inv_2, buf_8,
+       clkbuf_4, nand3_1, o21ai_2 and dfxtp_1 ("ABC failed with status 6"),
+       because ABC finds no two-input gate.
+     - high
+     - Characterise nand2_1 as well and map with the cells each corner's
+       library holds. A design that needs a left-out cell is reported under
+       that cell's pending row.
+     - nand2_1 is characterised, and ``tests/cases/comparator4.v`` is mapped
+       onto the written library in CI (``tests/test_mapping.py`` and the flow
+       test on the built library).
+   * - R5
+     - On met2 (0.14 µm, 800 µm, 125 C, 1283 Ω, 86.5 fF) driven through 0.66
+       and 1.55 kΩ, the Π with D2M as a step delay lands 22% and 15% early,
+       and ``*RC`` = D2M gives 29.2 ps where OpenSTA needs 42.1 ps.
+     - high
+     - Each load is one pole on the pin waveform, τ = m1 for pi and
+       τ = m1²/√m2 for d2m. The ``.subckt`` and the R_NET carry the same τ,
+       and ``report_dcalc`` is compared with ngspice on every R_NET written.
+     - Not built yet (``unbuilt:reduce:command``).
+   * - R6
+     - On met1 at 2400 µm and 150 C (about 4.1 kΩ and 268 fF) the Π puts the
+       pin's 50% time 13 to 22% off with a 0.5 to 1.5 kΩ driver, while the
+       load arrivals stay within 3 to 6%.
+     - medium
+     - pi and d2m are claimed at the loads, measured from the driver input.
+       Pin delay and slew are reported. ``reduce`` refuses a method for a
+       class whose gate points miss and lists the class by name.
+     - Not built yet (``unbuilt:reduce:command``).
+   * - R7
+     - Fitted at 0.14 µm alone, met2 fits 0.1252 Ω/sq with a 0.039 µm bias as
+       well as 0.1735 Ω/sq with none, and the second gives 138.8 Ω at 1.0 µm
+       against the model's 104.2 Ω (+33%).
+     - medium
+     - Fit over three widths (minimum, twice and seven times) and put a width
+       the fit never saw among the gate points.
+     - Not built yet (``unbuilt:wire:command``).
+   * - R8
+     - With a session per case, 396 nets a corner at 4.7 s of library
+       loading each come to 31 CPU-minutes, and CI to about 72 minutes on 2
+       cores.
+     - high
+     - ``sta --pairs FILE`` and ``reduce --nets FILE`` run every case of one
+       driver at one corner in one session. CI runs a 14-pair sample and the
+       Liberty at tt_025C_1v80 only, and the budget is measured on 2 cores.
+     - In part. The CI budget is measured in ``reports/ci-budget.md``. The sta
+       and reduce sessions are not built yet (``unbuilt:sta:command``,
+       ``unbuilt:reduce:command``).
+   * - R9
+     - On 3.2 mm of met1 from buf_8 with 30 or 300 ps inputs, a single Π
+       section moves the far-end delay by only 3 to 4%, under the 5% the fault
+       relied on.
+     - medium
+     - The fault is caught by the ladder's own claim of 0.5% against the
+       100-segment line (Π sections, N about 5).
+     - Not built yet (``unbuilt:fault:ladder-one-section``). The measured
+       margin of the one-section fault will be kept in this file when the
+       part is built.
+   * - R10
+     - With the model name dropped from the cache key, the nfet_01v8_lvt and
+       pfet_01v8_hvt decks still differ, so nothing is reused and every test
+       passes.
+     - medium
+     - Plant the fault in the table lookup (pfet_01v8_hvt gets the
+       pfet_01v8_lvt table), characterise pfet_01v8_lvt, and always simulate
+       the playback's transistor reference afresh.
+     - Not built yet (``unbuilt:device:command``,
+       ``unbuilt:fault:lvt-for-hvt``).
+
+Second design review
+--------------------
+
+A second review read the fixed architecture and found five cases from the text
+alone, with nothing simulated. All five hold. Cases 1 to 4 concern parts that
+are not built yet, so each rule has been written into the reason of a pending
+row and will be built with its part. Case 5 is split into the part that waits
+for dfxtp_1 and the part that covers the cells built now.
+
+.. list-table:: Table 2. Cases of the second design review
+   :header-rows: 1
+   :widths: 5 25 25 22 23
+
+   * - Case
+     - Failing case
+     - Verdict
+     - Fix
+     - Covered by
+   * - 1
+     - A gcd net has 2 fF of wire and four gate inputs of about 2 fF each. The
+       reduced Π, total C and m1 describe 2 fF while the driver sees about
+       10 fF.
+     - Holds. ``reduce`` reads only the SPEF, which carries no receiver pin
+       capacitance. OpenSTA takes the R_NET as the complete load, and playback
+       and the total-C check use the same 2 fF, so nothing catches it.
+     - Add the receivers' Liberty pin capacitance at the load nodes before the
+       moments are computed, and drive real receiver cells in playback.
+     - Not built yet (``unbuilt:reduce:receiver-pins``).
+   * - 2
+     - On met1 at 2400 µm and 150 C the pin's 50% time is 13 to 22% off while
+       the far-end load is 3 to 6% off. A near-end receiver inherits the pin
+       error of about 15%.
+     - Holds. The gate points have only far-end loads and the pin is only
+       reported. A receiver next to the driver has an ``*RC`` near zero, so
+       its arrival is the pin's time, and the driver arc in ``report_dcalc``
+       carries the same error.
+     - Give the gate wires a near-end load and hold the driver pin's 50% time
+       and slew to 5% or 2 ps like every load.
+     - Not built yet (``unbuilt:reduce:near-end-load``).
+   * - 3
+     - An Rth 1.6 times too high passes every capacitor point but gives the
+       wrong waveform into a 3 kΩ met2 wire of 2400 µm. For that wire 200 fF
+       total against 120 fF effective gives Δt 1.7 times apart.
+     - Holds. The driver table is only ever judged into a capacitor, where
+       t0 and Δt are solved per point and absorb any error in Rth. The plan
+       also does not say which capacitance indexes the table for an RC load.
+     - Iterate the table lookup on effective capacitance, and judge each
+       device's driver into reduced wires against the transistor on the
+       100-segment ladder.
+     - Not built yet (``unbuilt:device:wire-load``).
+   * - 4
+     - met2 at 2400 µm is 789 Ω at 0.42 µm but 2975 Ω at 0.14 µm, yet both
+       fall in the same layer and length class.
+     - Holds. Resistive shielding depends on the wire resistance, which width
+       changes by a factor of almost 4 here. A SPEF network gives neither
+       layer nor length, and a routed net uses several layers.
+     - Define classes by quantities computed from the network (Π resistance
+       against the driver resistance range) and put gate points at each
+       class's worst edge, minimum width included.
+     - Not built yet (``unbuilt:reduce:classes``).
+   * - 5a
+     - A setup table 20 ps low between grid points passes CI.
+     - Holds. The plan gates delay and transition between grid points but
+       gives constraint tables no gate of their own, so an error between grid
+       points is never seen.
+     - Each constraint gets its own off-grid gate with fresh transistor runs
+       at 5% or 2 ps.
+     - Waits for dfxtp_1 (``unbuilt:liberty:sky130_fd_sc_hd__dfxtp_1``, the
+       rule is in its reason).
+   * - 5b
+     - Internal power off by a moderate factor passes CI, and pin capacitance
+       has no gate either.
+     - Holds. Power and capacitance tables had no accuracy gate of their own.
+     - Give internal energy, pin capacitance and leakage a check of their
+       own.
+     - For the built cells, internal energy gets the same off-grid midpoint
+       check as delay against fresh transistor runs, and pin capacitance and
+       leakage are compared with a second simulation of another kind at one
+       point (``tests/test_second_simulation.py``).

@@ -1,0 +1,358 @@
+"""Process kit facts, read from the kit's own files at run time."""
+
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass, field
+from functools import cached_property
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class DriverWaveform:
+    """Normalized input edge: time per unit of input transition at each voltage fraction."""
+
+    name: str
+    voltages: tuple[float, ...]
+    times: tuple[float, ...]
+
+    def points(self, transition: float) -> list[tuple[float, float]]:
+        return [(t * transition, v) for t, v in zip(self.times, self.voltages)]
+
+
+@dataclass(frozen=True)
+class LibertyHeader:
+    """What a written library must share with the kit's library of the same corner."""
+
+    time_unit: str
+    voltage_unit: str
+    current_unit: str
+    leakage_power_unit: str
+    pulling_resistance_unit: str
+    capacitive_load_unit: tuple[float, str]
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float
+    nom_process: float
+    nom_voltage: float
+    nom_temperature: float
+    driver_waveform: DriverWaveform
+    driver_waveform_table: tuple[tuple[float, ...], tuple[float, ...], tuple[tuple[float, ...], ...]]
+    voltage_map: dict[str, float] = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class PgPin:
+    name: str
+    pg_type: str
+    voltage_name: str
+
+
+@dataclass(frozen=True)
+class CellNetlist:
+    name: str
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    pg_pins: tuple[PgPin, ...]
+
+
+_THRESHOLDS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "nom_process",
+    "nom_voltage",
+    "nom_temperature",
+)
+
+_UNITS = (
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+)
+
+
+def _strip_quotes(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def _numbers(text: str) -> tuple[float, ...]:
+    return tuple(float(v) for v in _strip_quotes(text).replace(",", " ").split())
+
+
+def read_liberty_header(path: Path) -> LibertyHeader:
+    """Parse the library-level attributes of a Liberty file, up to its first cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: Liberty file not found")
+    text = _header_text(path)
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise KitError(f"{path}: header does not parse: {error}") from None
+
+    found: dict[str, object] = {}
+    for attr in library.attributes:
+        if attr.name in found and attr.name in _THRESHOLDS + _UNITS:
+            raise KitError(f"{path}: header gives {attr.name} twice")
+        found.setdefault(attr.name, attr.value)
+
+    def attribute(name: str):
+        if name not in found:
+            raise KitError(f"{path}: header has no {name}")
+        return found[name]
+
+    numbers = {}
+    for name in _THRESHOLDS:
+        try:
+            numbers[name] = float(_strip_quotes(attribute(name)))
+        except ValueError:
+            raise KitError(f"{path}: {name} is not a number") from None
+    units = {name: _strip_quotes(attribute(name)) for name in _UNITS}
+
+    load_unit = None
+    voltage_map = {}
+    for attr in library.attributes:
+        if attr.name == "capacitive_load_unit":
+            scale, unit = attr.value
+            load_unit = (float(scale), _strip_quotes(unit))
+        elif attr.name == "voltage_map":
+            supply, volts = attr.value
+            voltage_map[_strip_quotes(supply)] = float(volts)
+    if load_unit is None:
+        raise KitError(f"{path}: header has no capacitive_load_unit")
+
+    waveforms = library.get_groups("normalized_driver_waveform")
+    if not waveforms:
+        raise KitError(f"{path}: header has no normalized_driver_waveform")
+    group = waveforms[0]
+    try:
+        transitions = tuple(float(v) for v in group.get_array("index_1").ravel())
+        voltages = tuple(float(v) for v in group.get_array("index_2").ravel())
+        values = group.get_array("values")
+    except Exception:
+        raise KitError(f"{path}: normalized_driver_waveform does not parse") from None
+    if values.shape != (len(transitions), len(voltages)):
+        raise KitError(f"{path}: normalized_driver_waveform values do not fit its indexes")
+    rows = tuple(tuple(float(v) for v in row) for row in values)
+    name = _strip_quotes(group.get("driver_waveform_name") or "")
+
+    return LibertyHeader(
+        **units,
+        capacitive_load_unit=load_unit,
+        **numbers,
+        driver_waveform=_unit_waveform(path, name, transitions, voltages, rows),
+        driver_waveform_table=(transitions, voltages, rows),
+        voltage_map=voltage_map,
+    )
+
+
+def _header_text(path: Path) -> str:
+    lines = []
+    with open(path) as stream:
+        for line in stream:
+            if re.match(r"\s*cell\s*\(", line):
+                break
+            lines.append(line)
+        else:
+            raise KitError(f"{path}: no cell group after the header")
+    return "".join(lines) + "}\n"
+
+
+def _unit_waveform(path, name, transitions, voltages, rows) -> DriverWaveform:
+    if transitions[0] <= 0 or list(transitions) != sorted(set(transitions)):
+        raise KitError(f"{path}: normalized_driver_waveform transitions must be positive and increasing")
+    # Every row must be the same shape scaled by its transition; only then is one
+    # normalized edge exact at transitions between the table's rows.
+    unit = [t / transitions[0] for t in rows[0]]
+    for transition, row in zip(transitions, rows):
+        for expected, time in zip(unit, row):
+            if abs(expected * transition - time) > 1e-6 * max(1.0, abs(time)):
+                raise KitError(f"{path}: driver waveform does not scale with the transition")
+    if list(voltages) != sorted(voltages) or voltages[0] != 0.0 or voltages[-1] != 1.0:
+        raise KitError(f"{path}: driver waveform voltages must rise from 0 to 1")
+    return DriverWaveform(name=name, voltages=tuple(voltages), times=tuple(unit))
+
+
+class Kit:
+    """One process kit. Subclasses hold the paths and names of one kit."""
+
+    name = ""
+
+    def corners(self) -> dict[str, Corner]:
+        raise NotImplementedError
+
+    def corner(self, name: str) -> Corner:
+        corners = self.corners()
+        if name not in corners:
+            raise KitError(f"kit {self.name} has no corner {name}; it has {', '.join(sorted(corners))}")
+        return corners[name]
+
+
+class Sky130A(Kit):
+    name = "sky130A"
+    library = "sky130_fd_sc_hd"
+
+    _pg_types = {
+        "VPWR": "primary_power",
+        "VGND": "primary_ground",
+        "VPB": "nwell",
+        "VNB": "pwell",
+    }
+
+    # Shipped corners whose libraries the project characterises
+    _corner_names = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+
+    def __init__(self, pdk_root: Path | None = None):
+        root = pdk_root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        self.root = Path(root) / self.name
+        if not self.root.is_dir():
+            raise KitError(f"{self.root}: kit not found")
+
+    @property
+    def model_library(self) -> Path:
+        return self.root / "libs.tech/combined/sky130.lib.spice"
+
+    @property
+    def cell_netlists(self) -> Path:
+        return self.root / f"libs.ref/{self.library}/spice/{self.library}.spice"
+
+    @property
+    def cell_lef(self) -> Path:
+        return self.root / f"libs.ref/{self.library}/lef/{self.library}.lef"
+
+    def liberty(self, corner: str) -> Path:
+        return self.root / f"libs.ref/{self.library}/lib/{self.library}__{corner}.lib"
+
+    def cell_name(self, short: str) -> str:
+        return short if short.startswith(self.library + "__") else f"{self.library}__{short}"
+
+    def short_name(self, cell: str) -> str:
+        return cell.removeprefix(self.library + "__")
+
+    @cached_property
+    def sections(self) -> tuple[str, ...]:
+        path = self.model_library
+        if not path.is_file():
+            raise KitError(f"{path}: model library not found")
+        names = re.findall(r"^\.lib\s+(\S+)\s*$", path.read_text(), flags=re.M)
+        return tuple(names)
+
+    def corners(self) -> dict[str, Corner]:
+        corners = {}
+        for name in self._corner_names:
+            match = re.fullmatch(r"([a-z]{2})_(n?)(\d+)C_(\d)v(\d+)", name)
+            process, negative, temp, volts, millivolts = match.groups()
+            section = process
+            if section not in self.sections:
+                raise KitError(f"{self.model_library}: no section {section} for corner {name}")
+            corners[name] = Corner(
+                name=name,
+                section=section,
+                vdd=float(f"{volts}.{millivolts}"),
+                temp=-float(temp) if negative else float(temp),
+            )
+        return corners
+
+    def header(self, corner: str) -> LibertyHeader:
+        header = read_liberty_header(self.liberty(corner))
+        expected = self.corner(corner)
+        if abs(header.nom_voltage - expected.vdd) > 1e-9 or abs(header.nom_temperature - expected.temp) > 1e-9:
+            raise KitError(f"{self.liberty(corner)}: nominal conditions differ from corner {corner}")
+        return header
+
+    def index_grid(self, corner: str, cell: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
+        """The first delay table's indexes of a cell in the shipped library (grid only)."""
+        path = self.liberty(corner)
+        name = self.cell_name(cell)
+        text = path.read_text()
+        start = text.find(f'cell ("{name}")')
+        if start < 0:
+            raise KitError(f"{path}: no cell {name}")
+        end = text.find("cell (", start + 1)
+        text = text[: end if end > 0 else len(text)]
+        match = re.search(
+            r'cell_(?:rise|fall)\s*\(\s*"?\w+"?\s*\)\s*\{\s*index_1\s*\(\s*"([^"]+)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]+)"',
+            text[start:],
+        )
+        if not match:
+            raise KitError(f"{path}: cell {name} has no delay table")
+        return _numbers(match.group(1)), _numbers(match.group(2))
+
+    def area(self, cell: str) -> float:
+        name = self.cell_name(cell)
+        text = self.cell_lef.read_text()
+        match = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, flags=re.M | re.S)
+        if not match:
+            raise KitError(f"{self.cell_lef}: no macro {name}")
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), flags=re.M)
+        if not size:
+            raise KitError(f"{self.cell_lef}: macro {name} has no SIZE")
+        return round(float(size.group(1)) * float(size.group(2)), 6)
+
+    def netlist(self, cell: str) -> CellNetlist:
+        name = self.cell_name(cell)
+        path = self.cell_netlists
+        text = path.read_text()
+        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", text, flags=re.M | re.S | re.I)
+        if not match:
+            raise KitError(f"{path}: no subckt {name}")
+        ports = tuple(match.group(1).split())
+        gates, channels = set(), set()
+        for line in match.group(2).splitlines():
+            fields = line.split()
+            if not fields or not fields[0].upper().startswith("X"):
+                continue
+            drain, gate, source = fields[1:4]
+            gates.add(gate)
+            channels.update((drain, source))
+        pg_pins = tuple(
+            PgPin(port, self._pg_types[port], port) for port in ports if port in self._pg_types
+        )
+        signals = [port for port in ports if port not in self._pg_types]
+        inputs = tuple(port for port in signals if port in gates and port not in channels)
+        outputs = tuple(port for port in signals if port in channels)
+        if set(inputs) | set(outputs) != set(signals):
+            raise KitError(f"{path}: cannot tell the direction of every port of {name}")
+        return CellNetlist(name=name, ports=ports, inputs=inputs, outputs=outputs, pg_pins=pg_pins)
+
+
+_KITS = {"sky130A": Sky130A}
+
+
+def get_kit(name: str) -> Kit:
+    if name not in _KITS:
+        raise KitError(f"unknown kit {name!r}; known kits: {', '.join(sorted(_KITS))}")
+    return _KITS[name]()

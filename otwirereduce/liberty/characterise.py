@@ -1,0 +1,381 @@
+"""NLDM characterisation of kit cells in ngspice."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .. import units
+from ..kit import Corner, Kit, LibertyHeader
+from ..spice import Deck, Runner, render
+from . import function
+from .model import Cell, InternalPower, Leakage, Pin, TimingArc
+from .table import OffGridMiss, Table, midpoints, off_grid_misses, refine
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Limits:
+    arc_pct: float = 5.0
+    arc_seconds: float = 2e-12
+    power_pct: float = 5.0
+    power_joules: float = 0.1e-15
+    rounds: int = 4
+    settled_fraction: float = 0.01
+
+
+@dataclass(frozen=True)
+class SimArc:
+    """One simulated edge: a pin switching one output under one side state."""
+
+    name: str
+    pin: str
+    output: str
+    side: tuple[tuple[str, int], ...]
+    in_edge: str
+    out_edge: str
+
+    @property
+    def key(self) -> tuple[str, str, str]:
+        return (self.pin, self.output, self.out_edge)
+
+
+@dataclass
+class CellResult:
+    cell: Cell | None
+    misses: dict[str, list[OffGridMiss]]
+    rounds: int
+    grid: tuple[tuple[float, ...], tuple[float, ...]]
+    sessions: int
+    runs: int
+    cpu_seconds: float
+    points: int
+    history: list[str] = field(default_factory=list)
+
+    @property
+    def worst(self) -> OffGridMiss | None:
+        every = [miss for misses in self.misses.values() for miss in misses]
+        return max(every, key=lambda miss: miss.excess) if every else None
+
+
+def _round_note(number, slews, loads, misses) -> str:
+    note = f"round {number}: {len(slews)} x {len(loads)}"
+    every = [(miss, label) for label, found in misses.items() for miss in found]
+    if not every:
+        return note + ", every midpoint within its limit"
+    miss, label = max(every, key=lambda item: item[0].excess)
+    return note + f", {len(every)} midpoints miss, worst {label} {miss.error_pct:.1f}% at ({miss.x1:g}, {miss.x2:g})"
+
+
+class CellCharacteriser:
+    # Output probe current for the static output resistance
+    probe = 10e-6
+    # Each transient runs this many static output resistances times the load past the input edge
+    settle_factor = 15
+    def __init__(self, kit: Kit, corner: Corner, header: LibertyHeader, cell: str, runner: Runner, limits: Limits = Limits()):
+        self.kit = kit
+        self.corner = corner
+        self.header = header
+        self.runner = runner
+        self.limits = limits
+        self.netlist = kit.netlist(cell)
+        self.name = self.netlist.name
+        self.time = units.scale(header.time_unit, "s")
+        self.load = units.load_scale(header.capacitive_load_unit)
+        self.volt = units.scale(header.voltage_unit, "V")
+        self.leakage_unit = units.scale(header.leakage_power_unit, "W")
+        self.energy = self.load * self.volt**2
+        self.sessions = 0
+        self.runs = 0
+        self.output_ohms = 0.0
+        self.cpu_seconds = 0.0
+
+    # common deck values
+    def _deck_values(self) -> dict:
+        nodes = []
+        for port in self.netlist.ports:
+            pg = next((pg for pg in self.netlist.pg_pins if pg.name == port), None)
+            if pg is None:
+                nodes.append(f"p_{port}")
+            elif pg.pg_type in ("primary_power", "nwell"):
+                nodes.append("vdd")
+            else:
+                nodes.append("0")
+        return dict(
+            model_library=self.kit.model_library,
+            section=self.corner.section,
+            cell_netlists=self.kit.cell_netlists,
+            temp=self.corner.temp,
+            vdd=self.corner.vdd,
+            inputs=self.netlist.inputs,
+            outputs=self.netlist.outputs,
+            nodes=nodes,
+            cell=self.name,
+        )
+
+    def _run(self, deck: Deck, fresh: bool = False):
+        result = self.runner.run(deck, fresh=fresh)
+        self.sessions += 1
+        self.cpu_seconds += result.cpu_seconds
+        return result
+
+    # static states
+    def logic(self) -> tuple[dict[str, function.TruthTable], dict[tuple[int, ...], float]]:
+        inputs = self.netlist.inputs
+        states = []
+        for number, vector in enumerate(function.vectors(len(inputs))):
+            states.append({"number": number, "levels": list(zip(inputs, vector)), "vector": vector})
+        deck = Deck(
+            name=f"logic {self.name} {self.corner.name}",
+            text=render(
+                "logic.sp", title=f"logic {self.name} {self.corner.name}", states=states, probe=self.probe, **self._deck_values()
+            ),
+            required=[f"s{s['number']}/{pin}{end}" for s in states for pin in self.netlist.outputs for end in ("", "/pulled", "/pushed")]
+            + [f"s{s['number']}/idd" for s in states],
+        )
+        values = self._run(deck).values
+        self.runs += len(states)
+        tables: dict[str, function.TruthTable] = {pin: {} for pin in self.netlist.outputs}
+        supply: dict[tuple[int, ...], float] = {}
+        vdd = self.corner.vdd
+        for state in states:
+            for pin in self.netlist.outputs:
+                level = values[f"s{state['number']}/{pin}"]
+                if level < 0.1 * vdd:
+                    tables[pin][state["vector"]] = 0
+                elif level > 0.9 * vdd:
+                    tables[pin][state["vector"]] = 1
+                else:
+                    raise CharacterisationError(
+                        f"{self.name}: output {pin} sits at {level:.3f} V in state {state['levels']}"
+                    )
+                resistance = (values[f"s{state['number']}/{pin}/pushed"] - values[f"s{state['number']}/{pin}/pulled"]) / (2 * self.probe)
+                if resistance <= 0:
+                    raise CharacterisationError(f"{self.name}: output {pin} has no positive resistance in state {state['levels']}")
+                self.output_ohms = max(self.output_ohms, resistance)
+            supply[state["vector"]] = values[f"s{state['number']}/idd"] * vdd
+        return tables, supply
+
+    def sim_arcs(self, tables: dict[str, function.TruthTable]) -> list[SimArc]:
+        arcs = []
+        for output in self.netlist.outputs:
+            for pin in self.netlist.inputs:
+                for item in function.sensitisations(self.netlist.inputs, tables[output], pin):
+                    for in_edge in ("rise", "fall"):
+                        rising = in_edge == "rise"
+                        out_rising = rising == (item.sense == "positive_unate")
+                        arcs.append(
+                            SimArc(
+                                name=f"a{len(arcs)}",
+                                pin=pin,
+                                output=output,
+                                side=item.side,
+                                in_edge=in_edge,
+                                out_edge="rise" if out_rising else "fall",
+                            )
+                        )
+        if not arcs:
+            raise CharacterisationError(f"{self.name}: no input switches any output")
+        return arcs
+
+    def _arc_values(self, arc: SimArc, sweeps) -> dict:
+        header, vdd = self.header, self.corner.vdd
+        rising_in = arc.in_edge == "rise"
+        rising_out = arc.out_edge == "rise"
+        edge = "rise" if rising_out else "fall"
+        return dict(
+            name=arc.name,
+            label=f"{arc.pin} {arc.in_edge} -> {arc.output} {arc.out_edge}, {function.Sensitisation(arc.pin, arc.side, '').when or 'no side inputs'}",
+            pin=arc.pin,
+            output=arc.output,
+            side=arc.side,
+            v1=0.0 if rising_in else vdd,
+            v2=vdd if rising_in else 0.0,
+            in_edge=arc.in_edge,
+            out_edge=arc.out_edge,
+            vin=vdd * (header.input_threshold_pct_rise if rising_in else header.input_threshold_pct_fall) / 100,
+            vout=vdd * getattr(header, f"output_threshold_pct_{edge}") / 100,
+            vlow=vdd * getattr(header, f"slew_lower_threshold_pct_{edge}") / 100,
+            vhigh=vdd * getattr(header, f"slew_upper_threshold_pct_{edge}") / 100,
+            sweeps=sweeps,
+        )
+
+    def arcs_deck(self, arcs: list[SimArc], slews, loads) -> Deck:
+        sweeps = [
+            {"name": "g", "slews": [s * self.time for s in slews], "loads": [c * self.load for c in loads]},
+            {"name": "m", "slews": [s * self.time for s in midpoints(slews)], "loads": [c * self.load for c in midpoints(loads)]},
+        ]
+        required = []
+        for arc in arcs:
+            for sweep in sweeps:
+                for i in range(len(sweep["slews"])):
+                    for j in range(len(sweep["loads"])):
+                        for quantity in ("tin", "tout", "tlow", "thigh", "qdd", "qin", "vend", "tstop"):
+                            required.append(f"{arc.name}/{sweep['name']}/{i}/{j}/{quantity}")
+        waveform = self.header.driver_waveform
+        # the input edge runs from the first to the last waveform point
+        full_swing = (waveform.times[-1] - waveform.times[0]) * self.header.slew_derate_from_library
+        text = render(
+            "arcs.sp",
+            title=f"arcs {self.name} {self.corner.name}",
+            arcs=[self._arc_values(arc, sweeps) for arc in arcs],
+            full_swing=full_swing,
+            t_start=20e-12,
+            settle=0.5e-9,
+            settle_ohms=self.settle_factor * self.output_ohms,
+            steps=2000,
+            **self._deck_values(),
+        )
+        return Deck(name=f"arcs {self.name} {self.corner.name}", text=text, required=required)
+
+    def _figures(self, arc: SimArc, values, sweep: str, i: int, j: int, load: float, supply) -> dict[str, float]:
+        prefix = f"{arc.name}/{sweep}/{i}/{j}/"
+        get = lambda quantity: values[prefix + quantity]  # noqa: E731
+        vdd = self.corner.vdd
+        target = vdd if arc.out_edge == "rise" else 0.0
+        if abs(get("vend") - target) > self.limits.settled_fraction * vdd:
+            raise CharacterisationError(
+                f"{self.name}: {arc.output} has not settled at the end of {prefix} ({get('vend'):.4f} V)"
+            )
+        final = dict(arc.side)
+        final[arc.pin] = 1 if arc.in_edge == "rise" else 0
+        final_vector = tuple(final[name] for name in self.netlist.inputs)
+        supplied = -get("qdd") * vdd
+        leaked = supply[final_vector] * get("tstop")
+        charged = load * self.load * vdd**2 if arc.out_edge == "rise" else 0.0
+        return {
+            "delay": (get("tout") - get("tin")) / self.time,
+            "transition": abs(get("thigh") - get("tlow")) / self.header.slew_derate_from_library / self.time,
+            "energy": (supplied - leaked - charged) / self.energy,
+            "capacitance": abs(get("qin")) / vdd / self.load,
+        }
+
+    def characterise(self) -> CellResult:
+        tables, supply = self.logic()
+        arcs = self.sim_arcs(tables)
+        slews, loads = self.kit.index_grid(self.corner.name, self.name)
+        reference = (slews[len(slews) // 2], loads[len(loads) // 2])
+        limit_abs = self.limits.arc_seconds / self.time
+        history: list[str] = []
+        energy_abs = self.limits.power_joules / self.energy
+
+        for number in range(1, self.limits.rounds + 1):
+            deck = self.arcs_deck(arcs, slews, loads)
+            values = self._run(deck).values
+            grid_points = len(slews) * len(loads)
+            mid_points = (len(slews) - 1) * (len(loads) - 1)
+            self.runs += len(arcs) * (grid_points + mid_points)
+
+            grid_tables, mid_values, capacitance = self._collect(arcs, values, slews, loads, supply, reference)
+            misses = {}
+            for label, table in grid_tables.items():
+                if label.endswith("energy"):
+                    found = off_grid_misses(table, mid_values[label], self.limits.power_pct, energy_abs)
+                else:
+                    found = off_grid_misses(table, mid_values[label], self.limits.arc_pct, limit_abs)
+                if found:
+                    misses[label] = found
+            history.append(_round_note(number, slews, loads, misses))
+            if not misses:
+                break
+            if number < self.limits.rounds:
+                every = [miss for found in misses.values() for miss in found]
+                slews, loads = (tuple(index) for index in refine(slews, loads, every))
+
+        cell = None if misses else self._cell(tables, supply, grid_tables, capacitance, slews, loads, reference)
+        return CellResult(
+            cell=cell,
+            misses=misses,
+            rounds=number,
+            grid=(tuple(slews), tuple(loads)),
+            sessions=self.sessions,
+            runs=self.runs,
+            cpu_seconds=self.cpu_seconds,
+            points=len(slews) * len(loads),
+            history=history,
+        )
+
+    def _collect(self, arcs, values, slews, loads, supply, reference):
+        mids = (midpoints(slews), midpoints(loads))
+        grid: dict[str, dict[tuple[int, int], float]] = {}
+        mid: dict[str, dict[tuple[int, int], float]] = {}
+        capacitance: dict[tuple[str, str], float] = {}
+        for arc in arcs:
+            base = "/".join(arc.key)
+            for sweep, store, (index_1, index_2) in (("g", grid, (slews, loads)), ("m", mid, mids)):
+                for i, slew in enumerate(index_1):
+                    for j, load in enumerate(index_2):
+                        figures = self._figures(arc, values, sweep, i, j, load, supply)
+                        for quantity in ("delay", "transition", "energy"):
+                            entry = store.setdefault(f"{base}/{quantity}", {})
+                            # slowest side state, and the larger energy
+                            entry[(i, j)] = max(entry.get((i, j), figures[quantity]), figures[quantity])
+                        if sweep == "g" and (slew, load) == reference:
+                            key = (arc.pin, arc.in_edge)
+                            capacitance[key] = max(capacitance.get(key, 0.0), figures["capacitance"])
+        tables = {}
+        for label, entry in grid.items():
+            rows = [[entry[(i, j)] for j in range(len(loads))] for i in range(len(slews))]
+            tables[label] = Table(tuple(slews), tuple(loads), tuple(tuple(row) for row in rows))
+        return tables, mid, capacitance
+
+    def _cell(self, tables, supply, grid_tables, capacitance, slews, loads, reference) -> Cell:
+        inputs = self.netlist.inputs
+        pins = []
+        for pin in inputs:
+            rise = capacitance[(pin, "rise")]
+            fall = capacitance[(pin, "fall")]
+            pins.append(
+                Pin(
+                    name=pin,
+                    direction="input",
+                    capacitance=(rise + fall) / 2,
+                    rise_capacitance=rise,
+                    fall_capacitance=fall,
+                    max_transition=slews[-1],
+                )
+            )
+        for output in self.netlist.outputs:
+            entry = Pin(
+                name=output,
+                direction="output",
+                function=function.sum_of_products(inputs, tables[output]),
+                max_capacitance=loads[-1],
+            )
+            for pin in inputs:
+                found = function.sensitisations(inputs, tables[output], pin)
+                if not found:
+                    continue
+                base = f"{pin}/{output}"
+                entry.timing.append(
+                    TimingArc(
+                        related_pin=pin,
+                        timing_sense=function.arc_sense(found),
+                        cell_rise=grid_tables[f"{base}/rise/delay"],
+                        cell_fall=grid_tables[f"{base}/fall/delay"],
+                        rise_transition=grid_tables[f"{base}/rise/transition"],
+                        fall_transition=grid_tables[f"{base}/fall/transition"],
+                    )
+                )
+                entry.internal_power.append(
+                    InternalPower(
+                        related_pin=pin,
+                        rise_power=grid_tables[f"{base}/rise/energy"],
+                        fall_power=grid_tables[f"{base}/fall/energy"],
+                    )
+                )
+            pins.append(entry)
+        leakage = []
+        for vector, watts in supply.items():
+            when = "&".join(name if level else f"!{name}" for name, level in zip(inputs, vector))
+            leakage.append(Leakage(when=when, value=watts / self.leakage_unit))
+        return Cell(
+            name=self.name,
+            area=self.kit.area(self.name),
+            pg_pins=self.netlist.pg_pins,
+            pins=pins,
+            leakage=leakage,
+            reference=reference,
+        )

@@ -1,0 +1,164 @@
+"""NLDM table lookup and the off-grid accuracy check."""
+
+from __future__ import annotations
+
+import math
+from collections.abc import Iterable, Mapping, Sequence
+from dataclasses import dataclass
+
+import numpy as np
+
+
+def _check_index(name: str, index: Sequence[float]) -> tuple[float, ...]:
+    values = tuple(float(x) for x in index)
+    if len(values) < 2:
+        raise ValueError(f"{name} needs at least 2 entries, got {len(values)}")
+    if not all(math.isfinite(x) for x in values):
+        raise ValueError(f"{name} has a non-finite entry: {values}")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise ValueError(f"{name} is not strictly increasing: {values}")
+    return values
+
+
+def _interval(index: np.ndarray, x: float) -> tuple[int, float]:
+    # Outside the index the end interval is used as is, so t runs past 0..1
+    # and the lookup extrapolates linearly like OpenSTA does.
+    k = int(np.searchsorted(index, x, side="right")) - 1
+    k = min(max(k, 0), len(index) - 2)
+    t = (x - index[k]) / (index[k + 1] - index[k])
+    return k, float(t)
+
+
+@dataclass(frozen=True)
+class Table:
+    """Two-axis NLDM table, row i belongs to index_1[i]."""
+
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
+    values: tuple[tuple[float, ...], ...]
+
+    def __post_init__(self) -> None:
+        index_1 = _check_index("index_1", self.index_1)
+        index_2 = _check_index("index_2", self.index_2)
+        rows = tuple(tuple(float(v) for v in row) for row in self.values)
+        if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+            shape = [len(row) for row in rows]
+            raise ValueError(
+                f"values must be {len(index_1)} rows of {len(index_2)}, got row lengths {shape}"
+            )
+        if not all(math.isfinite(v) for row in rows for v in row):
+            raise ValueError("values has a non-finite entry")
+
+        object.__setattr__(self, "index_1", index_1)
+        object.__setattr__(self, "index_2", index_2)
+        object.__setattr__(self, "values", rows)
+
+    def at(self, x1: float, x2: float) -> float:
+        """Bilinear lookup, extrapolating linearly outside the grid."""
+        if not (math.isfinite(x1) and math.isfinite(x2)):
+            raise ValueError(f"lookup point ({x1}, {x2}) is not finite")
+        grid = np.asarray(self.values)
+        i, t = _interval(np.asarray(self.index_1), x1)
+        j, u = _interval(np.asarray(self.index_2), x2)
+        cell = grid[i : i + 2, j : j + 2]
+        weights = np.outer([1.0 - t, t], [1.0 - u, u])
+        return float(np.sum(cell * weights))
+
+
+def midpoints(index: Sequence[float]) -> list[float]:
+    values = _check_index("index", index)
+    return [(a + b) / 2.0 for a, b in zip(values, values[1:])]
+
+
+@dataclass(frozen=True)
+class OffGridMiss:
+    """A grid cell whose midpoint is off the table by more than allowed."""
+
+    i: int
+    j: int
+    x1: float
+    x2: float
+    simulated: float
+    interpolated: float
+    error_pct: float
+    allowed: float
+
+    @property
+    def error(self) -> float:
+        return abs(self.interpolated - self.simulated)
+
+    @property
+    def excess(self) -> float:
+        """Error over allowed error, above 1 for every miss."""
+        if self.allowed == 0.0:
+            return math.inf
+        return self.error / self.allowed
+
+
+def off_grid_misses(
+    table: Table,
+    simulated: Mapping[tuple[int, int], float],
+    limit_pct: float = 5.0,
+    limit_abs: float = 0.002,
+) -> list[OffGridMiss]:
+    """Cells whose midpoint misses, worst first.
+
+    simulated[(i, j)] is the simulated value at midpoint i of index_1 and
+    midpoint j of index_2. Every midpoint must be present.
+    """
+    if not (math.isfinite(limit_pct) and limit_pct >= 0.0):
+        raise ValueError(f"limit_pct must be finite and not negative, got {limit_pct}")
+    if not (math.isfinite(limit_abs) and limit_abs >= 0.0):
+        raise ValueError(f"limit_abs must be finite and not negative, got {limit_abs}")
+
+    mid_1 = midpoints(table.index_1)
+    mid_2 = midpoints(table.index_2)
+    expected = {(i, j) for i in range(len(mid_1)) for j in range(len(mid_2))}
+    missing = sorted(expected - set(simulated))
+    if missing:
+        raise KeyError(f"no simulated value for midpoints {missing}")
+    extra = sorted(set(simulated) - expected, key=repr)
+    if extra:
+        raise ValueError(f"simulated midpoints {extra} are outside the table")
+
+    misses = []
+    for i, j in sorted(expected):
+        value = float(simulated[(i, j)])
+        if not math.isfinite(value):
+            raise ValueError(f"simulated value at midpoint {(i, j)} is {value}")
+        interpolated = table.at(mid_1[i], mid_2[j])
+        error = abs(interpolated - value)
+        allowed = max(limit_pct / 100.0 * abs(value), limit_abs)
+        if error <= allowed:
+            continue
+        error_pct = 100.0 * error / abs(value) if value != 0.0 else math.inf
+        misses.append(
+            OffGridMiss(i, j, mid_1[i], mid_2[j], value, interpolated, error_pct, allowed)
+        )
+
+    misses.sort(key=lambda miss: (-miss.excess, miss.i, miss.j))
+    return misses
+
+
+def refine(
+    index_1: Sequence[float],
+    index_2: Sequence[float],
+    misses: Iterable[OffGridMiss],
+) -> tuple[list[float], list[float]]:
+    """Indexes with the failing intervals split at their midpoints."""
+    index_1 = _check_index("index_1", index_1)
+    index_2 = _check_index("index_2", index_2)
+    mid_1 = midpoints(index_1)
+    mid_2 = midpoints(index_2)
+
+    # We split both intervals of every miss. Guessing the guilty axis would
+    # save simulations, but splitting both always converges as cells shrink.
+    new_1 = set(index_1)
+    new_2 = set(index_2)
+    for miss in misses:
+        if not (0 <= miss.i < len(mid_1) and 0 <= miss.j < len(mid_2)):
+            raise ValueError(f"miss at interval ({miss.i}, {miss.j}) is outside the indexes")
+        new_1.add(mid_1[miss.i])
+        new_2.add(mid_2[miss.j])
+
+    return sorted(new_1), sorted(new_2)

@@ -1,0 +1,80 @@
+"""SPICE decks from the templates in otwirereduce/decks."""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+_environment = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(DECKS)),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+def spice_number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+_environment.filters["sp"] = spice_number
+
+
+@dataclass
+class Deck:
+    """A filled deck and what its run must print.
+
+    Every name in required must print a number. A name in optional may print
+    nothing (a measurement that fails by design) and is then absent.
+    """
+
+    name: str
+    text: str
+    required: list[str] = field(default_factory=list)
+    optional: list[str] = field(default_factory=list)
+
+    def __post_init__(self):
+        if not self.text.split("\n", 1)[0].strip() or self.text.lstrip() != self.text:
+            raise ValueError(f"deck {self.name}: the first line must be a title")
+        overlap = set(self.required) & set(self.optional)
+        if overlap:
+            raise ValueError(f"deck {self.name}: both required and optional: {sorted(overlap)[:3]}")
+
+
+def render(template: str, **values) -> str:
+    return _environment.get_template(template).render(**values)
+
+
+_INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)(?:[ \t]+(\S+))?", re.I | re.M)
+
+
+def included_files(text: str, base: Path) -> list[Path]:
+    """Every file a deck reads through .include and .lib, nested ones too, in order."""
+    found: list[Path] = []
+    _collect(text, Path(base), found, set())
+    return found
+
+
+def _collect(text: str, base: Path, found: list[Path], seen: set[Path]) -> None:
+    for match in _INCLUDE.finditer(text):
+        kind, target, section = match.groups()
+        if kind.lower() == "lib" and section is None:
+            # ".lib NAME" opens a section inside a library file
+            continue
+        path = Path(target.strip("\"'"))
+        if not path.is_absolute():
+            path = base / path
+        path = path.resolve()
+        if path in seen:
+            continue
+        if not path.is_file():
+            raise FileNotFoundError(f"included file not found: {path}")
+        seen.add(path)
+        found.append(path)
+        _collect(path.read_text(errors="replace"), path.parent, found, seen)

@@ -1,0 +1,284 @@
+import math
+
+import pytest
+
+from otwirereduce.liberty.table import (
+    OffGridMiss,
+    Table,
+    midpoints,
+    off_grid_misses,
+    refine,
+)
+
+
+def lerp(a, b, t):
+    return a + (b - a) * t
+
+
+def bilinear(x1, x2, a1, b1, a2, b2, v_aa, v_ab, v_ba, v_bb):
+    # along index_2 on both rows first, then along index_1
+    u = (x2 - a2) / (b2 - a2)
+    low = lerp(v_aa, v_ab, u)
+    high = lerp(v_ba, v_bb, u)
+    return lerp(low, high, (x1 - a1) / (b1 - a1))
+
+
+def surface(x1, x2):
+    return x1 * x2 + x1**2
+
+
+def surface_table(index_1, index_2):
+    return Table(
+        tuple(index_1),
+        tuple(index_2),
+        tuple(tuple(surface(a, b) for b in index_2) for a in index_1),
+    )
+
+
+def simulate_midpoints(table):
+    return {
+        (i, j): surface(m1, m2)
+        for i, m1 in enumerate(midpoints(table.index_1))
+        for j, m2 in enumerate(midpoints(table.index_2))
+    }
+
+
+SMALL = Table((0.1, 0.5), (0.002, 0.02), ((0.11, 0.19), (0.23, 0.41)))
+
+GRID = Table(
+    (0.01, 0.1, 0.5),
+    (0.001, 0.01, 0.05),
+    (
+        (0.031, 0.052, 0.144),
+        (0.047, 0.069, 0.171),
+        (0.102, 0.133, 0.255),
+    ),
+)
+
+
+# interpolation
+
+def test_small_table_inside():
+    expected = bilinear(0.37, 0.0145, 0.1, 0.5, 0.002, 0.02, 0.11, 0.19, 0.23, 0.41)
+    assert SMALL.at(0.37, 0.0145) == pytest.approx(expected, rel=1e-12)
+
+
+def test_first_interval_both_axes():
+    x1, x2 = 0.04, 0.004
+    expected = bilinear(x1, x2, 0.01, 0.1, 0.001, 0.01, 0.031, 0.052, 0.047, 0.069)
+    assert GRID.at(x1, x2) == pytest.approx(expected, rel=1e-12)
+
+
+def test_last_interval_both_axes():
+    x1, x2 = 0.23, 0.037
+    expected = bilinear(x1, x2, 0.1, 0.5, 0.01, 0.05, 0.069, 0.171, 0.133, 0.255)
+    assert GRID.at(x1, x2) == pytest.approx(expected, rel=1e-12)
+
+
+def test_mixed_intervals():
+    x1, x2 = 0.3, 0.006
+    expected = bilinear(x1, x2, 0.1, 0.5, 0.001, 0.01, 0.047, 0.069, 0.102, 0.133)
+    assert GRID.at(x1, x2) == pytest.approx(expected, rel=1e-12)
+
+
+def test_exact_at_grid_points():
+    for i, x1 in enumerate(GRID.index_1):
+        for j, x2 in enumerate(GRID.index_2):
+            assert GRID.at(x1, x2) == pytest.approx(GRID.values[i][j], rel=1e-12)
+
+
+def test_extrapolates_past_last_index_1():
+    x1 = 0.7
+    slope = (0.133 - 0.069) / (0.5 - 0.1)
+    assert GRID.at(x1, 0.01) == pytest.approx(0.133 + slope * (x1 - 0.5), rel=1e-12)
+
+
+def test_extrapolates_past_last_index_2():
+    x2 = 0.08
+    slope = (0.171 - 0.069) / (0.05 - 0.01)
+    assert GRID.at(0.1, x2) == pytest.approx(0.171 + slope * (x2 - 0.05), rel=1e-12)
+
+
+def test_extrapolates_past_both_last_indexes():
+    x1, x2 = 0.9, 0.07
+    expected = bilinear(x1, x2, 0.1, 0.5, 0.01, 0.05, 0.069, 0.171, 0.133, 0.255)
+    assert GRID.at(x1, x2) == pytest.approx(expected, rel=1e-12)
+    assert GRID.at(x1, x2) > 0.255
+
+
+def test_extrapolates_below_first_index():
+    x1 = 0.0
+    slope = (0.047 - 0.031) / (0.1 - 0.01)
+    assert GRID.at(x1, 0.001) == pytest.approx(0.031 + slope * (x1 - 0.01), rel=1e-12)
+
+
+def test_lookup_point_not_finite():
+    with pytest.raises(ValueError):
+        GRID.at(math.nan, 0.01)
+
+
+def test_midpoints():
+    assert midpoints((0.01, 0.1, 0.5)) == pytest.approx([0.055, 0.3])
+
+
+# percent limit, error is h**2 / 4 from the x1**2 term
+
+def test_percent_just_inside_passes():
+    table = surface_table((0.2, 0.6), (1.0, 2.3))
+    sim = simulate_midpoints(table)
+    assert 100 * 0.04 / sim[(0, 0)] == pytest.approx(4.878, abs=1e-3)
+    assert off_grid_misses(table, sim) == []
+
+
+def test_percent_just_past_fails():
+    table = surface_table((0.2, 0.6), (1.0, 2.1))
+    sim = simulate_midpoints(table)
+    misses = off_grid_misses(table, sim)
+    assert len(misses) == 1
+    miss = misses[0]
+    assert (miss.i, miss.j) == (0, 0)
+    assert (miss.x1, miss.x2) == pytest.approx((0.4, 1.55))
+    assert miss.simulated == pytest.approx(0.78)
+    assert miss.interpolated == pytest.approx(0.82)
+    assert miss.error_pct == pytest.approx(100 * 0.04 / 0.78)
+    assert miss.excess == pytest.approx(0.04 / (0.05 * 0.78))
+
+
+def test_percent_limit_is_a_parameter():
+    table = surface_table((0.2, 0.6), (1.0, 2.1))
+    assert off_grid_misses(table, simulate_midpoints(table), limit_pct=5.2) == []
+
+
+# absolute floor, 5 % of these values is far below 2 ps
+
+def test_floor_just_inside_passes():
+    table = surface_table((0.0, 0.088), (0.0, 0.1))
+    sim = simulate_midpoints(table)
+    assert off_grid_misses(table, sim) == []
+    assert len(off_grid_misses(table, sim, limit_abs=0.0)) == 1
+
+
+def test_floor_just_past_fails():
+    table = surface_table((0.0, 0.092), (0.0, 0.1))
+    misses = off_grid_misses(table, simulate_midpoints(table))
+    assert len(misses) == 1
+    assert misses[0].error == pytest.approx(0.002116)
+    assert misses[0].allowed == 0.002
+
+
+# ties, values chosen so the error equals the limit exactly in binary
+
+SMALL_TIE = Table((0.0, 1.0), (0.0, 1.0), ((21.0, 21.0), (21.0, 21.0)))
+
+
+def test_percent_tie_passes():
+    assert off_grid_misses(SMALL_TIE, {(0, 0): 20.0}) == []
+    assert len(off_grid_misses(SMALL_TIE, {(0, 0): 20.0}, limit_pct=4.9)) == 1
+
+
+def test_floor_tie_passes():
+    table = Table((0.0, 1.0), (0.0, 1.0), ((0.0, 0.002), (-0.002, 0.0)))
+    assert table.at(0.5, 0.5) == 0.0
+    assert off_grid_misses(table, {(0, 0): 0.002}) == []
+    assert len(off_grid_misses(table, {(0, 0): 0.002}, limit_abs=0.0019)) == 1
+
+
+# worst first
+
+@pytest.mark.parametrize("worse", [(0, 0), (1, 0)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_misses_sorted_worst_first(worse, reverse):
+    table = Table((0.0, 1.0, 2.0), (0.0, 1.0), ((1.0, 1.0), (1.0, 1.0), (1.0, 1.0)))
+    lesser = (1, 0) if worse == (0, 0) else (0, 0)
+    sim = {worse: 1.3, lesser: 1.1}
+    if reverse:
+        sim = dict(reversed(list(sim.items())))
+    misses = off_grid_misses(table, sim)
+    assert [(miss.i, miss.j) for miss in misses] == [worse, lesser]
+    assert misses[0].excess > misses[1].excess > 1.0
+
+
+def test_excess_relative_to_allowed():
+    # a 4 ps miss on a small value outranks a 7 % miss on a large one
+    table = Table((0.0, 1.0, 2.0), (0.0, 1.0), ((0.001, 0.001), (0.001, 0.001), (1.0, 1.0)))
+    sim = {(0, 0): 0.005, (1, 0): 0.5005 / 1.07}
+    misses = off_grid_misses(table, sim)
+    assert [(miss.i, miss.j) for miss in misses] == [(0, 0), (1, 0)]
+
+
+# bad input
+
+def test_missing_midpoint_raises():
+    table = surface_table((0.2, 0.6, 1.0), (1.0, 2.0))
+    sim = simulate_midpoints(table)
+    del sim[(1, 0)]
+    with pytest.raises(KeyError):
+        off_grid_misses(table, sim)
+
+
+def test_empty_simulation_raises():
+    with pytest.raises(KeyError):
+        off_grid_misses(SMALL, {})
+
+
+def test_extra_midpoint_raises():
+    sim = simulate_midpoints(SMALL)
+    sim[(1, 0)] = 0.3
+    with pytest.raises(ValueError):
+        off_grid_misses(SMALL, sim)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_non_finite_simulation_raises(bad):
+    with pytest.raises(ValueError):
+        off_grid_misses(SMALL, {(0, 0): bad})
+
+
+@pytest.mark.parametrize(
+    "index_1, index_2, values",
+    [
+        ((0.1, 0.1), (0.0, 1.0), ((1.0, 2.0), (3.0, 4.0))),
+        ((0.5, 0.1), (0.0, 1.0), ((1.0, 2.0), (3.0, 4.0))),
+        ((0.1, 0.5), (1.0, 0.0), ((1.0, 2.0), (3.0, 4.0))),
+        ((0.1,), (0.0, 1.0), ((1.0, 2.0),)),
+        ((0.1, 0.5), (0.0, 1.0), ((1.0, 2.0),)),
+        ((0.1, 0.5), (0.0, 1.0), ((1.0, 2.0), (3.0,))),
+        ((0.1, 0.5), (0.0, 1.0), ((1.0, 2.0, 5.0), (3.0, 4.0, 6.0))),
+        ((0.1, 0.5), (0.0, 1.0), ((1.0, math.nan), (3.0, 4.0))),
+        ((0.1, math.inf), (0.0, 1.0), ((1.0, 2.0), (3.0, 4.0))),
+    ],
+)
+def test_garbled_table_raises(index_1, index_2, values):
+    with pytest.raises(ValueError):
+        Table(index_1, index_2, values)
+
+
+# refine
+
+def miss_at(i, j):
+    return OffGridMiss(i, j, 0.0, 0.0, 1.0, 2.0, 100.0, 0.05)
+
+
+def test_refine_splits_both_axes():
+    index_1 = [0.01, 0.1, 0.5, 1.5]
+    index_2 = [0.001, 0.01, 0.05]
+    new_1, new_2 = refine(index_1, index_2, [miss_at(0, 1), miss_at(2, 1), miss_at(2, 0)])
+    assert new_1 == pytest.approx([0.01, 0.055, 0.1, 0.5, 1.0, 1.5])
+    assert new_2 == pytest.approx([0.001, 0.0055, 0.01, 0.03, 0.05])
+
+
+def test_refine_without_misses_keeps_indexes():
+    assert refine([0.1, 0.5], [0.0, 1.0], []) == ([0.1, 0.5], [0.0, 1.0])
+
+
+def test_refine_miss_outside_raises():
+    with pytest.raises(ValueError):
+        refine([0.1, 0.5], [0.0, 1.0], [miss_at(1, 0)])
+
+
+def test_refined_table_passes():
+    table = surface_table((0.2, 0.6), (1.0, 2.1))
+    misses = off_grid_misses(table, simulate_midpoints(table))
+    new_1, new_2 = refine(table.index_1, table.index_2, misses)
+    finer = surface_table(new_1, new_2)
+    assert off_grid_misses(finer, simulate_midpoints(finer)) == []
