@@ -18,7 +18,11 @@ def vectors(count: int) -> list[tuple[int, ...]]:
 
 
 def check_table(inputs: tuple[str, ...], table: TruthTable) -> None:
-    missing = [vector for vector in vectors(len(inputs)) if vector not in table]
+    expected = vectors(len(inputs))
+    foreign = [vector for vector in table if vector not in expected]
+    if foreign:
+        raise FunctionError(f"truth table holds vectors that do not fit {len(inputs)} inputs, first {foreign[0]}")
+    missing = [vector for vector in expected if vector not in table]
     if missing:
         raise FunctionError(f"truth table misses {len(missing)} input vectors, first {missing[0]}")
     if any(value not in (0, 1) for value in table.values()):
@@ -83,6 +87,8 @@ class Sensitisation:
 def sensitisations(inputs: tuple[str, ...], table: TruthTable, pin: str) -> list[Sensitisation]:
     """Every side-input state under which the pin switches the output."""
     check_table(inputs, table)
+    if pin not in inputs:
+        raise FunctionError(f"{pin} is not an input of {', '.join(inputs)}")
     others = [name for name in inputs if name != pin]
     found = []
     for levels in product((0, 1), repeat=len(others)):

@@ -218,13 +218,16 @@ def specify_delays(cell: Cell) -> list[tuple[str, str, float, float]]:
     return delays
 
 
-def verilog_text(cell: Cell, comment: str) -> str:
+def verilog_text(cell: Cell, comment: str, time_unit: str = "1ns") -> str:
     """A functional model with one continuous assignment per output."""
+    delays = specify_delays(cell)
     inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
     outputs = [pin for pin in cell.pins if pin.direction == "output"]
     ports = [pin.name for pin in cell.pins]
     slew, load = cell.reference
-    lines = [f"// {comment}", "`timescale 1ns / 1ps", "", f"module {cell.name} ({', '.join(ports)});"]
+    # specify delays are written in the library's own time unit
+    precision = "1ps" if time_unit.strip('"').endswith("ns") else "1fs"
+    lines = [f"// {comment}", f"`timescale {time_unit.strip(chr(34))} / {precision}", "", f"module {cell.name} ({', '.join(ports)});"]
     lines += [f"  input {name};" for name in inputs]
     lines += [f"  output {pin.name};" for pin in outputs]
     lines.append("")
@@ -232,7 +235,7 @@ def verilog_text(cell: Cell, comment: str) -> str:
         expression = pin.function.replace("!", "~")
         lines.append(f"  assign {pin.name} = {expression};")
     lines += ["", f"  // Liberty delays at input transition {_number(slew)} and load {_number(load)}", "  specify"]
-    for related, output, rise, fall in specify_delays(cell):
+    for related, output, rise, fall in delays:
         lines.append(f"    ({related} => {output}) = ({rise:.4f}, {fall:.4f});")
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)
@@ -245,5 +248,5 @@ def write(library: Library, folder: Path, comment: str) -> Path:
     verilog = folder / "verilog"
     verilog.mkdir(exist_ok=True)
     for cell in library.cells:
-        (verilog / f"{cell.name}.v").write_text(verilog_text(cell, comment))
+        (verilog / f"{cell.name}.v").write_text(verilog_text(cell, comment, library.header.time_unit))
     return path

@@ -1,0 +1,50 @@
+# otwirereduce: set-up, the main job and the checks
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+BIN := $(VENV)/bin
+CORNER := tt_025C_1v80
+CELLS := inv_2,buf_8,nand2_1
+BUILT := build/lib/$(CORNER)
+
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR := /tmp
+
+.PHONY: library check unit flow signoff sample clean
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+library: $(VENV)/.installed
+	$(BIN)/otwirereduce liberty --cells $(CELLS) --corner $(CORNER) --report $(BUILT)/report.md
+
+unit: $(VENV)/.installed
+	$(BIN)/python -m pytest -m "not flow"
+
+flow: $(VENV)/.installed
+	$(BIN)/otwirereduce map --lib $(BUILT)/otwirereduce.lib --design tests/cases/comparator4.v --top comparator4 --workdir out/map
+	$(BIN)/python -m pytest -m flow
+
+signoff:
+	signoff run signoff/otwirereduce.toml; status=$$?; \
+	echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
+	exit $$status
+
+# Characterise afresh: no cached session counts
+check: $(VENV)/.installed
+	rm -rf out/cache build/lib
+	$(MAKE) unit
+	$(MAKE) library
+	$(MAKE) flow
+	$(MAKE) signoff
+
+# Copy the built sample and its report into the tree, to be committed
+sample:
+	cp $(BUILT)/otwirereduce.lib lib/$(CORNER)/otwirereduce.lib
+	cp $(BUILT)/report.md reports/characterisation.md
+
+clean:
+	rm -rf out build
