@@ -8,7 +8,10 @@ import sys
 from pathlib import Path
 
 from .kit import KitError, get_kit
-from .liberty.build import FIRST_CELLS
+from .liberty.build import FIRST_CELLS, NothingWritten
+from .liberty.characterise import CharacterisationError
+from .mapping import MappingError
+from .spice import SimulationError
 
 
 def _cells(text: str) -> list[str]:
@@ -73,7 +76,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except KitError as error:
+    except (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten) as error:
         print(f"otwirereduce: {error}", file=sys.stderr)
         return 2
 

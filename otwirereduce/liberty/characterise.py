@@ -25,6 +25,10 @@ class Limits:
     rounds: int = 4
     settled_fraction: float = 0.01
 
+    def __post_init__(self):
+        if self.rounds < 1:
+            raise ValueError("at least one round is needed")
+
 
 @dataclass(frozen=True)
 class SimArc:
@@ -152,10 +156,12 @@ class CellCharacteriser:
                         f"{self.name}: output {pin} sits at {level:.3f} V in state {state['levels']}"
                     )
                 resistance = (values[f"s{state['number']}/{pin}/pushed"] - values[f"s{state['number']}/{pin}/pulled"]) / (2 * self.probe)
-                if resistance <= 0:
+                if not resistance > 0:
                     raise CharacterisationError(f"{self.name}: output {pin} has no positive resistance in state {state['levels']}")
                 self.output_ohms = max(self.output_ohms, resistance)
             supply[state["vector"]] = values[f"s{state['number']}/idd"] * vdd
+            if not supply[state["vector"]] >= 0:
+                raise CharacterisationError(f"{self.name}: supply current is negative in state {state['levels']}")
         return tables, supply
 
     def sim_arcs(self, tables: dict[str, function.TruthTable]) -> list[SimArc]:
@@ -235,7 +241,7 @@ class CellCharacteriser:
         get = lambda quantity: values[prefix + quantity]  # noqa: E731
         vdd = self.corner.vdd
         target = vdd if arc.out_edge == "rise" else 0.0
-        if abs(get("vend") - target) > self.limits.settled_fraction * vdd:
+        if not abs(get("vend") - target) <= self.limits.settled_fraction * vdd:
             raise CharacterisationError(
                 f"{self.name}: {arc.output} has not settled at the end of {prefix} ({get('vend'):.4f} V)"
             )

@@ -20,7 +20,7 @@ _environment = jinja2.Environment(
 
 
 def spice_number(value: float) -> str:
-    return f"{value:.6g}"
+    return f"{value:.10g}"
 
 
 _environment.filters["sp"] = spice_number

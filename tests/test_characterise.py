@@ -1,0 +1,469 @@
+import math
+import re
+from dataclasses import replace
+
+import pytest
+
+from otwirereduce.kit import get_kit
+from otwirereduce.liberty.characterise import (
+    CellCharacteriser,
+    CellResult,
+    CharacterisationError,
+    Limits,
+    SimArc,
+    _round_note,
+)
+from otwirereduce.liberty.table import OffGridMiss
+from otwirereduce.spice import Result
+
+CORNER = "tt_025C_1v80"
+NAND = "sky130_fd_sc_hd__nand2_1"
+
+NAND_TABLE = {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}
+NAND_ARCS = [
+    SimArc("a0", "A", "Y", (("B", 1),), "rise", "fall"),
+    SimArc("a1", "A", "Y", (("B", 1),), "fall", "rise"),
+    SimArc("a2", "B", "Y", (("A", 1),), "rise", "fall"),
+    SimArc("a3", "B", "Y", (("A", 1),), "fall", "rise"),
+]
+
+# nand2_1 static states s0..s3 for A B = 00, 01, 10, 11: output level, idd, output ohms
+NAND_STATES = {0: (1.8, 1e-9, 2500.0), 1: (1.8, 2e-9, 2600.0), 2: (1.8, 3e-9, 2700.0), 3: (0.0, 4e-9, 1200.0)}
+
+SLEW_LINE = re.compile(r"^\s*foreach slew (.+)$", re.M)
+LOAD_LINE = re.compile(r"^\s*foreach load (.+)$", re.M)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return get_kit("sky130A")
+
+
+@pytest.fixture(scope="module")
+def corner(kit):
+    return kit.corner(CORNER)
+
+
+@pytest.fixture(scope="module")
+def header(kit):
+    return kit.header(CORNER)
+
+
+def make(kit, corner, header, cell="nand2_1", runner=None, limits=Limits()):
+    return CellCharacteriser(kit, corner, header, cell, runner, limits)
+
+
+# fake ngspice
+
+def logic_values(states, output="Y", probe=CellCharacteriser.probe):
+    values = {}
+    for number, (level, idd, ohms) in states.items():
+        values[f"s{number}/{output}"] = level
+        values[f"s{number}/idd"] = idd
+        values[f"s{number}/{output}/pulled"] = level - probe * ohms
+        values[f"s{number}/{output}/pushed"] = level + probe * ohms
+    return values
+
+
+def final_vector(arc, inputs=("A", "B")):
+    final = dict(arc.side)
+    final[arc.pin] = 1 if arc.in_edge == "rise" else 0
+    return tuple(final[name] for name in inputs)
+
+
+def point_values(arc, figures, load_farads, leakage_watts, vdd=1.8):
+    """Measurements at one sweep point that give the figures back (kit units, derate 1)."""
+    rising = arc.out_edge == "rise"
+    tin = 1e-9
+    tout = tin + figures["delay"] * 1e-9
+    half = figures["transition"] * 1e-9 / 2
+    tlow, thigh = (tout - half, tout + half) if rising else (tout + half, tout - half)
+    tstop = 4e-9
+    charged = load_farads * vdd**2 if rising else 0.0
+    return {
+        "tin": tin,
+        "tout": tout,
+        "tlow": tlow,
+        "thigh": thigh,
+        "qdd": -(figures["energy"] * 1e-12 + leakage_watts * tstop + charged) / vdd,
+        "qin": -figures["capacitance"] * 1e-12 * vdd,
+        "vend": vdd if rising else 0.0,
+        "tstop": tstop,
+    }
+
+
+def sweeps(text):
+    slews = [[float(v) for v in line.split()] for line in SLEW_LINE.findall(text)]
+    loads = [[float(v) for v in line.split()] for line in LOAD_LINE.findall(text)]
+    assert len(slews) == len(loads)
+    return list(zip(slews, loads))
+
+
+class FakeRunner:
+    """Answers the logic deck from fixed states and arcs decks from a surface."""
+
+    def __init__(self, states, surface=None, vectors=tuple(NAND_TABLE), arcs=NAND_ARCS, vdd=1.8):
+        self.logic = logic_values(states)
+        self.supply = {vector: states[number][1] * vdd for number, vector in enumerate(vectors)}
+        self.surface = surface
+        self.arcs = arcs
+        self.vdd = vdd
+        self.decks = []
+
+    def arcs_values(self, text):
+        found = sweeps(text)
+        assert len(found) == 2 * len(self.arcs)
+        values = {}
+        for number, (slews, loads) in enumerate(found):
+            arc = self.arcs[number // 2]
+            sweep = "gm"[number % 2]
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    figures = self.surface(arc, slew / 1e-9, load / 1e-12)
+                    point = point_values(arc, figures, load, self.supply[final_vector(arc)], self.vdd)
+                    for quantity, value in point.items():
+                        values[f"{arc.name}/{sweep}/{i}/{j}/{quantity}"] = value
+        return values
+
+    def run(self, deck, fresh=False):
+        self.decks.append(deck)
+        values = self.logic if deck.name.startswith("logic ") else self.arcs_values(deck.text)
+        assert set(values) == set(deck.required)
+        return Result(deck.name, f"fake{len(self.decks)}", dict(values), [], 0.5, cached=False)
+
+
+def plane(arc, slew, load):
+    k = int(arc.name[1:])
+    return {
+        "delay": 0.02 + 0.01 * k + 0.3 * slew + 4.0 * load,
+        "transition": 0.03 + 0.002 * k + 0.5 * slew + 6.0 * load,
+        "energy": 0.002 + 0.001 * k + 0.004 * slew + 0.05 * load,
+        "capacitance": 0.0021 + 0.0001 * k,
+    }
+
+
+def bent(arc, slew, load):
+    # a square in the load bends far more than 5% between the kit's load steps
+    figures = plane(arc, slew, load)
+    if arc.name == "a0":
+        figures["delay"] = 0.05 + 0.3 * slew + 20.0 * load**2
+    return figures
+
+
+# static states
+
+def inverter_logic(kit, corner, header, states):
+    runner = FakeRunner(states, vectors=((0,), (1,)))
+    characteriser = make(kit, corner, header, "inv_2", runner)
+    return characteriser, characteriser.logic()
+
+
+def test_logic_levels_and_leakage(kit, corner, header):
+    _, (tables, supply) = inverter_logic(kit, corner, header, {0: (1.79, 3e-9, 2000.0), 1: (0.01, 5e-9, 1000.0)})
+    assert tables == {"Y": {(0,): 1, (1,): 0}}
+    assert supply[(0,)] == pytest.approx(3e-9 * 1.8)
+    assert supply[(1,)] == pytest.approx(5e-9 * 1.8)
+
+
+@pytest.mark.parametrize(
+    "fraction, level",
+    [(0.1 * (1 - 1e-6), 0), (0.9 * (1 + 1e-6), 1), (0.0, 0), (1.0, 1)],
+)
+def test_logic_level_just_inside(kit, corner, header, fraction, level):
+    _, (tables, _) = inverter_logic(kit, corner, header, {0: (fraction * 1.8, 1e-9, 2000.0), 1: (0.0, 1e-9, 1000.0)})
+    assert tables["Y"][(0,)] == level
+
+
+@pytest.mark.parametrize("fraction", [0.1 * (1 + 1e-6), 0.5, 0.9 * (1 - 1e-6), math.nan])
+def test_logic_level_between_rails_fails(kit, corner, header, fraction):
+    with pytest.raises(CharacterisationError, match="output Y sits at"):
+        inverter_logic(kit, corner, header, {0: (fraction * 1.8, 1e-9, 2000.0), 1: (0.0, 1e-9, 1000.0)})
+
+
+@pytest.mark.parametrize("first, second", [(2000.0, 5000.0), (5000.0, 2000.0)])
+def test_logic_keeps_largest_output_resistance(kit, corner, header, first, second):
+    characteriser, _ = inverter_logic(kit, corner, header, {0: (1.8, 1e-9, first), 1: (0.0, 1e-9, second)})
+    assert characteriser.output_ohms == pytest.approx(5000.0)
+
+
+def test_logic_resistance_from_probe(kit, corner, header):
+    runner = FakeRunner({0: (1.8, 1e-9, 1.0), 1: (0.0, 1e-9, 1.0)}, vectors=((0,), (1,)))
+    runner.logic = {
+        "s0/Y": 1.8, "s0/idd": 1e-9, "s0/Y/pulled": 1.77, "s0/Y/pushed": 1.81,
+        "s1/Y": 0.0, "s1/idd": 1e-9, "s1/Y/pulled": -0.01, "s1/Y/pushed": 0.01,
+    }
+    characteriser = make(kit, corner, header, "inv_2", runner)
+    characteriser.logic()
+    # (1.81 - 1.77) / (2 * 10 uA)
+    assert characteriser.output_ohms == pytest.approx(2000.0)
+
+
+@pytest.mark.parametrize("ohms", [0.0, -100.0])
+def test_logic_non_positive_resistance_fails(kit, corner, header, ohms):
+    with pytest.raises(CharacterisationError, match="no positive resistance"):
+        inverter_logic(kit, corner, header, {0: (1.8, 1e-9, 2000.0), 1: (0.0, 1e-9, ohms)})
+
+
+def test_logic_smallest_positive_resistance_passes(kit, corner, header):
+    characteriser, _ = inverter_logic(kit, corner, header, {0: (1.8, 1e-9, 1.0), 1: (0.0, 1e-9, 1.0)})
+    assert characteriser.output_ohms == pytest.approx(1.0)
+
+
+# simulated arcs
+
+def test_nand_arcs_switch_against_input(kit, corner, header):
+    arcs = make(kit, corner, header).sim_arcs({"Y": NAND_TABLE})
+    assert arcs == NAND_ARCS
+    assert [arc.key for arc in arcs[:2]] == [("A", "Y", "fall"), ("A", "Y", "rise")]
+
+
+def test_buffer_arcs_keep_direction(kit, corner, header):
+    arcs = make(kit, corner, header, "inv_2").sim_arcs({"Y": {(0,): 0, (1,): 1}})
+    assert arcs == [SimArc("a0", "A", "Y", (), "rise", "rise"), SimArc("a1", "A", "Y", (), "fall", "fall")]
+
+
+def test_constant_output_has_no_arcs(kit, corner, header):
+    with pytest.raises(CharacterisationError, match="no input switches"):
+        make(kit, corner, header, "inv_2").sim_arcs({"Y": {(0,): 1, (1,): 1}})
+
+
+# figures at one sweep point
+
+SUPPLY = {(0, 0): 1e-4, (0, 1): 2e-4, (1, 0): 3e-4, (1, 1): 4e-4}
+
+
+def with_prefix(prefix, values):
+    return {f"{prefix}/{name}": value for name, value in values.items()}
+
+
+def test_figures_rising_output(kit, corner, header):
+    characteriser = make(kit, corner, replace(header, slew_derate_from_library=0.5))
+    arc = SimArc("a1", "A", "Y", (("B", 1),), "fall", "rise")
+    values = with_prefix("a1/g/2/3", {
+        "tin": 1.0e-9, "tout": 1.035e-9, "tlow": 1.02e-9, "thigh": 1.06e-9,
+        "qdd": -2.0e-12, "qin": -3.6e-15, "vend": 1.8, "tstop": 5e-9,
+    })
+    figures = characteriser._figures(arc, values, "g", 2, 3, 0.1, SUPPLY)
+    assert figures["delay"] == pytest.approx(0.035)
+    # 0.04 ns between the slew thresholds, derated by 0.5
+    assert figures["transition"] == pytest.approx(0.08)
+    # 3.6 pJ supplied, 0.2 mW leakage in A B = 01 for 5 ns is 1 pJ, 0.1 pF charged to 1.8 V holds 0.324 pJ
+    assert figures["energy"] == pytest.approx(2.276)
+    assert figures["energy"] != pytest.approx(3.6 - 1.0)
+    assert figures["capacitance"] == pytest.approx(0.002)
+
+
+def test_figures_falling_output(kit, corner, header):
+    characteriser = make(kit, corner, replace(header, slew_derate_from_library=0.5))
+    arc = SimArc("a0", "A", "Y", (("B", 1),), "rise", "fall")
+    values = with_prefix("a0/m/1/0", {
+        "tin": 1.0e-9, "tout": 1.05e-9, "tlow": 1.09e-9, "thigh": 1.03e-9,
+        "qdd": -1.0e-12, "qin": 5.4e-15, "vend": 0.0, "tstop": 2e-9,
+    })
+    figures = characteriser._figures(arc, values, "m", 1, 0, 0.1, SUPPLY)
+    assert figures["delay"] == pytest.approx(0.05)
+    assert figures["transition"] == pytest.approx(0.12)
+    # 1.8 pJ supplied, 0.4 mW leakage in A B = 11 for 2 ns is 0.8 pJ, nothing left charged
+    assert figures["energy"] == pytest.approx(1.0)
+    assert figures["energy"] != pytest.approx(1.0 - 0.324)
+    assert figures["capacitance"] == pytest.approx(0.003)
+
+
+@pytest.mark.parametrize(
+    "out_edge, vend, settled",
+    [
+        ("rise", 1.8 - 0.018 * 0.99, True),
+        ("rise", 1.8 - 0.018 * 1.01, False),
+        ("rise", 1.8 + 0.018 * 1.01, False),
+        ("fall", 0.018 * 0.99, True),
+        ("fall", 0.018 * 1.01, False),
+        ("fall", -0.018 * 1.01, False),
+    ],
+)
+def test_figures_unsettled_output_fails(kit, corner, header, out_edge, vend, settled):
+    characteriser = make(kit, corner, header)
+    in_edge = "fall" if out_edge == "rise" else "rise"
+    arc = SimArc("a0", "A", "Y", (("B", 1),), in_edge, out_edge)
+    figures = {"delay": 0.05, "transition": 0.06, "energy": 0.004, "capacitance": 0.002}
+    values = with_prefix("a0/g/0/0", point_values(arc, figures, 0.01e-12, 1e-9) | {"vend": vend})
+    if settled:
+        assert characteriser._figures(arc, values, "g", 0, 0, 0.01, SUPPLY)["delay"] == pytest.approx(0.05)
+    else:
+        with pytest.raises(CharacterisationError, match="has not settled"):
+            characteriser._figures(arc, values, "g", 0, 0, 0.01, SUPPLY)
+
+
+# side states of one table
+
+XOR_TABLE = {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}
+
+
+@pytest.mark.parametrize("slow", ["a0", "a3"])
+def test_collect_keeps_slowest_side_state(kit, corner, header, slow):
+    characteriser = make(kit, corner, header)
+    arcs = characteriser.sim_arcs({"Y": XOR_TABLE})[:4]
+    # A rise -> Y rise under B = 0 and A fall -> Y rise under B = 1 fill the same table
+    assert [(arc.key, arc.in_edge) for arc in (arcs[0], arcs[3])] == [(("A", "Y", "rise"), "rise"), (("A", "Y", "rise"), "fall")]
+    slews, loads = (0.1, 0.2), (0.01, 0.02)
+    supply = {vector: 1e-9 for vector in XOR_TABLE}
+    # the larger input charge goes with the slow arc's input edge
+    wide = "a0" if slow == "a0" else "a2"
+
+    def surface(arc, slew, load):
+        figures = plane(arc, slew, load)
+        figures["delay"] = 0.5 if arc.name == slow else 0.1
+        figures["capacitance"] = 0.003 if arc.name == wide else 0.001
+        return figures
+
+    values = {}
+    for arc in arcs:
+        for sweep, index_1, index_2 in (("g", slews, loads), ("m", (0.15,), (0.015,))):
+            for i, slew in enumerate(index_1):
+                for j, load in enumerate(index_2):
+                    point = point_values(arc, surface(arc, slew, load), load * 1e-12, 1e-9)
+                    values |= with_prefix(f"{arc.name}/{sweep}/{i}/{j}", point)
+    tables, mid, capacitance = characteriser._collect(arcs, values, slews, loads, supply, (0.2, 0.02))
+    assert [value for row in tables["A/Y/rise/delay"].values for value in row] == pytest.approx([0.5] * 4)
+    assert mid["A/Y/rise/delay"] == {(0, 0): pytest.approx(0.5)}
+    assert capacitance[("A", "rise")] == pytest.approx(0.003)
+
+
+# whole cell
+
+def test_characterise_plane_in_one_round(kit, corner, header):
+    runner = FakeRunner(NAND_STATES, plane)
+    result = make(kit, corner, header, runner=runner).characterise()
+    slews, loads = kit.index_grid(CORNER, "nand2_1")
+
+    assert result.rounds == 1 and result.misses == {} and result.worst is None
+    assert result.history == ["round 1: 7 x 7, every midpoint within its limit"]
+    assert result.grid == (slews, loads)
+    assert result.sessions == 2 and len(runner.decks) == 2
+    assert result.runs == 4 + 4 * (49 + 36)
+    assert result.cpu_seconds == pytest.approx(1.0)
+
+    cell = result.cell
+    assert cell.name == NAND
+    assert cell.area == pytest.approx(3.7536)
+    assert cell.reference == (slews[3], loads[3])
+    pins = {pin.name: pin for pin in cell.pins}
+    assert [pin.name for pin in cell.pins] == ["A", "B", "Y"]
+    assert pins["A"].direction == "input" and pins["Y"].direction == "output"
+    assert pins["Y"].function == "(!A) | (!B)"
+    assert pins["Y"].max_capacitance == loads[-1]
+    assert pins["A"].max_transition == slews[-1]
+    assert pins["A"].rise_capacitance == pytest.approx(0.0021)
+    assert pins["A"].fall_capacitance == pytest.approx(0.0022)
+    assert pins["B"].capacitance == pytest.approx((0.0023 + 0.0024) / 2)
+    # 1 to 4 nA at 1.8 V, in nW
+    assert [(state.when, state.value) for state in cell.leakage] == [
+        ("!A&!B", pytest.approx(1.8)),
+        ("!A&B", pytest.approx(3.6)),
+        ("A&!B", pytest.approx(5.4)),
+        ("A&B", pytest.approx(7.2)),
+    ]
+
+    timing = {arc.related_pin: arc for arc in pins["Y"].timing}
+    power = {entry.related_pin: entry for entry in pins["Y"].internal_power}
+    assert timing["A"].timing_sense == "negative_unate"
+    checks = [
+        (timing["A"].cell_fall, "delay", NAND_ARCS[0]),
+        (timing["A"].cell_rise, "delay", NAND_ARCS[1]),
+        (timing["B"].fall_transition, "transition", NAND_ARCS[2]),
+        (timing["B"].rise_transition, "transition", NAND_ARCS[3]),
+        (power["A"].fall_power, "energy", NAND_ARCS[0]),
+        (power["B"].rise_power, "energy", NAND_ARCS[3]),
+    ]
+    for table, quantity, arc in checks:
+        assert (table.index_1, table.index_2) == (slews, loads)
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                assert table.values[i][j] == pytest.approx(plane(arc, slew, load)[quantity], rel=1e-9, abs=1e-12)
+
+
+def test_characterise_refines_a_bent_surface(kit, corner, header):
+    runner = FakeRunner(NAND_STATES, bent)
+    result = make(kit, corner, header, runner=runner).characterise()
+    slews, loads = result.grid
+
+    assert result.rounds > 1 and result.misses == {} and result.cell is not None
+    assert len(slews) > 7 and len(loads) > 7
+    assert result.history[0].startswith("round 1: 7 x 7, ")
+    assert "midpoints miss, worst A/Y/fall/delay" in result.history[0]
+    assert result.history[-1] == f"round {result.rounds}: {len(slews)} x {len(loads)}, every midpoint within its limit"
+
+    # the second arcs deck sweeps the refined grid of round 2
+    assert len(runner.decks) == 1 + result.rounds
+    first_slews, first_loads = sweeps(runner.decks[1].text)[0]
+    second_slews, second_loads = sweeps(runner.decks[2].text)[0]
+    assert len(second_slews) > len(first_slews) and len(second_loads) > len(first_loads)
+    assert set(first_slews) < set(second_slews)
+
+    # the deck prints six digits, so a split point runs up to 5e-7 off its index
+    timing = next(pin for pin in result.cell.pins if pin.name == "Y").timing[0]
+    assert timing.related_pin == "A"
+    table = timing.cell_fall
+    assert (table.index_1, table.index_2) == (slews, loads)
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            assert table.values[i][j] == pytest.approx(bent(NAND_ARCS[0], slew, load)["delay"], rel=1e-5)
+
+
+def test_characterise_leaves_out_a_miss_after_last_round(kit, corner, header):
+    runner = FakeRunner(NAND_STATES, bent)
+    result = make(kit, corner, header, runner=runner, limits=Limits(rounds=1)).characterise()
+    slews, loads = kit.index_grid(CORNER, "nand2_1")
+
+    assert result.cell is None and result.rounds == 1
+    assert result.grid == (slews, loads)
+    assert list(result.misses) == ["A/Y/fall/delay"]
+
+    # worst at the smallest slew, where the delay is shortest, in the widest load step
+    worst = result.worst
+    x1 = (slews[0] + slews[1]) / 2
+    x2 = (loads[5] + loads[6]) / 2
+    simulated = 0.05 + 0.3 * x1 + 20.0 * x2**2
+    interpolated = 0.05 + 0.3 * x1 + 20.0 * (loads[5] ** 2 + loads[6] ** 2) / 2
+    assert (worst.i, worst.j) == (0, 5)
+    assert (worst.x1, worst.x2) == pytest.approx((x1, x2))
+    assert worst.simulated == pytest.approx(simulated, rel=1e-5)
+    assert worst.error_pct == pytest.approx(100 * (interpolated - simulated) / simulated, rel=1e-4)
+    assert worst.error_pct > 15
+    assert result.history == [_round_note(1, slews, loads, result.misses)]
+
+
+def test_characterise_fails_on_unsettled_arc(kit, corner, header):
+    runner = FakeRunner(NAND_STATES, plane)
+    answer = runner.arcs_values
+    runner.arcs_values = lambda text: answer(text) | {"a2/m/3/4/vend": 0.9}
+    with pytest.raises(CharacterisationError, match="a2/m/3/4/"):
+        make(kit, corner, header, runner=runner).characterise()
+
+
+# round notes
+
+def miss(error, i=0, j=0):
+    return OffGridMiss(i, j, 0.1 * (i + 1), 0.01 * (j + 1), 1.0, 1.0 + error, 100 * error, 0.05)
+
+
+def test_round_note_without_misses():
+    assert _round_note(1, (0.1, 0.2, 0.4), (0.01, 0.02), {}) == "round 1: 3 x 2, every midpoint within its limit"
+
+
+@pytest.mark.parametrize("order", [("A/Y/rise/delay", "B/Y/fall/energy"), ("B/Y/fall/energy", "A/Y/rise/delay")])
+def test_round_note_names_worst_miss(order):
+    found = {
+        "A/Y/rise/delay": [miss(0.08, 1, 0)],
+        "B/Y/fall/energy": [miss(0.125, 0, 1), miss(0.06)],
+    }
+    misses = {label: found[label] for label in order}
+    assert _round_note(2, (0.1, 0.2), (0.01, 0.02, 0.04), misses) == (
+        "round 2: 2 x 3, 3 midpoints miss, worst B/Y/fall/energy 12.5% at (0.1, 0.02)"
+    )
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_result_worst_in_either_order(order):
+    found = [[miss(0.07, 1, 1)], [miss(0.09, 0, 1)]]
+    result = CellResult(None, {f"t{k}": found[k] for k in order}, 1, ((0.1, 0.2), (0.01, 0.02)), 2, 10, 1.0, 4)
+    assert result.worst == miss(0.09, 0, 1)
