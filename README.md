@@ -68,6 +68,8 @@ The transients run for twice the input ramp plus 0.5 ns plus 15 static output re
 | the comparator in `tests/cases/comparator4.v` maps onto the written cells only | | `tests/test_mapping.py`, `tests/test_library.py` |
 | no accuracy gate stands on `signoff/pending` | | `tests/test_pending.py` |
 
+The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C V^2 off the wrong edge. signoff only sums rise and fall energy, so it cannot see this, and the `[[fault]]` entry shows that `tests/test_characterise.py` catches it.
+
 ## Layout
 
 | path | contents |
