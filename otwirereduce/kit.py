@@ -77,6 +77,17 @@ class CellNetlist:
     outputs: tuple[str, ...]
     pg_pins: tuple[PgPin, ...]
 
+    def nodes(self, power: str = "vdd", ground: str = "0", prefix: str = "p_") -> list[str]:
+        """Deck node of each port: wells on their rail, signals as prefix plus name."""
+        kinds = {pg.name: pg.pg_type for pg in self.pg_pins}
+        nodes = []
+        for port in self.ports:
+            if port not in kinds:
+                nodes.append(prefix + port)
+            else:
+                nodes.append(power if kinds[port] in ("primary_power", "nwell") else ground)
+        return nodes
+
 
 _THRESHOLDS = (
     "input_threshold_pct_rise",

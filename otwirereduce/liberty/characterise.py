@@ -78,6 +78,7 @@ class CellCharacteriser:
     probe = 10e-6
     # Each transient runs this many static output resistances times the load past the input edge
     settle_factor = 15
+
     def __init__(self, kit: Kit, corner: Corner, header: LibertyHeader, cell: str, runner: Runner, limits: Limits = Limits()):
         self.kit = kit
         self.corner = corner
@@ -96,17 +97,7 @@ class CellCharacteriser:
         self.output_ohms = 0.0
         self.cpu_seconds = 0.0
 
-    # common deck values
     def _deck_values(self) -> dict:
-        nodes = []
-        for port in self.netlist.ports:
-            pg = next((pg for pg in self.netlist.pg_pins if pg.name == port), None)
-            if pg is None:
-                nodes.append(f"p_{port}")
-            elif pg.pg_type in ("primary_power", "nwell"):
-                nodes.append("vdd")
-            else:
-                nodes.append("0")
         return dict(
             model_library=self.kit.model_library,
             section=self.corner.section,
@@ -115,7 +106,7 @@ class CellCharacteriser:
             vdd=self.corner.vdd,
             inputs=self.netlist.inputs,
             outputs=self.netlist.outputs,
-            nodes=nodes,
+            nodes=self.netlist.nodes(),
             cell=self.name,
         )
 
@@ -189,11 +180,11 @@ class CellCharacteriser:
     def _arc_values(self, arc: SimArc, sweeps) -> dict:
         header, vdd = self.header, self.corner.vdd
         rising_in = arc.in_edge == "rise"
-        rising_out = arc.out_edge == "rise"
-        edge = "rise" if rising_out else "fall"
+        edge = arc.out_edge
+        side = function.Sensitisation(arc.pin, arc.side, "").when or "no side inputs"
         return dict(
             name=arc.name,
-            label=f"{arc.pin} {arc.in_edge} -> {arc.output} {arc.out_edge}, {function.Sensitisation(arc.pin, arc.side, '').when or 'no side inputs'}",
+            label=f"{arc.pin} {arc.in_edge} -> {arc.output} {arc.out_edge}, {side}",
             pin=arc.pin,
             output=arc.output,
             side=arc.side,
@@ -221,8 +212,12 @@ class CellCharacteriser:
                         for quantity in ("tin", "tout", "tlow", "thigh", "qdd", "qin", "vend", "tstop"):
                             required.append(f"{arc.name}/{sweep['name']}/{i}/{j}/{quantity}")
         waveform = self.header.driver_waveform
-        # the input edge runs from the first to the last waveform point
-        full_swing = (waveform.times[-1] - waveform.times[0]) * self.header.slew_derate_from_library
+        # The deck drives a straight ramp, so the kit's waveform must be one
+        start, end = waveform.times[0], waveform.times[-1]
+        for time, volts in zip(waveform.times, waveform.voltages):
+            if abs((time - start) / (end - start) - volts) > 1e-6:
+                raise CharacterisationError(f"driver waveform {waveform.name!r} is not a straight ramp")
+        full_swing = end - start
         text = render(
             "arcs.sp",
             title=f"arcs {self.name} {self.corner.name}",
@@ -238,7 +233,10 @@ class CellCharacteriser:
 
     def _figures(self, arc: SimArc, values, sweep: str, i: int, j: int, load: float, supply) -> dict[str, float]:
         prefix = f"{arc.name}/{sweep}/{i}/{j}/"
-        get = lambda quantity: values[prefix + quantity]  # noqa: E731
+
+        def get(quantity: str) -> float:
+            return values[prefix + quantity]
+
         vdd = self.corner.vdd
         target = vdd if arc.out_edge == "rise" else 0.0
         if not abs(get("vend") - target) <= self.limits.settled_fraction * vdd:
@@ -264,8 +262,8 @@ class CellCharacteriser:
         slews, loads = self.kit.index_grid(self.corner.name, self.name)
         reference = (slews[len(slews) // 2], loads[len(loads) // 2])
         limit_abs = self.limits.arc_seconds / self.time
-        history: list[str] = []
         energy_abs = self.limits.power_joules / self.energy
+        history: list[str] = []
 
         for number in range(1, self.limits.rounds + 1):
             deck = self.arcs_deck(arcs, slews, loads)

@@ -110,13 +110,6 @@ class SecondSimulation:
         netlist = self.kit.netlist(cell)
         inputs = netlist.inputs
         vdd = self.corner.vdd
-        nodes = []
-        for port in netlist.ports:
-            pg = next((pg for pg in netlist.pg_pins if pg.name == port), None)
-            if pg is None:
-                nodes.append(f"p_{port}")
-            else:
-                nodes.append("vdd" if pg.pg_type in ("primary_power", "nwell") else "0")
 
         charges = []
         for output in netlist.outputs:
@@ -149,7 +142,7 @@ class SecondSimulation:
             vdd=vdd,
             inputs=inputs,
             outputs=netlist.outputs,
-            nodes=nodes,
+            nodes=netlist.nodes(),
             cell=netlist.name,
             load=reference_load * self.load,
             drive_ohms=self.drive_ohms,
