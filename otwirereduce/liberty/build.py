@@ -3,8 +3,6 @@
 from __future__ import annotations
 
 import json
-import os
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -49,13 +47,14 @@ def build_library(
 ) -> Build:
     corner = kit.corner(corner_name)
     header = kit.header(corner_name)
-    runner = Runner(run_folder, jobs=1)
+    runner = Runner(run_folder, jobs=jobs)
     names = [kit.cell_name(cell) for cell in cells]
 
+    # one cell per worker; each runs its sessions in turn
     def characterise(name: str) -> CellResult:
         return CellCharacteriser(kit, corner, header, name, runner, limits).characterise()
 
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    with runner.executor() as pool:
         results = dict(zip(names, pool.map(characterise, names)))
 
     library = Library(

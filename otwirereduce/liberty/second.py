@@ -1,10 +1,4 @@
-"""Pin capacitance and leakage of a written library against a second simulation of another kind.
-
-The library takes capacitance as charge over swing from the arc ramps and
-leakage from operating points. Here the pin is charged through a resistor
-to the far rail for many time constants, and leakage is the mean supply
-current of a long transient.
-"""
+"""Pin capacitance and leakage of a written library against a second simulation of another kind."""
 
 from __future__ import annotations
 
@@ -90,6 +84,9 @@ def liberty_figures(path: Path, cells: list[str]) -> dict[str, float]:
 
 
 class SecondSimulation:
+    # The library's figures come from input ramps and operating points. Here
+    # the pin charges through a resistor instead, and leakage is the mean
+    # supply current of a long transient.
     # 100 kOhm into a 10 fF pin settles 40 time constants before tstop
     drive_ohms = 100e3
     t_start = 100e-12

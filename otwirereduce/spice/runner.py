@@ -77,11 +77,8 @@ class Runner:
         self.use_cache = use_cache
 
     def executor(self) -> Executor:
+        """Sessions at once; any concurrent.futures executor can stand in."""
         return ThreadPoolExecutor(max_workers=self.jobs)
-
-    def run_all(self, decks: list[Deck], fresh: bool = False) -> list[Result]:
-        with self.executor() as pool:
-            return list(pool.map(lambda deck: self.run(deck, fresh=fresh), decks))
 
     def run(self, deck: Deck, fresh: bool = False) -> Result:
         folder_base = self.out / "run"
