@@ -195,4 +195,7 @@ for dfxtp_1 and the part that covers the cells built now.
      - For the built cells, internal energy gets the same off-grid midpoint
        check as delay against fresh transistor runs, and pin capacitance and
        leakage are compared with a second simulation of another kind at one
-       point (``tests/test_second_simulation.py``).
+       point (``tests/test_second_simulation.py``). The ``[[fault]]``
+       ``rise-energy-keeps-load`` puts the load's C V^2 on the wrong edge,
+       which signoff's summed energy cannot see, and
+       ``tests/test_characterise.py`` catches it.
