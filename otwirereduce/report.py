@@ -27,7 +27,12 @@ def characterisation_report(build) -> str:
             f"| {name} | {'yes' if result.cell else 'no'} | {arcs} | {len(result.grid[0])} x {len(result.grid[1])} "
             f"| {result.rounds} | {result.sessions} | {result.runs} | {result.cpu_seconds:.0f} | {per_point:.3f} |"
         )
-    lines += ["", "Each round simulates the grid and the midpoint of every interval in both axes."]
+    time_unit, load_unit = build.units
+    lines += [
+        "",
+        "Each round simulates the grid and the midpoint of every interval in both axes. "
+        f"Points are (input transition in {time_unit}, load in {load_unit}).",
+    ]
     for name, result in build.results.items():
         lines += ["", f"{name}:", ""] + [f"- {note}" for note in result.history]
     misses = [(name, result.worst) for name, result in build.results.items() if result.worst]
