@@ -1,12 +1,12 @@
 # Characterisation at tt_025C_1v80
 
-Made by `otwirereduce liberty --cells inv_2,buf_8,nand2_1 --corner tt_025C_1v80` at commit 179110f.
+Made by `otwirereduce liberty --cells inv_2,buf_8,nand2_1 --corner tt_025C_1v80` at commit 4213eb1.
 
 | cell | written | arcs | grid | rounds | sessions | runs | CPU s | CPU s per table point |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_2 | yes | 1 | 12 x 13 | 3 | 4 | 1232 | 67 | 0.107 |
-| sky130_fd_sc_hd__buf_8 | yes | 1 | 11 x 16 | 3 | 4 | 1182 | 241 | 0.343 |
-| sky130_fd_sc_hd__nand2_1 | yes | 2 | 9 x 12 | 2 | 3 | 1128 | 66 | 0.076 |
+| sky130_fd_sc_hd__inv_2 | yes | 1 | 12 x 13 | 3 | 4 | 1232 | 60 | 0.096 |
+| sky130_fd_sc_hd__buf_8 | yes | 1 | 11 x 16 | 3 | 4 | 1182 | 264 | 0.374 |
+| sky130_fd_sc_hd__nand2_1 | yes | 2 | 9 x 12 | 2 | 3 | 1128 | 58 | 0.067 |
 
 Each round simulates the grid and the midpoint of every interval in both axes. Points are (input transition in ns, load in pF).
 
