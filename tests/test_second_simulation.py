@@ -92,9 +92,10 @@ def test_written_capacitance_and_leakage_match_second_simulation(tmp_path):
 
     second = {}
     for name in names:
-        truth, _ = CellCharacteriser(kit, corner, header, name, runner).logic()
+        characteriser = CellCharacteriser(kit, corner, header, name, runner)
+        truth, _ = characteriser.logic()
         _, loads = kit.index_grid(CORNER, name)
-        second.update(SecondSimulation(kit, corner, header, runner).figures(name, truth, loads[len(loads) // 2]))
+        second.update(SecondSimulation(runner).figures(characteriser, truth, loads[len(loads) // 2]))
 
     found = compare(written, second)
     failed = [f"{item.figure}: {item.liberty:.4g} against {item.second:.4g} ({item.error_pct:.2f}%)" for item in found if not item.passed]

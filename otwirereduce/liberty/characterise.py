@@ -97,7 +97,7 @@ class CellCharacteriser:
         self.output_ohms = 0.0
         self.cpu_seconds = 0.0
 
-    def _deck_values(self) -> dict:
+    def deck_values(self) -> dict:
         return dict(
             model_library=self.kit.model_library,
             section=self.corner.section,
@@ -125,7 +125,7 @@ class CellCharacteriser:
         deck = Deck(
             name=f"logic {self.name} {self.corner.name}",
             text=render(
-                "logic.sp", title=f"logic {self.name} {self.corner.name}", states=states, probe=self.probe, **self._deck_values()
+                "logic.sp", title=f"logic {self.name} {self.corner.name}", states=states, probe=self.probe, **self.deck_values()
             ),
             required=[f"s{s['number']}/{pin}{end}" for s in states for pin in self.netlist.outputs for end in ("", "/pulled", "/pushed")]
             + [f"s{s['number']}/idd" for s in states],
@@ -181,7 +181,7 @@ class CellCharacteriser:
         header, vdd = self.header, self.corner.vdd
         rising_in = arc.in_edge == "rise"
         edge = arc.out_edge
-        side = function.Sensitisation(arc.pin, arc.side, "").when or "no side inputs"
+        side = function.when(arc.side) or "no side inputs"
         return dict(
             name=arc.name,
             label=f"{arc.pin} {arc.in_edge} -> {arc.output} {arc.out_edge}, {side}",
@@ -227,7 +227,7 @@ class CellCharacteriser:
             settle=0.5e-9,
             settle_ohms=self.settle_factor * self.output_ohms,
             steps=2000,
-            **self._deck_values(),
+            **self.deck_values(),
         )
         return Deck(name=f"arcs {self.name} {self.corner.name}", text=text, required=required)
 
@@ -373,8 +373,7 @@ class CellCharacteriser:
             pins.append(entry)
         leakage = []
         for vector, watts in supply.items():
-            when = "&".join(name if level else f"!{name}" for name, level in zip(inputs, vector))
-            leakage.append(Leakage(when=when, value=watts / self.leakage_unit))
+            leakage.append(Leakage(when=function.when(zip(inputs, vector)), value=watts / self.leakage_unit))
         return Cell(
             name=self.name,
             area=self.kit.area(self.name),

@@ -17,6 +17,11 @@ def vectors(count: int) -> list[tuple[int, ...]]:
     return list(product((0, 1), repeat=count))
 
 
+def when(levels) -> str:
+    """Liberty condition of (name, level) pairs, such as A&!B."""
+    return "&".join(name if level else f"!{name}" for name, level in levels)
+
+
 def check_table(inputs: tuple[str, ...], table: TruthTable) -> None:
     expected = vectors(len(inputs))
     foreign = [vector for vector in table if vector not in expected]
@@ -81,7 +86,7 @@ class Sensitisation:
 
     @property
     def when(self) -> str:
-        return "&".join(name if level else f"!{name}" for name, level in self.side)
+        return when(self.side)
 
 
 def sensitisations(inputs: tuple[str, ...], table: TruthTable, pin: str) -> list[Sensitisation]:

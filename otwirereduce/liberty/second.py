@@ -8,10 +8,9 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import units
-from ..kit import Corner, Kit, LibertyHeader
 from ..spice import Deck, Runner, render
 from . import function
+from .characterise import CellCharacteriser
 
 # Both sides integrate the same charge between the same two static states,
 # so they agree to a fraction of a percent; 2% still catches a swapped edge
@@ -95,53 +94,38 @@ class SecondSimulation:
     hold = 20e-9
     hold_step = 20e-12
 
-    def __init__(self, kit: Kit, corner: Corner, header: LibertyHeader, runner: Runner):
-        self.kit = kit
-        self.corner = corner
-        self.header = header
+    def __init__(self, runner: Runner):
         self.runner = runner
-        self.load = units.load_scale(header.capacitive_load_unit)
-        self.leakage_unit = units.scale(header.leakage_power_unit, "W")
 
-    def figures(self, cell: str, truth: dict[str, function.TruthTable], reference_load: float) -> dict[str, float]:
-        netlist = self.kit.netlist(cell)
-        inputs = netlist.inputs
-        vdd = self.corner.vdd
+    def figures(self, characteriser: CellCharacteriser, truth: dict[str, function.TruthTable], reference_load: float) -> dict[str, float]:
+        """The cell's figures, keyed like liberty_figures, from the characteriser's own arcs and deck values."""
+        name = characteriser.name
+        corner = characteriser.corner
+        inputs = characteriser.netlist.inputs
+        vdd = corner.vdd
 
         charges = []
-        for output in netlist.outputs:
-            for pin in inputs:
-                for item in function.sensitisations(inputs, truth[output], pin):
-                    for edge in ("rise", "fall"):
-                        rising = edge == "rise"
-                        charges.append(
-                            {
-                                "name": f"q{len(charges)}",
-                                "figure": f"{netlist.name}/{pin}/{edge}_capacitance",
-                                "pin": pin,
-                                "side": item.side,
-                                "v1": 0.0 if rising else vdd,
-                                "v2": vdd if rising else 0.0,
-                            }
-                        )
+        for arc in characteriser.sim_arcs(truth):
+            rising = arc.in_edge == "rise"
+            charges.append(
+                {
+                    "name": f"q{len(charges)}",
+                    "figure": f"{name}/{arc.pin}/{arc.in_edge}_capacitance",
+                    "pin": arc.pin,
+                    "side": arc.side,
+                    "v1": 0.0 if rising else vdd,
+                    "v2": vdd if rising else 0.0,
+                }
+            )
         leakage = []
         for vector in function.vectors(len(inputs)):
-            when = "&".join(name if level else f"!{name}" for name, level in zip(inputs, vector))
-            leakage.append({"name": f"l{len(leakage)}", "figure": f"{netlist.name}/leakage/{when}", "levels": list(zip(inputs, vector))})
+            levels = list(zip(inputs, vector))
+            leakage.append({"name": f"l{len(leakage)}", "figure": f"{name}/leakage/{function.when(levels)}", "levels": levels})
 
         text = render(
             "second.sp",
-            title=f"second simulation {netlist.name} {self.corner.name}",
-            model_library=self.kit.model_library,
-            section=self.corner.section,
-            cell_netlists=self.kit.cell_netlists,
-            temp=self.corner.temp,
-            vdd=vdd,
-            inputs=inputs,
-            outputs=netlist.outputs,
-            nodes=netlist.nodes(),
-            cell=netlist.name,
-            load=reference_load * self.load,
+            title=f"second simulation {name} {corner.name}",
+            load=reference_load * characteriser.load,
             drive_ohms=self.drive_ohms,
             t_start=self.t_start,
             tstop=self.tstop,
@@ -150,18 +134,15 @@ class SecondSimulation:
             hold_step=self.hold_step,
             charges=charges,
             leakage=leakage,
+            **characteriser.deck_values(),
         )
-        deck = Deck(
-            name=f"second {netlist.name} {self.corner.name}",
-            text=text,
-            required=[item["name"] for item in charges + leakage],
-        )
+        deck = Deck(name=f"second {name} {corner.name}", text=text, required=[item["name"] for item in charges + leakage])
         values = self.runner.run(deck, fresh=True).values
 
         figures: dict[str, float] = {}
         for item in charges:
-            value = abs(values[item["name"]]) / vdd / self.load
+            value = abs(values[item["name"]]) / vdd / characteriser.load
             figures[item["figure"]] = max(figures.get(item["figure"], 0.0), value)
         for item in leakage:
-            figures[item["figure"]] = -values[item["name"]] * vdd / self.leakage_unit
+            figures[item["figure"]] = -values[item["name"]] * vdd / characteriser.leakage_unit
         return figures

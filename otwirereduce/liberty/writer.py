@@ -226,8 +226,8 @@ def verilog_text(cell: Cell, comment: str, time_unit: str = "1ns") -> str:
     ports = [pin.name for pin in cell.pins]
     slew, load = cell.reference
     # specify delays are written in the library's own time unit
-    precision = "1ps" if time_unit.strip('"').endswith("ns") else "1fs"
-    lines = [f"// {comment}", f"`timescale {time_unit.strip(chr(34))} / {precision}", "", f"module {cell.name} ({', '.join(ports)});"]
+    precision = "1ps" if time_unit.endswith("ns") else "1fs"
+    lines = [f"// {comment}", f"`timescale {time_unit} / {precision}", "", f"module {cell.name} ({', '.join(ports)});"]
     lines += [f"  input {name};" for name in inputs]
     lines += [f"  output {pin.name};" for pin in outputs]
     lines.append("")
