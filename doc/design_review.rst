@@ -28,14 +28,24 @@ First design review
        crossing and the 20-80% slew exactly. The 20% and 80% residuals are
        reported. Where no solution exists, Rth is lowered until one does and
        the point is flagged.
-     - Not built yet (``unbuilt:device:command``).
+     - ``tests/test_device_fit.py`` on the recorded crossings of that point
+       (the point is solved with 50% crossing and slew exact and 20% and
+       80% residuals of 4.7 ps), and the ``device_unseen_points`` spec row
+       at every corner. With Rth from the load sensitivity (37.4 kΩ) the R1
+       point itself has a solution and is not lowered. Rth is lowered instead
+       at most points above a few fF, where the transistor's slew is below
+       Rth C ln 4 (284 of 320 points for nfet_01v8_lvt at tt, 27 C, in
+       ``reports/device.md``).
    * - R2
      - At (17.3 ps, 128 fF) a log-axis lookup in the driver table makes Δt
        25% long and the delay 258.6 ps against 230.8 ps (+12%).
      - high
      - Interpolate linearly in slew and load as NLDM readers do, judge at
        arithmetic midpoints, and add grid points where a midpoint misses.
-     - Not built yet (``unbuilt:device:command``).
+     - ``tests/test_device_table.py`` (off the grid in both axes and in the
+       last interval on a table whose corners differ, and the R2 point on
+       linear axes), and the playback at every grid midpoint in the
+       ``device_unseen_points`` spec row.
    * - R3
      - A dfxtp_1 setup probe with D late finds no clock-to-Q crossing, and the
        failed ``meas`` ends the session, so dfxtp_1 loses every table at every
@@ -114,8 +124,11 @@ First design review
      - Plant the fault in the table lookup (pfet_01v8_hvt gets the
        pfet_01v8_lvt table), characterise pfet_01v8_lvt, and always simulate
        the playback's transistor reference afresh.
-     - Not built yet (``unbuilt:device:command``,
-       ``unbuilt:fault:lvt-for-hvt``).
+     - The ``[[fault]]`` ``lvt-for-hvt`` (``tests/faults/lvt_for_hvt.patch``,
+       ``fails = "spec:device_unseen_points"``). The playback reads the
+       written tables back, finds each by device and temperature, and runs the
+       transistor with ``fresh=True``, so the reference never comes from the
+       cache.
 
 Second design review
 --------------------
@@ -166,7 +179,10 @@ for dfxtp_1 and the part that covers the cells built now.
      - Iterate the table lookup on effective capacitance, and judge each
        device's driver into reduced wires against the transistor on the
        100-segment ladder.
-     - Not built yet (``unbuilt:device:wire-load``).
+     - In part. The ramp driver is fitted, refined and played back into
+       capacitors by ``device`` at every corner. The lookup by effective
+       capacitance and the judgement into wires wait for the reduce playback
+       (``unbuilt:device:wire-load``).
    * - 4
      - met2 at 2400 µm is 789 Ω at 0.42 µm but 2975 Ω at 0.14 µm, yet both
        fall in the same layer and length class.

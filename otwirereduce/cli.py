@@ -7,10 +7,13 @@ import os
 import sys
 from pathlib import Path
 
+from .device.characterise import DeviceError
+from .device.table import TableError
 from .kit import KitError, get_kit
 from .liberty.build import FIRST_CELLS, NothingWritten
 from .liberty.characterise import CharacterisationError
 from .mapping import MappingError
+from .pending import PendingError
 from .spice import SimulationError
 
 
@@ -42,6 +45,14 @@ def liberty(args) -> int:
     return 0
 
 
+def device(args) -> int:
+    from .device.command import run_bench, run_device
+
+    if args.bench:
+        return run_bench(args)
+    return run_device(args)
+
+
 def mapping(args) -> int:
     from .mapping import map_design
 
@@ -50,6 +61,16 @@ def mapping(args) -> int:
         print(f"{count:6d} {name}")
     print(result.netlist)
     return 0
+
+
+def _join_negative(argv: list[str]) -> list[str]:
+    # argparse takes "-40,27,125" for an option, so the value is joined to its flag
+    joined = list(argv)
+    for index, word in enumerate(joined[:-1]):
+        if word == "--temps" and joined[index + 1].startswith("-"):
+            joined[index : index + 2] = [f"--temps={joined[index + 1]}"]
+            break
+    return joined
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -66,6 +87,20 @@ def main(argv: list[str] | None = None) -> int:
     lib.add_argument("--report", help="write the characterisation report here")
     lib.set_defaults(handler=liberty)
 
+    dev = commands.add_parser("device", help="fit Thevenin ramp drivers to kit transistors and play them back")
+    dev.add_argument("--model", help="kit device, for example sky130_fd_pr__nfet_01v8_lvt")
+    dev.add_argument("--all", action="store_true", help="every driver device of the kit, at W = 1 um and its least length")
+    dev.add_argument("--w", type=float, help="width in um (default: 1)")
+    dev.add_argument("--l", type=float, help="length in um (default: the least that the model bins allow)")
+    dev.add_argument("--temps", help="temperatures in C, or in K with a K suffix (default: -40,27,125)")
+    dev.add_argument("--corner", help="corner, or several separated by commas (default: tt_025C_1v80)")
+    dev.add_argument("--out", default="build/device", help="folder for the CSV tables (default: build/device)")
+    dev.add_argument("--run-folder", default="out", help="folder for ngspice runs and the cache (default: out)")
+    dev.add_argument("--report", help="write the device report here")
+    dev.add_argument("--temperature-report", help="write the temperature report here, and its plot beside it")
+    dev.add_argument("--bench", action="store_true", help="signoff's bench: every driver at the corner signoff gives")
+    dev.set_defaults(handler=device)
+
     mapped = commands.add_parser("map", help="map a design to a written library with Yosys")
     mapped.add_argument("--lib", required=True)
     mapped.add_argument("--design", required=True)
@@ -73,10 +108,13 @@ def main(argv: list[str] | None = None) -> int:
     mapped.add_argument("--workdir", default="out/map")
     mapped.set_defaults(handler=mapping)
 
-    args = parser.parse_args(argv)
+    words = _join_negative(argv if argv is not None else sys.argv[1:])
+    args = parser.parse_args(words)
+    args.command_line = "otwirereduce " + " ".join(words)
     try:
         return args.handler(args)
-    except (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten) as error:
+    except (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten, DeviceError, TableError,
+            PendingError) as error:
         print(f"otwirereduce: {error}", file=sys.stderr)
         return 2
 

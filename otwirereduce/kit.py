@@ -70,6 +70,45 @@ class PgPin:
 
 
 @dataclass(frozen=True)
+class Bin:
+    """Validity box of one binned model, in µm."""
+
+    lmin: float
+    lmax: float
+    wmin: float
+    wmax: float
+
+    def holds(self, w: float, l: float) -> bool:
+        slack = 1e-6
+        return (
+            self.lmin * (1 - slack) <= l <= self.lmax * (1 + slack)
+            and self.wmin * (1 - slack) <= w <= self.wmax * (1 + slack)
+        )
+
+
+@dataclass(frozen=True)
+class DeviceModel:
+    name: str
+    polarity: str
+    bins: tuple[Bin, ...]
+
+    def least_length(self, w: float) -> float:
+        lengths = [box.lmin for box in self.bins if box.holds(w, box.lmin)]
+        if not lengths:
+            raise KitError(f"{self.name}: no model bin holds W = {w:g} um")
+        return min(lengths)
+
+    def check_size(self, w: float, l: float) -> None:
+        if not any(box.holds(w, l) for box in self.bins):
+            wmin, wmax = min(b.wmin for b in self.bins), max(b.wmax for b in self.bins)
+            lmin, lmax = min(b.lmin for b in self.bins), max(b.lmax for b in self.bins)
+            raise KitError(
+                f"{self.name}: W = {w:g} um, L = {l:g} um lies in no model bin "
+                f"(W {wmin:g} to {wmax:g} um, L {lmin:g} to {lmax:g} um)"
+            )
+
+
+@dataclass(frozen=True)
 class CellNetlist:
     name: str
     ports: tuple[str, ...]
@@ -219,6 +258,8 @@ class Kit:
     """One process kit. Subclasses hold the paths and names of one kit."""
 
     name = ""
+    drivers: tuple[str, ...] = ()
+    temperature_range = (-40.0, 125.0)
 
     def corners(self) -> dict[str, Corner]:
         raise NotImplementedError
@@ -244,6 +285,21 @@ class Sky130A(Kit):
     # Shipped corners whose libraries the project characterises
     _corner_names = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
+    # Devices that `device` characterises as drivers
+    drivers = (
+        "sky130_fd_pr__nfet_01v8_lvt",
+        "sky130_fd_pr__nfet_01v8",
+        "sky130_fd_pr__pfet_01v8_hvt",
+        "sky130_fd_pr__pfet_01v8_lvt",
+        "sky130_fd_pr__nfet_g5v0d10v5",
+    )
+
+    # The 5 V device runs from its own supply, not the core corner's
+    _device_supplies = {"sky130_fd_pr__nfet_g5v0d10v5": {"tt": 5.0, "ss": 4.5, "ff": 5.5}}
+
+    # Range over which the kit's models are characterised
+    temperature_range = (-40.0, 125.0)
+
     def __init__(self, pdk_root: Path | None = None):
         root = pdk_root or os.environ.get("PDK_ROOT")
         if not root:
@@ -263,6 +319,10 @@ class Sky130A(Kit):
     @property
     def cell_lef(self) -> Path:
         return self.root / f"libs.ref/{self.library}/lef/{self.library}.lef"
+
+    @property
+    def device_models(self) -> Path:
+        return self.root / "libs.tech/combined/continuous/models_fet.spice"
 
     def liberty(self, corner: str) -> Path:
         return self.root / f"libs.ref/{self.library}/lib/{self.library}__{corner}.lib"
@@ -332,6 +392,42 @@ class Sky130A(Kit):
         if not size:
             raise KitError(f"{self.cell_lef}: macro {name} has no SIZE")
         return round(float(size.group(1)) * float(size.group(2)), 6)
+
+    @cached_property
+    def _device_text(self) -> str:
+        path = self.device_models
+        if not path.is_file():
+            raise KitError(f"{path}: device models not found")
+        return path.read_text()
+
+    def device(self, name: str) -> DeviceModel:
+        """Polarity and bins of a device subcircuit in the kit's model file."""
+        path = self.device_models
+        match = re.search(
+            rf"^\.subckt\s+{re.escape(name)}\s+[^\n]*\n(.*?)^\.ends", self._device_text, flags=re.M | re.S | re.I
+        )
+        if not match:
+            raise KitError(f"{path}: no device model {name}")
+        body = match.group(1)
+        # The models are written in metres; instances are in um under .option scale=1u
+        bins, polarities = [], set()
+        for model in re.finditer(r"^\.model\s+\S+\s+([np]mos)\b[^\n]*\n((?:\+[^\n]*\n)*)", body, flags=re.M | re.I):
+            polarities.add(model.group(1).lower()[0])
+            found = {}
+            for key, value in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*(\S+)", model.group(2), flags=re.I):
+                try:
+                    found[key.lower()] = float(value)
+                except ValueError:
+                    raise KitError(f"{path}: {key} = {value} in a bin of {name} is not a plain number") from None
+            if set(found) != {"lmin", "lmax", "wmin", "wmax"}:
+                raise KitError(f"{path}: a bin of {name} lacks lmin, lmax, wmin or wmax")
+            bins.append(Bin(*(round(found[key] * 1e6, 6) for key in ("lmin", "lmax", "wmin", "wmax"))))
+        if len(polarities) != 1 or not bins:
+            raise KitError(f"{path}: cannot tell the polarity and bins of {name}")
+        return DeviceModel(name=name, polarity=polarities.pop(), bins=tuple(bins))
+
+    def device_supply(self, name: str, corner: Corner) -> float:
+        return self._device_supplies.get(name, {}).get(corner.section, corner.vdd)
 
     def netlist(self, cell: str) -> CellNetlist:
         name = self.cell_name(cell)

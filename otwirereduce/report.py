@@ -42,3 +42,130 @@ def characterisation_report(build) -> str:
             lines.append(f"| {name} | {worst.error_pct:.1f}% | {worst.x1:g}, {worst.x2:g} |")
     lines.append("")
     return "\n".join(lines)
+
+
+def _kohm(value: float) -> str:
+    return f"{value / 1e3:.2f}"
+
+
+def device_report(builds) -> str:
+    command = builds[0].command if builds else ""
+    lines = [
+        "# Driver tables",
+        "",
+        f"Made by `{command}` at commit {commit()}.",
+        "",
+        "Each table is a ramp behind Rth, fitted at every grid point and played back in ngspice against a fresh "
+        "transistor run at the midpoint of every grid interval in both axes. Errors are the worst at those midpoints, "
+        "and the ratio is the error over 5% or 2 ps, whichever is larger. Rth is in kOhm.",
+        "",
+        "| device | corner | temp (C) | written | grid | rounds | Rth lowered | Rth range | Reff I-V | delay error (%) | slew error (%) | ratio |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    runs = []
+    for result in builds:
+        played = {(device.model, temp.temp): temp for device in result.playbacks for temp in device.temps}
+        plays = {device.model: device for device in result.playbacks}
+        for device in result.results:
+            for temp in device.temps:
+                rth = [fit.rth for fit in temp.fits.values()]
+                play = played.get((device.model, temp.temp))
+                if play is not None:
+                    figure = play.worst
+                    errors = f"{figure.delay_pct:.2f} | {figure.slew_pct:.2f} | {figure.ratio:.2f}"
+                else:
+                    figure = temp.worst
+                    errors = f"{figure.delay_pct:.2f} | {figure.slew_pct:.2f} | {figure.ratio:.2f} (round {temp.rounds}, not written)"
+                lines.append(
+                    f"| {device.model} | {device.corner} | {temp.temp:g}{' (extrapolated)' if temp.extrapolated else ''} "
+                    f"| {'yes' if temp.written else 'no'} | {len(temp.slews)} x {len(temp.loads)} | {temp.rounds} "
+                    f"| {sum(fit.lowered for fit in temp.fits.values())} of {len(temp.fits)} "
+                    f"| {_kohm(min(rth))} to {_kohm(max(rth))} | {_kohm(temp.reff_iv)} | {errors} |"
+                )
+            play = plays.get(device.model)
+            runs.append(
+                f"| {device.model} | {device.corner} | {device.sessions} | {device.runs} | {device.cpu_seconds:.0f} "
+                f"| {play.sessions if play else 0} | {play.runs if play else 0} | {play.cpu_seconds if play else 0:.0f} |"
+            )
+    lines += [
+        "",
+        "Sessions, runs and CPU seconds of the characterisation and of the playback. Runs are transients, "
+        "with the I-V sweeps and the ramps of the playback counted as one run a point.",
+        "",
+        "| device | corner | sessions | runs | CPU s | playback sessions | playback runs | playback CPU s |",
+        "|---|---|---|---|---|---|---|---|",
+        *runs,
+        "",
+        "Grids after refinement (input slew in ps by load in fF):",
+        "",
+    ]
+    for result in builds:
+        for device in result.results:
+            for temp in device.temps:
+                slews = ", ".join(f"{s * 1e12:g}" for s in temp.slews)
+                loads = ", ".join(f"{c * 1e15:g}" for c in temp.loads)
+                lines.append(f"- {device.model} {device.corner} {temp.temp:g} C: slews {slews}; loads {loads}")
+    lines.append("")
+    return "\n".join(lines)
+
+
+MIDDLE = (100e-12, 16e-15)
+
+
+def temperature_report(builds, path) -> list:
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from pathlib import Path
+
+    import matplotlib.pyplot as plt
+
+    path = Path(path)
+    plot = path.with_suffix(".png")
+    slew, load = MIDDLE
+    command = builds[0].command if builds else ""
+    lines = [
+        "# Drivers over temperature",
+        "",
+        f"Made by `{command}` at commit {commit()}.",
+        "",
+        f"Rth and the transistor's 50% delay at {slew * 1e12:g} ps and {load * 1e15:g} fF, over the dissertation's "
+        "250 to 450 K. Points outside the kit's -40 to 125 C are extrapolated by the models, and are marked so here "
+        f"and drawn hollow in the plot ({plot.name}).",
+        "",
+        "| device | corner | temp (K) | temp (C) | extrapolated | Rth (kOhm) | Rth lowered | delay (ps) | table written |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    figure, (rth_axis, delay_axis) = plt.subplots(1, 2, figsize=(10, 4))
+    for result in builds:
+        for device in result.results:
+            kelvin, rth, delay, hollow = [], [], [], []
+            for temp in device.temps:
+                fit = temp.fits[MIDDLE]
+                measured = temp.measured[MIDDLE]
+                kelvin.append(temp.temp + 273.15)
+                rth.append(fit.rth / 1e3)
+                delay.append(measured.delay * 1e12)
+                hollow.append(temp.extrapolated)
+                lines.append(
+                    f"| {device.model} | {device.corner} | {temp.temp + 273.15:.2f} | {temp.temp:g} "
+                    f"| {'yes' if temp.extrapolated else 'no'} | {fit.rth / 1e3:.3f} | {'yes' if fit.lowered else 'no'} "
+                    f"| {measured.delay * 1e12:.2f} | {'yes' if temp.written else 'no'} |"
+                )
+            name = device.model.split("__")[-1]
+            for axis, values in ((rth_axis, rth), (delay_axis, delay)):
+                line, = axis.plot(kelvin, values, "-", label=name)
+                for x, y, open_marker in zip(kelvin, values, hollow):
+                    axis.plot(x, y, "o", color=line.get_color(), markerfacecolor="white" if open_marker else line.get_color())
+    rth_axis.set_xlabel("temperature (K)")
+    rth_axis.set_ylabel("Rth (kOhm)")
+    delay_axis.set_xlabel("temperature (K)")
+    delay_axis.set_ylabel("50% delay (ps)")
+    rth_axis.legend(fontsize=7)
+    figure.suptitle(f"{slew * 1e12:g} ps, {load * 1e15:g} fF; hollow points are extrapolated")
+    figure.tight_layout()
+    figure.savefig(plot, dpi=100)
+    plt.close(figure)
+    lines.append("")
+    path.write_text("\n".join(lines))
+    return [path, plot]

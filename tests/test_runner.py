@@ -228,6 +228,18 @@ def test_key_follows_included_content(tmp_path, fixed_version):
     assert cache_key(deck, tmp_path) != first
 
 
+def test_key_ignores_folder_of_equal_include(tmp_path, fixed_version):
+    # signoff writes its model header into a new folder for every run and for every fault copy
+    first, second = tmp_path / "run1" / "header.spice", tmp_path / "run2" / "header.spice"
+    for path in (first, second):
+        path.parent.mkdir()
+        path.write_text("r1 a 0 1k\n")
+    assert cache_key(include_deck(first), tmp_path) == cache_key(include_deck(second), tmp_path)
+
+    second.write_text("r1 a 0 2k\n")
+    assert cache_key(include_deck(first), tmp_path) != cache_key(include_deck(second), tmp_path)
+
+
 def test_key_follows_same_size_edit(tmp_path, fixed_version):
     included = tmp_path / "models.sp"
     included.write_text("r1 a 0 1k\n")

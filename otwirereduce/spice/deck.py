@@ -61,6 +61,28 @@ def included_files(text: str, base: Path) -> list[Path]:
     return found
 
 
+def keyed_text(text: str, base: Path, digest) -> str:
+    """The deck with each top-level include target replaced by digest(path) of its file.
+
+    A deck that includes the same files from another folder (a copy of the
+    project, or signoff's header in another run folder) then keys the same.
+    """
+
+    def replace(match: re.Match) -> str:
+        kind, target, section = match.groups()
+        if kind.lower() == "lib" and section is None:
+            return match.group(0)
+        path = Path(target.strip("\"'"))
+        if not path.is_absolute():
+            path = Path(base) / path
+        path = path.resolve()
+        if not path.is_file():
+            raise FileNotFoundError(f"included file not found: {path}")
+        return f".{kind} {digest(path)}" + (f" {section}" if section else "")
+
+    return _INCLUDE.sub(replace, text)
+
+
 def _collect(text: str, base: Path, found: list[Path], seen: set[Path]) -> None:
     for match in _INCLUDE.finditer(text):
         kind, target, section = match.groups()

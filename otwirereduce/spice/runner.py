@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from .deck import Deck, included_files
+from .deck import Deck, included_files, keyed_text
 
 
 class SimulationError(Exception):
@@ -60,10 +60,9 @@ def _file_digest(path: Path) -> str:
 
 def cache_key(deck: Deck, base: Path, executable: str = "ngspice") -> str:
     digest = hashlib.sha256()
-    digest.update(deck.text.encode())
+    digest.update(keyed_text(deck.text, base, _file_digest).encode())
     digest.update(ngspice_version(executable).encode())
     for path in included_files(deck.text, base):
-        digest.update(str(path).encode())
         digest.update(_file_digest(path).encode())
     digest.update(json.dumps([deck.required, deck.optional]).encode())
     return digest.hexdigest()

@@ -1,0 +1,146 @@
+"""The device command and its signoff bench."""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from ..kit import KitError, get_kit
+from ..pending import read_rows
+from ..spice import Runner
+from .build import DeviceSpec, build, check_written, pending_key, setups
+from .characterise import DeviceError
+from .temperature import parse_temperatures
+
+BENCH_TEMPS = (-40.0, 27.0, 125.0)
+
+
+def writable(path: Path, name: str) -> Path:
+    """Create the folder if needed and prove that a file can be written in it."""
+    path = Path(path)
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+        probe = path / ".otwirereduce-write-test"
+        probe.write_text("")
+        probe.unlink()
+    except OSError as error:
+        raise DeviceError(f"{name} {path}: {error.strerror or error}") from None
+    return path
+
+
+def _specs(kit, args) -> list[DeviceSpec]:
+    if args.all:
+        if args.model or args.w is not None or args.l is not None:
+            raise DeviceError("--all takes every driver at W = 1 um and its least length; give no --model, --w or --l")
+        return [DeviceSpec(model, 1.0, kit.device(model).least_length(1.0)) for model in kit.drivers]
+    if not args.model:
+        raise DeviceError("give --model, --all or --bench")
+    width = args.w if args.w is not None else 1.0
+    for name, value in (("W", width), ("L", args.l)):
+        if value is not None and not math.isfinite(value):
+            raise DeviceError(f"{args.model}: {name} = {value:g} um is not a finite size")
+    device = kit.device(args.model)
+    length = args.l if args.l is not None else device.least_length(width)
+    device.check_size(width, length)
+    return [DeviceSpec(args.model, width, length)]
+
+
+def _jobs(args) -> None:
+    if args.jobs is not None and args.jobs < 1:
+        raise DeviceError(f"--jobs {args.jobs}: give a positive count")
+
+
+def run_device(args) -> int:
+    from ..report import device_report, temperature_report
+
+    kit = get_kit(args.kit)
+    _jobs(args)
+    try:
+        temps = parse_temperatures(args.temps if args.temps is not None else "-40,27,125")
+    except ValueError as error:
+        raise DeviceError(f"--temps: {error}") from None
+    corners = [name.strip() for name in (args.corner or "tt_025C_1v80").split(",")]
+    for name in corners:
+        kit.corner(name)
+        if corners.count(name) > 1:
+            raise DeviceError(f"--corner gives {name} twice")
+    specs = _specs(kit, args)
+    prepared = [setups(kit, name, specs) for name in corners]
+    out = writable(Path(args.out), "--out")
+    runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
+    for report in (args.report, args.temperature_report):
+        if report:
+            writable(Path(report).parent, "report folder")
+
+    command = args.command_line
+    builds = []
+    for found in prepared:
+        result = build(found, temps, out, runner, command)
+        builds.append(result)
+        for device, temp in result.left_out():
+            figure = temp.worst
+            print(f"left out {pending_key(device.model, device.corner, temp.temp)}: worst {figure.ratio:.2f} of the bound")
+        for path in result.files:
+            print(path)
+    if args.report:
+        Path(args.report).write_text(device_report(builds))
+        print(args.report)
+    if args.temperature_report:
+        for path in temperature_report(builds, Path(args.temperature_report)):
+            print(path)
+    return 0
+
+
+def _environment(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise DeviceError(f"--bench needs {name} from signoff")
+    return value
+
+
+def run_bench(args) -> int:
+    kit = get_kit(args.kit)
+    _jobs(args)
+    given = [name for name in ("model", "w", "l", "temps", "corner") if getattr(args, name) is not None]
+    if given or args.all or args.report or args.temperature_report:
+        raise DeviceError("--bench takes its devices, temperatures and corner from signoff; give none of --model, --all, --w, --l, --temps, --corner or a report")
+    corner = kit.corner(_environment("SIGNOFF_CORNER"))
+    process = _environment("SIGNOFF_PROCESS")
+    if process != corner.section:
+        raise KitError(f"signoff process {process} differs from corner {corner.name} ({corner.section})")
+    try:
+        vdd = float(_environment("SIGNOFF_VDD"))
+    except ValueError:
+        vdd = math.nan
+    if not math.isfinite(vdd):
+        raise DeviceError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number")
+    header = Path(_environment("SIGNOFF_HEADER"))
+    if not header.is_file():
+        raise DeviceError(f"SIGNOFF_HEADER {header}: file not found")
+    rows = {row.key for row in read_rows(Path("signoff/pending"))}
+    folder = writable(Path(_environment("SIGNOFF_DIR")) / "device", "signoff folder")
+
+    specs = [DeviceSpec(model, 1.0, kit.device(model).least_length(1.0)) for model in kit.drivers]
+    found = setups(kit, corner.name, specs, models=f'.include "{header}"', vdd=vdd)
+    runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
+    result = build(found, BENCH_TEMPS, folder, runner, "otwirereduce device --bench")
+    check_written(result)
+
+    unlisted = []
+    for device, temp in result.left_out():
+        key = pending_key(device.model, device.corner, temp.temp)
+        figure = temp.worst
+        print(f"left out {key}: worst {figure.ratio:.2f} of the bound", file=sys.stderr)
+        if key not in rows:
+            unlisted.append(key)
+    if unlisted:
+        raise DeviceError(f"left out but not on signoff/pending: {', '.join(unlisted)}")
+
+    figure = result.worst()
+    print(f"worst_ratio = {figure.ratio:.6g}")
+    print(f"worst_delay_pct = {figure.delay_pct:.6g}")
+    print(f"worst_slew_pct = {figure.slew_pct:.6g}")
+    print(f"points = {figure.points}")
+    return 0

@@ -2,7 +2,7 @@
 
 otwirereduce turns a sky130 wire and the cell or transistor driving it into reduced models that ngspice and OpenSTA both read, and reports point by point how much accuracy each reduction gives up. The method is the per-unit-length line of the chapter on interconnect challenges for nanoelectronics (Section 23.2.2), with lumped sections and N-segment ladders standing in for the distributed line.
 
-This release step builds the ground the later commands stand on: the kit layer, the ngspice runner and the Liberty characteriser. It characterises sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists. The `device`, `wire`, `reduce` and `sta` commands are not built yet, and `signoff/pending` lists them with every other unbuilt part.
+Built so far are the kit layer, the ngspice runner, the Liberty characteriser and the `device` command. The characteriser writes sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists. `device` fits Thevenin ramp drivers to five kit transistors at the three corners. The `wire`, `reduce` and `sta` commands are not built yet, and `signoff/pending` lists them with every other unbuilt part.
 
 ## Quick start
 
@@ -11,9 +11,9 @@ On a fresh machine these two commands do all the set-up. Each creates `.venv` an
 | command | what it does |
 |---|---|
 | `make library` | characterises the first cells at tt_025C_1v80 and prints where the Liberty went (`build/lib/tt_025C_1v80/otwirereduce.lib`) |
-| `make check` | the test command: unit tests, the same characterisation afresh, the mapping check and the flow tests, then `signoff run` and the pending list |
+| `make check` | the test command: unit tests, the same characterisation afresh, the mapping check and the flow tests, then `signoff run` (with the device bench at every corner) and the pending list |
 
-`.ci/run` installs any missing Debian tools and runs `make check`.
+`.ci/run` installs any missing Debian tools and runs `make check`. `make device-reports` rewrites `reports/device.md` and `reports/device-temperature.md` from fresh runs; it takes about 30 CPU minutes and is not part of CI.
 
 ## Tools
 
@@ -54,6 +54,34 @@ The grids start from the kit's seven input transitions and seven loads of each c
 
 The transients run for twice the input ramp plus 0.5 ns plus 15 static output resistances times the load. A point whose output has not settled within 1% of its rail fails the session.
 
+## Driver tables
+
+`otwirereduce device --model sky130_fd_pr__nfet_01v8_lvt --w 1 --l 0.15 --temps -40,27,125` replaces one kit transistor by a ramp source behind a Thevenin resistance Rth, per corner and temperature, over a grid of input slew and load. An nfet discharges its load from the supply as its gate rises, and a pfet charges it from 0 as its gate falls. `--all` takes the five drivers below at W = 1 µm and the least length that the kit's model bins allow, read from the model file. `--corner` takes one corner or several separated by commas, and `--temps` takes C or K (`250K`).
+
+| device | W / L (µm) | supply tt / ss / ff (V) |
+|---|---|---|
+| sky130_fd_pr__nfet_01v8_lvt | 1 / 0.15 | corner vdd |
+| sky130_fd_pr__nfet_01v8 | 1 / 0.15 | corner vdd |
+| sky130_fd_pr__pfet_01v8_hvt | 1 / 0.15 | corner vdd |
+| sky130_fd_pr__pfet_01v8_lvt | 1 / 0.35 | corner vdd |
+| sky130_fd_pr__nfet_g5v0d10v5 | 1 / 0.5 | 5.0 / 4.5 / 5.5 |
+
+At each grid point the transistor is simulated and the ramp is fitted to it. Rth is the load sensitivity of the delay, (∂t50/∂C)/ln 2, from the neighbouring loads at the same slew. The ramp's start t0 (from the input's threshold crossing) and full-swing duration Δt are then solved so that the 50% crossing and the 20-80% slew equal the transistor's exactly. A ramp behind R into C is never faster than its step response, whose slew is Rth C ln 4, so where that exceeds the transistor's slew Rth is lowered to slew/(C ln 4), Δt is 0, and the point is flagged `rth_lowered`. This is the usual case above a few fF, because the transistor's output falls almost as a constant-current ramp (284 of the 320 points of nfet_01v8_lvt at tt and 27 C in `reports/device.md`). The residuals at the 20% and 80% crossings and the I-V effective resistance (the mean of Vds/Id from vdd/2 to vdd at full gate drive) are written beside each point.
+
+The grid starts at 10, 30, 100, 300 and 1000 ps by 1, 4, 16, 64 and 256 fF. The lookup is bilinear in slew and load, as in NLDM. Each round simulates the transistor at the midpoint of every grid interval in both axes, the last interval included, and compares it with the ramp looked up there. Both intervals of a midpoint above 0.98 of the bound (5% or 2 ps, whichever is larger, on the 50% delay and on the slew) are split, for up to six rounds. Between rounds the ramp's crossings come from its closed form, and a table whose midpoints are all within the bound is written. The written CSV is then read back, each table is found by device and temperature, and its ramp is simulated in ngspice against a fresh transistor run at every midpoint. That playback gives the figures below. A device, corner and temperature that still misses after six rounds is left out of the CSV and must stand on `signoff/pending` as `miss:device:MODEL/CORNER/TEMPC` with its error.
+
+| file | contents |
+|---|---|
+| `build/device/CORNER/MODEL.driver.csv` | one row per temperature, slew and load: model, corner, vdd_v, temp_c, extrapolated, slew_ps, load_ff, rth_ohm, t0_ps, dt_ps, residual20_ps, residual80_ps, flag, reff_iv_ohm |
+| `build/device/CORNER/MODEL.iv.csv` | Id against Vgs at Vds = vdd, and against Vds at six gate voltages, per temperature (signed, so a pfet's are negative) |
+| `build/device/CORNER/summary.json` | grids, rounds, sessions, runs, CPU seconds and the worst errors |
+
+t0 is negative where the output crosses its threshold before the input does, as for slow inputs into small loads. A temperature outside the kit's -40 to 125 C is marked `extrapolated` in both files and in the reports.
+
+One ngspice session per device and round loads the models once and loops over temperature (`option temp`), slew (`alter`) and load (`foreach`). A line on stderr reports each session as it ends.
+
+`otwirereduce device --bench` is the `[[bench]]` named `device` in `signoff/otwirereduce.toml`. It runs all five devices at -40, 27 and 125 C at the corner that `signoff` gives, with `$SIGNOFF_HEADER` in place of the `.lib` line, and prints `worst_ratio` (the worst playback error as a share of its bound), `worst_delay_pct` and `worst_slew_pct` (the error at the point worst against its bound, in percent of the transistor's value, which can exceed 5% where the 2 ps floor governs) and `points`. The locked row `device_unseen_points` holds `worst_ratio` to at most 1 at every corner. The planted fault `tests/faults/lvt_for_hvt.patch` hands pfet_01v8_hvt the table of pfet_01v8_lvt in the lookup, and that row must fail on it.
+
 ## Checks of our own
 
 `signoff` judges the written Liberty (reading, logic, arcs on and off the grid, the kit median and the rebuilt sample). The project checks what signoff does not judge exactly.
@@ -67,6 +95,12 @@ The transients run for twice the input ramp plus 0.5 ns plus 15 static output re
 | Verilog specify delays equal the tables at the stated point | 0.1 ps | `tests/test_library.py` |
 | the comparator in `tests/cases/comparator4.v` maps onto the written cells only | | `tests/test_mapping.py`, `tests/test_library.py` |
 | no accuracy gate stands on `signoff/pending` | | `tests/test_pending.py` |
+| ramp fit: exact 50% crossing and slew, Rth lowered where needed, the design review's R1 point | to 1e-15 s | `tests/test_device_fit.py` |
+| error figure: 5% or 2 ps, either side of 40 ps, worst of unequal values in both orders | | `tests/test_device_accuracy.py` |
+| driver table lookup off the grid in both axes and in the last interval, and the R2 point; CSV read back | exact | `tests/test_device_table.py` |
+| ramp deck in ngspice against the closed form, nfet and pfet | 0.05 ps | `tests/test_device_flow.py` |
+| Rth at 10 ps and 256 fF against the I-V effective resistance | 0.75 to 1.33 | `tests/test_device_flow.py` |
+| bad input to `device` fails before any session, with nothing written | | `tests/test_device_cli.py` |
 
 The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C V^2 off the wrong edge. signoff only sums rise and fall energy, so it cannot see this, and the `[[fault]]` entry shows that `tests/test_characterise.py` catches it.
 
@@ -74,7 +108,7 @@ The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C
 
 | path | contents |
 |---|---|
-| `otwirereduce/` | the package: `cli.py`, `kit.py`, `spice/`, `decks/`, `liberty/`, `mapping.py`, `pending.py`, `report.py` |
+| `otwirereduce/` | the package: `cli.py`, `kit.py`, `spice/`, `decks/`, `liberty/`, `device/`, `mapping.py`, `pending.py`, `report.py` |
 | `tests/` | tests; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `lib/` | the committed Liberty sample, rebuilt and compared by signoff |
