@@ -56,11 +56,12 @@ def device_report(builds) -> str:
         f"Made by `{command}` at commit {commit()}.",
         "",
         "Each table is a ramp behind Rth, fitted at every grid point and played back in ngspice against a fresh "
-        "transistor run at the midpoint of every grid interval in both axes. Errors are the worst at those midpoints, "
-        "and the ratio is the error over 5% or 2 ps, whichever is larger. Rth is in kOhm.",
+        "transistor run at the midpoint of every grid interval in both axes. The errors are those of the midpoint "
+        "worst against its bound, and a share is the error over 5% or 2 ps, whichever is larger, so a table passes "
+        "where both shares are at most 1. Rth and Reff are in kOhm.",
         "",
-        "| device | corner | temp (C) | written | grid | rounds | Rth lowered | Rth range | Reff I-V | delay error (%) | slew error (%) | ratio |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| device | corner | temp (C) | written | grid | rounds | Rth lowered | Rth range | Reff I-V | delay error (ps) | delay share | slew error (%) | slew share |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     runs = []
     for result in builds:
@@ -70,12 +71,14 @@ def device_report(builds) -> str:
             for temp in device.temps:
                 rth = [fit.rth for fit in temp.fits.values()]
                 play = played.get((device.model, temp.temp))
-                if play is not None:
-                    figure = play.worst
-                    errors = f"{figure.delay_pct:.2f} | {figure.slew_pct:.2f} | {figure.ratio:.2f}"
-                else:
-                    figure = temp.worst
-                    errors = f"{figure.delay_pct:.2f} | {figure.slew_pct:.2f} | {figure.ratio:.2f} (round {temp.rounds}, not written)"
+                figure = play.worst if play is not None else temp.worst
+                delay, slew = figure.delay, figure.slew
+                errors = (
+                    f"{abs(delay.model_delay - delay.reference_delay) * 1e12:.2f} | {delay.delay_share:.2f} "
+                    f"| {slew.slew_pct:.2f} | {slew.slew_share:.2f}"
+                )
+                if play is None:
+                    errors += " (closed form, not written)"
                 lines.append(
                     f"| {device.model} | {device.corner} | {temp.temp:g}{' (extrapolated)' if temp.extrapolated else ''} "
                     f"| {'yes' if temp.written else 'no'} | {len(temp.slews)} x {len(temp.loads)} | {temp.rounds} "

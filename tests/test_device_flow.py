@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from otwirereduce.device.build import DeviceSpec, setups
+from otwirereduce.device.build import DeviceSpec, driver_setups
 from otwirereduce.device.characterise import DeviceError
 from otwirereduce.device.ramp import model_crossings, sensitivity_rth
 from otwirereduce.kit import get_kit
@@ -33,7 +33,7 @@ def kit():
 
 
 def setup_of(kit, model):
-    (setup,) = setups(kit, CORNER, [DeviceSpec(model, 1.0, 0.15)])
+    (setup,) = driver_setups(kit, CORNER, [DeviceSpec(model, 1.0, 0.15)])
     return setup
 
 

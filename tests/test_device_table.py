@@ -1,5 +1,4 @@
 import csv
-import math
 from dataclasses import replace
 
 import pytest

@@ -42,7 +42,7 @@ def pending_key(model: str, corner: str, temp: float) -> str:
     return f"miss:device:{model}/{corner}/{temp:g}C"
 
 
-def setups(kit: Kit, corner_name: str, specs: Sequence[DeviceSpec], models: str | None = None,
+def driver_setups(kit: Kit, corner_name: str, specs: Sequence[DeviceSpec], models: str | None = None,
            vdd: float | None = None) -> list[DriverSetup]:
     """Each device's session setup; `models` replaces the kit's .lib line, `vdd` the corner's core supply."""
     corner = kit.corner(corner_name)
@@ -58,9 +58,9 @@ def setups(kit: Kit, corner_name: str, specs: Sequence[DeviceSpec], models: str 
     return found
 
 
-def build(setups_: Sequence[DriverSetup], temps: Sequence[float], out: Path, runner: Runner, command: str,
+def build(prepared: Sequence[DriverSetup], temps: Sequence[float], out: Path, runner: Runner, command: str,
           limits: Limits = Limits(), progress: Callable[[str], None] = _progress) -> DeviceBuild:
-    corner = setups_[0].corner.name
+    corner = prepared[0].corner.name
     folder = Path(out) / corner
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -68,10 +68,10 @@ def build(setups_: Sequence[DriverSetup], temps: Sequence[float], out: Path, run
         return DriverCharacteriser(setup, temps, runner, limits, progress).characterise()
 
     with runner.executor() as pool:
-        results = list(pool.map(characterise, setups_))
+        results = list(pool.map(characterise, prepared))
 
     files, written = [], []
-    for setup, result in zip(setups_, results):
+    for setup, result in zip(prepared, results):
         files.append(write_iv(folder / f"{result.model}.iv.csv", result))
         rows = result.rows()
         if rows:

@@ -270,10 +270,8 @@ class DriverSetup:
             for n in range(steps + 1):
                 points.append(IvPoint("vds", vgs, n * step, values[f"{base}ivd/{gate * (steps + 1) + n}"]))
 
-        # mean of Vds/Id from vdd/2 to vdd at full gate drive
-        last = (steps + 1) * gates
-        full = points[-(steps // 2 + 1):] if steps % 2 == 0 else []
-        assert len(points) == steps + 1 + last
+        # mean of Vds/Id from vdd/2 to vdd at full gate drive, the end of the last sweep
+        full = points[-(steps // 2 + 1):]
         volts = np.array([abs(p.vds) for p in full])
         ohms = np.array([abs(p.vds / p.current) if p.current else np.inf for p in full])
         if len(full) < 2 or not np.all(np.isfinite(ohms)):

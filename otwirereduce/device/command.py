@@ -10,7 +10,7 @@ from pathlib import Path
 from ..kit import KitError, get_kit
 from ..pending import read_rows
 from ..spice import Runner
-from .build import DeviceSpec, build, check_written, pending_key, setups
+from .build import DeviceSpec, build, check_written, driver_setups, pending_key
 from .characterise import DeviceError
 from .temperature import parse_temperatures
 
@@ -67,7 +67,7 @@ def run_device(args) -> int:
         if corners.count(name) > 1:
             raise DeviceError(f"--corner gives {name} twice")
     specs = _specs(kit, args)
-    prepared = [setups(kit, name, specs) for name in corners]
+    prepared = [driver_setups(kit, name, specs) for name in corners]
     out = writable(Path(args.out), "--out")
     runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
     for report in (args.report, args.temperature_report):
@@ -123,7 +123,7 @@ def run_bench(args) -> int:
     folder = writable(Path(_environment("SIGNOFF_DIR")) / "device", "signoff folder")
 
     specs = [DeviceSpec(model, 1.0, kit.device(model).least_length(1.0)) for model in kit.drivers]
-    found = setups(kit, corner.name, specs, models=f'.include "{header}"', vdd=vdd)
+    found = driver_setups(kit, corner.name, specs, models=f'.include "{header}"', vdd=vdd)
     runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
     result = build(found, BENCH_TEMPS, folder, runner, "otwirereduce device --bench")
     check_written(result)
