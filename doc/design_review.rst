@@ -34,8 +34,10 @@ First design review
        at every corner. With Rth from the load sensitivity (37.4 kΩ) the R1
        point itself has a solution and is not lowered. Rth is lowered instead
        at most points above a few fF, where the transistor's slew is below
-       Rth C ln 4 (284 of 320 points for nfet_01v8_lvt at tt, 27 C, in
-       ``reports/device.md``).
+       Rth C ln 4 (297 of 336 points for nfet_01v8_lvt at tt, 27 C, and
+       11,158 of 12,477 over all 45 tables, in ``reports/device.md``). The
+       test that expects the R1 point lowered stays in as a strict xfail and
+       stands on ``signoff/pending`` as ``miss:device:r1-flagged``.
    * - R2
      - At (17.3 ps, 128 fF) a log-axis lookup in the driver table makes Δt
        25% long and the delay 258.6 ps against 230.8 ps (+12%).

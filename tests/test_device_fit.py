@@ -174,6 +174,13 @@ def test_case_r1_fits_delay_and_slew():
     assert fit.residual_first == pytest.approx(model.first - SLOW_1FF.first, abs=1e-21)
 
 
+@pytest.mark.xfail(strict=True, reason="listed on signoff/pending as miss:device:r1-flagged")
+def test_case_r1_is_flagged_with_sensitivity_rth():
+    # the issue expects the R1 point lowered; its own sensitivity Rth admits a ramp
+    rth = sensitivity_rth([1 * FF, 4 * FF], [SLOW_1FF.delay, SLOW_4FF.delay])[0]
+    assert fit_point(SHARES, SLOW_1FF, rth, 1 * FF).lowered
+
+
 def test_case_r1_high_rth_is_lowered():
     fit = fit_point(SHARES, SLOW_1FF, 80e3, 1 * FF)
     model = model_crossings(SHARES, fit.rth, 1 * FF, fit.t0, fit.dt)

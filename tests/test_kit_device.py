@@ -188,7 +188,7 @@ def test_bin_with_garbled_number_raises(fake_kit):
         kit.device(NOKIT)
 
 
-# size check by hand
+# bin edges
 
 def test_bin_edges_allow_rounding():
     box = Bin(0.15, 1.0, 0.42, 1.0)

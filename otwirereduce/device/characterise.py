@@ -181,6 +181,18 @@ class DriverSetup:
     def full(self, slew: float) -> float:
         return slew * self.full_swing
 
+    def _output(self) -> dict:
+        """Output levels and measures that the driver and ramp decks share."""
+        return dict(
+            out_from=self.out_from,
+            out_to=self.out_to,
+            vout=self.vout,
+            vlow=self.vlow,
+            vhigh=self.vhigh,
+            out_edge=self.out_edge,
+            steps=self.steps,
+        )
+
     def driver_deck(self, blocks: list[dict], title: str) -> Deck:
         required = []
         for block in blocks:
@@ -205,21 +217,15 @@ class DriverSetup:
             sign=self.sign,
             gate_from=self.gate_from,
             gate_to=self.gate_to,
-            out_from=self.out_from,
-            out_to=self.out_to,
             vin=self.vin,
-            vout=self.vout,
-            vlow=self.vlow,
-            vhigh=self.vhigh,
             in_edge=self.in_edge,
-            out_edge=self.out_edge,
             temps=blocks,
             iv_steps=self.iv_steps,
             gate_steps=self.gate_steps,
             t_start=self.t_start,
             settle=self.settle,
             settle_factor=self.settle_factor,
-            steps=self.steps,
+            **self._output(),
         )
         return Deck(name=title, text=text, required=required)
 
@@ -285,13 +291,7 @@ class DriverSetup:
             "ramp.sp",
             title=title,
             points=points,
-            out_from=self.out_from,
-            out_to=self.out_to,
-            vout=self.vout,
-            vlow=self.vlow,
-            vhigh=self.vhigh,
-            out_edge=self.out_edge,
-            steps=self.steps,
+            **self._output(),
         )
         return Deck(name=title, text=text, required=required)
 

@@ -25,7 +25,7 @@ On a fresh machine these two commands do all the set-up. Each creates `.venv` an
 | `signoff` | the project's sign-off, installed on the machine |
 | sky130A under `$PDK_ROOT` | models, cell netlists, LEF and the shipped Liberty headers |
 
-Sign-off is the `signoff` command, configured in `signoff/otwirereduce.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. The limits in `signoff/otwirereduce.limits.toml` are locked and must not be edited.
+Sign-off is the `signoff` command, configured in `signoff/otwirereduce.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. signoff reads only the rows under its own key. The project's `unbuilt:` rows (parts not built yet) and `miss:` rows (a table left out, or a test case that fails and is kept in) are for parts that signoff cannot see, so a run can end in `SIGNOFF PASS` while they stand, and no release is cut until the list is empty. The limits in `signoff/otwirereduce.limits.toml` are locked and must not be edited.
 
 The Python packages that the specification names (numpy, scipy, Jinja2, liberty-parser, matplotlib, pytest) are all served by PyPI, so nothing stands in for any of them.
 
@@ -66,7 +66,7 @@ The transients run for twice the input ramp plus 0.5 ns plus 15 static output re
 | sky130_fd_pr__pfet_01v8_lvt | 1 / 0.35 | corner vdd |
 | sky130_fd_pr__nfet_g5v0d10v5 | 1 / 0.5 | 5.0 / 4.5 / 5.5 |
 
-At each grid point the transistor is simulated and the ramp is fitted to it. Rth is the load sensitivity of the delay, (∂t50/∂C)/ln 2, from the neighbouring loads at the same slew. The ramp's start t0 (from the input's threshold crossing) and full-swing duration Δt are then solved so that the 50% crossing and the 20-80% slew equal the transistor's exactly. A ramp behind R into C is never faster than its step response, whose slew is Rth C ln 4, so where that exceeds the transistor's slew Rth is lowered to slew/(C ln 4), Δt is 0, and the point is flagged `rth_lowered`. This is the usual case above a few fF, because the transistor's output falls almost as a constant-current ramp (284 of the 320 points of nfet_01v8_lvt at tt and 27 C in `reports/device.md`). The residuals at the 20% and 80% crossings and the I-V effective resistance (the mean of Vds/Id from vdd/2 to vdd at full gate drive) are written beside each point.
+At each grid point the transistor is simulated and the ramp is fitted to it. Rth is the load sensitivity of the delay, (∂t50/∂C)/ln 2, from the neighbouring loads at the same slew. The ramp's start t0 (from the input's threshold crossing) and full-swing duration Δt are then solved so that the 50% crossing and the 20-80% slew equal the transistor's exactly. A ramp behind R into C is never faster than its step response, whose slew is Rth C ln 4, so where that exceeds the transistor's slew Rth is lowered to slew/(C ln 4), Δt is 0, and the point is flagged `rth_lowered`. This is the usual case above a few fF, because the transistor's output falls almost as a constant-current ramp (297 of the 336 points of nfet_01v8_lvt at tt and 27 C, and 11,158 of the 12,477 points of all 45 tables, in `reports/device.md`). The residuals at the 20% and 80% crossings and the I-V effective resistance (the mean of Vds/Id from vdd/2 to vdd at full gate drive) are written beside each point.
 
 The grid starts at 10, 30, 100, 300 and 1000 ps by 1, 4, 16, 64 and 256 fF. The lookup is bilinear in slew and load, as in NLDM. Each round simulates the transistor at the midpoint of every grid interval in both axes, the last interval included, and compares it with the ramp looked up there. Both intervals of a midpoint above 0.98 of the bound (5% or 2 ps, whichever is larger, on the 50% delay and on the slew) are split, for up to six rounds. Between rounds the ramp's crossings come from its closed form, and a table whose midpoints are all within the bound is written. The written CSV is then read back, each table is found by device and temperature, and its ramp is simulated in ngspice against a fresh transistor run at every midpoint. That playback gives the figures below. A device, corner and temperature that still misses after six rounds is left out of the CSV and must stand on `signoff/pending` as `miss:device:MODEL/CORNER/TEMPC` with its error.
 
