@@ -61,6 +61,21 @@ def included_files(text: str, base: Path) -> list[Path]:
     return found
 
 
+def _target(match: re.Match, base: Path) -> Path | None:
+    """The file that one include line reads, or None for a section of a library."""
+    kind, target, section = match.groups()
+    if kind.lower() == "lib" and section is None:
+        # ".lib NAME" opens a section inside a library file
+        return None
+    path = Path(target.strip("\"'"))
+    if not path.is_absolute():
+        path = Path(base) / path
+    path = path.resolve()
+    if not path.is_file():
+        raise FileNotFoundError(f"included file not found: {path}")
+    return path
+
+
 def keyed_text(text: str, base: Path, digest) -> str:
     """The deck with each top-level include target replaced by digest(path) of its file.
 
@@ -69,15 +84,10 @@ def keyed_text(text: str, base: Path, digest) -> str:
     """
 
     def replace(match: re.Match) -> str:
-        kind, target, section = match.groups()
-        if kind.lower() == "lib" and section is None:
+        path = _target(match, base)
+        if path is None:
             return match.group(0)
-        path = Path(target.strip("\"'"))
-        if not path.is_absolute():
-            path = Path(base) / path
-        path = path.resolve()
-        if not path.is_file():
-            raise FileNotFoundError(f"included file not found: {path}")
+        kind, _, section = match.groups()
         return f".{kind} {digest(path)}" + (f" {section}" if section else "")
 
     return _INCLUDE.sub(replace, text)
@@ -85,18 +95,9 @@ def keyed_text(text: str, base: Path, digest) -> str:
 
 def _collect(text: str, base: Path, found: list[Path], seen: set[Path]) -> None:
     for match in _INCLUDE.finditer(text):
-        kind, target, section = match.groups()
-        if kind.lower() == "lib" and section is None:
-            # ".lib NAME" opens a section inside a library file
+        path = _target(match, base)
+        if path is None or path in seen:
             continue
-        path = Path(target.strip("\"'"))
-        if not path.is_absolute():
-            path = base / path
-        path = path.resolve()
-        if path in seen:
-            continue
-        if not path.is_file():
-            raise FileNotFoundError(f"included file not found: {path}")
         seen.add(path)
         found.append(path)
         _collect(path.read_text(errors="replace"), path.parent, found, seen)
