@@ -259,7 +259,7 @@ class Kit:
 
     name = ""
     drivers: tuple[str, ...] = ()
-    temperature_range = (-40.0, 125.0)
+    temperature_range: tuple[float, float]
 
     def corners(self) -> dict[str, Corner]:
         raise NotImplementedError

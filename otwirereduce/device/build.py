@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import csv
 import json
 from collections.abc import Callable, Sequence
 from dataclasses import dataclass, field
@@ -12,7 +11,7 @@ from ..kit import Kit, KitError
 from ..spice import Runner
 from .accuracy import Worst, worst
 from .characterise import DeviceError, DeviceResult, DriverCharacteriser, DriverSetup, Limits, _progress, playback
-from .table import IV_COLUMNS, DriverTables, write_rows
+from .table import DriverTables, write_iv, write_rows
 
 
 @dataclass(frozen=True)
@@ -72,7 +71,8 @@ def build(prepared: Sequence[DriverSetup], temps: Sequence[float], out: Path, ru
 
     files, written = [], []
     for setup, result in zip(prepared, results):
-        files.append(write_iv(folder / f"{result.model}.iv.csv", result))
+        iv = [(temp.temp, temp.extrapolated, temp.iv) for temp in result.temps]
+        files.append(write_iv(folder / f"{result.model}.iv.csv", result.model, result.corner, result.supply, iv))
         rows = result.rows()
         if rows:
             files.append(write_rows(folder / f"{result.model}.driver.csv", rows))
@@ -91,19 +91,6 @@ def build(prepared: Sequence[DriverSetup], temps: Sequence[float], out: Path, ru
     result = DeviceBuild(corner, command, results, playbacks, files)
     (folder / "summary.json").write_text(json.dumps(summary(result), indent=1) + "\n")
     return result
-
-
-def write_iv(path: Path, result: DeviceResult) -> Path:
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(IV_COLUMNS)
-        for temp in result.temps:
-            for point in temp.iv:
-                writer.writerow(
-                    [result.model, result.corner, repr(result.supply), repr(temp.temp), "yes" if temp.extrapolated else "no",
-                     point.sweep, repr(point.vgs), repr(point.vds), repr(point.current)]
-                )
-    return path
 
 
 def summary(result: DeviceBuild) -> dict:

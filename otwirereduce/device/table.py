@@ -138,6 +138,21 @@ def write_rows(path: Path, rows: Iterable[Row]) -> Path:
     return path
 
 
+def write_iv(path: Path, model: str, corner: str, vdd: float, temps: Iterable[tuple[float, bool, Iterable]]) -> Path:
+    """I-V points (sweep, vgs, vds, current) of one device, for each (temperature, extrapolated, points)."""
+    path = Path(path)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(IV_COLUMNS)
+        for temp, extrapolated, points in temps:
+            for point in points:
+                writer.writerow(
+                    [model, corner, _format(vdd), _format(temp), "yes" if extrapolated else "no",
+                     point.sweep, _format(point.vgs), _format(point.vds), _format(point.current)]
+                )
+    return path
+
+
 def _number(path: Path, line: int, name: str, text: str) -> float:
     try:
         value = float(text)
