@@ -6,12 +6,12 @@ BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
 CELLS := inv_2,buf_8,nand2_1
 BUILT := build/lib/$(CORNER)
-DEVICE_CORNERS := tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95
+CORNERS := tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95
 
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: library check unit flow signoff sample device-reports clean
+.PHONY: library check unit flow signoff sample device-reports wire-reports clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -49,9 +49,14 @@ sample:
 
 # Driver tables of the five devices at every corner, and over 250 to 450 K, with their reports
 device-reports: $(VENV)/.installed
-	$(BIN)/otwirereduce device --all --corner $(DEVICE_CORNERS) --out build/device --report reports/device.md
+	$(BIN)/otwirereduce device --all --corner $(CORNERS) --out build/device --report reports/device.md
 	$(BIN)/otwirereduce device --all --temps 250K,300K,350K,400K,450K --out build/device-temperature \
 		--temperature-report reports/device-temperature.md
+
+# Wire fits and default ladders of every metal at every corner, and over 250 to 450 K, with their reports
+wire-reports: $(VENV)/.installed
+	$(BIN)/otwirereduce wire --report reports/wire.md --corner $(CORNERS) --out build/wire-report
+	$(BIN)/otwirereduce wire --temperature-report reports/wire-temperature.md --out build/wire-temperature
 
 clean:
 	rm -rf out build

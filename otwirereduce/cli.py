@@ -14,7 +14,9 @@ from .liberty.build import FIRST_CELLS, NothingWritten
 from .liberty.characterise import CharacterisationError
 from .mapping import MappingError
 from .pending import PendingError
+from .spef import SpefError
 from .spice import SimulationError
+from .wire.geometry import WireError
 
 
 def _cells(text: str) -> list[str]:
@@ -53,6 +55,16 @@ def device(args) -> int:
     return run_device(args)
 
 
+def wire(args) -> int:
+    from .wire.command import run_bench, run_reports, run_wire
+
+    if args.bench:
+        return run_bench(args)
+    if args.report or args.temperature_report:
+        return run_reports(args)
+    return run_wire(args)
+
+
 def mapping(args) -> int:
     from .mapping import map_design
 
@@ -64,12 +76,19 @@ def mapping(args) -> int:
 
 
 def _join_negative(argv: list[str]) -> list[str]:
-    # argparse takes "-40,27,125" for an option, so the value is joined to its flag
-    joined = list(argv)
-    for index, word in enumerate(joined[:-1]):
-        if word == "--temps" and joined[index + 1].startswith("-"):
-            joined[index : index + 2] = [f"--temps={joined[index + 1]}"]
-            break
+    # argparse takes "-40,27,125" or "-5u" for an option, so the value is joined to its flag
+    joined, words = [], iter(argv)
+    for word in words:
+        if word in ("--temps", "--temp", "--length", "--width", "--spacing"):
+            value = next(words, None)
+            if value is not None and value.startswith("-"):
+                joined.append(f"{word}={value}")
+                continue
+            joined.append(word)
+            if value is not None:
+                joined.append(value)
+            continue
+        joined.append(word)
     return joined
 
 
@@ -101,6 +120,23 @@ def main(argv: list[str] | None = None) -> int:
     dev.add_argument("--bench", action="store_true", help="signoff's bench: every driver at the corner signoff gives")
     dev.set_defaults(handler=device)
 
+    line = commands.add_parser("wire", help="R, C and the default ladder of one wire, written as SPICE, SPEF and CSV")
+    line.add_argument("--layer", help="routing metal, met1 to met5")
+    line.add_argument("--width", help="drawn width in um, or with an SI prefix (140n)")
+    line.add_argument("--length", help="length in um, or with an SI prefix (800u, 3.2mm)")
+    line.add_argument("--temp", help="temperature in C, or in K with a K suffix (default: the corner's)")
+    line.add_argument("--section", default="pi", help="section of the ladder: pi, t or l (default: pi)")
+    line.add_argument("--segments", type=int, help="sections of the ladder (default: the least within 0.5%% of the 100-segment line)")
+    line.add_argument("--spacing", help="spacing to neighbours in um, or with an SI prefix (default: none)")
+    line.add_argument("--corner", help="corner of the driver's models; the layer report takes several separated by commas (default: tt_025C_1v80, and all three for the layer report)")
+    line.add_argument("--out", default="build/wire", help="folder for the .sp, .spef and .csv (default: build/wire)")
+    line.add_argument("--run-folder", default="out", help="folder for ngspice runs and the cache (default: out)")
+    line.add_argument("--report", help="write the layer report here: every metal at every --corner")
+    line.add_argument("--temperature-report", help="write the temperature report here, and its plot beside it")
+    line.add_argument("--temps", help="temperatures of the temperature report (default: 250K,300K,350K,400K,450K)")
+    line.add_argument("--bench", action="store_true", help="signoff's bench: every metal at the corner signoff gives")
+    line.set_defaults(handler=wire)
+
     mapped = commands.add_parser("map", help="map a design to a written library with Yosys")
     mapped.add_argument("--lib", required=True)
     mapped.add_argument("--design", required=True)
@@ -114,7 +150,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return args.handler(args)
     except (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten, DeviceError, TableError,
-            PendingError) as error:
+            PendingError, WireError, SpefError) as error:
         print(f"otwirereduce: {error}", file=sys.stderr)
         return 2
 

@@ -15,6 +15,10 @@ class KitError(Exception):
     pass
 
 
+# Vacuum permittivity (F/m)
+EPSILON_0 = 8.8541878128e-12
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -106,6 +110,25 @@ class DeviceModel:
                 f"{self.name}: W = {w:g} um, L = {l:g} um lies in no model bin "
                 f"(W {wmin:g} to {wmax:g} um, L {lmin:g} to {lmax:g} um)"
             )
+
+
+@dataclass(frozen=True)
+class MetalLayer:
+    """One routing metal: Magic's geometry and capacitance, and the kit's resistor model."""
+
+    name: str
+    resistor: str
+    height: float
+    thickness: float
+    area_cap: float
+    min_width: float
+    magic_sheet: float
+    sources: dict[str, str] = field(default_factory=dict)
+
+    @property
+    def eps_r(self) -> float:
+        """Effective dielectric constant of a plate at the layer's height over the substrate."""
+        return self.area_cap * self.height / (EPSILON_0 * 1e-6)
 
 
 @dataclass(frozen=True)
@@ -254,6 +277,42 @@ def _unit_waveform(path, name, transitions, voltages, rows) -> DriverWaveform:
     return DriverWaveform(name=name, voltages=tuple(voltages), times=tuple(unit))
 
 
+def _tech_sections(path: Path) -> dict[str, list[tuple[int, str]]]:
+    """Lines of each top-level section of a Magic tech file, comments dropped, with their numbers."""
+    if not path.is_file():
+        raise KitError(f"{path}: Magic tech file not found")
+    sections: dict[str, list[tuple[int, str]]] = {}
+    current = None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        stripped = line.split("#", 1)[0].strip()
+        if not stripped:
+            continue
+        if current is None:
+            current = sections.setdefault(stripped.split()[0], [])
+        elif stripped == "end" and not line[0].isspace():
+            current = None
+        else:
+            current.append((number, stripped))
+    return sections
+
+
+def _tech_number(path: Path, number: int, text: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"{path}:{number}: {text!r} is not a number") from None
+
+
+def _expand(types: str, aliases: dict[str, str]) -> set[str]:
+    found = set()
+    for name in types.split(","):
+        if name in aliases:
+            found |= _expand(aliases[name], aliases)
+        else:
+            found.add(name)
+    return found
+
+
 class Kit:
     """One process kit. Subclasses hold the paths and names of one kit."""
 
@@ -300,6 +359,20 @@ class Sky130A(Kit):
     # Range over which the kit's models are characterised
     temperature_range = (-40.0, 125.0)
 
+    # Routing metals: Magic type and resistor model
+    _metals = {
+        "met1": ("allm1", "sky130_fd_pr__res_generic_m1"),
+        "met2": ("allm2", "sky130_fd_pr__res_generic_m2"),
+        "met3": ("allm3", "sky130_fd_pr__res_generic_m3"),
+        "met4": ("allm4", "sky130_fd_pr__res_generic_m4"),
+        "met5": ("allm5", "sky130_fd_pr__res_generic_m5"),
+    }
+    metals = tuple(_metals)
+
+    # Cells that drive and receive a wire
+    wire_driver = "sky130_fd_sc_hd__buf_8"
+    wire_receiver = "sky130_fd_sc_hd__inv_2"
+
     def __init__(self, pdk_root: Path | None = None):
         root = pdk_root or os.environ.get("PDK_ROOT")
         if not root:
@@ -323,6 +396,116 @@ class Sky130A(Kit):
     @property
     def device_models(self) -> Path:
         return self.root / "libs.tech/combined/continuous/models_fet.spice"
+
+    @property
+    def magic_tech(self) -> Path:
+        return self.root / f"libs.tech/magic/{self.name}.tech"
+
+    @cached_property
+    def _tech(self) -> dict[str, list[tuple[int, str]]]:
+        return _tech_sections(self.magic_tech)
+
+    def metal(self, name: str) -> MetalLayer:
+        """Geometry, capacitance to substrate and minimum width of a routing metal, from the Magic tech file."""
+        if name not in self._metals:
+            raise KitError(f"kit {self.name} has no routing layer {name!r}; it has {', '.join(self.metals)}")
+        magic_type, resistor = self._metals[name]
+        path = self.magic_tech
+        sections = self._tech
+        for section in ("aliases", "extract", "drc", "cifoutput"):
+            if section not in sections:
+                raise KitError(f"{path}: no {section} section")
+        aliases = {}
+        for _, line in sections["aliases"]:
+            words = line.split()
+            if len(words) == 2:
+                aliases[words[0]] = words[1]
+        wanted = _expand(magic_type, aliases)
+
+        def where(number: int) -> str:
+            return f"{path}:{number}"
+
+        # extract style: the first style, its default variant
+        facts: dict[str, tuple[int, list[str]]] = {}
+        units = None
+        styles = 0
+        variants_hold = True
+        for number, line in sections["extract"]:
+            words = line.split()
+            if words[0] == "style":
+                styles += 1
+                variants_hold = True
+                if styles > 1:
+                    break
+                continue
+            if words[0] == "variants":
+                variants_hold = words[1] == "*" or "()" in words[1].split(",")
+                continue
+            if not variants_hold:
+                continue
+            if words[0] == "units":
+                units = words[1:]
+                continue
+            if words[0] == "resist" and len(words) == 3:
+                types, key = words[1].split("/")[0].strip("()"), "magic_sheet"
+            elif words[0] in ("height", "defaultareacap") and len(words) == 4:
+                types, key = words[1], "height" if words[0] == "height" else "area_cap"
+            else:
+                continue
+            if _expand(types, aliases) != wanted:
+                continue
+            if key in facts:
+                raise KitError(f"{where(number)}: a second {words[0]} line for {magic_type}")
+            facts[key] = (number, words)
+        if units != ["microns"]:
+            raise KitError(f"{path}: the extract style does not give its units in microns")
+        for key, keyword in (("height", "height"), ("area_cap", "defaultareacap"), ("magic_sheet", "resist")):
+            if key not in facts:
+                raise KitError(f"{path}: no {keyword} line for {magic_type} ({name})")
+        height_line, words = facts["height"]
+        height, thickness = (_tech_number(path, height_line, word) for word in words[2:4])
+        area_line, words = facts["area_cap"]
+        area_cap = _tech_number(path, area_line, words[3]) * 1e-18
+        sheet_line, words = facts["magic_sheet"]
+        magic_sheet = _tech_number(path, sheet_line, words[2]) * 1e-3
+
+        # DRC distances are in lambda over the drc scalefactor; lambda is the CIF scalefactor in nm
+        lambda_nm = next((float(line.split()[1]) for _, line in sections["cifoutput"]
+                          if line.startswith("scalefactor") and line.endswith("nanometers")), None)
+        drc_scale = next((float(line.split()[1]) for _, line in sections["drc"] if line.startswith("scalefactor")), None)
+        if lambda_nm is None or drc_scale is None:
+            raise KitError(f"{path}: no scalefactor in the cifoutput or drc section")
+        width_line = None
+        for number, line in sections["drc"]:
+            words = line.split()
+            if words[0] == "width" and len(words) >= 3 and wanted <= _expand(words[1], aliases):
+                width_line = number
+                min_width = round(_tech_number(path, number, words[2]) * lambda_nm / drc_scale * 1e-3, 9)
+                break
+        if width_line is None:
+            raise KitError(f"{path}: no width rule for {magic_type} ({name})")
+
+        for label, value in (("height", height), ("thickness", thickness), ("defaultareacap", area_cap),
+                             ("width", min_width), ("resist", magic_sheet)):
+            if not value > 0.0:
+                raise KitError(f"{path}: {label} of {magic_type} is {value:g}, not positive")
+        return MetalLayer(
+            name=name,
+            resistor=resistor,
+            height=height,
+            thickness=thickness,
+            area_cap=area_cap,
+            min_width=min_width,
+            magic_sheet=magic_sheet,
+            sources={
+                "height": where(height_line),
+                "thickness": where(height_line),
+                "eps_r": f"{where(area_line)} and {where(height_line)}",
+                "min_width": where(width_line),
+                "magic_sheet": where(sheet_line),
+                "resistor": f"{self.model_library} ({resistor})",
+            },
+        )
 
     def liberty(self, corner: str) -> Path:
         return self.root / f"libs.ref/{self.library}/lib/{self.library}__{corner}.lib"

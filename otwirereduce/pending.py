@@ -21,8 +21,8 @@ class Row:
 
 _KEY = re.compile(r"[A-Za-z0-9_:/.*!&-]+")
 
-# signoff checks that judge accuracy
-_GATE_CHECKS = ("arcs", "reference")
+# signoff checks that judge accuracy; every spec row here is a bench's accuracy bound
+_GATE_CHECKS = ("arcs", "reference", "spec")
 
 # Words naming the project's own gates
 _GATE_WORDS = ("median", "unseen", "timed-path", "timed_path", "whole-path", "path-bound", "off-grid", "playback", "gate")

@@ -38,6 +38,8 @@ GATES = [
     "otwirereduce:reference:tt_025C_1v80/sky130_fd_sc_hd__inv_2",
     "otwirereduce:*:sky130_fd_sc_hd__inv_2",
     "otwirereduce:arc*",
+    "otwirereduce:spec:wire_ladder",
+    "otwirereduce:spec",
     "unbuilt:liberty:median",
     "unbuilt:liberty:extracted-median",
     "unbuilt:reduce:unseen",

@@ -1,0 +1,115 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from otwirereduce.kit import KitError, Sky130A
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+TECH = Path("libs.tech/magic/sky130A.tech")
+
+HEIGHT_M2 = r"\s*height\s+allm2\s"
+AREA_CAP_M2 = r"\s*defaultareacap\s+allm2\s+metal2\s"
+
+
+def mirror(source: Path, target: Path, own: str) -> Path:
+    """Link every entry of source into target but own, whose path is returned for the caller to fill."""
+    target.mkdir(parents=True)
+    for entry in source.iterdir():
+        if entry.name != own:
+            (target / entry.name).symlink_to(entry)
+    return target / own
+
+
+def fake_root(tmp_path: Path, pattern: str) -> tuple[Path, int]:
+    """A kit root like the real one whose tech file lacks the first line matching pattern.
+
+    Returns the root and how many lines of the real tech file match.
+    """
+    real = PDK_ROOT / "sky130A"
+    root = tmp_path / "pdk"
+    tech = mirror(real, root / "sky130A", TECH.parts[0])
+    tech = mirror(real / TECH.parts[0], tech, TECH.parts[1])
+    tech = mirror(real / TECH.parent, tech, TECH.name)
+    lines = (real / TECH).read_text().splitlines(keepends=True)
+    matches = [index for index, line in enumerate(lines) if re.match(pattern, line)]
+    assert matches, f"no line of {real / TECH} matches {pattern}"
+    del lines[matches[0]]
+    tech.write_text("".join(lines))
+    return root, len(matches)
+
+
+@pytest.fixture(scope="module")
+def sky130():
+    return Sky130A(PDK_ROOT)
+
+
+# routing metals
+
+@pytest.mark.parametrize(
+    "name, height, min_width",
+    [
+        ("met1", 1.3761, 0.14),
+        ("met2", 2.0061, 0.14),
+        ("met3", 2.7861, 0.3),
+        ("met4", 4.0211, 0.3),
+        ("met5", 5.3711, 1.6),
+    ],
+)
+def test_metal_from_tech_file(sky130, name, height, min_width):
+    metal = sky130.metal(name)
+    assert metal.name == name
+    assert metal.height == pytest.approx(height, rel=1e-12)
+    assert metal.min_width == pytest.approx(min_width, rel=1e-12)
+    assert metal.thickness > 0.0
+    assert metal.area_cap > 0.0
+    assert metal.magic_sheet > 0.0
+    assert metal.eps_r > 1.0
+
+
+def test_metals_stack_upwards(sky130):
+    heights = [sky130.metal(name).height for name in Sky130A.metals]
+    assert heights == sorted(heights)
+    assert len(set(heights)) == len(heights)
+
+
+@pytest.mark.parametrize("name", ["met6", "poly", "nokit", "MET1", "met"])
+def test_metal_the_kit_lacks_raises(sky130, name):
+    with pytest.raises(KitError, match=re.escape(repr(name))):
+        sky130.metal(name)
+
+
+# tech file with a line taken out
+
+def test_tech_without_height_line(tmp_path):
+    root, matched = fake_root(tmp_path, HEIGHT_M2)
+    assert matched == 1
+    kit = Sky130A(pdk_root=root)
+    with pytest.raises(KitError) as caught:
+        kit.metal("met2")
+    assert str(caught.value).startswith(f"{kit.magic_tech}: ")
+    message = str(caught.value).removeprefix(f"{kit.magic_tech}: ")
+    assert "height" in message and "allm2" in message
+    assert kit.metal("met1").height == pytest.approx(1.3761, rel=1e-12)
+
+
+def test_tech_without_area_cap_line(tmp_path):
+    # The other two lines belong to other extract variants; they must not stand in for the default's.
+    root, matched = fake_root(tmp_path, AREA_CAP_M2)
+    assert matched == 3
+    kit = Sky130A(pdk_root=root)
+    with pytest.raises(KitError) as caught:
+        kit.metal("met2")
+    assert str(caught.value).startswith(f"{kit.magic_tech}: ")
+    message = str(caught.value).removeprefix(f"{kit.magic_tech}: ")
+    assert "defaultareacap" in message and "allm2" in message
+    assert kit.metal("met1").area_cap == pytest.approx(25.78e-18, rel=1e-12)
+
+
+def test_fake_root_keeps_the_rest_of_the_kit(tmp_path):
+    root, _ = fake_root(tmp_path, HEIGHT_M2)
+    kit = Sky130A(pdk_root=root)
+    assert kit.magic_tech.is_file() and not kit.magic_tech.is_symlink()
+    assert kit.model_library.is_file()
+    assert kit.corner("tt_025C_1v80").section == "tt"

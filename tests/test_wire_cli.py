@@ -1,0 +1,233 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from otwirereduce.cli import main
+from otwirereduce.spice import Runner
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+TECH = Path("libs.tech/magic/sky130A.tech")
+CORNER = "tt_025C_1v80"
+STARTED = "the command started an ngspice session"
+GOOD = ["--layer", "met2", "--width", "1", "--length", "800u"]
+
+
+class Refused:
+    def __init__(self, *args, **kwargs):
+        raise AssertionError(STARTED)
+
+
+def refused_run(self, *args, **kwargs):
+    raise AssertionError(STARTED)
+
+
+@pytest.fixture(autouse=True)
+def no_simulation(monkeypatch, tmp_path):
+    # A fake ngspice first on PATH leaves a mark if anything gets past the Runner guard.
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\ntouch {tmp_path / 'ngspice-started'}\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ.get('PATH', '')}")
+    monkeypatch.setenv("PDK_ROOT", str(PDK_ROOT))
+    monkeypatch.setattr("otwirereduce.wire.command.Runner", Refused)
+    monkeypatch.setattr(Runner, "run", refused_run)
+    yield
+    assert not (tmp_path / "ngspice-started").exists(), STARTED
+
+
+@pytest.fixture
+def out(tmp_path):
+    return tmp_path / "out"
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    return tmp_path / "run"
+
+
+@pytest.fixture
+def folders(out, run_folder):
+    return ["--out", str(out), "--run-folder", str(run_folder)]
+
+
+def run(capsys, words):
+    try:
+        code = main(words)
+    except SystemExit as stop:
+        code = stop.code
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def refused(capsys, words, named, *folders):
+    """Exit 2, one line on stderr naming the input, nothing on stdout, no folder made."""
+    code, stdout, stderr = run(capsys, words)
+    assert code == 2, stderr
+    assert stdout == ""
+    assert "Traceback" not in stderr
+    lines = stderr.splitlines()
+    assert len(lines) == 1, stderr
+    assert lines[0].startswith("otwirereduce: ")
+    assert named in lines[0]
+    for folder in folders:
+        assert not folder.exists(), folder
+    return lines[0]
+
+
+def accepted(words):
+    """The arguments pass every check and reach the ngspice runner."""
+    with pytest.raises(AssertionError, match=STARTED):
+        main(words)
+
+
+def mirror(source: Path, target: Path, own: str) -> Path:
+    """Link every entry of source into target but own, whose path is returned for the caller to fill."""
+    target.mkdir(parents=True)
+    for entry in source.iterdir():
+        if entry.name != own:
+            (target / entry.name).symlink_to(entry)
+    return target / own
+
+
+def fake_root(tmp_path: Path, pattern: str) -> Path:
+    """A kit root like the real one whose tech file lacks the one line matching pattern."""
+    real = PDK_ROOT / "sky130A"
+    root = tmp_path / "pdk"
+    tech = mirror(real, root / "sky130A", TECH.parts[0])
+    tech = mirror(real / TECH.parts[0], tech, TECH.parts[1])
+    tech = mirror(real / TECH.parent, tech, TECH.name)
+    lines = (real / TECH).read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not re.match(pattern, line)]
+    assert len(lines) - len(kept) == 1
+    tech.write_text("".join(kept))
+    return root
+
+
+def test_good_wire_is_accepted(folders):
+    accepted(["wire", *GOOD, *folders])
+
+
+# layer and width
+
+def test_layer_the_kit_lacks_fails(capsys, folders, out, run_folder):
+    words = ["wire", "--layer", "met9", "--width", "1", "--length", "800u", *folders]
+    refused(capsys, words, "'met9'", out, run_folder)
+
+
+@pytest.mark.parametrize("width", ["0.2", "0.2999"])
+def test_width_below_layer_minimum_fails(capsys, folders, out, run_folder, width):
+    words = ["wire", "--layer", "met3", "--width", width, "--length", "800u", *folders]
+    line = refused(capsys, words, f"width {width} um", out, run_folder)
+    assert "met3" in line and "minimum 0.3 um" in line
+
+
+@pytest.mark.parametrize("width", ["0.3", "300n"])
+def test_width_at_layer_minimum_is_accepted(folders, width):
+    accepted(["wire", "--layer", "met3", "--width", width, "--length", "800u", *folders])
+
+
+@pytest.mark.parametrize("width", ["0", "1x", "abc"])
+def test_bad_width_fails(capsys, folders, out, run_folder, width):
+    words = ["wire", "--layer", "met2", "--width", width, "--length", "800u", *folders]
+    refused(capsys, words, f"--width {width!r}", out, run_folder)
+
+
+# length
+
+@pytest.mark.parametrize("length", ["0", "0u", "800x", "nan"])
+def test_bad_length_fails(capsys, folders, out, run_folder, length):
+    words = ["wire", "--layer", "met2", "--width", "1", "--length", length, *folders]
+    refused(capsys, words, f"--length {length!r}", out, run_folder)
+
+
+def test_negative_length_joined_to_flag_fails(capsys, folders, out, run_folder):
+    words = ["wire", "--layer", "met2", "--width", "1", "--length=-5u", *folders]
+    refused(capsys, words, "--length '-5u'", out, run_folder)
+
+
+def test_negative_length_fails(capsys, folders, out, run_folder):
+    words = ["wire", "--layer", "met2", "--width", "1", "--length", "-5u", *folders]
+    refused(capsys, words, "--length '-5u'", out, run_folder)
+
+
+# temperature
+
+def test_garbled_temperature_fails(capsys, folders, out, run_folder):
+    refused(capsys, ["wire", *GOOD, "--temp", "12x5", *folders], "'12x5'", out, run_folder)
+
+
+@pytest.mark.parametrize("temp", ["-40", "-40C"])
+def test_negative_temperature_is_a_value(capsys, folders, out, run_folder, temp):
+    # the bad layer stops the command, so only the parse of the temperature is tried
+    words = ["wire", "--layer", "met9", "--width", "1", "--length", "800u", "--temp", temp, *folders]
+    refused(capsys, words, "'met9'", out, run_folder)
+
+
+@pytest.mark.parametrize("temp", ["-40", "-40C"])
+def test_negative_temperature_is_accepted(folders, temp):
+    accepted(["wire", *GOOD, "--temp", temp, *folders])
+
+
+# ladder options
+
+@pytest.mark.parametrize("segments", ["0", "-2"])
+def test_segments_below_one_fail(capsys, folders, out, run_folder, segments):
+    refused(capsys, ["wire", *GOOD, "--segments", segments, *folders], f"--segments {segments}", out, run_folder)
+
+
+def test_one_segment_is_accepted(folders):
+    accepted(["wire", *GOOD, "--segments", "1", *folders])
+
+
+def test_unknown_section_fails(capsys, folders, out, run_folder):
+    refused(capsys, ["wire", *GOOD, "--section", "q", *folders], "--section 'q'", out, run_folder)
+
+
+# kit
+
+def test_tech_file_without_height_line_fails(capsys, monkeypatch, tmp_path, folders, out, run_folder):
+    root = fake_root(tmp_path, r"\s*height\s+allm2\s")
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    line = refused(capsys, ["wire", *GOOD, *folders], "allm2", out, run_folder)
+    prefix = f"otwirereduce: {root / 'sky130A' / TECH}: "
+    assert line.startswith(prefix)
+    message = line.removeprefix(prefix)
+    assert "height" in message and "allm2" in message
+
+
+def test_tech_file_without_height_line_keeps_met1(monkeypatch, tmp_path, folders):
+    monkeypatch.setenv("PDK_ROOT", str(fake_root(tmp_path, r"\s*height\s+allm2\s")))
+    accepted(["wire", "--layer", "met1", "--width", "1", "--length", "800u", *folders])
+
+
+# signoff bench
+
+@pytest.fixture
+def no_signoff(monkeypatch):
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
+
+
+def test_bench_without_signoff_settings_fails(capsys, no_signoff, run_folder):
+    refused(capsys, ["wire", "--bench", "--run-folder", str(run_folder)], "SIGNOFF_CORNER", run_folder)
+
+
+def test_bench_with_layer_is_refused(capsys, monkeypatch, tmp_path, run_folder):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    signoff = tmp_path / "signoff"
+    for name, value in {
+        "SIGNOFF_CORNER": CORNER,
+        "SIGNOFF_PROCESS": "tt",
+        "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_TEMP": "27",
+        "SIGNOFF_HEADER": str(header),
+        "SIGNOFF_DIR": str(signoff),
+    }.items():
+        monkeypatch.setenv(name, value)
+    words = ["wire", "--bench", "--layer", "met2", "--run-folder", str(run_folder)]
+    refused(capsys, words, "--bench", run_folder, signoff)

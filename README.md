@@ -2,7 +2,7 @@
 
 otwirereduce turns a sky130 wire and the cell or transistor driving it into reduced models that ngspice and OpenSTA both read, and reports point by point how much accuracy each reduction gives up. The method is the per-unit-length line of the chapter on interconnect challenges for nanoelectronics (Section 23.2.2), with lumped sections and N-segment ladders standing in for the distributed line.
 
-Built so far are the kit layer, the ngspice runner, the Liberty characteriser and the `device` command. The characteriser writes sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists. `device` fits Thevenin ramp drivers to five kit transistors at the three corners. The `wire`, `reduce` and `sta` commands are not built yet, and `signoff/pending` lists them with every other unbuilt part.
+Built so far are the kit layer, the ngspice runner, the Liberty characteriser and the `device` and `wire` commands. The characteriser writes sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists. `device` fits Thevenin ramp drivers to five kit transistors at the three corners. `wire` gives R, C and the default ladder of a met1 to met5 wire. The `reduce` and `sta` commands are not built yet, and `signoff/pending` lists them with every other unbuilt part.
 
 ## Quick start
 
@@ -11,9 +11,9 @@ On a fresh machine these two commands do all the set-up. Each creates `.venv` an
 | command | what it does |
 |---|---|
 | `make library` | characterises the first cells at tt_025C_1v80 and prints where the Liberty went (`build/lib/tt_025C_1v80/otwirereduce.lib`) |
-| `make check` | the test command: unit tests, the same characterisation afresh, the mapping check and the flow tests, then `signoff run` (with the device bench at every corner) and the pending list |
+| `make check` | the test command: unit tests, the same characterisation afresh, the mapping check and the flow tests, then `signoff run` (with the device and wire benches at every corner) and the pending list |
 
-`.ci/run` installs any missing Debian tools and runs `make check`. `make device-reports` rewrites `reports/device.md` and `reports/device-temperature.md` from fresh runs; it takes about 30 CPU minutes and is not part of CI.
+`.ci/run` installs any missing Debian tools and runs `make check`. `make device-reports` rewrites `reports/device.md` and `reports/device-temperature.md` from fresh runs, and `make wire-reports` rewrites `reports/wire.md` and `reports/wire-temperature.md`. Neither is part of CI.
 
 ## Tools
 
@@ -21,7 +21,7 @@ On a fresh machine these two commands do all the set-up. Each creates `.venv` an
 |---|---|
 | ngspice 45 | every simulation |
 | Yosys | the mapping check, and signoff's Liberty read |
-| OpenSTA (`sta`) | signoff's Liberty read |
+| OpenSTA (`sta`) | signoff's Liberty read, and the read of the SPEF that `wire` writes |
 | `signoff` | the project's sign-off, installed on the machine |
 | sky130A under `$PDK_ROOT` | models, cell netlists, LEF and the shipped Liberty headers |
 
@@ -82,6 +82,34 @@ One ngspice session per device and round loads the models once and loops over te
 
 `otwirereduce device --bench` is the `[[bench]]` named `device` in `signoff/otwirereduce.toml`. It runs all five devices at -40, 27 and 125 C at the corner that `signoff` gives, with `$SIGNOFF_HEADER` in place of the `.lib` line, and prints `worst_ratio` (the worst playback error as a share of its bound), `worst_delay_pct` and `worst_slew_pct` (the error at the point worst against its bound, in percent of the transistor's value, which can exceed 5% where the 2 ps floor governs) and `points`. The locked row `device_unseen_points` holds `worst_ratio` to at most 1 at every corner. The planted fault `tests/faults/lvt_for_hvt.patch` hands pfet_01v8_hvt the table of pfet_01v8_lvt in the lookup, and that row must fail on it.
 
+## Wires
+
+`otwirereduce wire --layer met2 --width 0.14 --length 800u --temp 125` prints R, C, their values per µm, the sheet resistance at that temperature, the metal's height and thickness and its dielectric constant, each with where it came from, and the section and N of the default ladder. It writes the ladder as a SPICE `.subckt` (ports `near` and `far`), the net as a SPEF D_NET and a one-row CSV summary under `--out` (default `build/wire`). Lengths, widths and `--spacing` take SI prefixes (`800u`, `3.2mm`, `140n`), and a bare number is in µm. `--temp` takes C or K and defaults to the corner's temperature. `--corner` picks the models that the driver runs on.
+
+| figure | how it is found |
+|---|---|
+| R | Rs(T) l / (w − bias), with Rs(T) = Rs(27 C)(1 + tc1 ΔT + tc2 ΔT²) |
+| Rs, bias, tc1, tc2 | least squares on ngspice operating points of the kit's res_generic model at the layer's minimum width, twice and seven times it, at −40, 27 and 125 C, 100 µm long; a 1000 µm point checks that R is proportional to length |
+| C per µm | formula (3.2) of the dissertation on temperature-dependent SWCNT interconnects (Section 3.1), with h, t and εr of the layer; `--spacing` gives the neighbours' distance, and the default is none |
+| h, t | the `height` line of the layer in the kit's Magic tech file |
+| εr | the layer's `defaultareacap` to substrate in the same file, times h, over ε0 |
+| minimum width | the layer's `width` rule in the same file |
+| section, N | `--section` (pi, t or l, default pi); N is `--segments`, or else the least N whose far-end 50% delay is within 0.5% of the 100-segment line |
+
+The 100-segment line is built from the kit's resistor model in every segment, so ngspice applies the kit's own temperature law to it. Both lines are driven by the kit's buf_8 at 30 and 300 ps input slews, both edges, with the far end open, and the error is the worst of the four delays. The search tries 1 to 6 sections in one session and more only when none is within its target. It asks for 0.49%, a little below the 0.5% claim, because its transients and the bench's playback run on different time grids. Note that the kit's resistor cards give `tref = 30`, which ngspice does not know and ignores with a warning, so the temperature law applies about ngspice's TNOM of 27 C. The fit uses 27 C for that reason, and its tc1 and tc2 then equal the cards'.
+
+| file | contents |
+|---|---|
+| `NAME.sp` | `.subckt NAME near far` with plain R and C elements |
+| `NAME.spef` | a D_NET from `drv:X` of sky130_fd_sc_hd__buf_8 to `load:A` of sky130_fd_sc_hd__inv_2, in 1 PS, 1 FF and 1 OHM |
+| `NAME.csv` | layer, width_um, length_um, spacing_um, temp_c, extrapolated, corner, section, segments, ladder_error_pct, r_ohm, r_magic_ohm, c_ff, r_per_um_ohm, c_per_um_ff, rs_ohm_sq, rs_tref_ohm_sq, tref_c, bias_um, tc1, tc2, h_um, t_um, eps_r |
+
+NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m` for a minus sign (`wire_met2_w0p14_l800_125C`). r_magic_ohm is the Magic sheet value times the squares of drawn width, for comparison only. A temperature outside −40 to 125 C is marked `extrapolated`.
+
+`otwirereduce wire --bench` is the `[[bench]]` named `wire`. At the corner that signoff gives, with `$SIGNOFF_HEADER` in place of the `.lib` line, it fits met1 to met5, writes the default ladder of each at minimum width and 800, 2400 and 3200 µm, and plays the written files back against fresh 100-segment lines in one session. The same session runs the kit's resistor model at 1, 1.5, 4 and 12 times each minimum width, 800 µm long, at 0, 85 and 150 C. It prints `resistance_worst_pct` (the fitted law against those runs) and `ladder_worst_pct` (the written ladders against the lines), which the locked rows `wire_resistance` (1%) and `wire_ladder` (0.5%) hold at every corner. The planted faults `tests/faults/ladder_one_section.patch` (every ladder written as one section) and `tests/faults/tc1_sign.patch` (tc1 negated) must fail those rows.
+
+`make wire-reports` writes `reports/wire.md` (the fit of each layer, the default N at each length and corner, the worst errors, and a 200-segment line against the 100-segment one) and `reports/wire-temperature.md` with its plot (R and the far-end delay of each metal at 800 µm over 250 to 450 K).
+
 ## Checks of our own
 
 `signoff` judges the written Liberty (reading, logic, arcs on and off the grid, the kit median and the rebuilt sample). The project checks what signoff does not judge exactly.
@@ -101,6 +129,13 @@ One ngspice session per device and round loads the models once and loops over te
 | ramp deck in ngspice against the closed form, nfet and pfet | 0.05 ps | `tests/test_device_flow.py` |
 | Rth at 10 ps and 256 fF against the I-V effective resistance | 0.75 to 1.33 | `tests/test_device_flow.py` |
 | bad input to `device` fails before any session, with nothing written | | `tests/test_device_cli.py` |
+| resistance fit: the law recovered, the design review's R7 case, fewer than three widths refused, proportionality just past its limit | 1e-9 | `tests/test_wire_fit.py` |
+| formula (3.2) and εr against hand calculations | 1e-9, 1e-4 | `tests/test_wire_geometry.py` |
+| Π, T and L ladders sum to R and C; the delay error's worst edge and wire in both orders, and 0.5% just past | 1e-12 | `tests/test_wire_ladder.py` |
+| least N within the search target, in both orders and just past it | | `tests/test_wire_files.py` |
+| written SPEF reads back to R and C; OpenSTA reads it with no warning and its wire capacitance equals ours | 0.1% | `tests/test_wire_files.py`, `tests/test_spef.py` |
+| metal facts from the Magic tech file, and a copy without a `height` or `defaultareacap` line refused | | `tests/test_kit_metal.py` |
+| bad input to `wire` fails before any session, with nothing written | | `tests/test_wire_cli.py` |
 
 The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C V^2 off the wrong edge. signoff only sums rise and fall energy, so it cannot see this, and the `[[fault]]` entry shows that `tests/test_characterise.py` catches it.
 
@@ -108,7 +143,7 @@ The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C
 
 | path | contents |
 |---|---|
-| `otwirereduce/` | the package: `cli.py`, `kit.py`, `spice/`, `decks/`, `liberty/`, `device/`, `mapping.py`, `pending.py`, `report.py` |
+| `otwirereduce/` | the package: `cli.py`, `kit.py`, `spice/`, `decks/`, `liberty/`, `device/`, `wire/`, `spef.py`, `mapping.py`, `pending.py`, `report.py` |
 | `tests/` | tests; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `lib/` | the committed Liberty sample, rebuilt and compared by signoff |
