@@ -96,7 +96,11 @@ First design review
      - medium
      - Fit over three widths (minimum, twice and seven times) and put a width
        the fit never saw among the gate points.
-     - Not built yet (``unbuilt:wire:command``).
+     - ``tests/test_wire_fit.py`` works the case through (the two pairs agree
+       within 0.1% at 0.14 µm and part by about 33% at 1.0 µm) and refuses a
+       fit of fewer than three widths. The ``wire_resistance`` spec row holds
+       the fitted law to 1% against the kit model at 1, 1.5, 4 and 12 times
+       each minimum width and at 0, 85 and 150 C, at every corner.
    * - R8
      - With a session per case, 396 nets a corner at 4.7 s of library
        loading each come to 31 CPU-minutes, and CI to about 72 minutes on 2
@@ -115,9 +119,16 @@ First design review
      - medium
      - The fault is caught by the ladder's own claim of 0.5% against the
        100-segment line (Π sections, N about 5).
-     - Not built yet (``unbuilt:fault:ladder-one-section``). The measured
-       margin of the one-section fault will be kept in this file when the
-       part is built.
+     - The ``[[fault]]`` ``ladder-one-section``
+       (``tests/faults/ladder_one_section.patch``,
+       ``fails = "spec:wire_ladder"``). With every ladder written as one
+       section, ``signoff sim`` of the wire bench gave ``ladder_worst_pct``
+       5.37% at tt_025C_1v80, 5.83% at ss_100C_1v60 and 5.82% at
+       ff_n40C_1v95, 11 times the 0.5% bound. The worst wire was met1 at
+       2400 µm at tt and met2 at 2400 µm at ff, both at the 30 ps input. The ``[[fault]]`` ``tc1-sign``
+       (``tests/faults/tc1_sign.patch``, ``fails = "spec:wire_resistance"``)
+       gave ``resistance_worst_pct`` 60.7% at all three corners (R at 150 C),
+       61 times the 1% bound.
    * - R10
      - With the model name dropped from the cache key, the nfet_01v8_lvt and
        pfet_01v8_hvt decks still differ, so nothing is reused and every test
@@ -217,3 +228,41 @@ for dfxtp_1 and the part that covers the cells built now.
        ``rise-energy-keeps-load`` puts the load's C V^2 on the wrong edge,
        which signoff's summed energy cannot see, and
        ``tests/test_characterise.py`` catches it.
+
+Found while building the wire
+-----------------------------
+
+Two cases came up while the ``wire`` command was built, each shown in
+ngspice.
+
+.. list-table:: Table 3. Cases found while building the wire
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The architecture takes the resistor models' ``tref = 30`` as their
+       reference temperature. ngspice 45 does not know ``tref`` on an R model
+       and ignores it with a warning, so tc1 and tc2 apply about TNOM, 27 C.
+       met2 at 0.14 × 800 µm reads 982.18 Ω at 27 C and 991.49 Ω at 30 C, a
+       ratio of 1 + 3 tc1 + 9 tc2 of the card. A law taken from the card about
+       30 C is 0.95% high at 30 C.
+     - medium
+     - R is measured, not taken from the card. The fit uses 27 C as its
+       reference, so its tc1 and tc2 equal the cards'.
+     - The ``wire_resistance`` spec row (fitted law against the kit model at
+       0, 85 and 150 C) at every corner.
+   * - B2
+     - The search for N and the bench's playback run the same ladders on
+       different time grids. At 250 steps per transient the far-end error
+       moves by up to 0.02 points between them (met1, 800 to 3200 µm, against
+       runs at 4000 steps), so a ladder chosen at 0.49% to 0.50% could read
+       above 0.5% in the playback.
+     - low
+     - The search asks for 0.49%, 0.98 of the claim, as the device
+       refinement does.
+     - The ``wire_ladder`` spec row, which judges the written files.

@@ -7,6 +7,7 @@ import os
 import sys
 from pathlib import Path
 
+from .bench import BenchError
 from .device.characterise import DeviceError
 from .device.table import TableError
 from .kit import KitError, get_kit
@@ -150,7 +151,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return args.handler(args)
     except (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten, DeviceError, TableError,
-            PendingError, WireError, SpefError) as error:
+            PendingError, WireError, SpefError, BenchError) as error:
         print(f"otwirereduce: {error}", file=sys.stderr)
         return 2
 

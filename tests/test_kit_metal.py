@@ -1,43 +1,17 @@
-import os
 import re
-from pathlib import Path
 
 import pytest
 
+from helpers import PDK_ROOT, fake_root
 from otwirereduce.kit import KitError, Sky130A
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-TECH = Path("libs.tech/magic/sky130A.tech")
 
 HEIGHT_M2 = r"\s*height\s+allm2\s"
 AREA_CAP_M2 = r"\s*defaultareacap\s+allm2\s+metal2\s"
 
 
-def mirror(source: Path, target: Path, own: str) -> Path:
-    """Link every entry of source into target but own, whose path is returned for the caller to fill."""
-    target.mkdir(parents=True)
-    for entry in source.iterdir():
-        if entry.name != own:
-            (target / entry.name).symlink_to(entry)
-    return target / own
 
 
-def fake_root(tmp_path: Path, pattern: str) -> tuple[Path, int]:
-    """A kit root like the real one whose tech file lacks the first line matching pattern.
-
-    Returns the root and how many lines of the real tech file match.
-    """
-    real = PDK_ROOT / "sky130A"
-    root = tmp_path / "pdk"
-    tech = mirror(real, root / "sky130A", TECH.parts[0])
-    tech = mirror(real / TECH.parts[0], tech, TECH.parts[1])
-    tech = mirror(real / TECH.parent, tech, TECH.name)
-    lines = (real / TECH).read_text().splitlines(keepends=True)
-    matches = [index for index, line in enumerate(lines) if re.match(pattern, line)]
-    assert matches, f"no line of {real / TECH} matches {pattern}"
-    del lines[matches[0]]
-    tech.write_text("".join(lines))
-    return root, len(matches)
 
 
 @pytest.fixture(scope="module")

@@ -1,12 +1,10 @@
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from helpers import PDK_ROOT, complaints, tool_output
 from otwirereduce.kit import Sky130A
 from otwirereduce.spef import Conn, Net, SpefError, read_spef, write_spef
 
@@ -140,7 +138,6 @@ def test_refused(tmp_path, old, new, line, message):
 
 # tools
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 NETLIST = f"""\
 module top (in, out);
@@ -153,17 +150,8 @@ endmodule
 """
 
 
-def tool_output(command, cwd: Path) -> str:
-    if shutil.which(command[0]) is None:
-        pytest.fail(f"{command[0]} not on PATH")
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    return output
 
 
-def complaints(output: str) -> list[str]:
-    return [line for line in output.splitlines() if re.search(r"warning|error", line, flags=re.I)]
 
 
 @pytest.mark.flow

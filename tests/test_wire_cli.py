@@ -1,14 +1,12 @@
 import os
 import re
-from pathlib import Path
 
 import pytest
 
+from helpers import PDK_ROOT, TECH, fake_root
 from otwirereduce.cli import main
 from otwirereduce.spice import Runner
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-TECH = Path("libs.tech/magic/sky130A.tech")
 CORNER = "tt_025C_1v80"
 STARTED = "the command started an ngspice session"
 GOOD = ["--layer", "met2", "--width", "1", "--length", "800u"]
@@ -84,27 +82,8 @@ def accepted(words):
         main(words)
 
 
-def mirror(source: Path, target: Path, own: str) -> Path:
-    """Link every entry of source into target but own, whose path is returned for the caller to fill."""
-    target.mkdir(parents=True)
-    for entry in source.iterdir():
-        if entry.name != own:
-            (target / entry.name).symlink_to(entry)
-    return target / own
 
 
-def fake_root(tmp_path: Path, pattern: str) -> Path:
-    """A kit root like the real one whose tech file lacks the one line matching pattern."""
-    real = PDK_ROOT / "sky130A"
-    root = tmp_path / "pdk"
-    tech = mirror(real, root / "sky130A", TECH.parts[0])
-    tech = mirror(real / TECH.parts[0], tech, TECH.parts[1])
-    tech = mirror(real / TECH.parent, tech, TECH.name)
-    lines = (real / TECH).read_text().splitlines(keepends=True)
-    kept = [line for line in lines if not re.match(pattern, line)]
-    assert len(lines) - len(kept) == 1
-    tech.write_text("".join(kept))
-    return root
 
 
 def test_good_wire_is_accepted(folders):
@@ -190,7 +169,8 @@ def test_unknown_section_fails(capsys, folders, out, run_folder):
 # kit
 
 def test_tech_file_without_height_line_fails(capsys, monkeypatch, tmp_path, folders, out, run_folder):
-    root = fake_root(tmp_path, r"\s*height\s+allm2\s")
+    root, matched = fake_root(tmp_path, r"\s*height\s+allm2\s")
+    assert matched == 1
     monkeypatch.setenv("PDK_ROOT", str(root))
     line = refused(capsys, ["wire", *GOOD, *folders], "allm2", out, run_folder)
     prefix = f"otwirereduce: {root / 'sky130A' / TECH}: "
@@ -200,7 +180,8 @@ def test_tech_file_without_height_line_fails(capsys, monkeypatch, tmp_path, fold
 
 
 def test_tech_file_without_height_line_keeps_met1(monkeypatch, tmp_path, folders):
-    monkeypatch.setenv("PDK_ROOT", str(fake_root(tmp_path, r"\s*height\s+allm2\s")))
+    root, _ = fake_root(tmp_path, r"\s*height\s+allm2\s")
+    monkeypatch.setenv("PDK_ROOT", str(root))
     accepted(["wire", "--layer", "met1", "--width", "1", "--length", "800u", *folders])
 
 

@@ -1,12 +1,9 @@
 import csv
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
+from helpers import PDK_ROOT, complaints, tool_output
 from otwirereduce.cli import main
 from otwirereduce.kit import Sky130A
 from otwirereduce.spef import read_spef
@@ -15,7 +12,6 @@ from otwirereduce.wire.build import SEARCH_TARGET_PCT, WireSpec, ladder_of, leas
 from otwirereduce.wire.files import write_wire
 from otwirereduce.wire.resistance import ResistanceFit
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def sample_wire(kit, section="pi", segments=4):
@@ -90,13 +86,6 @@ def test_least_within_just_past_the_target():
 
 # OpenSTA
 
-def tool_output(command, cwd: Path) -> str:
-    if shutil.which(command[0]) is None:
-        pytest.fail(f"{command[0]} not on PATH")
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    return output
 
 
 @pytest.mark.flow
@@ -122,7 +111,7 @@ def test_opensta_reads_the_wire_spef(tmp_path, kit):
         f"report_net -digits 6 {name}\n"
     )
     output = tool_output(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], tmp_path)
-    assert [line for line in output.splitlines() if re.search(r"warning|error", line, flags=re.I)] == []
+    assert complaints(output) == []
     found = re.findall(r"^ Wire capacitance: (\S+)$", output, flags=re.M)
     assert len(found) == 1, output
     for value in found[0].split("-"):

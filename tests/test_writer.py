@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 from statistics import fmean
@@ -8,6 +6,7 @@ from statistics import fmean
 import pytest
 from liberty.parser import parse_liberty
 
+from helpers import complaints, tool_output
 from otwirereduce.kit import PgPin, read_liberty_header
 from otwirereduce.liberty.model import Cell, InternalPower, Leakage, Library, Pin, TimingArc
 from otwirereduce.liberty.table import Table
@@ -571,17 +570,8 @@ def test_supply_missing_from_voltage_map():
 
 # tools
 
-def tool_output(command, cwd: Path) -> str:
-    if shutil.which(command[0]) is None:
-        pytest.fail(f"{command[0]} not on PATH")
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    return output
 
 
-def complaints(output: str) -> list[str]:
-    return [line for line in output.splitlines() if re.search(r"warning|error", line, flags=re.I)]
 
 
 @pytest.mark.flow

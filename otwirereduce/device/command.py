@@ -7,6 +7,7 @@ import os
 import sys
 from pathlib import Path
 
+from ..bench import environment, writable
 from ..kit import KitError, get_kit
 from ..pending import read_rows
 from ..spice import Runner
@@ -15,19 +16,6 @@ from .characterise import DeviceError
 from .temperature import parse_temperatures
 
 BENCH_TEMPS = (-40.0, 27.0, 125.0)
-
-
-def writable(path: Path, name: str) -> Path:
-    """Create the folder if needed and prove that a file can be written in it."""
-    path = Path(path)
-    try:
-        path.mkdir(parents=True, exist_ok=True)
-        probe = path / ".otwirereduce-write-test"
-        probe.write_text("")
-        probe.unlink()
-    except OSError as error:
-        raise DeviceError(f"{name} {path}: {error.strerror or error}") from None
-    return path
 
 
 def _specs(kit, args) -> list[DeviceSpec]:
@@ -93,34 +81,27 @@ def run_device(args) -> int:
     return 0
 
 
-def _environment(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise DeviceError(f"--bench needs {name} from signoff")
-    return value
-
-
 def run_bench(args) -> int:
     kit = get_kit(args.kit)
     _jobs(args)
     given = [name for name in ("model", "w", "l", "temps", "corner") if getattr(args, name) is not None]
     if given or args.all or args.report or args.temperature_report:
         raise DeviceError("--bench takes its devices, temperatures and corner from signoff; give none of --model, --all, --w, --l, --temps, --corner or a report")
-    corner = kit.corner(_environment("SIGNOFF_CORNER"))
-    process = _environment("SIGNOFF_PROCESS")
+    corner = kit.corner(environment("SIGNOFF_CORNER"))
+    process = environment("SIGNOFF_PROCESS")
     if process != corner.section:
         raise KitError(f"signoff process {process} differs from corner {corner.name} ({corner.section})")
     try:
-        vdd = float(_environment("SIGNOFF_VDD"))
+        vdd = float(environment("SIGNOFF_VDD"))
     except ValueError:
         vdd = math.nan
     if not math.isfinite(vdd):
         raise DeviceError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number")
-    header = Path(_environment("SIGNOFF_HEADER"))
+    header = Path(environment("SIGNOFF_HEADER"))
     if not header.is_file():
         raise DeviceError(f"SIGNOFF_HEADER {header}: file not found")
     rows = {row.key for row in read_rows(Path("signoff/pending"))}
-    folder = writable(Path(_environment("SIGNOFF_DIR")) / "device", "signoff folder")
+    folder = writable(Path(environment("SIGNOFF_DIR")) / "device", "signoff folder")
 
     specs = [DeviceSpec(model, 1.0, kit.device(model).least_length(1.0)) for model in kit.drivers]
     found = driver_setups(kit, corner.name, specs, models=f'.include "{header}"', vdd=vdd)

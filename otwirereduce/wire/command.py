@@ -2,14 +2,12 @@
 
 from __future__ import annotations
 
-import math
-import os
 import sys
 from pathlib import Path
 
-from ..device.command import writable
+from ..bench import bench_corner, writable
 from ..device.temperature import parse_temperatures
-from ..kit import KitError, get_kit
+from ..kit import get_kit
 from ..spice import Runner
 from .build import FIT_LENGTH, FIT_TEMPS, FIT_WIDTHS, WireSpec, check_spec, search_layer
 from .files import write_wire
@@ -109,24 +107,6 @@ def run_wire(args) -> int:
     return 0
 
 
-def _environment(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise WireError(f"--bench needs {name} from signoff")
-    return value
-
-
-def _number(name: str) -> float:
-    text = _environment(name)
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise WireError(f"{name} {text!r} is not a number")
-    return value
-
-
 def run_bench(args) -> int:
     kit = get_kit(args.kit)
     _jobs(args)
@@ -135,21 +115,11 @@ def run_bench(args) -> int:
     if given or args.section != "pi":
         options = ", ".join("--" + name.replace("_", "-") for name in given) or "--section"
         raise WireError(f"--bench takes its wires, temperature and corner from signoff; {options} given")
-    corner = kit.corner(_environment("SIGNOFF_CORNER"))
-    process = _environment("SIGNOFF_PROCESS")
-    if process != corner.section:
-        raise KitError(f"signoff process {process} differs from corner {corner.name} ({corner.section})")
-    vdd = _number("SIGNOFF_VDD")
-    if abs(vdd - corner.vdd) > 1e-9:
-        raise KitError(f"SIGNOFF_VDD {vdd:g} V differs from corner {corner.name} at {corner.vdd:g} V")
-    temp = _number("SIGNOFF_TEMP")
-    header = Path(_environment("SIGNOFF_HEADER"))
-    if not header.is_file():
-        raise WireError(f"SIGNOFF_HEADER {header}: file not found")
-    folder = writable(Path(_environment("SIGNOFF_DIR")) / "wire", "signoff folder")
+    bench = bench_corner(kit, "wire")
     runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
 
-    found = survey(kit, corner.name, kit.header(corner.name), f'.include "{header}"', vdd, temp, runner, folder,
+    name = bench.corner.name
+    found = survey(kit, name, kit.header(name), bench.models, bench.vdd, bench.temp, runner, bench.folder,
                    "otwirereduce wire --bench")
     resistance = found.resistance_worst()
     ladder = found.ladder_worst()

@@ -123,7 +123,8 @@ def layer_report(surveys: list[Survey], convergence: DelayError, command: str) -
         check_rows.append([
             survey.corner,
             f"{survey.temp:g}",
-            _pct(resistance.pct, f"{survey.corner} resistance"),
+            # the fit reproduces the model's own law, so this is far below a thousandth
+            f"{_finite(resistance.pct, f'{survey.corner} resistance'):.2g}",
             f"{resistance.layer} {point.width:g} um at {point.temp:g} C",
             _pct(ladder.pct, ladder.where),
             ladder.where,
