@@ -130,6 +130,7 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 | Rth at 10 ps and 256 fF against the I-V effective resistance | 0.75 to 1.33 | `tests/test_device_flow.py` |
 | bad input to `device` fails before any session, with nothing written | | `tests/test_device_cli.py` |
 | resistance fit: the law recovered, the design review's R7 case, fewer than three widths refused, proportionality just past its limit | 1e-9 | `tests/test_wire_fit.py` |
+| resistance fit of met2 against the numbers in the kit's model text (Rs, bias, tc1, tc2) | 1e-6 to 1e-3 | `tests/test_wire_flow.py` |
 | formula (3.2) and εr against hand calculations | 1e-9, 1e-4 | `tests/test_wire_geometry.py` |
 | Π, T and L ladders sum to R and C; the delay error's worst edge and wire in both orders, and 0.5% just past | 1e-12 | `tests/test_wire_ladder.py` |
 | least N within the search target, in both orders and just past it | | `tests/test_wire_files.py` |

@@ -1,6 +1,6 @@
 # Wires
 
-Made by `otwirereduce wire --report reports/wire.md --corner tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --out build/wire-report` at commit 27d3a7b-dirty.
+Made by `otwirereduce wire --report reports/wire.md --corner tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --out build/wire-report` at commit 084aebc.
 
 Each metal was taken at its minimum width, 800, 2400 and 3200 um long, at each corner and the temperature listed with it below. Its resistance is a fit of sheet resistance, width bias, tc1 and tc2 to the kit's res_generic model of that metal (sky130_fd_pr__res_generic_m1 for met1, and so on), simulated 100 um long at 1, 2 and 7 times the minimum width and at -40, 27 and 125 C. C is from the dissertation on temperature-dependent SWCNT interconnects, Section 3.1, formula (3.2), with no neighbours, so coupling to other wires is not in these figures. The default ladder is the least number of Pi sections whose far-end 50% delay, driven by the kit's buf_8, is within 0.5% of the 100-segment line of the kit's resistor model. The search asks for 0.49%, because the search and the playback run on different time grids.
 
@@ -40,8 +40,8 @@ The worst resistance and playback errors of each corner, and the sessions and CP
 
 | corner | temp (C) | worst resistance error (%) | at | worst ladder error (%) | at | sessions | CPU s |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 25 | 0.000 | met5 19.2 um at 85 C | 0.458 | wire_met1_w0p14_l3200_25C (5 pi) at 30 ps, input fall | 6 | 227 |
-| ss_100C_1v60 | 100 | 0.000 | met5 19.2 um at 85 C | 0.448 | wire_met1_w0p14_l3200_100C (5 pi) at 30 ps, input fall | 6 | 223 |
-| ff_n40C_1v95 | -40 | 0.000 | met5 19.2 um at 85 C | 0.470 | wire_met3_w0p3_l3200_m40C (3 pi) at 30 ps, input fall | 6 | 201 |
+| tt_025C_1v80 | 25 | 3.7e-11 | met5 19.2 um at 85 C | 0.458 | wire_met1_w0p14_l3200_25C (5 pi) at 30 ps, input fall | 6 | 220 |
+| ss_100C_1v60 | 100 | 3.7e-11 | met5 19.2 um at 85 C | 0.448 | wire_met1_w0p14_l3200_100C (5 pi) at 30 ps, input fall | 6 | 218 |
+| ff_n40C_1v95 | -40 | 3.7e-11 | met5 19.2 um at 85 C | 0.470 | wire_met3_w0p3_l3200_m40C (3 pi) at 30 ps, input fall | 6 | 217 |
 
 The 100-segment line differs from one of 200 segments by 0.001% in far-end delay at its worst (wire_met1_w0p14_l3200_25C, 100 against 200 segments at 30 ps, input rise), within the 0.1% it must stay within.
