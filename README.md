@@ -137,6 +137,7 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 | written SPEF reads back to R and C; OpenSTA reads it with no warning and its wire capacitance equals ours | 0.1% | `tests/test_wire_files.py`, `tests/test_spef.py` |
 | metal facts from the Magic tech file, and a copy without a `height` or `defaultareacap` line refused | | `tests/test_kit_metal.py` |
 | bad input to `wire` fails before any session, with nothing written | | `tests/test_wire_cli.py` |
+| wire reports: a missing figure refused, delays scaled to ps, extrapolated points marked | | `tests/test_wire_report.py` |
 
 The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C V^2 off the wrong edge. signoff only sums rise and fall energy, so it cannot see this, and the `[[fault]]` entry shows that `tests/test_characterise.py` catches it.
 
