@@ -148,6 +148,9 @@ def main(argv: list[str] | None = None) -> int:
     words = _join_negative(argv if argv is not None else sys.argv[1:])
     args = parser.parse_args(words)
     args.command_line = "otwirereduce " + " ".join(words)
+    if args.jobs is not None and args.jobs < 1:
+        print(f"otwirereduce: --jobs {args.jobs}: give a positive count", file=sys.stderr)
+        return 2
     try:
         return args.handler(args)
     except (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten, DeviceError, TableError,

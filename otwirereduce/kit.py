@@ -38,6 +38,14 @@ class DriverWaveform:
     def points(self, transition: float) -> list[tuple[float, float]]:
         return [(t * transition, v) for t, v in zip(self.times, self.voltages)]
 
+    def ramp_span(self) -> float:
+        """Time from 0 to full swing per unit of input transition; the decks drive a straight ramp."""
+        start, end = self.times[0], self.times[-1]
+        for time, volts in zip(self.times, self.voltages):
+            if abs((time - start) / (end - start) - volts) > 1e-6:
+                raise KitError(f"driver waveform {self.name!r} is not a straight ramp")
+        return end - start
+
 
 @dataclass(frozen=True)
 class LibertyHeader:
@@ -323,6 +331,10 @@ class Kit:
     def corners(self) -> dict[str, Corner]:
         raise NotImplementedError
 
+    def model_line(self, corner: Corner) -> str:
+        """The deck line that loads the kit's models of a corner's section."""
+        raise NotImplementedError
+
     def corner(self, name: str) -> Corner:
         corners = self.corners()
         if name not in corners:
@@ -384,6 +396,9 @@ class Sky130A(Kit):
     @property
     def model_library(self) -> Path:
         return self.root / "libs.tech/combined/sky130.lib.spice"
+
+    def model_line(self, corner: Corner) -> str:
+        return f'.lib "{self.model_library}" {corner.section}'
 
     @property
     def cell_netlists(self) -> Path:

@@ -50,3 +50,15 @@ def fake_root(tmp_path: Path, pattern: str) -> tuple[Path, int]:
     del lines[matches[0]]
     tech.write_text("".join(lines))
     return root, len(matches)
+
+
+def run(capsys, words):
+    """The command line's exit code, stdout and stderr."""
+    from otwirereduce.cli import main
+
+    try:
+        code = main(words)
+    except SystemExit as stop:
+        code = stop.code
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err

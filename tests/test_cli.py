@@ -27,6 +27,17 @@ def test_unknown_kit_fails(capsys, tmp_path):
     assert not any(tmp_path.iterdir())
 
 
+@pytest.mark.parametrize("command", ["liberty", "wire", "map"])
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_jobs_below_one_fail(capsys, tmp_path, command, jobs):
+    code = main(["--jobs", jobs, command, "--out", str(tmp_path / "out"), "--run-folder", str(tmp_path / "run")]
+                if command != "map" else ["--jobs", jobs, "map", "--lib", "x.lib", "--design", "x.v", "--top", "x"])
+    captured = capsys.readouterr()
+    assert code == 2
+    assert captured.err.splitlines() == [f"otwirereduce: --jobs {jobs}: give a positive count"]
+    assert not any(tmp_path.iterdir())
+
+
 def test_unknown_corner_fails(capsys, tmp_path):
     code = main(["liberty", "--corner", "xx_000C_0v00", "--out", str(tmp_path / "lib"), "--run-folder", str(tmp_path / "run")])
     captured = capsys.readouterr()

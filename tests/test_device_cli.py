@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from helpers import run
 from otwirereduce.cli import main
 from otwirereduce.device.temperature import parse_temperatures
 from otwirereduce.spice import Runner
@@ -27,30 +28,6 @@ def no_simulation(monkeypatch):
     monkeypatch.setattr("otwirereduce.device.command.Runner", Refused)
     monkeypatch.setattr("otwirereduce.device.build.Runner", Refused)
     monkeypatch.setattr(Runner, "run", refused_run)
-
-
-@pytest.fixture
-def out(tmp_path):
-    return tmp_path / "out"
-
-
-@pytest.fixture
-def run_folder(tmp_path):
-    return tmp_path / "run"
-
-
-@pytest.fixture
-def folders(out, run_folder):
-    return ["--out", str(out), "--run-folder", str(run_folder)]
-
-
-def run(capsys, words):
-    try:
-        code = main(words)
-    except SystemExit as stop:
-        code = stop.code
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
 
 
 def files_below(*folders: Path) -> list[Path]:

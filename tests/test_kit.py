@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from otwirereduce import units
-from otwirereduce.kit import KitError, Sky130A, get_kit, read_liberty_header
+from otwirereduce.kit import DriverWaveform, KitError, Sky130A, get_kit, read_liberty_header
 
 KIT = Path(__file__).parent / "cases" / "kit"
 COMPLETE = KIT / "complete.lib"
@@ -66,6 +66,25 @@ def test_header_driver_waveform():
     assert transitions == (0.0625, 0.25, 1.0)
     assert voltages == waveform.voltages
     assert rows[1] == (0.0, 0.09375, 0.15625, 0.21875, 0.3125)
+
+
+def test_ramp_span_of_a_straight_waveform():
+    assert DriverWaveform("ramp", (0.0, 0.5, 1.0), (0.1, 0.725, 1.35)).ramp_span() == pytest.approx(1.25, rel=1e-12)
+
+
+def test_ramp_span_of_a_bent_waveform():
+    with pytest.raises(KitError, match="soft_ramp.*not a straight ramp"):
+        read_liberty_header(COMPLETE).driver_waveform.ramp_span()
+
+
+@pytest.mark.parametrize("bend, straight", [(0.5e-6, True), (2e-6, False)])
+def test_ramp_span_just_past_its_tolerance(bend, straight):
+    waveform = DriverWaveform("ramp", (0.0, 0.5, 1.0), (0.0, 0.625 + bend * 1.25, 1.25))
+    if straight:
+        assert waveform.ramp_span() == 1.25
+    else:
+        with pytest.raises(KitError):
+            waveform.ramp_span()
 
 
 def test_header_without_slew_lower_rise():

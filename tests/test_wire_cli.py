@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from helpers import PDK_ROOT, TECH, fake_root
+from helpers import PDK_ROOT, TECH, fake_root, run
 from otwirereduce.cli import main
 from otwirereduce.spice import Runner
 
@@ -35,30 +35,6 @@ def no_simulation(monkeypatch, tmp_path):
     monkeypatch.setattr(Runner, "run", refused_run)
     yield
     assert not (tmp_path / "ngspice-started").exists(), STARTED
-
-
-@pytest.fixture
-def out(tmp_path):
-    return tmp_path / "out"
-
-
-@pytest.fixture
-def run_folder(tmp_path):
-    return tmp_path / "run"
-
-
-@pytest.fixture
-def folders(out, run_folder):
-    return ["--out", str(out), "--run-folder", str(run_folder)]
-
-
-def run(capsys, words):
-    try:
-        code = main(words)
-    except SystemExit as stop:
-        code = stop.code
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
 
 
 def refused(capsys, words, named, *folders):

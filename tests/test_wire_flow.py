@@ -22,8 +22,7 @@ def test_fit_against_the_card(tmp_path):
     """The measured law of met2 against the numbers written in the kit's model text."""
     kit = Sky130A(PDK_ROOT)
     corner = kit.corner(CORNER)
-    models = f'.lib "{kit.model_library}" {corner.section}'
-    setup = LineSetup(kit, corner, kit.header(CORNER), models, corner.vdd, corner.temp)
+    setup = LineSetup(kit, corner, kit.header(CORNER), kit.model_line(corner), corner.vdd, corner.temp)
     found = search_layer(setup, "met2", [WireSpec("met2", 0.14, 100.0, corner.temp)], Runner(tmp_path, jobs=1),
                          "fit check", progress=lambda line: None)
 

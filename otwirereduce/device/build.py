@@ -48,7 +48,7 @@ def driver_setups(kit: Kit, corner_name: str, specs: Sequence[DeviceSpec], model
     header = kit.header(corner_name)
     if vdd is not None and abs(vdd - corner.vdd) > 1e-9:
         raise KitError(f"supply {vdd:g} V differs from corner {corner_name} at {corner.vdd:g} V")
-    line = models if models is not None else f'.lib "{kit.model_library}" {corner.section}'
+    line = models if models is not None else kit.model_line(corner)
     found = []
     for spec in specs:
         device = kit.device(spec.model)

@@ -166,13 +166,8 @@ class DriverSetup:
         lower, upper = done(pct("slew_lower_threshold_pct")), done(pct("slew_upper_threshold_pct"))
         self.shares = Shares(delay=done(pct("output_threshold_pct")), first=min(lower, upper), second=max(lower, upper))
 
-        waveform = header.driver_waveform
-        start, end = waveform.times[0], waveform.times[-1]
-        for time, volts in zip(waveform.times, waveform.voltages):
-            if abs((time - start) / (end - start) - volts) > 1e-6:
-                raise DeviceError(f"driver waveform {waveform.name!r} is not a straight ramp")
         # input transitions are in the library's time unit, scaled by the waveform
-        self.full_swing = end - start
+        self.full_swing = header.driver_waveform.ramp_span()
 
     @property
     def label(self) -> str:

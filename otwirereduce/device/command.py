@@ -35,16 +35,10 @@ def _specs(kit, args) -> list[DeviceSpec]:
     return [DeviceSpec(args.model, width, length)]
 
 
-def _jobs(args) -> None:
-    if args.jobs is not None and args.jobs < 1:
-        raise DeviceError(f"--jobs {args.jobs}: give a positive count")
-
-
 def run_device(args) -> int:
     from ..report import device_report, temperature_report
 
     kit = get_kit(args.kit)
-    _jobs(args)
     try:
         temps = parse_temperatures(args.temps if args.temps is not None else "-40,27,125")
     except ValueError as error:
@@ -83,7 +77,6 @@ def run_device(args) -> int:
 
 def run_bench(args) -> int:
     kit = get_kit(args.kit)
-    _jobs(args)
     given = [name for name in ("model", "w", "l", "temps", "corner") if getattr(args, name) is not None]
     if given or args.all or args.report or args.temperature_report:
         raise DeviceError("--bench takes its devices, temperatures and corner from signoff; give none of --model, --all, --w, --l, --temps, --corner or a report")

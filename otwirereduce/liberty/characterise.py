@@ -211,13 +211,7 @@ class CellCharacteriser:
                     for j in range(len(sweep["loads"])):
                         for quantity in ("tin", "tout", "tlow", "thigh", "qdd", "qin", "vend", "tstop"):
                             required.append(f"{arc.name}/{sweep['name']}/{i}/{j}/{quantity}")
-        waveform = self.header.driver_waveform
-        # The deck drives a straight ramp, so the kit's waveform must be one
-        start, end = waveform.times[0], waveform.times[-1]
-        for time, volts in zip(waveform.times, waveform.voltages):
-            if abs((time - start) / (end - start) - volts) > 1e-6:
-                raise CharacterisationError(f"driver waveform {waveform.name!r} is not a straight ramp")
-        full_swing = end - start
+        full_swing = self.header.driver_waveform.ramp_span()
         text = render(
             "arcs.sp",
             title=f"arcs {self.name} {self.corner.name}",

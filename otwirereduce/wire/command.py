@@ -27,11 +27,6 @@ def _single_temperature(text: str) -> float:
     return temps[0]
 
 
-def _jobs(args) -> None:
-    if args.jobs is not None and args.jobs < 1:
-        raise WireError(f"--jobs {args.jobs}: give a positive count")
-
-
 def _spec(kit, args, corner) -> WireSpec:
     if args.temps is not None:
         raise WireError("--temps is for the temperature report; give one --temp")
@@ -93,14 +88,12 @@ def _print_wire(wire, corner: str, files) -> None:
 
 def run_wire(args) -> int:
     kit = get_kit(args.kit)
-    _jobs(args)
     corner = kit.corner(args.corner or "tt_025C_1v80")
     spec = _spec(kit, args, corner)
     out = writable(Path(args.out), "--out")
     runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
 
-    models = f'.lib "{kit.model_library}" {corner.section}'
-    setup = LineSetup(kit, corner, kit.header(corner.name), models, corner.vdd, spec.temp)
+    setup = LineSetup(kit, corner, kit.header(corner.name), kit.model_line(corner), corner.vdd, spec.temp)
     wire = search_layer(setup, spec.layer, [spec], runner, f"wire {spec.name} {corner.name}").wires[0]
     files = write_wire(kit, wire, corner.name, out, args.command_line)
     _print_wire(wire, corner.name, files)
@@ -109,7 +102,6 @@ def run_wire(args) -> int:
 
 def run_bench(args) -> int:
     kit = get_kit(args.kit)
-    _jobs(args)
     given = [name for name in ("layer", "width", "length", "temp", "temps", "spacing", "segments", "corner", "report",
                                "temperature_report") if getattr(args, name) is not None]
     if given or args.section != "pi":
@@ -144,7 +136,6 @@ def run_reports(args) -> int:
     from .report import layer_report, temperature_report
 
     kit = get_kit(args.kit)
-    _jobs(args)
     given = [name for name in ("layer", "width", "length", "temp", "spacing", "segments") if getattr(args, name) is not None]
     if given or args.section != "pi":
         raise WireError("the reports take every metal at its minimum width; give no wire")
@@ -166,13 +157,10 @@ def run_reports(args) -> int:
         surveys = []
         for name in corners:
             corner = kit.corner(name)
-            models = f'.lib "{kit.model_library}" {corner.section}'
-            surveys.append(survey(kit, name, kit.header(name), models, corner.vdd, corner.temp, runner, out, command))
-        first = kit.corner(corners[0])
-        setup = LineSetup(kit, first, kit.header(first.name), f'.lib "{kit.model_library}" {first.section}',
-                          first.vdd, first.temp)
+            surveys.append(survey(kit, name, kit.header(name), kit.model_line(corner), corner.vdd, corner.temp,
+                                  runner, out, command))
         longest = max(surveys[0].wires, key=lambda wire: wire.resistance * wire.capacitance)
-        check = convergence(setup, longest, runner)
+        check = convergence(surveys[0].setup, longest, runner)
         Path(args.report).write_text(layer_report(surveys, check, command))
         print(args.report)
         if check.pct > CONVERGENCE_LIMIT_PCT:
@@ -180,8 +168,7 @@ def run_reports(args) -> int:
 
     if args.temperature_report:
         corner = kit.corner(corners[0])
-        models = f'.lib "{kit.model_library}" {corner.section}'
-        surveys = [survey(kit, corner.name, kit.header(corner.name), models, corner.vdd, temp, runner,
+        surveys = [survey(kit, corner.name, kit.header(corner.name), kit.model_line(corner), corner.vdd, temp, runner,
                           out / f"{temp:g}C", command, lengths=SWEEP_LENGTHS, check_resistance=False)
                    for temp in temps]
         for path in temperature_report(surveys, kit.temperature_range, Path(args.temperature_report), command):

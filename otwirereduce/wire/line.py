@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit import Corner, Kit, LibertyHeader, MetalLayer
-from ..spice import Deck, Runner, render
+from ..spice import Deck, render
 from ..spice.deck import spice_number
 from .geometry import WireError
 from .ladder import Ladder
@@ -82,12 +82,7 @@ class LineSetup:
     steps: int = 250
 
     def __post_init__(self):
-        waveform = self.header.driver_waveform
-        start, end = waveform.times[0], waveform.times[-1]
-        for time, volts in zip(waveform.times, waveform.voltages):
-            if abs((time - start) / (end - start) - volts) > 1e-6:
-                raise WireError(f"driver waveform {waveform.name!r} is not a straight ramp")
-        self.full_swing = end - start
+        self.full_swing = self.header.driver_waveform.ramp_span()
         self.driver = self.kit.netlist(self.kit.wire_driver)
         if len(self.driver.inputs) != 1 or len(self.driver.outputs) != 1:
             raise WireError(f"{self.driver.name}: a wire driver needs one input and one output")
@@ -161,8 +156,3 @@ class LineSetup:
             for net in nets:
                 found[(net.name, slew)] = Delays(rise=measured[(net.name, "rise")], fall=measured[(net.name, "fall")])
         return found
-
-    def run(self, runner: Runner, nets: Sequence[Net], title: str, fresh: bool = False):
-        deck = self.deck(nets, title)
-        result = runner.run(deck, fresh=fresh)
-        return self.delays(nets, result.values), result

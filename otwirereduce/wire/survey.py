@@ -41,6 +41,7 @@ class Survey:
     files: list[Path] = field(default_factory=list)
     sessions: int = 0
     cpu_seconds: float = 0.0
+    setup: LineSetup | None = None
 
     def ladder_worst(self) -> DelayError:
         return worst(self.playback.values())
@@ -69,7 +70,7 @@ def survey(kit: Kit, corner: str, header: LibertyHeader, models: str, vdd: float
             lambda layer: search_layer(setup, layer, specs[layer], runner, f"wire {layer} {label}", progress), layers)))
     wires = [wire for layer in layers for wire in searches[layer].wires]
 
-    result = Survey(corner, temp, searches, wires)
+    result = Survey(corner, temp, searches, wires, setup=setup)
     folder = Path(out) / corner
     for wire in wires:
         result.files += write_wire(kit, wire, corner, folder, command)
