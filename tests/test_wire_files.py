@@ -63,6 +63,17 @@ def test_subckt_and_summary(tmp_path, kit):
     assert row["extrapolated"] == "no" and row["segments"] == "4" and row["section"] == "pi"
 
 
+# file names
+
+def test_names_of_variants_differ():
+    base = WireSpec("met2", 0.14, 800.0, -40.0)
+    assert base.name == "wire_met2_w0p14_l800_m40C"
+    variants = [base, WireSpec("met2", 0.14, 800.0, -40.0, spacing=0.2), WireSpec("met2", 0.14, 800.0, -40.0, section="t"),
+                WireSpec("met2", 0.14, 800.0, -40.0, segments=4)]
+    assert len({spec.name for spec in variants}) == len(variants)
+    assert WireSpec("met2", 0.14, 800.0, 125.0, 0.2, "t", 4).name == "wire_met2_w0p14_l800_125C_s0p2_t_n4"
+
+
 # least N within the target
 
 def errors(*pairs):

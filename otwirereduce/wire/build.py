@@ -47,7 +47,15 @@ class WireSpec:
         def word(value: float) -> str:
             return f"{value:g}".replace("-", "m").replace(".", "p").replace("+", "")
 
-        return f"wire_{self.layer}_w{word(self.width)}_l{word(self.length)}_{word(self.temp)}C"
+        # options off their defaults go into the name, so that no variant overwrites another's files
+        name = f"wire_{self.layer}_w{word(self.width)}_l{word(self.length)}_{word(self.temp)}C"
+        if self.spacing is not None:
+            name += f"_s{word(self.spacing)}"
+        if self.section != "pi":
+            name += f"_{self.section}"
+        if self.segments is not None:
+            name += f"_n{self.segments}"
+        return name
 
 
 @dataclass

@@ -104,7 +104,7 @@ The 100-segment line is built from the kit's resistor model in every segment, so
 | `NAME.spef` | a D_NET from `drv:X` of sky130_fd_sc_hd__buf_8 to `load:A` of sky130_fd_sc_hd__inv_2, in 1 PS, 1 FF and 1 OHM |
 | `NAME.csv` | layer, width_um, length_um, spacing_um, temp_c, extrapolated, corner, section, segments, ladder_error_pct, r_ohm, r_magic_ohm, c_ff, r_per_um_ohm, c_per_um_ff, rs_ohm_sq, rs_tref_ohm_sq, tref_c, bias_um, tc1, tc2, h_um, t_um, eps_r |
 
-NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m` for a minus sign (`wire_met2_w0p14_l800_125C`). r_magic_ohm is the Magic sheet value times the squares of drawn width, for comparison only. A temperature outside −40 to 125 C is marked `extrapolated`.
+NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m` for a minus sign (`wire_met2_w0p14_l800_125C`). A spacing, a section other than pi and a given N add `_sSPACING`, `_SECTION` and `_nN` (`wire_met2_w0p14_l800_125C_s0p2_t_n4`). r_magic_ohm is the Magic sheet value times the squares of drawn width, for comparison only. A temperature outside −40 to 125 C is marked `extrapolated`.
 
 `otwirereduce wire --bench` is the `[[bench]]` named `wire`. At the corner that signoff gives, with `$SIGNOFF_HEADER` in place of the `.lib` line, it fits met1 to met5, writes the default ladder of each at minimum width and 800, 2400 and 3200 µm, and plays the written files back against fresh 100-segment lines in one session. The same session runs the kit's resistor model at 1, 1.5, 4 and 12 times each minimum width, 800 µm long, at 0, 85 and 150 C. It prints `resistance_worst_pct` (the fitted law against those runs) and `ladder_worst_pct` (the written ladders against the lines), which the locked rows `wire_resistance` (1%) and `wire_ladder` (0.5%) hold at every corner. The planted faults `tests/faults/ladder_one_section.patch` (every ladder written as one section) and `tests/faults/tc1_sign.patch` (tc1 negated) must fail those rows.
 
