@@ -11,7 +11,7 @@ CORNERS := tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: library check unit flow signoff sample device-reports wire-reports clean
+.PHONY: library check unit flow signoff sample device-reports wire-reports reduce-report clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -57,6 +57,12 @@ device-reports: $(VENV)/.installed
 wire-reports: $(VENV)/.installed
 	$(BIN)/otwirereduce wire --report reports/wire.md --corner $(CORNERS) --out build/wire-report
 	$(BIN)/otwirereduce wire --temperature-report reports/wire-temperature.md --out build/wire-temperature
+
+# Every net of the gcd fixture by every method, the Elmore margins and the time beside OpenSTA's
+KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+reduce-report: $(VENV)/.installed
+	$(BIN)/otwirereduce reduce tests/fixtures/gcd/6_final.spef --lib $(KIT_LIBERTY) \
+		--verilog tests/fixtures/gcd/6_final.v --out build/reduce-report --report reports/reduce.md
 
 clean:
 	rm -rf out build

@@ -79,7 +79,15 @@ First design review
      - Each load is one pole on the pin waveform, τ = m1 for pi and
        τ = m1²/√m2 for d2m. The ``.subckt`` and the R_NET carry the same τ,
        and ``report_dcalc`` is compared with ngspice on every R_NET written.
-     - Not built yet (``unbuilt:reduce:command``).
+     - In part. ``reduce`` writes τ = m1 (pi) and τ = m1²/√m2 (d2m) as
+       ``*RC`` and as the pole of each load stage in the ``.subckt``.
+       ``tests/test_moments.py`` checks m1 = RC/2 and m2 = 5R²C²/24 of a
+       uniform line, and ``tests/test_reduce_flow.py`` reads every written
+       R_NET back from OpenSTA (``sta::find_pi_elmore`` and
+       ``sta::find_elmore`` equal the Π and ``*RC`` written) and steps every
+       written ``.subckt`` in ngspice, whose 50% times equal the SDF delays
+       within 0.2%. The playback against ngspice and the ``report_dcalc``
+       comparison wait for the reduce playback (``unbuilt:reduce:playback``).
    * - R6
      - On met1 at 2400 µm and 150 C (about 4.1 kΩ and 268 fF) the Π puts the
        pin's 50% time 13 to 22% off with a 0.5 to 1.5 kΩ driver, while the
@@ -88,7 +96,7 @@ First design review
      - pi and d2m are claimed at the loads, measured from the driver input.
        Pin delay and slew are reported. ``reduce`` refuses a method for a
        class whose gate points miss and lists the class by name.
-     - Not built yet (``unbuilt:reduce:command``).
+     - Not built yet (``unbuilt:reduce:playback``, ``unbuilt:reduce:classes``).
    * - R7
      - Fitted at 0.14 µm alone, met2 fits 0.1252 Ω/sq with a 0.039 µm bias as
        well as 0.1735 Ω/sq with none, and the second gives 138.8 Ω at 1.0 µm
@@ -109,9 +117,11 @@ First design review
      - ``sta --pairs FILE`` and ``reduce --nets FILE`` run every case of one
        driver at one corner in one session. CI runs a 14-pair sample and the
        Liberty at tt_025C_1v80 only, and the budget is measured on 2 cores.
-     - In part. The CI budget is measured in ``reports/ci-budget.md``. The sta
-       and reduce sessions are not built yet (``unbuilt:sta:command``,
-       ``unbuilt:reduce:command``).
+     - In part. The CI budget is measured in ``reports/ci-budget.md``.
+       ``reduce --nets FILE`` takes a list, and the reduce bench steps every
+       tree of a file in one session. The sta sessions and the reduce
+       playback are not built yet (``unbuilt:sta:command``,
+       ``unbuilt:reduce:playback``).
    * - R9
      - On 3.2 mm of met1 from buf_8 with 30 or 300 ps inputs, a single Π
        section moves the far-end delay by only 3 to 4%, under the 5% the fault
@@ -170,7 +180,13 @@ for dfxtp_1 and the part that covers the cells built now.
        and the total-C check use the same 2 fF, so nothing catches it.
      - Add the receivers' Liberty pin capacitance at the load nodes before the
        moments are computed, and drive real receiver cells in playback.
-     - Not built yet (``unbuilt:reduce:receiver-pins``).
+     - In part. ``reduce`` adds each load's pin capacitance (``*L``, else the
+       larger of rise and fall capacitance from the corner's Liberty through
+       the cell of ``*D`` or ``--verilog``) before any moment.
+       ``tests/test_reduce_flow.py`` compares the total of every gcd net with
+       OpenSTA's ``report_net`` of the source SPEF, which adds the same pins
+       (504 nets, within 1e-5). Real receiver cells in playback wait for
+       ``unbuilt:reduce:playback``.
    * - 2
      - On met1 at 2400 µm and 150 C the pin's 50% time is 13 to 22% off while
        the far-end load is 3 to 6% off. A near-end receiver inherits the pin
@@ -266,3 +282,62 @@ ngspice.
      - The search asks for 0.49%, 0.98 of the claim, as the device
        refinement does.
      - The ``wire_ladder`` spec row, which judges the written files.
+
+Found while building reduce
+---------------------------
+
+Four cases came up while the first half of ``reduce`` was built, each seen in
+OpenSTA 3.1.0 or ngspice 45 on the gcd fixture.
+
+.. list-table:: Table 4. Cases found while building reduce
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B3
+     - gcd is hierarchical (ALU instance ``_119_``). Read with a plain
+       ``read_spef``, OpenSTA drops every coupling capacitor whose node is a
+       pin inside ``_119_``, because that pin's net is the inner one. Net
+       ``_010_`` then reports 1.426 fF of wire against the D_NET's 4.305 fF.
+     - high
+     - The source SPEF is read with ``-keep_capacitive_coupling``, which keeps
+       every coupling capacitor at full value, as ``reduce`` grounds them.
+     - ``tests/test_reduce_flow.py``: all 504 nets agree within 1e-5, and the
+       ``[[fault]]`` ``spef-cap-unit`` is caught there.
+   * - B4
+     - An R_NET whose driver is a top-level input port is read with no
+       warning, but OpenSTA applies none of it: ``report_net`` shows no wire
+       capacitance for it.
+     - medium
+     - ``reduce`` writes no R_NET for the 36 port-driven nets of gcd and lists
+       them in the file's header. Their ``.subckt`` and SDF are written.
+     - ``tests/test_reduce_flow.py`` checks that the R_NETs and the listed
+       nets together make every net. The gap stands on ``signoff/pending``
+       as ``miss:reduce:port-driven-r-net``.
+   * - B5
+     - ``report_net`` on an R_NET subtracts the pins' rise capacitance from
+       the Π and adds back their larger one, so its total differs from the
+       R_NET's by the pins' rise-fall difference (net ``_113_``: 8.985 fF
+       against 8.978 fF).
+     - low
+     - The R_NET read-back compares the Π and each ``*RC`` that OpenSTA holds
+       (``sta::find_pi_elmore``, ``sta::find_elmore``) with what was written.
+       ``report_net`` totals are compared on the source SPEF, where they
+       agree.
+     - ``tests/test_reduce_flow.py``, every method and case.
+   * - B6
+     - In the ``.subckt`` the Elmore stage is a matched lossless line. With
+       seven lines on one pin, ngspice's breakpoints multiply until the time
+       step collapses near 24 ps of a 33 ps run, and the session ran for
+       minutes.
+     - low
+     - The lines take ``rel`` and ``abs`` of 1e6, so that they set no
+       breakpoints, and each net is stepped in its own deck with the time
+       step held to half the input's rise.
+     - ``tests/test_reduce_flow.py`` steps every written ``.subckt`` of gcd
+       and of the balanced tree; each load's 50% time equals its SDF delay
+       within 0.2%.

@@ -14,7 +14,13 @@ from .kit import KitError, get_kit
 from .liberty.build import FIRST_CELLS, NothingWritten
 from .liberty.characterise import CharacterisationError
 from .mapping import MappingError
+from .moments import MomentError
 from .pending import PendingError
+from .reduce.bound import BoundError
+from .reduce.methods import ReduceError
+from .reduce.network import NetworkError
+from .reduce.receivers import ReceiverError
+from .sdf import SdfError
 from .spef import SpefError
 from .spice import SimulationError
 from .wire.geometry import WireError
@@ -64,6 +70,16 @@ def wire(args) -> int:
     if args.report or args.temperature_report:
         return run_reports(args)
     return run_wire(args)
+
+
+def reduce(args) -> int:
+    from .reduce.command import run_bench, run_reduce, run_report
+
+    if args.bench:
+        return run_bench(args)
+    if args.report:
+        return run_report(args)
+    return run_reduce(args)
 
 
 def mapping(args) -> int:
@@ -138,6 +154,22 @@ def main(argv: list[str] | None = None) -> int:
     line.add_argument("--bench", action="store_true", help="signoff's bench: every metal at the corner signoff gives")
     line.set_defaults(handler=wire)
 
+    reduced = commands.add_parser("reduce", help="Elmore, D2M and Pi models of SPEF nets, written as R_NET SPEF, SPICE and SDF")
+    reduced.add_argument("spef", nargs="?", help="SPEF file with D_NET sections")
+    reduced.add_argument("--method", help="elmore, d2m or pi, or several separated by commas")
+    reduced.add_argument("--net", help="reduce this net only (default: every net)")
+    reduced.add_argument("--nets", help="file naming the nets to reduce, one a line")
+    reduced.add_argument("--lib", help="Liberty giving the receivers' pin capacitance where the SPEF has no *L "
+                                       "(default: lib/CORNER/otwirereduce.lib)")
+    reduced.add_argument("--verilog", help="netlist giving each receiver's cell where the SPEF has no *D")
+    reduced.add_argument("--corner", help="corner of the default Liberty (default: tt_025C_1v80)")
+    reduced.add_argument("--out", default="build/reduce", help="folder for the .spef, .sp, .sdf and .csv (default: build/reduce)")
+    reduced.add_argument("--report", help="write the reduce report here: every net by every method, the Elmore "
+                                          "margins and the time beside OpenSTA's")
+    reduced.add_argument("--bench", action="store_true", help="signoff's bench: the Elmore bound on every RC tree of "
+                                                              "tests/cases/reduce and tests/fixtures/gcd")
+    reduced.set_defaults(handler=reduce)
+
     mapped = commands.add_parser("map", help="map a design to a written library with Yosys")
     mapped.add_argument("--lib", required=True)
     mapped.add_argument("--design", required=True)
@@ -154,7 +186,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return args.handler(args)
     except (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten, DeviceError, TableError,
-            PendingError, WireError, SpefError, BenchError) as error:
+            PendingError, WireError, SpefError, BenchError, ReduceError, NetworkError, BoundError, MomentError,
+            ReceiverError, SdfError) as error:
         print(f"otwirereduce: {error}", file=sys.stderr)
         return 2
 

@@ -74,6 +74,10 @@ def is_gate(key: str) -> bool:
     if len(parts) < 2:
         raise PendingError(f"key {key!r} is not PART:ITEM or NAME:CHECK[:ITEM]")
 
+    # A part not built yet may be a gate; only a gate that runs and misses must not stand here
+    if parts[0] == "unbuilt":
+        return False
+
     # A wildcard check such as otwirereduce:* covers arcs and reference too.
     check = parts[1].lower()
     if any(fnmatchcase(name, check) for name in _GATE_CHECKS):

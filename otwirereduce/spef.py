@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterable
 
@@ -21,10 +21,16 @@ class Conn:
     direction: str
     cell: str | None = None
     load: float | None = None
+    line: int | None = field(default=None, compare=False)
 
     @property
     def is_port(self) -> bool:
         return DELIMITER not in self.pin
+
+    @property
+    def drives(self) -> bool:
+        """An output pin of an instance, or an input port of the design."""
+        return self.direction == ("I" if self.is_port else "O")
 
 
 @dataclass(frozen=True)
@@ -33,10 +39,32 @@ class Net:
     conns: tuple[Conn, ...]
     caps: tuple[tuple[str, float], ...]
     resistors: tuple[tuple[str, str, float], ...]
+    # node of this net, node of the other net, value
+    coupling: tuple[tuple[str, str, float], ...] = ()
+    line: int | None = field(default=None, compare=False)
+    # first line that names each node
+    node_lines: dict[str, int] = field(default_factory=dict, compare=False)
 
     @property
     def total_capacitance(self) -> float:
-        return math.fsum(value for _, value in self.caps)
+        return math.fsum(value for _, value in self.caps) + math.fsum(value for *_, value in self.coupling)
+
+
+@dataclass(frozen=True)
+class ReducedNet:
+    """A driver's Pi (C2 at the pin, R1, C1) and each load's *RC."""
+
+    name: str
+    driver: str
+    cell: str
+    near: float
+    resistance: float
+    far: float
+    loads: tuple[tuple[str, float], ...]
+
+    @property
+    def total_capacitance(self) -> float:
+        return self.near + self.far
 
 
 @dataclass(frozen=True)
@@ -62,6 +90,7 @@ _UNITS = {
 _WRITTEN_UNITS = {"*T_UNIT": "1 PS", "*C_UNIT": "1 FF", "*R_UNIT": "1 OHM", "*L_UNIT": "1 HENRY"}
 _CAP_UNIT = 1e-15
 _RES_UNIT = 1.0
+_TIME_UNIT = 1e-12
 
 # A D_NET total may differ from the sum of its caps by this share
 _TOTAL_TOLERANCE = 1e-3
@@ -122,24 +151,9 @@ def _conn_line(conn: Conn) -> str:
     return " ".join(words)
 
 
-def write_spef(
-    path: Path,
-    design: str,
-    nets: Iterable[Net],
-    program: str = "otwirereduce",
-    version: str = __version__,
-) -> None:
-    path = Path(path)
+def _header(path: Path, design: str, program: str, version: str) -> list[str]:
     if _name_problem(design):
         raise SpefError(f"{path}: design {design!r} cannot be written unescaped")
-    nets = list(nets)
-    names = [net.name for net in nets]
-    if len(set(names)) != len(names):
-        raise SpefError(f"{path}: a net is given twice in {names}")
-    for net in nets:
-        problems = _net_problems(net)
-        if problems:
-            raise SpefError(f"{path}: net {net.name}: {'; '.join(problems)}")
 
     # *DATE is left empty so that the same nets always give the same file
     lines = [
@@ -154,8 +168,32 @@ def write_spef(
         f"*DELIMITER {DELIMITER}",
         "*BUS_DELIMITER [ ]",
     ]
-    lines += [f"{keyword} {unit}" for keyword, unit in _WRITTEN_UNITS.items()]
+    return lines + [f"{keyword} {unit}" for keyword, unit in _WRITTEN_UNITS.items()]
 
+
+def _unique(path: Path, names: list[str]) -> None:
+    if len(set(names)) != len(names):
+        raise SpefError(f"{path}: a net is given twice in {names}")
+
+
+def write_spef(
+    path: Path,
+    design: str,
+    nets: Iterable[Net],
+    program: str = "otwirereduce",
+    version: str = __version__,
+) -> None:
+    path = Path(path)
+    nets = list(nets)
+    _unique(path, [net.name for net in nets])
+    for net in nets:
+        problems = _net_problems(net)
+        if net.coupling:
+            problems.append("coupling capacitors are not written")
+        if problems:
+            raise SpefError(f"{path}: net {net.name}: {'; '.join(problems)}")
+
+    lines = _header(path, design, program, version)
     for net in nets:
         lines += ["", f"*D_NET {net.name} {_number(net.total_capacitance / _CAP_UNIT)}", "", "*CONN"]
         lines += [_conn_line(conn) for conn in net.conns]
@@ -168,6 +206,56 @@ def write_spef(
                 f"{k} {first} {second} {_number(value / _RES_UNIT)}"
                 for k, (first, second, value) in enumerate(net.resistors, 1)
             ]
+        lines += ["*END"]
+
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _reduced_problems(net: ReducedNet) -> list[str]:
+    problems = [_name_problem(name) for name in (net.name, net.driver, net.cell)]
+    problems += [_name_problem(pin) for pin, _ in net.loads]
+    for name, value in (("C2", net.near), ("R1", net.resistance), ("C1", net.far)):
+        if not (math.isfinite(value) and value >= 0):
+            problems.append(f"{name} is {value!r}")
+    if not net.loads:
+        problems.append("no load")
+    pins = [pin for pin, _ in net.loads]
+    if len(set(pins)) != len(pins) or net.driver in pins:
+        problems.append("a pin is listed twice")
+    for pin, value in net.loads:
+        if not (math.isfinite(value) and value >= 0):
+            problems.append(f"*RC of {pin} is {value!r} s")
+    return [problem for problem in problems if problem]
+
+
+def write_reduced_spef(
+    path: Path,
+    design: str,
+    nets: Iterable[ReducedNet],
+    program: str = "otwirereduce",
+    version: str = __version__,
+    comments: Iterable[str] = (),
+) -> None:
+    path = Path(path)
+    nets = list(nets)
+    _unique(path, [net.name for net in nets])
+    for net in nets:
+        if problems := _reduced_problems(net):
+            raise SpefError(f"{path}: net {net.name}: {'; '.join(problems)}")
+
+    lines = _header(path, design, program, version)
+    lines += [f"// {comment}" for comment in comments]
+    for net in nets:
+        pi = (net.near / _CAP_UNIT, net.resistance / _RES_UNIT, net.far / _CAP_UNIT)
+        lines += [
+            "",
+            f"*R_NET {net.name} {_number(net.total_capacitance / _CAP_UNIT)}",
+            f"*DRIVER {net.driver}",
+            f"*CELL {net.cell}",
+            "*C2_R1_C1 " + " ".join(_number(value) for value in pi),
+            "*LOADS",
+        ]
+        lines += [f"*RC {pin} {_number(value / _TIME_UNIT)}" for pin, value in net.loads]
         lines += ["*END"]
 
     path.write_text("\n".join(lines) + "\n")
@@ -325,7 +413,16 @@ class _Reader:
         if name in self.nets:
             self.fail(f"net {name} is given twice")
         total = self.number(words[2], "total capacitance") * self.units["*C_UNIT"]
-        self.net = {"name": name, "line": self.line_number, "total": total, "conns": [], "caps": [], "resistors": []}
+        self.net = {
+            "name": name,
+            "line": self.line_number,
+            "total": total,
+            "conns": [],
+            "caps": [],
+            "resistors": [],
+            "coupling": [],
+            "lines": {},
+        }
         self.section = "*D_NET"
 
     def net_statement(self, line: str, words: list[str]) -> None:
@@ -366,29 +463,43 @@ class _Reader:
             self.fail(f"load {found['*L'][0]} of {pin} is negative")
         load = float(found["*L"][0]) * self.units["*C_UNIT"] if "*L" in found else None
         cell = found["*D"][0] if "*D" in found else None
-        self.net["conns"].append(Conn(pin, direction, cell, load))
+        self.net["conns"].append(Conn(pin, direction, cell, load, self.line_number))
+        self.net["lines"].setdefault(pin, self.line_number)
+
+    def node_problem(self, node: str) -> str | None:
+        return _node_problem(self.net["name"], {conn.pin for conn in self.net["conns"]}, node)
 
     def check_node(self, node: str) -> None:
-        problem = _node_problem(self.net["name"], {conn.pin for conn in self.net["conns"]}, node)
-        if problem:
+        if problem := self.node_problem(node):
             self.fail(problem)
+        self.net["lines"].setdefault(node, self.line_number)
 
     def index(self, word: str) -> None:
         if not word.isdigit():
             self.fail(f"element index {word!r} is not a whole number")
 
     def cap(self, line: str, words: list[str]) -> None:
-        if len(words) == 4:
-            self.fail(f"coupling capacitor {words[1]} to {words[2]} is not supported: {line!r}")
-        if len(words) != 3:
+        if len(words) not in (3, 4):
             self.fail(f"cannot parse {line!r}")
         self.index(words[0])
-        node = self.mapped(words[1])
-        self.check_node(node)
-        value = self.number(words[2], "capacitance")
+        nodes = [self.mapped(word) for word in words[1:-1]]
+        value = self.number(words[-1], "capacitance")
         if value < 0:
-            self.fail(f"capacitance {words[2]} is negative")
-        self.net["caps"].append((node, value * self.units["*C_UNIT"]))
+            self.fail(f"capacitance {words[-1]} is negative")
+        value *= self.units["*C_UNIT"]
+        if len(nodes) == 1:
+            self.check_node(nodes[0])
+            self.net["caps"].append((nodes[0], value))
+            return
+
+        # coupling: one end on this net, the other on another net
+        own = [node for node in nodes if self.node_problem(node) is None]
+        if len(own) != 1:
+            what = "both ends" if own else "neither end"
+            self.fail(f"coupling capacitor {nodes[0]} to {nodes[1]} has {what} on net {self.net['name']}")
+        other = nodes[1] if own[0] == nodes[0] else nodes[0]
+        self.check_node(own[0])
+        self.net["coupling"].append((own[0], other, value))
 
     def resistor(self, line: str, words: list[str]) -> None:
         if len(words) != 4:
@@ -404,7 +515,15 @@ class _Reader:
 
     def end_net(self) -> None:
         found = self.net
-        net = Net(found["name"], tuple(found["conns"]), tuple(found["caps"]), tuple(found["resistors"]))
+        net = Net(
+            found["name"],
+            tuple(found["conns"]),
+            tuple(found["caps"]),
+            tuple(found["resistors"]),
+            tuple(found["coupling"]),
+            found["line"],
+            found["lines"],
+        )
         total = net.total_capacitance
         if abs(found["total"] - total) > _TOTAL_TOLERANCE * max(abs(found["total"]), abs(total)):
             self.fail(

@@ -40,24 +40,24 @@ GATES = [
     "otwirereduce:arc*",
     "otwirereduce:spec:wire_ladder",
     "otwirereduce:spec",
-    "unbuilt:liberty:median",
-    "unbuilt:liberty:extracted-median",
-    "unbuilt:reduce:unseen",
-    "unbuilt:reduce:unseen_nets",
-    "unbuilt:sta:timed-path",
-    "unbuilt:sta:timed_path",
-    "unbuilt:sta:long-timed-path-error",
-    "unbuilt:reduce:whole-path",
-    "unbuilt:reduce:whole_path/met1",
-    "unbuilt:reduce:path-bound",
-    "unbuilt:liberty:off-grid",
-    "unbuilt:liberty:inv_2/off_grid",
-    "unbuilt:device:playback",
-    "unbuilt:device:pfet_01v8_hvt/playback",
-    "unbuilt:liberty:gate",
-    "unbuilt:reduce:near-end-gate",
-    "unbuilt:gate:dfxtp_1",
-    "unbuilt:liberty:Median",
+    "miss:liberty:median",
+    "miss:liberty:extracted-median",
+    "miss:reduce:unseen",
+    "miss:reduce:unseen_nets",
+    "miss:sta:timed-path",
+    "miss:sta:timed_path",
+    "miss:sta:long-timed-path-error",
+    "miss:reduce:whole-path",
+    "miss:reduce:whole_path/met1",
+    "miss:reduce:path-bound",
+    "miss:liberty:off-grid",
+    "miss:liberty:inv_2/off_grid",
+    "miss:device:playback",
+    "miss:device:pfet_01v8_hvt/playback",
+    "miss:liberty:gate",
+    "miss:reduce:near-end-gate",
+    "miss:gate:dfxtp_1",
+    "miss:liberty:Median",
 ]
 
 
@@ -71,8 +71,13 @@ def test_gates_at_both_ends():
     rows = read_rows(CASES / "ends")
     assert [(row.key, row.line) for row in gate_rows(rows)] == [
         ("otwirereduce:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80", 1),
-        ("unbuilt:reduce:playback", 5),
+        ("miss:reduce:playback", 5),
     ]
+
+
+def test_unbuilt_part_may_be_a_gate(tmp_path):
+    rows = read_rows(pending_file(tmp_path, "unbuilt:reduce:playback   not built\nmiss:reduce:playback   off by 7%\n"))
+    assert [row.key for row in gate_rows(rows)] == ["miss:reduce:playback"]
 
 
 # allowed rows

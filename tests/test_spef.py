@@ -123,9 +123,9 @@ def test_name_map():
         ("*END\n", "", 28, r"no \*END"),
         ("*D_NET n1 0.0045", "*D_NET n1 0.0046", 16, "caps sum to"),
         ("2 n1:1 load:A 0.125", "2 n1:1 load:B 0.125", 28, "load:B is neither"),
-        ("2 load:A 0.0025", "2 load:A n2:1 0.0025", 24, "coupling capacitor"),
+        ("2 load:A 0.0025", "2 load:A n1:1 0.0025", 24, "both ends on net n1"),
     ],
-    ids=["no_cap_unit", "unknown_prefix", "bad_number", "truncated", "total", "unknown_node", "coupling"],
+    ids=["no_cap_unit", "unknown_prefix", "bad_number", "truncated", "total", "unknown_node", "coupling_inside"],
 )
 def test_refused(tmp_path, old, new, line, message):
     text = (CASES / "units.spef").read_text()

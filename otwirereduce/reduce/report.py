@@ -1,0 +1,178 @@
+"""The reduce report: nets and methods, the Elmore margins, and the time per 1,000 nets beside OpenSTA's."""
+
+from __future__ import annotations
+
+import math
+import os
+import statistics
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from ..report import commit
+from ..spef import read_spef
+from ..spice import Runner
+from .bound import BoundDeck, NodeDelay, least, read_trees
+from .methods import METHODS, reduce_network
+from .network import network
+from .opensta import StaError, TCL, complaints, sta_pin
+
+# Timing runs, each a fresh read of every file; the report gives the median
+REPEATS = 5
+MARGIN_BINS = (0.0, 30.0, 40.0, 60.0, 100.0, 200.0, 500.0, math.inf)
+
+
+@dataclass(frozen=True)
+class Timing:
+    read_s: float
+    method_s: dict[str, float]
+    sta_s: float
+    sta_base_s: float
+    nets: int
+    drivers: int
+
+
+def _child_cpu(command: list[str], cwd: Path) -> float:
+    process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = process.stdout.read()
+    _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0 or complaints(output):
+        raise StaError(f"{cwd}: OpenSTA failed or complained: {(complaints(output) or [output[-200:]])[0]}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def _sta_scripts(folder: Path, liberty: Path, verilog: Path, top: str, spef: Path, drivers: list[str]) -> None:
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TCL)), trim_blocks=True, lstrip_blocks=True,
+                                     undefined=jinja2.StrictUndefined)
+    environment.filters["braced"] = lambda value: "{" + str(value) + "}"
+    template = environment.get_template("dcalc_time.tcl")
+    values = dict(liberty=liberty.resolve(), verilog=verilog.resolve(), top=top, spef=spef.resolve(), drivers=drivers)
+    (folder / "base.tcl").write_text(template.render(dcalc=False, **values))
+    (folder / "dcalc.tcl").write_text(template.render(dcalc=True, **values))
+
+
+def measure(spef_path: Path, receivers, liberty: Path, verilog: Path, folder: Path) -> Timing:
+    """Our CPU time and OpenSTA's on the same SPEF, taken in turn in one run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spef = read_spef(spef_path)
+    drivers = sorted({sta_pin(conn.pin) for net in spef.nets.values() for conn in net.conns
+                      if conn.drives and not conn.is_port})
+    _sta_scripts(folder, liberty, verilog, spef.design, spef_path, drivers)
+    sta = ["sta", "-no_init", "-no_splash", "-exit"]
+
+    reads, methods, full, base = [], {method: [] for method in METHODS}, [], []
+    receivers(next(conn for net in spef.nets.values() for conn in net.conns if not conn.drives and not conn.is_port))
+    for _ in range(REPEATS):
+        start = time.process_time()
+        found = [network(net, receivers) for net in read_spef(spef_path).nets.values()]
+        reads.append(time.process_time() - start)
+        for method in METHODS:
+            start = time.process_time()
+            for item in found:
+                reduce_network(item, method)
+            methods[method].append(time.process_time() - start)
+        full.append(_child_cpu(sta + ["dcalc.tcl"], folder))
+        base.append(_child_cpu(sta + ["base.tcl"], folder))
+    return Timing(
+        read_s=statistics.median(reads),
+        method_s={method: statistics.median(values) for method, values in methods.items()},
+        sta_s=statistics.median(full),
+        sta_base_s=statistics.median(base),
+        nets=len(spef.nets),
+        drivers=len(drivers),
+    )
+
+
+def margins(files: list[Path], runner: Runner) -> list[NodeDelay]:
+    decks = [BoundDeck(read_trees(path), "", f"Elmore bound on {path.name}") for path in files]
+    with runner.executor() as pool:
+        results = list(pool.map(lambda deck: runner.run(deck.deck, fresh=True), decks))
+    return [delay for deck, result in zip(decks, results) for delay in deck.delays(result.values)]
+
+
+def _histogram(found: list[NodeDelay], files: list[Path]) -> list[str]:
+    labels = [f"{low:g} to {high:g}" if math.isfinite(high) else f"{low:g} and above"
+              for low, high in zip(MARGIN_BINS, MARGIN_BINS[1:])]
+    lines = ["| margin (%) | " + " | ".join(path.name for path in files) + " |",
+             "|---|" + "---|" * len(files)]
+    for label, low, high in zip(labels, MARGIN_BINS, MARGIN_BINS[1:]):
+        counts = [sum(1 for item in found if item.file == str(path) and low <= item.margin_pct < high) for path in files]
+        lines.append(f"| {label} | " + " | ".join(str(count) for count in counts) + " |")
+    return lines
+
+
+def reduce_report(command: str, spef_path: Path, receivers, liberty: Path, verilog: Path, trees: list[Path],
+                  runner: Runner, folder: Path) -> str:
+    spef = read_spef(spef_path)
+    found = [network(net, receivers) for net in spef.nets.values()]
+    reduced = {method: [reduce_network(item, method) for item in found] for method in METHODS}
+    loads = sum(len(item.loads) for item in found)
+    coupling = sum(item.coupling_count for item in found)
+    coupling_ff = math.fsum(item.coupling_capacitance for item in found) * 1e15
+    ports = sum(1 for item in found if ":" not in item.driver)
+    delays = [margin for margin in margins(trees, runner)]
+    worst = least(delays)
+    timing = measure(spef_path, receivers, liberty, verilog, folder)
+    sta_s = timing.sta_s - timing.sta_base_s
+
+    def per_thousand(seconds: float) -> str:
+        return f"{1000 * seconds / timing.nets:.3g}"
+
+    lines = [
+        "# Reduced nets",
+        "",
+        f"Made by `{command}` at commit {commit()}.",
+        "",
+        f"Every net of `{spef_path.name}` ({spef.design}, {timing.nets} nets, {loads} loads) was reduced by each "
+        "method. The receivers' pin capacitance is the larger of rise and fall capacitance from "
+        f"`{liberty.name}`, with each cell named by `*D`. {coupling} coupling capacitors ({coupling_ff:.4g} fF) "
+        f"were grounded at full value. {ports} nets are driven by a top-level port, so they have no R_NET; their "
+        "SPICE and SDF models are written.",
+        "",
+        "pi and d2m are not yet played back against the detailed network or the 100-segment ladder, so the "
+        "delays below are the models' own. The Elmore delay is claimed only as an upper bound on the 50% step delay.",
+        "",
+        "| method | *RC of each load | load delay median (ps) | load delay max (ps) | R1 median (ohm) |",
+        "|---|---|---|---|---|",
+    ]
+    for method in METHODS:
+        values = [stage.delay * 1e12 for item in reduced[method] for stage in item.stages]
+        resistances = [item.pi.resistance for item in reduced[method]]
+        rc = {"elmore": "m1, a delay", "pi": "m1, a pole", "d2m": "m1^2/sqrt(m2), a pole"}[method]
+        lines.append(f"| {method} | {rc} | {statistics.median(values):.4g} | {max(values):.4g} | "
+                     f"{statistics.median(resistances):.4g} |")
+
+    lines += [
+        "",
+        "## Elmore bound",
+        "",
+        f"Each RC tree of {', '.join(path.name for path in trees)} was stepped at its root in ngspice, with no "
+        "driver and only the loads that the file gives (`*L`). The margin of a node is (m1 - t50)/t50. "
+        f"{len(delays)} nodes were measured. The least margin is {worst.margin_pct:.4g}%, at node `{worst.node}` "
+        f"of net `{worst.net}` in {Path(worst.file).name} (m1 {worst.m1 * 1e12:.4g} ps, t50 "
+        f"{worst.t50 * 1e12:.4g} ps). Nodes per margin band:",
+        "",
+        *_histogram(delays, trees),
+        "",
+        "## Time per 1,000 nets",
+        "",
+        f"CPU seconds, the median of {REPEATS} runs taken in turn in one process. Ours is the SPEF read with the "
+        f"receivers, and each method on every net. OpenSTA's is `read_spef` and `report_dcalc` to each of the "
+        f"{timing.drivers} driver pins, less a run that reads the same Liberty and netlist and stops.",
+        "",
+        "| step | CPU s | per 1,000 nets | against OpenSTA |",
+        "|---|---|---|---|",
+        f"| read and receivers | {timing.read_s:.3g} | {per_thousand(timing.read_s)} | |",
+    ]
+    for method in METHODS:
+        seconds = timing.read_s + timing.method_s[method]
+        lines.append(f"| read and {method} | {seconds:.3g} | {per_thousand(seconds)} | {seconds / sta_s:.2f} |")
+    lines += [
+        f"| OpenSTA read_spef and report_dcalc | {sta_s:.3g} | {per_thousand(sta_s)} | 1 |",
+        f"| OpenSTA Liberty and netlist alone | {timing.sta_base_s:.3g} | | |",
+        "",
+    ]
+    return "\n".join(lines)

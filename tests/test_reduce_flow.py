@@ -1,0 +1,130 @@
+import csv
+import re
+from pathlib import Path
+
+import pytest
+
+from helpers import PDK_ROOT
+from otwirereduce.cli import main
+from otwirereduce.kit import Sky130A
+from otwirereduce.reduce.command import Receivers, r_nets
+from otwirereduce.reduce.files import stage_errors, step_deck, subckt_names
+from otwirereduce.reduce.methods import METHODS, reduce_network
+from otwirereduce.reduce.network import network
+from otwirereduce.reduce.opensta import (annotated_net_arcs, complaints, parse_report_net, read_back_mismatches,
+                                         read_back_script, report_nets_script, run_sta, total_mismatches)
+from otwirereduce.spef import read_spef
+from otwirereduce.spice import Runner
+
+pytestmark = pytest.mark.flow
+
+TESTS = Path(__file__).parent
+GCD = TESTS / "fixtures" / "gcd"
+TREES = sorted((TESTS / "cases" / "reduce").glob("*.spef"))
+KIT_LIBERTY = Sky130A(PDK_ROOT).liberty("tt_025C_1v80")
+# ngspice against the SDF; the ramp at the pin rises in a twentieth of the shortest delay
+STEP_TOLERANCE = 2e-3
+
+CASES = [("gcd", GCD / "6_final.spef", GCD / "6_final.v")] + [
+    (path.stem, path, path.with_suffix(".v")) for path in TREES
+]
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """Every case reduced by every method through the command line."""
+    out = tmp_path_factory.mktemp("reduced")
+    for name, spef, verilog in CASES:
+        words = ["reduce", str(spef), "--method", ",".join(METHODS), "--lib", str(KIT_LIBERTY),
+                 "--verilog", str(verilog), "--out", str(out / name)]
+        assert main(words) == 0
+    return out
+
+
+def totals(path: Path) -> dict[str, float]:
+    with open(path) as stream:
+        return {row["net"]: float(row["total_ff"]) for row in csv.DictReader(stream)}
+
+
+def design(spef: Path) -> str:
+    return read_spef(spef).design
+
+
+def ids(cases):
+    return [name for name, *_ in cases]
+
+
+@pytest.mark.parametrize("name, spef, verilog", CASES, ids=ids(CASES))
+def test_total_capacitance_against_opensta_source(written, tmp_path, name, spef, verilog):
+    output = run_sta(report_nets_script(KIT_LIBERTY, verilog, design(spef), spef), tmp_path)
+    assert complaints(output) == []
+    theirs = parse_report_net(output)
+    for method in METHODS:
+        ours = totals(written / name / f"{spef.stem}.{method}.csv")
+        assert len(ours) == len(read_spef(spef).nets)
+        mismatches = total_mismatches(ours, theirs)
+        assert mismatches == [], f"{method}: {len(mismatches)} nets, first {mismatches[0]}"
+
+
+def reduced(spef: Path, verilog: Path, method: str):
+    receivers = Receivers(KIT_LIBERTY, verilog)
+    found = [reduce_network(network(net, receivers), method) for net in read_spef(spef).nets.values()]
+    return found, receivers
+
+
+@pytest.mark.parametrize("method", METHODS)
+@pytest.mark.parametrize("name, spef, verilog", CASES, ids=ids(CASES))
+def test_opensta_reads_what_was_written(written, tmp_path, name, spef, verilog, method):
+    stem = written / name / f"{spef.stem}.{method}"
+    found, receivers = reduced(spef, verilog, method)
+    nets, no_r_net = r_nets(found, receivers)
+    script = read_back_script(KIT_LIBERTY, verilog, design(spef), Path(f"{stem}.spef"), Path(f"{stem}.sdf"), nets)
+    output = run_sta(script, tmp_path)
+    assert complaints(output) == []
+
+    # the R_NETs as written, and the nets driven by a port listed
+    text = Path(f"{stem}.spef").read_text()
+    assert re.findall(r"^\*R_NET (\S+) ", text, flags=re.M) == [net.name for net in nets]
+    listed = re.search(r"^// no R_NET for \d+ nets driven by a port: (.*)$", text, flags=re.M)
+    assert (listed.group(1).split() if listed else []) == no_r_net
+    mismatches = read_back_mismatches(output, nets)
+    assert mismatches == [], f"{len(mismatches)} values, first {mismatches[0]}"
+
+    # every written arc annotated; the trees' port nets have no parasitics
+    arcs = len(re.findall(r"^\s*\(INTERCONNECT ", Path(f"{stem}.sdf").read_text(), flags=re.M))
+    annotated, missing = annotated_net_arcs(output)
+    assert annotated == arcs
+    if name == "gcd":
+        assert missing == 0
+
+
+def sdf_delays(path: Path) -> list[float]:
+    found = re.findall(r"^\s*\(INTERCONNECT \S+ \S+ \((\S+)::\S+\) \((\S+)::\S+\)\)$", path.read_text(), flags=re.M)
+    assert found
+    assert all(rise == fall for rise, fall in found)
+    return [float(rise) * 1e-12 for rise, _ in found]
+
+
+@pytest.mark.parametrize("method", METHODS)
+@pytest.mark.parametrize("name, spef, verilog", CASES[:2], ids=ids(CASES[:2]))
+def test_ngspice_steps_each_written_subckt(written, tmp_path, name, spef, verilog, method):
+    stem = written / name / f"{spef.stem}.{method}"
+    reduced_nets, _ = reduced(spef, verilog, method)
+    names = subckt_names(reduced_nets)
+    assert names == re.findall(r"^\.subckt (\S+) ", Path(f"{stem}.sp").read_text(), flags=re.M)
+
+    runner = Runner(tmp_path, jobs=2, use_cache=False)
+    decks = [step_deck(f"{method} {name}", Path(f"{stem}.sp"), subckt, item)
+             for subckt, item in zip(names, reduced_nets)]
+    with runner.executor() as pool:
+        results = list(pool.map(lambda entry: runner.run(entry[0], fresh=True), decks))
+    measured = [
+        found for (_, rise), result, item in zip(decks, results, reduced_nets)
+        for _, found, _ in stage_errors(result.values, item, rise)
+    ]
+
+    # the SDF lists the same loads in the same order
+    written_delays = sdf_delays(Path(f"{stem}.sdf"))
+    assert len(measured) == len(written_delays)
+    for ours, theirs in zip(measured, written_delays):
+        assert ours == pytest.approx(theirs, rel=STEP_TOLERANCE, abs=1e-18)

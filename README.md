@@ -2,7 +2,7 @@
 
 otwirereduce turns a sky130 wire and the cell or transistor driving it into reduced models that ngspice and OpenSTA both read, and reports point by point how much accuracy each reduction gives up. The method is the per-unit-length line of the chapter on interconnect challenges for nanoelectronics (Section 23.2.2), with lumped sections and N-segment ladders standing in for the distributed line.
 
-Built so far are the kit layer, the ngspice runner, the Liberty characteriser and the `device` and `wire` commands. The characteriser writes sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists. `device` fits Thevenin ramp drivers to five kit transistors at the three corners. `wire` gives R, C and the default ladder of a met1 to met5 wire. The `reduce` and `sta` commands are not built yet, and `signoff/pending` lists them with every other unbuilt part.
+Built so far are the kit layer, the ngspice runner, the Liberty characteriser, the `device` and `wire` commands and the first half of `reduce`. The characteriser writes sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists. `device` fits Thevenin ramp drivers to five kit transistors at the three corners. `wire` gives R, C and the default ladder of a met1 to met5 wire. `reduce` writes Elmore, Pi and D2M models of SPEF nets, but pi and d2m are not yet played back against a reference. The `sta` command is not built yet, and `signoff/pending` lists it with every other unbuilt part.
 
 ## Quick start
 
@@ -13,7 +13,7 @@ On a fresh machine these two commands do all the set-up. Each creates `.venv` an
 | `make library` | characterises the first cells at tt_025C_1v80 and prints where the Liberty went (`build/lib/tt_025C_1v80/otwirereduce.lib`) |
 | `make check` | the test command: unit tests, the same characterisation afresh, the mapping check and the flow tests, then `signoff run` (with the device and wire benches at every corner) and the pending list |
 
-`.ci/run` installs any missing Debian tools and runs `make check`. `make device-reports` rewrites `reports/device.md` and `reports/device-temperature.md` from fresh runs, and `make wire-reports` rewrites `reports/wire.md` and `reports/wire-temperature.md`. Neither is part of CI.
+`.ci/run` installs any missing Debian tools and runs `make check`. `make device-reports` rewrites `reports/device.md` and `reports/device-temperature.md` from fresh runs, `make wire-reports` rewrites `reports/wire.md` and `reports/wire-temperature.md`, and `make reduce-report` rewrites `reports/reduce.md`. None of them is part of CI.
 
 ## Tools
 
@@ -21,11 +21,11 @@ On a fresh machine these two commands do all the set-up. Each creates `.venv` an
 |---|---|
 | ngspice 45 | every simulation |
 | Yosys | the mapping check, and signoff's Liberty read |
-| OpenSTA (`sta`) | signoff's Liberty read, and the read of the SPEF that `wire` writes |
+| OpenSTA (`sta`) | signoff's Liberty read, the read of the SPEF that `wire` writes, and the read of every R_NET and SDF that `reduce` writes |
 | `signoff` | the project's sign-off, installed on the machine |
 | sky130A under `$PDK_ROOT` | models, cell netlists, LEF and the shipped Liberty headers |
 
-Sign-off is the `signoff` command, configured in `signoff/otwirereduce.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. signoff reads only the rows under its own key. The project's `unbuilt:` rows (parts not built yet) and `miss:` rows (a table left out, or a test case that fails and is kept in) are for parts that signoff cannot see, so a run can end in `SIGNOFF PASS` while they stand, and no release is cut until the list is empty. The limits in `signoff/otwirereduce.limits.toml` are locked and must not be edited.
+Sign-off is the `signoff` command, configured in `signoff/otwirereduce.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. signoff reads only the rows under its own key. The project's `unbuilt:` rows (parts not built yet) and `miss:` rows (a table left out, or a test case that fails and is kept in) are for parts that signoff cannot see, so a run can end in `SIGNOFF PASS` while they stand, and no release is cut until the list is empty. An `unbuilt:` row may name a part that is an accuracy gate, such as the reduce playback, but `tests/test_pending.py` fails when any other row names one, because a gate that runs and misses must fail CI. The limits in `signoff/otwirereduce.limits.toml` are locked and must not be edited.
 
 The Python packages that the specification names (numpy, scipy, Jinja2, liberty-parser, matplotlib, pytest) are all served by PyPI, so nothing stands in for any of them.
 
@@ -110,6 +110,33 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 
 `make wire-reports` writes `reports/wire.md` (the fit of each layer, the default N at each length and corner, the worst errors, and a 200-segment line against the 100-segment one) and `reports/wire-temperature.md` with its plot (R and the far-end delay of each metal at 800 µm over 250 to 450 K).
 
+## Reduced nets
+
+`otwirereduce reduce net.spef --method pi` reads every D_NET of a SPEF file and writes its reduced model. `--method` takes elmore, pi or d2m, or several separated by commas. `--net NAME` or `--nets FILE` (one net a line) picks nets. pi and d2m are not yet played back against the 100-segment ladder or the detailed network, and every file written says so in its header. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree.
+
+The SPEF holds only the wire, so the pin capacitance of every load is added at its node before any moment is taken. It comes from the load's `*L` where the SPEF gives one, and otherwise from the Liberty (`--lib`, default `lib/CORNER/otwirereduce.lib`) through the receiver's cell, named by `*D` or by the netlist (`--verilog`). The value is the larger of the pin's rise and fall capacitance, which is also the upper end of OpenSTA's `report_net`. An output port is a load of 0, as STA takes it with no `set_load`. Coupling capacitors are grounded at full value, with a note of how many and how much. A net with no driver or two, a node with no resistor path to the driver, a load whose capacitance cannot be found, an unknown section, a unit that cannot be read or a missing `*END` is an error naming the net or the line. A zero-ohm resistor joins its two nodes.
+
+m1 and m2 of every node and the driving-point moments y1, y2 and y3 come from path tracing on a tree and from a sparse LU solve on a mesh (`otwirereduce/moments.py`, which names the papers it follows).
+
+| method | Π at the driver | `*RC` of each load | SDF delay of each load |
+|---|---|---|---|
+| elmore | C2 = total C, R1 = C1 = 0 | m1, which OpenSTA adds as a delay | m1 |
+| pi | O'Brien and Savarino: C2 = y1 − y2²/y3, R1 = −y3²/y2³, C1 = y2²/y3 | m1, the time constant of one pole | ln 2 · m1 |
+| d2m | the same Π | m1²/√m2 | ln 2 · m1²/√m2, the D2M delay |
+
+| file | contents |
+|---|---|
+| `STEM.METHOD.spef` | one R_NET a net, in 1 FF, 1 OHM and 1 PS, with `*DRIVER`, `*CELL`, `*C2_R1_C1` and `*LOADS` |
+| `STEM.METHOD.sp` | one `.subckt` a net: C2 at the pin, R1 and C1 behind it, and for each load a unity buffer, its pole (or, for elmore, a matched lossless line of delay m1) and a second buffer, so that a receiver hung on the load port does not change the pole |
+| `STEM.METHOD.sdf` | SDF 3.0 `INTERCONNECT` delays from each driver pin to each load pin, in ps |
+| `STEM.METHOD.csv` | a row per load: pin capacitance and where it came from, wire, total and coupling capacitance, the Π, m1, m2, `*RC` and delay |
+
+OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warning but applies none of it. Such nets get no R_NET, their names are listed in the file's header, and the gap stands on `signoff/pending`.
+
+`otwirereduce reduce --bench` is the `[[bench]]` named `reduce`. It reads every SPEF file in `tests/cases/reduce` (four RC trees the project writes, made by `make_trees.py` beside them) and `tests/fixtures/gcd` (the routed gcd design, see its README), with only the loads that each file gives. One ngspice session per file steps every tree from an ideal source at once, with `$SIGNOFF_HEADER` included as signoff asks, and the 50% time of every node is measured from the step's midpoint. It prints `elmore_margin_pct`, the least (m1 − t50)/t50 over every node, which the locked row `reduce_elmore_bound` holds at 0 or above. A mesh cannot be judged against the bound and is counted in `elmore_meshes_not_judged`. The planted fault `tests/faults/spef_cap_unit.patch` makes the reader take every capacitance in fF whatever `*C_UNIT` says, and the `[[fault]]` entry shows that the total capacitance check against OpenSTA's reading of the gcd SPEF fails on it.
+
+`make reduce-report` writes `reports/reduce.md`: every gcd net by every method, the Elmore margins over the trees, and our CPU time per 1,000 nets beside OpenSTA's `read_spef` and `report_dcalc` on the same file.
+
 ## Checks of our own
 
 `signoff` judges the written Liberty (reading, logic, arcs on and off the grid, the kit median and the rebuilt sample). The project checks what signoff does not judge exactly.
@@ -138,6 +165,14 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 | metal facts from the Magic tech file, and a copy without a `height` or `defaultareacap` line refused | | `tests/test_kit_metal.py` |
 | bad input to `wire` fails before any session, with nothing written | | `tests/test_wire_cli.py` |
 | wire reports: a missing figure refused, delays scaled to ps, extrapolated points marked | | `tests/test_wire_report.py` |
+| m1, m2, y1 to y3 of a three-node tree by hand; Π and D2M of a uniform line against their closed forms; tree and mesh alike on a tree | 1e-12, 0.1% | `tests/test_moments.py`, `tests/test_reduce_methods.py` |
+| the same net in PF and FF, kΩ and Ω, gives the same model; garbled SPEF refused with the net or line named | | `tests/test_reduce_network.py` |
+| receivers' pin capacitance from the kit's and our Liberty, and cells from a hierarchical netlist | exact | `tests/test_reduce_receivers.py` |
+| Elmore margin just past 0, and the least of unequal margins in both orders | | `tests/test_reduce_bound.py` |
+| total capacitance of every net against OpenSTA's `report_net` of the source SPEF | 1e-5 | `tests/test_reduce_flow.py` |
+| OpenSTA reads every written R_NET and SDF with no warning; its Π and `*RC` equal ours, and every written arc is annotated | 1e-5 | `tests/test_reduce_flow.py` |
+| ngspice steps every written `.subckt` of gcd and the balanced tree; each load's 50% time equals its SDF delay | 0.2% | `tests/test_reduce_flow.py` |
+| SDF delays read back, escaped names, and OpenSTA's annotation of them | 1e-6 | `tests/test_sdf.py` |
 
 The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C V^2 off the wrong edge. signoff only sums rise and fall energy, so it cannot see this, and the `[[fault]]` entry shows that `tests/test_characterise.py` catches it.
 
@@ -145,7 +180,7 @@ The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C
 
 | path | contents |
 |---|---|
-| `otwirereduce/` | the package: `cli.py`, `kit.py`, `spice/`, `decks/`, `liberty/`, `device/`, `wire/`, `spef.py`, `mapping.py`, `pending.py`, `report.py` |
+| `otwirereduce/` | the package: `cli.py`, `kit.py`, `spice/`, `decks/`, `tcl/`, `liberty/`, `device/`, `wire/`, `reduce/`, `moments.py`, `spef.py`, `sdf.py`, `mapping.py`, `pending.py`, `report.py` |
 | `tests/` | tests; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `lib/` | the committed Liberty sample, rebuilt and compared by signoff |
