@@ -77,7 +77,7 @@ def reduced(spef: Path, verilog: Path, method: str):
 def test_opensta_reads_what_was_written(written, tmp_path, name, spef, verilog, method):
     stem = written / name / f"{spef.stem}.{method}"
     found, receivers = reduced(spef, verilog, method)
-    nets, no_r_net = r_nets(found, receivers)
+    nets, ports, unloaded = r_nets(found, receivers)
     script = read_back_script(KIT_LIBERTY, verilog, design(spef), Path(f"{stem}.spef"), Path(f"{stem}.sdf"), nets)
     output = run_sta(script, tmp_path)
     assert complaints(output) == []
@@ -85,8 +85,9 @@ def test_opensta_reads_what_was_written(written, tmp_path, name, spef, verilog, 
     # the R_NETs as written, and the nets driven by a port listed
     text = Path(f"{stem}.spef").read_text()
     assert re.findall(r"^\*R_NET (\S+) ", text, flags=re.M) == [net.name for net in nets]
-    listed = re.search(r"^// no R_NET for \d+ nets driven by a port: (.*)$", text, flags=re.M)
-    assert (listed.group(1).split() if listed else []) == no_r_net
+    for left_out, why in ((ports, "driven by a port"), (unloaded, "with no load")):
+        listed = re.search(rf"^// no R_NET for \d+ nets {why}: (.*)$", text, flags=re.M)
+        assert (listed.group(1).split() if listed else []) == left_out
     mismatches = read_back_mismatches(output, nets)
     assert mismatches == [], f"{len(mismatches)} values, first {mismatches[0]}"
 

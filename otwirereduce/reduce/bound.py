@@ -106,6 +106,8 @@ class BoundDeck:
                 if f"t_{name}" not in values:
                     raise BoundError(f"{self.trees.path}: no 50% time for node {tree.nodes[index]} of net {tree.net}")
                 t50 = values[f"t_{name}"] - self.rise / 2
+                if not math.isfinite(t50):
+                    raise BoundError(f"{self.trees.path}: 50% time of node {tree.nodes[index]} of net {tree.net} is {t50!r}")
                 if t50 < RESOLVED * self.rise:
                     raise BoundError(
                         f"{self.trees.path}: node {tree.nodes[index]} of net {tree.net} crosses 50% "

@@ -80,7 +80,8 @@ class Written:
     subckts: Path
     sdf: Path
     table: Path
-    no_r_net: tuple[str, ...]
+    ports: tuple[str, ...]
+    unloaded: tuple[str, ...]
 
 
 def _names(args, available: dict) -> list[str]:
@@ -117,6 +118,12 @@ def _table_rows(reduced: list[Reduced]) -> list[dict]:
     rows = []
     for item in reduced:
         net: Network = item.network
+        if not item.stages:
+            rows.append(dict(net=net.net, driver=net.driver, load="", wire_ff=f"{net.wire_capacitance * 1e15:.6g}",
+                             total_ff=f"{net.total_capacitance * 1e15:.6g}", coupling=net.coupling_count,
+                             coupling_ff=f"{net.coupling_capacitance * 1e15:.6g}", tree=int(net.is_tree),
+                             c2_ff=f"{item.pi.near * 1e15:.6g}", r1_ohm=f"{item.pi.resistance:.6g}",
+                             c1_ff=f"{item.pi.far * 1e15:.6g}"))
         for load, stage in zip(net.loads, item.stages):
             rows.append(dict(
                 net=net.net, driver=net.driver, load=load.pin, source=load.source,
@@ -130,31 +137,37 @@ def _table_rows(reduced: list[Reduced]) -> list[dict]:
     return rows
 
 
-def r_nets(reduced: list[Reduced], receivers: Receivers) -> tuple[list[ReducedNet], list[str]]:
-    """The R_NETs, and the nets driven by a port, which get none.
+def r_nets(reduced: list[Reduced], receivers: Receivers) -> tuple[list[ReducedNet], list[str], list[str]]:
+    """The R_NETs, the nets driven by a port and the nets with no load, which get none.
 
-    OpenSTA reads an R_NET driven by a port with no warning but applies none of it.
+    OpenSTA reads an R_NET driven by a port with no warning but applies none
+    of it, and an R_NET must list one load or more.
     """
-    found, no_r_net = [], []
+    found, ports, unloaded = [], [], []
     for item in reduced:
         driver = item.network.driver
         cell = None if DELIMITER not in driver else receivers.cell(Conn(driver, "O", item.network.driver_cell))
         if cell is None:
-            no_r_net.append(item.network.net)
+            ports.append(item.network.net)
+        elif not item.stages:
+            unloaded.append(item.network.net)
         else:
             found.append(item.spef(cell))
-    return found, no_r_net
+    return found, ports, unloaded
 
 
 def write_method(reduced: list[Reduced], receivers: Receivers, design: str, source: Path, out: Path) -> Written:
     method = reduced[0].method
     stem = out / f"{source.stem}.{method}"
     comments = [f"otwirereduce {__version__} reduce --method {method}, from {source.name}"] + CLAIM
-    written, no_r_net = r_nets(reduced, receivers)
-    if no_r_net:
-        comments.append(f"no R_NET for {len(no_r_net)} nets driven by a port: {' '.join(no_r_net)}")
+    written, ports, unloaded = r_nets(reduced, receivers)
+    if ports:
+        comments.append(f"no R_NET for {len(ports)} nets driven by a port: {' '.join(ports)}")
+    if unloaded:
+        comments.append(f"no R_NET for {len(unloaded)} nets with no load: {' '.join(unloaded)}")
 
-    paths = Written(method, *(Path(f"{stem}.{suffix}") for suffix in ("spef", "sp", "sdf", "csv")), tuple(no_r_net))
+    paths = Written(method, *(Path(f"{stem}.{suffix}") for suffix in ("spef", "sp", "sdf", "csv")), tuple(ports),
+                    tuple(unloaded))
     write_reduced_spef(paths.spef, design, written, comments=comments)
     write_subckts(paths.subckts, reduced, comments)
     interconnects = [
@@ -195,8 +208,10 @@ def run_reduce(args) -> int:
     for method in methods:
         reduced = [reduce_network(net, method) for net in found]
         written = write_method(reduced, receivers, spef.design, source, out)
-        if written.no_r_net:
-            print(f"note: {method}: {len(written.no_r_net)} nets driven by a port have no R_NET", file=sys.stderr)
+        if written.ports:
+            print(f"note: {method}: {len(written.ports)} nets driven by a port have no R_NET", file=sys.stderr)
+        if written.unloaded:
+            print(f"note: {method}: {len(written.unloaded)} nets with no load have no R_NET", file=sys.stderr)
         for path in (written.spef, written.subckts, written.sdf, written.table):
             print(path)
     print(f"note: {CLAIM[0]}", file=sys.stderr)

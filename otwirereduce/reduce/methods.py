@@ -68,6 +68,8 @@ def pi_model(y1: float, y2: float, y3: float) -> Pi:
     # all of the charge behind one resistor gives C2 = 0 less rounding
     if near < 0 and -near < 1e-9 * y1:
         near = 0.0
+    if near < 0:
+        raise ReduceError(f"admittance moments y1 {y1:.6g}, y2 {y2:.6g}, y3 {y3:.6g} admit no Pi: C2 is {near:.6g} F")
     return Pi(near, -y3 * y3 / y2**3, far)
 
 
@@ -94,8 +96,6 @@ def reduce_network(network: Network, method: str) -> Reduced:
             pi = pi_model(found.y1, found.y2, found.y3)
         except ReduceError as error:
             raise ReduceError(f"net {network.net}: {error}") from None
-        if pi.near < 0:
-            raise ReduceError(f"net {network.net}: the Pi's C2 is {pi.near:.6g} F")
     stages = tuple(
         _stage(method, load.pin, float(found.m1[load.node]), float(found.m2[load.node])) for load in network.loads
     )
