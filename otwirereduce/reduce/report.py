@@ -64,6 +64,8 @@ def measure(spef_path: Path, receivers, liberty: Path, verilog: Path, folder: Pa
     sta = ["sta", "-no_init", "-no_splash", "-exit"]
 
     reads, methods, full, base = [], {method: [] for method in METHODS}, [], []
+
+    # Liberty read before timing, as OpenSTA's read is in its baseline run
     receivers(next(conn for net in spef.nets.values() for conn in net.conns if not conn.drives and not conn.is_port))
     for _ in range(REPEATS):
         start = time.process_time()
@@ -113,7 +115,7 @@ def reduce_report(command: str, spef_path: Path, receivers, liberty: Path, veril
     coupling = sum(item.coupling_count for item in found)
     coupling_ff = math.fsum(item.coupling_capacitance for item in found) * 1e15
     ports = sum(1 for item in found if ":" not in item.driver)
-    delays = [margin for margin in margins(trees, runner)]
+    delays = margins(trees, runner)
     worst = least(delays)
     timing = measure(spef_path, receivers, liberty, verilog, folder)
     sta_s = timing.sta_s - timing.sta_base_s
