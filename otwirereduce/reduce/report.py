@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-import os
+import re
 import statistics
 import subprocess
 import time
@@ -30,59 +30,52 @@ class Timing:
     read_s: float
     method_s: dict[str, float]
     sta_s: float
-    sta_base_s: float
     nets: int
     drivers: int
 
 
-def _child_cpu(command: list[str], cwd: Path) -> float:
-    process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    output = process.stdout.read()
-    _, status, usage = os.wait4(process.pid, 0)
-    if os.waitstatus_to_exitcode(status) != 0 or complaints(output):
-        raise StaError(f"{cwd}: OpenSTA failed or complained: {(complaints(output) or [output[-200:]])[0]}")
-    return usage.ru_utime + usage.ru_stime
-
-
-def _sta_scripts(folder: Path, liberty: Path, verilog: Path, top: str, spef: Path, drivers: list[str]) -> None:
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TCL)), trim_blocks=True, lstrip_blocks=True,
-                                     undefined=jinja2.StrictUndefined)
-    environment.filters["braced"] = lambda value: "{" + str(value) + "}"
-    template = environment.get_template("dcalc_time.tcl")
-    values = dict(liberty=liberty.resolve(), verilog=verilog.resolve(), top=top, spef=spef.resolve(), drivers=drivers)
-    (folder / "base.tcl").write_text(template.render(dcalc=False, **values))
-    (folder / "dcalc.tcl").write_text(template.render(dcalc=True, **values))
+def _sta_seconds(script: Path) -> float:
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=script.parent,
+                          capture_output=True, text=True, timeout=600)
+    output = done.stdout + done.stderr
+    found = re.findall(r"^elapsed_us = (\d+)$", output, flags=re.M)
+    if done.returncode != 0 or complaints(output) or len(found) != 1:
+        raise StaError(f"{script}: OpenSTA failed, complained or printed no time: {(complaints(output) or [output[-200:]])[0]}")
+    return int(found[0]) * 1e-6
 
 
 def measure(spef_path: Path, receivers, liberty: Path, verilog: Path, folder: Path) -> Timing:
-    """Our CPU time and OpenSTA's on the same SPEF, taken in turn in one run."""
+    """Wall seconds inside each process, ours and OpenSTA's taken in turn, past start-up and the Liberty read."""
     folder.mkdir(parents=True, exist_ok=True)
     spef = read_spef(spef_path)
     drivers = sorted({sta_pin(conn.pin) for net in spef.nets.values() for conn in net.conns
                       if conn.drives and not conn.is_port})
-    _sta_scripts(folder, liberty, verilog, spef.design, spef_path, drivers)
-    sta = ["sta", "-no_init", "-no_splash", "-exit"]
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TCL)), trim_blocks=True, lstrip_blocks=True,
+                                     undefined=jinja2.StrictUndefined)
+    environment.filters["braced"] = lambda value: "{" + str(value) + "}"
+    script = folder / "dcalc_time.tcl"
+    script.write_text(environment.get_template("dcalc_time.tcl").render(
+        liberty=liberty.resolve(), verilog=verilog.resolve(), top=spef.design, spef=spef_path.resolve(),
+        drivers=drivers))
 
-    reads, methods, full, base = [], {method: [] for method in METHODS}, [], []
-
-    # Liberty read before timing, as OpenSTA's read is in its baseline run
+    # Liberty read before timing, as OpenSTA's is outside its timed part
     receivers(next(conn for net in spef.nets.values() for conn in net.conns if not conn.drives and not conn.is_port))
+
+    reads, methods, sta = [], {method: [] for method in METHODS}, []
     for _ in range(REPEATS):
-        start = time.process_time()
+        start = time.perf_counter()
         found = [network(net, receivers) for net in read_spef(spef_path).nets.values()]
-        reads.append(time.process_time() - start)
+        reads.append(time.perf_counter() - start)
         for method in METHODS:
-            start = time.process_time()
+            start = time.perf_counter()
             for item in found:
                 reduce_network(item, method)
-            methods[method].append(time.process_time() - start)
-        full.append(_child_cpu(sta + ["dcalc.tcl"], folder))
-        base.append(_child_cpu(sta + ["base.tcl"], folder))
+            methods[method].append(time.perf_counter() - start)
+        sta.append(_sta_seconds(script))
     return Timing(
         read_s=statistics.median(reads),
         method_s={method: statistics.median(values) for method, values in methods.items()},
-        sta_s=statistics.median(full),
-        sta_base_s=statistics.median(base),
+        sta_s=statistics.median(sta),
         nets=len(spef.nets),
         drivers=len(drivers),
     )
@@ -118,7 +111,7 @@ def reduce_report(command: str, spef_path: Path, receivers, liberty: Path, veril
     delays = margins(trees, runner)
     worst = least(delays)
     timing = measure(spef_path, receivers, liberty, verilog, folder)
-    sta_s = timing.sta_s - timing.sta_base_s
+    sta_s = timing.sta_s
 
     def per_thousand(seconds: float) -> str:
         return f"{1000 * seconds / timing.nets:.3g}"
@@ -161,11 +154,12 @@ def reduce_report(command: str, spef_path: Path, receivers, liberty: Path, veril
         "",
         "## Time per 1,000 nets",
         "",
-        f"CPU seconds, the median of {REPEATS} runs taken in turn in one process. Ours is the SPEF read with the "
-        f"receivers, and each method on every net. OpenSTA's is `read_spef` and `report_dcalc` to each of the "
-        f"{timing.drivers} driver pins, less a run that reads the same Liberty and netlist and stops.",
+        f"Wall seconds inside each process, past start-up and the Liberty read, the median of {REPEATS} runs "
+        "taken in turn in one run. Ours is the SPEF read with the receivers, and each method on "
+        f"every net. OpenSTA's is `read_spef` and `report_dcalc` to each of the {timing.drivers} driver pins, "
+        "timed with `clock microseconds` in its own Tcl.",
         "",
-        "| step | CPU s | per 1,000 nets | against OpenSTA |",
+        "| step | s | per 1,000 nets | against OpenSTA |",
         "|---|---|---|---|",
         f"| read and receivers | {timing.read_s:.3g} | {per_thousand(timing.read_s)} | |",
     ]
@@ -174,7 +168,6 @@ def reduce_report(command: str, spef_path: Path, receivers, liberty: Path, veril
         lines.append(f"| read and {method} | {seconds:.3g} | {per_thousand(seconds)} | {seconds / sta_s:.2f} |")
     lines += [
         f"| OpenSTA read_spef and report_dcalc | {sta_s:.3g} | {per_thousand(sta_s)} | 1 |",
-        f"| OpenSTA Liberty and netlist alone | {timing.sta_base_s:.3g} | | |",
         "",
     ]
     return "\n".join(lines)

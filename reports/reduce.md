@@ -1,6 +1,6 @@
 # Reduced nets
 
-Made by `otwirereduce reduce tests/fixtures/gcd/6_final.spef --lib /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --verilog tests/fixtures/gcd/6_final.v --out build/reduce-report --report reports/reduce.md` at commit 289e067-dirty.
+Made by `otwirereduce reduce tests/fixtures/gcd/6_final.spef --lib /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --verilog tests/fixtures/gcd/6_final.v --out build/reduce-report --report reports/reduce.md` at commit efb76cb.
 
 Every net of `6_final.spef` (gcd, 504 nets, 926 loads) was reduced by each method. The receivers' pin capacitance is the larger of rise and fall capacitance from `sky130_fd_sc_hd__tt_025C_1v80.lib`, with each cell named by `*D`. 7544 coupling capacitors (896.4 fF) were grounded at full value. 36 nets are driven by a top-level port, so they have no R_NET; their SPICE and SDF models are written.
 
@@ -32,9 +32,9 @@ CPU seconds, the median of 5 runs taken in turn in one process. Ours is the SPEF
 
 | step | CPU s | per 1,000 nets | against OpenSTA |
 |---|---|---|---|
-| read and receivers | 0.298 | 0.592 | |
-| read and elmore | 0.371 | 0.736 | 0.53 |
-| read and pi | 0.373 | 0.741 | 0.53 |
-| read and d2m | 0.375 | 0.744 | 0.53 |
-| OpenSTA read_spef and report_dcalc | 0.703 | 1.39 | 1 |
-| OpenSTA Liberty and netlist alone | 0.602 | | |
+| read and receivers | 0.274 | 0.543 | |
+| read and elmore | 0.333 | 0.661 | 0.79 |
+| read and pi | 0.339 | 0.673 | 0.80 |
+| read and d2m | 0.348 | 0.69 | 0.82 |
+| OpenSTA read_spef and report_dcalc | 0.424 | 0.84 | 1 |
+| OpenSTA Liberty and netlist alone | 0.921 | | |
