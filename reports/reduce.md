@@ -1,6 +1,6 @@
 # Reduced nets
 
-Made by `otwirereduce reduce tests/fixtures/gcd/6_final.spef --lib /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --verilog tests/fixtures/gcd/6_final.v --out build/reduce-report --report reports/reduce.md` at commit efb76cb.
+Made by `otwirereduce --jobs 1 reduce tests/fixtures/gcd/6_final.spef --lib /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --verilog tests/fixtures/gcd/6_final.v --out build/reduce-report --report reports/reduce.md` at commit 2f835db.
 
 Every net of `6_final.spef` (gcd, 504 nets, 926 loads) was reduced by each method. The receivers' pin capacitance is the larger of rise and fall capacitance from `sky130_fd_sc_hd__tt_025C_1v80.lib`, with each cell named by `*D`. 7544 coupling capacitors (896.4 fF) were grounded at full value. 36 nets are driven by a top-level port, so they have no R_NET; their SPICE and SDF models are written.
 
@@ -28,13 +28,12 @@ Each RC tree of balanced.spef, side_branches.spef, small_large.spef, uneven.spef
 
 ## Time per 1,000 nets
 
-CPU seconds, the median of 5 runs taken in turn in one process. Ours is the SPEF read with the receivers, and each method on every net. OpenSTA's is `read_spef` and `report_dcalc` to each of the 468 driver pins, less a run that reads the same Liberty and netlist and stops.
+Wall seconds inside each process, past start-up and the Liberty read, the median of 5 runs taken in turn in one run. Ours is the SPEF read with the receivers, and each method on every net. OpenSTA's is `read_spef` and `report_dcalc` to each of the 468 driver pins, timed with `clock microseconds` in its own Tcl.
 
-| step | CPU s | per 1,000 nets | against OpenSTA |
+| step | s | per 1,000 nets | against OpenSTA |
 |---|---|---|---|
-| read and receivers | 0.274 | 0.543 | |
-| read and elmore | 0.333 | 0.661 | 0.79 |
-| read and pi | 0.339 | 0.673 | 0.80 |
-| read and d2m | 0.348 | 0.69 | 0.82 |
-| OpenSTA read_spef and report_dcalc | 0.424 | 0.84 | 1 |
-| OpenSTA Liberty and netlist alone | 0.921 | | |
+| read and receivers | 0.397 | 0.788 | |
+| read and elmore | 0.474 | 0.941 | 0.73 |
+| read and pi | 0.473 | 0.939 | 0.73 |
+| read and d2m | 0.474 | 0.941 | 0.73 |
+| OpenSTA read_spef and report_dcalc | 0.648 | 1.29 | 1 |
