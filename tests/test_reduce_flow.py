@@ -1,4 +1,5 @@
 import csv
+import math
 import re
 from pathlib import Path
 
@@ -7,13 +8,14 @@ import pytest
 from helpers import PDK_ROOT
 from otwirereduce.cli import main
 from otwirereduce.kit import Sky130A
+from otwirereduce.reduce.bound import BoundDeck, read_trees
 from otwirereduce.reduce.command import Receivers, r_nets
 from otwirereduce.reduce.files import stage_errors, step_deck, subckt_names
 from otwirereduce.reduce.methods import METHODS, reduce_network
 from otwirereduce.reduce.network import network
 from otwirereduce.reduce.opensta import (annotated_net_arcs, complaints, parse_report_net, read_back_mismatches,
                                          read_back_script, report_nets_script, run_sta, total_mismatches)
-from otwirereduce.spef import read_spef
+from otwirereduce.spef import Conn, Net, read_spef, write_spef
 from otwirereduce.spice import Runner
 
 pytestmark = pytest.mark.flow
@@ -129,3 +131,17 @@ def test_ngspice_steps_each_written_subckt(written, tmp_path, name, spef, verilo
     assert len(measured) == len(written_delays)
     for ours, theirs in zip(measured, written_delays):
         assert ours == pytest.approx(theirs, rel=STEP_TOLERANCE, abs=1e-18)
+
+
+def test_bound_deck_on_one_pole(tmp_path):
+    # A step into R and C crosses 50% at ln2 RC, so the margin is (1 - ln2)/ln2 = 44.27%.
+    path = tmp_path / "pole.spef"
+    write_spef(path, "pole", [Net("n1", (Conn("drv:X", "O"), Conn("load:A", "I")), (("load:A", 20e-15),),
+                                  (("drv:X", "load:A", 500.0),))])
+    deck = BoundDeck(read_trees(path), "", "one pole")
+    result = Runner(tmp_path / "run", jobs=1, use_cache=False).run(deck.deck, fresh=True)
+    found = deck.delays(result.values)
+    assert [item.node for item in found] == ["load:A"]
+    assert found[0].m1 == pytest.approx(500.0 * 20e-15, rel=1e-12)
+    assert found[0].t50 == pytest.approx(math.log(2) * 500.0 * 20e-15, rel=1e-3)
+    assert found[0].margin_pct == pytest.approx(100 * (1 - math.log(2)) / math.log(2), abs=0.2)
