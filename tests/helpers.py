@@ -62,3 +62,26 @@ def run(capsys, words):
         code = stop.code
     captured = capsys.readouterr()
     return code, captured.out, captured.err
+
+
+def hand_network(net: str = "n1"):
+    """drv:X -100- n1:1 -250- l1:A, l2:A off n1:1 through 40 ohm, and l0:A on the driver's node."""
+    import numpy as np
+
+    from otwirereduce.reduce.network import Load, Network
+
+    return Network(
+        net=net,
+        driver="drv:X",
+        driver_cell="sky130_fd_sc_hd__buf_8",
+        nodes=("drv:X", "n1:1", "l1:A", "l2:A"),
+        wire_caps=np.array([0.5e-15, 2e-15, 3e-15, 1e-15]),
+        resistors=((0, 1, 100.0), (1, 2, 250.0), (1, 3, 40.0)),
+        loads=(
+            Load("l1:A", 2, 2e-15, "*L", "sky130_fd_sc_hd__inv_2"),
+            Load("l0:A", 0, 0.5e-15, "*L", "sky130_fd_sc_hd__inv_2"),
+            Load("l2:A", 3, 2e-15, "*L", "sky130_fd_sc_hd__inv_2"),
+        ),
+        coupling_count=0,
+        coupling_capacitance=0.0,
+    )

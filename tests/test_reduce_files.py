@@ -3,22 +3,20 @@ import math
 import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from helpers import run
+from helpers import hand_network, run
 from otwirereduce.reduce.bound import spef_loads
 from otwirereduce.reduce.command import CSV_COLUMNS
 from otwirereduce.reduce.files import STAGE_OHMS, subckt_names, subckt_text
 from otwirereduce.reduce.methods import METHODS, reduce_network
-from otwirereduce.reduce.network import Load, Network, network
+from otwirereduce.reduce.network import network
 from otwirereduce.spef import ReducedNet, SpefError, read_spef, write_reduced_spef
 
 CASES = Path(__file__).parent / "cases" / "reduce"
 BALANCED = CASES / "balanced.spef"
 
 BUF = "sky130_fd_sc_hd__buf_8"
-INV = "sky130_fd_sc_hd__inv_2"
 
 NOT_PLAYED_BACK = "pi and d2m are not yet played back"
 
@@ -116,25 +114,6 @@ def test_r_net_given_twice(tmp_path):
 
 
 # subcircuits
-
-def hand_network(net: str = "n1") -> Network:
-    """drv:X -100- n1:1 -250- l1:A, l2:A off n1:1 through 40 ohm, and l0:A on the driver's node."""
-    return Network(
-        net=net,
-        driver="drv:X",
-        driver_cell=BUF,
-        nodes=("drv:X", "n1:1", "l1:A", "l2:A"),
-        wire_caps=np.array([0.5e-15, 2e-15, 3e-15, 1e-15]),
-        resistors=((0, 1, 100.0), (1, 2, 250.0), (1, 3, 40.0)),
-        loads=(
-            Load("l1:A", 2, 2e-15, "*L", INV),
-            Load("l0:A", 0, 0.5e-15, "*L", INV),
-            Load("l2:A", 3, 2e-15, "*L", INV),
-        ),
-        coupling_count=0,
-        coupling_capacitance=0.0,
-    )
-
 
 def elements(lines: list[str]) -> dict[str, list[str]]:
     """Element name to its words, lowercased, for every line that is not a comment or a dot command."""

@@ -4,10 +4,11 @@ import re
 import numpy as np
 import pytest
 
+from helpers import hand_network
 from otwirereduce.moments import Moments
 from otwirereduce.reduce.command import Receivers, write_method
 from otwirereduce.reduce.methods import LN2, METHODS, Pi, ReduceError, pi_model, reduce_network
-from otwirereduce.reduce.network import Load, Network, network
+from otwirereduce.reduce.network import Network, network
 from otwirereduce.spef import Conn, Net
 
 BUF = "sky130_fd_sc_hd__buf_8"
@@ -98,24 +99,6 @@ def test_negative_c2_refused_for_a_net(monkeypatch, short):
 HAND_M1 = {"l0:A": 0.0, "l1:A": 2.25e-12, "l2:A": 1.12e-12}
 HAND_M2 = {"l0:A": 0.0, "l1:A": 4.4735e-24, "l2:A": 1.7954e-24}
 HAND_Y = (11e-15, -16.61e-27, 3.10757e-38)
-
-
-def hand_network() -> Network:
-    return Network(
-        net="n1",
-        driver="drv:X",
-        driver_cell=BUF,
-        nodes=("drv:X", "n1:1", "l1:A", "l2:A"),
-        wire_caps=np.array([0.5e-15, 2e-15, 3e-15, 1e-15]),
-        resistors=((0, 1, 100.0), (1, 2, 250.0), (1, 3, 40.0)),
-        loads=(
-            Load("l1:A", 2, 2e-15, "*L", INV),
-            Load("l0:A", 0, 0.5e-15, "*L", INV),
-            Load("l2:A", 3, 2e-15, "*L", INV),
-        ),
-        coupling_count=0,
-        coupling_capacitance=0.0,
-    )
 
 
 def test_hand_moments():

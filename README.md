@@ -165,7 +165,7 @@ OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warn
 | metal facts from the Magic tech file, and a copy without a `height` or `defaultareacap` line refused | | `tests/test_kit_metal.py` |
 | bad input to `wire` fails before any session, with nothing written | | `tests/test_wire_cli.py` |
 | wire reports: a missing figure refused, delays scaled to ps, extrapolated points marked | | `tests/test_wire_report.py` |
-| m1, m2, y1 to y3 of a three-node tree by hand; Π and D2M of a uniform line against their closed forms; tree and mesh alike on a tree | 1e-12, 0.1% | `tests/test_moments.py`, `tests/test_reduce_methods.py` |
+| m1, m2, y1 to y3 of a three-node tree against the values worked out in the test; Π and D2M of a uniform line against their closed forms; tree and mesh alike on a tree | 1e-12, 1e-5 | `tests/test_moments.py`, `tests/test_reduce_methods.py` |
 | the same net in PF and FF, kΩ and Ω, gives the same model; garbled SPEF refused with the net or line named | | `tests/test_reduce_network.py` |
 | receivers' pin capacitance from the kit's and our Liberty, and cells from a hierarchical netlist | exact | `tests/test_reduce_receivers.py` |
 | Elmore margin just past 0, and the least of unequal margins in both orders | | `tests/test_reduce_bound.py` |
