@@ -26,6 +26,10 @@ _environment = jinja2.Environment(
 _environment.filters["braced"] = lambda value: "{" + str(value) + "}"
 
 
+def render_tcl(template: str, **values) -> str:
+    return _environment.get_template(template).render(**values)
+
+
 class StaError(Exception):
     pass
 
@@ -58,7 +62,8 @@ class Mismatch:
 
 def report_nets_script(liberty: Path, verilog: Path, top: str, spef: Path, sdf: Path | None = None,
                        keep_coupling: bool = True) -> str:
-    return _environment.get_template("report_nets.tcl").render(
+    return render_tcl(
+        "report_nets.tcl",
         liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(), top=top, spef=Path(spef).resolve(),
         sdf=None if sdf is None else Path(sdf).resolve(), keep_coupling=keep_coupling,
     )
@@ -165,7 +170,8 @@ def sta_pin(name: str) -> str:
 
 def read_back_script(liberty: Path, verilog: Path, top: str, spef: Path, sdf: Path, nets: list[ReducedNet]) -> str:
     records = [dict(driver=sta_pin(net.driver), loads=[sta_pin(pin) for pin, _ in net.loads]) for net in nets]
-    return _environment.get_template("read_back.tcl").render(
+    return render_tcl(
+        "read_back.tcl",
         liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(), top=top, spef=Path(spef).resolve(),
         sdf=Path(sdf).resolve(), nets=records,
     )

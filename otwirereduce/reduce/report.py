@@ -10,15 +10,13 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
 from ..report import commit
 from ..spef import read_spef
 from ..spice import Runner
 from .bound import BoundDeck, NodeDelay, least, read_trees
 from .methods import METHODS, reduce_network
 from .network import network
-from .opensta import StaError, TCL, complaints, sta_pin
+from .opensta import StaError, complaints, render_tcl, sta_pin
 
 # Timing runs, each a fresh read of every file; the report gives the median
 REPEATS = 5
@@ -50,13 +48,9 @@ def measure(spef_path: Path, receivers, liberty: Path, verilog: Path, folder: Pa
     spef = read_spef(spef_path)
     drivers = sorted({sta_pin(conn.pin) for net in spef.nets.values() for conn in net.conns
                       if conn.drives and not conn.is_port})
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TCL)), trim_blocks=True, lstrip_blocks=True,
-                                     undefined=jinja2.StrictUndefined)
-    environment.filters["braced"] = lambda value: "{" + str(value) + "}"
     script = folder / "dcalc_time.tcl"
-    script.write_text(environment.get_template("dcalc_time.tcl").render(
-        liberty=liberty.resolve(), verilog=verilog.resolve(), top=spef.design, spef=spef_path.resolve(),
-        drivers=drivers))
+    script.write_text(render_tcl("dcalc_time.tcl", liberty=liberty.resolve(), verilog=verilog.resolve(),
+                                 top=spef.design, spef=spef_path.resolve(), drivers=drivers))
 
     # Liberty read before timing, as OpenSTA's is outside its timed part
     receivers(next(conn for net in spef.nets.values() for conn in net.conns if not conn.drives and not conn.is_port))
