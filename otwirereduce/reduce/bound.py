@@ -115,3 +115,25 @@ class BoundDeck:
                     )
                 found.append(NodeDelay(str(self.trees.path), tree.net, tree.nodes[index], float(m1[index]), t50))
         return found
+
+
+@dataclass(frozen=True)
+class BoundRun:
+    delays: list[NodeDelay]
+    trees: int
+    meshes: int
+    files: int
+
+
+def run_bound(files: list[Path], models: str, runner) -> BoundRun:
+    """One fresh session per file, every tree of it stepped at once."""
+    decks, trees, meshes = [], 0, 0
+    for path in files:
+        found = read_trees(path)
+        trees += len(found.trees)
+        meshes += len(found.meshes)
+        decks.append(BoundDeck(found, models, f"Elmore bound on {path.name}"))
+    with runner.executor() as pool:
+        results = list(pool.map(lambda deck: runner.run(deck.deck, fresh=True), decks))
+    delays = [delay for deck, result in zip(decks, results) for delay in deck.delays(result.values)]
+    return BoundRun(delays, trees, meshes, len(decks))

@@ -15,7 +15,7 @@ from ..kit import get_kit
 from ..sdf import Interconnect, write_sdf
 from ..spef import DELIMITER, Conn, ReducedNet, read_spef, write_reduced_spef
 from ..spice import Runner
-from .bound import BoundDeck, least, read_trees
+from .bound import least, run_bound
 from .files import write_subckts
 from .methods import METHODS, Reduced, ReduceError, reduce_network
 from .network import Network, NetworkError, network
@@ -115,24 +115,23 @@ def _methods(text: str) -> list[str]:
 
 
 def _table_rows(reduced: list[Reduced]) -> list[dict]:
+    """A row per load, or one with no load for a net that has none."""
     rows = []
     for item in reduced:
         net: Network = item.network
+        shared = dict(
+            net=net.net, driver=net.driver, wire_ff=f"{net.wire_capacitance * 1e15:.6g}",
+            total_ff=f"{net.total_capacitance * 1e15:.6g}", coupling=net.coupling_count,
+            coupling_ff=f"{net.coupling_capacitance * 1e15:.6g}", tree=int(net.is_tree),
+            c2_ff=f"{item.pi.near * 1e15:.6g}", r1_ohm=f"{item.pi.resistance:.6g}", c1_ff=f"{item.pi.far * 1e15:.6g}",
+        )
         if not item.stages:
-            rows.append(dict(net=net.net, driver=net.driver, load="", wire_ff=f"{net.wire_capacitance * 1e15:.6g}",
-                             total_ff=f"{net.total_capacitance * 1e15:.6g}", coupling=net.coupling_count,
-                             coupling_ff=f"{net.coupling_capacitance * 1e15:.6g}", tree=int(net.is_tree),
-                             c2_ff=f"{item.pi.near * 1e15:.6g}", r1_ohm=f"{item.pi.resistance:.6g}",
-                             c1_ff=f"{item.pi.far * 1e15:.6g}"))
+            rows.append(dict(shared, load=""))
         for load, stage in zip(net.loads, item.stages):
             rows.append(dict(
-                net=net.net, driver=net.driver, load=load.pin, source=load.source,
-                pin_ff=f"{load.capacitance * 1e15:.6g}", wire_ff=f"{net.wire_capacitance * 1e15:.6g}",
-                total_ff=f"{net.total_capacitance * 1e15:.6g}", coupling=net.coupling_count,
-                coupling_ff=f"{net.coupling_capacitance * 1e15:.6g}", tree=int(net.is_tree),
-                c2_ff=f"{item.pi.near * 1e15:.6g}", r1_ohm=f"{item.pi.resistance:.6g}",
-                c1_ff=f"{item.pi.far * 1e15:.6g}", m1_ps=f"{stage.m1 * 1e12:.6g}",
-                m2_ps2=f"{stage.m2 * 1e24:.6g}", rc_ps=f"{stage.tau * 1e12:.6g}", delay_ps=f"{stage.delay * 1e12:.6g}",
+                shared, load=load.pin, source=load.source, pin_ff=f"{load.capacitance * 1e15:.6g}",
+                m1_ps=f"{stage.m1 * 1e12:.6g}", m2_ps2=f"{stage.m2 * 1e24:.6g}", rc_ps=f"{stage.tau * 1e12:.6g}",
+                delay_ps=f"{stage.delay * 1e12:.6g}",
             ))
     return rows
 
@@ -237,24 +236,15 @@ def run_bench(args) -> int:
     bench = bench_corner(kit, "reduce")
     runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs, use_cache=False)
 
-    decks, meshes, trees = [], 0, 0
-    for path in bench_files():
-        found = read_trees(path)
-        meshes += len(found.meshes)
-        trees += len(found.trees)
-        decks.append(BoundDeck(found, bench.models, f"Elmore bound on {path.name}"))
-    with runner.executor() as pool:
-        results = list(pool.map(lambda deck: runner.run(deck.deck, fresh=True), decks))
-    delays = [delay for deck, result in zip(decks, results) for delay in deck.delays(result.values)]
-
-    worst = least(delays)
+    found = run_bound(bench_files(), bench.models, runner)
+    worst = least(found.delays)
     print(f"least margin: node {worst.node} of net {worst.net} in {worst.file}, m1 {worst.m1 * 1e12:.6g} ps, "
           f"t50 {worst.t50 * 1e12:.6g} ps", file=sys.stderr)
     print(f"elmore_margin_pct = {worst.margin_pct:.6g}")
-    print(f"elmore_nodes = {len(delays)}")
-    print(f"elmore_trees = {trees}")
-    print(f"elmore_files = {len(decks)}")
-    print(f"elmore_meshes_not_judged = {meshes}")
+    print(f"elmore_nodes = {len(found.delays)}")
+    print(f"elmore_trees = {found.trees}")
+    print(f"elmore_files = {found.files}")
+    print(f"elmore_meshes_not_judged = {found.meshes}")
     return 0
 
 

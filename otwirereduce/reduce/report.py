@@ -13,7 +13,7 @@ from pathlib import Path
 from ..report import commit
 from ..spef import read_spef
 from ..spice import Runner
-from .bound import BoundDeck, NodeDelay, least, read_trees
+from .bound import NodeDelay, least, run_bound
 from .methods import METHODS, reduce_network
 from .network import network
 from .opensta import StaError, complaints, render_tcl, sta_pin
@@ -75,13 +75,6 @@ def measure(spef_path: Path, receivers, liberty: Path, verilog: Path, folder: Pa
     )
 
 
-def margins(files: list[Path], runner: Runner) -> list[NodeDelay]:
-    decks = [BoundDeck(read_trees(path), "", f"Elmore bound on {path.name}") for path in files]
-    with runner.executor() as pool:
-        results = list(pool.map(lambda deck: runner.run(deck.deck, fresh=True), decks))
-    return [delay for deck, result in zip(decks, results) for delay in deck.delays(result.values)]
-
-
 def _histogram(found: list[NodeDelay], files: list[Path]) -> list[str]:
     labels = [f"{low:g} to {high:g}" if math.isfinite(high) else f"{low:g} and above"
               for low, high in zip(MARGIN_BINS, MARGIN_BINS[1:])]
@@ -102,7 +95,7 @@ def reduce_report(command: str, spef_path: Path, receivers, liberty: Path, veril
     coupling = sum(item.coupling_count for item in found)
     coupling_ff = math.fsum(item.coupling_capacitance for item in found) * 1e15
     ports = sum(1 for item in found if ":" not in item.driver)
-    delays = margins(trees, runner)
+    delays = run_bound(trees, "", runner).delays
     worst = least(delays)
     timing = measure(spef_path, receivers, liberty, verilog, folder)
     sta_s = timing.sta_s
