@@ -231,9 +231,10 @@ def test_cli_pi(capsys, tmp_path):
     assert any(line.startswith(f"// {NOT_PLAYED_BACK}") for line in spef.splitlines())
     assert any(line.startswith(f"* {NOT_PLAYED_BACK}") for line in subckts.splitlines())
     assert any(line.startswith(f"// {NOT_PLAYED_BACK}") for line in sdf.splitlines())
+    assert any(line.startswith(f"# {NOT_PLAYED_BACK}") for line in table.splitlines())
     assert any(line.startswith("// otwirereduce") and "--method pi" in line for line in spef.splitlines())
 
-    rows = list(csv.DictReader(table.splitlines()))
+    rows = list(csv.DictReader(line for line in table.splitlines() if not line.startswith("#")))
     assert list(rows[0]) == list(CSV_COLUMNS)
     assert [row["load"] for row in rows] == [f"l{k}:A" for k in range(1, 17)]
     assert {row["source"] for row in rows} == {"*L"}

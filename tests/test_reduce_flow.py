@@ -45,7 +45,8 @@ def written(tmp_path_factory):
 
 def totals(path: Path) -> dict[str, float]:
     with open(path) as stream:
-        return {row["net"]: float(row["total_ff"]) for row in csv.DictReader(stream)}
+        rows = csv.DictReader(line for line in stream if not line.startswith("#"))
+        return {row["net"]: float(row["total_ff"]) for row in rows}
 
 
 def design(spef: Path) -> str:

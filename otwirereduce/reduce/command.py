@@ -176,6 +176,7 @@ def write_method(reduced: list[Reduced], receivers: Receivers, design: str, sour
     ]
     write_sdf(paths.sdf, design, interconnects, comments=comments)
     with open(paths.table, "w", newline="") as stream:
+        stream.writelines(f"# {comment}\n" for comment in comments)
         writer = csv.DictWriter(stream, fieldnames=CSV_COLUMNS)
         writer.writeheader()
         writer.writerows(_table_rows(reduced))

@@ -129,7 +129,7 @@ m1 and m2 of every node and the driving-point moments y1, y2 and y3 come from pa
 | `STEM.METHOD.spef` | one R_NET a net, in 1 FF, 1 OHM and 1 PS, with `*DRIVER`, `*CELL`, `*C2_R1_C1` and `*LOADS` |
 | `STEM.METHOD.sp` | one `.subckt` a net: C2 at the pin, R1 and C1 behind it, and for each load a unity buffer, its pole (or, for elmore, a matched lossless line of delay m1) and a second buffer, so that a receiver hung on the load port does not change the pole |
 | `STEM.METHOD.sdf` | SDF 3.0 `INTERCONNECT` delays from each driver pin to each load pin, in ps |
-| `STEM.METHOD.csv` | a row per load: pin capacitance and where it came from, wire, total and coupling capacitance, the Π, m1, m2, `*RC` and delay |
+| `STEM.METHOD.csv` | after `#` lines of the header, a row per load: pin capacitance and where it came from, wire, total and coupling capacitance, the Π, m1, m2, `*RC` and delay |
 
 OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warning but applies none of it. Such nets get no R_NET, their names are listed in the file's header, and the gap stands on `signoff/pending`.
 
