@@ -339,5 +339,5 @@ OpenSTA 3.1.0 or ngspice 45 on the gcd fixture.
        breakpoints, and each net is stepped in its own deck with the time
        step held to half the input's rise.
      - ``tests/test_reduce_flow.py`` steps every written ``.subckt`` of gcd
-       and of the balanced tree; each load's 50% time equals its SDF delay
+       and of the four trees; each load's 50% time equals its SDF delay
        within 0.2%.

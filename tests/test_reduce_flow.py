@@ -110,7 +110,7 @@ def sdf_delays(path: Path) -> list[float]:
 
 
 @pytest.mark.parametrize("method", METHODS)
-@pytest.mark.parametrize("name, spef, verilog", CASES[:2], ids=ids(CASES[:2]))
+@pytest.mark.parametrize("name, spef, verilog", CASES, ids=ids(CASES))
 def test_ngspice_steps_each_written_subckt(written, tmp_path, name, spef, verilog, method):
     stem = written / name / f"{spef.stem}.{method}"
     reduced_nets, _ = reduced(spef, verilog, method)

@@ -171,7 +171,7 @@ OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warn
 | Elmore margin just past 0, and the least of unequal margins in both orders | | `tests/test_reduce_bound.py` |
 | total capacitance of every net against OpenSTA's `report_net` of the source SPEF | 1e-5 | `tests/test_reduce_flow.py` |
 | OpenSTA reads every written R_NET and SDF with no warning; its Π and `*RC` equal ours, and every written arc is annotated | 1e-5 | `tests/test_reduce_flow.py` |
-| ngspice steps every written `.subckt` of gcd and the balanced tree; each load's 50% time equals its SDF delay | 0.2% | `tests/test_reduce_flow.py` |
+| ngspice steps every written `.subckt` of gcd and the four trees; each load's 50% time equals its SDF delay | 0.2% | `tests/test_reduce_flow.py` |
 | SDF delays read back, escaped names, and OpenSTA's annotation of them | 1e-6 | `tests/test_sdf.py` |
 
 The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C V^2 off the wrong edge. signoff only sums rise and fall energy, so it cannot see this, and the `[[fault]]` entry shows that `tests/test_characterise.py` catches it.
