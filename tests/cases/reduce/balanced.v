@@ -1,3 +1,4 @@
+// Written by tests/cases/reduce/make_trees.py
 module balanced (in, out1, out2, out3, out4, out5, out6, out7, out8, out9, out10, out11, out12, out13, out14, out15, out16);
   input in;
   output out1;

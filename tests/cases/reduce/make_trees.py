@@ -1,4 +1,4 @@
-"""Wrote the RC trees beside it, each NAME.spef with its NAME.v: `python3 tests/cases/reduce/make_trees.py`."""
+"""Writes the RC trees beside it, each NAME.spef with its NAME.v: `python3 tests/cases/reduce/make_trees.py`."""
 
 from pathlib import Path
 
@@ -142,7 +142,8 @@ def spef_text(tree: Tree) -> str:
 
 def verilog_text(tree: Tree) -> str:
     outputs = [f"out{k}" for k in range(1, len(tree.loads) + 1)]
-    lines = [f"module {tree.name} (in, {', '.join(outputs)});", "  input in;"]
+    lines = ["// Written by tests/cases/reduce/make_trees.py"]
+    lines += [f"module {tree.name} (in, {', '.join(outputs)});", "  input in;"]
     lines += [f"  output {output};" for output in outputs]
     lines += [f"  wire {NET};", "", f"  {DRIVER_CELL} drv (.A(in), .X({NET}));"]
     for pin, output in zip(tree.loads, outputs):

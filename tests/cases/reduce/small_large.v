@@ -1,3 +1,4 @@
+// Written by tests/cases/reduce/make_trees.py
 module small_large (in, out1, out2, out3);
   input in;
   output out1;

@@ -1,3 +1,4 @@
+// Written by tests/cases/reduce/make_trees.py
 module uneven (in, out1, out2, out3, out4, out5);
   input in;
   output out1;
