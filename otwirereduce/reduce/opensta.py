@@ -8,21 +8,14 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
 from ..spef import DELIMITER, DIVIDER, ReducedNet
+from ..spice.deck import template_environment
 
 TCL = Path(__file__).resolve().parent.parent / "tcl"
 # OpenSTA keeps capacitance in single precision
 TOTAL_TOLERANCE = 1e-5
 
-_environment = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(TCL)),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
+_environment = template_environment(TCL)
 _environment.filters["braced"] = lambda value: "{" + str(value) + "}"
 
 

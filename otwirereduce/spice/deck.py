@@ -10,13 +10,18 @@ import jinja2
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
-_environment = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(DECKS)),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
+def template_environment(folder: Path) -> jinja2.Environment:
+    """Templates of one folder, strict about undefined names and with block lines trimmed."""
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(folder)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+    )
+
+
+_environment = template_environment(DECKS)
 
 
 def spice_number(value: float) -> str:
