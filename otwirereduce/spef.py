@@ -99,6 +99,11 @@ _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 _QUOTED = re.compile(r'"([^"]*)"')
 
 
+def unescaped(name: str) -> str:
+    """A name without SPEF's backslash escapes, as a netlist or OpenSTA prints it."""
+    return re.sub(r"\\(.)", r"\1", name)
+
+
 def _node_problem(net: str, pins: set[str], node: str) -> str | None:
     owner, _, index = node.rpartition(DELIMITER)
     if node in pins or (owner == net and index.isdigit()):

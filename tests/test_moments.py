@@ -6,7 +6,7 @@ import pytest
 
 from otwirereduce.moments import MomentError, is_tree, mesh_moments, moments, tree_moments, unreached
 from otwirereduce.reduce.methods import LN2, pi_model
-from otwirereduce.reduce.network import network, wire_only
+from otwirereduce.reduce.network import network
 from otwirereduce.spef import read_spef
 
 CASES = Path(__file__).parent / "cases" / "reduce"
@@ -147,7 +147,8 @@ def test_random_tree(seed):
 
 def test_balanced_tree():
     net = read_spef(CASES / "balanced.spef").nets["n1"]
-    found = network(net, wire_only)
+    # the wire alone, without the file's *L loads
+    found = network(net, lambda conn: (0.0, "none"))
     count, resistors, caps = len(found.nodes), found.resistors, found.caps
     assert is_tree(count, resistors)
     tree = tree_moments(count, resistors, caps)

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import csv
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +12,7 @@ from .. import __version__
 from ..bench import bench_corner, writable
 from ..kit import get_kit
 from ..sdf import Interconnect, write_sdf
-from ..spef import DELIMITER, Conn, ReducedNet, read_spef, write_reduced_spef
+from ..spef import DELIMITER, Conn, ReducedNet, read_spef, unescaped, write_reduced_spef
 from ..spice import Runner
 from .bound import least, run_bound
 from .files import write_subckts
@@ -50,9 +49,7 @@ class Receivers:
     def cell(self, conn: Conn) -> str | None:
         if conn.cell is not None:
             return conn.cell
-        # the netlist's names come without SPEF's escapes
-        instance = re.sub(r"\\(.)", r"\1", conn.pin.rpartition(DELIMITER)[0])
-        return self.instances().get(instance)
+        return self.instances().get(unescaped(conn.pin.rpartition(DELIMITER)[0]))
 
     def __call__(self, conn: Conn) -> tuple[float, str]:
         if conn.load is not None:

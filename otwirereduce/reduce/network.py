@@ -69,11 +69,6 @@ class Network:
 PinLookup = Callable[[Conn], tuple[float, str]]
 
 
-def wire_only(conn: Conn) -> tuple[float, str]:
-    """No receivers: the tree as the SPEF gives it."""
-    return 0.0, "none"
-
-
 class _Merged:
     """Union of nodes joined by zero-ohm resistors."""
 

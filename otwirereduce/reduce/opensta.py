@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..spef import DELIMITER, DIVIDER, ReducedNet
+from ..spef import DELIMITER, DIVIDER, ReducedNet, unescaped
 from ..spice.deck import template_environment
 
 TCL = Path(__file__).resolve().parent.parent / "tcl"
@@ -158,7 +158,7 @@ def sta_pin(name: str) -> str:
     """A SPEF pin as OpenSTA names it: escapes dropped, the delimiter made a divider."""
     instance, delimiter, pin = name.rpartition(DELIMITER)
     name = f"{instance}{DIVIDER}{pin}" if delimiter else pin
-    return re.sub(r"\\(.)", r"\1", name)
+    return unescaped(name)
 
 
 def read_back_script(liberty: Path, verilog: Path, top: str, spef: Path, sdf: Path, nets: list[ReducedNet]) -> str:
