@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -146,6 +147,7 @@ class CellNetlist:
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
     pg_pins: tuple[PgPin, ...]
+    devices: int
 
     def nodes(self, power: str = "vdd", ground: str = "0", prefix: str = "p_") -> list[str]:
         """Deck node of each port: wells on their rail, signals as prefix plus name."""
@@ -159,7 +161,7 @@ class CellNetlist:
         return nodes
 
 
-_THRESHOLDS = (
+_PERCENTAGES = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
     "output_threshold_pct_rise",
@@ -168,6 +170,9 @@ _THRESHOLDS = (
     "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall",
+)
+
+_THRESHOLDS = _PERCENTAGES + (
     "slew_derate_from_library",
     "nom_process",
     "nom_voltage",
@@ -219,6 +224,7 @@ def read_liberty_header(path: Path) -> LibertyHeader:
             numbers[name] = float(_strip_quotes(attribute(name)))
         except ValueError:
             raise KitError(f"{path}: {name} is not a number") from None
+    _check_thresholds(path, numbers)
     units = {name: _strip_quotes(attribute(name)) for name in _UNITS}
 
     load_unit = None
@@ -258,6 +264,24 @@ def read_liberty_header(path: Path) -> LibertyHeader:
     )
 
 
+def _check_thresholds(path: Path, numbers: dict[str, float]) -> None:
+    # Refuse 0 and 100 too: an edge that settles towards a rail never crosses a threshold set at it
+    for name in _PERCENTAGES:
+        value = numbers[name]
+        if not 0.0 < value < 100.0:
+            raise KitError(f"{path}: {name} is {value:g}, not strictly between 0 and 100")
+
+    for edge in ("rise", "fall"):
+        lower_name, upper_name = f"slew_lower_threshold_pct_{edge}", f"slew_upper_threshold_pct_{edge}"
+        lower, upper = numbers[lower_name], numbers[upper_name]
+        if not lower < upper:
+            raise KitError(f"{path}: {lower_name} {lower:g} is not below {upper_name} {upper:g}")
+
+    derate = numbers["slew_derate_from_library"]
+    if not (math.isfinite(derate) and derate > 0.0):
+        raise KitError(f"{path}: slew_derate_from_library is {derate:g}, not a positive number")
+
+
 def _header_text(path: Path) -> str:
     lines = []
     with open(path) as stream:
@@ -283,6 +307,30 @@ def _unit_waveform(path, name, transitions, voltages, rows) -> DriverWaveform:
     if list(voltages) != sorted(voltages) or voltages[0] != 0.0 or voltages[-1] != 1.0:
         raise KitError(f"{path}: driver waveform voltages must rise from 0 to 1")
     return DriverWaveform(name=name, voltages=tuple(voltages), times=tuple(unit))
+
+
+# Kit names are exact; only the SPICE keywords may be in either case
+_SUBCKT = re.compile(r"^(?i:\.subckt)\s+(\S+)", flags=re.M)
+_CELL_GROUP = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^"\s)]+)"?[ \t]*\)', flags=re.M)
+_DELAY_TABLE = re.compile(
+    r'cell_(?:rise|fall)\s*\(\s*"?\w+"?\s*\)\s*\{\s*index_1\s*\(\s*"([^"]+)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]+)"'
+)
+
+
+def _read_kit_file(path: Path, what: str) -> str:
+    if not path.is_file():
+        raise KitError(f"{path}: {what} not found")
+    return path.read_text()
+
+
+def _liberty_cells(text: str) -> dict[str, tuple[int, int]]:
+    """Start and end of each cell group in a Liberty text; the first group wins if a name repeats."""
+    marks = [(match.group(1), match.start()) for match in _CELL_GROUP.finditer(text)]
+    ends = [start for _, start in marks[1:]] + [len(text)]
+    spans: dict[str, tuple[int, int]] = {}
+    for (name, start), end in zip(marks, ends):
+        spans.setdefault(name, (start, end))
+    return spans
 
 
 def _tech_sections(path: Path) -> dict[str, list[tuple[int, str]]]:
@@ -531,6 +579,52 @@ class Sky130A(Kit):
     def short_name(self, cell: str) -> str:
         return cell.removeprefix(self.library + "__")
 
+    def cell_names(self, corner: str, names) -> tuple[str, ...]:
+        """Full names of the cells given, in order without repeats, each with a netlist and a delay table."""
+        if isinstance(names, str):
+            raise TypeError("cell_names takes a list of names, not one string")
+        given: dict[str, str] = {}
+        for name in names:
+            given.setdefault(self.cell_name(name), name)
+        if not given:
+            raise KitError("no cells given")
+        self.corner(corner)
+
+        # read each file once
+        netlists = self.cell_netlists
+        subckts = set(_SUBCKT.findall(_read_kit_file(netlists, "cell netlists")))
+        liberty_text = _read_kit_file(self.liberty(corner), "Liberty file")
+        groups = _liberty_cells(liberty_text)
+
+        def problem(full: str, label: str) -> str | None:
+            missing = []
+            if full not in subckts:
+                missing.append(netlists.name)
+            if full not in groups:
+                missing.append(f"its {corner} Liberty")
+            if missing:
+                return f"has no cell {label} in {' and '.join(missing)}"
+            if not _DELAY_TABLE.search(liberty_text, *groups[full]):
+                return f"has no delay table for cell {label} in its {corner} Liberty"
+            return None
+
+        problems = []
+        for full, name in given.items():
+            if not name.strip():
+                problems.append("cannot look up an empty cell name")
+                continue
+            found = problem(full, name if name == full else f"{name} ({full})")
+            if found and name != name.lower():
+                lower = name.lower()
+                found += "; its cell names are lower case"
+                if problem(self.cell_name(lower), lower) is None:
+                    found += f", so try {lower}"
+            if found:
+                problems.append(found)
+        if problems:
+            raise KitError(f"kit {self.name} " + "; it ".join(problems))
+        return tuple(given)
+
     @cached_property
     def sections(self) -> tuple[str, ...]:
         path = self.model_library
@@ -566,16 +660,11 @@ class Sky130A(Kit):
         """The first delay table's indexes of a cell in the shipped library (grid only)."""
         path = self.liberty(corner)
         name = self.cell_name(cell)
-        text = path.read_text()
-        start = text.find(f'cell ("{name}")')
-        if start < 0:
+        text = _read_kit_file(path, "Liberty file")
+        span = _liberty_cells(text).get(name)
+        if span is None:
             raise KitError(f"{path}: no cell {name}")
-        end = text.find("cell (", start + 1)
-        text = text[: end if end > 0 else len(text)]
-        match = re.search(
-            r'cell_(?:rise|fall)\s*\(\s*"?\w+"?\s*\)\s*\{\s*index_1\s*\(\s*"([^"]+)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]+)"',
-            text[start:],
-        )
+        match = _DELAY_TABLE.search(text, *span)
         if not match:
             raise KitError(f"{path}: cell {name} has no delay table")
         return _numbers(match.group(1)), _numbers(match.group(2))
@@ -602,7 +691,7 @@ class Sky130A(Kit):
         """Polarity and bins of a device subcircuit in the kit's model file."""
         path = self.device_models
         match = re.search(
-            rf"^\.subckt\s+{re.escape(name)}\s+[^\n]*\n(.*?)^\.ends", self._device_text, flags=re.M | re.S | re.I
+            rf"^(?i:\.subckt)\s+{re.escape(name)}\s+[^\n]*\n(.*?)^(?i:\.ends)", self._device_text, flags=re.M | re.S
         )
         if not match:
             raise KitError(f"{path}: no device model {name}")
@@ -630,12 +719,15 @@ class Sky130A(Kit):
     def netlist(self, cell: str) -> CellNetlist:
         name = self.cell_name(cell)
         path = self.cell_netlists
-        text = path.read_text()
-        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", text, flags=re.M | re.S | re.I)
+        text = _read_kit_file(path, "cell netlists")
+        match = re.search(
+            rf"^(?i:\.subckt)\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^(?i:\.ends)", text, flags=re.M | re.S
+        )
         if not match:
             raise KitError(f"{path}: no subckt {name}")
         ports = tuple(match.group(1).split())
         gates, channels = set(), set()
+        devices = 0
         for line in match.group(2).splitlines():
             fields = line.split()
             if not fields or not fields[0].upper().startswith("X"):
@@ -643,6 +735,7 @@ class Sky130A(Kit):
             drain, gate, source = fields[1:4]
             gates.add(gate)
             channels.update((drain, source))
+            devices += 1
         pg_pins = tuple(
             PgPin(port, self._pg_types[port], port) for port in ports if port in self._pg_types
         )
@@ -651,7 +744,7 @@ class Sky130A(Kit):
         outputs = tuple(port for port in signals if port in channels)
         if set(inputs) | set(outputs) != set(signals):
             raise KitError(f"{path}: cannot tell the direction of every port of {name}")
-        return CellNetlist(name=name, ports=ports, inputs=inputs, outputs=outputs, pg_pins=pg_pins)
+        return CellNetlist(name=name, ports=ports, inputs=inputs, outputs=outputs, pg_pins=pg_pins, devices=devices)
 
 
 _KITS = {"sky130A": Sky130A}

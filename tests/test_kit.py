@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -17,6 +18,28 @@ def variant(tmp_path: Path, old: str, new: str) -> Path:
     path = tmp_path / "variant.lib"
     path.write_text(text.replace(old, new))
     return path
+
+
+def with_values(tmp_path: Path, **values) -> Path:
+    """A copy of the complete header with the given attributes set to new values."""
+    text = COMPLETE.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"^(\s*{name} : )[^;]*;", rf"\g<1>{value};", text, flags=re.M)
+        assert count == 1
+    path = tmp_path / "variant.lib"
+    path.write_text(text)
+    return path
+
+
+def refused(path: Path, *words: str) -> str:
+    """The message of the KitError raised for a header; it must start with the file and hold each word."""
+    with pytest.raises(KitError) as caught:
+        read_liberty_header(path)
+    message = str(caught.value)
+    assert message.startswith(f"{path}: ")
+    for word in words:
+        assert word in message
+    return message
 
 
 # Liberty header
@@ -149,6 +172,70 @@ def test_header_repeated_attribute(tmp_path):
         read_liberty_header(path)
 
 
+# header limits
+
+PERCENTAGES = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+)
+
+
+@pytest.mark.parametrize("value", ["150", "100", "0", "-1", "100.0001", "nan", "inf"])
+def test_input_threshold_out_of_range(tmp_path, value):
+    path = with_values(tmp_path, input_threshold_pct_rise=value)
+    refused(path, f"input_threshold_pct_rise is {float(value):g}", "strictly between 0 and 100")
+
+
+@pytest.mark.parametrize("value", [99.9, 0.1])
+def test_input_threshold_just_inside_range(tmp_path, value):
+    assert read_liberty_header(with_values(tmp_path, input_threshold_pct_rise=value)).input_threshold_pct_rise == value
+
+
+@pytest.mark.parametrize("name", PERCENTAGES)
+@pytest.mark.parametrize("value", ["0", "100"])
+def test_every_threshold_refused_at_the_rails(tmp_path, name, value):
+    refused(with_values(tmp_path, **{name: value}), f"{name} is {value},")
+
+
+@pytest.mark.parametrize("name", PERCENTAGES[:4])
+@pytest.mark.parametrize("value", [99.9, 0.1])
+def test_delay_thresholds_just_inside_range(tmp_path, name, value):
+    header = read_liberty_header(with_values(tmp_path, **{name: value}))
+    assert getattr(header, name) == value
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("lower, upper", [(90, 80), (80, 80)])
+def test_slew_lower_not_below_upper(tmp_path, edge, lower, upper):
+    lower_name, upper_name = f"slew_lower_threshold_pct_{edge}", f"slew_upper_threshold_pct_{edge}"
+    path = with_values(tmp_path, **{lower_name: lower, upper_name: upper})
+    refused(path, f"{lower_name} {lower} is not below {upper_name} {upper}")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_slew_lower_just_below_upper(tmp_path, edge):
+    lower_name, upper_name = f"slew_lower_threshold_pct_{edge}", f"slew_upper_threshold_pct_{edge}"
+    header = read_liberty_header(with_values(tmp_path, **{lower_name: 79.9, upper_name: 80}))
+    assert (getattr(header, lower_name), getattr(header, upper_name)) == (79.9, 80.0)
+
+
+@pytest.mark.parametrize("value", ["0.0", "-0.5", "nan", "inf", "-inf"])
+def test_slew_derate_not_positive(tmp_path, value):
+    path = with_values(tmp_path, slew_derate_from_library=value)
+    refused(path, f"slew_derate_from_library is {float(value):g}", "not a positive number")
+
+
+@pytest.mark.parametrize("value", [0.5, 1e-9])
+def test_slew_derate_positive(tmp_path, value):
+    assert read_liberty_header(with_values(tmp_path, slew_derate_from_library=value)).slew_derate_from_library == value
+
+
 def test_unknown_kit():
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         get_kit("nokit")
@@ -199,6 +286,8 @@ def test_sky130_nand2_netlist(sky130):
     assert netlist.name == "sky130_fd_sc_hd__nand2_1"
     assert netlist.inputs == ("A", "B")
     assert netlist.outputs == ("Y",)
+    assert netlist.devices == 4
+    assert sky130.netlist("buf_8").devices == 22
     assert {pin.name: pin.pg_type for pin in netlist.pg_pins} == {
         "VPWR": "primary_power",
         "VGND": "primary_ground",
@@ -236,6 +325,179 @@ def test_sky130_index_grid(sky130):
 def test_sky130_index_grid_without_delay_table(sky130):
     with pytest.raises(KitError, match="has no delay table"):
         sky130.index_grid(TT, "decap_3")
+
+
+# cell names
+
+NOCELL = (
+    "kit sky130A has no cell nosuchcell (sky130_fd_sc_hd__nosuchcell) "
+    "in sky130_fd_sc_hd.spice and its tt_025C_1v80 Liberty"
+)
+
+# inv_2 with a delay table, buf_8 without one, nand2_1 absent
+SMALL_LIBERTY = """\
+library ("nokit") {
+    cell ("sky130_fd_sc_hd__inv_2") {
+        pin ("Y") {
+            timing () {
+                cell_rise ("del_1_7_7") {
+                    index_1 ("0.01, 0.1");
+                    index_2 ("0.001, 0.01");
+                    values ("0.1, 0.2", "0.3, 0.4");
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__buf_8") {
+        area : 1;
+    }
+}
+"""
+
+
+def kit_error(call) -> str:
+    with pytest.raises(KitError) as caught:
+        call()
+    return str(caught.value)
+
+
+def test_cell_names_unknown_cell(sky130):
+    message = kit_error(lambda: sky130.cell_names(TT, ["nosuchcell", "inv_2"]))
+    assert message == NOCELL
+    assert "inv_2" not in message
+
+
+def test_cell_names_short_and_full_are_one(sky130):
+    assert sky130.cell_names(TT, ["inv_2", "sky130_fd_sc_hd__inv_2"]) == ("sky130_fd_sc_hd__inv_2",)
+
+
+def test_cell_names_keep_first_order(sky130):
+    assert sky130.cell_names(TT, ["buf_8", "inv_2", "buf_8"]) == ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_2")
+    assert sky130.cell_names(TT, ["inv_2", "buf_8", "inv_2"]) == ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8")
+
+
+def test_cell_names_read_each_file_once(sky130, monkeypatch):
+    reads = []
+    read_text = Path.read_text
+
+    def counted(path, *args, **kwargs):
+        reads.append(path)
+        return read_text(path, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "read_text", counted)
+    sky130.cell_names(TT, ["inv_2", "buf_8", "nand2_1"])
+    assert reads.count(sky130.cell_netlists) == 1
+    assert reads.count(sky130.liberty(TT)) == 1
+
+
+def test_cell_names_upper_case(sky130):
+    message = kit_error(lambda: sky130.cell_names(TT, ["INV_2"]))
+    assert message.endswith("its cell names are lower case, so try inv_2")
+
+
+def test_cell_names_upper_case_of_no_cell(sky130):
+    message = kit_error(lambda: sky130.cell_names(TT, ["NOSUCHCELL"]))
+    assert message.endswith("its cell names are lower case")
+    assert "try" not in message
+
+
+def test_cell_names_none_given(sky130):
+    with pytest.raises(KitError, match="^no cells given$"):
+        sky130.cell_names(TT, [])
+
+
+def test_cell_names_empty_name(sky130):
+    assert kit_error(lambda: sky130.cell_names(TT, ["inv_2", ""])) == "kit sky130A cannot look up an empty cell name"
+
+
+def test_cell_names_one_string(sky130):
+    with pytest.raises(TypeError):
+        sky130.cell_names(TT, "inv_2")
+
+
+def test_cell_names_unknown_corner(sky130):
+    with pytest.raises(KitError, match="no corner tt_027C_1v80"):
+        sky130.cell_names("tt_027C_1v80", ["inv_2"])
+
+
+def test_cell_names_netlist_without_liberty(sky130):
+    message = kit_error(lambda: sky130.cell_names(TT, ["inv_2", "fill_1"]))
+    assert message == "kit sky130A has no cell fill_1 (sky130_fd_sc_hd__fill_1) in its tt_025C_1v80 Liberty"
+
+
+def test_cell_names_without_delay_table(sky130):
+    message = kit_error(lambda: sky130.cell_names(TT, ["decap_3"]))
+    assert message == (
+        "kit sky130A has no delay table for cell decap_3 (sky130_fd_sc_hd__decap_3) in its tt_025C_1v80 Liberty"
+    )
+
+
+def test_cell_names_every_bad_name_in_one_error(sky130):
+    message = kit_error(lambda: sky130.cell_names(TT, ["fill_1", "inv_2", "nosuchcell", "decap_3"]))
+    assert message.startswith("kit sky130A has no cell fill_1 ")
+    assert "; it has no cell nosuchcell (" in message
+    assert "; it has no delay table for cell decap_3 (" in message
+    assert "inv_2" not in message
+
+
+def test_cell_names_small_liberty(sky130, tmp_path, monkeypatch):
+    path = tmp_path / "small.lib"
+    path.write_text(SMALL_LIBERTY)
+    monkeypatch.setattr(sky130, "liberty", lambda corner: path)
+    assert sky130.cell_names(TT, ["inv_2"]) == ("sky130_fd_sc_hd__inv_2",)
+    message = kit_error(lambda: sky130.cell_names(TT, ["nand2_1", "inv_2", "buf_8"]))
+    assert message == (
+        "kit sky130A has no cell nand2_1 (sky130_fd_sc_hd__nand2_1) in its tt_025C_1v80 Liberty; "
+        "it has no delay table for cell buf_8 (sky130_fd_sc_hd__buf_8) in its tt_025C_1v80 Liberty"
+    )
+
+
+def test_cell_names_garbled_liberty(sky130, tmp_path, monkeypatch):
+    path = tmp_path / "garbled.lib"
+    path.write_text(SMALL_LIBERTY.replace("cell (", "cel ("))
+    monkeypatch.setattr(sky130, "liberty", lambda corner: path)
+    message = kit_error(lambda: sky130.cell_names(TT, ["inv_2"]))
+    assert message == "kit sky130A has no cell inv_2 (sky130_fd_sc_hd__inv_2) in its tt_025C_1v80 Liberty"
+
+
+def test_cell_names_missing_liberty(sky130, tmp_path, monkeypatch):
+    monkeypatch.setattr(sky130, "liberty", lambda corner: tmp_path / "absent.lib")
+    with pytest.raises(KitError, match="absent.lib: Liberty file not found"):
+        sky130.cell_names(TT, ["inv_2"])
+
+
+def test_cell_names_missing_netlists(sky130, tmp_path, monkeypatch):
+    monkeypatch.setattr(Sky130A, "cell_netlists", property(lambda self: tmp_path / "absent.spice"))
+    with pytest.raises(KitError, match="absent.spice: cell netlists not found"):
+        sky130.cell_names(TT, ["inv_2"])
+
+
+def test_subckt_keyword_in_either_case_name_exact(sky130, tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(
+        ".SUBCKT sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n"
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+        "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+        ".ENDS\n"
+        ".subckt sky130_fd_sc_hd__Buf_8 A VGND VNB VPB VPWR X\n"
+        ".ends\n"
+    )
+    monkeypatch.setattr(Sky130A, "cell_netlists", property(lambda self: path))
+    assert sky130.netlist("inv_2").outputs == ("Y",)
+    assert sky130.cell_names(TT, ["inv_2"]) == ("sky130_fd_sc_hd__inv_2",)
+    message = kit_error(lambda: sky130.cell_names(TT, ["buf_8"]))
+    assert message == "kit sky130A has no cell buf_8 (sky130_fd_sc_hd__buf_8) in cells.spice"
+
+
+def test_netlist_name_is_exact(sky130):
+    with pytest.raises(KitError, match="no subckt sky130_fd_sc_hd__INV_2"):
+        sky130.netlist("INV_2")
+
+
+def test_device_name_is_exact(sky130):
+    assert sky130.device("sky130_fd_pr__nfet_01v8").polarity == "n"
+    with pytest.raises(KitError, match="no device model SKY130_FD_PR__NFET_01V8"):
+        sky130.device("SKY130_FD_PR__NFET_01V8")
 
 
 # units
