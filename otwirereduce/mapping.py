@@ -9,17 +9,28 @@ import shutil
 import subprocess
 import tempfile
 from collections import Counter
+from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
+
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 
 _COMMENT = re.compile(r"/\*.*?\*/", re.DOTALL)
 _CELL = re.compile(r'\bcell\s*\(\s*"?([^"\s)]+)"?\s*\)')
 _FLIP_FLOP = re.compile(r"\bff\s*\(")
 _IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
+_FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+\])?)|([01])|([!'&*|+^()]))")
+_NEEDS = "Yosys's abc needs an inverter and a two-input gate such as a nand2"
 
 
 class MappingError(Exception):
     """The design could not be mapped onto the library's cells alone."""
+
+
+class FunctionError(ValueError):
+    """A Liberty function string that does not parse or cannot be evaluated."""
 
 
 @dataclass
@@ -39,6 +50,238 @@ def has_flip_flop(text: str) -> bool:
 
 def foreign_cells(cells: dict[str, int], library: set[str]) -> list[str]:
     return sorted(name for name in cells if name not in library)
+
+
+# Liberty functions
+
+class _FunctionReader:
+    """Recursive descent over a Liberty function, giving nested tuples."""
+
+    def __init__(self, text: str):
+        self.text = text
+        self.tokens: list[tuple[str, str]] = []
+        position = 0
+        while text[position:].strip():
+            match = _FUNCTION_TOKEN.match(text, position)
+            if match is None:
+                raise FunctionError(f"unexpected character {text[position:].lstrip()[0]!r} "
+                                    f"in {text!r}")
+            name, constant, operator = match.groups()
+            if name:
+                self.tokens.append(("pin", name))
+            elif constant:
+                self.tokens.append(("constant", constant))
+            else:
+                self.tokens.append(("operator", operator))
+            position = match.end()
+        self.index = 0
+
+    def peek(self) -> tuple[str, str] | None:
+        return self.tokens[self.index] if self.index < len(self.tokens) else None
+
+    def take(self) -> tuple[str, str]:
+        token = self.peek()
+        if token is None:
+            raise FunctionError(f"{self.text!r} ends early")
+        self.index += 1
+        return token
+
+    def operand_follows(self) -> bool:
+        token = self.peek()
+        return token is not None and (token[0] != "operator" or token[1] in "!(")
+
+    def whole(self) -> tuple:
+        if not self.tokens:
+            raise FunctionError("empty function")
+        node = self.either()
+        if self.peek() is not None:
+            raise FunctionError(f"unexpected {self.peek()[1]!r} in {self.text!r}")
+        return node
+
+    def either(self) -> tuple:
+        node = self.both()
+        while self.peek() in (("operator", "|"), ("operator", "+")):
+            self.take()
+            node = ("or", node, self.both())
+        return node
+
+    def both(self) -> tuple:
+        node = self.differ()
+        while True:
+            if self.peek() in (("operator", "&"), ("operator", "*")):
+                self.take()
+            elif not self.operand_follows():
+                return node
+            node = ("and", node, self.differ())
+
+    def differ(self) -> tuple:
+        # Liberty binds ^ tighter than AND, as Yosys reads it too
+        node = self.unary()
+        while self.peek() == ("operator", "^"):
+            self.take()
+            node = ("xor", node, self.unary())
+        return node
+
+    def unary(self) -> tuple:
+        if self.peek() == ("operator", "!"):
+            self.take()
+            return ("not", self.unary())
+        node = self.primary()
+        while self.peek() == ("operator", "'"):
+            self.take()
+            node = ("not", node)
+        return node
+
+    def primary(self) -> tuple:
+        kind, value = self.take()
+        if kind == "pin":
+            return ("pin", value)
+        if kind == "constant":
+            return ("constant", value == "1")
+        if value == "(":
+            node = self.either()
+            if self.take() != ("operator", ")"):
+                raise FunctionError(f"unbalanced parentheses in {self.text!r}")
+            return node
+        raise FunctionError(f"unexpected {value!r} in {self.text!r}")
+
+
+def parse_function(text: str) -> tuple:
+    return _FunctionReader(text).whole()
+
+
+def function_pins(node: tuple) -> set[str]:
+    if node[0] == "pin":
+        return {node[1]}
+    if node[0] == "constant":
+        return set()
+    return set().union(*(function_pins(child) for child in node[1:]))
+
+
+def evaluate(node: tuple, levels: Mapping[str, bool]) -> bool:
+    kind = node[0]
+    if kind == "pin":
+        if node[1] not in levels:
+            raise FunctionError(f"no level for pin {node[1]}")
+        return bool(levels[node[1]])
+    if kind == "constant":
+        return node[1]
+    if kind == "not":
+        return not evaluate(node[1], levels)
+    left, right = evaluate(node[1], levels), evaluate(node[2], levels)
+    if kind == "and":
+        return left and right
+    if kind == "or":
+        return left or right
+    return left != right
+
+
+def evaluate_function(text: str, levels: Mapping[str, bool]) -> bool:
+    return evaluate(parse_function(text), levels)
+
+
+def truth_table(node: tuple, inputs: Sequence[str]) -> tuple[bool, ...]:
+    return tuple(evaluate(node, dict(zip(inputs, bits)))
+                 for bits in product((False, True), repeat=len(inputs)))
+
+
+# library contents
+
+def _text(value) -> str:
+    return str(getattr(value, "value", value)).strip()
+
+
+def read_library(liberty: Path, text: str):
+    """The parsed library group, or a MappingError naming where parsing stopped."""
+    try:
+        library = parse_liberty(text)
+    except ExceptionWithLineNum as error:
+        cause = error.e
+        if isinstance(cause, UnexpectedEndOfFile) or (
+                isinstance(cause, UnexpectedToken) and cause.actual is None):
+            reason = "the text ends before its groups are closed"
+        elif isinstance(cause, UnexpectedToken):
+            reason = f"expected {cause.expected}, found {cause.actual!r}"
+        else:
+            reason = str(cause) or type(cause).__name__
+
+        # the parser counts a final newline too, which would point past the last line
+        line = min(error.line_num + 1, max(len(text.splitlines()), 1))
+        raise MappingError(f"{liberty}: does not parse at line {line}: {reason}") from error
+    except LibertyParserError as error:
+        raise MappingError(f"{liberty}: does not parse: {error}") from error
+    if library.group_name != "library":
+        raise MappingError(f"{liberty}: top group is {library.group_name}, not library")
+    return library
+
+
+def _cell_logic(liberty: Path, cell) -> tuple[list[str], list[tuple[tuple | None, bool]]]:
+    name = _text(cell.args[0]) if cell.args else "?"
+    inputs, outputs = [], []
+    for pin in cell.get_groups("pin"):
+        directions = pin.get_attributes("direction")
+        names = [_text(argument) for argument in pin.args]
+        if directions and _text(directions[0]) == "input":
+            inputs += names
+        elif directions and _text(directions[0]) == "output":
+            node = None
+            for function in pin.get_attributes("function"):
+                try:
+                    node = parse_function(_text(function))
+                except FunctionError as error:
+                    raise MappingError(f"{liberty}: cell {name}: function {_text(function)!r} "
+                                       f"does not parse ({error})") from error
+            outputs += [(node, "three_state" in pin) for _ in names]
+    return inputs, outputs
+
+
+def _unusable(cell, outputs: list[tuple[tuple | None, bool]]) -> str:
+    # abc leaves these cells out of its library or fails on them
+    if any(_text(value).lower() == "true" for value in cell.get_attributes("dont_use")):
+        return "dont_use"
+    if len(outputs) > 1:
+        return "more than one output"
+    if any(three_state for _, three_state in outputs):
+        return "three-state"
+    return ""
+
+
+def check_gates(liberty: Path, library) -> None:
+    """Fail unless the library holds an inverter and a two-input gate that is not linear."""
+    inverters, gates, linear, skipped = [], [], [], []
+    for cell in library.get_groups("cell"):
+        name = _text(cell.args[0]) if cell.args else "?"
+        inputs, outputs = _cell_logic(liberty, cell)
+        reason = _unusable(cell, outputs)
+        for node, _ in outputs:
+            if node is None or len(inputs) > 2 or not function_pins(node) <= set(inputs):
+                continue
+            table = truth_table(node, inputs)
+            if len(inputs) == 1 and table == (True, False):
+                found = inverters
+            elif len(inputs) == 2:
+                # an odd count of ones rules out XOR, XNOR, constants and single inputs
+                found = gates if sum(table) % 2 else linear
+            else:
+                continue
+            if reason:
+                skipped.append(f"{name} ({reason})")
+            else:
+                found.append(name)
+
+    missing = []
+    if not inverters:
+        missing.append("no inverter")
+    if not gates and linear:
+        missing.append("no two-input gate other than XOR or XNOR, only linear ones ("
+                       + ", ".join(sorted(set(linear))) + ")")
+    elif not gates:
+        missing.append("no two-input gate")
+    if not missing:
+        return
+    if skipped:
+        missing.append("abc skips " + ", ".join(sorted(set(skipped))))
+    raise MappingError(f"{liberty}: {'; '.join(missing)}; {_NEEDS}")
 
 
 def _quote(path: Path) -> str:
@@ -113,33 +356,41 @@ def map_design(liberty: Path, design: Path, top: str, workdir: Path) -> MappingR
     design = Path(design).resolve()
     workdir = Path(workdir).resolve()
 
-    # inputs and tool
+    # inputs
     if not _IDENTIFIER.fullmatch(top):
         raise MappingError(f"{design}: top module name {top!r} is not a plain identifier")
     for path in (liberty, design):
         if not path.is_file():
             raise MappingError(f"{path}: file not found")
-    yosys = shutil.which("yosys")
-    if yosys is None:
-        raise MappingError(f"{design}: yosys not found on PATH")
+
+    # library
     try:
         liberty_text = liberty.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MappingError(f"{liberty}: cannot read ({error})") from error
+    parsed = read_library(liberty, liberty_text)
     library = library_cells(liberty_text)
-    if not library:
+    if not parsed.get_groups("cell"):
         raise MappingError(f"{liberty}: no cell groups found")
+    check_gates(liberty, parsed)
+
+    # tool
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        raise MappingError(f"{design}: yosys not found on PATH")
 
     # script
-    workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / f"{top}_map.ys"
     log = workdir / f"{top}_map.log"
     netlist = workdir / f"{top}_mapped.v"
     netlist_json = workdir / f"{top}_mapped.json"
-    for stale in (log, netlist, netlist_json):
-        stale.unlink(missing_ok=True)
-    script.write_text(_script(liberty, design, top, netlist, netlist_json,
-                              has_flip_flop(liberty_text)))
+    try:
+        workdir.mkdir(parents=True, exist_ok=True)
+        for stale in (log, netlist, netlist_json):
+            stale.unlink(missing_ok=True)
+        script.write_text(_script(liberty, design, top, netlist, netlist_json, has_flip_flop(liberty_text)))
+    except OSError as error:
+        raise MappingError(f"{workdir}: cannot write the work folder ({error.strerror or error})") from None
 
     # run
     # abc hangs when TMPDIR is a long path, so Yosys gets a short one under
