@@ -8,7 +8,9 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
 from concurrent.futures import Executor, ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import lru_cache
@@ -19,6 +21,61 @@ from .deck import Deck, included_files, keyed_text
 
 class SimulationError(Exception):
     pass
+
+
+class Interrupted(Exception):
+    """A SIGINT or SIGTERM ended the sessions."""
+
+    def __init__(self, signal_number: int):
+        super().__init__(signal.Signals(signal_number).name)
+        self.signal_number = signal_number
+
+
+class Sessions:
+    """The ngspice children of this process, so that a signal can end them."""
+
+    def __init__(self):
+        self.children: set[subprocess.Popen] = set()
+        self.stopped: int | None = None
+        self.finished = 0
+        self.cached = 0
+        self.lock = threading.Lock()
+
+    def start(self, arguments: list[str], **options) -> subprocess.Popen:
+        if self.stopped:
+            raise Interrupted(self.stopped)
+        process = subprocess.Popen(arguments, **options)
+        self.children.add(process)
+        # a signal taken between the check above and the add must still end this child
+        if self.stopped:
+            self.end(process)
+        return process
+
+    def end(self, process: subprocess.Popen) -> None:
+        try:
+            os.kill(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+    def stop(self, signal_number: int) -> bool:
+        """End every running child; False when an earlier signal already did."""
+        if self.stopped:
+            return False
+        self.stopped = signal_number
+        for process in list(self.children):
+            self.end(process)
+        return True
+
+    def count(self, cached: bool) -> None:
+        with self.lock:
+            self.finished += 1
+            self.cached += cached
+
+    def reset(self) -> None:
+        self.__init__()
+
+
+sessions = Sessions()
 
 
 @dataclass
@@ -74,6 +131,7 @@ class Runner:
         self.jobs = jobs or os.cpu_count() or 1
         self.executable = executable
         self.use_cache = use_cache
+        self.slots = threading.BoundedSemaphore(self.jobs)
 
     def executor(self) -> Executor:
         """Sessions at once; any concurrent.futures executor can stand in."""
@@ -87,21 +145,31 @@ class Runner:
             stored = json.loads(entry.read_text())
             return Result(deck.name, key, stored["values"], stored["absent"], stored["cpu_seconds"], cached=True)
 
-        folder = folder_base / key
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        deck_path = folder / "deck.sp"
-        deck_path.write_text(deck.text)
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        stdout_path, stderr_path = folder / "stdout.txt", folder / "stderr.txt"
-        with open(stdout_path, "w") as stdout, open(stderr_path, "w") as stderr:
-            process = subprocess.Popen(
-                [self.executable, "-b", "deck.sp"], cwd=folder, stdout=stdout, stderr=stderr, env=environment
-            )
-            # wait4 gives this child's own CPU time, even with other sessions running
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
+        with self.slots:
+            folder = folder_base / key
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+            deck_path = folder / "deck.sp"
+            deck_path.write_text(deck.text)
+            environment = dict(os.environ, OMP_NUM_THREADS="1")
+            stdout_path, stderr_path = folder / "stdout.txt", folder / "stderr.txt"
+            with open(stdout_path, "w") as stdout, open(stderr_path, "w") as stderr:
+                process = sessions.start(
+                    [self.executable, "-b", "deck.sp"], cwd=folder, stdout=stdout, stderr=stderr, env=environment
+                )
+                try:
+                    # wait4 gives this child's own CPU time, even with other sessions running
+                    _, status, usage = os.wait4(process.pid, 0)
+                except BaseException:
+                    sessions.end(process)
+                    os.waitpid(process.pid, 0)
+                    raise
+                finally:
+                    sessions.children.discard(process)
+                process.returncode = os.waitstatus_to_exitcode(status)
+        if sessions.stopped:
+            raise Interrupted(sessions.stopped)
         cpu_seconds = usage.ru_utime + usage.ru_stime
         done = subprocess.CompletedProcess(process.args, process.returncode, stdout_path.read_text(), stderr_path.read_text())
 
@@ -112,6 +180,7 @@ class Runner:
             temporary = entry.with_suffix(".tmp")
             temporary.write_text(json.dumps({"deck": deck.name, "values": values, "absent": absent, "cpu_seconds": cpu_seconds}))
             temporary.replace(entry)
+        sessions.count(self.use_cache)
         return result
 
 
