@@ -17,6 +17,8 @@ class BenchError(Exception):
 def writable(path: Path, name: str) -> Path:
     """Create the folder if needed and prove that a file can be written in it."""
     path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise BenchError(f"{name} {path}: not a folder")
     try:
         path.mkdir(parents=True, exist_ok=True)
         probe = path / ".otwirereduce-write-test"
@@ -24,6 +26,17 @@ def writable(path: Path, name: str) -> Path:
         probe.unlink()
     except OSError as error:
         raise BenchError(f"{name} {path}: {error.strerror or error}") from None
+    return path
+
+
+def writable_file(path: Path, name: str) -> Path:
+    """Create the file's folder if needed and prove that the file can be written there."""
+    path = Path(path)
+    if path.is_dir():
+        raise BenchError(f"{name} {path}: is a folder")
+    writable(path.parent, name)
+    if path.exists() and not os.access(path, os.W_OK):
+        raise BenchError(f"{name} {path}: not writable")
     return path
 
 

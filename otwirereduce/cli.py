@@ -4,14 +4,15 @@ from __future__ import annotations
 
 import argparse
 import os
+import signal
 import sys
 from pathlib import Path
 
-from .bench import BenchError
+from .bench import BenchError, writable, writable_file
 from .device.characterise import DeviceError
 from .device.table import TableError
 from .kit import KitError, get_kit
-from .liberty.build import FIRST_CELLS, NothingWritten
+from .liberty.build import FIRST_CELLS, NothingWritten, SummaryError
 from .liberty.characterise import CharacterisationError
 from .mapping import MappingError
 from .moments import MomentError
@@ -23,6 +24,8 @@ from .reduce.receivers import ReceiverError
 from .sdf import SdfError
 from .spef import SpefError
 from .spice import SimulationError
+from .spice.progress import Progress
+from .spice.runner import Interrupted, sessions
 from .wire.geometry import WireError
 
 
@@ -30,23 +33,40 @@ def _cells(text: str) -> list[str]:
     return [name.strip() for name in text.split(",") if name.strip()]
 
 
+def _jobs() -> int:
+    return len(os.sched_getaffinity(0))
+
+
 def liberty(args) -> int:
-    from .liberty.build import build_library
+    from .liberty.build import build_library, read_summary
     from .report import characterisation_report
 
+    # every input and output before the first session
     kit = get_kit(args.kit)
-    command = "otwirereduce liberty --cells " + ",".join(args.cells) + f" --corner {args.corner}"
+    kit.corner(args.corner)
+    kit.header(args.corner)
+    if not args.cells:
+        print("otwirereduce: no cells given", file=sys.stderr)
+        return 2
+    cells = kit.cell_names(args.corner, args.cells)
+    out = writable(Path(args.out), "--out")
+    run_folder = writable(Path(args.run_folder), "--run-folder")
+    report = writable_file(Path(args.report), "--report") if args.report else None
+    baseline = read_summary(Path(args.baseline)) if args.baseline else None
+
+    command = "otwirereduce liberty --cells " + ",".join(kit.short_name(cell) for cell in cells) + f" --corner {args.corner}"
     build = build_library(
         kit,
         args.corner,
-        args.cells,
-        out=Path(args.out),
-        run_folder=Path(args.run_folder),
+        list(cells),
+        out=out,
+        run_folder=run_folder,
         command=command,
         jobs=args.jobs,
+        progress=Progress(),
     )
-    if args.report:
-        Path(args.report).write_text(characterisation_report(build))
+    if report:
+        report.write_text(characterisation_report(build, baseline, args.baseline))
     for name in build.left_out:
         worst = build.results[name].worst
         print(f"left out {name}: {worst.error_pct:.1f}% at ({worst.x1:g}, {worst.x2:g})")
@@ -109,22 +129,35 @@ def _join_negative(argv: list[str]) -> list[str]:
     return joined
 
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="otwirereduce")
-    parser.add_argument("--kit", default="sky130A")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
-    commands = parser.add_subparsers(dest="command", required=True)
+def _shared(parser: argparse.ArgumentParser, default) -> None:
+    # the same options before and after the subcommand; after it, only a given value is kept
+    parser.add_argument("--kit", default=default("sky130A"), help="process kit under $PDK_ROOT (default: sky130A)")
+    parser.add_argument("--jobs", type=int, default=default(None),
+                        help="ngspice sessions at once (default: the cores this process may use)")
 
-    lib = commands.add_parser("liberty", help="characterise kit cells into Liberty")
-    lib.add_argument("--cells", type=_cells, default=list(FIRST_CELLS))
-    lib.add_argument("--corner", default="tt_025C_1v80")
-    lib.add_argument("--out", default="build/lib")
-    lib.add_argument("--run-folder", default="out")
-    lib.add_argument("--report", help="write the characterisation report here")
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="otwirereduce", description="Reduced wire and driver models from the kit's own ngspice runs.")
+    _shared(top, lambda value: value)
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def subcommand(name: str, text: str) -> argparse.ArgumentParser:
+        sub = commands.add_parser(name, help=text, description=text)
+        _shared(sub, lambda value: argparse.SUPPRESS)
+        return sub
+
+    lib = subcommand("liberty", "characterise kit cells into Liberty")
+    lib.add_argument("--cells", type=_cells, default=list(FIRST_CELLS),
+                     help="cells separated by commas, short or full names (default: " + ",".join(FIRST_CELLS) + ")")
+    lib.add_argument("--corner", default="tt_025C_1v80", help="corner of the kit's models and Liberty header (default: tt_025C_1v80)")
+    lib.add_argument("--out", default="build/lib", help="folder for CORNER/otwirereduce.lib, its Verilog and summary.json (default: build/lib)")
+    lib.add_argument("--run-folder", default="out", help="folder for ngspice runs and the cache (default: out)")
+    lib.add_argument("--report", help="write the characterisation report here (default: none)")
+    lib.add_argument("--baseline", help="summary.json of an earlier run, compared in the report (default: none)")
     lib.set_defaults(handler=liberty)
 
-    dev = commands.add_parser("device", help="fit Thevenin ramp drivers to kit transistors and play them back")
-    dev.add_argument("--model", help="kit device, for example sky130_fd_pr__nfet_01v8_lvt")
+    dev = subcommand("device", "fit Thevenin ramp drivers to kit transistors and play them back")
+    dev.add_argument("--model", help="kit device, for example sky130_fd_pr__nfet_01v8_lvt (default: none, give it or --all)")
     dev.add_argument("--all", action="store_true", help="every driver device of the kit, at W = 1 um and its least length")
     dev.add_argument("--w", type=float, help="width in um (default: 1)")
     dev.add_argument("--l", type=float, help="length in um (default: the least that the model bins allow)")
@@ -132,64 +165,90 @@ def main(argv: list[str] | None = None) -> int:
     dev.add_argument("--corner", help="corner, or several separated by commas (default: tt_025C_1v80)")
     dev.add_argument("--out", default="build/device", help="folder for the CSV tables (default: build/device)")
     dev.add_argument("--run-folder", default="out", help="folder for ngspice runs and the cache (default: out)")
-    dev.add_argument("--report", help="write the device report here")
-    dev.add_argument("--temperature-report", help="write the temperature report here, and its plot beside it")
+    dev.add_argument("--report", help="write the device report here (default: none)")
+    dev.add_argument("--temperature-report", help="write the temperature report here, and its plot beside it (default: none)")
     dev.add_argument("--bench", action="store_true", help="signoff's bench: every driver at the corner signoff gives")
     dev.set_defaults(handler=device)
 
-    line = commands.add_parser("wire", help="R, C and the default ladder of one wire, written as SPICE, SPEF and CSV")
-    line.add_argument("--layer", help="routing metal, met1 to met5")
-    line.add_argument("--width", help="drawn width in um, or with an SI prefix (140n)")
-    line.add_argument("--length", help="length in um, or with an SI prefix (800u, 3.2mm)")
+    line = subcommand("wire", "R, C and the default ladder of one wire, written as SPICE, SPEF and CSV")
+    line.add_argument("--layer", help="routing metal, met1 to met5 (default: none, required for one wire)")
+    line.add_argument("--width", help="drawn width in um, or with an SI prefix such as 140n (default: none, required for one wire)")
+    line.add_argument("--length", help="length in um, or with an SI prefix such as 800u or 3.2mm (default: none, required for one wire)")
     line.add_argument("--temp", help="temperature in C, or in K with a K suffix (default: the corner's)")
     line.add_argument("--section", default="pi", help="section of the ladder: pi, t or l (default: pi)")
     line.add_argument("--segments", type=int, help="sections of the ladder (default: the least within 0.5%% of the 100-segment line)")
     line.add_argument("--spacing", help="spacing to neighbours in um, or with an SI prefix (default: none)")
-    line.add_argument("--corner", help="corner of the driver's models; the layer report takes several separated by commas (default: tt_025C_1v80, and all three for the layer report)")
+    line.add_argument("--corner", help="corner of the driver's models; the layer report takes several separated by commas "
+                                       "(default: tt_025C_1v80, and all three for the layer report)")
     line.add_argument("--out", default="build/wire", help="folder for the .sp, .spef and .csv (default: build/wire)")
     line.add_argument("--run-folder", default="out", help="folder for ngspice runs and the cache (default: out)")
-    line.add_argument("--report", help="write the layer report here: every metal at every --corner")
-    line.add_argument("--temperature-report", help="write the temperature report here, and its plot beside it")
+    line.add_argument("--report", help="write the layer report here: every metal at every --corner (default: none)")
+    line.add_argument("--temperature-report", help="write the temperature report here, and its plot beside it (default: none)")
     line.add_argument("--temps", help="temperatures of the temperature report (default: 250K,300K,350K,400K,450K)")
     line.add_argument("--bench", action="store_true", help="signoff's bench: every metal at the corner signoff gives")
     line.set_defaults(handler=wire)
 
-    reduced = commands.add_parser("reduce", help="Elmore, D2M and Pi models of SPEF nets, written as R_NET SPEF, SPICE and SDF")
-    reduced.add_argument("spef", nargs="?", help="SPEF file with D_NET sections")
-    reduced.add_argument("--method", help="elmore, d2m or pi, or several separated by commas")
+    reduced = subcommand("reduce", "Elmore, D2M and Pi models of SPEF nets, written as R_NET SPEF, SPICE and SDF")
+    reduced.add_argument("spef", nargs="?", help="SPEF file with D_NET sections (default: none, required unless --bench)")
+    reduced.add_argument("--method", help="elmore, d2m or pi, or several separated by commas (default: none, required)")
     reduced.add_argument("--net", help="reduce this net only (default: every net)")
-    reduced.add_argument("--nets", help="file naming the nets to reduce, one a line")
+    reduced.add_argument("--nets", help="file naming the nets to reduce, one a line (default: every net)")
     reduced.add_argument("--lib", help="Liberty giving the receivers' pin capacitance where the SPEF has no *L "
                                        "(default: lib/CORNER/otwirereduce.lib)")
-    reduced.add_argument("--verilog", help="netlist giving each receiver's cell where the SPEF has no *D")
+    reduced.add_argument("--verilog", help="netlist giving each receiver's cell where the SPEF has no *D (default: none)")
     reduced.add_argument("--corner", help="corner of the default Liberty (default: tt_025C_1v80)")
     reduced.add_argument("--out", default="build/reduce", help="folder for the .spef, .sp, .sdf and .csv (default: build/reduce)")
     reduced.add_argument("--report", help="write the reduce report here: every net by every method, the Elmore "
-                                          "margins and the time beside OpenSTA's")
+                                          "margins and the time beside OpenSTA's (default: none)")
     reduced.add_argument("--bench", action="store_true", help="signoff's bench: the Elmore bound on every RC tree of "
                                                               "tests/cases/reduce and tests/fixtures/gcd")
     reduced.set_defaults(handler=reduce)
 
-    mapped = commands.add_parser("map", help="map a design to a written library with Yosys")
-    mapped.add_argument("--lib", required=True)
-    mapped.add_argument("--design", required=True)
-    mapped.add_argument("--top", required=True)
-    mapped.add_argument("--workdir", default="out/map")
+    mapped = subcommand("map", "map a design to a written library with Yosys")
+    mapped.add_argument("--lib", required=True, help="Liberty to map onto (required)")
+    mapped.add_argument("--design", required=True, help="Verilog of the design (required)")
+    mapped.add_argument("--top", required=True, help="top module (required)")
+    mapped.add_argument("--workdir", default="out/map", help="folder for the Yosys script, log and mapped netlist (default: out/map)")
     mapped.set_defaults(handler=mapping)
+    return top
 
+
+ERRORS = (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten, DeviceError, TableError,
+          PendingError, WireError, SpefError, BenchError, ReduceError, NetworkError, BoundError, MomentError,
+          ReceiverError, SdfError, SummaryError)
+
+
+def _interrupt(signal_number, frame) -> None:
+    # the first signal ends the running sessions and unwinds; a later one waits for that
+    if sessions.stop(signal_number):
+        raise Interrupted(signal_number)
+
+
+def main(argv: list[str] | None = None) -> int:
     words = _join_negative(argv if argv is not None else sys.argv[1:])
-    args = parser.parse_args(words)
+    args = parser().parse_args(words)
     args.command_line = "otwirereduce " + " ".join(words)
-    if args.jobs is not None and args.jobs < 1:
+    if args.jobs is None:
+        args.jobs = _jobs()
+    elif args.jobs < 1:
         print(f"otwirereduce: --jobs {args.jobs}: give a positive count", file=sys.stderr)
         return 2
+
+    sessions.reset()
+    handlers = {number: signal.signal(number, _interrupt) for number in (signal.SIGINT, signal.SIGTERM)}
     try:
         return args.handler(args)
-    except (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten, DeviceError, TableError,
-            PendingError, WireError, SpefError, BenchError, ReduceError, NetworkError, BoundError, MomentError,
-            ReceiverError, SdfError) as error:
+    except ERRORS as error:
         print(f"otwirereduce: {error}", file=sys.stderr)
         return 2
+    except Interrupted as interrupted:
+        kept = f"{sessions.finished} sessions finished and cached" if sessions.cached == sessions.finished else (
+            f"{sessions.finished} sessions finished, {sessions.cached} of them cached")
+        print(f"otwirereduce: interrupted; {kept}", file=sys.stderr)
+        return 128 + interrupted.signal_number
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
 
 
 if __name__ == "__main__":

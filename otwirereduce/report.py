@@ -10,7 +10,12 @@ def commit() -> str:
     return done.stdout.strip() or "no commit"
 
 
-def characterisation_report(build) -> str:
+def per_table_point(cpu_seconds: float, arcs: int, grid: tuple[int, int]) -> float:
+    """CPU seconds over the points of the four timing tables of every arc."""
+    return cpu_seconds / (max(arcs, 1) * 4 * grid[0] * grid[1])
+
+
+def characterisation_report(build, baseline: dict | None = None, baseline_name: str = "") -> str:
     lines = [
         f"# Characterisation at {build.corner}",
         "",
@@ -21,17 +26,17 @@ def characterisation_report(build) -> str:
     ]
     for name, result in build.results.items():
         arcs = sum(len(pin.timing) for pin in result.cell.pins) if result.cell else 0
-        tables = max(arcs, 1) * 4
-        per_point = result.cpu_seconds / (tables * result.points)
+        grid = (len(result.grid[0]), len(result.grid[1]))
         lines.append(
-            f"| {name} | {'yes' if result.cell else 'no'} | {arcs} | {len(result.grid[0])} x {len(result.grid[1])} "
-            f"| {result.rounds} | {result.sessions} | {result.runs} | {result.cpu_seconds:.0f} | {per_point:.3f} |"
+            f"| {name} | {'yes' if result.cell else 'no'} | {arcs} | {grid[0]} x {grid[1]} "
+            f"| {result.rounds} | {result.sessions} | {result.runs} | {result.cpu_seconds:.0f} "
+            f"| {per_table_point(result.cpu_seconds, arcs, grid):.3f} |"
         )
     time_unit, load_unit = build.units
     lines += [
         "",
-        "Each round simulates the grid and the midpoint of every interval in both axes. "
-        f"Points are (input transition in {time_unit}, load in {load_unit}).",
+        "Each round simulates the grid and the midpoint of every interval in both axes, less the points that an "
+        f"earlier round simulated. Points are (input transition in {time_unit}, load in {load_unit}).",
     ]
     for name, result in build.results.items():
         lines += ["", f"{name}:", ""] + [f"- {note}" for note in result.history]
@@ -40,8 +45,38 @@ def characterisation_report(build) -> str:
         lines += ["", "| left out | worst off-grid error | at slew, load |", "|---|---|---|"]
         for name, worst in misses:
             lines.append(f"| {name} | {worst.error_pct:.1f}% | {worst.x1:g}, {worst.x2:g} |")
+    if baseline is not None:
+        lines += _against(build, baseline, baseline_name)
     lines.append("")
     return "\n".join(lines)
+
+
+def _against(build, baseline: dict, name: str) -> list[str]:
+    made = f" at commit {baseline['commit']}" if "commit" in baseline else ""
+    lines = [
+        "",
+        "## Against an earlier run",
+        "",
+        f"The earlier run is `{baseline['command']}`{made}, read from `{name}`.",
+        "",
+        "| cell | runs before | runs now | sessions before | sessions now | CPU s before | CPU s now "
+        "| CPU s per table point before | now |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for cell, result in build.results.items():
+        arcs = sum(len(pin.timing) for pin in result.cell.pins) if result.cell else 0
+        now = per_table_point(result.cpu_seconds, arcs, (len(result.grid[0]), len(result.grid[1])))
+        earlier = baseline["cells"].get(cell)
+        if earlier is None:
+            lines.append(f"| {cell} | none | {result.runs} | none | {result.sessions} | none | {result.cpu_seconds:.0f} "
+                         f"| none | {now:.3f} |")
+            continue
+        before = per_table_point(earlier["cpu_seconds"], earlier["arcs"], tuple(earlier["grid"]))
+        lines.append(
+            f"| {cell} | {earlier['runs']} | {result.runs} | {earlier['sessions']} | {result.sessions} "
+            f"| {earlier['cpu_seconds']:.0f} | {result.cpu_seconds:.0f} | {before:.3f} | {now:.3f} |"
+        )
+    return lines
 
 
 def _kohm(value: float) -> str:

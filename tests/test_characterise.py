@@ -13,7 +13,7 @@ from otwirereduce.liberty.characterise import (
     SimArc,
     _round_note,
 )
-from otwirereduce.liberty.table import OffGridMiss
+from otwirereduce.liberty.table import OffGridMiss, midpoints
 from otwirereduce.spice import Result
 
 CORNER = "tt_025C_1v80"
@@ -30,8 +30,7 @@ NAND_ARCS = [
 # nand2_1 static states s0..s3 for A B = 00, 01, 10, 11: output level, idd, output ohms
 NAND_STATES = {0: (1.8, 1e-9, 2500.0), 1: (1.8, 2e-9, 2600.0), 2: (1.8, 3e-9, 2700.0), 3: (0.0, 4e-9, 1200.0)}
 
-SLEW_LINE = re.compile(r"^\s*foreach slew (.+)$", re.M)
-LOAD_LINE = re.compile(r"^\s*foreach load (.+)$", re.M)
+POINT_LINE = re.compile(r"^\* point (a\d+)/(\d+) slew (\S+) load (\S+)$", re.M)
 
 
 @pytest.fixture(scope="module")
@@ -92,11 +91,9 @@ def point_values(arc, figures, load_farads, leakage_watts, vdd=1.8):
     }
 
 
-def sweeps(text):
-    slews = [[float(v) for v in line.split()] for line in SLEW_LINE.findall(text)]
-    loads = [[float(v) for v in line.split()] for line in LOAD_LINE.findall(text)]
-    assert len(slews) == len(loads)
-    return list(zip(slews, loads))
+def points(text):
+    """(arc, number, slew, load) of each transient of an arcs deck, in library units."""
+    return [(arc, int(number), float(slew), float(load)) for arc, number, slew, load in POINT_LINE.findall(text)]
 
 
 class FakeRunner:
@@ -111,18 +108,14 @@ class FakeRunner:
         self.decks = []
 
     def arcs_values(self, text):
-        found = sweeps(text)
-        assert len(found) == 2 * len(self.arcs)
+        arcs = {arc.name: arc for arc in self.arcs}
         values = {}
-        for number, (slews, loads) in enumerate(found):
-            arc = self.arcs[number // 2]
-            sweep = "gm"[number % 2]
-            for i, slew in enumerate(slews):
-                for j, load in enumerate(loads):
-                    figures = self.surface(arc, slew / 1e-9, load / 1e-12)
-                    point = point_values(arc, figures, load, self.supply[final_vector(arc)], self.vdd)
-                    for quantity, value in point.items():
-                        values[f"{arc.name}/{sweep}/{i}/{j}/{quantity}"] = value
+        for name, number, slew, load in points(text):
+            arc = arcs[name]
+            figures = self.surface(arc, slew, load)
+            point = point_values(arc, figures, load * 1e-12, self.supply[final_vector(arc)], self.vdd)
+            for quantity, value in point.items():
+                values[f"{name}/{number}/{quantity}"] = value
         return values
 
     def run(self, deck, fresh=False):
@@ -232,18 +225,14 @@ def test_constant_output_has_no_arcs(kit, corner, header):
 SUPPLY = {(0, 0): 1e-4, (0, 1): 2e-4, (1, 0): 3e-4, (1, 1): 4e-4}
 
 
-def with_prefix(prefix, values):
-    return {f"{prefix}/{name}": value for name, value in values.items()}
-
-
 def test_figures_rising_output(kit, corner, header):
     characteriser = make(kit, corner, replace(header, slew_derate_from_library=0.5))
     arc = SimArc("a1", "A", "Y", (("B", 1),), "fall", "rise")
-    values = with_prefix("a1/g/2/3", {
+    values = {
         "tin": 1.0e-9, "tout": 1.035e-9, "tlow": 1.02e-9, "thigh": 1.06e-9,
         "qdd": -2.0e-12, "qin": -3.6e-15, "vend": 1.8, "tstop": 5e-9,
-    })
-    figures = characteriser._figures(arc, values, "g", 2, 3, 0.1, SUPPLY)
+    }
+    figures = characteriser._figures(arc, values, "a1 at (0.5, 0.1)", 0.1, SUPPLY)
     assert figures["delay"] == pytest.approx(0.035)
     # 0.04 ns between the slew thresholds, derated by 0.5
     assert figures["transition"] == pytest.approx(0.08)
@@ -256,11 +245,11 @@ def test_figures_rising_output(kit, corner, header):
 def test_figures_falling_output(kit, corner, header):
     characteriser = make(kit, corner, replace(header, slew_derate_from_library=0.5))
     arc = SimArc("a0", "A", "Y", (("B", 1),), "rise", "fall")
-    values = with_prefix("a0/m/1/0", {
+    values = {
         "tin": 1.0e-9, "tout": 1.05e-9, "tlow": 1.09e-9, "thigh": 1.03e-9,
         "qdd": -1.0e-12, "qin": 5.4e-15, "vend": 0.0, "tstop": 2e-9,
-    })
-    figures = characteriser._figures(arc, values, "m", 1, 0, 0.1, SUPPLY)
+    }
+    figures = characteriser._figures(arc, values, "a0 at (0.5, 0.1)", 0.1, SUPPLY)
     assert figures["delay"] == pytest.approx(0.05)
     assert figures["transition"] == pytest.approx(0.12)
     # 1.8 pJ supplied, 0.4 mW leakage in A B = 11 for 2 ns is 0.8 pJ, nothing left charged
@@ -285,12 +274,12 @@ def test_figures_unsettled_output_fails(kit, corner, header, out_edge, vend, set
     in_edge = "fall" if out_edge == "rise" else "rise"
     arc = SimArc("a0", "A", "Y", (("B", 1),), in_edge, out_edge)
     figures = {"delay": 0.05, "transition": 0.06, "energy": 0.004, "capacitance": 0.002}
-    values = with_prefix("a0/g/0/0", point_values(arc, figures, 0.01e-12, 1e-9) | {"vend": vend})
+    values = point_values(arc, figures, 0.01e-12, 1e-9) | {"vend": vend}
     if settled:
-        assert characteriser._figures(arc, values, "g", 0, 0, 0.01, SUPPLY)["delay"] == pytest.approx(0.05)
+        assert characteriser._figures(arc, values, "a0 at (0.1, 0.01)", 0.01, SUPPLY)["delay"] == pytest.approx(0.05)
     else:
-        with pytest.raises(CharacterisationError, match="has not settled"):
-            characteriser._figures(arc, values, "g", 0, 0, 0.01, SUPPLY)
+        with pytest.raises(CharacterisationError, match=r"has not settled at the end of a0 at \(0.1, 0.01\)"):
+            characteriser._figures(arc, values, "a0 at (0.1, 0.01)", 0.01, SUPPLY)
 
 
 # side states of one table
@@ -315,14 +304,10 @@ def test_collect_keeps_slowest_side_state(kit, corner, header, slow):
         figures["capacitance"] = 0.003 if arc.name == wide else 0.001
         return figures
 
-    values = {}
     for arc in arcs:
-        for sweep, index_1, index_2 in (("g", slews, loads), ("m", (0.15,), (0.015,))):
-            for i, slew in enumerate(index_1):
-                for j, load in enumerate(index_2):
-                    point = point_values(arc, surface(arc, slew, load), load * 1e-12, 1e-9)
-                    values |= with_prefix(f"{arc.name}/{sweep}/{i}/{j}", point)
-    tables, mid, capacitance = characteriser._collect(arcs, values, slews, loads, supply, (0.2, 0.02))
+        for slew, load in [(slew, load) for slew in slews for load in loads] + [(midpoints(slews)[0], midpoints(loads)[0])]:
+            characteriser.measured[(arc.name, slew, load)] = point_values(arc, surface(arc, slew, load), load * 1e-12, 1e-9)
+    tables, mid, capacitance = characteriser._collect(arcs, slews, loads, supply, (0.2, 0.02))
     assert [value for row in tables["A/Y/rise/delay"].values for value in row] == pytest.approx([0.5] * 4)
     assert mid["A/Y/rise/delay"] == {(0, 0): pytest.approx(0.5)}
     assert capacitance[("A", "rise")] == pytest.approx(0.003)
@@ -336,7 +321,7 @@ def test_characterise_plane_in_one_round(kit, corner, header):
     slews, loads = kit.index_grid(CORNER, "nand2_1")
 
     assert result.rounds == 1 and result.misses == {} and result.worst is None
-    assert result.history == ["round 1: 7 x 7, every midpoint within its limit"]
+    assert result.history == ["round 1: 7 x 7, 340 runs, every midpoint within its limit"]
     assert result.grid == (slews, loads)
     assert result.sessions == 2 and len(runner.decks) == 2
     assert result.runs == 4 + 4 * (49 + 36)
@@ -388,18 +373,19 @@ def test_characterise_refines_a_bent_surface(kit, corner, header):
 
     assert result.rounds > 1 and result.misses == {} and result.cell is not None
     assert len(slews) > 7 and len(loads) > 7
-    assert result.history[0].startswith("round 1: 7 x 7, ")
+    assert result.history[0].startswith("round 1: 7 x 7, 340 runs, ")
     assert "midpoints miss, worst A/Y/fall/delay" in result.history[0]
-    assert result.history[-1] == f"round {result.rounds}: {len(slews)} x {len(loads)}, every midpoint within its limit"
+    assert result.history[-1].startswith(f"round {result.rounds}: {len(slews)} x {len(loads)}, ")
+    assert result.history[-1].endswith(" reused, every midpoint within its limit")
 
-    # the second arcs deck sweeps the refined grid of round 2
+    # each round simulates only the points that no earlier round did
     assert len(runner.decks) == 1 + result.rounds
-    first_slews, first_loads = sweeps(runner.decks[1].text)[0]
-    second_slews, second_loads = sweeps(runner.decks[2].text)[0]
-    assert len(second_slews) > len(first_slews) and len(second_loads) > len(first_loads)
-    assert set(first_slews) < set(second_slews)
+    simulated = [{(arc, slew, load) for arc, _, slew, load in points(deck.text)} for deck in runner.decks[1:]]
+    assert all(not (earlier & later) for k, earlier in enumerate(simulated) for later in simulated[k + 1:])
+    assert result.runs == 4 + sum(len(found) for found in simulated)
+    assert f"{len(simulated[1])} runs and " in result.history[1]
 
-    # the deck prints six digits, so a split point runs up to 5e-7 off its index
+    # the deck prints ten digits, so a split point runs up to 5e-11 off its index
     timing = next(pin for pin in result.cell.pins if pin.name == "Y").timing[0]
     assert timing.related_pin == "A"
     table = timing.cell_fall
@@ -429,15 +415,44 @@ def test_characterise_leaves_out_a_miss_after_last_round(kit, corner, header):
     assert worst.simulated == pytest.approx(simulated, rel=1e-5)
     assert worst.error_pct == pytest.approx(100 * (interpolated - simulated) / simulated, rel=1e-4)
     assert worst.error_pct > 15
-    assert result.history == [_round_note(1, slews, loads, result.misses)]
+    assert result.history == [_round_note(1, slews, loads, result.misses, 340)]
 
 
 def test_characterise_fails_on_unsettled_arc(kit, corner, header):
     runner = FakeRunner(NAND_STATES, plane)
     answer = runner.arcs_values
-    runner.arcs_values = lambda text: answer(text) | {"a2/m/3/4/vend": 0.9}
-    with pytest.raises(CharacterisationError, match="a2/m/3/4/"):
+
+    def unsettled(text):
+        _, number, slew, load = next(point for point in points(text) if point[0] == "a2")
+        unsettled.at = (slew, load)
+        return answer(text) | {f"a2/{number}/vend": 0.9}
+
+    runner.arcs_values = unsettled
+    with pytest.raises(CharacterisationError, match="has not settled") as caught:
         make(kit, corner, header, runner=runner).characterise()
+    slew, load = unsettled.at
+    assert f"a2 at ({slew:g}, {load:g})" in str(caught.value)
+
+
+def test_second_round_reuses_every_point_it_can(kit, corner, header):
+    runner = FakeRunner(NAND_STATES, bent)
+    result = make(kit, corner, header, runner=runner, limits=Limits(rounds=2)).characterise()
+    first_slews, first_loads = kit.index_grid(CORNER, "nand2_1")
+    slews, loads = result.grid
+
+    # round 2 holds the old grid, the old midpoints where both axes split, and the old midpoints of unsplit cells
+    def wanted(index_1, index_2):
+        mids_1, mids_2 = midpoints(index_1), midpoints(index_2)
+        return {(s, c) for s in index_1 for c in index_2} | {(s, c) for s in mids_1 for c in mids_2}
+
+    def printed(found):
+        return {(float(f"{s:.10g}"), float(f"{c:.10g}")) for s, c in found}
+
+    old, new = printed(wanted(first_slews, first_loads)), printed(wanted(slews, loads))
+    second = {(slew, load) for arc, _, slew, load in points(runner.decks[2].text) if arc == "a0"}
+    assert second == new - old
+    assert len(new & old) > 49
+    assert result.history[1].startswith(f"round 2: {len(slews)} x {len(loads)}, {4 * len(new - old)} runs and {4 * len(new & old)} reused")
 
 
 # round notes
@@ -467,3 +482,60 @@ def test_result_worst_in_either_order(order):
     found = [[miss(0.07, 1, 1)], [miss(0.09, 0, 1)]]
     result = CellResult(None, {f"t{k}": found[k] for k in order}, 1, ((0.1, 0.2), (0.01, 0.02)), 2, 10, 1.0, 4)
     assert result.worst == miss(0.09, 0, 1)
+
+
+# sessions of a round
+
+@pytest.mark.parametrize("work, pieces", [(2399, 1), (2400, 1), (4799, 1), (4800, 2), (7200, 3)])
+def test_sessions_split_by_work(kit, corner, header, work, pieces):
+    characteriser = make(kit, corner, header)
+    characteriser.netlist = replace(characteriser.netlist, devices=4)
+    found = characteriser.sessions_of(list(range(work // 4)))
+    assert len(found) == pieces
+    assert [item for piece in found for item in piece] == list(range(work // 4))
+    assert max(map(len, found)) - min(map(len, found)) <= 1
+
+
+def test_sessions_never_empty(kit, corner, header):
+    characteriser = make(kit, corner, header)
+    characteriser.netlist = replace(characteriser.netlist, devices=100000)
+    assert characteriser.sessions_of([1, 2, 3]) == [[1], [2], [3]]
+
+
+def test_round_split_into_sessions_measures_each_point_once(kit, corner, header):
+    runner = FakeRunner(NAND_STATES, plane)
+    characteriser = make(kit, corner, header, runner=runner)
+    characteriser.session_work = 400
+    result = characteriser.characterise()
+
+    # the parts run side by side, so they come back in any order
+    arcs_decks = sorted(runner.decks[1:], key=lambda deck: deck.name)
+    assert len(arcs_decks) == 4 * 85 * 4 // 400
+    assert [deck.name for deck in arcs_decks] == [f"arcs {NAND} {CORNER} round 1, part {k} of {len(arcs_decks)}" for k in range(1, len(arcs_decks) + 1)]
+    found = [(arc, slew, load) for deck in arcs_decks for arc, _, slew, load in points(deck.text)]
+    assert len(found) == len(set(found)) == 4 * 85
+    assert result.sessions == 1 + len(arcs_decks) and result.runs == 4 + 4 * 85
+    assert result.cell is not None
+
+
+# arcs deck
+
+def test_arcs_deck_point_by_point(kit, corner, header):
+    characteriser = make(kit, corner, header)
+    characteriser.output_ohms = 2000.0
+    arcs = NAND_ARCS[:2]
+    deck = characteriser.arcs_deck([(arcs[0], 0.1, 0.01), (arcs[0], 0.3, 0.02), (arcs[1], 0.1, 0.01)], "round 1")
+
+    assert deck.text.startswith(f"arcs {NAND} {CORNER} round 1\n")
+    assert [point[:2] for point in points(deck.text)] == [("a0", 0), ("a0", 1), ("a1", 2)]
+    assert deck.required[:8] == [f"a0/0/{quantity}" for quantity in ("tin", "tout", "tlow", "thigh", "qdd", "qin", "vend", "tstop")]
+    assert len(deck.required) == 24
+    # every transient's vectors are freed before the next
+    assert deck.text.count("destroy all") == 3
+    assert deck.text.count("\ntran ") == 3
+    # 20 ps, twice the 0.1 ns full-swing ramp, 0.5 ns, and 15 x 2 kOhm x 0.01 pF
+    full = 0.1e-9 * header.driver_waveform.ramp_span()
+    tstop = 20e-12 + 2 * full + 0.5e-9 + 15 * 2000.0 * 0.01e-12
+    assert f"tran {tstop / 2000:.10g} {tstop:.10g}\n" in deck.text
+    assert f'echo "a0/0/tstop = {tstop:.10g}"' in deck.text
+    assert "alter cl_Y = 2e-14" in deck.text

@@ -3,11 +3,15 @@
 from __future__ import annotations
 
 import json
+import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit import Kit
+from ..report import commit
 from ..spice import Runner
+from ..spice.progress import Progress
 from .characterise import CellCharacteriser, CellResult, Limits
 from .model import Library
 from .writer import write
@@ -16,6 +20,10 @@ FIRST_CELLS = ("inv_2", "buf_8", "nand2_1")
 
 
 class NothingWritten(Exception):
+    pass
+
+
+class SummaryError(Exception):
     pass
 
 
@@ -45,18 +53,21 @@ def build_library(
     command: str,
     jobs: int | None = None,
     limits: Limits = Limits(),
+    progress: Progress | None = None,
 ) -> Build:
     corner = kit.corner(corner_name)
     header = kit.header(corner_name)
     runner = Runner(run_folder, jobs=jobs)
-    names = [kit.cell_name(cell) for cell in cells]
+    names = list(kit.cell_names(corner_name, cells))
 
-    # one cell per worker; each runs its sessions in turn
+    # every cell at once; the runner holds ngspice to its job count
     def characterise(name: str) -> CellResult:
-        return CellCharacteriser(kit, corner, header, name, runner, limits).characterise()
+        return CellCharacteriser(kit, corner, header, name, runner, limits, progress).characterise()
 
-    with runner.executor() as pool:
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
         results = dict(zip(names, pool.map(characterise, names)))
+    if progress:
+        progress.finish()
 
     library = Library(
         name=f"otwirereduce_{corner_name}",
@@ -103,4 +114,28 @@ def summary(build: Build) -> dict:
                 "error_pct": worst.error_pct,
             },
         }
-    return {"corner": build.corner, "command": build.command, "liberty": str(build.liberty), "cells": cells}
+    return {"corner": build.corner, "command": build.command, "commit": commit(), "liberty": str(build.liberty), "cells": cells}
+
+
+def read_summary(path: Path) -> dict:
+    """An earlier run's summary.json, with every figure the report compares."""
+    path = Path(path)
+    try:
+        summary = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise SummaryError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise SummaryError(f"{path}: not a summary ({error})") from None
+    if not isinstance(summary, dict) or not isinstance(summary.get("command"), str) or not isinstance(summary.get("cells"), dict):
+        raise SummaryError(f"{path}: not a summary (no command or cells)")
+    for name, cell in summary["cells"].items():
+        try:
+            whole = [cell["runs"], cell["sessions"], cell["arcs"], *cell["grid"]]
+            cpu_seconds = float(cell["cpu_seconds"])
+        except (KeyError, TypeError, ValueError):
+            raise SummaryError(f"{path}: cell {name} lacks runs, sessions, arcs, grid or cpu_seconds") from None
+        if len(cell["grid"]) != 2 or not all(isinstance(value, int) and value >= 0 for value in whole):
+            raise SummaryError(f"{path}: cell {name} has a count that is not a whole number")
+        if not (math.isfinite(cpu_seconds) and cpu_seconds >= 0):
+            raise SummaryError(f"{path}: cell {name} has cpu_seconds {cpu_seconds}")
+    return summary

@@ -2,11 +2,14 @@
 
 from __future__ import annotations
 
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from .. import units
 from ..kit import Corner, Kit, LibertyHeader
 from ..spice import Deck, Runner, render
+from ..spice.progress import Progress
 from . import function
 from .model import Cell, InternalPower, Leakage, Pin, TimingArc
 from .table import OffGridMiss, Table, midpoints, off_grid_misses, refine
@@ -64,8 +67,13 @@ class CellResult:
         return max(every, key=lambda miss: miss.excess) if every else None
 
 
-def _round_note(number, slews, loads, misses) -> str:
+QUANTITIES = ("tin", "tout", "tlow", "thigh", "qdd", "qin", "vend", "tstop")
+
+
+def _round_note(number, slews, loads, misses, runs=None, reused=0) -> str:
     note = f"round {number}: {len(slews)} x {len(loads)}"
+    if runs is not None:
+        note += f", {runs} runs" + (f" and {reused} reused" if reused else "")
     every = [(miss, label) for label, found in misses.items() for miss in found]
     if not every:
         return note + ", every midpoint within its limit"
@@ -78,13 +86,23 @@ class CellCharacteriser:
     probe = 10e-6
     # Each transient runs this many static output resistances times the load past the input edge
     settle_factor = 15
+    # A round's runs are split into sessions of about this many runs times the cell's transistors.
+    # Loading the kit's models costs about as much as 800 of them, so a session carries about three loads' worth.
+    session_work = 2400
+    # Seconds from 0 to the start of the input edge
+    t_start = 20e-12
+    # Seconds past the input edge before the load's own settling time
+    settle = 0.5e-9
+    steps = 2000
 
-    def __init__(self, kit: Kit, corner: Corner, header: LibertyHeader, cell: str, runner: Runner, limits: Limits = Limits()):
+    def __init__(self, kit: Kit, corner: Corner, header: LibertyHeader, cell: str, runner: Runner,
+                 limits: Limits = Limits(), progress: Progress | None = None):
         self.kit = kit
         self.corner = corner
         self.header = header
         self.runner = runner
         self.limits = limits
+        self.progress = progress
         self.netlist = kit.netlist(cell)
         self.name = self.netlist.name
         self.time = units.scale(header.time_unit, "s")
@@ -96,6 +114,9 @@ class CellCharacteriser:
         self.runs = 0
         self.output_ohms = 0.0
         self.cpu_seconds = 0.0
+        self.lock = threading.Lock()
+        # measured values of each (arc, slew, load), kept over the rounds
+        self.measured: dict[tuple[str, float, float], dict[str, float]] = {}
 
     def deck_values(self) -> dict:
         return dict(
@@ -110,10 +131,13 @@ class CellCharacteriser:
             cell=self.name,
         )
 
-    def _run(self, deck: Deck, fresh: bool = False):
-        result = self.runner.run(deck, fresh=fresh)
-        self.sessions += 1
-        self.cpu_seconds += result.cpu_seconds
+    def _run(self, deck: Deck, label: str, runs: int):
+        result = self.runner.run(deck)
+        with self.lock:
+            self.sessions += 1
+            self.cpu_seconds += result.cpu_seconds
+        if self.progress:
+            self.progress.session(f"{self.name} {label}", runs, result)
         return result
 
     # static states
@@ -130,7 +154,9 @@ class CellCharacteriser:
             required=[f"s{s['number']}/{pin}{end}" for s in states for pin in self.netlist.outputs for end in ("", "/pulled", "/pushed")]
             + [f"s{s['number']}/idd" for s in states],
         )
-        values = self._run(deck).values
+        if self.progress:
+            self.progress.plan(1)
+        values = self._run(deck, "logic", len(states)).values
         self.runs += len(states)
         tables: dict[str, function.TruthTable] = {pin: {} for pin in self.netlist.outputs}
         supply: dict[tuple[int, ...], float] = {}
@@ -177,7 +203,7 @@ class CellCharacteriser:
             raise CharacterisationError(f"{self.name}: no input switches any output")
         return arcs
 
-    def _arc_values(self, arc: SimArc, sweeps) -> dict:
+    def _arc_values(self, arc: SimArc, points) -> dict:
         header, vdd = self.header, self.corner.vdd
         rising_in = arc.in_edge == "rise"
         edge = arc.out_edge
@@ -196,59 +222,88 @@ class CellCharacteriser:
             vout=vdd * getattr(header, f"output_threshold_pct_{edge}") / 100,
             vlow=vdd * getattr(header, f"slew_lower_threshold_pct_{edge}") / 100,
             vhigh=vdd * getattr(header, f"slew_upper_threshold_pct_{edge}") / 100,
-            sweeps=sweeps,
+            points=points,
         )
 
-    def arcs_deck(self, arcs: list[SimArc], slews, loads) -> Deck:
-        sweeps = [
-            {"name": "g", "slews": [s * self.time for s in slews], "loads": [c * self.load for c in loads]},
-            {"name": "m", "slews": [s * self.time for s in midpoints(slews)], "loads": [c * self.load for c in midpoints(loads)]},
-        ]
-        required = []
-        for arc in arcs:
-            for sweep in sweeps:
-                for i in range(len(sweep["slews"])):
-                    for j in range(len(sweep["loads"])):
-                        for quantity in ("tin", "tout", "tlow", "thigh", "qdd", "qin", "vend", "tstop"):
-                            required.append(f"{arc.name}/{sweep['name']}/{i}/{j}/{quantity}")
+    def arcs_deck(self, points: list[tuple[SimArc, float, float]], title: str) -> Deck:
+        """One transient per (arc, slew, load), in library units, each named arc/k."""
         full_swing = self.header.driver_waveform.ramp_span()
+        settle_ohms = self.settle_factor * self.output_ohms
+        blocks: list[tuple[SimArc, list[dict]]] = []
+        required = []
+        for number, (arc, slew, load) in enumerate(points):
+            if not blocks or blocks[-1][0] != arc:
+                blocks.append((arc, []))
+            full = slew * self.time * full_swing
+            tstop = self.t_start + 2 * full + self.settle + load * self.load * settle_ohms
+            name = f"{arc.name}/{number}"
+            blocks[-1][1].append(
+                dict(name=name, slew=slew, load=load, full=full, farads=load * self.load, tstop=tstop, tstep=tstop / self.steps)
+            )
+            required += [f"{name}/{quantity}" for quantity in QUANTITIES]
         text = render(
             "arcs.sp",
-            title=f"arcs {self.name} {self.corner.name}",
-            arcs=[self._arc_values(arc, sweeps) for arc in arcs],
-            full_swing=full_swing,
-            t_start=20e-12,
-            settle=0.5e-9,
-            settle_ohms=self.settle_factor * self.output_ohms,
-            steps=2000,
+            title=f"arcs {self.name} {self.corner.name} {title}",
+            arcs=[self._arc_values(arc, entries) for arc, entries in blocks],
+            t_start=self.t_start,
             **self.deck_values(),
         )
-        return Deck(name=f"arcs {self.name} {self.corner.name}", text=text, required=required)
+        return Deck(name=f"arcs {self.name} {self.corner.name} {title}", text=text, required=required)
 
-    def _figures(self, arc: SimArc, values, sweep: str, i: int, j: int, load: float, supply) -> dict[str, float]:
-        prefix = f"{arc.name}/{sweep}/{i}/{j}/"
-
-        def get(quantity: str) -> float:
-            return values[prefix + quantity]
-
+    def _figures(self, arc: SimArc, measured: dict[str, float], where: str, load: float, supply) -> dict[str, float]:
         vdd = self.corner.vdd
         target = vdd if arc.out_edge == "rise" else 0.0
-        if not abs(get("vend") - target) <= self.limits.settled_fraction * vdd:
+        if not abs(measured["vend"] - target) <= self.limits.settled_fraction * vdd:
             raise CharacterisationError(
-                f"{self.name}: {arc.output} has not settled at the end of {prefix} ({get('vend'):.4f} V)"
+                f"{self.name}: {arc.output} has not settled at the end of {where} ({measured['vend']:.4f} V)"
             )
         final = dict(arc.side)
         final[arc.pin] = 1 if arc.in_edge == "rise" else 0
         final_vector = tuple(final[name] for name in self.netlist.inputs)
-        supplied = -get("qdd") * vdd
-        leaked = supply[final_vector] * get("tstop")
+        supplied = -measured["qdd"] * vdd
+        leaked = supply[final_vector] * measured["tstop"]
         charged = load * self.load * vdd**2 if arc.out_edge == "rise" else 0.0
         return {
-            "delay": (get("tout") - get("tin")) / self.time,
-            "transition": abs(get("thigh") - get("tlow")) / self.header.slew_derate_from_library / self.time,
+            "delay": (measured["tout"] - measured["tin"]) / self.time,
+            "transition": abs(measured["thigh"] - measured["tlow"]) / self.header.slew_derate_from_library / self.time,
             "energy": (supplied - leaked - charged) / self.energy,
-            "capacitance": abs(get("qin")) / vdd / self.load,
+            "capacitance": abs(measured["qin"]) / vdd / self.load,
         }
+
+    def sessions_of(self, points: list) -> list[list]:
+        """The round's points in contiguous pieces of near-equal size."""
+        count = max(1, len(points) * self.netlist.devices // self.session_work)
+        count = min(count, len(points))
+        size, extra = divmod(len(points), count)
+        pieces, start = [], 0
+        for number in range(count):
+            end = start + size + (number < extra)
+            pieces.append(points[start:end])
+            start = end
+        return pieces
+
+    def simulate(self, arcs: list[SimArc], points: list[tuple[float, float]], number: int) -> tuple[int, int]:
+        """Measure every (arc, point) not measured in an earlier round; the new and the reused counts."""
+        wanted = [(arc, slew, load) for arc in arcs for slew, load in points if (arc.name, slew, load) not in self.measured]
+        reused = len(arcs) * len(points) - len(wanted)
+        if not wanted:
+            return 0, reused
+        pieces = self.sessions_of(wanted)
+        if self.progress:
+            self.progress.plan(len(pieces))
+
+        def run(item):
+            part, piece = item
+            title = f"round {number}" + (f", part {part} of {len(pieces)}" if len(pieces) > 1 else "")
+            values = self._run(self.arcs_deck(piece, title), f"arcs {title}", len(piece)).values
+            for index, (arc, slew, load) in enumerate(piece):
+                name = f"{arc.name}/{index}"
+                self.measured[(arc.name, slew, load)] = {quantity: values[f"{name}/{quantity}"] for quantity in QUANTITIES}
+
+        with ThreadPoolExecutor(max_workers=len(pieces)) as pool:
+            list(pool.map(run, enumerate(pieces, start=1)))
+        self.runs += len(wanted)
+        return len(wanted), reused
 
     def characterise(self) -> CellResult:
         tables, supply = self.logic()
@@ -260,13 +315,11 @@ class CellCharacteriser:
         history: list[str] = []
 
         for number in range(1, self.limits.rounds + 1):
-            deck = self.arcs_deck(arcs, slews, loads)
-            values = self._run(deck).values
-            grid_points = len(slews) * len(loads)
-            mid_points = (len(slews) - 1) * (len(loads) - 1)
-            self.runs += len(arcs) * (grid_points + mid_points)
+            grid = [(slew, load) for slew in slews for load in loads]
+            mids = [(slew, load) for slew in midpoints(slews) for load in midpoints(loads)]
+            runs, reused = self.simulate(arcs, grid + mids, number)
 
-            grid_tables, mid_values, capacitance = self._collect(arcs, values, slews, loads, supply, reference)
+            grid_tables, mid_values, capacitance = self._collect(arcs, slews, loads, supply, reference)
             misses = {}
             for label, table in grid_tables.items():
                 if label.endswith("energy"):
@@ -275,7 +328,7 @@ class CellCharacteriser:
                     found = off_grid_misses(table, mid_values[label], self.limits.arc_pct, limit_abs)
                 if found:
                     misses[label] = found
-            history.append(_round_note(number, slews, loads, misses))
+            history.append(_round_note(number, slews, loads, misses, runs, reused))
             if not misses:
                 break
             if number < self.limits.rounds:
@@ -295,22 +348,23 @@ class CellCharacteriser:
             history=history,
         )
 
-    def _collect(self, arcs, values, slews, loads, supply, reference):
+    def _collect(self, arcs, slews, loads, supply, reference):
         mids = (midpoints(slews), midpoints(loads))
         grid: dict[str, dict[tuple[int, int], float]] = {}
         mid: dict[str, dict[tuple[int, int], float]] = {}
         capacitance: dict[tuple[str, str], float] = {}
         for arc in arcs:
             base = "/".join(arc.key)
-            for sweep, store, (index_1, index_2) in (("g", grid, (slews, loads)), ("m", mid, mids)):
+            for store, (index_1, index_2) in ((grid, (slews, loads)), (mid, mids)):
                 for i, slew in enumerate(index_1):
                     for j, load in enumerate(index_2):
-                        figures = self._figures(arc, values, sweep, i, j, load, supply)
+                        where = f"{arc.name} at ({slew:g}, {load:g})"
+                        figures = self._figures(arc, self.measured[(arc.name, slew, load)], where, load, supply)
                         for quantity in ("delay", "transition", "energy"):
                             entry = store.setdefault(f"{base}/{quantity}", {})
                             # slowest side state, and the larger energy
                             entry[(i, j)] = max(entry.get((i, j), figures[quantity]), figures[quantity])
-                        if sweep == "g" and (slew, load) == reference:
+                        if store is grid and (slew, load) == reference:
                             key = (arc.pin, arc.in_edge)
                             capacitance[key] = max(capacitance.get(key, 0.0), figures["capacitance"])
         tables = {}
