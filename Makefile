@@ -19,8 +19,12 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
+# summary.json of an earlier run, compared in the report when given
+BASELINE ?=
+
 library: $(VENV)/.installed
-	$(BIN)/otwirereduce liberty --cells $(CELLS) --corner $(CORNER) --report $(BUILT)/report.md
+	$(BIN)/otwirereduce liberty --cells $(CELLS) --corner $(CORNER) --report $(BUILT)/report.md \
+		$(if $(BASELINE),--baseline $(BASELINE))
 
 unit: $(VENV)/.installed
 	$(BIN)/python -m pytest -m "not flow"

@@ -45,14 +45,11 @@ def liberty(args) -> int:
     kit = get_kit(args.kit)
     kit.corner(args.corner)
     kit.header(args.corner)
-    if not args.cells:
-        print("otwirereduce: no cells given", file=sys.stderr)
-        return 2
     cells = kit.cell_names(args.corner, args.cells)
+    baseline = read_summary(Path(args.baseline)) if args.baseline else None
     out = writable(Path(args.out), "--out")
     run_folder = writable(Path(args.run_folder), "--run-folder")
     report = writable_file(Path(args.report), "--report") if args.report else None
-    baseline = read_summary(Path(args.baseline)) if args.baseline else None
 
     command = "otwirereduce liberty --cells " + ",".join(kit.short_name(cell) for cell in cells) + f" --corner {args.corner}"
     build = build_library(
@@ -249,6 +246,7 @@ def main(argv: list[str] | None = None) -> int:
     finally:
         for number, handler in handlers.items():
             signal.signal(number, handler)
+        sessions.reset()
 
 
 if __name__ == "__main__":

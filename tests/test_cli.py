@@ -283,3 +283,15 @@ def test_help_prints_every_default(capsys, command):
     text = capsys.readouterr().out
     assert "--kit" in text and "--jobs" in text
     assert "(default: sky130A)" in text
+
+
+@pytest.mark.parametrize("content", [None, "{"])
+def test_bad_baseline_fails_before_any_session(capsys, tmp_path, folders, content):
+    baseline = tmp_path / "summary.json"
+    if content is not None:
+        baseline.write_text(content)
+    code = main(["liberty", "--cells", "inv_2", *folders, "--baseline", str(baseline)])
+    captured = capsys.readouterr()
+    assert code == 2
+    assert captured.err.startswith(f"otwirereduce: {baseline}: ")
+    assert not (tmp_path / "out").exists()

@@ -87,7 +87,7 @@ class CellCharacteriser:
     # Each transient runs this many static output resistances times the load past the input edge
     settle_factor = 15
     # A round's runs are split into sessions of about this many runs times the cell's transistors.
-    # Loading the kit's models costs about as much as 800 of them, so a session carries about three loads' worth.
+    # Loading the kit's models takes about 9 CPU s, as long as some 500 of them, so a session carries about five loads' worth.
     session_work = 2400
     # Seconds from 0 to the start of the input edge
     t_start = 20e-12
