@@ -6,24 +6,45 @@ Built so far are the kit layer, the ngspice runner, the Liberty characteriser, t
 
 ## Quick start
 
-On a fresh machine these two commands do all the set-up. Each creates `.venv` and installs the package from PyPI when needed.
+The machine must first have the tools below on the PATH and the kit under `$PDK_ROOT`. The Makefile and `.ci/run` take `/opt/pdk` when `PDK_ROOT` is not set, but the `otwirereduce` command reads it from the environment and stops when it is missing.
+
+| tool | used for |
+|---|---|
+| Python 3.11 or later, with `venv` | the package and its tests |
+| ngspice 45 | every simulation |
+| Yosys | the mapping check, and signoff's Liberty read |
+| OpenSTA (`sta`) | signoff's Liberty read, the read of the SPEF that `wire` writes, and the read of every R_NET and SDF that `reduce` writes |
+| `signoff` | the project's sign-off, installed on the machine |
+| sky130A under `$PDK_ROOT` | models, cell netlists, LEF and the shipped Liberty headers |
+
+Then these two commands do all the set-up. Each creates `.venv` and installs the package from the clone, with its dependencies from PyPI, when needed.
 
 | command | what it does |
 |---|---|
 | `make library` | characterises the first cells at tt_025C_1v80 and prints where the Liberty went (`build/lib/tt_025C_1v80/otwirereduce.lib`) |
 | `make check` | the test command: unit tests, the same characterisation afresh, the mapping check and the flow tests, then `signoff run` (with the device and wire benches at every corner) and the pending list |
 
+`make library` took 4 min 46 s on two cores with an empty cache, at commit c5ffdf2 (`reports/ci-budget.md`), and prints a line on stderr as each ngspice session ends. It writes these files.
+
+| file | contents |
+|---|---|
+| `build/lib/tt_025C_1v80/otwirereduce.lib` | the library |
+| `build/lib/tt_025C_1v80/verilog/CELL.v` | a Verilog model of each cell, with specify delays |
+| `build/lib/tt_025C_1v80/summary.json` | the command and commit, and per cell the rounds, grid, sessions, runs, CPU seconds, round notes and worst miss |
+| `build/lib/tt_025C_1v80/report.md` | the characterisation report |
+| `out/run/KEY/`, `out/cache/KEY.json` | one folder per ngspice session, and the cache of their results |
+
 `.ci/run` installs any missing Debian tools and runs `make check`. `make device-reports` rewrites `reports/device.md` and `reports/device-temperature.md` from fresh runs, `make wire-reports` rewrites `reports/wire.md` and `reports/wire-temperature.md`, and `make reduce-report` rewrites `reports/reduce.md`. None of them is part of CI.
 
-## Tools
+## Command line
 
-| tool | used for |
-|---|---|
-| ngspice 45 | every simulation |
-| Yosys | the mapping check, and signoff's Liberty read |
-| OpenSTA (`sta`) | signoff's Liberty read, the read of the SPEF that `wire` writes, and the read of every R_NET and SDF that `reduce` writes |
-| `signoff` | the project's sign-off, installed on the machine |
-| sky130A under `$PDK_ROOT` | models, cell netlists, LEF and the shipped Liberty headers |
+The commands live in `.venv/bin` once `make library` has run. Every command takes `--kit` (default sky130A) and `--jobs` (ngspice sessions at once, default the cores that the process may use), before or after the subcommand, and `--help` gives every option with its default.
+
+Bad input fails with exit status 2 and one line on stderr before any session starts. This covers an unknown kit, corner or cell, an empty `--cells`, a Liberty header of the kit whose thresholds lie outside 0 to 100 or whose lower slew threshold is not below the upper or whose slew derate is not positive, and an output path that cannot be created or written. Cell names are exact and lower case, as in the kit, and `inv_2` and `sky130_fd_sc_hd__inv_2` name the same cell once.
+
+The first SIGINT or SIGTERM ends the running ngspice sessions, starts no more and leaves no cache entry for them. The command then prints `interrupted; N sessions finished and cached` and exits with 130 or 143.
+
+## Sign-off
 
 Sign-off is the `signoff` command, configured in `signoff/otwirereduce.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. signoff reads only the rows under its own key. The project's `unbuilt:` rows (parts not built yet) and `miss:` rows (a table left out, or a test case that fails and is kept in) are for parts that signoff cannot see, so a run can end in `SIGNOFF PASS` while they stand, and no release is cut until the list is empty. An `unbuilt:` row may name a part that is an accuracy gate, such as the reduce playback, but `tests/test_pending.py` fails when any other row names one, because a gate that runs and misses must fail CI. The limits in `signoff/otwirereduce.limits.toml` are locked and must not be edited.
 
@@ -31,17 +52,19 @@ The Python packages that the specification names (numpy, scipy, Jinja2, liberty-
 
 ## Characterisation
 
-`otwirereduce liberty --cells inv_2,buf_8,nand2_1 --corner tt_025C_1v80` runs three kinds of ngspice session per cell. Each session loads the combined model library once and loops over its points inside `.control`.
+`otwirereduce liberty --cells inv_2,buf_8,nand2_1 --corner tt_025C_1v80` runs three kinds of ngspice session per cell. Each session loads the combined model library once, which costs about 8 s of CPU, and runs its points one after another inside `.control`, freeing each transient's vectors (`destroy all`) once they are measured.
 
 | session | what it gives |
 |---|---|
 | logic | output level, supply current and static output resistance at every input vector, by `op` |
-| arcs | delay, transition, supply charge and input charge of every arc over a slew by load grid, by `tran` |
+| arcs | delay, transition, supply charge and input charge of every arc at a list of slew and load points, by `tran` |
 | second simulation (tests only) | pin charge through a 100 kOhm resistor and leakage from a long transient |
 
 The function of each output is the minimal sum of products of the simulated truth table. Every side state that sensitises an arc is simulated, and the slowest is kept. The input ramp, the delay thresholds, the slew thresholds and the slew derate are read from the header of the shipped Liberty of the same corner, and they are written into our library unchanged.
 
 The grids start from the kit's seven input transitions and seven loads of each cell. Each round also simulates the midpoint of every grid interval in both axes, the last interval included, and compares it with the table's bilinear interpolation. Where a delay or transition midpoint misses by more than 5% or 2 ps, whichever is larger, both intervals are split and the round is run again, up to four rounds. Internal energy is held to 5% or 0.1 fJ in the same way. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
+
+A point that an earlier round simulated is not simulated again, so a later round runs only the new grid points and the midpoints of the split intervals. All cells run at once, and the runner holds ngspice to `--jobs` sessions. A round's new points are split into sessions of about 2,400 runs times the cell's transistors, about five model loads' worth of transients, so that the rounds of a large cell such as buf_8 run on both cores. A line on stderr reports each session as it ends, with its cell, kind, round, runs, CPU seconds and the sessions done of those planned so far. A last line gives the totals and how many sessions came from the cache.
 
 | figure | how it is measured |
 |---|---|
@@ -150,6 +173,11 @@ OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warn
 | Verilog specify delays equal the tables at the stated point | 0.1 ps | `tests/test_library.py` |
 | the comparator in `tests/cases/comparator4.v` maps onto the written cells only | | `tests/test_mapping.py`, `tests/test_library.py` |
 | no accuracy gate stands on `signoff/pending` | | `tests/test_pending.py` |
+| a later round simulates only the points that no earlier round did, and a round split into sessions measures each point once | | `tests/test_characterise.py` |
+| CPU seconds per table point, in the report and against an earlier run, by hand | 0.001 | `tests/test_characterisation_report.py` |
+| a bad kit header, cell name, option or output path fails before any session | | `tests/test_cli.py`, `tests/test_kit.py` |
+| `map` names the library and what it lacks: a line that does not parse, an inverter or a non-linear two-input gate | | `tests/test_mapping.py`, `tests/test_cli.py` |
+| SIGINT and SIGTERM end the running ngspice children by their ids, start no more and cache none of them | | `tests/test_interrupt.py` |
 | ramp fit: exact 50% crossing and slew, Rth lowered where needed, the design review's R1 point | to 1e-15 s | `tests/test_device_fit.py` |
 | error figure: 5% or 2 ps, either side of 40 ps, worst of unequal values in both orders | | `tests/test_device_accuracy.py` |
 | driver table lookup off the grid in both axes and in the last interval, and the R2 point; CSV read back | exact | `tests/test_device_table.py` |
