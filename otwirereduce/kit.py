@@ -311,6 +311,7 @@ def _unit_waveform(path, name, transitions, voltages, rows) -> DriverWaveform:
 
 # Kit names are exact; only the SPICE keywords may be in either case
 _SUBCKT = re.compile(r"^(?i:\.subckt)\s+(\S+)", flags=re.M)
+_MACRO = re.compile(r"^MACRO\s+(\S+)\s*$", flags=re.M)
 _CELL_GROUP = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^"\s)]+)"?[ \t]*\)', flags=re.M)
 _DELAY_TABLE = re.compile(
     r'cell_(?:rise|fall)\s*\(\s*"?\w+"?\s*\)\s*\{\s*index_1\s*\(\s*"([^"]+)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]+)"'
@@ -593,6 +594,7 @@ class Sky130A(Kit):
         # read each file once
         netlists = self.cell_netlists
         subckts = set(_SUBCKT.findall(_read_kit_file(netlists, "cell netlists")))
+        macros = set(_MACRO.findall(_read_kit_file(self.cell_lef, "cell LEF")))
         liberty_text = _read_kit_file(self.liberty(corner), "Liberty file")
         groups = _liberty_cells(liberty_text)
 
@@ -602,8 +604,11 @@ class Sky130A(Kit):
                 missing.append(netlists.name)
             if full not in groups:
                 missing.append(f"its {corner} Liberty")
+            if full not in macros:
+                missing.append(self.cell_lef.name)
             if missing:
-                return f"has no cell {label} in {' and '.join(missing)}"
+                places = ", ".join(missing[:-1]) + " and " + missing[-1] if len(missing) > 1 else missing[0]
+                return f"has no cell {label} in {places}"
             if not _DELAY_TABLE.search(liberty_text, *groups[full]):
                 return f"has no delay table for cell {label} in its {corner} Liberty"
             return None

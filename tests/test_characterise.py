@@ -1,3 +1,4 @@
+import io
 import math
 import re
 from dataclasses import replace
@@ -15,6 +16,7 @@ from otwirereduce.liberty.characterise import (
 )
 from otwirereduce.liberty.table import OffGridMiss, midpoints
 from otwirereduce.spice import Result
+from otwirereduce.spice.progress import Progress
 
 CORNER = "tt_025C_1v80"
 NAND = "sky130_fd_sc_hd__nand2_1"
@@ -539,3 +541,20 @@ def test_arcs_deck_point_by_point(kit, corner, header):
     assert f"tran {tstop / 2000:.10g} {tstop:.10g}\n" in deck.text
     assert f'echo "a0/0/tstop = {tstop:.10g}"' in deck.text
     assert "alter cl_Y = 2e-14" in deck.text
+
+
+def test_progress_line_per_session(kit, corner, header):
+    stream = io.StringIO()
+    runner = FakeRunner(NAND_STATES, plane)
+    CellCharacteriser(kit, corner, header, "nand2_1", runner, Limits(), Progress(stream)).characterise()
+    assert stream.getvalue().splitlines() == [
+        f"{NAND} logic: 4 runs, 0.5 CPU s; session 1 of 1 planned",
+        f"{NAND} arcs round 1: 340 runs, 0.5 CPU s; session 2 of 2 planned",
+    ]
+
+
+@pytest.mark.parametrize("reused, text", [(0, "170 runs"), (142, "170 runs and 142 reused")])
+def test_round_note_counts_runs(reused, text):
+    assert _round_note(2, (0.1, 0.2), (0.01, 0.02, 0.04), {}, 170, reused) == (
+        f"round 2: 2 x 3, {text}, every midpoint within its limit"
+    )

@@ -331,7 +331,7 @@ def test_sky130_index_grid_without_delay_table(sky130):
 
 NOCELL = (
     "kit sky130A has no cell nosuchcell (sky130_fd_sc_hd__nosuchcell) "
-    "in sky130_fd_sc_hd.spice and its tt_025C_1v80 Liberty"
+    "in sky130_fd_sc_hd.spice, its tt_025C_1v80 Liberty and sky130_fd_sc_hd.lef"
 )
 
 # inv_2 with a delay table, buf_8 without one, nand2_1 absent
@@ -542,3 +542,18 @@ def test_load_scale():
 def test_load_scale_garbled(unit):
     with pytest.raises(ValueError):
         units.load_scale(unit)
+
+
+def test_cell_names_need_a_lef_macro(sky130, tmp_path, monkeypatch):
+    lef = tmp_path / "cells.lef"
+    lef.write_text(sky130.cell_lef.read_text().replace("MACRO sky130_fd_sc_hd__inv_2\n", "MACRO sky130_fd_sc_hd__inv_2x\n"))
+    monkeypatch.setattr(Sky130A, "cell_lef", property(lambda self: lef))
+    assert sky130.cell_names(TT, ["buf_8"]) == ("sky130_fd_sc_hd__buf_8",)
+    message = kit_error(lambda: sky130.cell_names(TT, ["inv_2"]))
+    assert message == "kit sky130A has no cell inv_2 (sky130_fd_sc_hd__inv_2) in cells.lef"
+
+
+def test_cell_names_missing_lef(sky130, tmp_path, monkeypatch):
+    monkeypatch.setattr(Sky130A, "cell_lef", property(lambda self: tmp_path / "absent.lef"))
+    with pytest.raises(KitError, match="absent.lef: cell LEF not found"):
+        sky130.cell_names(TT, ["inv_2"])
