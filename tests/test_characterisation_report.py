@@ -26,7 +26,7 @@ def summary(cells):
             "cells": cells}
 
 
-def test_per_table_point_by_hand():
+def test_per_table_point_against_a_hand_calculation():
     # 103 CPU s over the four 12 x 13 tables of one arc
     assert per_table_point(103.0, 1, (12, 13)) == pytest.approx(103.0 / 624)
     assert per_table_point(100.0, 2, (10, 10)) == pytest.approx(0.125)

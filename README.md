@@ -174,7 +174,7 @@ OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warn
 | the comparator in `tests/cases/comparator4.v` maps onto the written cells only | | `tests/test_mapping.py`, `tests/test_library.py` |
 | no accuracy gate stands on `signoff/pending` | | `tests/test_pending.py` |
 | a later round simulates only the points that no earlier round did, and a round split into sessions measures each point once | | `tests/test_characterise.py` |
-| CPU seconds per table point, in the report and against an earlier run, by hand | 0.001 | `tests/test_characterisation_report.py` |
+| CPU seconds per table point, in the report and against an earlier run, against a hand calculation | 0.001 | `tests/test_characterisation_report.py` |
 | a bad kit header, cell name, option or output path fails before any session | | `tests/test_cli.py`, `tests/test_kit.py` |
 | `map` names the library and what it lacks: a line that does not parse, an inverter or a non-linear two-input gate | | `tests/test_mapping.py`, `tests/test_cli.py` |
 | SIGINT and SIGTERM end the running ngspice children by their ids, start no more and cache none of them | | `tests/test_interrupt.py` |
