@@ -52,7 +52,7 @@ The Python packages that the specification names (numpy, scipy, Jinja2, liberty-
 
 ## Characterisation
 
-`otwirereduce liberty --cells inv_2,buf_8,nand2_1 --corner tt_025C_1v80` runs three kinds of ngspice session per cell. Each session loads the combined model library once, which costs about 8 s of CPU, and runs its points one after another inside `.control`, freeing each transient's vectors (`destroy all`) once they are measured.
+`otwirereduce liberty --cells inv_2,buf_8,nand2_1 --corner tt_025C_1v80` runs three kinds of ngspice session per cell. Each session loads the combined model library once, which costs about 9 s of CPU, and runs its points one after another inside `.control`, freeing each transient's vectors (`destroy all`) once they are measured.
 
 | session | what it gives |
 |---|---|

@@ -27,7 +27,7 @@ CI must end within 60 minutes on two cores. Against the run of 705afbb (2,518 s)
 
 | commit | characterisation | wall | CPU s of all processes | ngspice sessions | transients |
 |---|---|---|---|---|---|
-| 4244cda | one session a cell and round, every grid point and midpoint simulated again in each round | 649 s (10 min 49 s) | 867 | 11 | 3,542 |
+| 4244cda | one session a cell and round, every grid point and midpoint simulated again in each round | 649 s (10 min 49 s) | 866 | 11 | 3,542 |
 | c5ffdf2 | points of earlier rounds reused, vectors freed after each transient, rounds split into sessions by work | 286 s (4 min 46 s) | 507 | 14 | 2,294 |
 
 Before, each cell ran in one worker, so buf_8 alone (570 CPU s in four sessions) set the wall time. Now all cells run at once and buf_8's second and third rounds run as two and three sessions side by side. The per-cell figures and the CPU seconds per table point before and after are in `reports/characterisation.md`.
