@@ -25,7 +25,7 @@ def characterisation_report(build, baseline: dict | None = None, baseline_name: 
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for name, result in build.results.items():
-        arcs = sum(len(pin.timing) for pin in result.cell.pins) if result.cell else 0
+        arcs = result.arcs
         grid = (len(result.grid[0]), len(result.grid[1]))
         lines.append(
             f"| {name} | {'yes' if result.cell else 'no'} | {arcs} | {grid[0]} x {grid[1]} "
@@ -64,8 +64,7 @@ def _against(build, baseline: dict, name: str) -> list[str]:
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for cell, result in build.results.items():
-        arcs = sum(len(pin.timing) for pin in result.cell.pins) if result.cell else 0
-        now = per_table_point(result.cpu_seconds, arcs, (len(result.grid[0]), len(result.grid[1])))
+        now = per_table_point(result.cpu_seconds, result.arcs, (len(result.grid[0]), len(result.grid[1])))
         earlier = baseline["cells"].get(cell)
         if earlier is None:
             lines.append(f"| {cell} | none | {result.runs} | none | {result.sessions} | none | {result.cpu_seconds:.0f} "

@@ -8,8 +8,11 @@ from otwirereduce.liberty.function import (
     Sensitisation,
     arc_sense,
     check_table,
+    evaluate_function,
+    parse_function,
     sensitisations,
     sum_of_products,
+    truth_table,
 )
 
 
@@ -215,3 +218,61 @@ def test_pin_that_is_not_an_input():
     inputs, rule = CELLS["nand2"]
     with pytest.raises(FunctionError):
         sensitisations(inputs, truth(inputs, rule), "C")
+
+
+# Liberty function strings read back
+
+def table(function: str) -> tuple[bool, ...]:
+    return truth_table(parse_function(function), ["A", "B"])
+
+
+AND_TABLE = (False, False, False, True)
+OR_TABLE = (False, True, True, True)
+
+
+@pytest.mark.parametrize("function, expected", [
+    ("!A", (True, True, False, False)),
+    ("A'", (True, True, False, False)),
+    ("A&B", AND_TABLE),
+    ("A*B", AND_TABLE),
+    ("A B", AND_TABLE),
+    ("(A)(B)", AND_TABLE),
+    ("A|B", OR_TABLE),
+    ("A+B", OR_TABLE),
+    ("A^B", (False, True, True, False)),
+    ("0", (False,) * 4),
+    ("1", (True,) * 4),
+    ("!(A&B)", (True, True, True, False)),
+    ("(!A) | (!B)", (True, True, True, False)),
+])
+def test_function_operators(function, expected):
+    assert table(function) == expected
+
+
+@pytest.mark.parametrize("function", ["A|B&C", "A+B*C", "A | B C", "B&C|A", "B C + A"])
+def test_and_binds_before_or(function):
+    assert evaluate_function(function, {"A": True, "B": False, "C": False})
+    assert not evaluate_function(function, {"A": False, "B": True, "C": False})
+
+
+@pytest.mark.parametrize("function", ["A^B&C", "C&A^B"])
+def test_xor_binds_before_and(function):
+    assert not evaluate_function(function, {"A": True, "B": True, "C": False})
+    assert evaluate_function(function, {"A": True, "B": False, "C": True})
+
+
+def test_postfix_inversion():
+    assert table("(A&B)'") == (True, True, True, False)
+    assert table("A'B'") == (True, False, False, False)
+    assert table("!A'") == (False, False, True, True)
+
+
+@pytest.mark.parametrize("function", ["A&", "(A", "A)", "A#B", "", "  ", "A & | B", "!"])
+def test_garbled_function_fails(function):
+    with pytest.raises(FunctionError):
+        parse_function(function)
+
+
+def test_function_without_level_fails():
+    with pytest.raises(FunctionError, match="pin B"):
+        evaluate_function("A&B", {"A": True})

@@ -4,17 +4,13 @@ from pathlib import Path
 import pytest
 
 from otwirereduce.mapping import (
-    FunctionError,
     MappingError,
     check_gates,
-    evaluate_function,
     foreign_cells,
     has_flip_flop,
     library_cells,
     map_design,
-    parse_function,
     read_library,
-    truth_table,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -45,10 +41,6 @@ def check(tmp_path: Path, *cells: str) -> None:
     text = "library (small) {\n" + "".join(cells) + "}\n"
     liberty.write_text(text)
     check_gates(liberty, read_library(liberty, text))
-
-
-def table(function: str) -> tuple[bool, ...]:
-    return truth_table(parse_function(function), ["A", "B"])
 
 
 INVERTER = cell(INV, "A", "!A")
@@ -82,60 +74,6 @@ def test_flip_flop_detection():
     assert has_flip_flop(WITH_FLOP.read_text())
     assert not has_flip_flop(THREE_CELLS.read_text())
     assert not has_flip_flop("/* ff (IQ, IQ_N) */ library (x) { }")
-
-
-# Liberty functions
-
-AND_TABLE = (False, False, False, True)
-OR_TABLE = (False, True, True, True)
-
-
-@pytest.mark.parametrize("function, expected", [
-    ("!A", (True, True, False, False)),
-    ("A'", (True, True, False, False)),
-    ("A&B", AND_TABLE),
-    ("A*B", AND_TABLE),
-    ("A B", AND_TABLE),
-    ("(A)(B)", AND_TABLE),
-    ("A|B", OR_TABLE),
-    ("A+B", OR_TABLE),
-    ("A^B", (False, True, True, False)),
-    ("0", (False,) * 4),
-    ("1", (True,) * 4),
-    ("!(A&B)", (True, True, True, False)),
-    ("(!A) | (!B)", (True, True, True, False)),
-])
-def test_function_operators(function, expected):
-    assert table(function) == expected
-
-
-@pytest.mark.parametrize("function", ["A|B&C", "A+B*C", "A | B C", "B&C|A", "B C + A"])
-def test_and_binds_before_or(function):
-    assert evaluate_function(function, {"A": True, "B": False, "C": False})
-    assert not evaluate_function(function, {"A": False, "B": True, "C": False})
-
-
-@pytest.mark.parametrize("function", ["A^B&C", "C&A^B"])
-def test_xor_binds_before_and(function):
-    assert not evaluate_function(function, {"A": True, "B": True, "C": False})
-    assert evaluate_function(function, {"A": True, "B": False, "C": True})
-
-
-def test_postfix_inversion():
-    assert table("(A&B)'") == (True, True, True, False)
-    assert table("A'B'") == (True, False, False, False)
-    assert table("!A'") == (False, False, True, True)
-
-
-@pytest.mark.parametrize("function", ["A&", "(A", "A)", "A#B", "", "  ", "A & | B", "!"])
-def test_garbled_function_fails(function):
-    with pytest.raises(FunctionError):
-        parse_function(function)
-
-
-def test_function_without_level_fails():
-    with pytest.raises(FunctionError, match="pin B"):
-        evaluate_function("A&B", {"A": True})
 
 
 # library contents

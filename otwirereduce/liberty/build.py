@@ -103,7 +103,7 @@ def summary(build: Build) -> dict:
             "runs": result.runs,
             "cpu_seconds": round(result.cpu_seconds, 2),
             "history": result.history,
-            "arcs": sum(len(pin.timing) for pin in result.cell.pins) if result.cell else 0,
+            "arcs": result.arcs,
             "worst_miss": None
             if worst is None
             else {

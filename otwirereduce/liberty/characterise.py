@@ -62,6 +62,11 @@ class CellResult:
     history: list[str] = field(default_factory=list)
 
     @property
+    def arcs(self) -> int:
+        """Timing arcs written, 0 for a cell left out."""
+        return sum(len(pin.timing) for pin in self.cell.pins) if self.cell else 0
+
+    @property
     def worst(self) -> OffGridMiss | None:
         every = [miss for misses in self.misses.values() for miss in misses]
         return max(every, key=lambda miss: miss.excess) if every else None
