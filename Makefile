@@ -11,7 +11,7 @@ CORNERS := tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: library check unit flow signoff sample device-reports wire-reports reduce-report clean
+.PHONY: library check unit flow signoff sample device-reports wire-reports reduce-report playback-report clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -67,6 +67,10 @@ KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 reduce-report: $(VENV)/.installed
 	$(BIN)/otwirereduce reduce tests/fixtures/gcd/6_final.spef --lib $(KIT_LIBERTY) \
 		--verilog tests/fixtures/gcd/6_final.v --out build/reduce-report --report reports/reduce.md
+
+# Pi and D2M against the full line over layers, widths, lengths, temperatures and drivers; decides the written classes
+playback-report: $(VENV)/.installed
+	$(BIN)/otwirereduce reduce --playback-report reports/playback.md --out build/playback-report
 
 clean:
 	rm -rf out build

@@ -18,9 +18,14 @@ from .mapping import MappingError
 from .moments import MomentError
 from .pending import PendingError
 from .reduce.bound import BoundError
+from .reduce.cells import CellError
+from .reduce.classes import ClassError
+from .reduce.gates import GateError
 from .reduce.methods import ReduceError
 from .reduce.network import NetworkError
+from .reduce.playback import PlaybackError
 from .reduce.receivers import ReceiverError
+from .reduce.wires import PlacementError
 from .sdf import SdfError
 from .spef import SpefError
 from .spice import SimulationError
@@ -90,12 +95,16 @@ def wire(args) -> int:
 
 
 def reduce(args) -> int:
-    from .reduce.command import run_bench, run_reduce, run_report
+    from .reduce.command import run_bench, run_playback_bench, run_reduce, run_report, run_study
 
+    if args.bench == "playback":
+        return run_playback_bench(args)
     if args.bench:
         return run_bench(args)
     if args.report:
         return run_report(args)
+    if args.playback_report:
+        return run_study(args)
     return run_reduce(args)
 
 
@@ -190,15 +199,25 @@ def parser() -> argparse.ArgumentParser:
     reduced.add_argument("--method", help="elmore, d2m or pi, or several separated by commas (default: none, required)")
     reduced.add_argument("--net", help="reduce this net only (default: every net)")
     reduced.add_argument("--nets", help="file naming the nets to reduce, one a line (default: every net)")
-    reduced.add_argument("--lib", help="Liberty giving the receivers' pin capacitance where the SPEF has no *L "
-                                       "(default: lib/CORNER/otwirereduce.lib)")
+    reduced.add_argument("--lib", action="append", help="Liberty giving the driver's delay table and the receivers' pin "
+                                                        "capacitance where the SPEF has no *L; give it again for more, "
+                                                        "searched in order (default: lib/CORNER/otwirereduce.lib, then "
+                                                        "the kit's Liberty of the corner)")
     reduced.add_argument("--verilog", help="netlist giving each receiver's cell where the SPEF has no *D (default: none)")
-    reduced.add_argument("--corner", help="corner of the default Liberty (default: tt_025C_1v80)")
+    reduced.add_argument("--corner", help="corner of the playback and the default Liberty (default: tt_025C_1v80)")
+    reduced.add_argument("--driver", help="driver cell of every net, in place of the SPEF's *D (default: *D, or the "
+                                          "cell that --verilog gives)")
+    reduced.add_argument("--slew", help="input slew of the driver in ps, for its class and the playback (default: 100)")
+    reduced.add_argument("--no-playback", action="store_true", help="class the nets and write them without playing "
+                                                                   "them back (default: play back)")
+    reduced.add_argument("--playback-report", help="run the playback study and write its report here, with its "
+                                                   "histogram beside it (default: none)")
     reduced.add_argument("--out", default="build/reduce", help="folder for the .spef, .sp, .sdf and .csv (default: build/reduce)")
     reduced.add_argument("--report", help="write the reduce report here: every net by every method, the Elmore "
                                           "margins and the time beside OpenSTA's (default: none)")
-    reduced.add_argument("--bench", action="store_true", help="signoff's bench: the Elmore bound on every RC tree of "
-                                                              "tests/cases/reduce and tests/fixtures/gcd")
+    reduced.add_argument("--bench", nargs="?", const="elmore", choices=("elmore", "playback"),
+                         help="signoff's bench: elmore, the Elmore bound on every RC tree of tests/cases/reduce and "
+                              "tests/fixtures/gcd, or playback, every written class at its gate points (default: elmore)")
     reduced.set_defaults(handler=reduce)
 
     mapped = subcommand("map", "map a design to a written library with Yosys")
@@ -212,7 +231,7 @@ def parser() -> argparse.ArgumentParser:
 
 ERRORS = (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten, DeviceError, TableError,
           PendingError, WireError, SpefError, BenchError, ReduceError, NetworkError, BoundError, MomentError,
-          ReceiverError, SdfError, SummaryError)
+          ReceiverError, SdfError, SummaryError, CellError, ClassError, GateError, PlacementError, PlaybackError)
 
 
 def _interrupt(signal_number, frame) -> None:

@@ -15,7 +15,6 @@ from .build import DeviceSpec, build, check_written, driver_setups, pending_key
 from .characterise import DeviceError
 from .temperature import parse_temperatures
 
-BENCH_TEMPS = (-40.0, 27.0, 125.0)
 
 
 def _specs(kit, args) -> list[DeviceSpec]:
@@ -90,6 +89,12 @@ def run_bench(args) -> int:
         vdd = math.nan
     if not math.isfinite(vdd):
         raise DeviceError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number")
+    try:
+        temp = float(environment("SIGNOFF_TEMP"))
+    except ValueError:
+        temp = math.nan
+    if not math.isfinite(temp):
+        raise DeviceError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number")
     header = Path(environment("SIGNOFF_HEADER"))
     if not header.is_file():
         raise DeviceError(f"SIGNOFF_HEADER {header}: file not found")
@@ -99,7 +104,8 @@ def run_bench(args) -> int:
     specs = [DeviceSpec(model, 1.0, kit.device(model).least_length(1.0)) for model in kit.drivers]
     found = driver_setups(kit, corner.name, specs, models=f'.include "{header}"', vdd=vdd)
     runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
-    result = build(found, BENCH_TEMPS, folder, runner, "otwirereduce device --bench")
+    # the corner's own temperature only; make device-reports gives all three
+    result = build(found, (temp,), folder, runner, "otwirereduce device --bench")
     check_written(result)
 
     unlisted = []

@@ -5,6 +5,7 @@ from __future__ import annotations
 import csv
 import math
 import sys
+from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,30 +16,37 @@ from ..sdf import Interconnect, write_sdf
 from ..spef import DELIMITER, Conn, ReducedNet, read_spef, unescaped, write_reduced_spef
 from ..spice import Runner
 from .bound import least, run_bound
+from .cells import CellLibrary, DriveArc, LoadRangeError
+from .classes import REFUSED, STUDY, WRITTEN, Shielding, is_written
 from .files import write_subckts
 from .methods import METHODS, Reduced, ReduceError, reduce_network
 from .network import Network, NetworkError, network
-from .receivers import ReceiverError, read_instances, read_pin_capacitance
+from .playback import Error, worst
+from .receivers import PinCapacitance, ReceiverError, read_instances, read_pin_capacitance
+from .replay import NetPlay, play_nets
 
-CLAIM = [
-    "pi and d2m are not yet played back against the 100-segment ladder or the detailed network",
-    "elmore is claimed only as an upper bound on the 50% step delay of an RC tree",
-]
+def claim(method: str) -> list[str]:
+    if method == "elmore":
+        return ["elmore is claimed only as an upper bound on the 50% step delay of an RC tree"]
+    return [f"{method} is written only for the classes of shielding that the playback study passed: "
+            f"{', '.join(WRITTEN[method]) or 'none'} ({STUDY})"]
 BENCH_FOLDERS = ("tests/cases/reduce", "tests/fixtures/gcd")
 
 CSV_COLUMNS = (
     "net", "driver", "load", "source", "pin_ff", "wire_ff", "total_ff", "coupling", "coupling_ff", "tree",
     "c2_ff", "r1_ohm", "c1_ff", "m1_ps", "m2_ps2", "rc_ps", "delay_ps",
+    "driver_cell", "slew_ps", "shield_class", "ratio_rise", "ratio_fall", "rd_rise_ohm", "rd_fall_ohm", "playback",
+    "pin_delay_share", "pin_slew_share", "load_delay_share", "load_slew_share",
 )
 
 
 class Receivers:
-    """Pin capacitance of each load: *L, else the Liberty through the receiver's cell."""
+    """Pin capacitance of each load: *L, else the first Liberty that holds the receiver's cell."""
 
-    def __init__(self, liberty: Path, verilog: Path | None):
-        self.liberty_path = liberty
+    def __init__(self, liberty: Path | Sequence[Path], verilog: Path | None):
+        self.liberty_paths = [Path(liberty)] if isinstance(liberty, (str, Path)) else [Path(path) for path in liberty]
         self.verilog_path = verilog
-        self._liberty = None
+        self._tables: dict[Path, PinCapacitance] = {}
         self._instances = None
 
     def instances(self) -> dict[str, str]:
@@ -51,6 +59,15 @@ class Receivers:
             return conn.cell
         return self.instances().get(unescaped(conn.pin.rpartition(DELIMITER)[0]))
 
+    def tables(self) -> list[PinCapacitance]:
+        found = []
+        for path in self.liberty_paths:
+            if path.is_file():
+                if path not in self._tables:
+                    self._tables[path] = read_pin_capacitance(path)
+                found.append(self._tables[path])
+        return found
+
     def __call__(self, conn: Conn) -> tuple[float, str]:
         if conn.load is not None:
             return conn.load, "*L"
@@ -60,12 +77,13 @@ class Receivers:
         cell = self.cell(conn)
         if cell is None:
             raise NetworkError(f"pin {conn.pin} (line {conn.line}) has no *L and no *D, and no --verilog gives its cell")
-        if self._liberty is None:
-            if not self.liberty_path.is_file():
-                raise NetworkError(f"pin {conn.pin} (line {conn.line}) needs a Liberty: {self.liberty_path} not found; give --lib")
-            self._liberty = read_pin_capacitance(self.liberty_path)
+        tables = self.tables()
+        if not tables:
+            paths = ", ".join(str(path) for path in self.liberty_paths)
+            raise NetworkError(f"pin {conn.pin} (line {conn.line}) needs a Liberty: {paths} not found; give --lib")
+        holding = [table for table in tables if cell in table.cells] or tables[-1:]
         try:
-            return self._liberty.capacitance(cell, conn.pin.rpartition(DELIMITER)[2]), "liberty"
+            return holding[0].capacitance(cell, conn.pin.rpartition(DELIMITER)[2]), "liberty"
         except ReceiverError as error:
             raise NetworkError(f"pin {conn.pin} (line {conn.line}): {error}") from None
 
@@ -111,16 +129,121 @@ def _methods(text: str) -> list[str]:
     return methods
 
 
-def _table_rows(reduced: list[Reduced]) -> list[dict]:
+DEFAULT_SLEW_PS = 100.0
+# nets printed one by one at most; more are summed up
+PRINTED_NETS = 20
+
+
+@dataclass
+class NetClass:
+    """A net's class, or why it has none, and its playback."""
+
+    network: Network
+    driver: DriveArc | None = None
+    shielding: Shielding | None = None
+    reason: str | None = None
+    play: NetPlay | None = None
+
+    def written(self, method: str) -> bool:
+        return method == "elmore" or (self.shielding is not None and is_written(method, self.shielding.name))
+
+
+def _slew(text: str | None) -> float:
+    if text is None:
+        return DEFAULT_SLEW_PS * 1e-12
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise ReduceError(f"--slew {text!r}: give a positive time in ps")
+    return value * 1e-12
+
+
+def classify(found: list[Network], receivers: Receivers, cells: CellLibrary, driver: str | None,
+             slew: float) -> list[NetClass]:
+    """Each net's Pi and its driver's Rd on both edges; an unknown driver cell or a slew off its table fails."""
+    arcs: dict[str, DriveArc] = {}
+    classes = []
+    for net in found:
+        entry = NetClass(net)
+        classes.append(entry)
+        cell = driver
+        if cell is None and DELIMITER in net.driver:
+            cell = receivers.cell(Conn(net.driver, "O", net.driver_cell))
+        if cell is None:
+            entry.reason = "it is driven by a port; give --driver to class it"
+            continue
+        if cell not in arcs:
+            arcs[cell] = cells.drive_arc(cell)
+            arcs[cell].check_slew(slew)
+        entry.driver = arcs[cell]
+        pi = reduce_network(net, "pi").pi
+        try:
+            rd = {edge: entry.driver.resistance(edge, slew, net.total_capacitance) for edge in ("rise", "fall")}
+        except LoadRangeError as error:
+            entry.reason = f"its load is beyond its driver's table: {error}"
+            continue
+        entry.shielding = Shielding(pi.resistance, rd)
+    return classes
+
+
+def prepare_playback(kit, classes: list[NetClass], receivers: Receivers, cells: CellLibrary, slew: float) -> None:
+    """Every receiver cell and netlist of the nets to play, before any session."""
+    for entry in classes:
+        if entry.shielding is None or entry.driver.unplayable:
+            continue
+        kit.netlist(entry.driver.cell)
+        pins = []
+        for load in entry.network.loads:
+            if load.source == "port":
+                pins.append(None)
+                continue
+            cell = load.cell or receivers.cell(Conn(load.pin, "I"))
+            if cell is None:
+                raise ReduceError(f"net {entry.network.net}: load {load.pin} has no cell to play back")
+            kit.netlist(cell)
+            pins.append(cells.receiver(cell, load.pin.rpartition(DELIMITER)[2]))
+        entry.play = NetPlay(entry.network, entry.driver, tuple(pins), entry.shielding, slew)
+
+
+def _shares(errors: list[Error], place: str, quantity: str) -> str:
+    chosen = [error.share for error in errors if error.place == place and error.quantity == quantity]
+    return f"{max(chosen):.4g}" if chosen else ""
+
+
+def _playback_note(entry: NetClass, method: str, played: bool) -> str:
+    if entry.shielding is None:
+        return f"no class: {entry.reason}"
+    if entry.driver.unplayable:
+        return f"not played back: {entry.driver.unplayable}"
+    if not played or entry.play is None or method not in entry.play.errors:
+        return "not played back: --no-playback"
+    found = worst(entry.play.errors[method])
+    return f"worst {found.share:.3g} of the bound, {found.place} {found.quantity} input {found.edge}"
+
+
+def _table_rows(reduced: list[Reduced], classes: dict[str, NetClass], slew: float, played: bool) -> list[dict]:
     """A row per load, or one with no load for a net that has none."""
     rows = []
     for item in reduced:
         net: Network = item.network
+        entry = classes[net.net]
+        shielding = entry.shielding
+        errors = entry.play.errors.get(item.method, []) if entry.play else []
         shared = dict(
             net=net.net, driver=net.driver, wire_ff=f"{net.wire_capacitance * 1e15:.6g}",
             total_ff=f"{net.total_capacitance * 1e15:.6g}", coupling=net.coupling_count,
             coupling_ff=f"{net.coupling_capacitance * 1e15:.6g}", tree=int(net.is_tree),
             c2_ff=f"{item.pi.near * 1e15:.6g}", r1_ohm=f"{item.pi.resistance:.6g}", c1_ff=f"{item.pi.far * 1e15:.6g}",
+            driver_cell="" if entry.driver is None else entry.driver.cell, slew_ps=f"{slew * 1e12:g}",
+            shield_class="" if shielding is None else shielding.name,
+            ratio_rise="" if shielding is None else f"{shielding.ratio('rise'):.4g}",
+            ratio_fall="" if shielding is None else f"{shielding.ratio('fall'):.4g}",
+            rd_rise_ohm="" if shielding is None else f"{shielding.rd['rise']:.5g}",
+            rd_fall_ohm="" if shielding is None else f"{shielding.rd['fall']:.5g}",
+            playback=_playback_note(entry, item.method, played) if item.method != "elmore" else "bound only",
+            pin_delay_share=_shares(errors, "pin driver", "delay"), pin_slew_share=_shares(errors, "pin driver", "slew"),
         )
         if not item.stages:
             rows.append(dict(shared, load=""))
@@ -129,6 +252,8 @@ def _table_rows(reduced: list[Reduced]) -> list[dict]:
                 shared, load=load.pin, source=load.source, pin_ff=f"{load.capacitance * 1e15:.6g}",
                 m1_ps=f"{stage.m1 * 1e12:.6g}", m2_ps2=f"{stage.m2 * 1e24:.6g}", rc_ps=f"{stage.tau * 1e12:.6g}",
                 delay_ps=f"{stage.delay * 1e12:.6g}",
+                load_delay_share=_shares(errors, f"load {load.pin}", "delay"),
+                load_slew_share=_shares(errors, f"load {load.pin}", "slew"),
             ))
     return rows
 
@@ -152,15 +277,23 @@ def r_nets(reduced: list[Reduced], receivers: Receivers) -> tuple[list[ReducedNe
     return found, ports, unloaded
 
 
-def write_method(reduced: list[Reduced], receivers: Receivers, design: str, source: Path, out: Path) -> Written:
+def write_method(reduced: list[Reduced], receivers: Receivers, design: str, source: Path, out: Path,
+                 classes: dict[str, NetClass] | None = None, slew: float = DEFAULT_SLEW_PS * 1e-12,
+                 played: bool = False) -> Written:
     method = reduced[0].method
+    classes = classes or {item.network.net: NetClass(item.network) for item in reduced}
     stem = out / f"{source.stem}.{method}"
-    comments = [f"otwirereduce {__version__} reduce --method {method}, from {source.name}"] + CLAIM
+    comments = [f"otwirereduce {__version__} reduce --method {method}, from {source.name}"] + claim(method)
     written, ports, unloaded = r_nets(reduced, receivers)
     if ports:
         comments.append(f"no R_NET for {len(ports)} nets driven by a port: {' '.join(ports)}")
     if unloaded:
         comments.append(f"no R_NET for {len(unloaded)} nets with no load: {' '.join(unloaded)}")
+    if method != "elmore":
+        for item in reduced:
+            entry = classes[item.network.net]
+            shielding = "no class" if entry.shielding is None else f"{entry.shielding.describe()} at {slew * 1e12:g} ps"
+            comments.append(f"net {item.network.net}: {shielding}; {_playback_note(entry, method, played)}")
 
     paths = Written(method, *(Path(f"{stem}.{suffix}") for suffix in ("spef", "sp", "sdf", "csv")), tuple(ports),
                     tuple(unloaded))
@@ -174,10 +307,19 @@ def write_method(reduced: list[Reduced], receivers: Receivers, design: str, sour
     write_sdf(paths.sdf, design, interconnects, comments=comments)
     with open(paths.table, "w", newline="") as stream:
         stream.writelines(f"# {comment}\n" for comment in comments)
-        writer = csv.DictWriter(stream, fieldnames=CSV_COLUMNS)
+        writer = csv.DictWriter(stream, fieldnames=CSV_COLUMNS, restval="")
         writer.writeheader()
-        writer.writerows(_table_rows(reduced))
+        writer.writerows(_table_rows(reduced, classes, slew, played))
     return paths
+
+
+def _refusal(entry: NetClass, method: str, played: bool) -> str:
+    net = entry.network.net
+    if entry.shielding is None:
+        return f"{method}: net {net} not written: {entry.reason}"
+    name = entry.shielding.name
+    return (f"{method}: net {net} not written: class {name} is refused for {method} by the playback study "
+            f"({REFUSED.get((method, name), 'no study point')}, {STUDY}); this net: {_playback_note(entry, method, played)}")
 
 
 def run_reduce(args) -> int:
@@ -188,12 +330,19 @@ def run_reduce(args) -> int:
     if args.method is None:
         raise ReduceError(f"give --method: {', '.join(METHODS)}, or several separated by commas")
     methods = _methods(args.method)
+    slew = _slew(args.slew)
     source = Path(args.spef)
     spef = read_spef(source)
     names = _names(args, spef.nets)
-    liberty = Path(args.lib) if args.lib else Path("lib") / corner.name / "otwirereduce.lib"
-    receivers = Receivers(liberty, Path(args.verilog) if args.verilog else None)
+    found_libs = liberties(kit, corner.name, args.lib)
+    receivers = Receivers(found_libs, Path(args.verilog) if args.verilog else None)
     found = [network(spef.nets[name], receivers) for name in names]
+    cells = CellLibrary(found_libs)
+    classes = classify(found, receivers, cells, args.driver, slew)
+    by_net = {entry.network.net: entry for entry in classes}
+    played = not args.no_playback and any(method != "elmore" for method in methods)
+    if played:
+        prepare_playback(kit, classes, receivers, cells, slew)
     out = writable(Path(args.out), "--out")
 
     coupled = [net for net in found if net.coupling_count]
@@ -202,16 +351,41 @@ def run_reduce(args) -> int:
         total = math.fsum(net.coupling_capacitance for net in coupled)
         print(f"note: {count} coupling capacitors on {len(coupled)} nets grounded, {total * 1e15:.4g} fF in all",
               file=sys.stderr)
+
+    reduced = {method: [reduce_network(net, method) for net in found] for method in methods}
+    if played:
+        items = [entry.play for entry in classes if entry.play is not None]
+        chosen = {method: found for method, found in reduced.items() if method != "elmore"}
+        if items:
+            play_nets(kit, kit.header(corner.name), kit.model_line(corner), corner.vdd, corner.temp, items, chosen,
+                      out / "playback", Runner(writable(out / "runs", "--out"), jobs=args.jobs),
+                      lambda line: print(line, file=sys.stderr, flush=True))
+
+    wrote = 0
     for method in methods:
-        reduced = [reduce_network(net, method) for net in found]
-        written = write_method(reduced, receivers, spef.design, source, out)
-        if written.ports:
-            print(f"note: {method}: {len(written.ports)} nets driven by a port have no R_NET", file=sys.stderr)
-        if written.unloaded:
-            print(f"note: {method}: {len(written.unloaded)} nets with no load have no R_NET", file=sys.stderr)
-        for path in (written.spef, written.subckts, written.sdf, written.table):
+        kept = [item for item in reduced[method] if by_net[item.network.net].written(method)]
+        refused = [by_net[item.network.net] for item in reduced[method] if not by_net[item.network.net].written(method)]
+        for entry in refused[:PRINTED_NETS]:
+            print(f"note: {_refusal(entry, method, played)}", file=sys.stderr)
+        if len(refused) > PRINTED_NETS:
+            print(f"note: {method}: {len(refused) - PRINTED_NETS} more nets not written", file=sys.stderr)
+        if not kept:
+            continue
+        wrote += 1
+        if method != "elmore" and len(kept) <= PRINTED_NETS:
+            for item in kept:
+                entry = by_net[item.network.net]
+                print(f"{method} {item.network.net}: {entry.shielding.describe()} at {slew * 1e12:g} ps; "
+                      f"{_playback_note(entry, method, played)}")
+        written_files = write_method(kept, receivers, spef.design, source, out, by_net, slew, played)
+        if written_files.ports:
+            print(f"note: {method}: {len(written_files.ports)} nets driven by a port have no R_NET", file=sys.stderr)
+        if written_files.unloaded:
+            print(f"note: {method}: {len(written_files.unloaded)} nets with no load have no R_NET", file=sys.stderr)
+        for path in (written_files.spef, written_files.subckts, written_files.sdf, written_files.table):
             print(path)
-    print(f"note: {CLAIM[0]}", file=sys.stderr)
+    if not wrote:
+        raise ReduceError(f"nothing written: no net of {source} is in a class that {', '.join(methods)} writes")
     return 0
 
 
@@ -227,9 +401,10 @@ def bench_files(root: Path = Path(".")) -> list[Path]:
 
 def run_bench(args) -> int:
     kit = get_kit(args.kit)
-    given = [name for name in ("spef", "method", "net", "nets", "lib", "verilog", "corner", "report") if getattr(args, name)]
+    given = _given(args, ("spef", "method", "net", "nets", "lib", "verilog", "corner", "report", "driver", "slew",
+                          "no_playback", "playback_report"))
     if given:
-        options = ", ".join("the SPEF file" if name == "spef" else "--" + name for name in given)
+        options = ", ".join("the SPEF file" if name == "spef" else "--" + name.replace("_", "-") for name in given)
         raise ReduceError(f"--bench takes its trees from {' and '.join(BENCH_FOLDERS)}; {options} given")
     bench = bench_corner(kit, "reduce")
     runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs, use_cache=False)
@@ -246,20 +421,74 @@ def run_bench(args) -> int:
     return 0
 
 
+def liberties(kit, corner: str, given: list[str] | None) -> list[Path]:
+    """Liberty files searched in order for a cell: those given, else ours of the corner and then the kit's."""
+    if given:
+        return [Path(path) for path in given]
+    return [Path("lib") / corner / "otwirereduce.lib", kit.liberty(corner)]
+
+
+def _given(args, names: tuple[str, ...]) -> list[str]:
+    return [name for name in names if getattr(args, name)]
+
+
+def run_playback_bench(args) -> int:
+    from .gates import report, run_gates
+
+    kit = get_kit(args.kit)
+    given = _given(args, ("spef", "method", "net", "nets", "lib", "verilog", "corner", "report", "driver", "slew",
+                          "no_playback", "playback_report"))
+    if given:
+        options = ", ".join("the SPEF file" if name == "spef" else "--" + name.replace("_", "-") for name in given)
+        raise ReduceError(f"--bench playback takes its wires, drivers and corner from signoff; {options} given")
+    bench = bench_corner(kit, "playback")
+    runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs)
+    found = liberties(kit, bench.corner.name, None)
+    result = run_gates(kit, bench, found, Receivers(found, None), runner)
+    report(result)
+    return 0
+
+
+def run_study(args) -> int:
+    from ..report import commit
+    from .study import histogram, run_study as study, study_report
+
+    kit = get_kit(args.kit)
+    corner = kit.corner(args.corner or "tt_025C_1v80")
+    given = _given(args, ("spef", "method", "net", "nets", "verilog", "report", "driver", "slew", "no_playback"))
+    if given:
+        options = ", ".join("the SPEF file" if name == "spef" else "--" + name.replace("_", "-") for name in given)
+        raise ReduceError(f"--playback-report takes its wires and drivers from the study; {options} given")
+    report_path = Path(args.playback_report)
+    writable(report_path.parent, "report folder")
+    out = writable(Path(args.out), "--out")
+    found = liberties(kit, corner.name, args.lib)
+    runner = Runner(writable(out / "runs", "--out"), jobs=args.jobs)
+    result = study(kit, corner.name, found, Receivers(found, None), runner, out / "study",
+                   lambda line: print(line, file=sys.stderr, flush=True))
+    picture = histogram(result, report_path.with_suffix(".png"))
+    report_path.write_text(study_report(result, args.command_line, picture))
+    print(report_path)
+    print(picture)
+    written = result.written()
+    print(f"written at {commit()}: " + "; ".join(f"{method} {', '.join(names) or 'none'}" for method, names in written.items()))
+    return 0
+
+
 def run_report(args) -> int:
     from .report import reduce_report
 
     kit = get_kit(args.kit)
     corner = kit.corner(args.corner or "tt_025C_1v80")
-    if args.spef is None or args.lib is None or args.verilog is None:
-        raise ReduceError("--report takes a SPEF file, --lib and --verilog")
+    if args.spef is None or not args.lib or len(args.lib) != 1 or args.verilog is None:
+        raise ReduceError("--report takes a SPEF file, one --lib and --verilog")
     if args.method or args.net or args.nets:
         raise ReduceError("--report takes every net by every method; give no --method, --net or --nets")
     writable(Path(args.report).parent, "report folder")
     out = writable(Path(args.out), "--out")
-    receivers = Receivers(Path(args.lib), Path(args.verilog))
+    receivers = Receivers(Path(args.lib[0]), Path(args.verilog))
     runner = Runner(writable(out / "runs", "--out"), jobs=args.jobs, use_cache=False)
-    text = reduce_report(args.command_line, Path(args.spef), receivers, Path(args.lib), Path(args.verilog),
+    text = reduce_report(args.command_line, Path(args.spef), receivers, Path(args.lib[0]), Path(args.verilog),
                          bench_files(), runner, out / "timing")
     Path(args.report).write_text(text)
     print(f"{args.report} ({corner.name} Liberty given as --lib)")

@@ -19,7 +19,8 @@ DELAY_OHMS = 1e3
 def subckt_names(reduced: list[Reduced]) -> list[str]:
     names, taken = [], set()
     for item in reduced:
-        base = "net_" + re.sub(r"\W", "_", item.network.net)
+        # the method in the name lets one deck include the files of several methods
+        base = f"{item.method}_" + re.sub(r"\W", "_", item.network.net)
         name, k = base, 1
         while name.lower() in taken:
             k += 1

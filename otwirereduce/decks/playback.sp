@@ -1,0 +1,49 @@
+{{ title }}
+* Driver cells into reduced nets and their references, kit receiver cells on every load
+{{ models }}
+.include "{{ cell_netlists }}"
+{% for path in includes %}
+.include "{{ path }}"
+{% endfor %}
+.option reltol=1e-4
+
+vvdd vdd 0 {{ vdd|sp }}
+vin in 0 pulse(0 0 {{ t_start|sp }} 1p 1p 1 2)
+{% for circuit in circuits %}
+
+* {{ circuit.label }}
+xd_{{ circuit.name }} {{ circuit.driver_nodes|join(' ') }} {{ circuit.driver }}
+{% for line in circuit.lines %}
+{{ line }}
+{% endfor %}
+{% for receiver in circuit.receivers %}
+xr_{{ circuit.name }}_{{ loop.index }} {{ receiver.nodes|join(' ') }} {{ receiver.cell }}
+{% endfor %}
+{% endfor %}
+
+.control
+set num_threads=1
+{% for run in runs %}
+
+* {{ run.label }}
+option temp={{ run.temp|sp }}
+alter @vin[pulse] = [ {{ run.v1|sp }} {{ run.v2|sp }} {{ t_start|sp }} {{ run.full|sp }} {{ run.full|sp }} 1 2 ]
+tran {{ run.step|sp }} {{ run.stop|sp }}
+meas tran tin when v(in)={{ run.vin|sp }} {{ run.edge }}=1
+echo "{{ run.key }}/tin = $&tin"
+{% for probe in run.probes %}
+meas tran tmid when v({{ probe.node }})={{ probe.mid|sp }} {{ probe.edge }}=1
+meas tran tlow when v({{ probe.node }})={{ probe.low|sp }} {{ probe.edge }}=1
+meas tran thigh when v({{ probe.node }})={{ probe.high|sp }} {{ probe.edge }}=1
+let vfirst = v({{ probe.node }})[0]
+let vlast = v({{ probe.node }})[length(v({{ probe.node }})) - 1]
+echo "{{ probe.key }}/mid = $&tmid"
+echo "{{ probe.key }}/low = $&tlow"
+echo "{{ probe.key }}/high = $&thigh"
+echo "{{ probe.key }}/first = $&vfirst"
+echo "{{ probe.key }}/last = $&vlast"
+{% endfor %}
+destroy all
+{% endfor %}
+.endc
+.end

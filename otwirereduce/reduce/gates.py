@@ -1,0 +1,145 @@
+"""The playback bench: every written class of each method at its gate points, against the kit's resistor line."""
+
+from __future__ import annotations
+
+import sys
+from collections.abc import Mapping, Sequence
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..bench import BenchCorner
+from ..kit import Kit
+from ..spice import Runner
+from .cells import CellLibrary
+from .classes import CLASSES, GATE_RATIOS, WRITTEN
+from .judge import Played, play_points
+from .playback import Error, worst
+from .wires import PlacementError, WirePoint, fit_metals, place
+
+DRIVERS = ("buf_8", "inv_2")
+# near and far receiver, cell and pin
+RECEIVERS = (("inv_2", "A"), ("nand3_1", "A"))
+# layer and width as a multiple of its minimum; 1.5 is not among the fit's 1, 2 and 7
+WIRES = (("met1", 1.0), ("met3", 1.5))
+TEMPS = (0.0, 150.0)
+SLEW = 100e-12
+
+
+class GateError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class GatePoint:
+    planned: str
+    target: float
+    point: WirePoint
+
+
+@dataclass
+class BenchResult:
+    played: list[tuple[GatePoint, Played]]
+    unplaced: list[str]
+    cpu_seconds: float
+
+    def errors(self, method: str, table: Mapping[str, tuple[str, ...]] = WRITTEN) -> list[Error]:
+        return [error for gate, played in self.played if gate.planned in table.get(method, ())
+                for error in played.errors.get(method, [])]
+
+
+def misplaced(played: Sequence[tuple[GatePoint, Played]]) -> list[str]:
+    """Gate points whose net, read back from the written SPEF, lands in another class than planned."""
+    return [f"{gate.point.label}: planned in class {gate.planned} at ratio {gate.target:g}, read back as "
+            f"{result.shielding.describe()}" for gate, result in played if result.shielding.name != gate.planned]
+
+
+def method_worst(result: BenchResult, method: str, table: Mapping[str, tuple[str, ...]] = WRITTEN) -> Error:
+    errors = result.errors(method, table)
+    if not errors:
+        raise GateError(f"{method}: no point judged; it writes class {', '.join(table.get(method, ())) or 'none'}")
+    return worst(errors)
+
+
+def gate_points(kit: Kit, cells: CellLibrary, fits, driver: str, classes: Sequence[str],
+                temps: Sequence[float] = TEMPS) -> tuple[list[GatePoint], list[str]]:
+    """Each class's points at 0.9 of its upper edge and at its middle, on every wire and temperature.
+
+    A point that the driver's table cannot reach (its load would lie beyond the table) is returned
+    by label, not placed.
+    """
+    arc = cells.drive_arc(kit.cell_name(driver))
+    arc.check_slew(SLEW)
+    near, far = (cells.receiver(kit.cell_name(cell), pin) for cell, pin in RECEIVERS)
+    points, unplaced = [], []
+    for layer, scale in WIRES:
+        metal = kit.metal(layer)
+        width = round(scale * metal.min_width, 9)
+        for temp in temps:
+            for name in classes:
+                for target in GATE_RATIOS[name]:
+                    number = len(points) + len(unplaced)
+
+                    def make(length, metal=metal, width=width, temp=temp, number=number):
+                        return WirePoint(f"g{number}", metal, fits[metal.name], width, length, temp, SLEW, arc,
+                                         near, far)
+
+                    try:
+                        points.append(GatePoint(name, target, place(make, target)))
+                    except PlacementError as error:
+                        unplaced.append(str(error))
+    return points, unplaced
+
+
+def run_gates(kit: Kit, bench: BenchCorner, liberties: Sequence[Path], receivers, runner: Runner,
+              table: Mapping[str, tuple[str, ...]] = WRITTEN) -> BenchResult:
+    classes = [name for name in CLASSES if any(name in table.get(method, ()) for method in ("pi", "d2m"))]
+    if not classes:
+        raise GateError("no class is written for pi or d2m; there is nothing to judge")
+    cells = CellLibrary(liberties)
+    corner = bench.corner.name
+    header = kit.header(corner)
+    fits = fit_metals(kit, sorted({layer for layer, _ in WIRES}), bench.models, runner, f"playback fits {corner}")
+
+    planned = {driver: gate_points(kit, cells, fits, driver, classes) for driver in DRIVERS}
+
+    def session(driver: str):
+        points = planned[driver][0]
+        if not points:
+            return driver, None
+        methods = [method for method in ("pi", "d2m") if any(gate.planned in table.get(method, ()) for gate in points)]
+        found = play_points(kit, header, bench.models, bench.vdd, [gate.point for gate in points], methods,
+                            receivers, bench.folder / driver, runner, f"playback {driver} {corner}")
+        return driver, found
+
+    with runner.executor() as pool:
+        sessions = dict(pool.map(session, DRIVERS))
+
+    played, cpu = [], 0.0
+    for driver in DRIVERS:
+        found = sessions[driver]
+        if found is None:
+            continue
+        cpu += found.cpu_seconds
+        by_name = {entry.point.name: entry for entry in found.played}
+        played += [(gate, by_name[gate.point.name]) for gate in planned[driver][0]]
+    unplaced = [label for driver in DRIVERS for label in planned[driver][1]]
+    return BenchResult(played, unplaced, cpu)
+
+
+def report(result: BenchResult, table: Mapping[str, tuple[str, ...]] = WRITTEN) -> None:
+    wrong = misplaced(result.played)
+    if wrong:
+        raise GateError(f"{len(wrong)} gate points land in another class: {wrong[0]}")
+    for label in result.unplaced:
+        print(f"not placed: {label}", file=sys.stderr)
+    figures = {}
+    for method in ("pi", "d2m"):
+        found = method_worst(result, method, table)
+        print(f"{method} worst: {found.describe()}", file=sys.stderr)
+        figures[method] = found.share
+    print(f"pi_worst_ratio = {figures['pi']:.6g}")
+    print(f"d2m_worst_ratio = {figures['d2m']:.6g}")
+    print(f"pi_classes = {len(table.get('pi', ()))}")
+    print(f"d2m_classes = {len(table.get('d2m', ()))}")
+    print(f"points = {len(result.played)}")
+    print(f"points_not_placed = {len(result.unplaced)}")

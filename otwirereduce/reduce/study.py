@@ -1,0 +1,229 @@
+"""The playback study: which classes of shielding each method may write, decided over wires, drivers and temperatures."""
+
+from __future__ import annotations
+
+import statistics
+from collections.abc import Callable, Sequence
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..kit import Kit
+from ..report import commit
+from ..spice import Runner
+from .cells import CellLibrary, LoadRangeError
+from .classes import CLASSES, EDGES
+from .judge import EDGE_VARIANT, Played, play_points
+from .playback import Error, worst
+from .wires import WirePoint, fit_metals
+
+DRIVERS = ("buf_8", "clkbuf_4", "inv_2")
+# near and far receivers, swapped on every other length
+RECEIVERS = (("inv_2", "A"), ("nand3_1", "A"))
+WIDTH_SCALES = (1.0, 2.0, 7.0)
+LENGTHS = (50.0, 100.0, 200.0, 400.0, 800.0, 1600.0, 3200.0, 5000.0)
+TEMPS = (-40.0, 27.0, 125.0)
+SLEWS = (50e-12, 300e-12)
+# the per-edge pin capacitance comparison runs here only
+VARIANT_TEMPS = (27.0,)
+METHODS = ("pi", "d2m")
+
+
+@dataclass
+class StudyResult:
+    corner: str
+    played: list[Played] = field(default_factory=list)
+    not_classed: list[str] = field(default_factory=list)
+    sessions: int = 0
+    cpu_seconds: float = 0.0
+    circuits: int = 0
+
+    def of(self, method: str, name: str) -> list[Played]:
+        return [entry for entry in self.played if entry.shielding.name == name and entry.errors.get(method)]
+
+    def passes(self, method: str, name: str) -> bool:
+        """Written only where the class has points and every one of them passes."""
+        points = self.of(method, name)
+        return bool(points) and all(worst(entry.errors[method]).share <= 1.0 for entry in points)
+
+    def written(self) -> dict[str, tuple[str, ...]]:
+        return {method: tuple(name for name in CLASSES if self.passes(method, name)) for method in METHODS}
+
+
+def study_points(kit: Kit, cells: CellLibrary, fits, driver: str, temp: float, layer: str) -> tuple[list[WirePoint], list[str]]:
+    arc = cells.drive_arc(kit.cell_name(driver))
+    for slew in SLEWS:
+        arc.check_slew(slew)
+    first, second = (cells.receiver(kit.cell_name(cell), pin) for cell, pin in RECEIVERS)
+    metal = kit.metal(layer)
+    points, not_classed = [], []
+    for scale in WIDTH_SCALES:
+        width = round(scale * metal.min_width, 9)
+        for k, length in enumerate(LENGTHS):
+            near, far = (first, second) if k % 2 == 0 else (second, first)
+            name = f"w{len(points) + len(not_classed)}"
+            for slew in SLEWS:
+                point = WirePoint(name, metal, fits[layer], width, length, temp, slew, arc, near, far)
+                try:
+                    point.shielding()
+                except LoadRangeError as error:
+                    not_classed.append(f"{point.label}: {error}")
+                    continue
+                points.append(point)
+    return points, not_classed
+
+
+def run_study(kit: Kit, corner: str, liberties: Sequence[Path], receivers, runner: Runner, folder: Path,
+              progress: Callable[[str], None]) -> StudyResult:
+    cells = CellLibrary(liberties)
+    model = kit.model_line(kit.corner(corner))
+    header = kit.header(corner)
+    vdd = kit.corner(corner).vdd
+    fits = fit_metals(kit, kit.metals, model, runner, f"playback study fits {corner}")
+    plans = []
+    result = StudyResult(corner)
+    for driver in DRIVERS:
+        for temp in TEMPS:
+            for layer in kit.metals:
+                points, skipped = study_points(kit, cells, fits, driver, temp, layer)
+                result.not_classed += skipped
+                if points:
+                    plans.append((driver, temp, layer, points))
+
+    def session(plan):
+        driver, temp, layer, points = plan
+        title = f"study {driver} {layer} {temp:g}C".replace("-", "m")
+        found = play_points(kit, header, model, vdd, points, METHODS, receivers,
+                            Path(folder) / title.replace(" ", "_"), runner, title,
+                            edge_variant_temps=VARIANT_TEMPS)
+        progress(f"{title}: {found.circuits} circuits, {found.cpu_seconds:.0f} CPU s")
+        return found
+
+    with runner.executor() as pool:
+        for found in pool.map(session, plans):
+            result.played += found.played
+            result.sessions += 1
+            result.cpu_seconds += found.cpu_seconds
+            result.circuits += found.circuits
+    return result
+
+
+# Report
+
+def _place_worst(errors: list[Error], place: str, quantity: str) -> str:
+    chosen = [error for error in errors if error.place.startswith(place) and error.quantity == quantity]
+    return f"{worst(chosen).share:.3g}" if chosen else ""
+
+
+def _edge(name: str) -> str:
+    index = CLASSES.index(name)
+    low = 0 if index == 0 else EDGES[index - 1]
+    return f"{low:g} and above" if index == len(EDGES) else f"{low:g} to {EDGES[index]:g}"
+
+
+def histogram(result: StudyResult, path: Path) -> Path:
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(CLASSES), figsize=(13, 3.4), sharey=True)
+    bins = [0, 0.25, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8, 12]
+    for axis, name in zip(axes, CLASSES):
+        for method in METHODS:
+            shares = [min(worst(entry.errors[method]).share, bins[-1]) for entry in result.of(method, name)]
+            axis.hist(shares, bins=bins, histtype="step", label=method, linewidth=1.5)
+        axis.axvline(1.0, color="black", linestyle=":", linewidth=1)
+        axis.set_title(f"class {name}, R1/Rd {_edge(name)}")
+        axis.set_xlabel("worst share of 5% or 2 ps")
+    axes[0].set_ylabel("points")
+    axes[0].legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return path
+
+
+def study_report(result: StudyResult, command: str, picture: Path) -> str:
+    written = result.written()
+    lines = [
+        "# Playback of Pi and D2M against the full line",
+        "",
+        f"Made by `{command}` at commit {commit()}, corner {result.corner}.",
+        "",
+        "Each wire was written as `wire` gives it (R from the fitted resistor law, C from formula (3.2)), as a "
+        "SPEF net of 20 Pi sections with a receiver one section (5%) from the driver and one at the far end. "
+        "`reduce` read it back and wrote its Pi and D2M models. The kit driver cell drove the written "
+        "subcircuit and, beside it, the 100-segment line of the kit's resistor model at the same temperature, "
+        "with the kit's transistor netlists of the receivers on both loads. The 50% time (from the input's "
+        "threshold crossing) and the 20-80% slew at the driver pin and both loads were compared for both input "
+        "edges. A figure's error is given as its share of 5% or 2 ps, whichever is larger.",
+        "",
+        "| swept | values |",
+        "|---|---|",
+        f"| layers | {', '.join(sorted({entry.point.metal.name for entry in result.played}))} |",
+        f"| widths | {', '.join(f'{scale:g}' for scale in WIDTH_SCALES)} times the minimum |",
+        f"| lengths (um) | {', '.join(f'{length:g}' for length in LENGTHS)} |",
+        f"| temperatures (C) | {', '.join(f'{temp:g}' for temp in TEMPS)} |",
+        f"| drivers | {', '.join(DRIVERS)} |",
+        f"| receivers | {' and '.join(cell for cell, _ in RECEIVERS)}, swapped between the near and far end on every other length |",
+        f"| input slews (ps) | {', '.join(f'{slew * 1e12:g}' for slew in SLEWS)} |",
+        "",
+        f"{len(result.played)} points were played in {result.sessions} sessions ({result.circuits} circuits, "
+        f"{result.cpu_seconds / 60:.0f} CPU minutes). {len(result.not_classed)} wire and slew pairs put a load "
+        "beyond the driver's table and were not classed.",
+        "",
+        "## Classes",
+        "",
+        "The worst share of each class, at the driver pin and at the loads, 50% time and slew apart. A class "
+        "is written only where every point passes.",
+        "",
+        "| method | class | R1/Rd | points | pin 50% | pin slew | loads 50% | loads slew | written |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for method in METHODS:
+        for name in CLASSES:
+            points = result.of(method, name)
+            errors = [error for entry in points for error in entry.errors[method]]
+            cells = [_place_worst(errors, place, quantity) for place in ("pin", "load") for quantity in ("delay", "slew")]
+            verdict = "yes" if name in written[method] else ("no points" if not points else "refused")
+            lines.append(f"| {method} | {name} | {_edge(name)} | {len(points)} | {' | '.join(cells)} | {verdict} |")
+
+    lines += ["", f"![worst share per point and class]({picture.name})", "", "## Refused classes", ""]
+    refused = [(method, name) for method in METHODS for name in CLASSES
+               if name not in written[method] and result.of(method, name)]
+    if not refused:
+        lines.append("None.")
+    for method, name in refused:
+        points = result.of(method, name)
+        failing = sum(1 for entry in points if worst(entry.errors[method]).share > 1.0)
+        found = worst([error for entry in points for error in entry.errors[method]])
+        lines.append(f"- {method}, class {name}: {failing} of {len(points)} points fail; worst {found.describe()}.")
+
+    lines += [
+        "",
+        "## Receiver pin capacitance",
+        "",
+        "`reduce` writes one Pi with the larger of each receiver's rise and fall capacitance. OpenSTA reduces "
+        "each edge with its own. At " + ", ".join(f"{temp:g} C" for temp in VARIANT_TEMPS) + " every wire also "
+        "played a Pi built with the rise capacitance on the rising wire edge and the fall capacitance on the "
+        "falling one. The median and worst share of each point set:",
+        "",
+        "| class | points | Pi, larger capacitance (median, worst) | Pi, capacitance per edge (median, worst) |",
+        "|---|---|---|---|",
+    ]
+    for name in CLASSES:
+        points = [entry for entry in result.of("pi", name) if entry.errors.get(EDGE_VARIANT)]
+        if not points:
+            continue
+        larger = [worst(entry.errors["pi"]).share for entry in points]
+        edges = [worst(entry.errors[EDGE_VARIANT]).share for entry in points]
+        lines.append(f"| {name} | {len(points)} | {statistics.median(larger):.3g}, {max(larger):.3g} | "
+                     f"{statistics.median(edges):.3g}, {max(edges):.3g} |")
+    if result.not_classed:
+        lines += ["", "## Not classed", "", "Wire and slew pairs whose load lies beyond the driver's table:", ""]
+        lines += [f"- {label}" for label in result.not_classed[:20]]
+        if len(result.not_classed) > 20:
+            lines.append(f"- and {len(result.not_classed) - 20} more")
+    lines += ["", "## Written", "", "| method | classes |", "|---|---|"]
+    lines += [f"| {method} | {', '.join(written[method]) or 'none'} |" for method in METHODS]
+    return "\n".join(lines) + "\n"
