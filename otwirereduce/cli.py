@@ -205,8 +205,8 @@ def parser() -> argparse.ArgumentParser:
                                                         "the kit's Liberty of the corner)")
     reduced.add_argument("--verilog", help="netlist giving each receiver's cell where the SPEF has no *D (default: none)")
     reduced.add_argument("--corner", help="corner of the playback and the default Liberty (default: tt_025C_1v80)")
-    reduced.add_argument("--driver", help="driver cell of every net, in place of the SPEF's *D (default: *D, or the "
-                                          "cell that --verilog gives)")
+    reduced.add_argument("--driver", help="driver cell of nets whose SPEF gives no *D and whose cell --verilog does not "
+                                          "name, such as nets driven by a port (default: none)")
     reduced.add_argument("--slew", help="input slew of the driver in ps, for its class and the playback (default: 100)")
     reduced.add_argument("--no-playback", action="store_true", help="class the nets and write them without playing "
                                                                    "them back (default: play back)")

@@ -195,6 +195,7 @@ def signoff(monkeypatch, tmp_path):
         "SIGNOFF_CORNER": CORNER,
         "SIGNOFF_PROCESS": "tt",
         "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_TEMP": "25",
         "SIGNOFF_HEADER": str(header),
         "SIGNOFF_DIR": str(folder),
     }.items():
@@ -212,7 +213,8 @@ def test_bench_with_signoff_settings_is_accepted(signoff, bench):
     accepted(bench)
 
 
-@pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_DIR"])
+@pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                                  "SIGNOFF_DIR"])
 def test_bench_without_setting_fails(capsys, monkeypatch, signoff, bench, run_folder, name):
     monkeypatch.delenv(name)
     refused(capsys, bench, name, signoff, run_folder)
@@ -256,6 +258,27 @@ def test_bench_vdd_differing_from_corner_fails(capsys, monkeypatch, signoff, ben
 def test_bench_vdd_written_otherwise_is_accepted(monkeypatch, signoff, bench):
     monkeypatch.setenv("SIGNOFF_VDD", "1.80")
     accepted(bench)
+
+
+@pytest.mark.parametrize("temp", ["abc", "25C", "nan"])
+def test_bench_temperature_not_a_number_fails(capsys, monkeypatch, signoff, bench, run_folder, temp):
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    refused(capsys, bench, f"SIGNOFF_TEMP {temp!r}", signoff, run_folder)
+
+
+@pytest.mark.parametrize("temp", ["25", "100", "-40"])
+def test_bench_runs_the_corner_temperature_only(monkeypatch, signoff, bench, temp):
+    found = []
+
+    def build(prepared, temps, *args, **kwargs):
+        found.append(tuple(temps))
+        raise AssertionError(STARTED)
+
+    monkeypatch.setattr("otwirereduce.device.command.Runner", lambda *args, **kwargs: None)
+    monkeypatch.setattr("otwirereduce.device.command.build", build)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    accepted(bench)
+    assert found == [(float(temp),)]
 
 
 def test_bench_missing_header_fails(capsys, monkeypatch, signoff, bench, run_folder, tmp_path):

@@ -7,6 +7,7 @@ import pytest
 
 from helpers import hand_network, run
 from otwirereduce.reduce.bound import spef_loads
+from otwirereduce.reduce.classes import WRITTEN
 from otwirereduce.reduce.command import CSV_COLUMNS
 from otwirereduce.reduce.files import STAGE_OHMS, subckt_names, subckt_text
 from otwirereduce.reduce.methods import METHODS, reduce_network
@@ -18,7 +19,14 @@ BALANCED = CASES / "balanced.spef"
 
 BUF = "sky130_fd_sc_hd__buf_8"
 
-NOT_PLAYED_BACK = "pi and d2m are not yet played back"
+NOT_PLAYED_BACK = "not played back: --no-playback"
+
+
+@pytest.fixture
+def class_a(monkeypatch):
+    # balanced.spef is class A; the table the study decided is not what these tests are about
+    monkeypatch.setitem(WRITTEN, "pi", ("A",))
+    monkeypatch.setitem(WRITTEN, "d2m", ("A",))
 
 
 def exact(value, rel: float = 1e-12):
@@ -204,7 +212,7 @@ def test_root_load_is_a_buffer(method):
 
 def test_subckt_names():
     reduced = [reduce_network(hand_network(name), "pi") for name in ("n1", "a[3]", "a(3)", "N1", "a/3")]
-    assert subckt_names(reduced) == ["net_n1", "net_a_3_", "net_a_3__2", "net_N1_2", "net_a_3"]
+    assert subckt_names(reduced) == ["pi_n1", "pi_a_3_", "pi_a_3__2", "pi_N1_2", "pi_a_3"]
 
 
 # command line
@@ -219,23 +227,28 @@ def error_line(code: int, out: str, err: str) -> str:
     return lines[0]
 
 
-def test_cli_pi(capsys, tmp_path):
+def test_cli_pi(capsys, tmp_path, class_a):
     out = tmp_path / "out"
-    code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi", "--out", str(out)])
+    code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi", "--out", str(out), "--no-playback"])
     assert code == 0, err
     paths = [out / f"balanced.pi.{suffix}" for suffix in ("spef", "sp", "sdf", "csv")]
-    assert printed.splitlines() == [str(path) for path in paths]
-    assert NOT_PLAYED_BACK in err
+    lines = printed.splitlines()
+    assert lines[1:] == [str(path) for path in paths]
+    assert lines[0].startswith("pi n1: class A: R1 ") and lines[0].endswith(NOT_PLAYED_BACK)
 
     spef, subckts, sdf, table = (path.read_text() for path in paths)
-    assert any(line.startswith(f"// {NOT_PLAYED_BACK}") for line in spef.splitlines())
-    assert any(line.startswith(f"* {NOT_PLAYED_BACK}") for line in subckts.splitlines())
-    assert any(line.startswith(f"// {NOT_PLAYED_BACK}") for line in sdf.splitlines())
-    assert any(line.startswith(f"# {NOT_PLAYED_BACK}") for line in table.splitlines())
+    net = "net n1: class A: R1 "
+    assert any(line.startswith(f"// {net}") and NOT_PLAYED_BACK in line for line in spef.splitlines())
+    assert any(line.startswith(f"* {net}") and NOT_PLAYED_BACK in line for line in subckts.splitlines())
+    assert any(line.startswith(f"// {net}") and NOT_PLAYED_BACK in line for line in sdf.splitlines())
+    assert any(line.startswith(f"# {net}") and NOT_PLAYED_BACK in line for line in table.splitlines())
     assert any(line.startswith("// otwirereduce") and "--method pi" in line for line in spef.splitlines())
+    assert any(line.startswith("// pi is written only for the classes") for line in spef.splitlines())
 
     rows = list(csv.DictReader(line for line in table.splitlines() if not line.startswith("#")))
     assert list(rows[0]) == list(CSV_COLUMNS)
+    assert {(row["shield_class"], row["driver_cell"], row["slew_ps"], row["playback"]) for row in rows} == {
+        ("A", "sky130_fd_sc_hd__buf_8", "100", NOT_PLAYED_BACK)}
     assert [row["load"] for row in rows] == [f"l{k}:A" for k in range(1, 17)]
     assert {row["source"] for row in rows} == {"*L"}
     assert {row["tree"] for row in rows} == {"1"}
@@ -250,9 +263,30 @@ def test_cli_pi(capsys, tmp_path):
     assert sdf.count("(INTERCONNECT drv/X ") == 16
 
 
-def test_cli_values_match_the_model(capsys, tmp_path):
+def test_cli_refused_class(capsys, tmp_path, monkeypatch):
+    monkeypatch.setitem(WRITTEN, "pi", ("B",))
     out = tmp_path / "out"
-    code, _, err = run(capsys, ["reduce", str(BALANCED), "--method", "elmore,d2m", "--out", str(out)])
+    code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi", "--out", str(out), "--no-playback"])
+    assert (code, printed) == (2, "")
+    note, error = err.strip().splitlines()
+    assert note.startswith("note: pi: net n1 not written: class A is refused for pi by the playback study")
+    assert error.startswith("otwirereduce: nothing written: no net of ")
+    assert not (out / "balanced.pi.spef").exists()
+
+
+def test_cli_refused_class_beside_elmore(capsys, tmp_path, monkeypatch):
+    monkeypatch.setitem(WRITTEN, "pi", ())
+    out = tmp_path / "out"
+    code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi,elmore", "--out", str(out),
+                                      "--no-playback"])
+    assert code == 0, err
+    assert "note: pi: net n1 not written: class A is refused for pi" in err
+    assert printed.splitlines() == [str(out / f"balanced.elmore.{suffix}") for suffix in ("spef", "sp", "sdf", "csv")]
+
+
+def test_cli_values_match_the_model(capsys, tmp_path, class_a):
+    out = tmp_path / "out"
+    code, _, err = run(capsys, ["reduce", str(BALANCED), "--method", "elmore,d2m", "--out", str(out), "--no-playback"])
     assert code == 0, err
     found = network(read_spef(BALANCED).nets["n1"], spef_loads)
     for method in ("elmore", "d2m"):

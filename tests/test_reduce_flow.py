@@ -9,7 +9,8 @@ from helpers import PDK_ROOT
 from otwirereduce.cli import main
 from otwirereduce.kit import Sky130A
 from otwirereduce.reduce.bound import BoundDeck, read_trees
-from otwirereduce.reduce.command import Receivers, r_nets
+from otwirereduce.reduce.cells import CellLibrary
+from otwirereduce.reduce.command import DEFAULT_SLEW_PS, Receivers, classify, r_nets
 from otwirereduce.reduce.files import stage_errors, step_deck, subckt_names
 from otwirereduce.reduce.methods import METHODS, reduce_network
 from otwirereduce.reduce.network import network
@@ -37,10 +38,23 @@ def written(tmp_path_factory):
     """Every case reduced by every method through the command line."""
     out = tmp_path_factory.mktemp("reduced")
     for name, spef, verilog in CASES:
+        # the formats are checked here; the playback bench judges the models
         words = ["reduce", str(spef), "--method", ",".join(METHODS), "--lib", str(KIT_LIBERTY),
-                 "--verilog", str(verilog), "--out", str(out / name)]
+                 "--verilog", str(verilog), "--out", str(out / name), "--no-playback"]
         assert main(words) == 0
     return out
+
+
+def written_nets(spef: Path, verilog: Path, method: str) -> list[str]:
+    """The nets of a case in a class that the method writes, as reduce classes them."""
+    receivers = Receivers(KIT_LIBERTY, verilog)
+    found = [network(net, receivers) for net in read_spef(spef).nets.values()]
+    classes = classify(found, receivers, CellLibrary([KIT_LIBERTY]), None, DEFAULT_SLEW_PS * 1e-12)
+    return [entry.network.net for entry in classes if entry.written(method)]
+
+
+def nothing_written(stem: Path) -> bool:
+    return not any(Path(f"{stem}.{suffix}").exists() for suffix in ("spef", "sp", "sdf", "csv"))
 
 
 def totals(path: Path) -> dict[str, float]:
@@ -63,15 +77,21 @@ def test_total_capacitance_against_opensta_source(written, tmp_path, name, spef,
     assert complaints(output) == []
     theirs = parse_report_net(output)
     for method in METHODS:
+        expected = written_nets(spef, verilog, method)
+        if not expected:
+            assert nothing_written(written / name / f"{spef.stem}.{method}")
+            continue
         ours = totals(written / name / f"{spef.stem}.{method}.csv")
-        assert len(ours) == len(read_spef(spef).nets)
+        assert sorted(ours) == sorted(expected)
         mismatches = total_mismatches(ours, theirs)
         assert mismatches == [], f"{method}: {len(mismatches)} nets, first {mismatches[0]}"
 
 
 def reduced(spef: Path, verilog: Path, method: str):
     receivers = Receivers(KIT_LIBERTY, verilog)
-    found = [reduce_network(network(net, receivers), method) for net in read_spef(spef).nets.values()]
+    chosen = written_nets(spef, verilog, method)
+    found = [reduce_network(network(net, receivers), method) for net in read_spef(spef).nets.values()
+             if net.name in chosen]
     return found, receivers
 
 
@@ -80,6 +100,9 @@ def reduced(spef: Path, verilog: Path, method: str):
 def test_opensta_reads_what_was_written(written, tmp_path, name, spef, verilog, method):
     stem = written / name / f"{spef.stem}.{method}"
     found, receivers = reduced(spef, verilog, method)
+    if not found:
+        assert nothing_written(stem)
+        return
     nets, ports, unloaded = r_nets(found, receivers)
     script = read_back_script(KIT_LIBERTY, verilog, design(spef), Path(f"{stem}.spef"), Path(f"{stem}.sdf"), nets)
     output = run_sta(script, tmp_path)
@@ -114,6 +137,9 @@ def sdf_delays(path: Path) -> list[float]:
 def test_ngspice_steps_each_written_subckt(written, tmp_path, name, spef, verilog, method):
     stem = written / name / f"{spef.stem}.{method}"
     reduced_nets, _ = reduced(spef, verilog, method)
+    if not reduced_nets:
+        assert nothing_written(stem)
+        return
     names = subckt_names(reduced_nets)
     assert names == re.findall(r"^\.subckt (\S+) ", Path(f"{stem}.sp").read_text(), flags=re.M)
 

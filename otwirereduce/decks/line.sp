@@ -38,10 +38,11 @@ tran {{ slew.step|sp }} {{ slew.stop|sp }}
 meas tran tin when v(in)={{ edge.vin|sp }} {{ edge.name }}=1
 echo "S{{ slew.index }}/{{ edge.name }}/tin = $&tin"
 {% for net in nets %}
-meas tran tfar when v(far_{{ net.name }})={{ edge.vout|sp }} cross=1
-let vstart = v(far_{{ net.name }})[0]
-echo "S{{ slew.index }}/{{ edge.name }}/{{ net.name }}/t = $&tfar"
-echo "S{{ slew.index }}/{{ edge.name }}/{{ net.name }}/v0 = $&vstart"
+{# a failed meas keeps the value of an earlier one of the same name, so every name is new #}
+meas tran tfar{{ loop.index }} when v(far_{{ net.name }})={{ edge.vout|sp }} cross=1
+let vstart{{ loop.index }} = v(far_{{ net.name }})[0]
+echo "S{{ slew.index }}/{{ edge.name }}/{{ net.name }}/t = $&tfar{{ loop.index }}"
+echo "S{{ slew.index }}/{{ edge.name }}/{{ net.name }}/v0 = $&vstart{{ loop.index }}"
 {% endfor %}
 destroy all
 {% endfor %}

@@ -32,16 +32,17 @@ tran {{ run.step|sp }} {{ run.stop|sp }}
 meas tran tin when v(in)={{ run.vin|sp }} {{ run.edge }}=1
 echo "{{ run.key }}/tin = $&tin"
 {% for probe in run.probes %}
-meas tran tmid when v({{ probe.node }})={{ probe.mid|sp }} {{ probe.edge }}=1
-meas tran tlow when v({{ probe.node }})={{ probe.low|sp }} {{ probe.edge }}=1
-meas tran thigh when v({{ probe.node }})={{ probe.high|sp }} {{ probe.edge }}=1
-let vfirst = v({{ probe.node }})[0]
-let vlast = v({{ probe.node }})[length(v({{ probe.node }})) - 1]
-echo "{{ probe.key }}/mid = $&tmid"
-echo "{{ probe.key }}/low = $&tlow"
-echo "{{ probe.key }}/high = $&thigh"
-echo "{{ probe.key }}/first = $&vfirst"
-echo "{{ probe.key }}/last = $&vlast"
+{# a failed meas keeps the value of an earlier one of the same name, so every name is new #}
+meas tran mid{{ loop.index }} when v({{ probe.node }})={{ probe.mid|sp }} {{ probe.edge }}=1
+meas tran low{{ loop.index }} when v({{ probe.node }})={{ probe.low|sp }} {{ probe.edge }}=1
+meas tran high{{ loop.index }} when v({{ probe.node }})={{ probe.high|sp }} {{ probe.edge }}=1
+let first{{ loop.index }} = v({{ probe.node }})[0]
+let last{{ loop.index }} = v({{ probe.node }})[length(v({{ probe.node }})) - 1]
+echo "{{ probe.key }}/mid = $&mid{{ loop.index }}"
+echo "{{ probe.key }}/low = $&low{{ loop.index }}"
+echo "{{ probe.key }}/high = $&high{{ loop.index }}"
+echo "{{ probe.key }}/first = $&first{{ loop.index }}"
+echo "{{ probe.key }}/last = $&last{{ loop.index }}"
 {% endfor %}
 destroy all
 {% endfor %}

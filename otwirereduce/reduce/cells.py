@@ -16,6 +16,8 @@ from ..units import load_scale, scale
 
 LN2 = math.log(2)
 EDGES = ("rise", "fall")
+# An index entry scaled to seconds or farads may miss a value given on it by rounding
+ON_INDEX = 1e-9
 
 _CELL_HEAD = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^"\s)]+)"?[ \t]*\)[ \t]*\{', flags=re.M)
 
@@ -57,7 +59,7 @@ class DriveArc:
     def check_slew(self, slew: float) -> None:
         for edge, table in self.tables.items():
             low, high = table.index_1[0], table.index_1[-1]
-            if not low <= slew <= high:
+            if not _within(slew, low, high):
                 raise CellError(f"{self.cell}: input slew {slew * 1e12:g} ps is outside the cell_{edge} index, "
                                 f"{low * 1e12:g} to {high * 1e12:g} ps, of {self.source}")
 
@@ -76,6 +78,10 @@ class ReceiverPin:
         return max(self.capacitance.values())
 
 
+def _within(value: float, low: float, high: float) -> bool:
+    return low * (1 - ON_INDEX) <= value <= high * (1 + ON_INDEX)
+
+
 def drive_resistance(table: Table, slew: float, load: float, what: str = "table") -> float:
     """(d delay / dC) / ln 2 of the bilinear table at one point, in ohms.
 
@@ -85,15 +91,15 @@ def drive_resistance(table: Table, slew: float, load: float, what: str = "table"
     if not (math.isfinite(slew) and math.isfinite(load)):
         raise CellError(f"{what}: lookup at slew {slew!r} and load {load!r}")
     slews, loads = table.index_1, table.index_2
-    if not slews[0] <= slew <= slews[-1]:
+    if not _within(slew, slews[0], slews[-1]):
         raise CellError(f"{what}: slew {slew * 1e12:g} ps is outside the index, {slews[0] * 1e12:g} to "
                         f"{slews[-1] * 1e12:g} ps")
-    if not loads[0] <= load <= loads[-1]:
+    if not _within(load, loads[0], loads[-1]):
         raise LoadRangeError(f"{what}: load {load * 1e15:g} fF is outside the index, {loads[0] * 1e15:g} to "
                         f"{loads[-1] * 1e15:g} fF")
     i = min(max(next(k for k in range(len(slews) - 1) if slew <= slews[k + 1]), 0), len(slews) - 2)
     j = min(next((k for k in range(len(loads) - 1) if load < loads[k + 1]), len(loads) - 2), len(loads) - 2)
-    t = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    t = min(max((slew - slews[i]) / (slews[i + 1] - slews[i]), 0.0), 1.0)
     values = table.values
     low = (1 - t) * values[i][j] + t * values[i + 1][j]
     high = (1 - t) * values[i][j + 1] + t * values[i + 1][j + 1]
@@ -148,7 +154,9 @@ class _Library:
             except CellError as error:
                 raise CellError(f"{self.path}: cell {name}: {error}") from None
             except Exception as error:
-                raise CellError(f"{self.path}: cell {name} does not parse: {error}") from None
+                line = self.text.count("\n", 0, self.starts[name]) + 1
+                raise CellError(f"{self.path}:{line}: cell {name} does not parse, lines counted from its group: "
+                                f"{error}") from None
             self.groups[name] = library.get_groups("cell")[0]
         return self.groups[name]
 
@@ -205,8 +213,8 @@ class CellLibrary:
                 self._libraries[path] = _Library(path)
             if cell in self._libraries[path].starts:
                 return self._libraries[path]
-        given = ", ".join(str(path) for path in self.paths)
-        raise CellError(f"cell {cell} is in no Liberty given ({given})")
+        given = ", ".join(f"{path}" + ("" if path.is_file() else " (not found)") for path in self.paths)
+        raise CellError(f"cell {cell} is in no Liberty given: {given}")
 
     def source(self, cell: str) -> Path:
         return self._library(cell).path

@@ -57,6 +57,8 @@ class Shielding:
 
     @property
     def name(self) -> str:
+        if not self.rd:
+            raise ClassError("no driver resistance")
         return max((class_of(ratio) for ratio in self.ratios.values()), key=CLASSES.index)
 
     def describe(self) -> str:

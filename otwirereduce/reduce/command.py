@@ -11,12 +11,12 @@ from pathlib import Path
 
 from .. import __version__
 from ..bench import bench_corner, writable
-from ..kit import get_kit
+from ..kit import KitError, get_kit
 from ..sdf import Interconnect, write_sdf
 from ..spef import DELIMITER, Conn, ReducedNet, read_spef, unescaped, write_reduced_spef
 from ..spice import Runner
 from .bound import least, run_bound
-from .cells import CellLibrary, DriveArc, LoadRangeError
+from .cells import CellError, CellLibrary, DriveArc, LoadRangeError
 from .classes import REFUSED, STUDY, WRITTEN, Shielding, is_written
 from .files import write_subckts
 from .methods import METHODS, Reduced, ReduceError, reduce_network
@@ -162,17 +162,19 @@ def _slew(text: str | None) -> float:
 
 def classify(found: list[Network], receivers: Receivers, cells: CellLibrary, driver: str | None,
              slew: float) -> list[NetClass]:
-    """Each net's Pi and its driver's Rd on both edges; an unknown driver cell or a slew off its table fails."""
+    """Each net's Pi and its driver's Rd on both edges; an unknown driver cell or a slew off its table fails.
+
+    The driver is the SPEF's *D, or the cell that the netlist gives, else the one given here.
+    """
     arcs: dict[str, DriveArc] = {}
     classes = []
     for net in found:
         entry = NetClass(net)
         classes.append(entry)
-        cell = driver
-        if cell is None and DELIMITER in net.driver:
-            cell = receivers.cell(Conn(net.driver, "O", net.driver_cell))
+        cell = receivers.cell(Conn(net.driver, "O", net.driver_cell)) if DELIMITER in net.driver else None
+        cell = cell or driver
         if cell is None:
-            entry.reason = "it is driven by a port; give --driver to class it"
+            entry.reason = "it is driven by a port or an unnamed cell; give --driver to class it"
             continue
         if cell not in arcs:
             arcs[cell] = cells.drive_arc(cell)
@@ -193,7 +195,10 @@ def prepare_playback(kit, classes: list[NetClass], receivers: Receivers, cells: 
     for entry in classes:
         if entry.shielding is None or entry.driver.unplayable:
             continue
-        kit.netlist(entry.driver.cell)
+        try:
+            kit.netlist(entry.driver.cell)
+        except KitError as error:
+            raise ReduceError(f"net {entry.network.net}, driver {entry.driver.cell}: {error}") from None
         pins = []
         for load in entry.network.loads:
             if load.source == "port":
@@ -202,8 +207,11 @@ def prepare_playback(kit, classes: list[NetClass], receivers: Receivers, cells: 
             cell = load.cell or receivers.cell(Conn(load.pin, "I"))
             if cell is None:
                 raise ReduceError(f"net {entry.network.net}: load {load.pin} has no cell to play back")
-            kit.netlist(cell)
-            pins.append(cells.receiver(cell, load.pin.rpartition(DELIMITER)[2]))
+            try:
+                kit.netlist(cell)
+                pins.append(cells.receiver(cell, load.pin.rpartition(DELIMITER)[2]))
+            except (KitError, CellError) as error:
+                raise ReduceError(f"net {entry.network.net}, load {load.pin}: {error}") from None
         entry.play = NetPlay(entry.network, entry.driver, tuple(pins), entry.shielding, slew)
 
 

@@ -64,7 +64,7 @@ def play_points(kit: Kit, header: LibertyHeader, models: str, vdd: float, points
         lines, pin, loads = wire.reference(f"r{k}")
         span = window(slowest, found.total_capacitance, wire.resistance * wire.capacitance)
         references[wire.name] = Circuit(f"r{k}", f"{wire.label}, reference", wire.driver, tuple(lines), pin,
-                                        tuple(loads), (wire.near, wire.far), span, (wire.temp,))
+                                        tuple(loads), (wire.near, wire.far), span, (wire.temp,), reference=True)
     circuits += references.values()
 
     # written models

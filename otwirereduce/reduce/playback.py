@@ -45,10 +45,15 @@ def share(model: float, reference: float) -> float:
 
 @dataclass(frozen=True)
 class Measure:
-    """Delay from the input's threshold crossing to the node's, and the node's slew (s)."""
+    """Delay from the input's threshold crossing to the node's, and the node's slew (s).
+
+    A model's node that had not crossed by the end of the run is given the end of the run, a lower
+    bound, and marked so; its slew is None if it never reached the lower slew threshold.
+    """
 
     delay: float
-    slew: float
+    slew: float | None
+    bounded: bool = False
 
 
 @dataclass(frozen=True)
@@ -63,6 +68,8 @@ class Error:
     edge: str
     model: float
     reference: float
+    # the model's figure is a lower bound: its node had not crossed by the end of the run
+    bounded: bool = False
 
     @property
     def share(self) -> float:
@@ -70,8 +77,9 @@ class Error:
 
     def describe(self) -> str:
         what = "50% time" if self.quantity == "delay" else "slew"
-        return (f"{self.where}, {self.place} {what}, input {self.edge}: {self.model * 1e12:.4g} ps against "
-                f"{self.reference * 1e12:.4g} ps, {self.share:.3g} of the bound")
+        least = "at least " if self.bounded else ""
+        return (f"{self.where}, {self.place} {what}, input {self.edge}: {least}{self.model * 1e12:.4g} ps against "
+                f"{self.reference * 1e12:.4g} ps, {least}{self.share:.3g} of the bound")
 
 
 def worst(errors: Sequence[Error]) -> Error:
@@ -96,6 +104,8 @@ class Circuit:
     window: float
     temps: tuple[float, ...]
     include: Path | None = None
+    # a reference must cross every threshold and settle; a model that does not is judged by a bound
+    reference: bool = False
 
     def __post_init__(self):
         if len(self.loads) != len(self.receivers):
@@ -242,7 +252,7 @@ class PlaybackDeck:
             edge = circuit.driver.out_edge(run.edge)
             for k, node in enumerate((circuit.pin, *circuit.loads)):
                 probes.append(dict(
-                    key=f"{run.key}/{circuit.name}/{k}", node=node, edge=edge,
+                    key=f"{run.key}/{circuit.name}/{k}", node=node, edge=edge, reference=circuit.reference,
                     mid=self._threshold("output_threshold", edge),
                     low=self._threshold("slew_lower_threshold", edge),
                     high=self._threshold("slew_upper_threshold", edge),
@@ -260,17 +270,20 @@ class PlaybackDeck:
             vdd=self.vdd, t_start=T_START, circuits=[self._circuit_values(circuit) for circuit in self.circuits],
             runs=runs,
         )
+        probes = [probe for run in runs for probe in run["probes"]]
         required = [f"{run['key']}/tin" for run in runs]
-        required += [f"{probe['key']}/{name}" for run in runs for probe in run["probes"]
-                     for name in ("mid", "low", "high", "first", "last")]
-        return Deck(self.title, text, required=required)
+        required += [f"{probe['key']}/{name}" for probe in probes for name in ("first", "last")]
+        required += [f"{probe['key']}/{name}" for probe in probes if probe["reference"] for name in ("mid", "low", "high")]
+        optional = [f"{probe['key']}/{name}" for probe in probes if not probe["reference"]
+                    for name in ("mid", "low", "high")]
+        return Deck(self.title, text, required=required, optional=optional)
 
     def read(self, values: dict[str, float]) -> dict[tuple[str, float, float, str, int], Measure]:
         """Measures keyed by circuit, temperature, slew, input edge and node (0 the pin, then each load)."""
-        derate = self.header.slew_derate_from_library
         found = {}
         for run in self.runs():
             tin = values[f"{run.key}/tin"]
+            stop = self._run_values(run)["stop"]
             for circuit in self.circuits:
                 if run.temp not in circuit.temps:
                     continue
@@ -281,14 +294,19 @@ class PlaybackDeck:
                     where = f"{circuit.label}, node {node}, {run.temp:g} C, {run.slew * 1e12:g} ps, input {run.edge}"
                     if abs(values[f"{key}/first"] - start) > RAIL_SHARE * self.vdd:
                         raise PlaybackError(f"{where}: starts at {values[f'{key}/first']:.4f} V, not at its rail")
-                    if abs(values[f"{key}/last"] - end) > RAIL_SHARE * self.vdd:
+                    if circuit.reference and abs(values[f"{key}/last"] - end) > RAIL_SHARE * self.vdd:
                         raise PlaybackError(f"{where}: ends at {values[f'{key}/last']:.4f} V, not settled")
-                    found[(circuit.name, run.temp, run.slew, run.edge, k)] = Measure(
-                        delay=values[f"{key}/mid"] - tin,
-                        slew=abs(values[f"{key}/high"] - values[f"{key}/low"]) / derate,
-                    )
+                    found[(circuit.name, run.temp, run.slew, run.edge, k)] = self._measure(values, key, tin, stop)
         self.measures = found
         return found
+
+    def _measure(self, values: dict[str, float], key: str, tin: float, stop: float) -> Measure:
+        derate = self.header.slew_derate_from_library
+        mid, low, high = (values.get(f"{key}/{name}") for name in ("mid", "low", "high"))
+        if mid is not None and low is not None and high is not None:
+            return Measure(mid - tin, abs(high - low) / derate)
+        slew = None if low is None else ((stop if high is None else high) - low) / derate
+        return Measure((stop if mid is None else mid) - tin, slew, bounded=True)
 
 
 def compare(label: str, places: Sequence[str], model: dict, reference: dict, runs: Sequence[tuple[float, float, str]]) -> list[Error]:
@@ -302,8 +320,10 @@ def compare(label: str, places: Sequence[str], model: dict, reference: dict, run
             ours, theirs = model[(temp, slew, edge, k)], reference[(temp, slew, edge, k)]
             where = f"{label}, {temp:g} C, {slew * 1e12:g} ps"
             kind = "pin" if k == 0 else "load"
-            errors.append(Error(where, f"{kind} {place}", "delay", edge, ours.delay, theirs.delay))
-            errors.append(Error(where, f"{kind} {place}", "slew", edge, ours.slew, theirs.slew))
+            errors.append(Error(where, f"{kind} {place}", "delay", edge, ours.delay, theirs.delay, ours.bounded))
+            # a node that never reached the lower slew threshold has no slew; its delay bound stands for it
+            if ours.slew is not None:
+                errors.append(Error(where, f"{kind} {place}", "slew", edge, ours.slew, theirs.slew, ours.bounded))
     return errors
 
 

@@ -43,7 +43,7 @@ def reference_circuit(name: str, item: NetPlay, temp: float) -> Circuit:
     wire_rc = sum(value for *_, value in network.resistors) * network.wire_capacitance
     span = window(max(item.shielding.rd.values()), network.total_capacitance, wire_rc)
     return Circuit(name, f"net {network.net}, {how}", item.driver, tuple(lines), f"pin_{name}", tuple(loads),
-                   item.receivers, span, (temp,))
+                   item.receivers, span, (temp,), reference=True)
 
 
 def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: float, items: Sequence[NetPlay],

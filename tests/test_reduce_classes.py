@@ -1,0 +1,117 @@
+import math
+
+import pytest
+
+from otwirereduce.reduce.classes import ClassError, Shielding, class_of
+from otwirereduce.reduce.judge import Played
+from otwirereduce.reduce.playback import Error
+from otwirereduce.reduce.study import StudyResult
+
+PS = 1e-12
+
+
+# class edges
+
+@pytest.mark.parametrize("ratio, name", [
+    (0.0, "A"),
+    (0.2499, "A"), (0.25, "B"), (0.2501, "B"),
+    (0.9999, "B"), (1.0, "C"), (1.0001, "C"),
+    (3.9999, "C"), (4.0, "D"), (4.0001, "D"),
+    (1e6, "D"),
+])
+def test_class_of_ratio(ratio, name):
+    assert class_of(ratio) == name
+
+
+@pytest.mark.parametrize("ratio", [-1e-9, -1.0, math.nan, math.inf])
+def test_bad_ratio_fails(ratio):
+    with pytest.raises(ClassError):
+        class_of(ratio)
+
+
+def test_each_edge_by_its_own_rd():
+    shielding = Shielding(100.0, {"rise": 1000.0, "fall": 50.0})
+    assert shielding.ratio("rise") == pytest.approx(0.1, rel=1e-12)
+    assert shielding.ratio("fall") == pytest.approx(2.0, rel=1e-12)
+    assert class_of(shielding.ratio("rise")) == "A"
+    assert class_of(shielding.ratio("fall")) == "C"
+
+
+@pytest.mark.parametrize("rd, name", [
+    ({"rise": 99.0, "fall": 2000.0}, "C"),
+    ({"rise": 2000.0, "fall": 99.0}, "C"),
+    ({"fall": 2000.0, "rise": 99.0}, "C"),
+    ({"rise": 24.0, "fall": 401.0}, "D"),
+    ({"rise": 401.0, "fall": 24.0}, "D"),
+    ({"rise": 399.0, "fall": 401.0}, "B"),
+    ({"rise": 401.0, "fall": 399.0}, "B"),
+], ids=["rise_higher", "fall_higher", "fall_given_first", "rise_d", "fall_d", "rise_b", "fall_b"])
+def test_higher_class_is_taken(rd, name):
+    assert Shielding(100.0, rd).name == name
+
+
+@pytest.mark.parametrize("rd", [0.0, -50.0, math.nan, math.inf], ids=["zero", "negative", "nan", "inf"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_bad_rd_fails(rd, edge):
+    shielding = Shielding(100.0, {"rise": 500.0, "fall": 500.0, edge: rd})
+    with pytest.raises(ClassError, match=edge):
+        shielding.ratio(edge)
+    with pytest.raises(ClassError):
+        shielding.name
+
+
+def test_negative_r1_fails():
+    with pytest.raises(ClassError):
+        Shielding(-1.0, {"rise": 500.0, "fall": 500.0}).name
+
+
+# class acceptance
+
+def played(name: str, *shares: float) -> Played:
+    """A point of one class whose pi figures have these shares of the bound (a 20 ps reference, 2 ps allowed)."""
+    ratio = {"A": 0.1, "B": 0.5, "C": 2.0, "D": 8.0}[name]
+    errors = [Error(f"point {name}", "load l1:A", "delay", "rise", (20 + 2 * value) * PS, 20 * PS)
+              for value in shares]
+    return Played(None, Shielding(ratio * 1000.0, {"rise": 1000.0, "fall": 1000.0}), {"pi": errors})
+
+
+def result(*points: Played) -> StudyResult:
+    return StudyResult("tt_025C_1v80", played=list(points))
+
+
+def test_shares_of_the_helper():
+    point = played("B", 0.999, 1.001)
+    assert [error.share for error in point.errors["pi"]] == pytest.approx([0.999, 1.001], rel=1e-9)
+    assert point.shielding.name == "B"
+
+
+@pytest.mark.parametrize("first_fails", [True, False], ids=["failing_first", "failing_last"])
+def test_one_failing_point_refuses_its_class(first_fails):
+    points = [played("B", 0.2, 1.001), played("B", 0.5, 0.999), played("B", 0.1)]
+    if not first_fails:
+        points.reverse()
+    found = result(*points, played("A", 0.999), played("C", 0.3))
+    assert not found.passes("pi", "B")
+    assert found.passes("pi", "A")
+    assert found.passes("pi", "C")
+    assert found.written()["pi"] == ("A", "C")
+
+
+def test_class_passes_with_every_point_at_most_one():
+    found = result(played("D", 0.2), played("D", 0.999), played("D", 0.0))
+    assert found.passes("pi", "D")
+
+
+def test_class_with_no_point_is_not_written():
+    found = result(played("A", 0.5), played("C", 0.5))
+    assert not found.passes("pi", "B")
+    assert not found.passes("pi", "D")
+    assert found.written() == {"pi": ("A", "C"), "d2m": ()}
+    assert not result().passes("pi", "A")
+    assert result().written() == {"pi": (), "d2m": ()}
+
+
+def test_class_of_a_method_with_no_figures_is_not_written():
+    found = result(played("A", 0.5))
+    assert not found.passes("d2m", "A")
+    assert found.written()["d2m"] == ()

@@ -1,0 +1,216 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from helpers import hand_network
+from otwirereduce.reduce.cells import CellLibrary
+from otwirereduce.reduce.classes import Shielding
+from otwirereduce.reduce.network import Load, Network
+from otwirereduce.reduce.playback import (Error, PlaybackError, allowed, chain_order, network_lines, relaid_lines,
+                                          share, worst)
+from otwirereduce.reduce.replay import NetPlay, reference_circuit
+from otwirereduce.spice import Deck, Runner
+
+CASES = Path(__file__).parent / "cases" / "playback"
+INV = "sky130_fd_sc_hd__inv_2"
+PS = 1e-12
+
+
+def error(model: float, reference: float, place: str = "load l1:A") -> Error:
+    return Error("net n1, 27 C, 100 ps", place, "delay", "rise", model, reference)
+
+
+def chain(pieces, caps, loads, net: str = "w1") -> Network:
+    """drv:X through pieces[k] ohm to node k + 1 in turn; loads map a node to its pin capacitance."""
+    count = len(pieces) + 1
+    return Network(
+        net=net,
+        driver="drv:X",
+        driver_cell="sky130_fd_sc_hd__buf_8",
+        nodes=("drv:X", *(f"{net}:{k}" for k in range(1, count))),
+        wire_caps=np.array(caps, dtype=float),
+        resistors=tuple((k, k + 1, value) for k, value in enumerate(pieces)),
+        loads=tuple(Load(f"l{k}:A", node, farads, "*L", INV) for k, (node, farads) in enumerate(loads.items(), 1)),
+        coupling_count=0,
+        coupling_capacitance=0.0,
+    )
+
+
+def values(lines: list[str], kind: str) -> list[float]:
+    return [float(line.split()[3]) for line in lines if line.startswith(kind)]
+
+
+# share of the bound
+
+@pytest.mark.parametrize("reference, model, passes", [
+    (100 * PS, 105.1 * PS, False),
+    (100 * PS, 104.9 * PS, True),
+    (100 * PS, 94.9 * PS, False),
+    (100 * PS, 95.1 * PS, True),
+    (20 * PS, 22.01 * PS, False),
+    (20 * PS, 21.99 * PS, True),
+    (20 * PS, 17.99 * PS, False),
+    (20 * PS, 18.01 * PS, True),
+], ids=["5pct_over", "5pct_under", "5pct_over_below", "5pct_under_below", "2ps_over", "2ps_under",
+        "2ps_over_below", "2ps_under_below"])
+def test_share_around_the_bound(reference, model, passes):
+    found = share(model, reference)
+    assert (found <= 1.0) is passes
+    assert found == pytest.approx(abs(model - reference) / max(0.05 * reference, 2 * PS), rel=1e-12)
+    assert error(model, reference).share == found
+
+
+def test_bound_is_5_pct_above_40_ps_and_2_ps_below():
+    assert allowed(100 * PS) == pytest.approx(5 * PS, rel=1e-12)
+    assert allowed(40 * PS) == pytest.approx(2 * PS, rel=1e-12)
+    assert allowed(20 * PS) == 2 * PS
+    assert allowed(0.0) == 2 * PS
+
+
+def test_share_of_exactly_the_floor_is_one():
+    assert share(2 * PS, 0.0) == 1.0
+
+
+@pytest.mark.parametrize("model, reference", [
+    (math.nan, 20 * PS), (20 * PS, math.nan), (math.inf, 20 * PS), (20 * PS, -math.inf),
+], ids=["nan_model", "nan_reference", "inf_model", "inf_reference"])
+def test_share_of_a_bad_time_fails(model, reference):
+    with pytest.raises(PlaybackError):
+        share(model, reference)
+    with pytest.raises(PlaybackError):
+        worst([error(20 * PS, 20 * PS), error(model, reference)])
+
+
+def test_worst_in_both_orders():
+    small, large = error(101 * PS, 100 * PS, "pin driver"), error(108 * PS, 100 * PS, "load l2:A")
+    assert worst([small, large]) is large
+    assert worst([large, small]) is large
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(PlaybackError, match="no figure"):
+        worst([])
+
+
+# chains and trees
+
+def test_chain_is_relaid_as_100_sections():
+    # loads at 5%, 50% and 100% of R, and one on the driver's node
+    network = chain([5.0, 45.0, 50.0], [1e-15, 4e-15, 3e-15, 2e-15], {1: 1e-15, 2: 2e-15, 3: 3e-15, 0: 1e-15})
+    order = chain_order(network)
+    assert order == [0, 1, 2, 3]
+    lines, loads = relaid_lines("a", network, order)
+
+    resistors, capacitors = values(lines, "r_a_"), values(lines, "c_a_")
+    assert len(resistors) == 100 and len(capacitors) == 101
+    assert math.fsum(resistors) == pytest.approx(100.0, rel=1e-9)
+    assert math.fsum(capacitors) == pytest.approx(10e-15, rel=1e-9)
+    assert resistors == pytest.approx([1.0] * 100, rel=1e-9)
+    assert lines[0].split()[1:3] == ["pin_a", "n_a_1"]
+    assert lines[99].split()[1:3] == ["n_a_99", "n_a_100"]
+    assert loads == ["n_a_5", "n_a_50", "n_a_100", "pin_a"]
+
+
+@pytest.mark.parametrize("at, section", [(4.6, 5), (5.4, 5), (0.4, 0), (99.6, 100)])
+def test_load_lands_on_the_nearest_section(at, section):
+    network = chain([at, 100.0 - at], [2e-15, 3e-15, 5e-15], {1: 1e-15})
+    _, loads = relaid_lines("a", network, chain_order(network))
+    assert loads == ["pin_a" if section == 0 else f"n_a_{section}"]
+
+
+def test_chain_order_follows_the_resistors_not_the_numbering():
+    # drv:X -10- node 3 -20- node 1 -30- node 2, listed out of order and each turned round
+    network = Network(
+        net="w1", driver="drv:X", driver_cell=None, nodes=("drv:X", "b", "c", "a"),
+        wire_caps=np.array([0.0, 1e-15, 1e-15, 1e-15]),
+        resistors=((2, 1, 30.0), (3, 0, 10.0), (1, 3, 20.0)),
+        loads=(Load("l1:A", 2, 1e-15, "*L", INV), Load("l2:A", 3, 1e-15, "*L", INV)),
+        coupling_count=0, coupling_capacitance=0.0,
+    )
+    order = chain_order(network)
+    assert order == [0, 3, 1, 2]
+    _, loads = relaid_lines("a", network, order)
+    assert loads == ["n_a_100", "n_a_17"]
+
+
+def test_tree_is_kept_as_read():
+    network = hand_network()
+    assert chain_order(network) is None
+    lines, loads = network_lines("t", network)
+    assert lines == [
+        "r_t_1 pin_t n_t_1 100",
+        "r_t_2 n_t_1 n_t_2 250",
+        "r_t_3 n_t_1 n_t_3 40",
+        "c_t_0 pin_t 0 5e-16",
+        "c_t_1 n_t_1 0 2e-15",
+        "c_t_2 n_t_2 0 3e-15",
+        "c_t_3 n_t_3 0 1e-15",
+    ]
+    assert loads == ["n_t_2", "pin_t", "n_t_3"]
+
+
+def test_driver_inside_a_chain_is_no_chain():
+    network = chain([10.0, 20.0], [1e-15, 1e-15, 1e-15], {2: 1e-15})
+    middle = replace(network, resistors=((1, 0, 10.0), (0, 2, 20.0)))
+    assert chain_order(middle) is None
+
+
+def test_reference_is_relaid_for_a_chain_only():
+    arc = CellLibrary([CASES / "made_up.lib"]).drive_arc("madeup_buf")
+    shielding = Shielding(100.0, {"rise": 1000.0, "fall": 1000.0})
+    line = chain([5.0, 95.0], [1e-15, 2e-15, 3e-15], {2: 1e-15})
+    tree = hand_network()
+    relaid = reference_circuit("r0", NetPlay(line, arc, (None,), shielding, 50 * PS), 27.0)
+    kept = reference_circuit("r1", NetPlay(tree, arc, (None,) * 3, shielding, 50 * PS), 27.0)
+    assert list(relaid.lines) == relaid_lines("r0", line, [0, 1, 2])[0]
+    assert relaid.loads == ("n_r0_100",)
+    assert list(kept.lines) == network_lines("r1", tree)[0]
+    assert kept.loads == ("n_r1_2", "pin_r1", "n_r1_3")
+
+
+# the line against Sakurai's closed form
+
+SAKURAI_DECK = """\
+sakurai {name}
+vstep in 0 pwl(0 0 {rise} 1)
+rd in pin_{name} {rd}
+{lines}
+cl {load} 0 {cl}
+
+.control
+set num_threads=1
+tran {step} {stop} 0 {step}
+meas tran t50 when v({load})=0.5 rise=1
+echo "t50 = $&t50"
+.endc
+.end
+"""
+STEP_RISE = 1e-15
+
+
+def sakurai(r: float, c: float, rd: float, cl: float) -> float:
+    # The fit itself is 2 to 3% off where the terms are of a size, so each set has one term dominate
+    return 0.377 * r * c + 0.693 * (rd * c + rd * cl + r * cl)
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("r, c, rd, cl", [
+    (2000.0, 200e-15, 20.0, 2e-15),
+    (20.0, 20e-15, 2000.0, 10e-15),
+    (1000.0, 20e-15, 10.0, 100e-15),
+], ids=["wire", "driver", "load"])
+def test_relaid_line_against_sakurai(tmp_path, r, c, rd, cl):
+    pieces = [r * share for share in (0.1, 0.3, 0.4, 0.2)]
+    caps = [c * share for share in (0.05, 0.2, 0.3, 0.25, 0.2)]
+    network = chain(pieces, caps, {4: cl}, net="s")
+    lines, loads = relaid_lines("s", network, chain_order(network))
+    expected = sakurai(r, c, rd, cl)
+    stop = 5 * expected
+    text = SAKURAI_DECK.format(name="s", rise=STEP_RISE, rd=rd, lines="\n".join(lines), load=loads[0], cl=cl,
+                               step=stop / 5000, stop=stop)
+    result = Runner(tmp_path, jobs=1, use_cache=False).run(Deck("sakurai", text, required=["t50"]))
+    measured = result.values["t50"] - STEP_RISE / 2
+    assert measured == pytest.approx(expected, rel=0.03)

@@ -135,9 +135,24 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 
 ## Reduced nets
 
-`otwirereduce reduce net.spef --method pi` reads every D_NET of a SPEF file and writes its reduced model. `--method` takes elmore, pi or d2m, or several separated by commas. `--net NAME` or `--nets FILE` (one net a line) picks nets. pi and d2m are not yet played back against the 100-segment ladder or the detailed network, and every file written says so in its header. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree.
+`otwirereduce reduce net.spef --method pi` reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. pi and d2m are written only for the classes of shielding that the playback study passed, and each file written names them in its header.
 
-The SPEF holds only the wire, so the pin capacitance of every load is added at its node before any moment is taken. It comes from the load's `*L` where the SPEF gives one, and otherwise from the Liberty (`--lib`, default `lib/CORNER/otwirereduce.lib`) through the receiver's cell, named by `*D` or by the netlist (`--verilog`). The value is the larger of the pin's rise and fall capacitance, which is also the upper end of OpenSTA's `report_net`. An output port is a load of 0, as STA takes it with no `set_load`. Coupling capacitors are grounded at full value, with a note of how many and how much. A net with no driver or two, a node with no resistor path to the driver, a load whose capacitance cannot be found, an unknown section, a unit that cannot be read or a missing `*END` is an error naming the net or the line. A zero-ohm resistor joins its two nodes.
+A net's class is its shielding ratio, R1 of its Π over the driver's resistance Rd. Rd is (∂delay/∂C)/ln 2 of the driver's `cell_rise` or `cell_fall` table at the net's total capacitance (receivers included) and the input slew (`--slew`, default 100 ps). Each output edge is classed by its own Rd and the net takes the higher class, because a falling output is often twice as strong as a rising one (buf_8 at tt_025C_1v80 and 100 ps: about 1,350 Ω rising and 600 to 900 Ω falling).
+
+| class | R1/Rd | pi | d2m |
+|---|---|---|---|
+| A | below 0.25 | CLASS_A_PI | CLASS_A_D2M |
+| B | 0.25 to 1 | CLASS_B_PI | CLASS_B_D2M |
+| C | 1 to 4 | CLASS_C_PI | CLASS_C_D2M |
+| D | 4 and above | CLASS_D_PI | CLASS_D_D2M |
+
+The table is `WRITTEN` in `otwirereduce/reduce/classes.py`, with the study run that decided it. For a net of a refused class, reduce writes nothing for that method and says why, with the study's worst point for the class and the net's own playback error. A net with no class (driven by a port with no `--driver`, or with a load beyond its driver's table) gets only its Elmore model. The command exits non-zero only if nothing at all could be written.
+
+The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does. Before writing, reduce plays each classed net back in one ngspice session per driver cell: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference, with the kit netlist of every receiver cell on its load (side inputs held where the pin switches the output). The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A session that fails is an error naming its nets. `--no-playback` writes the same classes without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
+
+The SPEF holds only the wire, so the pin capacitance of every load is added at its node before any moment is taken. It comes from the load's `*L` where the SPEF gives one, and otherwise from the Liberty through the receiver's cell, named by `*D` or by the netlist (`--verilog`). The value is the larger of the pin's rise and fall capacitance, which is also the upper end of OpenSTA's `report_net`. An output port is a load of 0, as STA takes it with no `set_load`. Coupling capacitors are grounded at full value, with a note of how many and how much. A net with no driver or two, a node with no resistor path to the driver, a load whose capacitance cannot be found, an unknown section, a unit that cannot be read or a missing `*END` is an error naming the net or the line. A zero-ohm resistor joins its two nodes.
+
+Liberty files are searched in order for each cell, the driver's timing tables and the receivers' capacitance and function alike: every `--lib` given, else `lib/CORNER/otwirereduce.lib` and then the kit's Liberty of the corner (`--corner`, default tt_025C_1v80).
 
 m1 and m2 of every node and the driving-point moments y1, y2 and y3 come from path tracing on a tree and from a sparse LU solve on a mesh (`otwirereduce/moments.py`, which names the papers it follows).
 
@@ -152,9 +167,9 @@ m1 and m2 of every node and the driving-point moments y1, y2 and y3 come from pa
 | `STEM.METHOD.spef` | one R_NET a net, in 1 FF, 1 OHM and 1 PS, with `*DRIVER`, `*CELL`, `*C2_R1_C1` and `*LOADS` |
 | `STEM.METHOD.sp` | one `.subckt` a net: C2 at the pin, R1 and C1 behind it, and for each load a unity buffer, its pole (or, for elmore, a matched lossless line of delay m1) and a second buffer, so that a receiver hung on the load port does not change the pole |
 | `STEM.METHOD.sdf` | SDF 3.0 `INTERCONNECT` delays from each driver pin to each load pin, in ps |
-| `STEM.METHOD.csv` | after `#` lines of the header, a row per load: pin capacitance and where it came from, wire, total and coupling capacitance, the Π, m1, m2, `*RC` and delay |
+| `STEM.METHOD.csv` | after `#` lines of the header, a row per load: pin capacitance and where it came from, wire, total and coupling capacitance, the Π, m1, m2, `*RC` and delay, the driver cell, slew, class, both edges' R1/Rd and Rd, and the worst share at the pin and at the load, 50% time and slew apart |
 
-OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warning but applies none of it. Such nets get no R_NET, their names are listed in the file's header, and the gap stands on `signoff/pending`.
+OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warning but applies none of it. Such nets get no R_NET. Classed through `--driver`, their `.subckt` and SDF are written and their names are listed in the file's header, and the gap stands on `signoff/pending`.
 
 `otwirereduce reduce --bench` is the `[[bench]]` named `reduce`. It reads every SPEF file in `tests/cases/reduce` (four RC trees the project writes, made by `make_trees.py` beside them) and `tests/fixtures/gcd` (the routed gcd design, see its README), with only the loads that each file gives. One ngspice session per file steps every tree from an ideal source at once, with `$SIGNOFF_HEADER` included as signoff asks, and the 50% time of every node is measured from the step's midpoint. It prints `elmore_margin_pct`, the least (m1 − t50)/t50 over every node, which the locked row `reduce_elmore_bound` holds at 0 or above. A mesh cannot be judged against the bound and is counted in `elmore_meshes_not_judged`. The planted fault `tests/faults/spef_cap_unit.patch` makes the reader take every capacitance in fF whatever `*C_UNIT` says, and the `[[fault]]` entry shows that the total capacitance check against OpenSTA's reading of the gcd SPEF fails on it.
 
