@@ -117,12 +117,13 @@ def test_opensta_reads_what_was_written(written, tmp_path, name, spef, verilog, 
     mismatches = read_back_mismatches(output, nets)
     assert mismatches == [], f"{len(mismatches)} values, first {mismatches[0]}"
 
-    # every written arc annotated; the trees' port nets have no parasitics
+    # every written arc annotated; only the loads of nets not written, and the trees' port nets, go without
     arcs = len(re.findall(r"^\s*\(INTERCONNECT ", Path(f"{stem}.sdf").read_text(), flags=re.M))
     annotated, missing = annotated_net_arcs(output)
     assert annotated == arcs
     if name == "gcd":
-        assert missing == 0
+        chosen = {item.network.net for item in found}
+        assert missing == sum(len(net.conns) - 1 for net in read_spef(spef).nets.values() if net.name not in chosen)
 
 
 def sdf_delays(path: Path) -> list[float]:

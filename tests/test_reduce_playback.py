@@ -163,8 +163,8 @@ def test_reference_is_relaid_for_a_chain_only():
     shielding = Shielding(100.0, {"rise": 1000.0, "fall": 1000.0})
     line = chain([5.0, 95.0], [1e-15, 2e-15, 3e-15], {2: 1e-15})
     tree = hand_network()
-    relaid = reference_circuit("r0", NetPlay(line, arc, (None,), shielding, 50 * PS), 27.0)
-    kept = reference_circuit("r1", NetPlay(tree, arc, (None,) * 3, shielding, 50 * PS), 27.0)
+    relaid = reference_circuit("r0", NetPlay(line, arc, (None,), shielding, 50 * PS))
+    kept = reference_circuit("r1", NetPlay(tree, arc, (None,) * 3, shielding, 50 * PS))
     assert list(relaid.lines) == relaid_lines("r0", line, [0, 1, 2])[0]
     assert relaid.loads == ("n_r0_100",)
     assert list(kept.lines) == network_lines("r1", tree)[0]

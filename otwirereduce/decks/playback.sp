@@ -23,10 +23,10 @@ xr_{{ circuit.name }}_{{ loop.index }} {{ receiver.nodes|join(' ') }} {{ receive
 
 .control
 set num_threads=1
+option temp={{ temp|sp }}
 {% for run in runs %}
 
 * {{ run.label }}
-option temp={{ run.temp|sp }}
 alter @vin[pulse] = [ {{ run.v1|sp }} {{ run.v2|sp }} {{ t_start|sp }} {{ run.full|sp }} {{ run.full|sp }} 1 2 ]
 tran {{ run.step|sp }} {{ run.stop|sp }}
 meas tran tin when v(in)={{ run.vin|sp }} {{ run.edge }}=1

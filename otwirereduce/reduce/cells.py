@@ -30,6 +30,10 @@ class LoadRangeError(CellError):
     """A load beyond the table, which no lookup may extrapolate to."""
 
 
+class NoArcError(CellError):
+    """A cell with no timing arc to the output, such as a tie cell."""
+
+
 @dataclass(frozen=True)
 class DriveArc:
     """The arc that playback toggles: one input with the others held where it switches the output."""
@@ -219,15 +223,18 @@ class CellLibrary:
     def source(self, cell: str) -> Path:
         return self._library(cell).path
 
-    def drive_arc(self, cell: str) -> DriveArc:
-        """The first input, in pin order, that switches the cell's one output, and its delay tables."""
+    def drive_arc(self, cell: str, output: str | None = None) -> DriveArc:
+        """The first input, in pin order, that switches the output, and its delay tables."""
         library = self._library(cell)
         group = library.cell(cell)
         pins = _pins(group)
         outputs = _outputs(pins)
-        if len(outputs) != 1:
-            raise CellError(f"{library.path}: cell {cell} has {len(outputs)} outputs; a driver needs one")
-        output = outputs[0]
+        if output is None:
+            if len(outputs) != 1:
+                raise CellError(f"{library.path}: cell {cell} has {len(outputs)} outputs; name the driving one")
+            output = outputs[0]
+        if output not in outputs:
+            raise CellError(f"{library.path}: cell {cell} has no output {output}")
         found = _combinational(cell, pins, output)
         if found is None:
             return self._clocked(library, group, cell, output)
@@ -240,7 +247,7 @@ class CellLibrary:
             tables = self._tables(library, group, cell, output, pin, chosen)
             if tables is not None:
                 return DriveArc(cell, pin, output, chosen.side, chosen.sense, tables, library.path)
-        raise CellError(f"{library.path}: cell {cell} has no unate arc with cell_rise and cell_fall to {output}")
+        raise NoArcError(f"{library.path}: cell {cell} has no unate arc with cell_rise and cell_fall to {output}")
 
     def _clocked(self, library, group, cell: str, output: str) -> DriveArc:
         """A clocked cell's clock-to-output tables, which give its class; its playback is not built."""
@@ -255,7 +262,8 @@ class CellLibrary:
                 else:
                     return DriveArc(cell, _word(timing["related_pin"]), output, (), "non_unate", tables, library.path,
                                     unplayable="a clocked driver is not played back yet")
-        raise CellError(f"{library.path}: cell {cell} has no clock-to-output arc with cell_rise and cell_fall")
+        raise NoArcError(f"{library.path}: cell {cell} has no clock-to-output arc with cell_rise and cell_fall to "
+                         f"{output}")
 
     def _tables(self, library, group, cell, output, pin, chosen) -> dict[str, Table] | None:
         plain, matched = None, None

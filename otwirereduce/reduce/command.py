@@ -16,7 +16,7 @@ from ..sdf import Interconnect, write_sdf
 from ..spef import DELIMITER, Conn, ReducedNet, read_spef, unescaped, write_reduced_spef
 from ..spice import Runner
 from .bound import least, run_bound
-from .cells import CellError, CellLibrary, DriveArc, LoadRangeError
+from .cells import CellError, CellLibrary, DriveArc, LoadRangeError, NoArcError
 from .classes import REFUSED, STUDY, WRITTEN, Shielding, is_written
 from .files import write_subckts
 from .methods import METHODS, Reduced, ReduceError, reduce_network
@@ -166,20 +166,28 @@ def classify(found: list[Network], receivers: Receivers, cells: CellLibrary, dri
 
     The driver is the SPEF's *D, or the cell that the netlist gives, else the one given here.
     """
-    arcs: dict[str, DriveArc] = {}
+    arcs: dict[tuple[str, str | None], DriveArc | NoArcError] = {}
     classes = []
     for net in found:
         entry = NetClass(net)
         classes.append(entry)
         cell = receivers.cell(Conn(net.driver, "O", net.driver_cell)) if DELIMITER in net.driver else None
+        output = net.driver.rpartition(DELIMITER)[2] if cell else None
         cell = cell or driver
         if cell is None:
             entry.reason = "it is driven by a port or an unnamed cell; give --driver to class it"
             continue
-        if cell not in arcs:
-            arcs[cell] = cells.drive_arc(cell)
-            arcs[cell].check_slew(slew)
-        entry.driver = arcs[cell]
+        if (cell, output) not in arcs:
+            try:
+                arcs[(cell, output)] = cells.drive_arc(cell, output)
+            except NoArcError as error:
+                arcs[(cell, output)] = error
+            else:
+                arcs[(cell, output)].check_slew(slew)
+        if isinstance(arcs[(cell, output)], NoArcError):
+            entry.reason = f"its driver has no timing arc: {arcs[(cell, output)]}"
+            continue
+        entry.driver = arcs[(cell, output)]
         pi = reduce_network(net, "pi").pi
         try:
             rd = {edge: entry.driver.resistance(edge, slew, net.total_capacitance) for edge in ("rise", "fall")}

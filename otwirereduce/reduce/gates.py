@@ -10,7 +10,8 @@ from pathlib import Path
 from ..bench import BenchCorner
 from ..kit import Kit
 from ..spice import Runner
-from .cells import CellLibrary
+from .cells import CellLibrary, DriveArc
+from .drives import measured_arc
 from .classes import CLASSES, GATE_RATIOS, WRITTEN
 from .judge import Played, play_points
 from .playback import Error, worst
@@ -60,14 +61,13 @@ def method_worst(result: BenchResult, method: str, table: Mapping[str, tuple[str
     return worst(errors)
 
 
-def gate_points(kit: Kit, cells: CellLibrary, fits, driver: str, classes: Sequence[str],
+def gate_points(kit: Kit, cells: CellLibrary, fits, arc: DriveArc, classes: Sequence[str],
                 temps: Sequence[float] = TEMPS) -> tuple[list[GatePoint], list[str]]:
     """Each class's points at 0.9 of its upper edge and at its middle, on every wire and temperature.
 
     A point that the driver's table cannot reach (its load would lie beyond the table) is returned
     by label, not placed.
     """
-    arc = cells.drive_arc(kit.cell_name(driver))
     arc.check_slew(SLEW)
     near, far = (cells.receiver(kit.cell_name(cell), pin) for cell, pin in RECEIVERS)
     points, unplaced = [], []
@@ -100,14 +100,19 @@ def run_gates(kit: Kit, bench: BenchCorner, liberties: Sequence[Path], receivers
     header = kit.header(corner)
     fits = fit_metals(kit, sorted({layer for layer, _ in WIRES}), bench.models, runner, f"playback fits {corner}")
 
-    planned = {driver: gate_points(kit, cells, fits, driver, classes) for driver in DRIVERS}
+    # Rd from the driver's own tables, measured on the netlist that playback runs; the kit's
+    # Liberty was made from extracted layouts and puts Rd some 30% high at ss_100C_1v60
+    with runner.executor() as pool:
+        arcs = dict(zip(DRIVERS, pool.map(
+            lambda driver: measured_arc(kit, corner, cells.drive_arc(kit.cell_name(driver)), (SLEW,), runner), DRIVERS)))
+    planned = {driver: gate_points(kit, cells, fits, arcs[driver], classes) for driver in DRIVERS}
 
     def session(driver: str):
         points = planned[driver][0]
         if not points:
             return driver, None
         methods = [method for method in ("pi", "d2m") if any(gate.planned in table.get(method, ()) for gate in points)]
-        found = play_points(kit, header, bench.models, bench.vdd, [gate.point for gate in points], methods,
+        found = play_points(kit, header, bench.models, bench.vdd, bench.temp, [gate.point for gate in points], methods,
                             receivers, bench.folder / driver, runner, f"playback {driver} {corner}")
         return driver, found
 
@@ -130,6 +135,9 @@ def report(result: BenchResult, table: Mapping[str, tuple[str, ...]] = WRITTEN) 
     wrong = misplaced(result.played)
     if wrong:
         raise GateError(f"{len(wrong)} gate points land in another class: {wrong[0]}")
+    for gate, played in result.played:
+        print(f"point {gate.point.label}: class {gate.planned} at {gate.target:g}, read back as "
+              f"{played.shielding.describe()}", file=sys.stderr)
     for label in result.unplaced:
         print(f"not placed: {label}", file=sys.stderr)
     figures = {}

@@ -34,10 +34,13 @@ class Session:
     circuits: int
 
 
-def play_points(kit: Kit, header: LibertyHeader, models: str, vdd: float, points: Sequence[WirePoint],
+def play_points(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: float, points: Sequence[WirePoint],
                 methods: Sequence[str], receivers, folder: Path, runner: Runner, title: str,
                 edge_variant_temps: Sequence[float] = ()) -> Session:
     """One fresh session: each wire's reference line and each method's written subckt, both input edges.
+
+    The cells run at temp, the corner's, as the Liberty that gives Rd was made; each reference line
+    runs at its wire's own temperature.
 
     Points that share a name are one wire judged at several input slews. With edge_variant_temps,
     wires at those temperatures also play a Pi reduced with the receivers' rise capacitance on the
@@ -64,7 +67,7 @@ def play_points(kit: Kit, header: LibertyHeader, models: str, vdd: float, points
         lines, pin, loads = wire.reference(f"r{k}")
         span = window(slowest, found.total_capacitance, wire.resistance * wire.capacitance)
         references[wire.name] = Circuit(f"r{k}", f"{wire.label}, reference", wire.driver, tuple(lines), pin,
-                                        tuple(loads), (wire.near, wire.far), span, (wire.temp,), reference=True)
+                                        tuple(loads), (wire.near, wire.far), span, reference=True)
     circuits += references.values()
 
     # written models
@@ -78,8 +81,7 @@ def play_points(kit: Kit, header: LibertyHeader, models: str, vdd: float, points
             ports = (f"pin_{name}", *(f"ld_{name}_{k}" for k in range(1, len(item.stages) + 1)))
             circuits.append(Circuit(name, f"{wire.label}, {method}", wire.driver,
                                     (f"x_{name} {' '.join(ports)} {subckt}",), ports[0], ports[1:],
-                                    (wire.near, wire.far), references[wire.name].window, (wire.temp,),
-                                    path.resolve()))
+                                    (wire.near, wire.far), references[wire.name].window, path.resolve()))
             models_of.append((wire.name, name, method, edges[wire.name]))
 
     for method in methods:
@@ -100,7 +102,7 @@ def play_points(kit: Kit, header: LibertyHeader, models: str, vdd: float, points
 
     # one session
     slews = tuple(sorted({point.slew for point in points}))
-    playback = PlaybackDeck(kit, header, models, vdd, circuits, slews, title)
+    playback = PlaybackDeck(kit, header, models, vdd, temp, circuits, slews, title)
     result = runner.run(playback.deck(), fresh=True)
     measures = playback.read(result.values)
 
@@ -116,7 +118,7 @@ def play_points(kit: Kit, header: LibertyHeader, models: str, vdd: float, points
         for wire_name, name, method, edges in models_of:
             if wire_name != point.name:
                 continue
-            runs = [(point.temp, point.slew, edge) for edge in edges]
+            runs = [(point.slew, edge) for edge in edges]
             kind = EDGE_VARIANT if method.startswith(EDGE_VARIANT) else method
             entry.errors.setdefault(kind, []).extend(
                 compare(point.label, places, measures_of(measures, name), reference, runs))

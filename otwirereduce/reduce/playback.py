@@ -102,7 +102,6 @@ class Circuit:
     receivers: tuple[ReceiverPin | None, ...]
     # time after the input ramp that the slowest node may take
     window: float
-    temps: tuple[float, ...]
     include: Path | None = None
     # a reference must cross every threshold and settle; a model that does not is judged by a bound
     reference: bool = False
@@ -184,21 +183,23 @@ def relaid_lines(name: str, network: Network, order: list[int],
 
 @dataclass
 class Run:
-    temp: float
     slew: float
     edge: str
 
     @property
     def key(self) -> str:
-        return f"T{self.temp:g}/S{self.slew * 1e12:g}/{self.edge}".replace("-", "m").replace(".", "p")
+        return f"S{self.slew * 1e12:g}/{self.edge}".replace(".", "p")
 
 
 @dataclass
 class PlaybackDeck:
+    """Every circuit in every run, the cells at one temperature; a wire's own temperature is in its lines."""
+
     kit: Kit
     header: LibertyHeader
     models: str
     vdd: float
+    temp: float
     circuits: list[Circuit]
     slews: tuple[float, ...]
     title: str
@@ -211,7 +212,6 @@ class PlaybackDeck:
         if not self.circuits:
             raise PlaybackError(f"{self.title}: no circuit")
         self.full_swing = self.header.driver_waveform.ramp_span()
-        self.temps = sorted({temp for circuit in self.circuits for temp in circuit.temps})
 
     def _threshold(self, kind: str, edge: str) -> float:
         return self.vdd * getattr(self.header, f"{kind}_pct_{edge}") / 100.0
@@ -240,11 +240,11 @@ class PlaybackDeck:
                     driver_nodes=self._nodes(netlist, signals), lines=circuit.lines, receivers=receivers)
 
     def runs(self) -> list[Run]:
-        return [Run(temp, slew, edge) for temp in self.temps for slew in self.slews for edge in ("rise", "fall")]
+        return [Run(slew, edge) for slew in self.slews for edge in ("rise", "fall")]
 
     def _run_values(self, run: Run) -> dict:
         full = run.slew * self.full_swing
-        chosen = [circuit for circuit in self.circuits if run.temp in circuit.temps]
+        chosen = self.circuits
         stop = T_START + full + max(circuit.window for circuit in chosen)
         step = stop / STEPS
         probes = []
@@ -258,7 +258,7 @@ class PlaybackDeck:
                     high=self._threshold("slew_upper_threshold", edge),
                 ))
         rising = run.edge == "rise"
-        return dict(label=f"{run.temp:g} C, {run.slew * 1e12:g} ps, input {run.edge}", key=run.key, temp=run.temp,
+        return dict(label=f"{run.slew * 1e12:g} ps, input {run.edge}", key=run.key,
                     edge=run.edge, v1=0.0 if rising else self.vdd, v2=self.vdd if rising else 0.0, full=full,
                     stop=stop, step=step, vin=self._threshold("input_threshold", run.edge), probes=probes)
 
@@ -267,7 +267,8 @@ class PlaybackDeck:
         text = render(
             "playback.sp", title=self.title, models=self.models, cell_netlists=self.kit.cell_netlists,
             includes=sorted({str(circuit.include) for circuit in self.circuits if circuit.include}),
-            vdd=self.vdd, t_start=T_START, circuits=[self._circuit_values(circuit) for circuit in self.circuits],
+            vdd=self.vdd, temp=self.temp, t_start=T_START,
+            circuits=[self._circuit_values(circuit) for circuit in self.circuits],
             runs=runs,
         )
         probes = [probe for run in runs for probe in run["probes"]]
@@ -279,24 +280,22 @@ class PlaybackDeck:
         return Deck(self.title, text, required=required, optional=optional)
 
     def read(self, values: dict[str, float]) -> dict[tuple[str, float, float, str, int], Measure]:
-        """Measures keyed by circuit, temperature, slew, input edge and node (0 the pin, then each load)."""
+        """Measures keyed by circuit, slew, input edge and node (0 the pin, then each load)."""
         found = {}
         for run in self.runs():
             tin = values[f"{run.key}/tin"]
             stop = self._run_values(run)["stop"]
             for circuit in self.circuits:
-                if run.temp not in circuit.temps:
-                    continue
                 edge = circuit.driver.out_edge(run.edge)
                 start, end = (0.0, self.vdd) if edge == "rise" else (self.vdd, 0.0)
                 for k, node in enumerate((circuit.pin, *circuit.loads)):
                     key = f"{run.key}/{circuit.name}/{k}"
-                    where = f"{circuit.label}, node {node}, {run.temp:g} C, {run.slew * 1e12:g} ps, input {run.edge}"
+                    where = f"{circuit.label}, node {node}, {run.slew * 1e12:g} ps, input {run.edge}"
                     if abs(values[f"{key}/first"] - start) > RAIL_SHARE * self.vdd:
                         raise PlaybackError(f"{where}: starts at {values[f'{key}/first']:.4f} V, not at its rail")
                     if circuit.reference and abs(values[f"{key}/last"] - end) > RAIL_SHARE * self.vdd:
                         raise PlaybackError(f"{where}: ends at {values[f'{key}/last']:.4f} V, not settled")
-                    found[(circuit.name, run.temp, run.slew, run.edge, k)] = self._measure(values, key, tin, stop)
+                    found[(circuit.name, run.slew, run.edge, k)] = self._measure(values, key, tin, stop)
         self.measures = found
         return found
 
@@ -309,16 +308,16 @@ class PlaybackDeck:
         return Measure((stop if mid is None else mid) - tin, slew, bounded=True)
 
 
-def compare(label: str, places: Sequence[str], model: dict, reference: dict, runs: Sequence[tuple[float, float, str]]) -> list[Error]:
+def compare(label: str, places: Sequence[str], model: dict, reference: dict, runs: Sequence[tuple[float, str]]) -> list[Error]:
     """Every figure of a model circuit against its reference, by node in the same order.
 
-    model and reference map (temp, slew, edge, node) to a Measure.
+    model and reference map (slew, edge, node) to a Measure.
     """
     errors = []
-    for temp, slew, edge in runs:
+    for slew, edge in runs:
         for k, place in enumerate(places):
-            ours, theirs = model[(temp, slew, edge, k)], reference[(temp, slew, edge, k)]
-            where = f"{label}, {temp:g} C, {slew * 1e12:g} ps"
+            ours, theirs = model[(slew, edge, k)], reference[(slew, edge, k)]
+            where = f"{label}, {slew * 1e12:g} ps"
             kind = "pin" if k == 0 else "load"
             errors.append(Error(where, f"{kind} {place}", "delay", edge, ours.delay, theirs.delay, ours.bounded))
             # a node that never reached the lower slew threshold has no slew; its delay bound stands for it

@@ -35,7 +35,7 @@ class NetPlay:
         return chain_order(self.network) is not None
 
 
-def reference_circuit(name: str, item: NetPlay, temp: float) -> Circuit:
+def reference_circuit(name: str, item: NetPlay) -> Circuit:
     network = item.network
     order = chain_order(network)
     lines, loads = relaid_lines(name, network, order) if order else network_lines(name, network)
@@ -43,7 +43,7 @@ def reference_circuit(name: str, item: NetPlay, temp: float) -> Circuit:
     wire_rc = sum(value for *_, value in network.resistors) * network.wire_capacitance
     span = window(max(item.shielding.rd.values()), network.total_capacitance, wire_rc)
     return Circuit(name, f"net {network.net}, {how}", item.driver, tuple(lines), f"pin_{name}", tuple(loads),
-                   item.receivers, span, (temp,), reference=True)
+                   item.receivers, span, reference=True)
 
 
 def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: float, items: Sequence[NetPlay],
@@ -62,7 +62,7 @@ def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: fl
         title = f"playback {number} {batch[0].driver.cell.rsplit('__', 1)[-1]}"
         circuits, pairs = [], []
         for k, item in enumerate(batch):
-            circuits.append(reference_circuit(f"r{k}", item, temp))
+            circuits.append(reference_circuit(f"r{k}", item))
         nets = {item.network.net for item in batch}
         for method, found in reduced.items():
             chosen = [entry for entry in found if entry.network.net in nets]
@@ -75,10 +75,10 @@ def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: fl
                 ports = (f"pin_{name}", *(f"ld_{name}_{j}" for j in range(1, len(entry.stages) + 1)))
                 circuits.append(Circuit(name, f"net {entry.network.net}, {method}", batch[k].driver,
                                         (f"x_{name} {' '.join(ports)} {subckt}",), ports[0], ports[1:],
-                                        batch[k].receivers, reference.window, (temp,), path.resolve()))
+                                        batch[k].receivers, reference.window, path.resolve()))
                 pairs.append((batch[k], method, name, reference.name))
         slews = tuple(sorted({item.slew for item in batch}))
-        deck = PlaybackDeck(kit, header, models, vdd, circuits, slews, title)
+        deck = PlaybackDeck(kit, header, models, vdd, temp, circuits, slews, title)
         try:
             result = runner.run(deck.deck(), fresh=True)
             measures = deck.read(result.values)
@@ -87,7 +87,7 @@ def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: fl
         progress(f"{title}: {len(batch)} nets, {len(circuits)} circuits, {result.cpu_seconds:.1f} CPU s")
         for item, method, name, reference in pairs:
             places = ["driver"] + [load.pin for load in item.network.loads]
-            runs = [(temp, item.slew, edge) for edge in ("rise", "fall")]
+            runs = [(item.slew, edge) for edge in ("rise", "fall")]
             item.errors[method] = compare(f"net {item.network.net}", places, measures_of(measures, name),
                                           measures_of(measures, reference), runs)
 

@@ -114,8 +114,9 @@ def reduce_report(command: str, spef_path: Path, receivers, liberty: Path, veril
         f"were grounded at full value. {ports} nets are driven by a top-level port, so they have no R_NET; their "
         "SPICE and SDF models are written.",
         "",
-        "pi and d2m are not yet played back against the detailed network or the 100-segment ladder, so the "
-        "delays below are the models' own. The Elmore delay is claimed only as an upper bound on the 50% step delay.",
+        "Here every net is reduced by every method, with no class and no playback, so the delays below are the "
+        "models' own. The command writes pi and d2m only for the classes of shielding that the playback study "
+        "passed (`reports/playback.md`). The Elmore delay is claimed only as an upper bound on the 50% step delay.",
         "",
         "| method | *RC of each load | load delay median (ps) | load delay max (ps) | R1 median (ohm) |",
         "|---|---|---|---|---|",

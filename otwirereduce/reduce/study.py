@@ -10,7 +10,8 @@ from pathlib import Path
 from ..kit import Kit
 from ..report import commit
 from ..spice import Runner
-from .cells import CellLibrary, LoadRangeError
+from .cells import CellLibrary, DriveArc, LoadRangeError
+from .drives import measured_arc
 from .classes import CLASSES, EDGES
 from .judge import EDGE_VARIANT, Played, play_points
 from .playback import Error, worst
@@ -49,8 +50,7 @@ class StudyResult:
         return {method: tuple(name for name in CLASSES if self.passes(method, name)) for method in METHODS}
 
 
-def study_points(kit: Kit, cells: CellLibrary, fits, driver: str, temp: float, layer: str) -> tuple[list[WirePoint], list[str]]:
-    arc = cells.drive_arc(kit.cell_name(driver))
+def study_points(kit: Kit, cells: CellLibrary, fits, arc: DriveArc, temp: float, layer: str) -> tuple[list[WirePoint], list[str]]:
     for slew in SLEWS:
         arc.check_slew(slew)
     first, second = (cells.receiver(kit.cell_name(cell), pin) for cell, pin in RECEIVERS)
@@ -77,14 +77,18 @@ def run_study(kit: Kit, corner: str, liberties: Sequence[Path], receivers, runne
     cells = CellLibrary(liberties)
     model = kit.model_line(kit.corner(corner))
     header = kit.header(corner)
-    vdd = kit.corner(corner).vdd
+    vdd, temp = kit.corner(corner).vdd, kit.corner(corner).temp
     fits = fit_metals(kit, kit.metals, model, runner, f"playback study fits {corner}")
+    # Rd from each driver's own tables, measured as the playback bench does
+    with runner.executor() as pool:
+        arcs = dict(zip(DRIVERS, pool.map(
+            lambda driver: measured_arc(kit, corner, cells.drive_arc(kit.cell_name(driver)), SLEWS, runner), DRIVERS)))
     plans = []
     result = StudyResult(corner)
     for driver in DRIVERS:
         for temp in TEMPS:
             for layer in kit.metals:
-                points, skipped = study_points(kit, cells, fits, driver, temp, layer)
+                points, skipped = study_points(kit, cells, fits, arcs[driver], temp, layer)
                 result.not_classed += skipped
                 if points:
                     plans.append((driver, temp, layer, points))
@@ -92,7 +96,7 @@ def run_study(kit: Kit, corner: str, liberties: Sequence[Path], receivers, runne
     def session(plan):
         driver, temp, layer, points = plan
         title = f"study {driver} {layer} {temp:g}C".replace("-", "m")
-        found = play_points(kit, header, model, vdd, points, METHODS, receivers,
+        found = play_points(kit, header, model, vdd, temp, points, METHODS, receivers,
                             Path(folder) / title.replace(" ", "_"), runner, title,
                             edge_variant_temps=VARIANT_TEMPS)
         progress(f"{title}: {found.circuits} circuits, {found.cpu_seconds:.0f} CPU s")

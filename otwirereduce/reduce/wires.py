@@ -28,6 +28,8 @@ NEAR_SHARE = NEAR_SECTION / SPEF_SECTIONS
 # Length search for a shielding ratio (um)
 SHORTEST = 1.0
 LONGEST = 20000.0
+PLACE_TOLERANCE = 1e-6
+STEP_CLEARANCE = 1e-3
 
 
 class PlacementError(Exception):
@@ -96,9 +98,10 @@ class WirePoint:
                    resistors=tuple((node(a), node(b), ohms) for a, b, ohms in ladder.resistors()))
 
     def reference(self, name: str) -> tuple[list[str], str, list[str]]:
-        """The 100-segment line of the kit's resistor model: its lines, the pin node and the load nodes."""
+        """The 100-segment line of the kit's resistor model at the wire's temperature: its lines, the pin
+        node and the load nodes."""
         net = kit_net(name, self.metal, self.width, self.length, self.capacitance, self.resistance,
-                      segments=REFERENCE_SEGMENTS)
+                      segments=REFERENCE_SEGMENTS, temp=self.temp)
         near = round(NEAR_SHARE * REFERENCE_SEGMENTS)
         return list(net.lines), f"near_{name}", [f"{name}_{near}", f"far_{name}"]
 
@@ -133,7 +136,8 @@ def write_points(path: Path, points: Sequence[WirePoint], design: str) -> Path:
 def place(make, target: float, shortest: float = SHORTEST, longest: float = LONGEST) -> WirePoint:
     """The wire, from make(length), whose net shielding ratio is the least at or above target.
 
-    Bisection on the logarithm of the length; the ratio grows with length.
+    Bisection on the logarithm of the length; the ratio grows with length. Where it jumps past
+    the target, the wire is the longest below the jump.
     """
     def ratio(length: float) -> float:
         try:
@@ -155,4 +159,9 @@ def place(make, target: float, shortest: float = SHORTEST, longest: float = LONG
         raise PlacementError(f"{point.label}: ratio {target:g} needs a load beyond the driver's table")
     if found < target:
         raise PlacementError(f"{point.label}: ratio {found:.3g} stays below {target:g}")
+    # Rd steps where the total C crosses a load of the table, so the ratio can jump past the
+    # target there. The wire is then taken 0.1% short of the step, clear of the rounding of
+    # the written SPEF, which would otherwise put it on either side.
+    if found > target * (1 + PLACE_TOLERANCE):
+        point = make(low * (1 - STEP_CLEARANCE))
     return point

@@ -39,10 +39,11 @@ def ladder_net(name: str, ladder: Ladder, include: Path | None = None) -> Net:
 
 
 def kit_net(name: str, metal: MetalLayer, width: float, length: float, capacitance: float, ohms: float,
-            section: str = "pi", segments: int = REFERENCE_SEGMENTS) -> Net:
+            section: str = "pi", segments: int = REFERENCE_SEGMENTS, temp: float | None = None) -> Net:
     """Sections whose resistors are the kit's model, so ngspice applies the kit's own temperature law.
 
-    ohms only sizes the transient window; the model sets R.
+    ohms only sizes the transient window; the model sets R. With temp, each resistor is at that
+    temperature whatever the circuit's.
     """
     ladder = Ladder(f"{name}_kit", section, segments, ohms, capacitance)
 
@@ -52,7 +53,9 @@ def kit_net(name: str, metal: MetalLayer, width: float, length: float, capacitan
     lines = []
     for index, (a, b, value) in enumerate(ladder.resistors()):
         piece = length * value / ohms
-        lines.append(f"r_{name}_{index} {node(a)} {node(b)} {metal.resistor} w={spice_number(width)} l={spice_number(piece)}")
+        at = "" if temp is None else f" temp={spice_number(temp)}"
+        lines.append(f"r_{name}_{index} {node(a)} {node(b)} {metal.resistor} w={spice_number(width)} "
+                     f"l={spice_number(piece)}{at}")
     for index, (at, farads) in enumerate(ladder.capacitors()):
         lines.append(f"c_{name}_{index} {node(at)} 0 {spice_number(farads)}")
     label = f"{metal.name} {width:g} x {length:g} um, {segments} {section} sections of {metal.resistor}"

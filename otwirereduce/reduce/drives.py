@@ -1,0 +1,43 @@
+"""A driver cell's delay tables measured by the characteriser, for Rd where no library of ours holds the cell."""
+
+from __future__ import annotations
+
+from dataclasses import replace
+
+import numpy as np
+
+from ..kit import Kit
+from ..liberty.characterise import CellCharacteriser
+from ..liberty.table import Table
+from ..spice import Runner
+from .cells import DriveArc
+
+# Loads (F) from 0.5 fF to 1 pF, geometric
+LOADS = tuple(float(value) for value in np.geomspace(0.5e-15, 1e-12, 15))
+
+
+def measured_arc(kit: Kit, corner: str, arc: DriveArc, slews: tuple[float, ...], runner: Runner) -> DriveArc:
+    """The arc with its cell_rise and cell_fall measured by our characteriser on the kit's netlist.
+
+    Only the slews given are simulated, so a lookup at one of them takes its row exactly. A single
+    slew gets twice it beside it, so that the table has a slew axis.
+    """
+    characteriser = CellCharacteriser(kit, kit.corner(corner), kit.header(corner), arc.cell, runner)
+    truth, _ = characteriser.logic()
+    chosen = [item for item in characteriser.sim_arcs(truth)
+              if item.pin == arc.pin and item.output == arc.output and item.side == arc.side]
+    if {item.out_edge for item in chosen} != {"rise", "fall"}:
+        raise ValueError(f"{arc.cell}: the characteriser gives no rise and fall arcs of {arc.pin} to {arc.output}")
+    slews = tuple(sorted(slews)) if len(slews) > 1 else (slews[0], 2 * slews[0])
+    # the characteriser takes library units
+    grid = [[(value / characteriser.time, load / characteriser.load) for load in LOADS] for value in slews]
+    characteriser.simulate(chosen, [point for row in grid for point in row], 1)
+
+    tables = {}
+    for item in chosen:
+        rows = []
+        for row in grid:
+            found = [characteriser.measured[(item.name, *point)] for point in row]
+            rows.append(tuple(values["tout"] - values["tin"] for values in found))
+        tables[item.out_edge] = Table(slews, LOADS, tuple(rows))
+    return replace(arc, tables=tables, source=runner.out)
