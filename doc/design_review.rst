@@ -79,15 +79,14 @@ First design review
      - Each load is one pole on the pin waveform, τ = m1 for pi and
        τ = m1²/√m2 for d2m. The ``.subckt`` and the R_NET carry the same τ,
        and ``report_dcalc`` is compared with ngspice on every R_NET written.
-     - In part. ``reduce`` writes τ = m1 (pi) and τ = m1²/√m2 (d2m) as
-       ``*RC`` and as the pole of each load stage in the ``.subckt``.
-       ``tests/test_moments.py`` checks m1 = RC/2 and m2 = 5R²C²/24 of a
-       uniform line, and ``tests/test_reduce_flow.py`` reads every written
-       R_NET back from OpenSTA (``sta::find_pi_elmore`` and
-       ``sta::find_elmore`` equal the Π and ``*RC`` written) and steps every
-       written ``.subckt`` in ngspice, whose 50% times equal the SDF delays
-       within 0.2%. The playback against ngspice and the ``report_dcalc``
-       comparison wait for the reduce playback (``unbuilt:reduce:playback``).
+     - ``reduce`` writes τ = m1 (pi) and τ = m1²/√m2 (d2m) as ``*RC`` and as
+       the pole of each load stage in the ``.subckt``. ``tests/test_moments.py``
+       checks m1 = RC/2 and m2 = 5R²C²/24 of a uniform line, and
+       ``tests/test_reduce_flow.py`` reads every written R_NET back from
+       OpenSTA and steps every written ``.subckt``. The ``playback_pi`` and
+       ``playback_d2m`` spec rows play the written ``.subckt`` against the
+       kit's resistor line at every corner. ``report_dcalc`` against ngspice
+       waits for ``unbuilt:reduce:routed-playback``.
    * - R6
      - On met1 at 2400 µm and 150 C (about 4.1 kΩ and 268 fF) the Π puts the
        pin's 50% time 13 to 22% off with a 0.5 to 1.5 kΩ driver, while the
@@ -96,7 +95,11 @@ First design review
      - pi and d2m are claimed at the loads, measured from the driver input.
        Pin delay and slew are reported. ``reduce`` refuses a method for a
        class whose gate points miss and lists the class by name.
-     - Not built yet (``unbuilt:reduce:playback``, ``unbuilt:reduce:classes``).
+     - ``reduce`` classes every net by R1/Rd and writes a method only for the
+       classes in ``otwirereduce/reduce/classes.py``, which the playback study
+       decided (``reports/playback.md``). The pin is judged like every load
+       by the ``playback_pi`` and ``playback_d2m`` rows, and each refused
+       class stands on ``signoff/pending`` with its worst study point.
    * - R7
      - Fitted at 0.14 µm alone, met2 fits 0.1252 Ω/sq with a 0.039 µm bias as
        well as 0.1735 Ω/sq with none, and the second gives 138.8 Ω at 1.0 µm
@@ -119,9 +122,9 @@ First design review
        Liberty at tt_025C_1v80 only, and the budget is measured on 2 cores.
      - In part. The CI budget is measured in ``reports/ci-budget.md``.
        ``reduce --nets FILE`` takes a list, and the reduce bench steps every
-       tree of a file in one session. The sta sessions and the reduce
-       playback are not built yet (``unbuilt:sta:command``,
-       ``unbuilt:reduce:playback``).
+       tree of a file in one session, and the playback bench runs one session
+       per driver at each corner. The sta sessions are not built yet
+       (``unbuilt:sta:command``).
    * - R9
      - On 3.2 mm of met1 from buf_8 with 30 or 300 ps inputs, a single Π
        section moves the far-end delay by only 3 to 4%, under the 5% the fault
@@ -157,9 +160,10 @@ Second design review
 --------------------
 
 A second review read the fixed architecture and found five cases from the text
-alone, with nothing simulated. All five hold. Cases 1 to 4 concern parts that
-are not built yet, so each rule has been written into the reason of a pending
-row and will be built with its part. Case 5 is split into the part that waits
+alone, with nothing simulated. All five hold. Cases 1 to 4 concerned parts that
+were not built then, so each rule was written into the reason of a pending row
+to be built with its part. Cases 1, 2 and 4 are built with the reduce playback,
+and case 3 waits for the ramp drivers. Case 5 is split into the part that waits
 for dfxtp_1 and the part that covers the cells built now.
 
 .. list-table:: Table 2. Cases of the second design review
@@ -185,8 +189,8 @@ for dfxtp_1 and the part that covers the cells built now.
        the cell of ``*D`` or ``--verilog``) before any moment.
        ``tests/test_reduce_flow.py`` compares the total of every gcd net with
        OpenSTA's ``report_net`` of the source SPEF, which adds the same pins
-       (504 nets, within 1e-5). Real receiver cells in playback wait for
-       ``unbuilt:reduce:playback``.
+       (504 nets, within 1e-5). Playback puts the kit's transistor netlist of
+       every receiver cell on its load, in the model and in the reference.
    * - 2
      - On met1 at 2400 µm and 150 C the pin's 50% time is 13 to 22% off while
        the far-end load is 3 to 6% off. A near-end receiver inherits the pin
@@ -197,7 +201,10 @@ for dfxtp_1 and the part that covers the cells built now.
        carries the same error.
      - Give the gate wires a near-end load and hold the driver pin's 50% time
        and slew to 5% or 2 ps like every load.
-     - Not built yet (``unbuilt:reduce:near-end-load``).
+     - Every wire of the playback study and bench carries a receiver at 5% of
+       its length beside the far-end one, and the driver pin, both loads,
+       50% time and slew are held to 5% or 2 ps by the ``playback_pi`` and
+       ``playback_d2m`` rows.
    * - 3
      - An Rth 1.6 times too high passes every capacitor point but gives the
        wrong waveform into a 3 kΩ met2 wire of 2400 µm. For that wire 200 fF
@@ -221,7 +228,12 @@ for dfxtp_1 and the part that covers the cells built now.
      - Define classes by quantities computed from the network (Π resistance
        against the driver resistance range) and put gate points at each
        class's worst edge, minimum width included.
-     - Not built yet (``unbuilt:reduce:classes``).
+     - A net's class is R1 of its Π over the driver's Rd on each edge, the
+       higher of the two. The bench places its wires at 0.9 of each written
+       class's upper edge and at its middle, on met1 at minimum width and met3
+       at 1.5 times it, and fails when a wire reads back in another class.
+       ``tests/test_reduce_classes.py`` and ``tests/test_reduce_gates.py``
+       cover the edges.
    * - 5a
      - A setup table 20 ps low between grid points passes CI.
      - Holds. The plan gates delay and transition between grid points but
@@ -314,7 +326,8 @@ OpenSTA 3.1.0 or ngspice 45 on the gcd fixture.
        capacitance for it.
      - medium
      - ``reduce`` writes no R_NET for the 36 port-driven nets of gcd and lists
-       them in the file's header. Their ``.subckt`` and SDF are written.
+       them in the file's header. Without ``--driver`` such nets have no class
+       and get only their Elmore model.
      - ``tests/test_reduce_flow.py`` checks that the R_NETs and the listed
        nets together make every net. The gap stands on ``signoff/pending``
        as ``miss:reduce:port-driven-r-net``.
@@ -341,3 +354,83 @@ OpenSTA 3.1.0 or ngspice 45 on the gcd fixture.
      - ``tests/test_reduce_flow.py`` steps every written ``.subckt`` of gcd
        and of the four trees; each load's 50% time equals its SDF delay
        within 0.2%.
+
+Found while building the playback
+---------------------------------
+
+Six cases came up while the playback of ``reduce`` was built, each seen in
+ngspice 45 on the bench's or the study's wires.
+
+.. list-table:: Table 5. Cases found while building the playback
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B7
+     - A ``meas`` that finds no crossing leaves the vector of an earlier
+       ``meas`` of the same name in place, and ``echo`` prints that stale
+       value. The line and playback decks reused one name for every net of a
+       run, so a far end that never crossed would have read the time of the
+       net before it.
+     - high
+     - Every ``meas`` in ``line.sp`` and ``playback.sp`` takes a name of its
+       own. A reference that does not cross fails its session. A model's node
+       that does not cross is given the end of the run as a lower bound on its
+       delay, so a fault still yields a figure.
+     - The ``[[fault]]`` ``d2m-no-root``, whose far ends never cross.
+   * - B8
+     - The kit's Liberty was made from extracted layouts, and playback runs
+       the plain netlists. At ss_100C_1v60 its buf_8 table gives Rd = 1,234 Ω
+       falling at 100 ps and 60 fF, against 928 Ω from our characterisation of
+       the plain netlist, so a net it puts at 0.9 of class A's edge lies
+       deeper. With the kit's Rd, d2m read 1.20 of the bound there (met3
+       0.45 µm × 5.5 mm from buf_8 at 0 C, far-end slew).
+     - high
+     - The bench and the study take Rd from the driver's delay tables measured
+       by our characteriser on the netlist that playback runs, at the slews
+       they use. The same point then reads 0.74.
+     - ``reduce`` itself still takes Rd from the Liberty it is given, which
+       at ss and ff is the kit's until our library of those corners is built.
+       The gap stands on ``signoff/pending`` as
+       ``miss:reduce:kit-liberty-rd``.
+   * - B9
+     - A Liberty has no temperature axis, so Rd holds at the corner's
+       temperature only. With the cells simulated at the wire's 0 C at
+       ss_100C_1v60, d2m read up to 1.5 of the bound at class A's points.
+     - medium
+     - The cells run at the corner's temperature and each reference line's
+       resistors at the wire's own (``temp=`` on every instance of the kit's
+       resistor model, which ngspice applies as the circuit's temperature).
+     - The ``playback_pi`` and ``playback_d2m`` rows at every corner.
+   * - B10
+     - Rd steps where a net's total capacitance crosses a load of the table,
+       and the ratio with it. The length search of a gate point can land on
+       such a step, and the written SPEF's rounding then puts the net on the
+       other side: a point placed at 0.182 read back at 0.262, class B.
+     - medium
+     - Where the ratio jumps past its target, the point is taken 0.1% short
+       of the step.
+     - The bench fails when a point reads back in another class.
+   * - B11
+     - The playback runs take a time step of at most 1/400 of the run. Against
+       runs at 1/4000, the worst share of the bench's points at
+       tt_025C_1v80 moved by up to 0.07 (d2m on met1 at 319 µm, 0.57 against
+       0.50).
+     - low
+     - None; a finer step costs the bench its time in CI. The study and the
+       bench use the same step.
+     - Named here. The figures of ``reports/playback.md`` carry the same
+       uncertainty.
+   * - B12
+     - The bench's inv_2 cannot put met3 at 1.5 times its minimum width in
+       class A within a table that ends at 331 fF (our inv_2 at
+       tt_025C_1v80); such a wire would exceed the cell's largest load.
+     - low
+     - The measured tables of the bench reach 1 pF. A gate point that a
+       driver's table still cannot reach is printed and counted in
+       ``points_not_placed``, not placed.
+     - The bench's output.

@@ -2,7 +2,7 @@
 
 otwirereduce turns a sky130 wire and the cell or transistor driving it into reduced models that ngspice and OpenSTA both read, and reports point by point how much accuracy each reduction gives up. The method is the per-unit-length line of the chapter on interconnect challenges for nanoelectronics (Section 23.2.2), with lumped sections and N-segment ladders standing in for the distributed line.
 
-Built so far are the kit layer, the ngspice runner, the Liberty characteriser, the `device` and `wire` commands and the first half of `reduce`. The characteriser writes sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists. `device` fits Thevenin ramp drivers to five kit transistors at the three corners. `wire` gives R, C and the default ladder of a met1 to met5 wire. `reduce` writes Elmore, Pi and D2M models of SPEF nets, but pi and d2m are not yet played back against a reference. The `sta` command is not built yet, and `signoff/pending` lists it with every other unbuilt part.
+Built so far are the kit layer, the ngspice runner, the Liberty characteriser and the `device`, `wire` and `reduce` commands. The characteriser writes sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists. `device` fits Thevenin ramp drivers to five kit transistors at the three corners. `wire` gives R, C and the default ladder of a met1 to met5 wire. `reduce` writes Elmore, Pi and D2M models of SPEF nets and plays Pi and D2M back against the full line with kit driver and receiver cells, writing them only for the classes of resistive shielding where the playback study showed them to hold. The `sta` command is not built yet, and `signoff/pending` lists it with every other unbuilt part.
 
 ## Quick start
 
@@ -34,7 +34,7 @@ Then these two commands do all the set-up. Each creates `.venv` and installs the
 | `build/lib/tt_025C_1v80/report.md` | the characterisation report |
 | `out/run/KEY/`, `out/cache/KEY.json` | one folder per ngspice session, and the cache of their results |
 
-`.ci/run` installs any missing Debian tools and runs `make check`. `make device-reports` rewrites `reports/device.md` and `reports/device-temperature.md` from fresh runs, `make wire-reports` rewrites `reports/wire.md` and `reports/wire-temperature.md`, and `make reduce-report` rewrites `reports/reduce.md`. None of them is part of CI.
+`.ci/run` installs any missing Debian tools and runs `make check`. `make device-reports` rewrites `reports/device.md` and `reports/device-temperature.md` from fresh runs, `make wire-reports` rewrites `reports/wire.md` and `reports/wire-temperature.md`, `make reduce-report` rewrites `reports/reduce.md`, and `make playback-report` rewrites `reports/playback.md` and its histogram. None of them is part of CI.
 
 ## Command line
 
@@ -103,7 +103,7 @@ t0 is negative where the output crosses its threshold before the input does, as 
 
 One ngspice session per device and round loads the models once and loops over temperature (`option temp`), slew (`alter`) and load (`foreach`). A line on stderr reports each session as it ends.
 
-`otwirereduce device --bench` is the `[[bench]]` named `device` in `signoff/otwirereduce.toml`. It runs all five devices at -40, 27 and 125 C at the corner that `signoff` gives, with `$SIGNOFF_HEADER` in place of the `.lib` line, and prints `worst_ratio` (the worst playback error as a share of its bound), `worst_delay_pct` and `worst_slew_pct` (the error at the point worst against its bound, in percent of the transistor's value, which can exceed 5% where the 2 ps floor governs) and `points`. The locked row `device_unseen_points` holds `worst_ratio` to at most 1 at every corner. The planted fault `tests/faults/lvt_for_hvt.patch` hands pfet_01v8_hvt the table of pfet_01v8_lvt in the lookup, and that row must fail on it.
+`otwirereduce device --bench` is the `[[bench]]` named `device` in `signoff/otwirereduce.toml`. It runs all five devices at the corner that `signoff` gives and at that corner's own temperature (`$SIGNOFF_TEMP`; `make device-reports` keeps -40, 27 and 125 C), with `$SIGNOFF_HEADER` in place of the `.lib` line, and prints `worst_ratio` (the worst playback error as a share of its bound), `worst_delay_pct` and `worst_slew_pct` (the error at the point worst against its bound, in percent of the transistor's value, which can exceed 5% where the 2 ps floor governs) and `points`. The locked row `device_unseen_points` holds `worst_ratio` to at most 1 at every corner. The planted fault `tests/faults/lvt_for_hvt.patch` hands pfet_01v8_hvt the table of pfet_01v8_lvt in the lookup, and that row must fail on it.
 
 ## Wires
 
@@ -137,7 +137,7 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 
 `otwirereduce reduce net.spef --method pi` reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. pi and d2m are written only for the classes of shielding that the playback study passed, and each file written names them in its header.
 
-A net's class is its shielding ratio, R1 of its Π over the driver's resistance Rd. Rd is (∂delay/∂C)/ln 2 of the driver's `cell_rise` or `cell_fall` table at the net's total capacitance (receivers included) and the input slew (`--slew`, default 100 ps). Each output edge is classed by its own Rd and the net takes the higher class, because a falling output is often twice as strong as a rising one (buf_8 at tt_025C_1v80 and 100 ps: about 1,350 Ω rising and 600 to 900 Ω falling).
+A net's class is its shielding ratio, R1 of its Π over the driver's resistance Rd. Rd is (∂delay/∂C)/ln 2 of the driver's `cell_rise` or `cell_fall` table at the net's total capacitance (receivers included) and the input slew (`--slew`, default 100 ps). Each output edge is classed by its own Rd and the net takes the higher class, because a falling output is often twice as strong as a rising one (buf_8 at tt_025C_1v80 and 100 ps: about 1,350 Ω rising and 600 to 900 Ω falling). The Liberty should be characterised on the netlists that playback runs. At ss and ff, where no library of ours is built yet, the kit's Liberty (made from extracted layouts) puts Rd some 30% high and the classes are optimistic, which stands on `signoff/pending`.
 
 | class | R1/Rd | pi | d2m |
 |---|---|---|---|
@@ -148,7 +148,7 @@ A net's class is its shielding ratio, R1 of its Π over the driver's resistance 
 
 The table is `WRITTEN` in `otwirereduce/reduce/classes.py`, with the study run that decided it. For a net of a refused class, reduce writes nothing for that method and says why, with the study's worst point for the class and the net's own playback error. A net with no class (driven by a port with no `--driver`, or with a load beyond its driver's table) gets only its Elmore model. The command exits non-zero only if nothing at all could be written.
 
-The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does. Before writing, reduce plays each classed net back in one ngspice session per driver cell: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference, with the kit netlist of every receiver cell on its load (side inputs held where the pin switches the output). The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A session that fails is an error naming its nets. `--no-playback` writes the same classes without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
+The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does. Before writing, reduce plays each classed net back in one ngspice session per driver cell, at the corner's temperature: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference, with the kit netlist of every receiver cell on its load (side inputs held where the pin switches the output). The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A session that fails is an error naming its nets. `--no-playback` writes the same classes without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
 
 The SPEF holds only the wire, so the pin capacitance of every load is added at its node before any moment is taken. It comes from the load's `*L` where the SPEF gives one, and otherwise from the Liberty through the receiver's cell, named by `*D` or by the netlist (`--verilog`). The value is the larger of the pin's rise and fall capacitance, which is also the upper end of OpenSTA's `report_net`. An output port is a load of 0, as STA takes it with no `set_load`. Coupling capacitors are grounded at full value, with a note of how many and how much. A net with no driver or two, a node with no resistor path to the driver, a load whose capacitance cannot be found, an unknown section, a unit that cannot be read or a missing `*END` is an error naming the net or the line. A zero-ohm resistor joins its two nodes.
 
@@ -172,6 +172,10 @@ m1 and m2 of every node and the driving-point moments y1, y2 and y3 come from pa
 OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warning but applies none of it. Such nets get no R_NET. Classed through `--driver`, their `.subckt` and SDF are written and their names are listed in the file's header, and the gap stands on `signoff/pending`.
 
 `otwirereduce reduce --bench` is the `[[bench]]` named `reduce`. It reads every SPEF file in `tests/cases/reduce` (four RC trees the project writes, made by `make_trees.py` beside them) and `tests/fixtures/gcd` (the routed gcd design, see its README), with only the loads that each file gives. One ngspice session per file steps every tree from an ideal source at once, with `$SIGNOFF_HEADER` included as signoff asks, and the 50% time of every node is measured from the step's midpoint. It prints `elmore_margin_pct`, the least (m1 − t50)/t50 over every node, which the locked row `reduce_elmore_bound` holds at 0 or above. A mesh cannot be judged against the bound and is counted in `elmore_meshes_not_judged`. The planted fault `tests/faults/spef_cap_unit.patch` makes the reader take every capacitance in fF whatever `*C_UNIT` says, and the `[[fault]]` entry shows that the total capacitance check against OpenSTA's reading of the gcd SPEF fails on it.
+
+`otwirereduce reduce --bench playback` is the `[[bench]]` named `playback`. At the corner that signoff gives, with `$SIGNOFF_HEADER` in every deck, it fits met1 and met3 as `wire` does, measures the delay tables of buf_8 and inv_2 at 100 ps with the characteriser (so that Rd comes from the netlist that playback runs, not from the kit's Liberty), and places wires at each written class's gate points: lengths that put the net's shielding ratio at 0.9 of the class's upper edge and at its middle (class D at 4 and 8), on met1 at minimum width and met3 at 1.5 times it (a width the resistance fit never saw), at 0 and 150 C (temperatures the study never used), driven by buf_8 and inv_2 at 100 ps, with an inv_2 at 5% of the length and a nand3_1 at the far end. Each wire goes through the SPEF writer and reader and `reduce` as a user's would, but its reference is built from its layer, width, length and temperature with the kit's resistor model and C from its geometry, so a reader fault moves the model and not the reference. The cells run at the corner's temperature and each reference line at its wire's own, so one session per driver runs both temperatures. It prints `pi_worst_ratio` and `d2m_worst_ratio`, which the locked rows `playback_pi` and `playback_d2m` hold to at most 1 at every corner, and for reading `pi_classes`, `d2m_classes`, `points` and `points_not_placed`. A gate point whose load would lie beyond the driver's measured table (1 pF) is not placed; it is printed and counted. A method with no judged point fails the bench, and so does a point that the written SPEF reads back in another class than the one it was placed in. The planted faults `tests/faults/pi_caps_swapped.patch` (C1 and C2 swapped in the written `.subckt`) and `tests/faults/d2m_no_root.patch` (the D2M pole m1²/m2) must fail those rows.
+
+`make playback-report` runs the playback study that decides the class table and writes `reports/playback.md` with its histogram. It is not part of CI.
 
 `make reduce-report` writes `reports/reduce.md`: every gcd net by every method, the Elmore margins over the trees, and our CPU time per 1,000 nets beside OpenSTA's `read_spef` and `report_dcalc` on the same file.
 
@@ -215,6 +219,13 @@ OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warn
 | total capacitance of every net against OpenSTA's `report_net` of the source SPEF | 1e-5 | `tests/test_reduce_flow.py` |
 | OpenSTA reads every written R_NET and SDF with no warning; its Π and `*RC` equal ours, and every written arc is annotated | 1e-5 | `tests/test_reduce_flow.py` |
 | ngspice steps every written `.subckt` of gcd and the four trees; each load's 50% time equals its SDF delay | 0.2% | `tests/test_reduce_flow.py` |
+| playback error share: just past 5% above 40 ps and just past 2 ps below, the worst of unequal shares in both orders | | `tests/test_reduce_playback.py` |
+| class edges just below and above 0.25, 1 and 4, each edge by its own Rd, the higher class in both orders; one failing study point refuses its class | | `tests/test_reduce_classes.py` |
+| Rd from a table of known slope against slope/ln 2, off the grid in both axes and in the last interval | 1e-9 | `tests/test_reduce_cells.py` |
+| the 100-section line against Sakurai's closed form for a step through Rd | 3% | `tests/test_reduce_playback.py` |
+| a chain re-laid as 100 sections summing to its R and C; a tree kept as read | 1e-9 | `tests/test_reduce_playback.py` |
+| bad driver or receiver cell, a receiver with no netlist, a slew off the table fail before any session | | `tests/test_reduce_cells.py` |
+| playback bench: a point read back in another class, and a method with no judged point, fail | | `tests/test_reduce_gates.py` |
 | SDF delays read back, escaped names, and OpenSTA's annotation of them | 1e-6 | `tests/test_sdf.py` |
 
 The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C V^2 off the wrong edge. signoff only sums rise and fall energy, so it cannot see this, and the `[[fault]]` entry shows that `tests/test_characterise.py` catches it.

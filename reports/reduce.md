@@ -1,10 +1,10 @@
 # Reduced nets
 
-Made by `otwirereduce --jobs 1 reduce tests/fixtures/gcd/6_final.spef --lib /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --verilog tests/fixtures/gcd/6_final.v --out build/reduce-report --report reports/reduce.md` at commit 2f835db.
+Made by `otwirereduce reduce tests/fixtures/gcd/6_final.spef --lib /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --verilog tests/fixtures/gcd/6_final.v --out build/reduce-report --report reports/reduce.md` at commit 55608b1.
 
 Every net of `6_final.spef` (gcd, 504 nets, 926 loads) was reduced by each method. The receivers' pin capacitance is the larger of rise and fall capacitance from `sky130_fd_sc_hd__tt_025C_1v80.lib`, with each cell named by `*D`. 7544 coupling capacitors (896.4 fF) were grounded at full value. 36 nets are driven by a top-level port, so they have no R_NET; their SPICE and SDF models are written.
 
-pi and d2m are not yet played back against the detailed network or the 100-segment ladder, so the delays below are the models' own. The Elmore delay is claimed only as an upper bound on the 50% step delay.
+Here every net is reduced by every method, with no class and no playback, so the delays below are the models' own. The command writes pi and d2m only for the classes of shielding that the playback study passed (`reports/playback.md`). The Elmore delay is claimed only as an upper bound on the 50% step delay.
 
 | method | *RC of each load | load delay median (ps) | load delay max (ps) | R1 median (ohm) |
 |---|---|---|---|---|
@@ -32,8 +32,8 @@ Wall seconds inside each process, past start-up and the Liberty read, the median
 
 | step | s | per 1,000 nets | against OpenSTA |
 |---|---|---|---|
-| read and receivers | 0.397 | 0.788 | |
-| read and elmore | 0.474 | 0.941 | 0.73 |
-| read and pi | 0.473 | 0.939 | 0.73 |
-| read and d2m | 0.474 | 0.941 | 0.73 |
-| OpenSTA read_spef and report_dcalc | 0.648 | 1.29 | 1 |
+| read and receivers | 0.316 | 0.627 | |
+| read and elmore | 0.372 | 0.737 | 1.00 |
+| read and pi | 0.381 | 0.756 | 1.03 |
+| read and d2m | 0.389 | 0.773 | 1.05 |
+| OpenSTA read_spef and report_dcalc | 0.371 | 0.737 | 1 |
