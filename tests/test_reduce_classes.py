@@ -1,3 +1,4 @@
+from types import SimpleNamespace
 import math
 
 import pytest
@@ -67,12 +68,16 @@ def test_negative_r1_fails():
 
 # class acceptance
 
-def played(name: str, *shares: float) -> Played:
+BUF, INV = "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_2"
+
+
+def played(name: str, *shares: float, driver: str = BUF) -> Played:
     """A point of one class whose pi figures have these shares of the bound (a 20 ps reference, 2 ps allowed)."""
     ratio = {"A": 0.1, "B": 0.5, "C": 2.0, "D": 8.0}[name]
     errors = [Error(f"point {name}", "load l1:A", "delay", "rise", (20 + 2 * value) * PS, 20 * PS)
               for value in shares]
-    return Played(None, Shielding(ratio * 1000.0, {"rise": 1000.0, "fall": 1000.0}), {"pi": errors})
+    point = SimpleNamespace(driver=SimpleNamespace(cell=driver))
+    return Played(point, Shielding(ratio * 1000.0, {"rise": 1000.0, "fall": 1000.0}), {"pi": errors})
 
 
 def result(*points: Played) -> StudyResult:
@@ -91,27 +96,36 @@ def test_one_failing_point_refuses_its_class(first_fails):
     if not first_fails:
         points.reverse()
     found = result(*points, played("A", 0.999), played("C", 0.3))
-    assert not found.passes("pi", "B")
-    assert found.passes("pi", "A")
-    assert found.passes("pi", "C")
-    assert found.written()["pi"] == ("A", "C")
+    assert not found.passes("pi", "B", BUF)
+    assert found.passes("pi", "A", BUF)
+    assert found.passes("pi", "C", BUF)
+    assert found.written()["pi"] == {BUF: ("A", "C")}
 
 
 def test_class_passes_with_every_point_at_most_one():
     found = result(played("D", 0.2), played("D", 0.999), played("D", 0.0))
-    assert found.passes("pi", "D")
+    assert found.passes("pi", "D", BUF)
 
 
 def test_class_with_no_point_is_not_written():
     found = result(played("A", 0.5), played("C", 0.5))
-    assert not found.passes("pi", "B")
-    assert not found.passes("pi", "D")
-    assert found.written() == {"pi": ("A", "C"), "d2m": ()}
-    assert not result().passes("pi", "A")
-    assert result().written() == {"pi": (), "d2m": ()}
+    assert not found.passes("pi", "B", BUF)
+    assert not found.passes("pi", "D", BUF)
+    assert found.written() == {"pi": {BUF: ("A", "C")}, "d2m": {BUF: ()}}
+    assert not result().passes("pi", "A", BUF)
+    assert result().written() == {"pi": {}, "d2m": {}}
 
 
 def test_class_of_a_method_with_no_figures_is_not_written():
     found = result(played("A", 0.5))
-    assert not found.passes("d2m", "A")
-    assert found.written()["d2m"] == ()
+    assert not found.passes("d2m", "A", BUF)
+    assert found.written()["d2m"] == {BUF: ()}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["buf_first", "inv_first"])
+def test_class_is_decided_for_each_driver(order):
+    points = [played("A", 0.4, driver=BUF), played("A", 1.2, driver=INV)][::order]
+    found = result(*points)
+    assert found.written()["pi"] == {BUF: ("A",), INV: ()}
+    assert list(found.refused()) == [("pi", INV, "A")]
+    assert found.refused()[("pi", INV, "A")].startswith("1 of 1 points fail, worst ")

@@ -20,13 +20,14 @@ BALANCED = CASES / "balanced.spef"
 BUF = "sky130_fd_sc_hd__buf_8"
 
 NOT_PLAYED_BACK = "not played back: --no-playback"
+BUF = "sky130_fd_sc_hd__buf_8"
 
 
 @pytest.fixture
 def class_a(monkeypatch):
     # balanced.spef is class A; the table the study decided is not what these tests are about
-    monkeypatch.setitem(WRITTEN, "pi", ("A",))
-    monkeypatch.setitem(WRITTEN, "d2m", ("A",))
+    monkeypatch.setitem(WRITTEN, "pi", {BUF: ("A",)})
+    monkeypatch.setitem(WRITTEN, "d2m", {BUF: ("A",)})
 
 
 def exact(value, rel: float = 1e-12):
@@ -243,7 +244,7 @@ def test_cli_pi(capsys, tmp_path, class_a):
     assert any(line.startswith(f"// {net}") and NOT_PLAYED_BACK in line for line in sdf.splitlines())
     assert any(line.startswith(f"# {net}") and NOT_PLAYED_BACK in line for line in table.splitlines())
     assert any(line.startswith("// otwirereduce") and "--method pi" in line for line in spef.splitlines())
-    assert any(line.startswith("// pi is written only for the classes") for line in spef.splitlines())
+    assert any(line.startswith("// pi is written only for the drivers and classes") for line in spef.splitlines())
 
     rows = list(csv.DictReader(line for line in table.splitlines() if not line.startswith("#")))
     assert list(rows[0]) == list(CSV_COLUMNS)
@@ -264,23 +265,23 @@ def test_cli_pi(capsys, tmp_path, class_a):
 
 
 def test_cli_refused_class(capsys, tmp_path, monkeypatch):
-    monkeypatch.setitem(WRITTEN, "pi", ("B",))
+    monkeypatch.setitem(WRITTEN, "pi", {BUF: ("B",)})
     out = tmp_path / "out"
     code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi", "--out", str(out), "--no-playback"])
     assert (code, printed) == (2, "")
     note, error = err.strip().splitlines()
-    assert note.startswith("note: pi: net n1 not written: class A is refused for pi by the playback study")
+    assert note.startswith(f"note: pi: net n1 not written: class A is refused for pi with {BUF} by the playback study")
     assert error.startswith("otwirereduce: nothing written: no net of ")
     assert not (out / "balanced.pi.spef").exists()
 
 
 def test_cli_refused_class_beside_elmore(capsys, tmp_path, monkeypatch):
-    monkeypatch.setitem(WRITTEN, "pi", ())
+    monkeypatch.setitem(WRITTEN, "pi", {BUF: ()})
     out = tmp_path / "out"
     code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi,elmore", "--out", str(out),
                                       "--no-playback"])
     assert code == 0, err
-    assert "note: pi: net n1 not written: class A is refused for pi" in err
+    assert f"note: pi: net n1 not written: class A is refused for pi with {BUF}" in err
     assert printed.splitlines() == [str(out / f"balanced.elmore.{suffix}") for suffix in ("spef", "sp", "sdf", "csv")]
 
 

@@ -8,11 +8,12 @@ from otwirereduce.reduce.judge import Played
 from otwirereduce.reduce.playback import Error
 
 PS = 1e-12
+BUF = "sky130_fd_sc_hd__buf_8"
 
 
 def played(name: str, ratio: float, shares: dict[str, float]) -> tuple[GatePoint, Played]:
     # one edge at the ratio, the other well below it
-    point = SimpleNamespace(name=name, label=f"wire {name}")
+    point = SimpleNamespace(name=name, label=f"wire {name}", driver=SimpleNamespace(cell=BUF))
     entry = Played(point, Shielding(ratio * 1000.0, {"rise": 1000.0, "fall": 4000.0}))
     for method, share in shares.items():
         # 5% of 100 ps is 5 ps, so the share is the error in ps over 5
@@ -34,22 +35,22 @@ def test_gate_ratio_at_nine_tenths_of_the_edge():
 @pytest.mark.parametrize("order", [1, -1], ids=["pass_first", "miss_first"])
 def test_worst_of_a_method(order):
     points = [played("a", 0.2, {"pi": 0.4}), played("b", 0.1, {"pi": 1.2})][::order]
-    found = method_worst(BenchResult(points, [], 0.0), "pi", {"pi": ("A",)})
+    found = method_worst(BenchResult(points, [], 0.0), "pi", {"pi": {BUF: ("A",)}})
     assert found.share == pytest.approx(1.2)
 
 
 def test_unwritten_class_is_not_judged():
     points = [played("a", 0.2, {"pi": 0.4}), played("b", 0.5, {"pi": 3.0})]
-    found = method_worst(BenchResult(points, [], 0.0), "pi", {"pi": ("A",)})
+    found = method_worst(BenchResult(points, [], 0.0), "pi", {"pi": {BUF: ("A",)}})
     assert found.share == pytest.approx(0.4)
 
 
 def test_method_with_no_judged_point_fails():
     points = [played("a", 0.2, {"pi": 0.4})]
     with pytest.raises(GateError, match="d2m: no point judged"):
-        method_worst(BenchResult(points, [], 0.0), "d2m", {"pi": ("A",), "d2m": ("A",)})
-    with pytest.raises(GateError, match="pi: no point judged; it writes class none"):
-        method_worst(BenchResult(points, [], 0.0), "pi", {"pi": ()})
+        method_worst(BenchResult(points, [], 0.0), "d2m", {"pi": {BUF: ("A",)}, "d2m": {BUF: ("A",)}})
+    with pytest.raises(GateError, match="pi: no point judged; with the bench's drivers it writes buf_8 none"):
+        method_worst(BenchResult(points, [], 0.0), "pi", {"pi": {BUF: ()}})
 
 
 def test_point_read_back_in_another_class():

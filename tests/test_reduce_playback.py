@@ -214,3 +214,63 @@ def test_relaid_line_against_sakurai(tmp_path, r, c, rd, cl):
     result = Runner(tmp_path, jobs=1, use_cache=False).run(Deck("sakurai", text, required=["t50"]))
     measured = result.values["t50"] - STEP_RISE / 2
     assert measured == pytest.approx(expected, rel=0.03)
+
+
+# model nodes that never cross
+
+def bounded_deck(reference: bool):
+    from otwirereduce.kit import Sky130A
+    from otwirereduce.reduce.cells import DriveArc
+    from otwirereduce.reduce.playback import Circuit, PlaybackDeck
+
+    arc = DriveArc("sky130_fd_sc_hd__buf_8", "A", "X", (), "positive_unate", {}, Path("none"))
+    circuit = Circuit("m0", "model", arc, (), "pin_m0", ("ld_m0_1",), (None,), 1e-9, reference=reference)
+    kit = Sky130A()
+    return PlaybackDeck(kit, kit.header("tt_025C_1v80"), "", 1.8, 25.0, [circuit], (100 * PS,), "bounded")
+
+
+def run_values(deck, far: dict) -> dict:
+    values = {}
+    for run in deck.runs():
+        rising = run.edge == "rise"
+        values[f"{run.key}/tin"] = 100 * PS
+        for k in (0, 1):
+            key = f"{run.key}/m0/{k}"
+            values.update({f"{key}/first": 0.0 if rising else 1.8, f"{key}/last": 1.8 if rising else 0.0,
+                           f"{key}/mid": 200 * PS, f"{key}/low": 180 * PS, f"{key}/high": 230 * PS})
+            if k == 1:
+                for name, value in far.items():
+                    if value is None:
+                        values.pop(f"{key}/{name}")
+                    else:
+                        values[f"{key}/{name}"] = value
+    return values
+
+
+def test_model_that_never_crosses_is_bounded():
+    deck = bounded_deck(reference=False)
+    stop = deck._run_values(deck.runs()[0])["stop"]
+    found = deck.read(run_values(deck, {"mid": None, "high": None, "last": 0.5}))
+    far = found[("m0", 100 * PS, "rise", 1)]
+    assert far.bounded and far.delay == pytest.approx(stop - 100 * PS, rel=1e-12)
+    assert far.slew == pytest.approx(stop - 180 * PS, rel=1e-12)
+    pin = found[("m0", 100 * PS, "rise", 0)]
+    assert not pin.bounded and pin.delay == pytest.approx(100 * PS) and pin.slew == pytest.approx(50 * PS)
+
+
+def test_model_below_the_lower_threshold_has_no_slew():
+    deck = bounded_deck(reference=False)
+    found = deck.read(run_values(deck, {"mid": None, "low": None, "high": None, "last": 0.1}))
+    far = found[("m0", 100 * PS, "rise", 1)]
+    assert far.bounded and far.slew is None
+
+
+def test_reference_that_never_settles_fails():
+    deck = bounded_deck(reference=True)
+    with pytest.raises(PlaybackError, match="not settled"):
+        deck.read(run_values(deck, {"last": 1.2}))
+
+
+def test_reference_measures_are_required():
+    deck = bounded_deck(reference=True).deck()
+    assert "S100/rise/m0/1/mid" in deck.required and not deck.optional

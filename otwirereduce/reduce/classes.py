@@ -12,11 +12,12 @@ EDGES = (0.25, 1.0, 4.0)
 # bench points: shielding ratios at 0.9 of each class's upper edge and at its middle, D at 4 and 8
 GATE_RATIOS = {"A": (0.125, 0.225), "B": (0.625, 0.9), "C": (2.5, 3.6), "D": (4.0, 8.0)}
 
-# Decided by the playback study; see reports/playback.md
+# Decided by the playback study; see reports/playback.md. The table is kept by driver cell, because a
+# class holds for one driver and not another; a driver the study did not run writes nothing.
 STUDY = "make playback-report at 0000000"
-WRITTEN = {"pi": (), "d2m": ()}
-# each refused class's worst study point
-REFUSED: dict[tuple[str, str], str] = {}
+WRITTEN: dict[str, dict[str, tuple[str, ...]]] = {"pi": {}, "d2m": {}}
+# each refused class's worst study point, by method, driver and class
+REFUSED: dict[tuple[str, str, str], str] = {}
 
 
 class ClassError(Exception):
@@ -66,6 +67,18 @@ class Shielding:
         return f"class {self.name}: R1 {self.r1:.4g} ohm over Rd, {edges}"
 
 
-def is_written(method: str, name: str, table: Mapping[str, tuple[str, ...]] | None = None) -> bool:
+Table = Mapping[str, Mapping[str, tuple[str, ...]]]
+
+
+def is_written(method: str, name: str, driver: str, table: Table | None = None) -> bool:
     table = WRITTEN if table is None else table
-    return name in table.get(method, ())
+    return name in table.get(method, {}).get(driver, ())
+
+
+def why_not(method: str, name: str, driver: str, table: Table | None = None) -> str:
+    """Why a class is not written for a method and driver."""
+    table = WRITTEN if table is None else table
+    if driver not in table.get(method, {}):
+        return f"the playback study ran no {driver}"
+    found = REFUSED.get((method, driver, name), "no study point")
+    return f"class {name} is refused for {method} with {driver} by the playback study ({found})"

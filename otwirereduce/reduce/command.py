@@ -17,7 +17,7 @@ from ..spef import DELIMITER, Conn, ReducedNet, read_spef, unescaped, write_redu
 from ..spice import Runner
 from .bound import least, run_bound
 from .cells import CellError, CellLibrary, DriveArc, LoadRangeError, NoArcError
-from .classes import REFUSED, STUDY, WRITTEN, Shielding, is_written
+from .classes import STUDY, WRITTEN, Shielding, is_written, why_not
 from .files import write_subckts
 from .methods import METHODS, Reduced, ReduceError, reduce_network
 from .network import Network, NetworkError, network
@@ -28,8 +28,9 @@ from .replay import NetPlay, play_nets
 def claim(method: str) -> list[str]:
     if method == "elmore":
         return ["elmore is claimed only as an upper bound on the 50% step delay of an RC tree"]
-    return [f"{method} is written only for the classes of shielding that the playback study passed: "
-            f"{', '.join(WRITTEN[method]) or 'none'} ({STUDY})"]
+    passed = "; ".join(f"{driver} {', '.join(names) or 'none'}" for driver, names in WRITTEN[method].items())
+    return [f"{method} is written only for the drivers and classes of shielding that the playback study passed: "
+            f"{passed or 'none'} ({STUDY})"]
 BENCH_FOLDERS = ("tests/cases/reduce", "tests/fixtures/gcd")
 
 CSV_COLUMNS = (
@@ -145,7 +146,9 @@ class NetClass:
     play: NetPlay | None = None
 
     def written(self, method: str) -> bool:
-        return method == "elmore" or (self.shielding is not None and is_written(method, self.shielding.name))
+        if method == "elmore":
+            return True
+        return self.shielding is not None and is_written(method, self.shielding.name, self.driver.cell)
 
 
 def _slew(text: str | None) -> float:
@@ -333,9 +336,8 @@ def _refusal(entry: NetClass, method: str, played: bool) -> str:
     net = entry.network.net
     if entry.shielding is None:
         return f"{method}: net {net} not written: {entry.reason}"
-    name = entry.shielding.name
-    return (f"{method}: net {net} not written: class {name} is refused for {method} by the playback study "
-            f"({REFUSED.get((method, name), 'no study point')}, {STUDY}); this net: {_playback_note(entry, method, played)}")
+    return (f"{method}: net {net} not written: {why_not(method, entry.shielding.name, entry.driver.cell)}, "
+            f"{STUDY}; this net: {_playback_note(entry, method, played)}")
 
 
 def run_reduce(args) -> int:
@@ -467,7 +469,7 @@ def run_playback_bench(args) -> int:
 
 def run_study(args) -> int:
     from ..report import commit
-    from .study import histogram, run_study as study, study_report
+    from .study import histogram, points_table, run_study as study, study_report
 
     kit = get_kit(args.kit)
     corner = kit.corner(args.corner or "tt_025C_1v80")
@@ -486,8 +488,11 @@ def run_study(args) -> int:
     report_path.write_text(study_report(result, args.command_line, picture))
     print(report_path)
     print(picture)
-    written = result.written()
-    print(f"written at {commit()}: " + "; ".join(f"{method} {', '.join(names) or 'none'}" for method, names in written.items()))
+    print(points_table(result, out / "study" / "points.csv"))
+    # the class table as classes.py keeps it
+    print(f'STUDY = "make playback-report at {commit()}"')
+    print(f"WRITTEN = {result.written()!r}")
+    print(f"REFUSED = {result.refused()!r}")
     return 0
 
 

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import sys
-from collections.abc import Mapping, Sequence
+from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,7 +12,7 @@ from ..kit import Kit
 from ..spice import Runner
 from .cells import CellLibrary, DriveArc
 from .drives import measured_arc
-from .classes import CLASSES, GATE_RATIOS, WRITTEN
+from .classes import CLASSES, GATE_RATIOS, WRITTEN, Table, is_written
 from .judge import Played, play_points
 from .playback import Error, worst
 from .wires import PlacementError, WirePoint, fit_metals, place
@@ -24,6 +24,7 @@ RECEIVERS = (("inv_2", "A"), ("nand3_1", "A"))
 WIRES = (("met1", 1.0), ("met3", 1.5))
 TEMPS = (0.0, 150.0)
 SLEW = 100e-12
+METHODS = ("pi", "d2m")
 
 
 class GateError(Exception):
@@ -42,9 +43,11 @@ class BenchResult:
     played: list[tuple[GatePoint, Played]]
     unplaced: list[str]
     cpu_seconds: float
+    drivers: tuple[str, ...] = ()
 
-    def errors(self, method: str, table: Mapping[str, tuple[str, ...]] = WRITTEN) -> list[Error]:
-        return [error for gate, played in self.played if gate.planned in table.get(method, ())
+    def errors(self, method: str, table: Table = WRITTEN) -> list[Error]:
+        return [error for gate, played in self.played
+                if is_written(method, gate.planned, gate.point.driver.cell, table)
                 for error in played.errors.get(method, [])]
 
 
@@ -54,10 +57,13 @@ def misplaced(played: Sequence[tuple[GatePoint, Played]]) -> list[str]:
             f"{result.shielding.describe()}" for gate, result in played if result.shielding.name != gate.planned]
 
 
-def method_worst(result: BenchResult, method: str, table: Mapping[str, tuple[str, ...]] = WRITTEN) -> Error:
+def method_worst(result: BenchResult, method: str, table: Table = WRITTEN) -> Error:
     errors = result.errors(method, table)
     if not errors:
-        raise GateError(f"{method}: no point judged; it writes class {', '.join(table.get(method, ())) or 'none'}")
+        drivers = {gate.point.driver.cell for gate, _ in result.played} | set(result.drivers)
+        written = "; ".join(f"{driver.rsplit('__', 1)[-1]} {', '.join(table.get(method, {}).get(driver, ())) or 'none'}"
+                            for driver in sorted(drivers))
+        raise GateError(f"{method}: no point judged; with the bench's drivers it writes {written or 'nothing'}")
     return worst(errors)
 
 
@@ -91,47 +97,52 @@ def gate_points(kit: Kit, cells: CellLibrary, fits, arc: DriveArc, classes: Sequ
 
 
 def run_gates(kit: Kit, bench: BenchCorner, liberties: Sequence[Path], receivers, runner: Runner,
-              table: Mapping[str, tuple[str, ...]] = WRITTEN) -> BenchResult:
-    classes = [name for name in CLASSES if any(name in table.get(method, ()) for method in ("pi", "d2m"))]
-    if not classes:
-        raise GateError("no class is written for pi or d2m; there is nothing to judge")
+              table: Table = WRITTEN) -> BenchResult:
     cells = CellLibrary(liberties)
     corner = bench.corner.name
     header = kit.header(corner)
+    names = [kit.cell_name(driver) for driver in DRIVERS]
+    classes = {name: [grade for grade in CLASSES if any(is_written(method, grade, name, table) for method in METHODS)]
+               for name in names}
+    if not any(classes.values()):
+        raise GateError(f"no class is written for pi or d2m with {', '.join(DRIVERS)}; there is nothing to judge")
     fits = fit_metals(kit, sorted({layer for layer, _ in WIRES}), bench.models, runner, f"playback fits {corner}")
 
     # Rd from the driver's own tables, measured on the netlist that playback runs; the kit's
     # Liberty was made from extracted layouts and puts Rd some 30% high at ss_100C_1v60
+    chosen = [name for name in names if classes[name]]
     with runner.executor() as pool:
-        arcs = dict(zip(DRIVERS, pool.map(
-            lambda driver: measured_arc(kit, corner, cells.drive_arc(kit.cell_name(driver)), (SLEW,), runner), DRIVERS)))
-    planned = {driver: gate_points(kit, cells, fits, arcs[driver], classes) for driver in DRIVERS}
+        arcs = dict(zip(chosen, pool.map(
+            lambda name: measured_arc(kit, corner, cells.drive_arc(name), (SLEW,), runner), chosen)))
+    planned = {name: gate_points(kit, cells, fits, arcs[name], classes[name]) for name in chosen}
 
-    def session(driver: str):
-        points = planned[driver][0]
+    def session(name: str):
+        points = planned[name][0]
         if not points:
-            return driver, None
-        methods = [method for method in ("pi", "d2m") if any(gate.planned in table.get(method, ()) for gate in points)]
-        found = play_points(kit, header, bench.models, bench.vdd, bench.temp, [gate.point for gate in points], methods,
-                            receivers, bench.folder / driver, runner, f"playback {driver} {corner}")
-        return driver, found
+            return name, None
+        methods = [method for method in METHODS
+                   if any(is_written(method, gate.planned, name, table) for gate in points)]
+        short = name.rsplit("__", 1)[-1]
+        found = play_points(kit, header, bench.models, bench.vdd, bench.temp, [gate.point for gate in points],
+                            methods, receivers, bench.folder / short, runner, f"playback {short} {corner}")
+        return name, found
 
     with runner.executor() as pool:
-        sessions = dict(pool.map(session, DRIVERS))
+        sessions = dict(pool.map(session, chosen))
 
     played, cpu = [], 0.0
-    for driver in DRIVERS:
-        found = sessions[driver]
+    for name in chosen:
+        found = sessions[name]
         if found is None:
             continue
         cpu += found.cpu_seconds
         by_name = {entry.point.name: entry for entry in found.played}
-        played += [(gate, by_name[gate.point.name]) for gate in planned[driver][0]]
-    unplaced = [label for driver in DRIVERS for label in planned[driver][1]]
-    return BenchResult(played, unplaced, cpu)
+        played += [(gate, by_name[gate.point.name]) for gate in planned[name][0]]
+    unplaced = [label for name in chosen for label in planned[name][1]]
+    return BenchResult(played, unplaced, cpu, tuple(names))
 
 
-def report(result: BenchResult, table: Mapping[str, tuple[str, ...]] = WRITTEN) -> None:
+def report(result: BenchResult, table: Table = WRITTEN) -> None:
     wrong = misplaced(result.played)
     if wrong:
         raise GateError(f"{len(wrong)} gate points land in another class: {wrong[0]}")
@@ -147,7 +158,8 @@ def report(result: BenchResult, table: Mapping[str, tuple[str, ...]] = WRITTEN) 
         figures[method] = found.share
     print(f"pi_worst_ratio = {figures['pi']:.6g}")
     print(f"d2m_worst_ratio = {figures['d2m']:.6g}")
-    print(f"pi_classes = {len(table.get('pi', ()))}")
-    print(f"d2m_classes = {len(table.get('d2m', ()))}")
+    for method in METHODS:
+        pairs = sum(len(table.get(method, {}).get(name, ())) for name in result.drivers)
+        print(f"{method}_classes = {pairs}")
     print(f"points = {len(result.played)}")
     print(f"points_not_placed = {len(result.unplaced)}")

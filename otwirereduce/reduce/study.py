@@ -38,16 +38,36 @@ class StudyResult:
     cpu_seconds: float = 0.0
     circuits: int = 0
 
-    def of(self, method: str, name: str) -> list[Played]:
-        return [entry for entry in self.played if entry.shielding.name == name and entry.errors.get(method)]
+    @property
+    def drivers(self) -> list[str]:
+        return sorted({entry.point.driver.cell for entry in self.played})
 
-    def passes(self, method: str, name: str) -> bool:
-        """Written only where the class has points and every one of them passes."""
-        points = self.of(method, name)
+    def of(self, method: str, name: str, driver: str | None = None) -> list[Played]:
+        return [entry for entry in self.played if entry.shielding.name == name and entry.errors.get(method)
+                and driver in (None, entry.point.driver.cell)]
+
+    def passes(self, method: str, name: str, driver: str) -> bool:
+        """Written only where the class has points with the driver and every one of them passes."""
+        points = self.of(method, name, driver)
         return bool(points) and all(worst(entry.errors[method]).share <= 1.0 for entry in points)
 
-    def written(self) -> dict[str, tuple[str, ...]]:
-        return {method: tuple(name for name in CLASSES if self.passes(method, name)) for method in METHODS}
+    def written(self) -> dict[str, dict[str, tuple[str, ...]]]:
+        return {method: {driver: tuple(name for name in CLASSES if self.passes(method, name, driver))
+                         for driver in self.drivers} for method in METHODS}
+
+    def refused(self) -> dict[tuple[str, str, str], str]:
+        """The worst point of each refused class with points, by method, driver and class."""
+        found = {}
+        for method in METHODS:
+            for driver in self.drivers:
+                for name in CLASSES:
+                    points = self.of(method, name, driver)
+                    if points and not self.passes(method, name, driver):
+                        failing = sum(1 for entry in points if worst(entry.errors[method]).share > 1.0)
+                        error = worst([error for entry in points for error in entry.errors[method]])
+                        found[(method, driver, name)] = (f"{failing} of {len(points)} points fail, worst "
+                                                         f"{error.describe()}")
+        return found
 
 
 def study_points(kit: Kit, cells: CellLibrary, fits, arc: DriveArc, temp: float, layer: str) -> tuple[list[WirePoint], list[str]]:
@@ -112,6 +132,25 @@ def run_study(kit: Kit, corner: str, liberties: Sequence[Path], receivers, runne
 
 
 # Report
+
+def points_table(result: StudyResult, path: Path) -> Path:
+    """Every point's class and worst share by method, for reading beside the report."""
+    import csv
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["point", "driver", "slew_ps", "class", "ratio", *(f"{method}_worst" for method in
+                                                                             (*METHODS, EDGE_VARIANT)), "pi_where"])
+        for entry in result.played:
+            shares = [f"{worst(entry.errors[method]).share:.4g}" if entry.errors.get(method) else ""
+                      for method in (*METHODS, EDGE_VARIANT)]
+            where = worst(entry.errors["pi"]) if entry.errors.get("pi") else None
+            writer.writerow([entry.point.label, entry.point.driver.cell, f"{entry.point.slew * 1e12:g}",
+                             entry.shielding.name, f"{entry.shielding.highest:.4g}", *shares,
+                             "" if where is None else f"{where.place} {where.quantity} {where.edge}"])
+    return path
+
 
 def _place_worst(errors: list[Error], place: str, quantity: str) -> str:
     chosen = [error for error in errors if error.place.startswith(place) and error.quantity == quantity]
@@ -178,30 +217,29 @@ def study_report(result: StudyResult, command: str, picture: Path) -> str:
         "",
         "## Classes",
         "",
-        "The worst share of each class, at the driver pin and at the loads, 50% time and slew apart. A class "
-        "is written only where every point passes.",
+        "The worst share of each class and driver, at the driver pin and at the loads, 50% time and slew apart. "
+        "A class is written for a driver only where every point of that driver passes.",
         "",
-        "| method | class | R1/Rd | points | pin 50% | pin slew | loads 50% | loads slew | written |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| method | driver | class | R1/Rd | points | pin 50% | pin slew | loads 50% | loads slew | written |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for method in METHODS:
-        for name in CLASSES:
-            points = result.of(method, name)
-            errors = [error for entry in points for error in entry.errors[method]]
-            cells = [_place_worst(errors, place, quantity) for place in ("pin", "load") for quantity in ("delay", "slew")]
-            verdict = "yes" if name in written[method] else ("no points" if not points else "refused")
-            lines.append(f"| {method} | {name} | {_edge(name)} | {len(points)} | {' | '.join(cells)} | {verdict} |")
+        for driver in result.drivers:
+            for name in CLASSES:
+                points = result.of(method, name, driver)
+                errors = [error for entry in points for error in entry.errors[method]]
+                cells = [_place_worst(errors, place, quantity) for place in ("pin", "load")
+                         for quantity in ("delay", "slew")]
+                verdict = "yes" if name in written[method][driver] else ("no points" if not points else "refused")
+                lines.append(f"| {method} | {driver.rsplit('__', 1)[-1]} | {name} | {_edge(name)} | {len(points)} | "
+                             f"{' | '.join(cells)} | {verdict} |")
 
     lines += ["", f"![worst share per point and class]({picture.name})", "", "## Refused classes", ""]
-    refused = [(method, name) for method in METHODS for name in CLASSES
-               if name not in written[method] and result.of(method, name)]
+    refused = result.refused()
     if not refused:
         lines.append("None.")
-    for method, name in refused:
-        points = result.of(method, name)
-        failing = sum(1 for entry in points if worst(entry.errors[method]).share > 1.0)
-        found = worst([error for entry in points for error in entry.errors[method]])
-        lines.append(f"- {method}, class {name}: {failing} of {len(points)} points fail; worst {found.describe()}.")
+    for (method, driver, name), text in refused.items():
+        lines.append(f"- {method}, {driver.rsplit('__', 1)[-1]}, class {name}: {text}.")
 
     lines += [
         "",
@@ -228,6 +266,7 @@ def study_report(result: StudyResult, command: str, picture: Path) -> str:
         lines += [f"- {label}" for label in result.not_classed[:20]]
         if len(result.not_classed) > 20:
             lines.append(f"- and {len(result.not_classed) - 20} more")
-    lines += ["", "## Written", "", "| method | classes |", "|---|---|"]
-    lines += [f"| {method} | {', '.join(written[method]) or 'none'} |" for method in METHODS]
+    lines += ["", "## Written", "", "| method | driver | classes |", "|---|---|---|"]
+    lines += [f"| {method} | {driver.rsplit('__', 1)[-1]} | {', '.join(names) or 'none'} |"
+              for method in METHODS for driver, names in written[method].items()]
     return "\n".join(lines) + "\n"

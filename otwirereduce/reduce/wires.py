@@ -79,8 +79,7 @@ class WirePoint:
     @property
     def label(self) -> str:
         short = self.driver.cell.rsplit("__", 1)[-1]
-        return (f"{self.metal.name} {self.width:g} x {self.length:.6g} um at {self.temp:g} C, {short}, "
-                f"{self.slew * 1e12:g} ps")
+        return f"{self.metal.name} {self.width:g} x {self.length:.6g} um at {self.temp:g} C, {short}"
 
     def spef_net(self) -> Net:
         """The wire as `wire` gives it, R from the fit and C from (3.2), in SPEF_SECTIONS Pi sections."""
