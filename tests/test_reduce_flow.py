@@ -10,7 +10,7 @@ from otwirereduce.cli import main
 from otwirereduce.kit import Sky130A
 from otwirereduce.reduce.bound import BoundDeck, read_trees
 from otwirereduce.reduce.cells import CellLibrary
-from otwirereduce.reduce.command import DEFAULT_SLEW_PS, Receivers, classify, r_nets
+from otwirereduce.reduce.command import DEFAULT_SLEW_PS, Receivers, classify, r_nets, write_method
 from otwirereduce.reduce.files import stage_errors, step_deck, subckt_names
 from otwirereduce.reduce.methods import METHODS, reduce_network
 from otwirereduce.reduce.network import network
@@ -35,13 +35,18 @@ CASES = [("gcd", GCD / "6_final.spef", GCD / "6_final.v")] + [
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
-    """Every case reduced by every method through the command line."""
+    """Every case through the command line, which writes only the classes passed, and every net of it
+    by every method through the writer alone, whose files the format checks read."""
     out = tmp_path_factory.mktemp("reduced")
     for name, spef, verilog in CASES:
-        # the formats are checked here; the playback bench judges the models
+        # the playback bench judges the models, so none is played back here
         words = ["reduce", str(spef), "--method", ",".join(METHODS), "--lib", str(KIT_LIBERTY),
-                 "--verilog", str(verilog), "--out", str(out / name), "--no-playback"]
+                 "--verilog", str(verilog), "--out", str(out / "command" / name), "--no-playback"]
         assert main(words) == 0
+        for method in METHODS:
+            found, receivers = reduced(spef, verilog, method)
+            (out / name).mkdir(parents=True, exist_ok=True)
+            write_method(found, receivers, design(spef), spef, out / name)
     return out
 
 
@@ -77,21 +82,15 @@ def test_total_capacitance_against_opensta_source(written, tmp_path, name, spef,
     assert complaints(output) == []
     theirs = parse_report_net(output)
     for method in METHODS:
-        expected = written_nets(spef, verilog, method)
-        if not expected:
-            assert nothing_written(written / name / f"{spef.stem}.{method}")
-            continue
         ours = totals(written / name / f"{spef.stem}.{method}.csv")
-        assert sorted(ours) == sorted(expected)
+        assert len(ours) == len(read_spef(spef).nets)
         mismatches = total_mismatches(ours, theirs)
         assert mismatches == [], f"{method}: {len(mismatches)} nets, first {mismatches[0]}"
 
 
 def reduced(spef: Path, verilog: Path, method: str):
     receivers = Receivers(KIT_LIBERTY, verilog)
-    chosen = written_nets(spef, verilog, method)
-    found = [reduce_network(network(net, receivers), method) for net in read_spef(spef).nets.values()
-             if net.name in chosen]
+    found = [reduce_network(network(net, receivers), method) for net in read_spef(spef).nets.values()]
     return found, receivers
 
 
@@ -100,9 +99,6 @@ def reduced(spef: Path, verilog: Path, method: str):
 def test_opensta_reads_what_was_written(written, tmp_path, name, spef, verilog, method):
     stem = written / name / f"{spef.stem}.{method}"
     found, receivers = reduced(spef, verilog, method)
-    if not found:
-        assert nothing_written(stem)
-        return
     nets, ports, unloaded = r_nets(found, receivers)
     script = read_back_script(KIT_LIBERTY, verilog, design(spef), Path(f"{stem}.spef"), Path(f"{stem}.sdf"), nets)
     output = run_sta(script, tmp_path)
@@ -117,13 +113,12 @@ def test_opensta_reads_what_was_written(written, tmp_path, name, spef, verilog, 
     mismatches = read_back_mismatches(output, nets)
     assert mismatches == [], f"{len(mismatches)} values, first {mismatches[0]}"
 
-    # every written arc annotated; only the loads of nets not written, and the trees' port nets, go without
+    # every written arc annotated; the trees' port nets have no parasitics
     arcs = len(re.findall(r"^\s*\(INTERCONNECT ", Path(f"{stem}.sdf").read_text(), flags=re.M))
     annotated, missing = annotated_net_arcs(output)
     assert annotated == arcs
     if name == "gcd":
-        chosen = {item.network.net for item in found}
-        assert missing == sum(len(net.conns) - 1 for net in read_spef(spef).nets.values() if net.name not in chosen)
+        assert missing == 0
 
 
 def sdf_delays(path: Path) -> list[float]:
@@ -138,9 +133,6 @@ def sdf_delays(path: Path) -> list[float]:
 def test_ngspice_steps_each_written_subckt(written, tmp_path, name, spef, verilog, method):
     stem = written / name / f"{spef.stem}.{method}"
     reduced_nets, _ = reduced(spef, verilog, method)
-    if not reduced_nets:
-        assert nothing_written(stem)
-        return
     names = subckt_names(reduced_nets)
     assert names == re.findall(r"^\.subckt (\S+) ", Path(f"{stem}.sp").read_text(), flags=re.M)
 
@@ -159,6 +151,21 @@ def test_ngspice_steps_each_written_subckt(written, tmp_path, name, spef, verilo
     assert len(measured) == len(written_delays)
     for ours, theirs in zip(measured, written_delays):
         assert ours == pytest.approx(theirs, rel=STEP_TOLERANCE, abs=1e-18)
+
+
+@pytest.mark.parametrize("method", METHODS)
+@pytest.mark.parametrize("name, spef, verilog", CASES, ids=ids(CASES))
+def test_command_writes_the_classes_passed_only(written, name, spef, verilog, method):
+    stem = written / "command" / name / f"{spef.stem}.{method}"
+    expected = written_nets(spef, verilog, method)
+    if not expected:
+        assert nothing_written(stem)
+        return
+    ours = totals(Path(f"{stem}.csv"))
+    assert sorted(ours) == sorted(expected)
+    found, receivers = reduced(spef, verilog, method)
+    nets, _, _ = r_nets([item for item in found if item.network.net in expected], receivers)
+    assert re.findall(r"^\*R_NET (\S+) ", Path(f"{stem}.spef").read_text(), flags=re.M) == [net.name for net in nets]
 
 
 def test_bound_deck_on_one_pole(tmp_path):
