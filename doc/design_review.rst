@@ -358,7 +358,7 @@ OpenSTA 3.1.0 or ngspice 45 on the gcd fixture.
 Found while building the playback
 ---------------------------------
 
-Six cases came up while the playback of ``reduce`` was built, each seen in
+Seven cases came up while the playback of ``reduce`` was built, each seen in
 ngspice 45 on the bench's or the study's wires.
 
 .. list-table:: Table 5. Cases found while building the playback
@@ -434,3 +434,17 @@ ngspice 45 on the bench's or the study's wires.
        driver's table still cannot reach is printed and counted in
        ``points_not_placed``, not placed.
      - The bench's output.
+   * - B13
+     - The study's class A holds with buf_8 and clkbuf_4 but not with inv_2:
+       on wires of 50 and 100 µm the two receivers are most of the load, and
+       their Liberty capacitance (the charge of a whole swing, the larger of
+       rise and fall) overstates what the driver's rising edge charges to its
+       50% point. met2 0.14 µm × 50 µm at 27 C from inv_2 at 300 ps reads
+       88.8 ps at the pin against 81.6 ps (1.76 of the bound); from buf_8 and
+       clkbuf_4 the same wire reads 0.39 and 0.51.
+     - high
+     - The class table is kept by driver cell, and a driver that the study did
+       not run writes nothing. Class A is written for buf_8 and clkbuf_4 only.
+       A receiver model that holds on such nets is not built.
+     - ``reports/playback.md``; each refused class stands on
+       ``signoff/pending`` (``miss:reduce:pi/inv_2/A`` and the others).

@@ -139,14 +139,22 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 
 A net's class is its shielding ratio, R1 of its Π over the driver's resistance Rd. Rd is (∂delay/∂C)/ln 2 of the driver's `cell_rise` or `cell_fall` table at the net's total capacitance (receivers included) and the input slew (`--slew`, default 100 ps). Each output edge is classed by its own Rd and the net takes the higher class, because a falling output is often twice as strong as a rising one (buf_8 at tt_025C_1v80 and 100 ps: about 1,350 Ω rising and 600 to 900 Ω falling). The Liberty should be characterised on the netlists that playback runs. At ss and ff, where no library of ours is built yet, the kit's Liberty (made from extracted layouts) puts Rd some 30% high and the classes are optimistic, which stands on `signoff/pending`.
 
-| class | R1/Rd | pi | d2m |
-|---|---|---|---|
-| A | below 0.25 | CLASS_A_PI | CLASS_A_D2M |
-| B | 0.25 to 1 | CLASS_B_PI | CLASS_B_D2M |
-| C | 1 to 4 | CLASS_C_PI | CLASS_C_D2M |
-| D | 4 and above | CLASS_D_PI | CLASS_D_D2M |
+| class | R1/Rd |
+|---|---|
+| A | below 0.25 |
+| B | 0.25 to 1 |
+| C | 1 to 4 |
+| D | 4 and above |
 
-The table is `WRITTEN` in `otwirereduce/reduce/classes.py`, with the study run that decided it. For a net of a refused class, reduce writes nothing for that method and says why, with the study's worst point for the class and the net's own playback error. A net with no class (driven by a port with no `--driver`, or with a load beyond its driver's table) gets only its Elmore model. The command exits non-zero only if nothing at all could be written.
+Which classes each method writes is kept by driver cell in `WRITTEN` of `otwirereduce/reduce/classes.py`, with the study run that decided it, because a class can hold for one driver and not for another. A driver that the study did not run writes nothing for pi or d2m. For a net of a refused class, or with such a driver, reduce writes nothing for that method and says why, with the study's worst point for the class and the net's own playback error. A net with no class (driven by a port with no `--driver`, a tie cell, or a load beyond its driver's table) gets only its Elmore model. The command exits non-zero only if nothing at all could be written.
+
+The study at 6640b2f (`reports/playback.md`, 2,160 points at tt_025C_1v80) passed class A for both methods with buf_8 (worst 0.62 of the bound for pi, 0.85 for d2m) and clkbuf_4 (0.97 both) and refused every other class. With inv_2, 143 of its 656 class A points fail, every one a wire of 50 or 100 µm: there the two receivers are most of the load, and their Liberty capacitance puts the pin 3 to 7 ps late (up to 1.78 of the bound). Class B fails on the loads' slew through one pole, up to 3.3 times the bound for pi and 4.3 for d2m. Each refused class stands on `signoff/pending` with its worst point.
+
+| method | buf_8 | clkbuf_4 | inv_2 | other drivers |
+|---|---|---|---|---|
+| pi | A | A | none | none |
+| d2m | A | A | none | none |
+
 
 The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does. Before writing, reduce plays each classed net back in one ngspice session per driver cell, at the corner's temperature: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference, with the kit netlist of every receiver cell on its load (side inputs held where the pin switches the output). The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A session that fails is an error naming its nets. `--no-playback` writes the same classes without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
 
