@@ -448,3 +448,22 @@ ngspice 45 on the bench's or the study's wires.
        A receiver model that holds on such nets is not built.
      - ``reports/playback.md``; each refused class stands on
        ``signoff/pending`` (``miss:reduce:pi/inv_2/A`` and the others).
+
+The two faults of the playback rows were caught with these margins in the CI
+run at c1cf184, each its bench again at the three corners.
+
+.. list-table:: Table 6. Margins of the playback faults
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Fault
+     - Row
+     - Figure at tt, ss and ff (at most 1)
+   * - ``pi-caps-swapped``
+     - ``playback_pi``
+     - 1.44 to 2.78 of the bound, the worst at ss_100C_1v60; without the
+       fault 0.39 to 0.69
+   * - ``d2m-no-root``
+     - ``playback_d2m``
+     - at least 376 to 608 of the bound (far ends that never cross, judged
+       by the end of the run); without the fault 0.63 to 0.83

@@ -60,7 +60,7 @@ def environment(name: str) -> str:
     return value
 
 
-def _number(name: str) -> float:
+def number_setting(name: str) -> float:
     text = environment(name)
     try:
         value = float(text)
@@ -77,10 +77,10 @@ def bench_corner(kit: Kit, part: str) -> BenchCorner:
     process = environment("SIGNOFF_PROCESS")
     if process != corner.section:
         raise BenchError(f"signoff process {process} differs from corner {corner.name} ({corner.section})")
-    vdd = _number("SIGNOFF_VDD")
+    vdd = number_setting("SIGNOFF_VDD")
     if abs(vdd - corner.vdd) > 1e-9:
         raise BenchError(f"SIGNOFF_VDD {vdd:g} V differs from corner {corner.name} at {corner.vdd:g} V")
-    temp = _number("SIGNOFF_TEMP")
+    temp = number_setting("SIGNOFF_TEMP")
     header = Path(environment("SIGNOFF_HEADER"))
     if not header.is_file():
         raise BenchError(f"SIGNOFF_HEADER {header}: file not found")

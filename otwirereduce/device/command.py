@@ -3,11 +3,10 @@
 from __future__ import annotations
 
 import math
-import os
 import sys
 from pathlib import Path
 
-from ..bench import environment, writable
+from ..bench import environment, number_setting, writable
 from ..kit import KitError, get_kit
 from ..pending import read_rows
 from ..spice import Runner
@@ -83,18 +82,8 @@ def run_bench(args) -> int:
     process = environment("SIGNOFF_PROCESS")
     if process != corner.section:
         raise KitError(f"signoff process {process} differs from corner {corner.name} ({corner.section})")
-    try:
-        vdd = float(environment("SIGNOFF_VDD"))
-    except ValueError:
-        vdd = math.nan
-    if not math.isfinite(vdd):
-        raise DeviceError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number")
-    try:
-        temp = float(environment("SIGNOFF_TEMP"))
-    except ValueError:
-        temp = math.nan
-    if not math.isfinite(temp):
-        raise DeviceError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number")
+    vdd = number_setting("SIGNOFF_VDD")
+    temp = number_setting("SIGNOFF_TEMP")
     header = Path(environment("SIGNOFF_HEADER"))
     if not header.is_file():
         raise DeviceError(f"SIGNOFF_HEADER {header}: file not found")

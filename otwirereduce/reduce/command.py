@@ -419,11 +419,7 @@ def bench_files(root: Path = Path(".")) -> list[Path]:
 
 def run_bench(args) -> int:
     kit = get_kit(args.kit)
-    given = _given(args, ("spef", "method", "net", "nets", "lib", "verilog", "corner", "report", "driver", "slew",
-                          "no_playback", "playback_report"))
-    if given:
-        options = ", ".join("the SPEF file" if name == "spef" else "--" + name.replace("_", "-") for name in given)
-        raise ReduceError(f"--bench takes its trees from {' and '.join(BENCH_FOLDERS)}; {options} given")
+    _refuse_given(args, NOT_FOR_BENCH, f"--bench takes its trees from {' and '.join(BENCH_FOLDERS)}")
     bench = bench_corner(kit, "reduce")
     runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs, use_cache=False)
 
@@ -446,19 +442,23 @@ def liberties(kit, corner: str, given: list[str] | None) -> list[Path]:
     return [Path("lib") / corner / "otwirereduce.lib", kit.liberty(corner)]
 
 
-def _given(args, names: tuple[str, ...]) -> list[str]:
-    return [name for name in names if getattr(args, name)]
+def _refuse_given(args, names: tuple[str, ...], why: str) -> None:
+    given = [name for name in names if getattr(args, name)]
+    if given:
+        options = ", ".join("the SPEF file" if name == "spef" else "--" + name.replace("_", "-") for name in given)
+        raise ReduceError(f"{why}; {options} given")
+
+
+# every option that a bench or the study takes from elsewhere
+NOT_FOR_BENCH = ("spef", "method", "net", "nets", "lib", "verilog", "corner", "report", "driver", "slew",
+                 "no_playback", "playback_report")
 
 
 def run_playback_bench(args) -> int:
     from .gates import report, run_gates
 
     kit = get_kit(args.kit)
-    given = _given(args, ("spef", "method", "net", "nets", "lib", "verilog", "corner", "report", "driver", "slew",
-                          "no_playback", "playback_report"))
-    if given:
-        options = ", ".join("the SPEF file" if name == "spef" else "--" + name.replace("_", "-") for name in given)
-        raise ReduceError(f"--bench playback takes its wires, drivers and corner from signoff; {options} given")
+    _refuse_given(args, NOT_FOR_BENCH, "--bench playback takes its wires, drivers and corner from signoff")
     bench = bench_corner(kit, "playback")
     runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs)
     found = liberties(kit, bench.corner.name, None)
@@ -473,10 +473,8 @@ def run_study(args) -> int:
 
     kit = get_kit(args.kit)
     corner = kit.corner(args.corner or "tt_025C_1v80")
-    given = _given(args, ("spef", "method", "net", "nets", "verilog", "report", "driver", "slew", "no_playback"))
-    if given:
-        options = ", ".join("the SPEF file" if name == "spef" else "--" + name.replace("_", "-") for name in given)
-        raise ReduceError(f"--playback-report takes its wires and drivers from the study; {options} given")
+    _refuse_given(args, ("spef", "method", "net", "nets", "verilog", "report", "driver", "slew", "no_playback"),
+                  "--playback-report takes its wires and drivers from the study")
     report_path = Path(args.playback_report)
     writable(report_path.parent, "report folder")
     out = writable(Path(args.out), "--out")

@@ -151,6 +151,9 @@ def report(result: BenchResult, table: Table = WRITTEN) -> None:
               f"{played.shielding.describe()}", file=sys.stderr)
     for label in result.unplaced:
         print(f"not placed: {label}", file=sys.stderr)
+    for name in result.drivers:
+        if not any(table.get(method, {}).get(name) for method in METHODS):
+            print(f"not judged: {name} writes no class for pi or d2m", file=sys.stderr)
     figures = {}
     for method in ("pi", "d2m"):
         found = method_worst(result, method, table)

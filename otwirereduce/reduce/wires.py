@@ -18,7 +18,7 @@ from ..wire.resistance import ResistanceFit, ResistorPoint
 from .cells import DriveArc, LoadRangeError, ReceiverPin
 from .classes import Shielding
 from .methods import pi_model
-from .network import Load, Network
+from .network import Network
 
 # The written SPEF: Pi sections, the near receiver one section from the driver
 SPEF_SECTIONS = 20

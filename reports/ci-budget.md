@@ -1,25 +1,25 @@
 # CI budget
 
-Measured on commit da87fa0 with `git clone` of the repository into a folder with a copy of `shared/` beside it, an empty HOME and `taskset -c 0,1 bash .ci/run`, so that the run had two cores. Other work of this session ran on the machine's other cores meanwhile. It exited 0 after 2,244 s, and the last signoff line was `SIGNOFF PASS otwirereduce: 8 passed; not applicable: goals`. Stage times are read from time stamps put on its output lines.
+Measured on commit c1cf184 with `git clone` of the repository into a folder with a copy of `shared/` beside it, an empty HOME and `taskset -c 0,1 bash .ci/run`, so that the run had two cores. Other work of this session ran on the machine's other cores meanwhile. It exited 0 after 1,725 s, and the last signoff line was `SIGNOFF PASS otwirereduce: 8 passed; not applicable: goals`. Stage times are read from time stamps put on its output lines.
 
 | stage | what runs | seconds |
 |---|---|---|
-| install | `.venv` and the packages from PyPI | 63 |
-| unit tests | `pytest -m "not flow"`, 1,184 tests and 1 strict xfail | 41 |
-| characterisation | `otwirereduce liberty` for inv_2, buf_8 and nand2_1 at tt_025C_1v80 | 281 |
-| mapping and flow tests | comparator mapping, `pytest -m flow`, 86 tests | 171 |
-| signoff | `signoff run`, whole | 1,688 |
-| total | | 2,244 (37 min 24 s) |
+| install | `.venv` and the packages from PyPI | 61 |
+| unit tests | `pytest -m "not flow"`, 1,302 tests and 1 strict xfail | 54 |
+| characterisation | `otwirereduce liberty` for inv_2, buf_8 and nand2_1 at tt_025C_1v80 | 255 |
+| mapping and flow tests | comparator mapping, `pytest -m flow`, 110 tests | 231 |
+| signoff | `signoff run`, whole | 1,122 |
+| total | | 1,725 (28 min 45 s) |
 
 signoff runs its checks side by side on the two cores, so its own times overlap.
 
 | signoff check | what runs | seconds |
 |---|---|---|
-| logic, arcs | fresh ngspice runs of the three cells | 630, 1,103 |
-| spec | the device and wire benches at tt, ss and ff, and the reduce bench at tt | 1,210 |
-| faults | lvt-for-hvt, ladder-one-section and tc1-sign, each its bench again at three corners, and the rise-energy and SPEF-unit tests | 476 |
+| logic, arcs | fresh ngspice runs of the three cells | 187, 450 |
+| spec | the device, wire and playback benches at tt, ss and ff, and the reduce bench at tt | 592 |
+| faults | lvt-for-hvt, ladder-one-section, tc1-sign, pi-caps-swapped and d2m-no-root, each its bench again at three corners, and the rise-energy and SPEF-unit tests | 529 |
 
-CI must end within 60 minutes on two cores. Against the run of 705afbb (2,518 s), the characterisation fell from 726 s to 281 s, because the rounds reuse their points and split into sessions (below). The unit tests grew by 20 s with 235 more tests. Of those, the two that start the command with a stand-in ngspice and signal it take about 9 s together. signoff's own checks did not change, and their times moved with the load that other work put on the machine.
+CI must end within 60 minutes on two cores. The same measurement at f23be47, before the playback, exited 0 after 2,369 s. The device bench now runs each device at the corner's own temperature only, which more than paid for the playback bench and its two faults. The playback bench measures its drivers' delay tables, fits met1 and met3 and plays 8 gate wires of buf_8 in one session at each corner (inv_2 writes no class, so it is not judged).
 
 ## make library on two cores
 
