@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import math
 from collections.abc import Sequence
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit import Kit, LibertyHeader
@@ -203,7 +203,6 @@ class PlaybackDeck:
     circuits: list[Circuit]
     slews: tuple[float, ...]
     title: str
-    measures: dict[tuple[str, float, float, str, int], Measure] = field(default_factory=dict)
 
     def __post_init__(self):
         names = [circuit.name for circuit in self.circuits]
@@ -279,7 +278,7 @@ class PlaybackDeck:
                     for name in ("mid", "low", "high")]
         return Deck(self.title, text, required=required, optional=optional)
 
-    def read(self, values: dict[str, float]) -> dict[tuple[str, float, float, str, int], Measure]:
+    def read(self, values: dict[str, float]) -> dict[tuple[str, float, str, int], Measure]:
         """Measures keyed by circuit, slew, input edge and node (0 the pin, then each load)."""
         found = {}
         for run in self.runs():
@@ -296,7 +295,6 @@ class PlaybackDeck:
                     if circuit.reference and abs(values[f"{key}/last"] - end) > RAIL_SHARE * self.vdd:
                         raise PlaybackError(f"{where}: ends at {values[f'{key}/last']:.4f} V, not settled")
                     found[(circuit.name, run.slew, run.edge, k)] = self._measure(values, key, tin, stop)
-        self.measures = found
         return found
 
     def _measure(self, values: dict[str, float], key: str, tin: float, stop: float) -> Measure:

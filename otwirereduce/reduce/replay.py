@@ -30,10 +30,6 @@ class NetPlay:
     slew: float
     errors: dict[str, list[Error]] = field(default_factory=dict)
 
-    @property
-    def relaid(self) -> bool:
-        return chain_order(self.network) is not None
-
 
 def reference_circuit(name: str, item: NetPlay) -> Circuit:
     network = item.network
