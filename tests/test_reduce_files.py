@@ -214,6 +214,7 @@ def test_root_load_is_a_buffer(method):
 def test_subckt_names():
     reduced = [reduce_network(hand_network(name), "pi") for name in ("n1", "a[3]", "a(3)", "N1", "a/3")]
     assert subckt_names(reduced) == ["pi_n1", "pi_a_3_", "pi_a_3__2", "pi_N1_2", "pi_a_3"]
+    assert subckt_names(reduced[:1], "pi_edge_rise") == ["pi_edge_rise_n1"]
 
 
 # command line

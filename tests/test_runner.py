@@ -200,6 +200,7 @@ def test_parse_nonzero_exit_with_clean_output():
         "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"out\"",
         "Warning: singular matrix:  check node out",
         "Error: measure  t2  : no such vector",
+        "Warning: redefinition of .subckt pi_w0, ignored",
     ],
 )
 @pytest.mark.parametrize("stream", ["stderr", "stdout"])

@@ -16,11 +16,12 @@ STAGE_OHMS = 1e3
 DELAY_OHMS = 1e3
 
 
-def subckt_names(reduced: list[Reduced]) -> list[str]:
+def subckt_names(reduced: list[Reduced], prefix: str | None = None) -> list[str]:
     names, taken = [], set()
     for item in reduced:
-        # the method in the name lets one deck include the files of several methods
-        base = f"{item.method}_" + re.sub(r"\W", "_", item.network.net)
+        # The method in the name lets one deck include the files of several methods. ngspice keeps the
+        # first of two subckts of one name and ignores the second with only a warning.
+        base = f"{prefix or item.method}_" + re.sub(r"\W", "_", item.network.net)
         name, k = base, 1
         while name.lower() in taken:
             k += 1
@@ -65,8 +66,8 @@ def subckt_text(name: str, item: Reduced) -> list[str]:
     return lines + [".ends"]
 
 
-def write_subckts(path: Path, reduced: list[Reduced], comments: list[str]) -> list[str]:
-    names = subckt_names(reduced)
+def write_subckts(path: Path, reduced: list[Reduced], comments: list[str], prefix: str | None = None) -> list[str]:
+    names = subckt_names(reduced, prefix)
     lines = [f"* {comment}" for comment in comments]
     for name, item in zip(names, reduced):
         lines += [""] + subckt_text(name, item)

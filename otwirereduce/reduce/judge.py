@@ -74,7 +74,7 @@ def play_points(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: 
     models_of: list[tuple[str, str, str, tuple[str, ...]]] = []
 
     def add_models(method: str, reduced, path: Path, edges: dict[str, tuple[str, ...]]) -> None:
-        names = write_subckts(path, reduced, [f"{method} models of {title}"])
+        names = write_subckts(path, reduced, [f"{method} models of {title}"], prefix=method)
         for item, subckt in zip(reduced, names):
             wire = next(found for found in wires if found.name == item.network.net)
             name = f"m{len(circuits)}"

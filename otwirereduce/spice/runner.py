@@ -96,7 +96,9 @@ _FAILED_MEASURE = re.compile(
     r"^(Error: measure\s+\S+\s+.*out of interval|Error: &\S+: no such variable\.?"
     r"|Warning from checkvalid: vector \S+ is not available.*| meas \S+ .* failed!)\s*$"
 )
-_ERROR = re.compile(r"\b(error|fatal|abort|aborted|singular matrix|timestep too small|not converge)\b", re.I)
+# ngspice keeps the first of two subckts of one name and only warns of the second, so that is fatal here
+_ERROR = re.compile(r"\b(error|fatal|abort|aborted|singular matrix|timestep too small|not converge"
+                    r"|redefinition of \.subckt)\b", re.I)
 
 
 @lru_cache(maxsize=None)
