@@ -358,7 +358,7 @@ OpenSTA 3.1.0 or ngspice 45 on the gcd fixture.
 Found while building the playback
 ---------------------------------
 
-Seven cases came up while the playback of ``reduce`` was built, each seen in
+Eight cases came up while the playback of ``reduce`` was built, each seen in
 ngspice 45 on the bench's or the study's wires.
 
 .. list-table:: Table 5. Cases found while building the playback
@@ -448,6 +448,18 @@ ngspice 45 on the bench's or the study's wires.
        A receiver model that holds on such nets is not built.
      - ``reports/playback.md``; each refused class stands on
        ``signoff/pending`` (``miss:reduce:pi/inv_2/A`` and the others).
+   * - B14
+     - The study's Pi with per-edge receiver capacitance was written under the
+       same subckt names as the Pi itself. ngspice keeps the first of two
+       subckts of one name and only warns of the second, so the run at
+       6640b2f played the Pi twice and reported no difference over 720
+       points.
+     - medium
+     - Each method's file takes its own subckt names, and the runner fails a
+       session that redefines a subckt. The pi and d2m figures of that run
+       stand, because their files came first.
+     - ``tests/test_runner.py`` and ``tests/test_reduce_files.py``; the study
+       was run again.
 
 The two faults of the playback rows were caught with these margins in the CI
 run at c1cf184, each its bench again at the three corners.
