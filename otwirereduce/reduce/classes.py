@@ -14,7 +14,7 @@ GATE_RATIOS = {"A": (0.125, 0.225), "B": (0.625, 0.9), "C": (2.5, 3.6), "D": (4.
 
 # As the playback study printed them (reports/playback.md). The table is kept by driver cell, because a
 # class holds for one driver and not another; a driver the study did not run writes nothing.
-STUDY = "make playback-report at 6640b2f"
+STUDY = "make playback-report at c4704ac"
 WRITTEN: dict[str, dict[str, tuple[str, ...]]] = {
     "pi": {
         "sky130_fd_sc_hd__buf_8": ("A",),
@@ -46,10 +46,10 @@ REFUSED: dict[tuple[str, str, str], str] = {
         "time, input fall: 513 ps against 323.4 ps, 11.7 of the bound",
     ("pi", "sky130_fd_sc_hd__inv_2", "A"):
         "143 of 656 points fail, worst met2 0.14 x 50 um at 27 C, inv_2, 300 ps, load far nand3_1 50% time, "
-        "input rise: 87.24 ps against 80.09 ps, 1.78 of the bound",
+        "input rise: 87.3 ps against 80.08 ps, 1.8 of the bound",
     ("pi", "sky130_fd_sc_hd__inv_2", "B"):
         "36 of 48 points fail, worst met1 0.14 x 3200 um at 27 C, inv_2, 50 ps, load near inv_2 slew, input "
-        "rise: 630.5 ps against 741.6 ps, 3 of the bound",
+        "rise: 630.6 ps against 741.5 ps, 2.99 of the bound",
     ("pi", "sky130_fd_sc_hd__inv_2", "C"):
         "16 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, inv_2, 50 ps, load near nand3_1 50% time, "
         "input rise: 503 ps against 326.9 ps, 10.8 of the bound",
@@ -70,10 +70,10 @@ REFUSED: dict[tuple[str, str, str], str] = {
         "input fall: 432.2 ps against 867.6 ps, 10 of the bound",
     ("d2m", "sky130_fd_sc_hd__inv_2", "A"):
         "143 of 656 points fail, worst met2 0.14 x 50 um at 27 C, inv_2, 300 ps, load far nand3_1 50% time, "
-        "input rise: 87.27 ps against 80.09 ps, 1.79 of the bound",
+        "input rise: 87.33 ps against 80.08 ps, 1.81 of the bound",
     ("d2m", "sky130_fd_sc_hd__inv_2", "B"):
         "44 of 48 points fail, worst met2 0.14 x 3200 um at 27 C, inv_2, 50 ps, load far nand3_1 slew, input "
-        "rise: 1411 ps against 1174 ps, 4.04 of the bound",
+        "rise: 1411 ps against 1173 ps, 4.04 of the bound",
     ("d2m", "sky130_fd_sc_hd__inv_2", "C"):
         "16 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, inv_2, 50 ps, load near nand3_1 slew, "
         "input rise: 680.7 ps against 1207 ps, 8.72 of the bound",

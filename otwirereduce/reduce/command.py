@@ -480,15 +480,17 @@ def run_study(args) -> int:
     out = writable(Path(args.out), "--out")
     found = liberties(kit, corner.name, args.lib)
     runner = Runner(writable(out / "runs", "--out"), jobs=args.jobs)
+    # taken before the report and its histogram change the tree
+    made_at = commit()
     result = study(kit, corner.name, found, Receivers(found, None), runner, out / "study",
                    lambda line: print(line, file=sys.stderr, flush=True))
     picture = histogram(result, report_path.with_suffix(".png"))
-    report_path.write_text(study_report(result, args.command_line, picture))
+    report_path.write_text(study_report(result, args.command_line, picture, made_at))
     print(report_path)
     print(picture)
     print(points_table(result, out / "study" / "points.csv"))
     # the class table as classes.py keeps it
-    print(f'STUDY = "make playback-report at {commit()}"')
+    print(f'STUDY = "make playback-report at {made_at}"')
     print(f"WRITTEN = {result.written()!r}")
     print(f"REFUSED = {result.refused()!r}")
     return 0

@@ -8,7 +8,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kit import Kit
-from ..report import commit
 from ..spice import Runner
 from .cells import CellLibrary, DriveArc, LoadRangeError
 from .drives import measured_arc
@@ -186,12 +185,12 @@ def histogram(result: StudyResult, path: Path) -> Path:
     return path
 
 
-def study_report(result: StudyResult, command: str, picture: Path) -> str:
+def study_report(result: StudyResult, command: str, picture: Path, made_at: str) -> str:
     written = result.written()
     lines = [
         "# Playback of Pi and D2M against the full line",
         "",
-        f"Made by `{command}` at commit {commit()}, corner {result.corner}.",
+        f"Made by `{command}` at commit {made_at}, corner {result.corner}.",
         "",
         "Each wire was written as `wire` gives it (R from the fitted resistor law, C from formula (3.2)), as a "
         "SPEF net of 20 Pi sections with a receiver one section (5%) from the driver and one at the far end. "

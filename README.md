@@ -148,7 +148,7 @@ A net's class is its shielding ratio, R1 of its Π over the driver's resistance 
 
 Which classes each method writes is kept by driver cell in `WRITTEN` of `otwirereduce/reduce/classes.py`, with the study run that decided it, because a class can hold for one driver and not for another. A driver that the study did not run writes nothing for pi or d2m. For a net of a refused class, or with such a driver, reduce writes nothing for that method and says why, with the study's worst point for the class and the net's own playback error. A net with no class (driven by a port with no `--driver`, a tie cell, or a load beyond its driver's table) gets only its Elmore model. The command exits non-zero only if nothing at all could be written.
 
-The study at 6640b2f (`reports/playback.md`, 2,160 points at tt_025C_1v80) passed class A for both methods with buf_8 (worst 0.62 of the bound for pi, 0.85 for d2m) and clkbuf_4 (0.97 both) and refused every other class. With inv_2, 143 of its 656 class A points fail, every one a wire of 50 or 100 µm: there the two receivers are most of the load, and their Liberty capacitance puts the pin 3 to 7 ps late (up to 1.78 of the bound). Class B fails on the loads' slew through one pole, up to 3.3 times the bound for pi and 4.3 for d2m. Each refused class stands on `signoff/pending` with its worst point.
+The study at c4704ac (`reports/playback.md`, 2,160 points at tt_025C_1v80) passed class A for both methods with buf_8 (worst 0.62 of the bound for pi, 0.85 for d2m) and clkbuf_4 (0.97 both) and refused every other class. With inv_2, 143 of its 656 class A points fail, every one a wire of 50 or 100 µm: there the two receivers are most of the load, and their Liberty capacitance puts the pin 3 to 7 ps late (up to 1.8 of the bound). Class B fails on the loads' slew through one pole, up to 3.3 times the bound for pi and 4.3 for d2m. Each refused class stands on `signoff/pending` with its worst point. Built with each receiver's rise capacitance on the rising wire edge and its fall capacitance on the falling one, as OpenSTA takes them, the Π would bring the worst class A point from 1.8 to 1.68. The report's header reads c4704ac-dirty only because its histogram is written into the tree before its text; the clone was clean at c4704ac when the run began.
 
 | method | buf_8 | clkbuf_4 | inv_2 | other drivers |
 |---|---|---|---|---|
