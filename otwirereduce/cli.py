@@ -240,9 +240,37 @@ def _interrupt(signal_number, frame) -> None:
         raise Interrupted(signal_number)
 
 
+def _value_options(top: argparse.ArgumentParser) -> set[str]:
+    """Every option string, of the command or a subcommand, that takes a value."""
+    parsers = [top]
+    for action in top._actions:
+        if isinstance(action, argparse._SubParsersAction):
+            parsers += list(action.choices.values())
+    return {flag for found in parsers for action in found._actions if action.nargs != 0
+            for flag in action.option_strings}
+
+
+def _empty(words: list[str], options: set[str]) -> str | None:
+    """The option given an empty or blank value, "" for an empty argument, None if there is none."""
+    for index, word in enumerate(words):
+        flag, joined, value = word.partition("=")
+        if word.startswith("--") and joined and flag in options and not value.strip():
+            return flag
+        if not word.strip():
+            before = words[index - 1] if index else ""
+            return before if before in options else ""
+    return None
+
+
 def main(argv: list[str] | None = None) -> int:
     words = _join_negative(argv if argv is not None else sys.argv[1:])
-    args = parser().parse_args(words)
+    commands = parser()
+    empty = _empty(words, _value_options(commands))
+    if empty is not None:
+        text = f"{empty} is empty: give {empty} a value" if empty else "an argument is empty: give each a value"
+        print(f"otwirereduce: {text}", file=sys.stderr)
+        return 2
+    args = commands.parse_args(words)
     args.command_line = "otwirereduce " + " ".join(words)
     if args.jobs is None:
         args.jobs = _jobs()

@@ -108,8 +108,18 @@ class DeviceModel:
     def least_length(self, w: float) -> float:
         lengths = [box.lmin for box in self.bins if box.holds(w, box.lmin)]
         if not lengths:
-            raise KitError(f"{self.name}: no model bin holds W = {w:g} um")
+            raise KitError(f"{self.name}: no model bin holds W = {w:g} um (bins hold W {self.width_ranges()})")
         return min(lengths)
+
+    def width_ranges(self) -> str:
+        """The widths that the bins hold, touching ranges joined: '0.42 to 1010 um'."""
+        joined: list[list[float]] = []
+        for low, high in sorted((box.wmin, box.wmax) for box in self.bins):
+            if joined and low <= joined[-1][1] * (1 + 1e-6):
+                joined[-1][1] = max(joined[-1][1], high)
+            else:
+                joined.append([low, high])
+        return ", ".join(f"{low:g} to {high:g} um" for low, high in joined)
 
     def check_size(self, w: float, l: float) -> None:
         if not any(box.holds(w, l) for box in self.bins):
@@ -131,6 +141,8 @@ class MetalLayer:
     thickness: float
     area_cap: float
     min_width: float
+    min_spacing: float
+    min_area: float
     magic_sheet: float
     sources: dict[str, str] = field(default_factory=dict)
 
@@ -539,18 +551,30 @@ class Sky130A(Kit):
         drc_scale = next((float(line.split()[1]) for _, line in sections["drc"] if line.startswith("scalefactor")), None)
         if lambda_nm is None or drc_scale is None:
             raise KitError(f"{path}: no scalefactor in the cifoutput or drc section")
-        width_line = None
+        # the first width, same-layer spacing and area rule of the metal
+        um = lambda_nm / drc_scale * 1e-3
+        rules: dict[str, tuple[int, float]] = {}
         for number, line in sections["drc"]:
             words = line.split()
-            if words[0] == "width" and len(words) >= 3 and wanted <= _expand(words[1], aliases):
-                width_line = number
-                min_width = round(_tech_number(path, number, words[2]) * lambda_nm / drc_scale * 1e-3, 9)
-                break
-        if width_line is None:
-            raise KitError(f"{path}: no width rule for {magic_type} ({name})")
+            if words[0] not in ("width", "spacing", "area") or words[0] in rules or len(words) < 3:
+                continue
+            if not wanted <= _expand(words[1], aliases):
+                continue
+            if words[0] == "width":
+                rules["width"] = (number, round(_tech_number(path, number, words[2]) * um, 9))
+            elif words[0] == "spacing" and len(words) >= 4 and wanted <= _expand(words[2], aliases):
+                rules["spacing"] = (number, round(_tech_number(path, number, words[3]) * um, 9))
+            elif words[0] == "area":
+                rules["area"] = (number, round(_tech_number(path, number, words[2]) * um * um, 12))
+        for rule in ("width", "spacing", "area"):
+            if rule not in rules:
+                raise KitError(f"{path}: no {rule} rule for {magic_type} ({name})")
+        (width_line, min_width), (spacing_line, min_spacing), (rule_area_line, min_area) = (
+            rules["width"], rules["spacing"], rules["area"])
 
         for label, value in (("height", height), ("thickness", thickness), ("defaultareacap", area_cap),
-                             ("width", min_width), ("resist", magic_sheet)):
+                             ("width", min_width), ("spacing", min_spacing), ("area", min_area),
+                             ("resist", magic_sheet)):
             if not value > 0.0:
                 raise KitError(f"{path}: {label} of {magic_type} is {value:g}, not positive")
         return MetalLayer(
@@ -560,12 +584,16 @@ class Sky130A(Kit):
             thickness=thickness,
             area_cap=area_cap,
             min_width=min_width,
+            min_spacing=min_spacing,
+            min_area=min_area,
             magic_sheet=magic_sheet,
             sources={
                 "height": where(height_line),
                 "thickness": where(height_line),
                 "eps_r": f"{where(area_line)} and {where(height_line)}",
                 "min_width": where(width_line),
+                "min_spacing": where(spacing_line),
+                "min_area": where(rule_area_line),
                 "magic_sheet": where(sheet_line),
                 "resistor": f"{self.model_library} ({resistor})",
             },

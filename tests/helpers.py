@@ -52,6 +52,35 @@ def fake_root(tmp_path: Path, pattern: str) -> tuple[Path, int]:
     return root, len(matches)
 
 
+STARTED = "the command started an ngspice session"
+
+
+class Refused:
+    """Stands in for the Runner of a command that must stop before any session."""
+
+    def __init__(self, *args, **kwargs):
+        raise AssertionError(STARTED)
+
+
+def refused_run(self, *args, **kwargs):
+    raise AssertionError(STARTED)
+
+
+def refused(capsys, words, named: str, *folders: Path) -> str:
+    """Exit 2, one line on stderr naming the input, nothing on stdout, no file under the folders."""
+    code, stdout, stderr = run(capsys, words)
+    assert code == 2, stderr
+    assert stdout == ""
+    assert "Traceback" not in stderr
+    lines = stderr.splitlines()
+    assert len(lines) == 1, stderr
+    assert lines[0].startswith("otwirereduce: ")
+    assert named in lines[0]
+    for folder in folders:
+        assert not folder.exists() or not [path for path in folder.rglob("*") if path.is_file()], folder
+    return lines[0]
+
+
 def run(capsys, words):
     """The command line's exit code, stdout and stderr."""
     from otwirereduce.cli import main

@@ -5,10 +5,12 @@ from pathlib import Path
 
 import pytest
 
+from helpers import refused_run
 from otwirereduce.cli import main, parser
 from otwirereduce.kit import Sky130A, get_kit
 from otwirereduce.liberty.build import NothingWritten
 from otwirereduce.mapping import MappingError
+from otwirereduce.spice import Runner
 
 CASES = Path(__file__).parent / "cases"
 
@@ -21,6 +23,7 @@ def no_simulation(monkeypatch):
             raise AssertionError("the command started a characterisation")
 
     monkeypatch.setattr("otwirereduce.liberty.build.Runner", Refused)
+    monkeypatch.setattr(Runner, "run", refused_run)
 
 
 def test_unknown_kit_fails(capsys, tmp_path):
@@ -112,7 +115,7 @@ def test_upper_case_cell_fails_up_front(capsys, tmp_path, folders):
     assert not any(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("cells", ["", ",", " , "])
+@pytest.mark.parametrize("cells", [",", " , "])
 def test_no_cells_given(capsys, tmp_path, folders, cells):
     code = main(["liberty", "--cells", cells, *folders])
     assert code == 2
@@ -295,3 +298,45 @@ def test_bad_baseline_fails_before_any_session(capsys, tmp_path, folders, conten
     assert code == 2
     assert captured.err.startswith(f"otwirereduce: {baseline}: ")
     assert not (tmp_path / "out").exists()
+
+
+# empty values
+
+def value_options():
+    top = parser()
+    subcommands = next(action for action in top._actions if isinstance(action, argparse._SubParsersAction))
+    found = [([], flag) for action in top._actions if action.nargs != 0 for flag in action.option_strings]
+    for name, command in subcommands.choices.items():
+        found += [([name], flag) for action in command._actions if action.nargs != 0 for flag in action.option_strings]
+    return found
+
+
+def test_every_subcommand_has_value_options():
+    named = {tuple(command) for command, _ in value_options()}
+    assert named == {(), ("liberty",), ("device",), ("wire",), ("reduce",), ("map",)}
+
+
+@pytest.mark.parametrize("command, flag", value_options())
+@pytest.mark.parametrize("form", ["apart", "joined", "blank"])
+def test_empty_value_of_any_option_fails(capsys, tmp_path, command, flag, form):
+    given = {"apart": [flag, ""], "joined": [f"{flag}="], "blank": [flag, "  "]}[form]
+    words = [*given, *command] if not command else [*command, *given]
+    code = main(words)
+    captured = capsys.readouterr()
+    assert code == 2
+    assert captured.out == ""
+    assert captured.err.splitlines() == [f"otwirereduce: {flag} is empty: give {flag} a value"]
+    assert not any(tmp_path.iterdir())
+
+
+def test_empty_positional_argument_fails(capsys, tmp_path):
+    code = main(["reduce", "", "--method", "pi", "--out", str(tmp_path / "out")])
+    assert code == 2
+    assert capsys.readouterr().err.splitlines() == ["otwirereduce: an argument is empty: give each a value"]
+    assert not any(tmp_path.iterdir())
+
+
+def test_flag_before_an_empty_argument_is_not_named(capsys):
+    # --all takes no value, so the empty word is an argument of its own
+    assert main(["device", "--all", ""]) == 2
+    assert capsys.readouterr().err.splitlines() == ["otwirereduce: an argument is empty: give each a value"]

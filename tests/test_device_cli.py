@@ -100,6 +100,11 @@ def test_size_outside_bins_fails(capsys, folders, out, run_folder, size, named):
     assert MODEL in line
 
 
+def test_width_below_every_bin_names_their_widths(capsys, folders, out, run_folder):
+    line = refused(capsys, ["device", "--model", MODEL, "--w", "0.3", *folders], "W = 0.3 um", out, run_folder)
+    assert "bins hold W 0.42 to 1010 um" in line
+
+
 @pytest.mark.parametrize("size", [["--l", "0.15"], ["--l", "20.2"], ["--w", "0.42"], ["--w", "1010"]])
 def test_size_on_bin_edge_is_accepted(folders, size):
     accepted(["device", "--model", MODEL, *size, *folders])
@@ -110,17 +115,34 @@ def test_size_on_bin_edge_is_accepted(folders, size):
 @pytest.mark.parametrize(
     "text, named",
     [
-        ("", "''"),
+        ("", "--temps is empty"),
         ("27,,125", "'27,,125'"),
         ("27,", "'27,'"),
         ("abc", "'abc'"),
         ("0K", "'0K'"),
         ("-273.15", "'-273.15'"),
         ("27,300.15K", "'300.15K'"),
+        ("1e6", "'1e6' lies outside 200 K to 500 K"),
+        ("27,500.01K", "'500.01K' lies outside 200 K to 500 K"),
+        ("-73.16", "'-73.16' lies outside 200 K to 500 K"),
     ],
 )
 def test_bad_temperatures_fail(capsys, folders, out, run_folder, text, named):
     refused(capsys, ["device", "--model", MODEL, "--temps", text, *folders], named, out, run_folder)
+
+
+def test_extrapolated_temperatures_are_named_on_stderr(capsys, folders):
+    accepted(["device", "--model", MODEL, "--temps", "27,500K,-50", *folders])
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == [
+        "note: 226.85 C lies outside the kit's -40 to 125 C; its results are marked extrapolated",
+        "note: -50 C lies outside the kit's -40 to 125 C; its results are marked extrapolated",
+    ]
+
+
+def test_kit_temperatures_print_no_note(capsys, folders):
+    accepted(["device", "--model", MODEL, "--temps", "-40,125", *folders])
+    assert capsys.readouterr().err == ""
 
 
 @pytest.mark.parametrize(
@@ -128,7 +150,7 @@ def test_bad_temperatures_fail(capsys, folders, out, run_folder, text, named):
     [
         (["--temps", "-40,27,125"], [-40.0, 27.0, 125.0]),
         (["--temps=-40,27,125"], [-40.0, 27.0, 125.0]),
-        (["--temps", "0.01K,-273.1"], [-273.14, -273.1]),
+        (["--temps", "200K,-73.1"], [-73.15, -73.1]),
     ],
 )
 def test_negative_temperatures_are_parsed(monkeypatch, words, expected):
@@ -310,3 +332,72 @@ def test_bench_without_pending_list_fails(capsys, monkeypatch, signoff, bench, r
 def test_bench_jobs_below_one_fail(capsys, signoff, run_folder, jobs):
     words = ["--jobs", jobs, "device", "--bench", "--run-folder", str(run_folder)]
     refused(capsys, words, f"--jobs {jobs}", signoff, run_folder)
+
+
+# files of an interrupted or repeated run
+
+class Pool:
+    def executor(self):
+        from concurrent.futures import ThreadPoolExecutor
+
+        return ThreadPoolExecutor(max_workers=1)
+
+
+def characterised(temp):
+    from otwirereduce.device.accuracy import PointError
+    from otwirereduce.device.characterise import DeviceResult, TemperatureResult
+    from otwirereduce.device.ramp import Fit
+
+    slews, loads = (10e-12, 30e-12), (1e-15, 4e-15)
+    fits = {(slew, load): Fit(1000.0, 1e-12, 2e-12, False, 0.0, 0.0) for slew in slews for load in loads}
+    errors = [PointError("midpoint", 20e-12, 2e-15, 10e-12, 10e-12, 12e-12, 12e-12)]
+    result = TemperatureResult(temp, False, slews, loads, 1, fits, errors=errors, reff_iv=1000.0)
+    return DeviceResult(MODEL, CORNER, 1.0, 0.15, 1.8, [result])
+
+
+def build_once(monkeypatch, out, temp, play):
+    from otwirereduce.device import build
+    from otwirereduce.kit import get_kit
+
+    class Characteriser:
+        def __init__(self, setup, temps, *args, **kwargs):
+            pass
+
+        def characterise(self):
+            return characterised(temp)
+
+    monkeypatch.setattr(build, "DriverCharacteriser", Characteriser)
+    monkeypatch.setattr(build, "playback", play)
+    setups = build.driver_setups(get_kit("sky130A"), CORNER, [build.DeviceSpec(MODEL, 1.0, 0.15)])
+    lines = []
+    build.build(setups, [temp], out, Pool(), "test", progress=lines.append)
+    return lines
+
+
+def played(setup, tables, temps, runner, progress):
+    return characterised(temps[0])
+
+
+def test_interrupted_playback_leaves_no_file(monkeypatch, tmp_path):
+    from otwirereduce.spice.runner import Interrupted
+
+    def interrupted(*args):
+        raise Interrupted(2)
+
+    with pytest.raises(Interrupted):
+        build_once(monkeypatch, tmp_path, 27.0, interrupted)
+    assert files_below(tmp_path) == []
+
+
+def test_finished_run_writes_tables_and_summary(monkeypatch, tmp_path):
+    assert build_once(monkeypatch, tmp_path, 27.0, played) == []
+    assert sorted(path.name for path in files_below(tmp_path)) == [
+        f"{MODEL}.driver.csv", f"{MODEL}.iv.csv", "summary.json"]
+
+
+def test_second_run_names_the_files_it_replaced(monkeypatch, tmp_path):
+    build_once(monkeypatch, tmp_path, 27.0, played)
+    lines = build_once(monkeypatch, tmp_path, 26.85, played)
+    folder = tmp_path / CORNER
+    assert lines == [f"replaced {folder / name}" for name in (f"{MODEL}.iv.csv", f"{MODEL}.driver.csv", "summary.json")]
+    assert "26.85" in (folder / f"{MODEL}.driver.csv").read_text()

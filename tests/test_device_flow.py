@@ -97,6 +97,34 @@ def test_rth_from_delay_slope_matches_iv_resistance(session, model):
     assert 0.75 < by_hand / reff < 1.33
 
 
+@pytest.mark.parametrize("model", [NFET, PFET])
+def test_written_rth_where_not_lowered_is_the_delay_slope(kit, tmp_path, model):
+    """The Rth that the CSV holds at 300 ps and 4 fF, against the slope of the transistor's delays by hand.
+
+    At 10 ps Rth is lowered at 4 fF and above; at 300 ps and 4 fF the ramp's own slew is slower than the step's.
+    """
+    from otwirereduce.device.characterise import DeviceResult, fit_grid, make_rows
+    from otwirereduce.device.table import read_rows, write_rows
+
+    setup = setup_of(kit, model)
+    loads = (1e-15, 4e-15, 16e-15)
+    slow = 300e-12
+    blocks = setup.blocks({TEMP: [(slow, load) for load in loads]}, iv=False)
+    values = Runner(tmp_path / "run", jobs=1, use_cache=False).run(setup.driver_deck(blocks, "written rth")).values
+    crossings = setup.transients(blocks, values)[TEMP]
+    delays = [crossings[(slow, load)].delay for load in loads]
+    by_hand = (delays[2] - delays[0]) / (loads[2] - loads[0]) / math.log(2.0)
+
+    device = DeviceResult(model, CORNER, 1.0, 0.15, setup.supply, [], out_edge=setup.out_edge)
+    rows = make_rows(device, TEMP, False, 0.0, fit_grid(setup, [slow], loads, crossings))
+    (row,) = [row for row in read_rows(write_rows(tmp_path / "driver.csv", rows)) if row.load == loads[1]]
+    assert row.flag == ""
+    assert row.rth == pytest.approx(by_hand, rel=1e-6)
+    # the slope to one neighbour only differs, so the test tells the neighbours apart
+    one_side = (delays[1] - delays[0]) / (loads[1] - loads[0]) / math.log(2.0)
+    assert abs(one_side / by_hand - 1.0) > 1e-3
+
+
 @pytest.mark.parametrize("model, edge", [(NFET, "fall"), (PFET, "rise")])
 def test_output_crossings_come_in_order(session, model, edge):
     setup, crossings, _, _ = session(model)

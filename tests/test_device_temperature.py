@@ -32,16 +32,16 @@ def test_near_temperatures_in_two_units_pass():
     assert parse_temperatures("300K,26.86") == pytest.approx([26.85, 26.86], abs=1e-9)
 
 
-# absolute zero
+# served range
 
-def test_just_above_absolute_zero_passes():
-    assert parse_temperatures("-273.14") == pytest.approx([-273.14])
-    assert parse_temperatures("0.01K") == pytest.approx([-273.14])
+def test_range_ends_pass():
+    assert parse_temperatures("200K,500K") == pytest.approx([-73.15, 226.85], abs=1e-9)
+    assert parse_temperatures("-73.15,226.85") == pytest.approx([-73.15, 226.85], abs=1e-9)
 
 
-@pytest.mark.parametrize("text, word", [("-273.15", "-273.15"), ("0K", "0K"), ("-300", "-300"), ("-5K", "-5K")])
-def test_absolute_zero_or_below_raises(text, word):
-    with pytest.raises(ValueError, match=f"'{word}' is not above absolute zero"):
+@pytest.mark.parametrize("text", ["199.99K", "500.01K", "-73.16", "226.86", "1e6", "-273.15", "0K", "-5K"])
+def test_outside_range_raises(text):
+    with pytest.raises(ValueError, match=rf"'{text}' lies outside 200 K to 500 K \(-73.15 to 226.85 C\)"):
         parse_temperatures(text)
 
 

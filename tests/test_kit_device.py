@@ -142,6 +142,25 @@ def test_no_bin_for_width_raises(fake_kit):
         device.least_length(2000.0)
 
 
+WIDE_BIN = """\
+.model nokit_model.3 nmos
++ level = 54 lmin = 1.5e-7 lmax = 1.0e-6 wmin = 3.0e-6
++ wmax = 5.0e-6 version = 4.5
+"""
+
+
+@pytest.mark.parametrize("bins", [(SHORT_BIN, WIDE_BIN), (WIDE_BIN, SHORT_BIN)])
+def test_no_bin_for_width_names_the_bins_widths(fake_kit, bins):
+    device = fake_kit(subckt(*bins)).device(NOKIT)
+    with pytest.raises(KitError, match=r"W = 2 um \(bins hold W 0.42 to 1 um, 3 to 5 um\)"):
+        device.least_length(2.0)
+
+
+def test_touching_bins_name_one_width_range(fake_kit):
+    device = fake_kit(subckt(SHORT_BIN, LONG_BIN)).device(NOKIT)
+    assert device.width_ranges() == "0.42 to 1000 um"
+
+
 def test_prefixed_name_found_alone(fake_kit):
     device = fake_kit(subckt(SHORT_BIN) + PREFIXED).device(NOKIT + "_lvt")
     assert device.polarity == "p"

@@ -42,6 +42,16 @@ def test_metal_from_tech_file(sky130, name, height, min_width):
     assert metal.eps_r > 1.0
 
 
+@pytest.mark.parametrize(
+    "name, spacing, area",
+    [("met1", 0.14, 0.083), ("met2", 0.14, 0.0676), ("met3", 0.3, 0.24), ("met4", 0.3, 0.24), ("met5", 1.6, 4.0)],
+)
+def test_spacing_and_area_rules_from_tech_file(sky130, name, spacing, area):
+    metal = sky130.metal(name)
+    assert metal.min_spacing == pytest.approx(spacing, rel=1e-12)
+    assert metal.min_area == pytest.approx(area, rel=1e-12)
+
+
 def test_metals_stack_upwards(sky130):
     heights = [sky130.metal(name).height for name in Sky130A.metals]
     assert heights == sorted(heights)
@@ -79,6 +89,16 @@ def test_tech_without_area_cap_line(tmp_path):
     message = str(caught.value).removeprefix(f"{kit.magic_tech}: ")
     assert "defaultareacap" in message and "allm2" in message
     assert kit.metal("met1").area_cap == pytest.approx(25.78e-18, rel=1e-12)
+
+
+@pytest.mark.parametrize("rule, pattern", [("spacing", r"\s*spacing\s+allm2\s"), ("area", r"\s*area\s+allm2,")])
+def test_tech_without_spacing_or_area_rule(tmp_path, rule, pattern):
+    root, matched = fake_root(tmp_path, pattern)
+    assert matched == 1
+    kit = Sky130A(pdk_root=root)
+    with pytest.raises(KitError, match=re.escape(f"{kit.magic_tech}: no {rule} rule for allm2 (met2)")):
+        kit.metal("met2")
+    assert kit.metal("met1").min_spacing == pytest.approx(0.14, rel=1e-12)
 
 
 def test_fake_root_keeps_the_rest_of_the_kit(tmp_path):

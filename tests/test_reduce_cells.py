@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import PDK_ROOT, run
+from helpers import PDK_ROOT, STARTED, Refused, refused, refused_run
 from otwirereduce.cli import main
 from otwirereduce.kit import Sky130A
 from otwirereduce.liberty.table import Table
@@ -15,7 +15,6 @@ CASES = Path(__file__).parent / "cases" / "playback"
 MADE_UP = CASES / "made_up.lib"
 WIRE = CASES / "wire.spef"
 KIT_LIBERTY = Sky130A(PDK_ROOT).liberty("tt_025C_1v80")
-STARTED = "the command started an ngspice session"
 PS, FF = 1e-12, 1e-15
 
 # the cell_rise table of made_up.lib: slews 10, 50, 200 ps by loads 1, 5, 20 fF
@@ -32,15 +31,6 @@ FALL = Table(SLEWS, LOADS, (
     (15 * PS, 19 * PS, 34 * PS),
     (25 * PS, 29 * PS, 44 * PS),
 ))
-
-
-class Refused:
-    def __init__(self, *args, **kwargs):
-        raise AssertionError(STARTED)
-
-
-def refused_run(self, *args, **kwargs):
-    raise AssertionError(STARTED)
 
 
 @pytest.fixture(autouse=True)
@@ -154,19 +144,6 @@ def spef(tmp_path: Path, *changes: tuple[str, str]) -> Path:
 
 def words(path: Path, out: Path, *more: str) -> list[str]:
     return ["reduce", str(path), "--method", "pi", "--lib", str(KIT_LIBERTY), "--out", str(out), *more]
-
-
-def refused(capsys, given: list[str], named: str, out: Path) -> str:
-    """Exit 2, one line on stderr naming the input, nothing on stdout, no file written."""
-    code, stdout, stderr = run(capsys, given)
-    assert code == 2, stderr
-    assert stdout == ""
-    assert "Traceback" not in stderr
-    lines = stderr.splitlines()
-    assert len(lines) == 1, stderr
-    assert named in lines[0]
-    assert not out.exists()
-    return lines[0]
 
 
 def test_unknown_driver_fails(capsys, tmp_path, out):

@@ -188,6 +188,18 @@ def test_parse_nonzero_exit():
         parse(GOOD_STDOUT, "Error: Could not find include file sub/inc.sp\n", returncode=1)
 
 
+def test_parse_nonzero_exit_quotes_the_fatal_line_not_a_warning():
+    stderr = ("Warning: Pbs is clamped at 0.1\n"
+              "Fatal: Vsat at current temperature = -4226.33 is not positive.\n")
+    with pytest.raises(SimulationError, match="exited with 1: Fatal: Vsat at current temperature"):
+        parse(GOOD_STDOUT, stderr, returncode=1)
+
+
+def test_parse_nonzero_exit_with_only_a_warning_quotes_it():
+    with pytest.raises(SimulationError, match="exited with 1: Warning: Pbs is clamped"):
+        parse(GOOD_STDOUT, "Warning: Pbs is clamped at 0.1\n", returncode=1)
+
+
 def test_parse_nonzero_exit_with_clean_output():
     with pytest.raises(SimulationError, match="exited with -9"):
         parse(GOOD_STDOUT, "", returncode=-9)

@@ -91,7 +91,49 @@ def test_bad_width_fails(capsys, folders, out, run_folder, width):
     refused(capsys, words, f"--width {width!r}", out, run_folder)
 
 
+@pytest.mark.parametrize("width", ["1e6", "7.0001", "7.1u"])
+def test_width_past_fifty_times_the_minimum_fails(capsys, folders, out, run_folder, width):
+    words = ["wire", "--layer", "met2", "--width", width, "--length", "800u", *folders]
+    line = refused(capsys, words, "lies outside 0.14 to 7 um", out, run_folder)
+    assert "met2" in line
+
+
+def test_width_at_fifty_times_the_minimum_is_accepted(folders):
+    accepted(["wire", "--layer", "met2", "--width", "7", "--length", "800u", *folders])
+
+
 # length
+
+@pytest.mark.parametrize("length", ["1e9", "100.001mm", "100000.2"])
+def test_length_past_100_mm_fails(capsys, folders, out, run_folder, length):
+    words = ["wire", "--layer", "met2", "--width", "0.14", "--length", length, *folders]
+    refused(capsys, words, "lies outside 0.4829 to 100000 um", out, run_folder)
+
+
+@pytest.mark.parametrize("length", ["0.48", "480n"])
+def test_length_below_the_minimum_area_fails(capsys, folders, out, run_folder, length):
+    # met2's minimum area 0.0676 um2 over 0.14 um is 0.482857 um
+    words = ["wire", "--layer", "met2", "--width", "0.14", "--length", length, *folders]
+    line = refused(capsys, words, "length 0.48 um lies outside 0.4829 to 100000 um", out, run_folder)
+    assert "minimum area of 0.0676 um2" in line
+
+
+@pytest.mark.parametrize("length", ["0.483", "100mm"])
+def test_length_at_the_range_ends_is_accepted(folders, length):
+    accepted(["wire", "--layer", "met2", "--width", "0.14", "--length", length, *folders])
+
+
+# spacing
+
+@pytest.mark.parametrize("spacing", ["0.139", "100.001mm", "1e9"])
+def test_spacing_outside_the_range_fails(capsys, folders, out, run_folder, spacing):
+    refused(capsys, ["wire", *GOOD, "--spacing", spacing, *folders], "lies outside 0.14 to 100000 um", out, run_folder)
+
+
+@pytest.mark.parametrize("spacing", ["0.14", "100mm"])
+def test_spacing_at_the_range_ends_is_accepted(folders, spacing):
+    accepted(["wire", *GOOD, "--spacing", spacing, *folders])
+
 
 @pytest.mark.parametrize("length", ["0", "0u", "800x", "nan"])
 def test_bad_length_fails(capsys, folders, out, run_folder, length):
@@ -113,6 +155,17 @@ def test_negative_length_fails(capsys, folders, out, run_folder):
 
 def test_garbled_temperature_fails(capsys, folders, out, run_folder):
     refused(capsys, ["wire", *GOOD, "--temp", "12x5", *folders], "'12x5'", out, run_folder)
+
+
+@pytest.mark.parametrize("temp", ["1e6", "500.01K", "-73.16"])
+def test_temperature_outside_the_range_fails(capsys, folders, out, run_folder, temp):
+    refused(capsys, ["wire", *GOOD, "--temp", temp, *folders], f"'{temp}' lies outside 200 K to 500 K", out, run_folder)
+
+
+def test_extrapolated_temperature_is_named_on_stderr(capsys, folders):
+    accepted(["wire", *GOOD, "--temp", "500K", *folders])
+    assert capsys.readouterr().err.splitlines() == [
+        "note: 226.85 C lies outside the kit's -40 to 125 C; its results are marked extrapolated"]
 
 
 @pytest.mark.parametrize("temp", ["-40", "-40C"])

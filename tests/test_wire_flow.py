@@ -41,3 +41,19 @@ def test_fit_against_the_card(tmp_path):
     assert fit.bias == pytest.approx(bias, rel=1e-6)
     assert fit.tc1 == pytest.approx(tc1, rel=1e-5)
     assert fit.tc2 == pytest.approx(tc2, rel=1e-3)
+
+
+@pytest.mark.flow
+def test_longest_hottest_narrowest_wire_runs(capsys, tmp_path):
+    """The far corner of the served ranges: met1 at minimum width, 100 mm, 500 K."""
+    from helpers import run
+
+    out = tmp_path / "out"
+    code, stdout, stderr = run(capsys, ["--jobs", "1", "wire", "--layer", "met1", "--width", "0.14",
+                                        "--length", "100mm", "--temp", "500K", "--out", str(out),
+                                        "--run-folder", str(tmp_path / "run")])
+    assert code == 0, stderr
+    assert "226.85 C lies outside the kit's -40 to 125 C" in stderr
+    name = "wire_met1_w0p14_l100000_226p85C"
+    assert sorted(path.name for path in out.iterdir()) == [f"{name}.csv", f"{name}.sp", f"{name}.spef"]
+    assert "extrapolated" in stdout

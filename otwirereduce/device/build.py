@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ..kit import Kit, KitError
 from ..spice import Runner
+from ..staging import Staged
 from .accuracy import Worst, worst
 from .characterise import DeviceError, DeviceResult, DriverCharacteriser, DriverSetup, Limits, _progress, playback
 from .table import DriverTables, write_iv, write_rows
@@ -69,27 +70,34 @@ def build(prepared: Sequence[DriverSetup], temps: Sequence[float], out: Path, ru
     with runner.executor() as pool:
         results = list(pool.map(characterise, prepared))
 
-    files, written = [], []
-    for setup, result in zip(prepared, results):
-        iv = [(temp.temp, temp.extrapolated, temp.iv) for temp in result.temps]
-        files.append(write_iv(folder / f"{result.model}.iv.csv", result.model, result.corner, result.supply, iv))
-        rows = result.rows()
-        if rows:
-            files.append(write_rows(folder / f"{result.model}.driver.csv", rows))
-            written.append((setup, [temp.temp for temp in result.temps if temp.written]))
+    with Staged() as staged:
+        files, written = [], []
+        for setup, result in zip(prepared, results):
+            iv = [(temp.temp, temp.extrapolated, temp.iv) for temp in result.temps]
+            target = folder / f"{result.model}.iv.csv"
+            write_iv(staged.path(target), result.model, result.corner, result.supply, iv)
+            files.append(target)
+            rows = result.rows()
+            if rows:
+                target = folder / f"{result.model}.driver.csv"
+                write_rows(staged.path(target), rows)
+                files.append(target)
+                written.append((setup, [temp.temp for temp in result.temps if temp.written]))
 
-    # play back what was written, read from its files
-    tables = DriverTables.read(path for path in files if path.name.endswith(".driver.csv"))
+        # play back what was written, read from its files
+        tables = DriverTables.read(staged.temporary(path) for path in files if path.name.endswith(".driver.csv"))
 
-    def play(item) -> DeviceResult:
-        setup, written_temps = item
-        return playback(setup, tables, written_temps, runner, progress)
+        def play(item) -> DeviceResult:
+            setup, written_temps = item
+            return playback(setup, tables, written_temps, runner, progress)
 
-    with runner.executor() as pool:
-        playbacks = list(pool.map(play, written))
+        with runner.executor() as pool:
+            playbacks = list(pool.map(play, written))
 
-    result = DeviceBuild(corner, command, results, playbacks, files)
-    (folder / "summary.json").write_text(json.dumps(summary(result), indent=1) + "\n")
+        result = DeviceBuild(corner, command, results, playbacks, files)
+        staged.path(folder / "summary.json").write_text(json.dumps(summary(result), indent=1) + "\n")
+        for path in staged.publish():
+            progress(f"replaced {path}")
     return result
 
 

@@ -12,7 +12,7 @@ from ..pending import read_rows
 from ..spice import Runner
 from .build import DeviceSpec, build, check_written, driver_setups, pending_key
 from .characterise import DeviceError
-from .temperature import parse_temperatures
+from .temperature import extrapolated, parse_temperatures
 
 
 
@@ -49,10 +49,13 @@ def run_device(args) -> int:
     specs = _specs(kit, args)
     prepared = [driver_setups(kit, name, specs) for name in corners]
     out = writable(Path(args.out), "--out")
-    runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
+    run_folder = writable(Path(args.run_folder), "--run-folder")
     for report in (args.report, args.temperature_report):
         if report:
             writable(Path(report).parent, "report folder")
+    for line in extrapolated(temps, kit.temperature_range):
+        print(line, file=sys.stderr)
+    runner = Runner(run_folder, jobs=args.jobs)
 
     command = args.command_line
     builds = []

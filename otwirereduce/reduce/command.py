@@ -15,6 +15,7 @@ from ..kit import KitError, get_kit
 from ..sdf import Interconnect, write_sdf
 from ..spef import DELIMITER, Conn, ReducedNet, read_spef, unescaped, write_reduced_spef
 from ..spice import Runner
+from ..staging import Staged
 from .bound import least, run_bound
 from .cells import CellError, CellLibrary, DriveArc, LoadRangeError, NoArcError
 from .classes import STUDY, WRITTEN, Shielding, is_written, why_not
@@ -123,11 +124,25 @@ def _names(args, available: dict) -> list[str]:
 
 
 def _methods(text: str) -> list[str]:
-    methods = [name.strip() for name in text.split(",") if name.strip()]
+    """The methods named, each once, in the order given."""
+    methods = list(dict.fromkeys(name.strip() for name in text.split(",") if name.strip()))
+    if not methods:
+        raise ReduceError(f"--method {text!r} names no method: give --method {', '.join(METHODS)}, "
+                          f"or several separated by commas")
     for name in methods:
         if name not in METHODS:
             raise ReduceError(f"--method {name!r}: give {', '.join(METHODS)}, or several separated by commas")
     return methods
+
+
+def check_inputs(args) -> None:
+    """Every input file given exists, whether or not anything else could stand in for it."""
+    # a missing SPEF file is named by its reader
+    given = [("--verilog", args.verilog), ("--nets", args.nets)]
+    given += [("--lib", path) for path in args.lib or ()]
+    for name, path in given:
+        if path is not None and not Path(path).is_file():
+            raise ReduceError(f"{name} {path}: no such file")
 
 
 DEFAULT_SLEW_PS = 100.0
@@ -298,7 +313,9 @@ def r_nets(reduced: list[Reduced], receivers: Receivers) -> tuple[list[ReducedNe
 
 def write_method(reduced: list[Reduced], receivers: Receivers, design: str, source: Path, out: Path,
                  classes: dict[str, NetClass] | None = None, slew: float = DEFAULT_SLEW_PS * 1e-12,
-                 played: bool = False) -> Written:
+                 played: bool = False, staged: Staged | None = None) -> Written:
+    """The four files of one method, under their staged names where staged is given."""
+    where = staged.path if staged is not None else Path
     method = reduced[0].method
     classes = classes or {item.network.net: NetClass(item.network) for item in reduced}
     stem = out / f"{source.stem}.{method}"
@@ -316,15 +333,15 @@ def write_method(reduced: list[Reduced], receivers: Receivers, design: str, sour
 
     paths = Written(method, *(Path(f"{stem}.{suffix}") for suffix in ("spef", "sp", "sdf", "csv")), tuple(ports),
                     tuple(unloaded))
-    write_reduced_spef(paths.spef, design, written, comments=comments)
-    write_subckts(paths.subckts, reduced, comments)
+    write_reduced_spef(where(paths.spef), design, written, comments=comments)
+    write_subckts(where(paths.subckts), reduced, comments)
     interconnects = [
         Interconnect(item.network.driver, stage.pin, stage.delay, stage.delay)
         for item in reduced
         for stage in item.stages
     ]
-    write_sdf(paths.sdf, design, interconnects, comments=comments)
-    with open(paths.table, "w", newline="") as stream:
+    write_sdf(where(paths.sdf), design, interconnects, comments=comments)
+    with open(where(paths.table), "w", newline="") as stream:
         stream.writelines(f"# {comment}\n" for comment in comments)
         writer = csv.DictWriter(stream, fieldnames=CSV_COLUMNS, restval="")
         writer.writeheader()
@@ -348,6 +365,7 @@ def run_reduce(args) -> int:
     if args.method is None:
         raise ReduceError(f"give --method: {', '.join(METHODS)}, or several separated by commas")
     methods = _methods(args.method)
+    check_inputs(args)
     slew = _slew(args.slew)
     source = Path(args.spef)
     spef = read_spef(source)
@@ -379,31 +397,37 @@ def run_reduce(args) -> int:
                       out / "playback", Runner(writable(out / "runs", "--out"), jobs=args.jobs),
                       lambda line: print(line, file=sys.stderr, flush=True))
 
-    wrote = 0
-    for method in methods:
-        kept = [item for item in reduced[method] if by_net[item.network.net].written(method)]
-        refused = [by_net[item.network.net] for item in reduced[method] if not by_net[item.network.net].written(method)]
-        for entry in refused[:PRINTED_NETS]:
-            print(f"note: {_refusal(entry, method, played)}", file=sys.stderr)
-        if len(refused) > PRINTED_NETS:
-            print(f"note: {method}: {len(refused) - PRINTED_NETS} more nets not written", file=sys.stderr)
-        if not kept:
-            continue
-        wrote += 1
-        if method != "elmore" and len(kept) <= PRINTED_NETS:
-            for item in kept:
-                entry = by_net[item.network.net]
-                print(f"{method} {item.network.net}: {entry.shielding.describe()} at {slew * 1e12:g} ps; "
-                      f"{_playback_note(entry, method, played)}")
-        written_files = write_method(kept, receivers, spef.design, source, out, by_net, slew, played)
-        if written_files.ports:
-            print(f"note: {method}: {len(written_files.ports)} nets driven by a port have no R_NET", file=sys.stderr)
-        if written_files.unloaded:
-            print(f"note: {method}: {len(written_files.unloaded)} nets with no load have no R_NET", file=sys.stderr)
-        for path in (written_files.spef, written_files.subckts, written_files.sdf, written_files.table):
-            print(path)
-    if not wrote:
-        raise ReduceError(f"nothing written: no net of {source} is in a class that {', '.join(methods)} writes")
+    wrote, listed = 0, []
+    with Staged() as staged:
+        for method in methods:
+            entries = [by_net[item.network.net] for item in reduced[method]]
+            kept = [item for item, entry in zip(reduced[method], entries) if entry.written(method)]
+            refused = [entry for entry in entries if not entry.written(method)]
+            for entry in refused[:PRINTED_NETS]:
+                print(f"note: {_refusal(entry, method, played)}", file=sys.stderr)
+            if len(refused) > PRINTED_NETS:
+                print(f"note: {method}: {len(refused) - PRINTED_NETS} more nets not written", file=sys.stderr)
+            if not kept:
+                continue
+            wrote += 1
+            if method != "elmore" and len(kept) <= PRINTED_NETS:
+                for item in kept:
+                    entry = by_net[item.network.net]
+                    print(f"{method} {item.network.net}: {entry.shielding.describe()} at {slew * 1e12:g} ps; "
+                          f"{_playback_note(entry, method, played)}")
+            written_files = write_method(kept, receivers, spef.design, source, out, by_net, slew, played, staged)
+            if written_files.ports:
+                print(f"note: {method}: {len(written_files.ports)} nets driven by a port have no R_NET", file=sys.stderr)
+            if written_files.unloaded:
+                print(f"note: {method}: {len(written_files.unloaded)} nets with no load have no R_NET",
+                      file=sys.stderr)
+            listed += [written_files.spef, written_files.subckts, written_files.sdf, written_files.table]
+        if not wrote:
+            raise ReduceError(f"nothing written: no net of {source} is in a class that {', '.join(methods)} writes")
+        for path in staged.publish():
+            print(f"replaced {path}", file=sys.stderr)
+    for path in listed:
+        print(path)
     return 0
 
 
@@ -475,6 +499,7 @@ def run_study(args) -> int:
     corner = kit.corner(args.corner or "tt_025C_1v80")
     _refuse_given(args, ("spef", "method", "net", "nets", "verilog", "report", "driver", "slew", "no_playback"),
                   "--playback-report takes its wires and drivers from the study")
+    check_inputs(args)
     report_path = Path(args.playback_report)
     writable(report_path.parent, "report folder")
     out = writable(Path(args.out), "--out")
@@ -505,6 +530,7 @@ def run_report(args) -> int:
         raise ReduceError("--report takes a SPEF file, one --lib and --verilog")
     if args.method or args.net or args.nets:
         raise ReduceError("--report takes every net by every method; give no --method, --net or --nets")
+    check_inputs(args)
     writable(Path(args.report).parent, "report folder")
     out = writable(Path(args.out), "--out")
     receivers = Receivers(Path(args.lib[0]), Path(args.verilog))

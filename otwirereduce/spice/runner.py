@@ -194,7 +194,9 @@ def parse_output(deck: Deck, stdout: str, stderr: str, deck_path: Path, returnco
         return SimulationError(f"{deck_path}: {reason}{where}")
 
     if returncode != 0:
-        first = next((line for line in (stderr + stdout).splitlines() if line.strip()), "")
+        # the first fatal line, not a warning printed before it
+        lines = [line for line in (stderr + stdout).splitlines() if line.strip()]
+        first = next((line for line in lines if _ERROR.search(line)), lines[0] if lines else "")
         raise fail(f"ngspice exited with {returncode}", first)
 
     for line in stderr.splitlines() + stdout.splitlines():

@@ -18,6 +18,11 @@ FIT_LENGTH = 100.0
 FIT_WIDTHS = (1.0, 2.0, 7.0)
 FIT_TEMPS = (-40.0, 27.0, 125.0)
 SECOND_LENGTH = 1000.0
+# The served wire: widths up to the widest at which the wire bench checks the
+# resistance law, lengths and spacings up to 100 mm (met1 at minimum width, 100 mm
+# and 226.85 C runs in tests/test_wire_flow.py).
+WIDEST = 50.0
+LONGEST = 100e3
 # The model's R is exactly proportional to length; this only allows for print rounding
 PROPORTIONAL_LIMIT = 1e-9
 
@@ -75,12 +80,27 @@ class Wire:
         return self.metal.magic_sheet * self.spec.length / self.spec.width
 
 
+def _outside(value: float, low: float, high: float) -> bool:
+    return not low * (1 - 1e-9) <= value <= high * (1 + 1e-9)
+
+
 def check_spec(kit: Kit, spec: WireSpec) -> MetalLayer:
+    """The wire lies in the served ranges, which every message gives."""
     metal = kit.metal(spec.layer)
+    widest = WIDEST * metal.min_width
     if spec.width < metal.min_width * (1 - 1e-9):
-        raise WireError(f"{spec.layer}: width {spec.width:g} um is below the layer's minimum {metal.min_width:g} um")
-    if spec.spacing is not None and not spec.spacing > 0.0:
-        raise WireError(f"spacing {spec.spacing:g} um is not positive")
+        raise WireError(f"{spec.layer}: width {spec.width:g} um is below the layer's minimum {metal.min_width:g} um; "
+                        f"give {metal.min_width:g} to {widest:g} um")
+    if _outside(spec.width, metal.min_width, widest):
+        raise WireError(f"{spec.layer}: width {spec.width:g} um lies outside {metal.min_width:g} to {widest:g} um, "
+                        f"the layer's minimum to {WIDEST:g} times it, the widest that the wire bench checks")
+    shortest = metal.min_area / spec.width
+    if _outside(spec.length, shortest, LONGEST):
+        raise WireError(f"{spec.layer}: length {spec.length:g} um lies outside {shortest:.4g} to {LONGEST:g} um, "
+                        f"the layer's minimum area of {metal.min_area:g} um2 over the width {spec.width:g} um, to 100 mm")
+    if spec.spacing is not None and _outside(spec.spacing, metal.min_spacing, LONGEST):
+        raise WireError(f"{spec.layer}: spacing {spec.spacing:g} um lies outside {metal.min_spacing:g} to {LONGEST:g} um, "
+                        f"the layer's minimum spacing to 100 mm; give no --spacing for no neighbours")
     if spec.segments is not None and spec.segments < 1:
         raise WireError(f"{spec.segments} sections: give one or more")
     return metal

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from ..bench import bench_corner, writable
-from ..device.temperature import parse_temperatures
+from ..device.temperature import extrapolated, parse_temperatures
 from ..kit import get_kit
 from ..spice import Runner
 from .build import FIT_LENGTH, FIT_TEMPS, FIT_WIDTHS, WireSpec, check_spec, search_layer
@@ -91,11 +91,14 @@ def run_wire(args) -> int:
     corner = kit.corner(args.corner or "tt_025C_1v80")
     spec = _spec(kit, args, corner)
     out = writable(Path(args.out), "--out")
-    runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
+    run_folder = writable(Path(args.run_folder), "--run-folder")
+    for line in extrapolated([spec.temp], kit.temperature_range):
+        print(line, file=sys.stderr)
+    runner = Runner(run_folder, jobs=args.jobs)
 
     setup = LineSetup(kit, corner, kit.header(corner.name), kit.model_line(corner), corner.vdd, spec.temp)
     wire = search_layer(setup, spec.layer, [spec], runner, f"wire {spec.name} {corner.name}").wires[0]
-    files = write_wire(kit, wire, corner.name, out, args.command_line)
+    files = write_wire(kit, wire, corner.name, out, args.command_line, lambda line: print(line, file=sys.stderr))
     _print_wire(wire, corner.name, files)
     return 0
 

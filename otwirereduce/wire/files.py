@@ -3,10 +3,12 @@
 from __future__ import annotations
 
 import csv
+from collections.abc import Callable
 from pathlib import Path
 
 from ..kit import Kit
 from ..spef import Conn, Net, write_spef
+from ..staging import Staged
 from .build import Wire
 
 COLUMNS = (
@@ -73,17 +75,20 @@ def summary_row(wire: Wire, corner: str) -> dict[str, str]:
     }
 
 
-def write_wire(kit: Kit, wire: Wire, corner: str, folder: Path, command: str) -> list[Path]:
+def write_wire(kit: Kit, wire: Wire, corner: str, folder: Path, command: str,
+               note: Callable[[str], None] = lambda line: None) -> list[Path]:
+    """The three files, renamed into place together; note names each file replaced."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = wire.spec.name
-    subckt = folder / f"{name}.sp"
-    subckt.write_text(subckt_text(wire, command))
-    spef = folder / f"{name}.spef"
-    write_spef(spef, name, [spef_net(kit, wire)], program="otwirereduce wire")
-    summary = folder / f"{name}.csv"
-    with open(summary, "w", newline="") as stream:
-        writer = csv.DictWriter(stream, fieldnames=COLUMNS)
-        writer.writeheader()
-        writer.writerow(summary_row(wire, corner))
+    subckt, spef, summary = (folder / f"{name}.{suffix}" for suffix in ("sp", "spef", "csv"))
+    with Staged() as staged:
+        staged.path(subckt).write_text(subckt_text(wire, command))
+        write_spef(staged.path(spef), name, [spef_net(kit, wire)], program="otwirereduce wire")
+        with open(staged.path(summary), "w", newline="") as stream:
+            writer = csv.DictWriter(stream, fieldnames=COLUMNS)
+            writer.writeheader()
+            writer.writerow(summary_row(wire, corner))
+        for path in staged.publish():
+            note(f"replaced {path}")
     return [subckt, spef, summary]

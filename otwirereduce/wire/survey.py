@@ -9,7 +9,7 @@ from pathlib import Path
 from ..kit import Kit, LibertyHeader
 from ..spice import Runner
 from .accuracy import DelayError, delay_error, worst
-from .build import LayerSearch, Wire, WireSpec, _progress, search_layer
+from .build import WIDEST, LayerSearch, Wire, WireSpec, _progress, search_layer
 from .files import write_wire
 from .geometry import WireError
 from .line import REFERENCE_SEGMENTS, Delays, LineSetup, kit_net, ladder_net
@@ -17,7 +17,7 @@ from .resistance import ResistorPoint, error_pct
 
 LENGTHS = (800.0, 2400.0, 3200.0)
 # Resistance check: widths as multiples of the minimum, and temperatures, that the fit never saw
-CHECK_SCALES = (1.0, 1.5, 4.0, 12.0)
+CHECK_SCALES = (1.0, 1.5, 4.0, 12.0, WIDEST)
 CHECK_TEMPS = (0.0, 85.0, 150.0)
 CHECK_LENGTH = 800.0
 

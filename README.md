@@ -38,9 +38,20 @@ Then these two commands do all the set-up. Each creates `.venv` and installs the
 
 ## Command line
 
-The commands live in `.venv/bin` once `make library` has run. Every command takes `--kit` (default sky130A) and `--jobs` (ngspice sessions at once, default the cores that the process may use), before or after the subcommand, and `--help` gives every option with its default.
+The package is installed into `.venv` from the clone, with its dependencies from PyPI, and its commands live in `.venv/bin` once `make library` has run; `. .venv/bin/activate` puts them on the PATH. Every command takes `--kit` (default sky130A) and `--jobs` (ngspice sessions at once, default the cores that the process may use), before or after the subcommand, and `--help` gives every option with its default.
 
-Bad input fails with exit status 2 and one line on stderr before any session starts. This covers an unknown kit, corner or cell, an empty `--cells`, a Liberty header of the kit whose thresholds lie outside 0 to 100 or whose lower slew threshold is not below the upper or whose slew derate is not positive, and an output path that cannot be created or written. Cell names are exact and lower case, as in the kit, and `inv_2` and `sky130_fd_sc_hd__inv_2` name the same cell once.
+Bad input fails with exit status 2 and one line on stderr before any session starts. This covers:
+
+- an unknown kit, corner or cell, or an empty `--cells` (cell names are exact and lower case, as in the kit, and `inv_2` and `sky130_fd_sc_hd__inv_2` name the same cell once);
+- an option given an empty or blank value, which the line names;
+- a Liberty header of the kit whose thresholds lie outside 0 to 100, whose lower slew threshold is not below the upper or whose slew derate is not positive;
+- a temperature outside 200 to 500 K (−73.15 to 226.85 C), a device size in no model bin (the line names the bins' ranges), or a wire outside the ranges under Wires;
+- an input file given that does not exist, even where something else could stand in for it (`--verilog` where the SPEF has `*D`);
+- an output path that cannot be created or written.
+
+The temperature range starts at the dissertation's lowest, 200 K (its Tables 5.3 and 5.4), and stops at 500 K, below where the kit's transistor models fail: an operating point of the five drivers at ff, run once on this machine and not kept as a test, ran at 300 C and stopped on `Vsat ... is not positive` at 400 C. A temperature outside the kit's −40 to 125 C runs, gets a line on stderr and is marked `extrapolated` in the files. Where ngspice itself fails, the message quotes its first fatal line, not a warning printed before it.
+
+Output files are written under a temporary name (`.NAME.part`) in the output folder and renamed into place when the run has finished them, so that a run that stops early leaves only files that were finished before. Each file that a run replaces is named on stderr (`replaced PATH`).
 
 The first SIGINT or SIGTERM ends the running ngspice sessions, starts no more and leaves no cache entry for them. The command then prints `interrupted; N sessions finished and cached` and exits with 130 or 143.
 
@@ -109,6 +120,8 @@ One ngspice session per device and round loads the models once and loops over te
 
 `otwirereduce wire --layer met2 --width 0.14 --length 800u --temp 125` prints R, C, their values per µm, the sheet resistance at that temperature, the metal's height and thickness and its dielectric constant, each with where it came from, and the section and N of the default ladder. It writes the ladder as a SPICE `.subckt` (ports `near` and `far`), the net as a SPEF D_NET and a one-row CSV summary under `--out` (default `build/wire`). Lengths, widths and `--spacing` take SI prefixes (`800u`, `3.2mm`, `140n`), and a bare number is in µm. `--temp` takes C or K and defaults to the corner's temperature. `--corner` picks the models that the driver runs on.
 
+A wire must lie in the served ranges, which are checked before any session and given in the message: a width from the layer's minimum to 50 times it (the widest at which the wire bench checks the resistance law), a length from the layer's minimum area over the width to 100 mm, and a spacing from the layer's minimum spacing to 100 mm. The three rules come from the DRC section of the kit's Magic tech file. The far corner of the ranges, met1 at minimum width and 100 mm long at 500 K, runs in `tests/test_wire_flow.py`.
+
 | figure | how it is found |
 |---|---|
 | R | Rs(T) l / (w − bias), with Rs(T) = Rs(27 C)(1 + tc1 ΔT + tc2 ΔT²) |
@@ -135,7 +148,7 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 
 ## Reduced nets
 
-`otwirereduce reduce net.spef --method pi` reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. pi and d2m are written only for the classes of shielding that the playback study passed, and each file written names them in its header.
+`otwirereduce reduce build/wire/wire_met2_w0p14_l800_125C.spef --method elmore,pi`, run after the `wire` example above, reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. That wire is in class C for the kit's buf_8, so it writes the Elmore model and says on stderr why pi is not written (14 s, timed during issue 15). `otwirereduce reduce tests/fixtures/gcd/6_final.spef --method elmore,pi --verilog tests/fixtures/gcd/6_final.v` reduces the routed gcd design, with each receiver's cell from the netlist and its Liberty from the kit's, as the search order below gives. Playing back its 504 nets took 16 min on eight cores (83 CPU min, with `--method pi,d2m`, timed during issue 15); `--no-playback` writes the same classes in seconds and says so in every file. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. pi and d2m are written only for the classes of shielding that the playback study passed, and each file written names them in its header.
 
 A net's class is its shielding ratio, R1 of its Π over the driver's resistance Rd. Rd is (∂delay/∂C)/ln 2 of the driver's `cell_rise` or `cell_fall` table at the net's total capacitance (receivers included) and the input slew (`--slew`, default 100 ps). Each output edge is classed by its own Rd and the net takes the higher class, because a falling output is often twice as strong as a rising one (buf_8 at tt_025C_1v80 and 100 ps: about 1,350 Ω rising and 600 to 900 Ω falling). The Liberty should be characterised on the netlists that playback runs. At ss and ff, where no library of ours is built yet, the kit's Liberty (made from extracted layouts) puts Rd some 30% high and the classes are optimistic, which stands on `signoff/pending`.
 
@@ -209,16 +222,22 @@ OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warn
 | error figure: 5% or 2 ps, either side of 40 ps, worst of unequal values in both orders | | `tests/test_device_accuracy.py` |
 | driver table lookup off the grid in both axes and in the last interval, and the R2 point; CSV read back | exact | `tests/test_device_table.py` |
 | ramp deck in ngspice against the closed form, nfet and pfet | 0.05 ps | `tests/test_device_flow.py` |
-| Rth at 10 ps and 256 fF against the I-V effective resistance | 0.75 to 1.33 | `tests/test_device_flow.py` |
-| bad input to `device` fails before any session, with nothing written | | `tests/test_device_cli.py` |
+| the delay slope between 64 and 256 fF at 10 ps over ln 2 (Rth before any lowering; the written Rth there is lowered) against the I-V effective resistance | 0.75 to 1.33 | `tests/test_device_flow.py` |
+| a written Rth that is not lowered (300 ps, 4 fF, nfet and pfet), read back from its CSV, against the slope of the transistor's delays at 1 and 16 fF by hand | 1e-6 | `tests/test_device_flow.py` |
+| bad input to `device` fails before any session, with nothing written; an extrapolated temperature is named on stderr | | `tests/test_device_cli.py` |
+| an interrupted device run leaves no file, and a second run names the files it replaced | | `tests/test_device_cli.py`, `tests/test_staging.py` |
+| temperatures just inside and just past 200 and 500 K | | `tests/test_device_temperature.py` |
+| an empty or blank value of every option of every command fails, naming the option | | `tests/test_cli.py` |
+| a failed ngspice session quotes its first fatal line, not a warning before it | | `tests/test_runner.py` |
 | resistance fit: the law recovered, the design review's R7 case, fewer than three widths refused, proportionality just past its limit | 1e-9 | `tests/test_wire_fit.py` |
 | resistance fit of met2 against the numbers in the kit's model text (Rs, bias, tc1, tc2) | 1e-6 to 1e-3 | `tests/test_wire_flow.py` |
 | formula (3.2) and εr against hand calculations | 1e-9, 1e-4 | `tests/test_wire_geometry.py` |
 | Π, T and L ladders sum to R and C; the delay error's worst edge and wire in both orders, and 0.5% just past | 1e-12 | `tests/test_wire_ladder.py` |
 | least N within the search target, in both orders and just past it | | `tests/test_wire_files.py` |
 | written SPEF reads back to R and C; OpenSTA reads it with no warning and its wire capacitance equals ours | 0.1% | `tests/test_wire_files.py`, `tests/test_spef.py` |
-| metal facts from the Magic tech file, and a copy without a `height` or `defaultareacap` line refused | | `tests/test_kit_metal.py` |
-| bad input to `wire` fails before any session, with nothing written | | `tests/test_wire_cli.py` |
+| metal facts and the width, spacing and area rules from the Magic tech file, and a copy without a `height`, `defaultareacap`, `spacing` or `area` line refused | | `tests/test_kit_metal.py` |
+| bad input to `wire` fails before any session, with nothing written: width, length and spacing just past each end of their ranges | | `tests/test_wire_cli.py` |
+| the longest, narrowest wire at 500 K runs and writes its files | | `tests/test_wire_flow.py` |
 | wire reports: a missing figure refused, delays scaled to ps, extrapolated points marked | | `tests/test_wire_report.py` |
 | m1, m2, y1 to y3 of a three-node tree against the values worked out in the test; Π and D2M of a uniform line against their closed forms; tree and mesh alike on a tree | 1e-12, 1e-5 | `tests/test_moments.py`, `tests/test_reduce_methods.py` |
 | the same net in PF and FF, kΩ and Ω, gives the same model; garbled SPEF refused with the net or line named | | `tests/test_reduce_network.py` |
@@ -233,6 +252,7 @@ OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warn
 | the 100-section line against Sakurai's closed form for a step through Rd | 3% | `tests/test_reduce_playback.py` |
 | a chain re-laid as 100 sections summing to its R and C; a tree kept as read | 1e-9 | `tests/test_reduce_playback.py` |
 | bad driver or receiver cell, a receiver with no netlist, a slew off the table fail before any session | | `tests/test_reduce_cells.py` |
+| an empty or repeated `--method`, a missing `--verilog`, `--lib` or `--nets`; a second run names what it replaced, an interrupted one leaves no file | | `tests/test_reduce_cli.py` |
 | playback bench: a point read back in another class, and a method with no judged point, fail | | `tests/test_reduce_gates.py` |
 | SDF delays read back, escaped names, and OpenSTA's annotation of them | 1e-6 | `tests/test_sdf.py` |
 
@@ -242,7 +262,7 @@ The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C
 
 | path | contents |
 |---|---|
-| `otwirereduce/` | the package: `cli.py`, `kit.py`, `spice/`, `decks/`, `tcl/`, `liberty/`, `device/`, `wire/`, `reduce/`, `moments.py`, `spef.py`, `sdf.py`, `mapping.py`, `pending.py`, `report.py` |
+| `otwirereduce/` | the package: `cli.py`, `kit.py`, `spice/`, `decks/`, `tcl/`, `liberty/`, `device/`, `wire/`, `reduce/`, `moments.py`, `spef.py`, `sdf.py`, `mapping.py`, `pending.py`, `report.py`, `staging.py` |
 | `tests/` | tests; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `lib/` | the committed Liberty sample, rebuilt and compared by signoff |
