@@ -66,8 +66,23 @@ def refused_run(self, *args, **kwargs):
     raise AssertionError(STARTED)
 
 
-def refused(capsys, words, named: str, *folders: Path) -> str:
-    """Exit 2, one line on stderr naming the input, nothing on stdout, no file under the folders."""
+def files_below(*folders: Path) -> list[Path]:
+    return [path for folder in folders if folder.exists() for path in folder.rglob("*") if path.is_file()]
+
+
+def accepted(words) -> None:
+    """The arguments pass every check and reach the ngspice runner."""
+    from otwirereduce.cli import main
+
+    with pytest.raises(AssertionError, match=STARTED):
+        main(words)
+
+
+def refused(capsys, words, named: str, *folders: Path, unmade: bool = False) -> str:
+    """Exit 2, one line on stderr naming the input, nothing on stdout, no file under the folders.
+
+    With unmade, the folders must not even exist.
+    """
     code, stdout, stderr = run(capsys, words)
     assert code == 2, stderr
     assert stdout == ""
@@ -77,7 +92,8 @@ def refused(capsys, words, named: str, *folders: Path) -> str:
     assert lines[0].startswith("otwirereduce: ")
     assert named in lines[0]
     for folder in folders:
-        assert not folder.exists() or not [path for path in folder.rglob("*") if path.is_file()], folder
+        assert not (unmade and folder.exists()), folder
+        assert not files_below(folder), folder
     return lines[0]
 
 

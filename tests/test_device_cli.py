@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import run
+from helpers import STARTED, Refused, accepted, files_below, refused, refused_run
 from otwirereduce.cli import main
 from otwirereduce.device.temperature import parse_temperatures
 from otwirereduce.spice import Runner
@@ -10,16 +10,6 @@ from otwirereduce.spice import Runner
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 CORNER = "tt_025C_1v80"
-STARTED = "the command started an ngspice session"
-
-
-class Refused:
-    def __init__(self, *args, **kwargs):
-        raise AssertionError(STARTED)
-
-
-def refused_run(self, *args, **kwargs):
-    raise AssertionError(STARTED)
 
 
 @pytest.fixture(autouse=True)
@@ -28,29 +18,6 @@ def no_simulation(monkeypatch):
     monkeypatch.setattr("otwirereduce.device.command.Runner", Refused)
     monkeypatch.setattr("otwirereduce.device.build.Runner", Refused)
     monkeypatch.setattr(Runner, "run", refused_run)
-
-
-def files_below(*folders: Path) -> list[Path]:
-    return [path for folder in folders if folder.exists() for path in folder.rglob("*") if path.is_file()]
-
-
-def refused(capsys, words, named, *folders):
-    """Exit 2, one line on stderr naming the input, nothing on stdout, no file written."""
-    code, stdout, stderr = run(capsys, words)
-    assert code == 2
-    assert stdout == ""
-    assert "Traceback" not in stderr
-    lines = stderr.splitlines()
-    assert len(lines) == 1, stderr
-    assert named in lines[0]
-    assert not files_below(*folders)
-    return lines[0]
-
-
-def accepted(words):
-    """The arguments pass every check and reach the ngspice runner."""
-    with pytest.raises(AssertionError, match=STARTED):
-        main(words)
 
 
 # kit and model

@@ -99,7 +99,7 @@ def test_rth_from_delay_slope_matches_iv_resistance(session, model):
 
 @pytest.mark.parametrize("model", [NFET, PFET])
 def test_written_rth_where_not_lowered_is_the_delay_slope(kit, tmp_path, model):
-    """The Rth that the CSV holds at 300 ps and 4 fF, against the slope of the transistor's delays by hand.
+    """The Rth that the CSV holds at 300 ps and 4 fF, against the slope of the transistor's delays worked out here.
 
     At 10 ps Rth is lowered at 4 fF and above; at 300 ps and 4 fF the ramp's own slew is slower than the step's.
     """

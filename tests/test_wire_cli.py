@@ -1,24 +1,13 @@
 import os
-import re
 
 import pytest
 
-from helpers import PDK_ROOT, TECH, fake_root, run
-from otwirereduce.cli import main
+import helpers
+from helpers import PDK_ROOT, STARTED, TECH, Refused, accepted, fake_root, refused_run
 from otwirereduce.spice import Runner
 
 CORNER = "tt_025C_1v80"
-STARTED = "the command started an ngspice session"
 GOOD = ["--layer", "met2", "--width", "1", "--length", "800u"]
-
-
-class Refused:
-    def __init__(self, *args, **kwargs):
-        raise AssertionError(STARTED)
-
-
-def refused_run(self, *args, **kwargs):
-    raise AssertionError(STARTED)
 
 
 @pytest.fixture(autouse=True)
@@ -38,28 +27,8 @@ def no_simulation(monkeypatch, tmp_path):
 
 
 def refused(capsys, words, named, *folders):
-    """Exit 2, one line on stderr naming the input, nothing on stdout, no folder made."""
-    code, stdout, stderr = run(capsys, words)
-    assert code == 2, stderr
-    assert stdout == ""
-    assert "Traceback" not in stderr
-    lines = stderr.splitlines()
-    assert len(lines) == 1, stderr
-    assert lines[0].startswith("otwirereduce: ")
-    assert named in lines[0]
-    for folder in folders:
-        assert not folder.exists(), folder
-    return lines[0]
-
-
-def accepted(words):
-    """The arguments pass every check and reach the ngspice runner."""
-    with pytest.raises(AssertionError, match=STARTED):
-        main(words)
-
-
-
-
+    """As helpers.refused, and no folder made."""
+    return helpers.refused(capsys, words, named, *folders, unmade=True)
 
 
 def test_good_wire_is_accepted(folders):

@@ -223,7 +223,7 @@ OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warn
 | driver table lookup off the grid in both axes and in the last interval, and the R2 point; CSV read back | exact | `tests/test_device_table.py` |
 | ramp deck in ngspice against the closed form, nfet and pfet | 0.05 ps | `tests/test_device_flow.py` |
 | the delay slope between 64 and 256 fF at 10 ps over ln 2 (Rth before any lowering; the written Rth there is lowered) against the I-V effective resistance | 0.75 to 1.33 | `tests/test_device_flow.py` |
-| a written Rth that is not lowered (300 ps, 4 fF, nfet and pfet), read back from its CSV, against the slope of the transistor's delays at 1 and 16 fF by hand | 1e-6 | `tests/test_device_flow.py` |
+| a written Rth that is not lowered (300 ps, 4 fF, nfet and pfet), read back from its CSV, against the slope of the transistor's delays at 1 and 16 fF, worked out in the test | 1e-6 | `tests/test_device_flow.py` |
 | bad input to `device` fails before any session, with nothing written; an extrapolated temperature is named on stderr | | `tests/test_device_cli.py` |
 | an interrupted device run leaves no file, and a second run names the files it replaced | | `tests/test_device_cli.py`, `tests/test_staging.py` |
 | temperatures just inside and just past 200 and 500 K | | `tests/test_device_temperature.py` |
