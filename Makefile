@@ -7,11 +7,15 @@ CORNER := tt_025C_1v80
 CELLS := inv_2,buf_8,nand2_1
 BUILT := build/lib/$(CORNER)
 CORNERS := tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95
+LIBRARY_CELLS := inv_2,buf_8,nand2_1,nand3_1,o21ai_2,clkbuf_4
+LIBRARY := build/library
 
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
+COMMA := ,
 
-.PHONY: library check unit flow signoff sample device-reports wire-reports reduce-report playback-report clean
+.PHONY: library check unit flow signoff sample libraries libraries-sample device-reports wire-reports reduce-report \
+	playback-report clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -50,6 +54,22 @@ check: $(VENV)/.installed
 sample:
 	cp $(BUILT)/otwirereduce.lib lib/$(CORNER)/otwirereduce.lib
 	cp $(BUILT)/report.md reports/characterisation.md
+
+# The six combinational cells at every corner, judged by signoff/library.toml; not part of CI
+libraries: $(VENV)/.installed
+	for corner in $(subst $(COMMA), ,$(CORNERS)); do \
+		$(BIN)/otwirereduce liberty --cells $(LIBRARY_CELLS) --corner $$corner --out $(LIBRARY) \
+			--report $(LIBRARY)/$$corner/report.md || exit 1; \
+	done
+	signoff run signoff/library.toml > $(LIBRARY)/signoff.log 2>&1; status=$$?; cat $(LIBRARY)/signoff.log; \
+	$(BIN)/otwirereduce liberty --library-report reports/library.md --corner $(CORNERS) --out $(LIBRARY) || status=1; \
+	exit $$status
+
+# Copy the built library into the tree, to be committed
+libraries-sample:
+	for corner in $(subst $(COMMA), ,$(CORNERS)); do \
+		mkdir -p lib/library/$$corner && cp $(LIBRARY)/$$corner/otwirereduce.lib lib/library/$$corner/ || exit 1; \
+	done
 
 # Driver tables of the five devices at every corner, and over 250 to 450 K, with their reports
 device-reports: $(VENV)/.installed

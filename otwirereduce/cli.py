@@ -14,6 +14,7 @@ from .device.table import TableError
 from .kit import KitError, get_kit
 from .liberty.build import FIRST_CELLS, NothingWritten, SummaryError
 from .liberty.characterise import CharacterisationError
+from .liberty.library_report import LibraryReportError
 from .mapping import MappingError
 from .moments import MomentError
 from .pending import PendingError
@@ -42,9 +43,27 @@ def _jobs() -> int:
     return len(os.sched_getaffinity(0))
 
 
+def library_report(args) -> int:
+    from .liberty.library_report import library_report as report_text
+    from .report import commit
+
+    kit = get_kit(args.kit)
+    corners = [name.strip() for name in args.corner.split(",")]
+    for name in corners:
+        kit.corner(name)
+    path = writable_file(Path(args.library_report), "--library-report")
+    out = Path(args.out)
+    path.write_text(report_text(corners, out, Path(args.signoff_folder), out / "signoff.log", commit()))
+    print(path)
+    return 0
+
+
 def liberty(args) -> int:
     from .liberty.build import build_library, read_summary
     from .report import characterisation_report
+
+    if args.library_report:
+        return library_report(args)
 
     # every input and output before the first session
     kit = get_kit(args.kit)
@@ -160,6 +179,10 @@ def parser() -> argparse.ArgumentParser:
     lib.add_argument("--run-folder", default="out", help="folder for ngspice runs and the cache (default: out)")
     lib.add_argument("--report", help="write the characterisation report here (default: none)")
     lib.add_argument("--baseline", help="summary.json of an earlier run, compared in the report (default: none)")
+    lib.add_argument("--library-report", help="write the report of make libraries here, from the summaries under "
+                                              "--out at every --corner and signoff's run (default: none)")
+    lib.add_argument("--signoff-folder", default="build/signoff/library",
+                     help="signoff's folder of that run (default: build/signoff/library)")
     lib.set_defaults(handler=liberty)
 
     dev = subcommand("device", "fit Thevenin ramp drivers to kit transistors and play them back")
@@ -231,7 +254,8 @@ def parser() -> argparse.ArgumentParser:
 
 ERRORS = (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten, DeviceError, TableError,
           PendingError, WireError, SpefError, BenchError, ReduceError, NetworkError, BoundError, MomentError,
-          ReceiverError, SdfError, SummaryError, CellError, ClassError, GateError, PlacementError, PlaybackError)
+          ReceiverError, SdfError, SummaryError, CellError, ClassError, GateError, PlacementError, PlaybackError,
+          LibraryReportError)
 
 
 def _interrupt(signal_number, frame) -> None:

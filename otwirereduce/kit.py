@@ -326,8 +326,21 @@ _SUBCKT = re.compile(r"^(?i:\.subckt)\s+(\S+)", flags=re.M)
 _MACRO = re.compile(r"^MACRO\s+(\S+)\s*$", flags=re.M)
 _CELL_GROUP = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^"\s)]+)"?[ \t]*\)', flags=re.M)
 _DELAY_TABLE = re.compile(
-    r'cell_(?:rise|fall)\s*\(\s*"?\w+"?\s*\)\s*\{\s*index_1\s*\(\s*"([^"]+)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]+)"'
+    r'cell_(?:rise|fall)\s*\(\s*"?(\w+)"?\s*\)\s*\{\s*index_1\s*\(\s*"([^"]+)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]+)"'
 )
+_TEMPLATE = re.compile(r'lu_table_template\s*\(\s*"?(\w+)"?\s*\)\s*\{([^{}]*)\}')
+_GRID_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
+
+def _templates(text: str) -> dict[str, tuple[tuple[str, ...], tuple[int, ...]]]:
+    """Each lu_table_template of a Liberty header: its variables and how many indexes each gives."""
+    found = {}
+    for match in _TEMPLATE.finditer(text):
+        body = match.group(2)
+        variables = tuple(re.findall(r'variable_\d\s*:\s*"?(\w+)"?\s*;', body))
+        counts = tuple(len(_numbers(index)) for index in re.findall(r'index_\d\s*\(\s*"([^"]*)"\s*\)', body))
+        found[match.group(1)] = (variables, counts)
+    return found
 
 
 def _read_kit_file(path: Path, what: str) -> str:
@@ -690,17 +703,37 @@ class Sky130A(Kit):
         return header
 
     def index_grid(self, corner: str, cell: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
-        """The first delay table's indexes of a cell in the shipped library (grid only)."""
+        """Input transitions and loads of a cell's first delay table in the corner's shipped library.
+
+        The table's template in the header says which index is which, and how many each holds.
+        """
         path = self.liberty(corner)
         name = self.cell_name(cell)
         text = _read_kit_file(path, "Liberty file")
-        span = _liberty_cells(text).get(name)
+        cells = _liberty_cells(text)
+        span = cells.get(name)
         if span is None:
             raise KitError(f"{path}: no cell {name}")
         match = _DELAY_TABLE.search(text, *span)
         if not match:
             raise KitError(f"{path}: cell {name} has no delay table")
-        return _numbers(match.group(1)), _numbers(match.group(2))
+        template, first, second = match.group(1), _numbers(match.group(2)), _numbers(match.group(3))
+        header = text[:min(start for start, _ in cells.values())]
+        found = _templates(header).get(template)
+        if found is None:
+            raise KitError(f"{path}: cell {name} names template {template}, which the header does not define")
+        variables, counts = found
+        if sorted(variables) != sorted(_GRID_VARIABLES) or len(counts) != 2:
+            raise KitError(f"{path}: template {template} gives {', '.join(variables) or 'no variables'} and "
+                           f"{len(counts)} indexes, not {' and '.join(_GRID_VARIABLES)} with one index each")
+        if (len(first), len(second)) != counts:
+            raise KitError(f"{path}: cell {name} gives {len(first)} by {len(second)} indexes to template "
+                           f"{template} of {counts[0]} by {counts[1]}")
+        grid = (first, second) if variables[0] == _GRID_VARIABLES[0] else (second, first)
+        for label, index in zip(("input transitions", "loads"), grid):
+            if not (index and index[0] > 0.0 and all(low < high for low, high in zip(index, index[1:]))):
+                raise KitError(f"{path}: cell {name}: {label} {index} are not positive and increasing")
+        return grid
 
     def area(self, cell: str) -> float:
         name = self.cell_name(cell)

@@ -315,6 +315,52 @@ def test_collect_keeps_slowest_side_state(kit, corner, header, slow):
     assert capacitance[("A", "rise")] == pytest.approx(0.003)
 
 
+# side states of o21ai_2, Y = !((A1 | A2) & B1)
+
+def o21ai_table():
+    return {(a1, a2, b1): int(not ((a1 or a2) and b1)) for a1 in (0, 1) for a2 in (0, 1) for b1 in (0, 1)}
+
+
+# A1 moves Y only while A2 is low and B1 high, A2 only while A1 is low and B1 high,
+# and B1 while either A is high; every arc inverts
+O21AI_SIDES = {
+    "A1": [(("A2", 0), ("B1", 1))],
+    "A2": [(("A1", 0), ("B1", 1))],
+    "B1": [(("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0)), (("A1", 1), ("A2", 1))],
+}
+
+
+def test_o21ai_2_arcs_take_every_side_state(kit, corner, header):
+    arcs = make(kit, corner, header, "o21ai_2").sim_arcs({"Y": o21ai_table()})
+    found = sorted((arc.pin, arc.side, arc.in_edge, arc.out_edge) for arc in arcs)
+    expected = sorted((pin, side, edge, "fall" if edge == "rise" else "rise")
+                      for pin, sides in O21AI_SIDES.items() for side in sides for edge in ("rise", "fall"))
+    assert found == expected
+    assert len(arcs) == 10
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.5, 0.4), (0.5, 0.3, 0.4), (0.4, 0.3, 0.5)])
+def test_o21ai_2_keeps_the_slowest_b1_side_state(kit, corner, header, order):
+    characteriser = make(kit, corner, header, "o21ai_2")
+    arcs = [arc for arc in characteriser.sim_arcs({"Y": o21ai_table()}) if arc.pin == "B1" and arc.in_edge == "rise"]
+    assert [arc.side for arc in arcs] == O21AI_SIDES["B1"]
+    delays = dict(zip((arc.name for arc in arcs), order))
+    slews, loads = (0.1, 0.2), (0.01, 0.02)
+    supply = {vector: 1e-9 for vector in o21ai_table()}
+
+    def surface(arc, slew, load):
+        figures = plane(arc, slew, load)
+        figures["delay"] = delays[arc.name]
+        return figures
+
+    for arc in arcs:
+        for slew, load in [(slew, load) for slew in slews for load in loads] + [(midpoints(slews)[0], midpoints(loads)[0])]:
+            characteriser.measured[(arc.name, slew, load)] = point_values(arc, surface(arc, slew, load), load * 1e-12, 1e-9)
+    tables, mid, _ = characteriser._collect(arcs, slews, loads, supply, (0.2, 0.02))
+    assert [value for row in tables["B1/Y/fall/delay"].values for value in row] == pytest.approx([0.5] * 4)
+    assert mid["B1/Y/fall/delay"] == {(0, 0): pytest.approx(0.5)}
+
+
 # whole cell
 
 def test_characterise_plane_in_one_round(kit, corner, header):
