@@ -2,7 +2,7 @@
 
 otwirereduce turns a sky130 wire and the cell or transistor driving it into reduced models that ngspice and OpenSTA both read, and reports point by point how much accuracy each reduction gives up. The method is the per-unit-length line of the chapter on interconnect challenges for nanoelectronics (Section 23.2.2), with lumped sections and N-segment ladders standing in for the distributed line.
 
-Built so far are the kit layer, the ngspice runner, the Liberty characteriser and the `device`, `wire` and `reduce` commands. The characteriser writes sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists. `device` fits Thevenin ramp drivers to five kit transistors at the three corners. `wire` gives R, C and the default ladder of a met1 to met5 wire. `reduce` writes Elmore, Pi and D2M models of SPEF nets and plays Pi and D2M back against the full line with kit driver and receiver cells, writing them only for the classes of resistive shielding where the playback study showed them to hold. The `sta` command is not built yet, and `signoff/pending` lists it with every other unbuilt part.
+Built so far are the kit layer, the ngspice runner, the Liberty characteriser and the `device`, `wire` and `reduce` commands. The characteriser writes sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists for CI, and `make libraries` writes those with nand3_1, o21ai_2 and clkbuf_4 at all three corners. `device` fits Thevenin ramp drivers to five kit transistors at the three corners. `wire` gives R, C and the default ladder of a met1 to met5 wire. `reduce` writes Elmore, Pi and D2M models of SPEF nets and plays Pi and D2M back against the full line with kit driver and receiver cells, writing them only for the classes of resistive shielding where the playback study showed them to hold. The `sta` command is not built yet, and `signoff/pending` lists it with every other unbuilt part.
 
 ## Quick start
 
@@ -34,7 +34,7 @@ Then these two commands do all the set-up. Each creates `.venv` and installs the
 | `build/lib/tt_025C_1v80/report.md` | the characterisation report |
 | `out/run/KEY/`, `out/cache/KEY.json` | one folder per ngspice session, and the cache of their results |
 
-`.ci/run` installs any missing Debian tools and runs `make check`. `make device-reports` rewrites `reports/device.md` and `reports/device-temperature.md` from fresh runs, `make wire-reports` rewrites `reports/wire.md` and `reports/wire-temperature.md`, `make reduce-report` rewrites `reports/reduce.md`, and `make playback-report` rewrites `reports/playback.md` and its histogram. None of them is part of CI.
+`.ci/run` installs any missing Debian tools and runs `make check`. `make libraries` builds the whole combinational library at the three corners (see The library at three corners). `make device-reports` rewrites `reports/device.md` and `reports/device-temperature.md` from fresh runs, `make wire-reports` rewrites `reports/wire.md` and `reports/wire-temperature.md`, `make reduce-report` rewrites `reports/reduce.md`, and `make playback-report` rewrites `reports/playback.md` and its histogram. None of them is part of CI.
 
 ## Command line
 
@@ -73,7 +73,7 @@ The Python packages that the specification names (numpy, scipy, Jinja2, liberty-
 
 The function of each output is the minimal sum of products of the simulated truth table. Every side state that sensitises an arc is simulated, and the slowest is kept. The input ramp, the delay thresholds, the slew thresholds and the slew derate are read from the header of the shipped Liberty of the same corner, and they are written into our library unchanged.
 
-The grids start from the kit's seven input transitions and seven loads of each cell. Each round also simulates the midpoint of every grid interval in both axes, the last interval included, and compares it with the table's bilinear interpolation. Where a delay or transition midpoint misses by more than 5% or 2 ps, whichever is larger, both intervals are split and the round is run again, up to four rounds. Internal energy is held to 5% or 0.1 fJ in the same way. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
+The grids start from the seven input transitions and seven loads of the cell's first delay table in the shipped Liberty of the same corner; the table's `lu_table_template` in that file's header says which index is the input transition and which the load, and a table whose template is missing, names other variables or holds another count of indexes fails. Each round also simulates the midpoint of every grid interval in both axes, the last interval included, and compares it with the table's bilinear interpolation. Where a delay or transition midpoint misses by more than 5% or 2 ps, whichever is larger, both intervals are split and the round is run again, up to four rounds. Internal energy is held to 5% or 0.1 fJ in the same way. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
 
 A point that an earlier round simulated is not simulated again, so a later round runs only the new grid points and the midpoints of the split intervals. All cells run at once, and the runner holds ngspice to `--jobs` sessions. A round's new points are split into sessions of about 2,400 runs times the cell's transistors, about five model loads' worth of transients, so that the rounds of a large cell such as buf_8 run on both cores. A line on stderr reports each session as it ends, with its cell, kind, round, runs, CPU seconds and the sessions done of those planned so far. A last line gives the totals and how many sessions came from the cache.
 
@@ -87,6 +87,20 @@ A point that an earlier round simulated is not simulated again, so a later round
 | Verilog specify delays | the cell_rise and cell_fall tables at the middle grid point |
 
 The transients run for twice the input ramp plus 0.5 ns plus 15 static output resistances times the load. A point whose output has not settled within 1% of its rail fails the session.
+
+## The library at three corners
+
+`make libraries` characterises inv_2, buf_8, nand2_1, nand3_1, o21ai_2 and clkbuf_4 at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, each corner on its own shipped Liberty's header and grids, and runs `signoff run signoff/library.toml` on what it wrote. That configuration includes the locked limits, names the three corners and the six cells, and compares each committed file with the one just built (`[[rebuilt]]`). Its rows on `signoff/pending` would carry the key `library:`; a cell left out at a corner stands there as `library:liberty:CELL/CORNER/present` with its measured error. CI does not run it: CI keeps its sample of three cells at tt.
+
+| file | contents |
+|---|---|
+| `build/library/CORNER/otwirereduce.lib`, `verilog/CELL.v`, `summary.json`, `report.md` | as for `make library`, one folder a corner |
+| `build/library/signoff.log` | signoff's output; its last line is the verdict |
+| `reports/library.md` | per corner and cell: arcs judged, kit median, the worst of signoff's items on and between grid points, grid, rounds, sessions and CPU time, and the verdict, with the commit |
+
+`make libraries-sample` copies the three libraries into `lib/library/CORNER/otwirereduce.lib`, to be committed; the first line of each names the commit and command that made it. In a fresh clone at 5b44589 with an empty cache, `make libraries` took 895 s on eight cores, of which the characterisation took 219, 218 and 375 s at tt, ss and ff, and TWO_CORES on two (`taskset -c 2,3`); `reports/ci-budget.md` keeps both runs. Run again from its cache, it took 67 s.
+
+The committed files are checked in CI by `tests/test_library_corners.py`: Yosys and OpenSTA read each with no warning, the comparator maps with each, a cell missing from one stands on `signoff/pending`, and the pin capacitance and leakage of nand3_1 and o21ai_2 at every corner lie within 2% of the second simulation.
 
 ## Driver tables
 
@@ -208,7 +222,10 @@ OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warn
 |---|---|---|
 | off-grid midpoints of every delay and transition table | 5% or 2 ps | characteriser; `tests/test_table.py` |
 | off-grid midpoints of every internal energy table | 5% or 0.1 fJ | characteriser |
-| pin capacitance and leakage against the second simulation | 2% | `tests/test_second_simulation.py` |
+| pin capacitance and leakage against the second simulation (the CI sample at tt; nand3_1 and o21ai_2 of the committed library at every corner) | 2% | `tests/test_second_simulation.py`, `tests/test_library_corners.py` |
+| o21ai_2's side states of every arc worked out from its function, and the slowest of unequal side-state delays kept in any order | | `tests/test_characterise.py` |
+| the index grid of each corner's shipped Liberty by its template; a missing or garbled template, or indexes unlike it, fail | | `tests/test_kit_grid.py` |
+| `reports/library.md`: each cell's kit median against one worked out in the test, the corner's median against signoff's figure, the worst item in any order, a garbled input refused | 0.01 points | `tests/test_library_report.py` |
 | rise energy flat against load (the load's C V^2 removed) | 5% of the load's C V^2 span | `tests/test_library.py` |
 | Verilog specify delays equal the tables at the stated point | 0.1 ps | `tests/test_library.py` |
 | the comparator in `tests/cases/comparator4.v` maps onto the written cells only | | `tests/test_mapping.py`, `tests/test_library.py` |
