@@ -286,6 +286,13 @@ def test_figures_unsettled_output_fails(kit, corner, header, out_edge, vend, set
 
 # side states of one table
 
+def measure(characteriser, arcs, slews, loads, surface):
+    """Every grid point and the first midpoint of each arc, as ngspice would give the surface."""
+    for arc in arcs:
+        for slew, load in [(slew, load) for slew in slews for load in loads] + [(midpoints(slews)[0], midpoints(loads)[0])]:
+            characteriser.measured[(arc.name, slew, load)] = point_values(arc, surface(arc, slew, load), load * 1e-12, 1e-9)
+
+
 XOR_TABLE = {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}
 
 
@@ -306,9 +313,7 @@ def test_collect_keeps_slowest_side_state(kit, corner, header, slow):
         figures["capacitance"] = 0.003 if arc.name == wide else 0.001
         return figures
 
-    for arc in arcs:
-        for slew, load in [(slew, load) for slew in slews for load in loads] + [(midpoints(slews)[0], midpoints(loads)[0])]:
-            characteriser.measured[(arc.name, slew, load)] = point_values(arc, surface(arc, slew, load), load * 1e-12, 1e-9)
+    measure(characteriser, arcs, slews, loads, surface)
     tables, mid, capacitance = characteriser._collect(arcs, slews, loads, supply, (0.2, 0.02))
     assert [value for row in tables["A/Y/rise/delay"].values for value in row] == pytest.approx([0.5] * 4)
     assert mid["A/Y/rise/delay"] == {(0, 0): pytest.approx(0.5)}
@@ -353,9 +358,7 @@ def test_o21ai_2_keeps_the_slowest_b1_side_state(kit, corner, header, order):
         figures["delay"] = delays[arc.name]
         return figures
 
-    for arc in arcs:
-        for slew, load in [(slew, load) for slew in slews for load in loads] + [(midpoints(slews)[0], midpoints(loads)[0])]:
-            characteriser.measured[(arc.name, slew, load)] = point_values(arc, surface(arc, slew, load), load * 1e-12, 1e-9)
+    measure(characteriser, arcs, slews, loads, surface)
     tables, mid, _ = characteriser._collect(arcs, slews, loads, supply, (0.2, 0.02))
     assert [value for row in tables["B1/Y/fall/delay"].values for value in row] == pytest.approx([0.5] * 4)
     assert mid["B1/Y/fall/delay"] == {(0, 0): pytest.approx(0.5)}

@@ -98,7 +98,9 @@ The transients run for twice the input ramp plus 0.5 ns plus 15 static output re
 | `build/library/signoff.log` | signoff's output; its last line is the verdict |
 | `reports/library.md` | per corner and cell: arcs judged, kit median, the worst of signoff's items on and between grid points, grid, rounds, sessions and CPU time, and the verdict, with the commit |
 
-`make libraries-sample` copies the three libraries into `lib/library/CORNER/otwirereduce.lib`, to be committed; the first line of each names the commit and command that made it. In a fresh clone at 5b44589 with an empty cache, `make libraries` took 895 s on eight cores, of which the characterisation took 219, 218 and 375 s at tt, ss and ff, and TWO_CORES on two (`taskset -c 2,3`); `reports/ci-budget.md` keeps both runs. Run again from its cache, it took 67 s.
+`make libraries-sample` copies the three libraries into `lib/library/CORNER/otwirereduce.lib`, to be committed; the first line of each names the commit and command that made it. In a fresh clone at 5b44589 with an empty cache, `make libraries` took 895 s on eight cores, of which the characterisation took 219, 218 and 375 s at tt, ss and ff, and 3,017 s on two (`taskset -c 2,3`, characterisation 732, 798 and 1,396 s); `reports/ci-budget.md` keeps both runs. Run again from its cache, it took 67 s.
+
+The committed library, made by `make libraries` at 5b44589, holds all six cells at all three corners, and signoff's verdict on it was `SIGNOFF PASS library: 6 passed; not applicable: spec, goals, faults`. Against the kit's tables (made from extracted layouts, so the plain-netlist bound of 25% applies) its median error is 8.61% at tt, 18.41% at ss and 11.42% at ff, with buf_8 furthest at ss (27.0%); every table point that signoff simulated again lies within 4.24% of ngspice (`reports/library.md`).
 
 The committed files are checked in CI by `tests/test_library_corners.py`: Yosys and OpenSTA read each with no warning, the comparator maps with each, a cell missing from one stands on `signoff/pending`, and the pin capacitance and leakage of nand3_1 and o21ai_2 at every corner lie within 2% of the second simulation.
 
