@@ -91,7 +91,7 @@ def check_spec(kit: Kit, spec: WireSpec) -> MetalLayer:
     if spec.width < metal.min_width * (1 - 1e-9):
         raise WireError(f"{spec.layer}: width {spec.width:g} um is below the layer's minimum {metal.min_width:g} um; "
                         f"give {metal.min_width:g} to {widest:g} um")
-    if _outside(spec.width, metal.min_width, widest):
+    if spec.width > widest * (1 + 1e-9):
         raise WireError(f"{spec.layer}: width {spec.width:g} um lies outside {metal.min_width:g} to {widest:g} um, "
                         f"the layer's minimum to {WIDEST:g} times it, the widest that the wire bench checks")
     shortest = metal.min_area / spec.width
