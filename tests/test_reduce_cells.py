@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import PDK_ROOT, STARTED, Refused, refused, refused_run
+from helpers import PDK_ROOT, STARTED, Refused, accepted, refused, refused_run
 from otwirereduce.cli import main
 from otwirereduce.kit import Sky130A
 from otwirereduce.liberty.table import Table
@@ -158,15 +158,34 @@ def test_unknown_driver_in_spef_fails(capsys, tmp_path, out):
     refused(capsys, words(path, out), "sky130_fd_sc_hd__nocell_1", out)
 
 
-@pytest.mark.parametrize("load", ["", "*L 4.642 "], ids=["liberty_load", "given_load"])
-def test_unknown_receiver_fails(capsys, tmp_path, out, load):
-    path = spef(tmp_path, ("*I l1:A I *D sky130_fd_sc_hd__inv_2", f"*I l1:A I {load}*D sky130_fd_sc_hd__nocell_1"))
+def test_unknown_receiver_fails(capsys, tmp_path, out):
+    path = spef(tmp_path, ("*I l1:A I *D sky130_fd_sc_hd__inv_2", "*I l1:A I *D sky130_fd_sc_hd__nocell_1"))
     refused(capsys, words(path, out), "sky130_fd_sc_hd__nocell_1", out)
 
 
-def test_receiver_without_kit_netlist_fails(capsys, tmp_path, out):
+# playback takes each receiver as its pin capacitance, so a receiver needs no Liberty where *L gives it,
+# and no kit netlist
+
+def test_unknown_receiver_with_given_load_is_accepted(tmp_path, out):
+    path = spef(tmp_path, ("*I l1:A I *D sky130_fd_sc_hd__inv_2", "*I l1:A I *L 4.642 *D sky130_fd_sc_hd__nocell_1"))
+    accepted(words(path, out))
+
+
+def test_receiver_without_kit_netlist_is_accepted(tmp_path, out):
     path = spef(tmp_path, ("*D sky130_fd_sc_hd__nand3_1", "*D madeup_buf"))
-    refused(capsys, words(path, out, "--lib", str(MADE_UP)), "madeup_buf", out)
+    accepted(words(path, out, "--lib", str(MADE_UP)))
+
+
+def test_driver_without_transition_tables_fails(capsys, tmp_path, out):
+    # the transitions set the playback's time step
+    liberty = tmp_path / "no_transitions.lib"
+    text = MADE_UP.read_text().replace('cell ("madeup_buf")', 'cell ("sky130_fd_sc_hd__buf_2")')
+    # loads to 200 fF, so that the wire has a class and is played
+    liberty.write_text(text.replace('index_2("1.0000000000, 5.0000000000, 20.000000000")', 'index_2("1, 5, 200")'))
+    path = spef(tmp_path, ("*D sky130_fd_sc_hd__buf_8", "*D sky130_fd_sc_hd__buf_2"))
+    given = ["reduce", str(path), "--method", "pi", "--lib", str(liberty), "--out", str(out)]
+    line = refused(capsys, given, "rise_transition", out)
+    assert "sky130_fd_sc_hd__buf_2" in line
 
 
 @pytest.mark.parametrize("slew, named", [

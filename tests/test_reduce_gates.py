@@ -2,8 +2,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from otwirereduce.reduce.classes import GATE_RATIOS, Shielding, class_of
-from otwirereduce.reduce.gates import BenchResult, GateError, GatePoint, method_worst, misplaced
+from otwirereduce.reduce.classes import GATE_RATIOS, WRITTEN, Shielding, class_of
+from otwirereduce.reduce.gates import (BenchResult, GateError, GatePoint, method_worst, misplaced, run_gates,
+                                       table_drivers)
 from otwirereduce.reduce.judge import Played
 from otwirereduce.reduce.playback import Error
 
@@ -63,3 +64,21 @@ def test_point_read_back_in_another_class():
 
 def test_point_in_its_class():
     assert misplaced([played("a", 0.225, {"pi": 0.4}), played("b", 0.9, {"pi": 0.4})]) == []
+
+
+# the bench's drivers
+
+def test_drivers_come_from_the_class_table():
+    table = {"pi": {BUF: ("A",), "sky130_fd_sc_hd__inv_2": ()}, "d2m": {"sky130_fd_sc_hd__clkbuf_4": ("A",), BUF: ()}}
+    assert table_drivers(table) == [BUF, "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4"]
+    assert table_drivers({"pi": {}, "d2m": {}}) == []
+
+
+def test_every_driver_of_the_written_table_is_judged():
+    written = {driver for method in WRITTEN.values() for driver, classes in method.items() if classes}
+    assert written <= set(table_drivers())
+
+
+def test_table_that_writes_nothing_fails():
+    with pytest.raises(GateError, match="writes no class for pi or d2m with sky130_fd_sc_hd__buf_8"):
+        run_gates(None, None, [], None, None, {"pi": {BUF: ()}, "d2m": {BUF: ()}})

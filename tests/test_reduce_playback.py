@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -6,11 +7,12 @@ import numpy as np
 import pytest
 
 from helpers import hand_network
-from otwirereduce.reduce.cells import CellLibrary
+from otwirereduce.liberty.table import Table
+from otwirereduce.reduce.cells import CellError, CellLibrary
 from otwirereduce.reduce.classes import Shielding
 from otwirereduce.reduce.network import Load, Network
-from otwirereduce.reduce.playback import (Error, PlaybackError, allowed, chain_order, network_lines, relaid_lines,
-                                          share, worst)
+from otwirereduce.reduce.playback import (Error, PlaybackError, allowed, chain_order, fastest_edge, network_lines,
+                                          relaid_lines, share, time_groups, worst)
 from otwirereduce.reduce.replay import NetPlay, reference_circuit
 from otwirereduce.spice import Deck, Runner
 
@@ -158,17 +160,32 @@ def test_driver_inside_a_chain_is_no_chain():
     assert chain_order(middle) is None
 
 
-def test_reference_is_relaid_for_a_chain_only():
+def made_up_arc():
+    """madeup_buf with its cell tables standing in for transitions."""
     arc = CellLibrary([CASES / "made_up.lib"]).drive_arc("madeup_buf")
+    return replace(arc, transitions=dict(arc.tables))
+
+
+def test_reference_is_relaid_for_a_chain_only():
+    arc = made_up_arc()
     shielding = Shielding(100.0, {"rise": 1000.0, "fall": 1000.0})
     line = chain([5.0, 95.0], [1e-15, 2e-15, 3e-15], {2: 1e-15})
     tree = hand_network()
-    relaid = reference_circuit("r0", NetPlay(line, arc, (None,), shielding, 50 * PS))
-    kept = reference_circuit("r1", NetPlay(tree, arc, (None,) * 3, shielding, 50 * PS))
+    relaid = reference_circuit("r0", NetPlay(line, arc, shielding, 50 * PS))
+    kept = reference_circuit("r1", NetPlay(tree, arc, shielding, 50 * PS))
     assert list(relaid.lines) == relaid_lines("r0", line, [0, 1, 2])[0]
     assert relaid.loads == ("n_r0_100",)
     assert list(kept.lines) == network_lines("r1", tree)[0]
     assert kept.loads == ("n_r1_2", "pin_r1", "n_r1_3")
+
+
+def test_reference_receivers_are_the_pin_capacitance():
+    arc = made_up_arc()
+    shielding = Shielding(100.0, {"rise": 1000.0, "fall": 1000.0})
+    tree = hand_network()
+    circuit = reference_circuit("r1", NetPlay(tree, arc, shielding, 50 * PS))
+    assert circuit.receivers == tuple(load.capacitance for load in tree.loads)
+    assert len(set(circuit.receivers)) > 1
 
 
 # the line against Sakurai's closed form
@@ -224,7 +241,7 @@ def bounded_deck(reference: bool):
     from otwirereduce.reduce.playback import Circuit, PlaybackDeck
 
     arc = DriveArc("sky130_fd_sc_hd__buf_8", "A", "X", (), "positive_unate", {}, Path("none"))
-    circuit = Circuit("m0", "model", arc, (), "pin_m0", ("ld_m0_1",), (None,), 1e-9, reference=reference)
+    circuit = Circuit("m0", "model", arc, (), "pin_m0", ("ld_m0_1",), (None,), 1e-9, 20 * PS, reference=reference)
     kit = Sky130A()
     return PlaybackDeck(kit, kit.header("tt_025C_1v80"), "", 1.8, 25.0, [circuit], (100 * PS,), "bounded")
 
@@ -274,3 +291,138 @@ def test_reference_that_never_settles_fails():
 def test_reference_measures_are_required():
     deck = bounded_deck(reference=True).deck()
     assert "S100/rise/m0/1/mid" in deck.required and not deck.optional
+
+
+# time step and sessions of like time scale
+
+def scaled(name: str, fastest: float, span: float, receivers=(None,)):
+    from otwirereduce.reduce.cells import DriveArc
+    from otwirereduce.reduce.playback import Circuit
+
+    arc = DriveArc("sky130_fd_sc_hd__buf_8", "A", "X", (), "positive_unate", {}, Path("none"))
+    loads = tuple(f"ld_{name}_{k}" for k in range(1, len(receivers) + 1))
+    return Circuit(name, name, arc, (), f"pin_{name}", loads, receivers, span, fastest)
+
+
+def test_fastest_edge_is_the_least_over_edges_and_slews():
+    arc = made_up_arc()
+    # the stand-in transitions: cell_fall is 10 ps below cell_rise at 10 ps and 1 fF
+    assert fastest_edge(arc, (10 * PS, 50 * PS), 1e-15) == pytest.approx(10 * PS)
+    assert fastest_edge(arc, (50 * PS, 10 * PS), 1e-15) == pytest.approx(10 * PS)
+    swapped = replace(arc, transitions={"rise": arc.tables["fall"], "fall": arc.tables["rise"]})
+    assert fastest_edge(swapped, (10 * PS,), 1e-15) == pytest.approx(10 * PS)
+    assert fastest_edge(arc, (200 * PS,), 20e-15) == pytest.approx(44 * PS)
+
+
+def test_fastest_edge_without_a_transition_table_fails():
+    arc = CellLibrary([CASES / "made_up.lib"]).drive_arc("madeup_buf")
+    with pytest.raises(CellError, match="rise_transition: no such table"):
+        fastest_edge(arc, (10 * PS,), 1e-15)
+
+
+def test_transition_that_is_not_positive_fails():
+    arc = made_up_arc()
+    flat = Table((10 * PS, 50 * PS), (1e-15, 5e-15), ((0.0, 0.0), (0.0, 0.0)))
+    with pytest.raises(CellError, match="fall_transition"):
+        fastest_edge(replace(arc, transitions={"rise": arc.tables["rise"], "fall": flat}), (10 * PS,), 1e-15)
+
+
+@pytest.mark.parametrize("first, second, together", [
+    ((31.9, 500), (16.1, 500), True),
+    ((32.1, 500), (15.9, 500), False),
+    ((20, 511), (20, 257), True),
+    ((20, 513), (20, 255), False),
+], ids=["edges_within", "edges_past", "windows_within", "windows_past"])
+def test_time_scale_bins_are_factors_of_two(first, second, together):
+    a = scaled("a", first[0] * PS, first[1] * PS)
+    b = scaled("b", second[0] * PS, second[1] * PS)
+    groups = time_groups([(a, "a"), (b, "b")], 10)
+    assert (groups == [["a", "b"]]) == together
+    assert sorted(item for group in groups for item in group) == ["a", "b"]
+
+
+def test_joining_unit_never_moves_another():
+    short = [(scaled(f"s{k}", 20 * PS, 300 * PS), f"s{k}") for k in range(3)]
+    long = (scaled("l", 400 * PS, 20000 * PS), "l")
+    alone = time_groups(short, 10)
+    assert alone == [["s0", "s1", "s2"]]
+    for joined in (short + [long], [long] + short, short[:1] + [long] + short[1:]):
+        found = time_groups(joined, 10)
+        assert ["s0", "s1", "s2"] in found and ["l"] in found
+
+
+def test_group_is_cut_at_its_limit():
+    units = [(scaled(f"s{k}", 20 * PS, 300 * PS), k) for k in range(5)]
+    assert time_groups(units, 2) == [[0, 1], [2, 3], [4]]
+    with pytest.raises(PlaybackError):
+        time_groups(units, 0)
+
+
+@pytest.mark.parametrize("fastest, span, receivers", [
+    (0.0, 1e-9, (None,)), (math.nan, 1e-9, (None,)), (20 * PS, -1e-9, (None,)), (20 * PS, 1e-9, (-1e-15,)),
+    (20 * PS, 1e-9, (math.inf,)), (20 * PS, 1e-9, (None, None)),
+], ids=["no_edge", "nan_edge", "negative_window", "negative_capacitance", "infinite_capacitance", "two_receivers"])
+def test_bad_circuit_fails(fastest, span, receivers):
+    from otwirereduce.reduce.cells import DriveArc
+    from otwirereduce.reduce.playback import Circuit
+
+    arc = DriveArc("sky130_fd_sc_hd__buf_8", "A", "X", (), "positive_unate", {}, Path("none"))
+    with pytest.raises(PlaybackError):
+        Circuit("c", "c", arc, (), "pin_c", ("ld_c_1",), receivers, span, fastest)
+
+
+def deck_of(circuits):
+    from otwirereduce.kit import Sky130A
+    from otwirereduce.reduce.playback import PlaybackDeck
+
+    kit = Sky130A()
+    return PlaybackDeck(kit, kit.header("tt_025C_1v80"), "", 1.8, 25.0, circuits, (100 * PS,), "scaled")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["fast_first", "fast_last"])
+def test_step_is_a_fiftieth_of_the_fastest_edge(order):
+    deck = deck_of([scaled("a", 30 * PS, 400 * PS), scaled("b", 20 * PS, 300 * PS)][::order])
+    found = deck._run_values(deck.runs()[0])
+    assert found["step"] == pytest.approx(20 * PS / 50)
+    assert found["stop"] == pytest.approx(50 * PS + 100 * PS * deck.full_swing + 400 * PS)
+
+
+def test_capacitance_receivers_in_the_deck():
+    deck = deck_of([scaled("a", 20 * PS, 300 * PS, receivers=(2.5e-15, 0.0, None))])
+    text = deck.deck().text
+    assert re.findall(r"^cr_a_\d+ .*$", text, flags=re.M) == ["cr_a_1 ld_a_1 0 2.5e-15"]
+    assert "xr_a_" not in text
+
+
+@pytest.mark.flow
+def test_short_wire_holds_when_a_long_wire_joins(tmp_path):
+    from otwirereduce.kit import Sky130A
+    from otwirereduce.reduce.methods import pi_model, reduce_network
+    from otwirereduce.reduce.replay import play_nets
+
+    kit = Sky130A()
+    corner = kit.corner("tt_025C_1v80")
+    library = Path(__file__).resolve().parents[1] / "lib" / "library" / corner.name / "otwirereduce.lib"
+    arc = CellLibrary([library]).drive_arc("sky130_fd_sc_hd__buf_8")
+
+    def item(net: str, ohms: float, farads: float) -> NetPlay:
+        found = chain([ohms / 4] * 4, [farads / 5] * 5, {4: 2e-15}, net=net)
+        moments = found.moments()
+        pi = pi_model(moments.y1, moments.y2, moments.y3)
+        rd = {edge: arc.resistance(edge, 100 * PS, found.total_capacitance) for edge in ("rise", "fall")}
+        return NetPlay(found, arc, Shielding(pi.resistance, rd), 100 * PS)
+
+    def play(items: list[NetPlay], folder: str) -> dict:
+        reduced = {"pi": [reduce_network(entry.network, "pi") for entry in items]}
+        runner = Runner(tmp_path / folder, jobs=2, use_cache=False)
+        play_nets(kit, kit.header(corner.name), kit.model_line(corner), corner.vdd, corner.temp, items, reduced,
+                  tmp_path / folder / "files", runner, lambda line: None)
+        return {(error.place, error.quantity, error.edge): (error.model, error.reference)
+                for error in items[0].errors["pi"]}
+
+    alone = play([item("short", 100.0, 20e-15)], "alone")
+    joined = play([item("short", 100.0, 20e-15), item("long", 4000.0, 500e-15)], "joined")
+    assert alone.keys() == joined.keys() and len(alone) == 8
+    for key, (model, reference) in alone.items():
+        assert joined[key][0] == pytest.approx(model, abs=0.1 * PS)
+        assert joined[key][1] == pytest.approx(reference, abs=0.1 * PS)

@@ -441,3 +441,31 @@ def test_netlist_failures(tmp_path, old, new, message):
     path = netlist(tmp_path, NETLIST.replace(old, new, 1))
     with pytest.raises(ReceiverError, match=at(path) + message):
         read_instances(path)
+
+
+# the Liberty search order of reduce
+
+def test_search_order_given_then_ours_then_the_kit():
+    from otwirereduce.kit import Sky130A
+    from otwirereduce.reduce.command import liberties
+
+    kit = Sky130A(PDK_ROOT)
+    found = liberties(kit, "ss_100C_1v60", ["a.lib", "b.lib"])
+    assert found == [Path("a.lib"), Path("b.lib"), Path("lib/library/ss_100C_1v60/otwirereduce.lib"),
+                     Path("lib/ss_100C_1v60/otwirereduce.lib"), kit.liberty("ss_100C_1v60")]
+    assert liberties(kit, "ss_100C_1v60", None) == found[2:]
+
+
+@pytest.mark.parametrize("corner", ["ss_100C_1v60", "ff_n40C_1v95"])
+def test_receivers_take_our_library_before_the_kit(monkeypatch, corner):
+    from otwirereduce.kit import Sky130A
+    from otwirereduce.reduce.command import Receivers, liberties
+    from otwirereduce.spef import Conn
+
+    monkeypatch.chdir(ROOT)
+    kit = Sky130A(PDK_ROOT)
+    ours = read_pin_capacitance(ROOT / "lib/library" / corner / "otwirereduce.lib").capacitance(INV, "A")
+    theirs = read_pin_capacitance(kit.liberty(corner)).capacitance(INV, "A")
+    assert ours != pytest.approx(theirs, rel=1e-3, abs=0)
+    found, source = Receivers(liberties(kit, corner, None), None)(Conn("u1:A", "I", INV))
+    assert (found, source) == (exact(ours), "liberty")

@@ -1,5 +1,5 @@
 {{ title }}
-* Driver cells into reduced nets and their references, kit receiver cells on every load
+* Driver cells into reduced nets and their references, each receiver a capacitance or a kit cell
 {{ models }}
 .include "{{ cell_netlists }}"
 {% for path in includes %}
@@ -18,6 +18,9 @@ xd_{{ circuit.name }} {{ circuit.driver_nodes|join(' ') }} {{ circuit.driver }}
 {% endfor %}
 {% for receiver in circuit.receivers %}
 xr_{{ circuit.name }}_{{ loop.index }} {{ receiver.nodes|join(' ') }} {{ receiver.cell }}
+{% endfor %}
+{% for capacitor in circuit.capacitors %}
+{{ capacitor.name }} {{ capacitor.node }} 0 {{ capacitor.value|sp }}
 {% endfor %}
 {% endfor %}
 

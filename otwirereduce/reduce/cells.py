@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -48,6 +48,8 @@ class DriveArc:
     source: Path
     # why playback cannot toggle this arc, if it cannot
     unplayable: str | None = None
+    # rise_transition and fall_transition, where the Liberty gives them
+    transitions: dict[str, Table] = field(default_factory=dict)
 
     def out_edge(self, in_edge: str) -> str:
         if self.unplayable:
@@ -59,6 +61,19 @@ class DriveArc:
     def resistance(self, edge: str, slew: float, load: float) -> float:
         """Rd of one output edge: the table's (d delay / dC) / ln 2 at this slew and load."""
         return drive_resistance(self.tables[edge], slew, load, f"{self.cell} {self.pin} to {self.output} cell_{edge}")
+
+    def transition(self, edge: str, slew: float, load: float) -> float:
+        """The output's transition on one edge, from its table, extrapolated linearly off the grid."""
+        what = f"{self.cell} {self.pin} to {self.output} {edge}_transition"
+        if edge not in self.transitions:
+            raise CellError(f"{what}: no such table in {self.source}")
+        try:
+            found = self.transitions[edge].at(slew, load)
+        except ValueError as error:
+            raise CellError(f"{what}: {error}") from None
+        if not found > 0:
+            raise CellError(f"{what}: {found * 1e12:.4g} ps at slew {slew * 1e12:g} ps and load {load * 1e15:g} fF")
+        return found
 
     def check_slew(self, slew: float) -> None:
         for edge, table in self.tables.items():
@@ -244,9 +259,11 @@ class CellLibrary:
             if not options:
                 continue
             chosen = options[0]
-            tables = self._tables(library, group, cell, output, pin, chosen)
-            if tables is not None:
-                return DriveArc(cell, pin, output, chosen.side, chosen.sense, tables, library.path)
+            found = self._tables(library, group, cell, output, pin, chosen)
+            if found is not None:
+                tables, transitions = found
+                return DriveArc(cell, pin, output, chosen.side, chosen.sense, tables, library.path,
+                                transitions=transitions)
         raise NoArcError(f"{library.path}: cell {cell} has no unate arc with cell_rise and cell_fall to {output}")
 
     def _clocked(self, library, group, cell: str, output: str) -> DriveArc:
@@ -265,7 +282,8 @@ class CellLibrary:
         raise NoArcError(f"{library.path}: cell {cell} has no clock-to-output arc with cell_rise and cell_fall to "
                          f"{output}")
 
-    def _tables(self, library, group, cell, output, pin, chosen) -> dict[str, Table] | None:
+    def _tables(self, library, group, cell, output, pin, chosen) -> tuple[dict[str, Table], dict[str, Table]] | None:
+        """cell_rise and cell_fall of the arc, and its transitions where given."""
         plain, matched = None, None
         for timing in _pins(group)[output].get_groups("timing"):
             if _word(timing["related_pin"]) != pin:
@@ -284,7 +302,15 @@ class CellLibrary:
             if len(groups) != 1:
                 raise CellError(f"{library.path}: cell {cell}: arc {pin} to {output} has {len(groups)} cell_{edge} tables")
             tables[edge] = library.table(groups[0], cell)
-        return tables
+        transitions = {}
+        for edge in EDGES:
+            groups = timing.get_groups(f"{edge}_transition")
+            if len(groups) > 1:
+                raise CellError(f"{library.path}: cell {cell}: arc {pin} to {output} has {len(groups)} "
+                                f"{edge}_transition tables")
+            if groups:
+                transitions[edge] = library.table(groups[0], cell)
+        return tables, transitions
 
     def receiver(self, cell: str, pin: str) -> ReceiverPin:
         """An input pin with the others held where it switches the output (or low for a clocked cell)."""

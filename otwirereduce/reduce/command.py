@@ -17,7 +17,7 @@ from ..spef import DELIMITER, Conn, ReducedNet, read_spef, unescaped, write_redu
 from ..spice import Runner
 from ..staging import Staged
 from .bound import least, run_bound
-from .cells import CellError, CellLibrary, DriveArc, LoadRangeError, NoArcError
+from .cells import CellLibrary, DriveArc, LoadRangeError, NoArcError
 from .classes import STUDY, WRITTEN, Shielding, is_written, why_not
 from .files import write_subckts
 from .methods import METHODS, Reduced, ReduceError, reduce_network
@@ -216,8 +216,8 @@ def classify(found: list[Network], receivers: Receivers, cells: CellLibrary, dri
     return classes
 
 
-def prepare_playback(kit, classes: list[NetClass], receivers: Receivers, cells: CellLibrary, slew: float) -> None:
-    """Every receiver cell and netlist of the nets to play, before any session."""
+def prepare_playback(kit, classes: list[NetClass], slew: float) -> None:
+    """The driver cell's netlist of every net to play, before any session; receivers play as their pin capacitance."""
     for entry in classes:
         if entry.shielding is None or entry.driver.unplayable:
             continue
@@ -225,20 +225,10 @@ def prepare_playback(kit, classes: list[NetClass], receivers: Receivers, cells: 
             kit.netlist(entry.driver.cell)
         except KitError as error:
             raise ReduceError(f"net {entry.network.net}, driver {entry.driver.cell}: {error}") from None
-        pins = []
-        for load in entry.network.loads:
-            if load.source == "port":
-                pins.append(None)
-                continue
-            cell = load.cell or receivers.cell(Conn(load.pin, "I"))
-            if cell is None:
-                raise ReduceError(f"net {entry.network.net}: load {load.pin} has no cell to play back")
-            try:
-                kit.netlist(cell)
-                pins.append(cells.receiver(cell, load.pin.rpartition(DELIMITER)[2]))
-            except (KitError, CellError) as error:
-                raise ReduceError(f"net {entry.network.net}, load {load.pin}: {error}") from None
-        entry.play = NetPlay(entry.network, entry.driver, tuple(pins), entry.shielding, slew)
+        if not entry.driver.transitions:
+            raise ReduceError(f"net {entry.network.net}, driver {entry.driver.cell}: {entry.driver.source} gives no "
+                              f"rise_transition and fall_transition tables, which set playback's time step")
+        entry.play = NetPlay(entry.network, entry.driver, entry.shielding, slew)
 
 
 def _shares(errors: list[Error], place: str, quantity: str) -> str:
@@ -378,7 +368,7 @@ def run_reduce(args) -> int:
     by_net = {entry.network.net: entry for entry in classes}
     played = not args.no_playback and any(method != "elmore" for method in methods)
     if played:
-        prepare_playback(kit, classes, receivers, cells, slew)
+        prepare_playback(kit, classes, slew)
     out = writable(Path(args.out), "--out")
 
     coupled = [net for net in found if net.coupling_count]
@@ -460,10 +450,9 @@ def run_bench(args) -> int:
 
 
 def liberties(kit, corner: str, given: list[str] | None) -> list[Path]:
-    """Liberty files searched in order for a cell: those given, else ours of the corner and then the kit's."""
-    if given:
-        return [Path(path) for path in given]
-    return [Path("lib") / corner / "otwirereduce.lib", kit.liberty(corner)]
+    """Liberty files searched in order for a cell: those given, our library of the corner, our CI sample and the kit's."""
+    return [*(Path(path) for path in given or ()), Path("lib") / "library" / corner / "otwirereduce.lib",
+            Path("lib") / corner / "otwirereduce.lib", kit.liberty(corner)]
 
 
 def _refuse_given(args, names: tuple[str, ...], why: str) -> None:

@@ -17,7 +17,7 @@ LOADS = tuple(float(value) for value in np.geomspace(0.5e-15, 1e-12, 15))
 
 
 def measured_arc(kit: Kit, corner: str, arc: DriveArc, slews: tuple[float, ...], runner: Runner) -> DriveArc:
-    """The arc with its cell_rise and cell_fall measured by our characteriser on the kit's netlist.
+    """The arc with its delay and transition tables measured by our characteriser on the kit's netlist.
 
     Only the slews given are simulated, so a lookup at one of them takes its row exactly. A single
     slew gets twice it beside it, so that the table has a slew axis.
@@ -33,11 +33,14 @@ def measured_arc(kit: Kit, corner: str, arc: DriveArc, slews: tuple[float, ...],
     grid = [[(value / characteriser.time, load / characteriser.load) for load in LOADS] for value in slews]
     characteriser.simulate(chosen, [point for row in grid for point in row], 1)
 
-    tables = {}
+    derate = characteriser.header.slew_derate_from_library
+    tables, transitions = {}, {}
     for item in chosen:
-        rows = []
+        delays, slews_out = [], []
         for row in grid:
             found = [characteriser.measured[(item.name, *point)] for point in row]
-            rows.append(tuple(values["tout"] - values["tin"] for values in found))
-        tables[item.out_edge] = Table(slews, LOADS, tuple(rows))
-    return replace(arc, tables=tables, source=runner.out)
+            delays.append(tuple(values["tout"] - values["tin"] for values in found))
+            slews_out.append(tuple(abs(values["thigh"] - values["tlow"]) / derate for values in found))
+        tables[item.out_edge] = Table(slews, LOADS, tuple(delays))
+        transitions[item.out_edge] = Table(slews, LOADS, tuple(slews_out))
+    return replace(arc, tables=tables, transitions=transitions, source=runner.out)

@@ -17,7 +17,6 @@ from .judge import Played, play_points
 from .playback import Error, worst
 from .wires import PlacementError, WirePoint, fit_metals, place
 
-DRIVERS = ("buf_8", "inv_2")
 # near and far receiver, cell and pin
 RECEIVERS = (("inv_2", "A"), ("nand3_1", "A"))
 # layer and width as a multiple of its minimum; 1.5 is not among the fit's 1, 2 and 7
@@ -67,6 +66,11 @@ def method_worst(result: BenchResult, method: str, table: Table = WRITTEN) -> Er
     return worst(errors)
 
 
+def table_drivers(table: Table = WRITTEN) -> list[str]:
+    """Every driver cell that the class table names, in its order."""
+    return list(dict.fromkeys(driver for method in METHODS for driver in table.get(method, {})))
+
+
 def gate_points(kit: Kit, cells: CellLibrary, fits, arc: DriveArc, classes: Sequence[str],
                 temps: Sequence[float] = TEMPS) -> tuple[list[GatePoint], list[str]]:
     """Each class's points at 0.9 of its upper edge and at its middle, on every wire and temperature.
@@ -98,14 +102,15 @@ def gate_points(kit: Kit, cells: CellLibrary, fits, arc: DriveArc, classes: Sequ
 
 def run_gates(kit: Kit, bench: BenchCorner, liberties: Sequence[Path], receivers, runner: Runner,
               table: Table = WRITTEN) -> BenchResult:
-    cells = CellLibrary(liberties)
-    corner = bench.corner.name
-    header = kit.header(corner)
-    names = [kit.cell_name(driver) for driver in DRIVERS]
+    names = table_drivers(table)
     classes = {name: [grade for grade in CLASSES if any(is_written(method, grade, name, table) for method in METHODS)]
                for name in names}
     if not any(classes.values()):
-        raise GateError(f"no class is written for pi or d2m with {', '.join(DRIVERS)}; there is nothing to judge")
+        raise GateError(f"the class table writes no class for pi or d2m with {', '.join(names) or 'any driver'}; "
+                        f"there is nothing to judge")
+    cells = CellLibrary(liberties)
+    corner = bench.corner.name
+    header = kit.header(corner)
     fits = fit_metals(kit, sorted({layer for layer, _ in WIRES}), bench.models, runner, f"playback fits {corner}")
 
     # Rd from the driver's own tables, measured on the netlist that playback runs; the kit's

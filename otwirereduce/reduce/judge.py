@@ -12,11 +12,14 @@ from ..spice import Runner
 from .classes import Shielding
 from .files import write_subckts
 from .methods import pi_model, reduce_network
-from .network import network
-from .playback import Circuit, Error, PlaybackDeck, compare, measures_of, window
+from .network import Network, network
+from .playback import Circuit, Error, PlaybackDeck, compare, fastest_edge, measures_of, time_groups, window
 from .wires import WirePoint, write_points
 
-EDGE_VARIANT = "pi_edge"
+# the reference with the receivers' kit netlists, against the one with their pin capacitance
+RECEIVER_ERROR = "receivers"
+# wires in one session at most
+SESSION_WIRES = 24
 
 
 @dataclass
@@ -32,95 +35,109 @@ class Session:
     played: list[Played]
     cpu_seconds: float
     circuits: int
+    sessions: int = 1
+
+
+@dataclass
+class _Wire:
+    point: WirePoint
+    network: Network
+    circuits: list[Circuit] = field(default_factory=list)
+    # (method, circuit name) of each model
+    models: list[tuple[str, str]] = field(default_factory=list)
 
 
 def play_points(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: float, points: Sequence[WirePoint],
                 methods: Sequence[str], receivers, folder: Path, runner: Runner, title: str,
-                edge_variant_temps: Sequence[float] = ()) -> Session:
-    """One fresh session: each wire's reference line and each method's written subckt, both input edges.
+                transistor_receivers: bool = False) -> Session:
+    """Each wire's reference line and each method's written subckt, both input edges, in fresh sessions
+    of like time scale.
 
     The cells run at temp, the corner's, as the Liberty that gives Rd was made; each reference line
-    runs at its wire's own temperature.
+    runs at its wire's own temperature. Every receiver is the pin capacitance that the model carries,
+    on both sides, so that the figures are the reduction's alone. With transistor_receivers, each
+    reference is also played with the receivers' kit netlists and judged against the one with their
+    pin capacitance, under RECEIVER_ERROR.
 
-    Points that share a name are one wire judged at several input slews. With edge_variant_temps,
-    wires at those temperatures also play a Pi reduced with the receivers' rise capacitance on the
-    rising wire edge and their fall capacitance on the falling one, as OpenSTA takes them.
+    Points that share a name are one wire judged at several input slews.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stem = title.replace(" ", "_")
-    wires = []
+    unique = []
     for point in points:
-        if all(wire.name != point.name for wire in wires):
-            wires.append(point)
-    spef_path = write_points(folder / f"{stem}.spef", wires, stem)
+        if all(wire.name != point.name for wire in unique):
+            unique.append(point)
+    spef_path = write_points(folder / f"{stem}.spef", unique, stem)
     nets = read_spef(spef_path).nets
-    networks = {wire.name: network(nets[wire.name], receivers) for wire in wires}
+    wires = {point.name: _Wire(point, network(nets[point.name], receivers)) for point in unique}
 
-    # references
-    circuits: list[Circuit] = []
-    references: dict[str, Circuit] = {}
-    for k, wire in enumerate(wires):
-        found = networks[wire.name]
-        slowest = max(wire.driver.resistance(edge, point.slew, found.total_capacitance)
-                      for point in points if point.name == wire.name for edge in ("rise", "fall"))
-        lines, pin, loads = wire.reference(f"r{k}")
-        span = window(slowest, found.total_capacitance, wire.resistance * wire.capacitance)
-        references[wire.name] = Circuit(f"r{k}", f"{wire.label}, reference", wire.driver, tuple(lines), pin,
-                                        tuple(loads), (wire.near, wire.far), span, reference=True)
-    circuits += references.values()
+    # references, each with the time scale of its wire
+    for k, wire in enumerate(wires.values()):
+        found, point = wire.network, wire.point
+        slews = [item.slew for item in points if item.name == point.name]
+        slowest = max(point.driver.resistance(edge, slew, found.total_capacitance)
+                      for slew in slews for edge in ("rise", "fall"))
+        lines, pin, loads = point.reference(f"r{k}")
+        span = window(slowest, found.total_capacitance, point.resistance * point.capacitance)
+        fastest = fastest_edge(point.driver, slews, found.total_capacitance)
+        capacitances = tuple(load.capacitance for load in found.loads)
+        wire.circuits.append(Circuit(f"r{k}", f"{point.label}, reference", point.driver, tuple(lines), pin,
+                                     tuple(loads), capacitances, span, fastest, reference=True))
+        if transistor_receivers:
+            lines, pin, loads = point.reference(f"t{k}")
+            wire.circuits.append(Circuit(f"t{k}", f"{point.label}, reference with receiver cells", point.driver,
+                                         tuple(lines), pin, tuple(loads), (point.near, point.far), span, fastest,
+                                         reference=True))
 
-    # written models
-    models_of: list[tuple[str, str, str, tuple[str, ...]]] = []
-
-    def add_models(method: str, reduced, path: Path, edges: dict[str, tuple[str, ...]]) -> None:
+    # written models; the subckt's Pi carries each load's pin capacitance, and its load ports are buffered
+    for method in methods:
+        reduced = [reduce_network(wire.network, method) for wire in wires.values()]
+        path = folder / f"{stem}.{method}.sp"
         names = write_subckts(path, reduced, [f"{method} models of {title}"], prefix=method)
         for item, subckt in zip(reduced, names):
-            wire = next(found for found in wires if found.name == item.network.net)
-            name = f"m{len(circuits)}"
+            wire = wires[item.network.net]
+            reference = wire.circuits[0]
+            name = f"m{len(wire.models)}_{reference.name}"
             ports = (f"pin_{name}", *(f"ld_{name}_{k}" for k in range(1, len(item.stages) + 1)))
-            circuits.append(Circuit(name, f"{wire.label}, {method}", wire.driver,
-                                    (f"x_{name} {' '.join(ports)} {subckt}",), ports[0], ports[1:],
-                                    (wire.near, wire.far), references[wire.name].window, path.resolve()))
-            models_of.append((wire.name, name, method, edges[wire.name]))
+            wire.circuits.append(Circuit(name, f"{wire.point.label}, {method}", wire.point.driver,
+                                         (f"x_{name} {' '.join(ports)} {subckt}",), ports[0], ports[1:],
+                                         (None,) * len(item.stages), reference.window, reference.fastest,
+                                         path.resolve()))
+            wire.models.append((method, name))
 
-    for method in methods:
-        reduced = [reduce_network(networks[wire.name], method) for wire in wires]
-        add_models(method, reduced, folder / f"{stem}.{method}.sp", {wire.name: ("rise", "fall") for wire in wires})
+    # sessions of like time scale
+    groups = time_groups([(wire.circuits[0], wire) for wire in wires.values()], SESSION_WIRES)
 
-    variant = [wire for wire in wires if wire.temp in edge_variant_temps]
-    for edge in ("rise", "fall") if variant else ():
-        reduced = []
-        for wire in variant:
-            given = {f"{wire.name}_n:{wire.near.pin}": wire.near.capacitance[edge],
-                     f"{wire.name}_f:{wire.far.pin}": wire.far.capacitance[edge]}
-            found = network(nets[wire.name], lambda conn, given=given: (given[conn.pin], "liberty"))
-            reduced.append(reduce_network(found, "pi"))
-        # the input edge that gives this wire edge
-        edges = {wire.name: tuple(e for e in ("rise", "fall") if wire.driver.out_edge(e) == edge) for wire in variant}
-        add_models(f"{EDGE_VARIANT}_{edge}", reduced, folder / f"{stem}.{EDGE_VARIANT}_{edge}.sp", edges)
+    def session(number: int, group: list[_Wire]):
+        names = {wire.point.name for wire in group}
+        slews = tuple(sorted({point.slew for point in points if point.name in names}))
+        label = f"{title} {number}" if len(groups) > 1 else title
+        deck = PlaybackDeck(kit, header, models, vdd, temp, [circuit for wire in group for circuit in wire.circuits],
+                            slews, label)
+        result = runner.run(deck.deck(), fresh=True)
+        return deck.read(result.values), result.cpu_seconds
 
-    # one session
-    slews = tuple(sorted({point.slew for point in points}))
-    playback = PlaybackDeck(kit, header, models, vdd, temp, circuits, slews, title)
-    result = runner.run(playback.deck(), fresh=True)
-    measures = playback.read(result.values)
+    with runner.executor() as pool:
+        results = list(pool.map(lambda pair: session(*pair), enumerate(groups, 1)))
+    measures = {key: value for found, _ in results for key, value in found.items()}
 
     played = []
     for point in points:
-        found = networks[point.name]
-        moments = found.moments()
+        wire = wires[point.name]
+        moments = wire.network.moments()
         pi = pi_model(moments.y1, moments.y2, moments.y3)
-        rd = {edge: point.driver.resistance(edge, point.slew, found.total_capacitance) for edge in ("rise", "fall")}
+        rd = {edge: point.driver.resistance(edge, point.slew, wire.network.total_capacitance)
+              for edge in ("rise", "fall")}
         entry = Played(point, Shielding(pi.resistance, rd))
         places = ("driver", f"near {point.near.cell.rsplit('__', 1)[-1]}", f"far {point.far.cell.rsplit('__', 1)[-1]}")
-        reference = measures_of(measures, references[point.name].name)
-        for wire_name, name, method, edges in models_of:
-            if wire_name != point.name:
-                continue
-            runs = [(point.slew, edge) for edge in edges]
-            kind = EDGE_VARIANT if method.startswith(EDGE_VARIANT) else method
-            entry.errors.setdefault(kind, []).extend(
-                compare(point.label, places, measures_of(measures, name), reference, runs))
+        reference = measures_of(measures, wire.circuits[0].name)
+        runs = [(point.slew, edge) for edge in ("rise", "fall")]
+        for method, name in wire.models:
+            entry.errors[method] = compare(point.label, places, measures_of(measures, name), reference, runs)
+        if transistor_receivers:
+            cells = measures_of(measures, wire.circuits[1].name)
+            entry.errors[RECEIVER_ERROR] = compare(point.label, places, reference, cells, runs)
         played.append(entry)
-    return Session(played, result.cpu_seconds, len(circuits))
+    circuits = sum(len(wire.circuits) for wire in wires.values())
+    return Session(played, sum(cpu for _, cpu in results), circuits, len(groups))

@@ -23,8 +23,10 @@ RAIL_SHARE = 0.1
 WINDOW_TAUS = 4.0
 SETTLE = 100e-12
 T_START = 50e-12
-# Print step, which also bounds the time step, as a share of the run
-STEPS = 400
+# Largest time step of a transient, as a share of the fastest edge expected in it
+EDGE_STEPS = 50
+# Circuits share a session where their fastest edges and windows each fall within one factor of this
+SCALE_BIN = 2.0
 
 
 class PlaybackError(Exception):
@@ -90,7 +92,11 @@ def worst(errors: Sequence[Error]) -> Error:
 
 @dataclass
 class Circuit:
-    """One driver into one network, its receivers on the loads in order."""
+    """One driver into one network, a receiver on each load in order.
+
+    A receiver is a kit cell at transistor level, a capacitance (F) or None, for a port or a load
+    whose capacitance the model itself carries.
+    """
 
     name: str
     label: str
@@ -98,10 +104,11 @@ class Circuit:
     lines: tuple[str, ...]
     pin: str
     loads: tuple[str, ...]
-    # None for a load that is a port
-    receivers: tuple[ReceiverPin | None, ...]
+    receivers: tuple[ReceiverPin | float | None, ...]
     # time after the input ramp that the slowest node may take
     window: float
+    # the fastest edge expected at any node, from the driver's transition table
+    fastest: float
     include: Path | None = None
     # a reference must cross every threshold and settle; a model that does not is judged by a bound
     reference: bool = False
@@ -109,10 +116,42 @@ class Circuit:
     def __post_init__(self):
         if len(self.loads) != len(self.receivers):
             raise PlaybackError(f"{self.label}: {len(self.loads)} load nodes for {len(self.receivers)} receivers")
+        for value in (self.window, self.fastest):
+            if not (math.isfinite(value) and value > 0):
+                raise PlaybackError(f"{self.label}: window {self.window!r} s and fastest edge {self.fastest!r} s")
+        for receiver in self.receivers:
+            if isinstance(receiver, float) and not (math.isfinite(receiver) and receiver >= 0):
+                raise PlaybackError(f"{self.label}: receiver capacitance {receiver!r} F")
 
 
 def window(rd: float, capacitance: float, wire_rc: float) -> float:
     return WINDOW_TAUS * (rd * capacitance + wire_rc) + SETTLE
+
+
+def fastest_edge(driver: DriveArc, slews: Sequence[float], load: float) -> float:
+    """The driver's quickest output transition over both edges and the slews, at the net's total capacitance."""
+    return min(driver.transition(edge, slew, load) for edge in ("rise", "fall") for slew in slews)
+
+
+def time_scale(circuit: Circuit) -> tuple[int, int]:
+    """Bins of the fastest edge and the window; fixed bins, so a circuit's bin never depends on its company."""
+    return (math.floor(math.log(circuit.fastest / 1e-12, SCALE_BIN)),
+            math.floor(math.log(circuit.window / 1e-12, SCALE_BIN)))
+
+
+def time_groups(units: Sequence[tuple[Circuit, object]], limit: int) -> list[list]:
+    """Items of like time scale together, at most limit a group; each unit is (circuit, item), the
+    circuit setting the item's time scale.
+
+    Groups keep the order in which their bins first appear, and a bin depends on its circuit alone,
+    so an item joining never moves another item to another group.
+    """
+    if limit < 1:
+        raise PlaybackError(f"{limit} items a session")
+    bins: dict[tuple[int, int], list] = {}
+    for circuit, item in units:
+        bins.setdefault(time_scale(circuit), []).append(item)
+    return [found[start:start + limit] for found in bins.values() for start in range(0, len(found), limit)]
 
 
 # Networks
@@ -226,9 +265,13 @@ class PlaybackDeck:
         unknown = set(signals) - set(netlist.ports)
         if unknown:
             raise PlaybackError(f"{arc.cell}: the netlist has no pin {sorted(unknown)[0]}")
-        receivers = []
+        receivers, capacitors = [], []
         for k, (node, receiver) in enumerate(zip(circuit.loads, circuit.receivers), 1):
             if receiver is None:
+                continue
+            if isinstance(receiver, float):
+                if receiver > 0:
+                    capacitors.append(dict(name=f"cr_{circuit.name}_{k}", node=node, value=receiver))
                 continue
             cell = self.kit.netlist(receiver.cell)
             pins = {receiver.pin: node}
@@ -236,7 +279,8 @@ class PlaybackDeck:
             pins.update({name: f"o_{circuit.name}_{k}_{name}" for name in cell.outputs})
             receivers.append(dict(cell=cell.name, nodes=self._nodes(cell, pins)))
         return dict(name=circuit.name, label=circuit.label, driver=netlist.name,
-                    driver_nodes=self._nodes(netlist, signals), lines=circuit.lines, receivers=receivers)
+                    driver_nodes=self._nodes(netlist, signals), lines=circuit.lines, receivers=receivers,
+                    capacitors=capacitors)
 
     def runs(self) -> list[Run]:
         return [Run(slew, edge) for slew in self.slews for edge in ("rise", "fall")]
@@ -245,7 +289,7 @@ class PlaybackDeck:
         full = run.slew * self.full_swing
         chosen = self.circuits
         stop = T_START + full + max(circuit.window for circuit in chosen)
-        step = stop / STEPS
+        step = min(circuit.fastest for circuit in chosen) / EDGE_STEPS
         probes = []
         for circuit in chosen:
             edge = circuit.driver.out_edge(run.edge)

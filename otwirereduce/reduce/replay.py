@@ -1,4 +1,4 @@
-"""SPEF nets played back by reduce: each written model against the net as read, its driver and receivers at transistor level."""
+"""SPEF nets played back by reduce: each written model against the net as read, its driver at transistor level."""
 
 from __future__ import annotations
 
@@ -8,12 +8,13 @@ from pathlib import Path
 
 from ..kit import Kit, LibertyHeader
 from ..spice import Runner, SimulationError
-from .cells import DriveArc, ReceiverPin
+from .cells import DriveArc
 from .classes import Shielding
 from .files import write_subckts
 from .methods import Reduced
 from .network import Network
-from .playback import Circuit, Error, PlaybackDeck, PlaybackError, chain_order, compare, measures_of, network_lines, relaid_lines, window
+from .playback import (Circuit, Error, PlaybackDeck, PlaybackError, chain_order, compare, fastest_edge, measures_of,
+                       network_lines, relaid_lines, time_groups, window)
 
 # nets in one session at most
 SESSION_NETS = 40
@@ -21,38 +22,41 @@ SESSION_NETS = 40
 
 @dataclass
 class NetPlay:
-    """One net to play: its network, driver arc, class and a receiver (or None for a port) on each load."""
+    """One net to play: its network, driver arc and class."""
 
     network: Network
     driver: DriveArc
-    receivers: tuple[ReceiverPin | None, ...]
     shielding: Shielding
     slew: float
     errors: dict[str, list[Error]] = field(default_factory=dict)
 
 
 def reference_circuit(name: str, item: NetPlay) -> Circuit:
+    """The net as read, or a chain re-laid as a line, with each load's pin capacitance as its receiver."""
     network = item.network
     order = chain_order(network)
     lines, loads = relaid_lines(name, network, order) if order else network_lines(name, network)
     how = "the 100-segment line of its R and C" if order else "the network as read"
     wire_rc = sum(value for *_, value in network.resistors) * network.wire_capacitance
     span = window(max(item.shielding.rd.values()), network.total_capacitance, wire_rc)
+    fastest = fastest_edge(item.driver, (item.slew,), network.total_capacitance)
     return Circuit(name, f"net {network.net}, {how}", item.driver, tuple(lines), f"pin_{name}", tuple(loads),
-                   item.receivers, span, reference=True)
+                   tuple(load.capacitance for load in network.loads), span, fastest, reference=True)
 
 
 def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: float, items: Sequence[NetPlay],
               reduced: dict[str, list[Reduced]], folder: Path, runner: Runner,
               progress: Callable[[str], None]) -> None:
-    """Fills each item's errors by method; one session per driver cell and up to SESSION_NETS nets."""
+    """Fills each item's errors by method; one session per driver cell, time scale and up to SESSION_NETS nets."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     groups: dict[str, list[NetPlay]] = {}
     for item in items:
         groups.setdefault(item.driver.cell, []).append(item)
-    batches = [group[start:start + SESSION_NETS] for group in groups.values()
-               for start in range(0, len(group), SESSION_NETS)]
+    batches = []
+    for group in groups.values():
+        batches += time_groups([(reference_circuit(f"r{k}", item), item) for k, item in enumerate(group)],
+                               SESSION_NETS)
 
     def session(number: int, batch: list[NetPlay]) -> None:
         title = f"playback {number} {batch[0].driver.cell.rsplit('__', 1)[-1]}"
@@ -69,9 +73,11 @@ def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: fl
                 reference = circuits[k]
                 name = f"m{len(circuits)}"
                 ports = (f"pin_{name}", *(f"ld_{name}_{j}" for j in range(1, len(entry.stages) + 1)))
+                # the subckt's Pi carries each load's pin capacitance, and its load ports are buffered
                 circuits.append(Circuit(name, f"net {entry.network.net}, {method}", batch[k].driver,
                                         (f"x_{name} {' '.join(ports)} {subckt}",), ports[0], ports[1:],
-                                        batch[k].receivers, reference.window, path.resolve()))
+                                        (None,) * len(entry.stages), reference.window, reference.fastest,
+                                        path.resolve()))
                 pairs.append((batch[k], method, name, reference.name))
         slews = tuple(sorted({item.slew for item in batch}))
         deck = PlaybackDeck(kit, header, models, vdd, temp, circuits, slews, title)

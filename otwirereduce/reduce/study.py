@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import statistics
 from collections.abc import Callable, Sequence
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..kit import Kit
@@ -12,7 +12,7 @@ from ..spice import Runner
 from .cells import CellLibrary, DriveArc, LoadRangeError
 from .drives import measured_arc
 from .classes import CLASSES, EDGES
-from .judge import EDGE_VARIANT, Played, play_points
+from .judge import RECEIVER_ERROR, Played, play_points
 from .playback import Error, worst
 from .wires import WirePoint, fit_metals
 
@@ -23,8 +23,6 @@ WIDTH_SCALES = (1.0, 2.0, 7.0)
 LENGTHS = (50.0, 100.0, 200.0, 400.0, 800.0, 1600.0, 3200.0, 5000.0)
 TEMPS = (-40.0, 27.0, 125.0)
 SLEWS = (50e-12, 300e-12)
-# the per-edge pin capacitance comparison runs here only
-VARIANT_TEMPS = (27.0,)
 METHODS = ("pi", "d2m")
 
 
@@ -93,10 +91,11 @@ def study_points(kit: Kit, cells: CellLibrary, fits, arc: DriveArc, temp: float,
 
 def run_study(kit: Kit, corner: str, liberties: Sequence[Path], receivers, runner: Runner, folder: Path,
               progress: Callable[[str], None]) -> StudyResult:
+    """Every driver at every wire temperature, the cells at the corner's, as the bench runs them."""
     cells = CellLibrary(liberties)
     model = kit.model_line(kit.corner(corner))
     header = kit.header(corner)
-    vdd, temp = kit.corner(corner).vdd, kit.corner(corner).temp
+    vdd, cell_temp = kit.corner(corner).vdd, kit.corner(corner).temp
     fits = fit_metals(kit, kit.metals, model, runner, f"playback study fits {corner}")
     # Rd from each driver's own tables, measured as the playback bench does
     with runner.executor() as pool:
@@ -106,25 +105,26 @@ def run_study(kit: Kit, corner: str, liberties: Sequence[Path], receivers, runne
     result = StudyResult(corner)
     for driver in DRIVERS:
         for temp in TEMPS:
+            points = []
             for layer in kit.metals:
-                points, skipped = study_points(kit, cells, fits, arcs[driver], temp, layer)
+                found, skipped = study_points(kit, cells, fits, arcs[driver], temp, layer)
                 result.not_classed += skipped
-                if points:
-                    plans.append((driver, temp, layer, points))
+                points += [replace(point, name=f"{layer}_{point.name}") for point in found]
+            if points:
+                plans.append((driver, temp, points))
 
     def session(plan):
-        driver, temp, layer, points = plan
-        title = f"study {driver} {layer} {temp:g}C".replace("-", "m")
-        found = play_points(kit, header, model, vdd, temp, points, METHODS, receivers,
-                            Path(folder) / title.replace(" ", "_"), runner, title,
-                            edge_variant_temps=VARIANT_TEMPS)
-        progress(f"{title}: {found.circuits} circuits, {found.cpu_seconds:.0f} CPU s")
+        driver, temp, points = plan
+        title = f"study {driver} {temp:g}C".replace("-", "m")
+        found = play_points(kit, header, model, vdd, cell_temp, points, METHODS, receivers,
+                            Path(folder) / title.replace(" ", "_"), runner, title, transistor_receivers=True)
+        progress(f"{title}: {found.circuits} circuits in {found.sessions} sessions, {found.cpu_seconds:.0f} CPU s")
         return found
 
     with runner.executor() as pool:
         for found in pool.map(session, plans):
             result.played += found.played
-            result.sessions += 1
+            result.sessions += found.sessions
             result.cpu_seconds += found.cpu_seconds
             result.circuits += found.circuits
     return result
@@ -140,10 +140,10 @@ def points_table(result: StudyResult, path: Path) -> Path:
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["point", "driver", "slew_ps", "class", "ratio", *(f"{method}_worst" for method in
-                                                                             (*METHODS, EDGE_VARIANT)), "pi_where"])
+                                                                             (*METHODS, RECEIVER_ERROR)), "pi_where"])
         for entry in result.played:
             shares = [f"{worst(entry.errors[method]).share:.4g}" if entry.errors.get(method) else ""
-                      for method in (*METHODS, EDGE_VARIANT)]
+                      for method in (*METHODS, RECEIVER_ERROR)]
             where = worst(entry.errors["pi"]) if entry.errors.get("pi") else None
             writer.writerow([entry.point.label, entry.point.driver.cell, f"{entry.point.slew * 1e12:g}",
                              entry.shielding.name, f"{entry.shielding.highest:.4g}", *shares,
@@ -194,11 +194,14 @@ def study_report(result: StudyResult, command: str, picture: Path, made_at: str)
         "",
         "Each wire was written as `wire` gives it (R from the fitted resistor law, C from formula (3.2)), as a "
         "SPEF net of 20 Pi sections with a receiver one section (5%) from the driver and one at the far end. "
-        "`reduce` read it back and wrote its Pi and D2M models. The kit driver cell drove the written "
-        "subcircuit and, beside it, the 100-segment line of the kit's resistor model at the same temperature, "
-        "with the kit's transistor netlists of the receivers on both loads. The 50% time (from the input's "
-        "threshold crossing) and the 20-80% slew at the driver pin and both loads were compared for both input "
-        "edges. A figure's error is given as its share of 5% or 2 ps, whichever is larger.",
+        "`reduce` read it back, with each receiver's pin capacitance from the Liberty, and wrote its Pi and D2M "
+        "models. The kit driver cell, at the corner's temperature, drove the written subcircuit and, beside it, "
+        "the 100-segment line of the kit's resistor model at the wire's temperature, with each receiver as the "
+        "pin capacitance that the model carries, so that the figures are the reduction's alone. The 50% time "
+        "(from the input's threshold crossing) and the 20-80% slew at the driver pin and both loads were compared "
+        "for both input edges. A figure's error is given as its share of 5% or 2 ps, whichever is larger. Each "
+        "transient's largest time step was a fiftieth of the driver's output transition at the net's total "
+        "capacitance, and wires of like time scale shared a session.",
         "",
         "| swept | values |",
         "|---|---|",
@@ -242,24 +245,26 @@ def study_report(result: StudyResult, command: str, picture: Path, made_at: str)
 
     lines += [
         "",
-        "## Receiver pin capacitance",
+        "## Receivers as capacitances",
         "",
-        "`reduce` writes one Pi with the larger of each receiver's rise and fall capacitance. OpenSTA reduces "
-        "each edge with its own. At " + ", ".join(f"{temp:g} C" for temp in VARIANT_TEMPS) + " every wire also "
-        "played a Pi built with the rise capacitance on the rising wire edge and the fall capacitance on the "
-        "falling one. The median and worst share of each point set:",
+        "Every reference was played a second time with the kit netlists of the receivers on its loads. The share "
+        "below is the line with the pin capacitances against the line with the receiver cells, the error that "
+        "taking a receiver as its Liberty capacitance adds on top of the reduction's. It does not decide the class "
+        "table. Transistor receivers are judged in the whole path of `sta`.",
         "",
-        "| class | points | Pi, larger capacitance (median, worst) | Pi, capacitance per edge (median, worst) |",
-        "|---|---|---|---|",
+        "| driver | class | points | pi worst | d2m worst | receivers median | receivers worst | where |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for name in CLASSES:
-        points = [entry for entry in result.of("pi", name) if entry.errors.get(EDGE_VARIANT)]
-        if not points:
-            continue
-        larger = [worst(entry.errors["pi"]).share for entry in points]
-        edges = [worst(entry.errors[EDGE_VARIANT]).share for entry in points]
-        lines.append(f"| {name} | {len(points)} | {statistics.median(larger):.3g}, {max(larger):.3g} | "
-                     f"{statistics.median(edges):.3g}, {max(edges):.3g} |")
+    for driver in result.drivers:
+        for name in CLASSES:
+            points = [entry for entry in result.of("pi", name, driver) if entry.errors.get(RECEIVER_ERROR)]
+            if not points:
+                continue
+            shares = [worst(entry.errors[RECEIVER_ERROR]).share for entry in points]
+            methods = [f"{max(worst(entry.errors[method]).share for entry in points):.3g}" for method in METHODS]
+            found = worst([error for entry in points for error in entry.errors[RECEIVER_ERROR]])
+            lines.append(f"| {driver.rsplit('__', 1)[-1]} | {name} | {len(points)} | {' | '.join(methods)} | "
+                         f"{statistics.median(shares):.3g} | {max(shares):.3g} | {found.describe()} |")
     if result.not_classed:
         lines += ["", "## Not classed", "", "Wire and slew pairs whose load lies beyond the driver's table:", ""]
         lines += [f"- {label}" for label in result.not_classed[:20]]
