@@ -11,7 +11,7 @@ from otwirereduce.spice.runner import Interrupted
 
 WIRE = Path(__file__).parent / "cases" / "playback" / "wire.spef"
 KIT_LIBERTY = Sky130A(PDK_ROOT).liberty("tt_025C_1v80")
-SUFFIXES = ("spef", "sp", "sdf", "csv")
+SUFFIXES = ("spef", "sp", "sdf", "csv", "tcl")
 
 
 @pytest.fixture(autouse=True)

@@ -233,17 +233,19 @@ def test_cli_pi(capsys, tmp_path, class_a):
     out = tmp_path / "out"
     code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi", "--out", str(out), "--no-playback"])
     assert code == 0, err
-    paths = [out / f"balanced.pi.{suffix}" for suffix in ("spef", "sp", "sdf", "csv")]
+    paths = [out / f"balanced.pi.{suffix}" for suffix in ("spef", "sp", "sdf", "csv", "tcl")]
     lines = printed.splitlines()
     assert lines[1:] == [str(path) for path in paths]
     assert lines[0].startswith("pi n1: class A: R1 ") and lines[0].endswith(NOT_PLAYED_BACK)
 
-    spef, subckts, sdf, table = (path.read_text() for path in paths)
+    spef, subckts, sdf, table, tcl = (path.read_text() for path in paths)
     net = "net n1: class A: R1 "
     assert any(line.startswith(f"// {net}") and NOT_PLAYED_BACK in line for line in spef.splitlines())
     assert any(line.startswith(f"* {net}") and NOT_PLAYED_BACK in line for line in subckts.splitlines())
     assert any(line.startswith(f"// {net}") and NOT_PLAYED_BACK in line for line in sdf.splitlines())
     assert any(line.startswith(f"# {net}") and NOT_PLAYED_BACK in line for line in table.splitlines())
+    assert [line for line in tcl.splitlines() if line.startswith("# ")][:-2] == [
+        line for line in table.splitlines() if line.startswith("# ")]
     assert any(line.startswith("// otwirereduce") and "--method pi" in line for line in spef.splitlines())
     assert any(line.startswith("// pi is written only for the drivers and classes") for line in spef.splitlines())
 
@@ -283,7 +285,8 @@ def test_cli_refused_class_beside_elmore(capsys, tmp_path, monkeypatch):
                                       "--no-playback"])
     assert code == 0, err
     assert f"note: pi: net n1 not written: class A is refused for pi with {BUF}" in err
-    assert printed.splitlines() == [str(out / f"balanced.elmore.{suffix}") for suffix in ("spef", "sp", "sdf", "csv")]
+    assert printed.splitlines() == [str(out / f"balanced.elmore.{suffix}")
+                                    for suffix in ("spef", "sp", "sdf", "csv", "tcl")]
 
 
 def test_cli_values_match_the_model(capsys, tmp_path, class_a):

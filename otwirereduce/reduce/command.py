@@ -25,6 +25,7 @@ from .network import Network, NetworkError, network
 from .playback import Error, worst
 from .receivers import PinCapacitance, ReceiverError, read_instances, read_pin_capacitance
 from .replay import NetPlay, play_nets
+from .tcl_model import tcl_text
 
 def claim(method: str) -> list[str]:
     if method == "elmore":
@@ -97,6 +98,7 @@ class Written:
     subckts: Path
     sdf: Path
     table: Path
+    tcl: Path
     ports: tuple[str, ...]
     unloaded: tuple[str, ...]
 
@@ -314,7 +316,11 @@ def r_nets(reduced: list[Reduced], receivers: Receivers) -> tuple[list[ReducedNe
 def write_method(reduced: list[Reduced], receivers: Receivers, design: str, source: Path, out: Path,
                  classes: dict[str, NetClass] | None = None, slew: float = DEFAULT_SLEW_PS * 1e-12,
                  played: bool = False, staged: Staged | None = None) -> Written:
-    """The four files of one method, under their staged names where staged is given."""
+    """The five files of one method, under their staged names where staged is given.
+
+    The Tcl holds every net, those driven by a port too, because OpenSTA applies
+    a Pi set on a port where it applies no R_NET.
+    """
     where = staged.path if staged is not None else Path
     method = reduced[0].method
     classes = classes or {item.network.net: NetClass(item.network) for item in reduced}
@@ -331,8 +337,9 @@ def write_method(reduced: list[Reduced], receivers: Receivers, design: str, sour
             shielding = "no class" if entry.shielding is None else f"{entry.shielding.describe()} at {slew * 1e12:g} ps"
             comments.append(f"net {item.network.net}: {shielding}; {_playback_note(entry, method, played)}")
 
-    paths = Written(method, *(Path(f"{stem}.{suffix}") for suffix in ("spef", "sp", "sdf", "csv")), tuple(ports),
-                    tuple(unloaded))
+    paths = Written(method, *(Path(f"{stem}.{suffix}") for suffix in ("spef", "sp", "sdf", "csv", "tcl")),
+                    tuple(ports), tuple(unloaded))
+    model = tcl_text(reduced, comments)
     write_reduced_spef(where(paths.spef), design, written, comments=comments)
     write_subckts(where(paths.subckts), reduced, comments)
     interconnects = [
@@ -346,6 +353,7 @@ def write_method(reduced: list[Reduced], receivers: Receivers, design: str, sour
         writer = csv.DictWriter(stream, fieldnames=CSV_COLUMNS, restval="")
         writer.writeheader()
         writer.writerows(_table_rows(reduced, classes, slew, played))
+    where(paths.tcl).write_text(model)
     return paths
 
 
@@ -421,7 +429,8 @@ def run_reduce(args) -> int:
             if written_files.unloaded:
                 print(f"note: {method}: {len(written_files.unloaded)} nets with no load have no R_NET",
                       file=sys.stderr)
-            listed += [written_files.spef, written_files.subckts, written_files.sdf, written_files.table]
+            listed += [written_files.spef, written_files.subckts, written_files.sdf, written_files.table,
+                       written_files.tcl]
         if not wrote:
             raise ReduceError(f"nothing written: no net of {source} is in a class that {', '.join(methods)} writes")
         for path in staged.publish():
