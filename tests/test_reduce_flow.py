@@ -14,9 +14,10 @@ from otwirereduce.reduce.command import DEFAULT_SLEW_PS, Receivers, classify, r_
 from otwirereduce.reduce.files import stage_errors, step_deck, subckt_names
 from otwirereduce.reduce.methods import METHODS, reduce_network
 from otwirereduce.reduce.network import network
-from otwirereduce.reduce.opensta import (annotated_net_arcs, complaints, parse_report_net, read_back_mismatches,
+from otwirereduce.reduce.opensta import (EDGES, R_NET_EDGES, annotated_net_arcs, capacitance_ends, complaints,
+                                         end_mismatches, held_on, parse_report_net, read_back_mismatches,
                                          read_back_script, report_nets_script, run_sta, total_mismatches)
-from otwirereduce.spef import Conn, Net, read_spef, write_spef
+from otwirereduce.spef import DELIMITER, Conn, Net, read_spef, write_spef
 from otwirereduce.spice import Runner
 
 pytestmark = pytest.mark.flow
@@ -59,7 +60,7 @@ def written_nets(spef: Path, verilog: Path, method: str) -> list[str]:
 
 
 def nothing_written(stem: Path) -> bool:
-    return not any(Path(f"{stem}.{suffix}").exists() for suffix in ("spef", "sp", "sdf", "csv"))
+    return not any(Path(f"{stem}.{suffix}").exists() for suffix in ("spef", "sp", "sdf", "csv", "tcl"))
 
 
 def totals(path: Path) -> dict[str, float]:
@@ -94,13 +95,36 @@ def reduced(spef: Path, verilog: Path, method: str):
     return found, receivers
 
 
+def pin_edges(item, receivers: Receivers) -> dict[str, float]:
+    """The loads' Liberty capacitance on each edge (fF), summed as OpenSTA sums it whatever *L says."""
+    sums = {"rise": 0.0, "fall": 0.0}
+    for load in item.network.loads:
+        if load.source == "port":
+            continue
+        cell = load.cell or receivers.cell(Conn(load.pin, "I"))
+        table = next(table for table in receivers.tables() if cell in table.cells)
+        for edge, value in table.edges(cell, load.pin.rpartition(DELIMITER)[2]).items():
+            sums[edge] += value * 1e15
+    return sums
+
+
+def expected_ends(found, receivers: Receivers, edges) -> dict[str, tuple[float, float]]:
+    return {item.network.net: capacitance_ends(item.pi.total * 1e15, pin_edges(item, receivers), edges)
+            for item in found}
+
+
+def first_of(mismatches) -> str:
+    return f"{len(mismatches)} values, first {mismatches[0]}" if mismatches else ""
+
+
 @pytest.mark.parametrize("method", METHODS)
 @pytest.mark.parametrize("name, spef, verilog", CASES, ids=ids(CASES))
 def test_opensta_reads_what_was_written(written, tmp_path, name, spef, verilog, method):
     stem = written / name / f"{spef.stem}.{method}"
     found, receivers = reduced(spef, verilog, method)
     nets, ports, unloaded = r_nets(found, receivers)
-    script = read_back_script(KIT_LIBERTY, verilog, design(spef), Path(f"{stem}.spef"), Path(f"{stem}.sdf"), nets)
+    script = read_back_script(KIT_LIBERTY, verilog, design(spef), nets, spef=Path(f"{stem}.spef"),
+                              sdf=Path(f"{stem}.sdf"))
     output = run_sta(script, tmp_path)
     assert complaints(output) == []
 
@@ -110,8 +134,14 @@ def test_opensta_reads_what_was_written(written, tmp_path, name, spef, verilog, 
     for left_out, why in ((ports, "driven by a port"), (unloaded, "with no load")):
         listed = re.search(rf"^// no R_NET for \d+ nets {why}: (.*)$", text, flags=re.M)
         assert (listed.group(1).split() if listed else []) == left_out
-    mismatches = read_back_mismatches(output, nets)
-    assert mismatches == [], f"{len(mismatches)} values, first {mismatches[0]}"
+    mismatches = read_back_mismatches(output, nets, R_NET_EDGES)
+    assert mismatches == [], first_of(mismatches)
+
+    # OpenSTA 3.1.0 keeps an R_NET on the rising edge at max only; this fails when that changes
+    assert held_on(output, nets, [edge for edge in EDGES if edge not in R_NET_EDGES]) == []
+    kept = [item for item in found if item.network.net in {net.name for net in nets}]
+    mismatches = end_mismatches(expected_ends(kept, receivers, R_NET_EDGES), parse_report_net(output))
+    assert mismatches == [], first_of(mismatches)
 
     # every written arc annotated; the trees' port nets have no parasitics
     arcs = len(re.findall(r"^\s*\(INTERCONNECT ", Path(f"{stem}.sdf").read_text(), flags=re.M))
@@ -119,6 +149,25 @@ def test_opensta_reads_what_was_written(written, tmp_path, name, spef, verilog, 
     assert annotated == arcs
     if name == "gcd":
         assert missing == 0
+
+
+@pytest.mark.parametrize("method", METHODS)
+@pytest.mark.parametrize("name, spef, verilog", CASES, ids=ids(CASES))
+def test_opensta_reads_the_tcl_form_on_both_edges(written, tmp_path, name, spef, verilog, method):
+    path = written / name / f"{spef.stem}.{method}.tcl"
+    found, receivers = reduced(spef, verilog, method)
+    # the Tcl holds every net, those driven by a port or with no load too
+    nets = [item.spef(item.network.driver_cell or "") for item in found]
+    text = path.read_text()
+    assert re.findall(r"^# net (\S+)$", text, flags=re.M) == [net.name for net in nets]
+    assert len(re.findall(r"^sta::set_elmore ", text, flags=re.M)) == sum(len(net.loads) for net in nets)
+
+    output = run_sta(read_back_script(KIT_LIBERTY, verilog, design(spef), nets, tcl=path), tmp_path)
+    assert complaints(output) == []
+    mismatches = read_back_mismatches(output, nets, EDGES)
+    assert mismatches == [], first_of(mismatches)
+    mismatches = end_mismatches(expected_ends(found, receivers, EDGES), parse_report_net(output))
+    assert mismatches == [], first_of(mismatches)
 
 
 def sdf_delays(path: Path) -> list[float]:

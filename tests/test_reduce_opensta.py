@@ -1,7 +1,8 @@
 import pytest
 
-from otwirereduce.reduce.opensta import (TOTAL_TOLERANCE, StaError, annotated_net_arcs, parse_report_net,
-                                         read_back_mismatches, sta_pin, total_mismatches)
+from otwirereduce.reduce.opensta import (EDGES, R_NET_EDGES, TOTAL_TOLERANCE, StaError, annotated_net_arcs,
+                                         capacitance_ends, end_mismatches, held_on, parse_report_net,
+                                         read_back_mismatches, read_back_script, sta_pin, total_mismatches)
 from otwirereduce.spef import ReducedNet
 
 REPORT = """\
@@ -107,20 +108,26 @@ def test_annotated_net_arcs_refused(old, new, message):
         annotated_net_arcs(ANNOTATED.replace(old, new))
 
 
-# read-back of R_NETs
+# read-back of the Pi and each load's value
 
 NETS = [
     ReducedNet("n1", "drv:X", "sky130_fd_sc_hd__buf_8", 5e-15, 1000.0, 15e-15, (("l1:A", 3.5e-12), ("l2:A", 7e-12))),
     ReducedNet("n2", "u\\[1\\]:Y", "sky130_fd_sc_hd__inv_2", 2e-15, 0.0, 0.0, (("l3:A", 1e-12),)),
 ]
 
-HELD = """\
-pi 1 5e-15 1000.0 1.5e-14
-rc 1 1 3.5e-12
-rc 1 2 7e-12
-pi 2 2e-15 0.0 0.0
-rc 2 1 1e-12
-"""
+
+def held(edges=EDGES) -> str:
+    """Read-back lines with every value equal to NETS on the edges given, and none held on the others."""
+    lines = []
+    for edge, limit in EDGES:
+        on = (edge, limit) in edges
+        lines += [f"pi 1 {edge} {limit}" + (" 5e-15 1000.0 1.5e-14" if on else "")]
+        lines += [f"rc 1 1 {edge} {limit} {3.5e-12 if on else 0.0}", f"rc 1 2 {edge} {limit} {7e-12 if on else 0.0}"]
+        lines += [f"pi 2 {edge} {limit}" + (" 2e-15 0.0 0.0" if on else ""), f"rc 2 1 {edge} {limit} {1e-12 if on else 0.0}"]
+    return "\n".join(lines) + "\n"
+
+
+HELD = held()
 
 
 def test_read_back_equal():
@@ -130,23 +137,155 @@ def test_read_back_equal():
 @pytest.mark.parametrize(
     "old, new, what",
     [
-        ("pi 1 5e-15 1000.0 1.5e-14", "pi 1 1.5e-14 1000.0 5e-15", ["C2", "C1"]),
-        ("rc 1 1 3.5e-12\nrc 1 2 7e-12", "rc 1 1 7e-12\nrc 1 2 3.5e-12", ["*RC l1:A", "*RC l2:A"]),
-        ("pi 1 5e-15 1000.0 1.5e-14", "pi 1 5e-15 1000.02 1.5e-14", ["R1"]),
-        ("pi 2 2e-15 0.0 0.0", "pi 2", ["C2", "R1", "C1"]),
-        ("rc 2 1 1e-12\n", "", ["*RC l3:A"]),
+        ("pi 1 rise max 5e-15 1000.0 1.5e-14", "pi 1 rise max 1.5e-14 1000.0 5e-15", ["C2", "C1"]),
+        ("rc 1 1 rise max 3.5e-12\nrc 1 2 rise max 7e-12", "rc 1 1 rise max 7e-12\nrc 1 2 rise max 3.5e-12",
+         ["*RC l1:A", "*RC l2:A"]),
+        ("pi 1 rise max 5e-15 1000.0 1.5e-14", "pi 1 rise max 5e-15 1000.02 1.5e-14", ["R1"]),
+        ("pi 2 rise max 2e-15 0.0 0.0", "pi 2 rise max", ["C2", "R1", "C1"]),
+        ("rc 2 1 rise max 1e-12\n", "", ["*RC l3:A"]),
     ],
     ids=["swapped_caps", "swapped_loads", "r1_just_past", "no_pi", "no_rc"],
 )
 def test_read_back_mismatches(old, new, what):
-    assert [item.what for item in read_back_mismatches(HELD.replace(old, new), NETS)] == what
+    assert old in HELD
+    assert [item.what for item in read_back_mismatches(HELD.replace(old, new, 1), NETS)] == what
 
 
-def test_read_back_garbled():
-    with pytest.raises(StaError, match="cannot read"):
-        read_back_mismatches(HELD.replace("rc 1 2 7e-12", "rc 1 2 seven"), NETS)
+@pytest.mark.parametrize("edge, limit", EDGES)
+def test_read_back_finds_a_mismatch_on_one_edge_only(edge, limit):
+    old = f"rc 1 2 {edge} {limit} 7e-12"
+    found = read_back_mismatches(HELD.replace(old, f"rc 1 2 {edge} {limit} 7.1e-12"), NETS)
+    assert [(item.what, item.edge) for item in found] == [("*RC l2:A", f"{edge} {limit}")]
+
+
+@pytest.mark.parametrize("share, missed", [(0.9, False), (1.1, True)], ids=["inside", "just_past"])
+def test_read_back_tolerance(share, missed):
+    value = 1.5e-14 * (1 + share * TOTAL_TOLERANCE * 20e-15 / 1.5e-14)
+    text = HELD.replace("pi 1 fall min 5e-15 1000.0 1.5e-14", f"pi 1 fall min 5e-15 1000.0 {value!r}")
+    assert bool(read_back_mismatches(text, NETS)) == missed
+
+
+def test_read_back_of_the_r_net_edges():
+    text = held(R_NET_EDGES)
+    assert read_back_mismatches(text, NETS, R_NET_EDGES) == []
+    # on the other three edges, every Pi element and load value of both nets
+    assert len(read_back_mismatches(text, NETS)) == 3 * (5 + 4)
+    assert held_on(text, NETS, [edge for edge in EDGES if edge not in R_NET_EDGES]) == []
+
+
+@pytest.mark.parametrize(
+    "old, new, found",
+    [
+        ("pi 1 fall min\n", "pi 1 fall min 5e-15 1000.0 1.5e-14\n", ["net n1 fall min: Pi"]),
+        ("rc 2 1 rise min 0.0", "rc 2 1 rise min 1e-12", ["net n2 rise min: load l3:A"]),
+    ],
+    ids=["pi_on_fall_min", "value_on_rise_min"],
+)
+def test_held_on_an_edge_that_should_hold_none(old, new, found):
+    text = held(R_NET_EDGES)
+    assert old in text
+    assert held_on(text.replace(old, new), NETS, [edge for edge in EDGES if edge not in R_NET_EDGES]) == found
+
+
+@pytest.mark.parametrize("line", ["pi 2 fall max\n", "rc 1 2 fall max 0.0\n"], ids=["pi", "value"])
+def test_held_on_needs_every_line(line):
+    text = held(R_NET_EDGES)
+    assert line in text
+    with pytest.raises(StaError, match="no"):
+        held_on(text.replace(line, ""), NETS, [("fall", "max")])
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("rc 1 2 rise max 7e-12", "rc 1 2 rise max seven", "cannot read"),
+        ("rc 1 2 rise max 7e-12", "rc 1 2 up max 7e-12", "cannot read"),
+        ("rc 1 2 rise max 7e-12", "rc 1 2 rise 7e-12", "cannot read"),
+        ("pi 1 rise max 5e-15 1000.0 1.5e-14", "pi 1 rise max 5e-15 1000.0", "cannot read"),
+        ("pi 1 rise max 5e-15 1000.0 1.5e-14", "pi one rise max 5e-15 1000.0 1.5e-14", "cannot read"),
+        ("pi 1 rise max 5e-15 1000.0 1.5e-14", "pi 1 rise typ 5e-15 1000.0 1.5e-14", "cannot read"),
+        ("pi 2 rise max 2e-15 0.0 0.0", "pi 1 rise max 2e-15 0.0 0.0", "repeats"),
+        ("rc 2 1 rise max 1e-12", "rc 1 1 rise max 1e-12", "repeats"),
+    ],
+    ids=["number", "edge", "short_value", "short_pi", "index", "limit", "pi_twice", "value_twice"],
+)
+def test_read_back_garbled(old, new, message):
+    assert old in HELD
+    with pytest.raises(StaError, match=message):
+        read_back_mismatches(HELD.replace(old, new, 1), NETS)
+
+
+def test_read_back_needs_a_pi():
     with pytest.raises(StaError, match="no Pi"):
         read_back_mismatches("Error: 1650 pin not found\n", NETS)
+
+
+def test_read_back_script_takes_one_form(tmp_path):
+    with pytest.raises(StaError, match="one of them"):
+        read_back_script(tmp_path / "a.lib", tmp_path / "a.v", "top", NETS)
+    with pytest.raises(StaError, match="one of them"):
+        read_back_script(tmp_path / "a.lib", tmp_path / "a.v", "top", NETS, spef=tmp_path / "a.spef",
+                         tcl=tmp_path / "a.tcl")
+    script = read_back_script(tmp_path / "a.lib", tmp_path / "a.v", "top", NETS, tcl=tmp_path / "a.tcl")
+    assert f"source {{{tmp_path / 'a.tcl'}}}" in script
+    assert "read_spef" not in script
+    assert "sta::find_pin {u[1]/Y}" in script
+
+
+# both ends of the total capacitance with a Pi applied
+
+@pytest.mark.parametrize(
+    "pins, edges, ends",
+    [
+        # OpenSTA keeps the Pi less each edge's pins as wire: 11 fF rising, 12 fF falling
+        ({"rise": 9.0, "fall": 8.0}, EDGES, (19.0, 21.0)),
+        ({"rise": 8.0, "fall": 9.0}, EDGES, (19.0, 21.0)),
+        # an R_NET holds no wire for the lower end, and the rising edge's for the upper
+        ({"rise": 9.0, "fall": 8.0}, R_NET_EDGES, (8.0, 20.0)),
+        ({"rise": 8.0, "fall": 9.0}, R_NET_EDGES, (8.0, 21.0)),
+    ],
+    ids=["rise_larger", "fall_larger", "r_net_rise_larger", "r_net_fall_larger"],
+)
+def test_capacitance_ends(pins, edges, ends):
+    assert capacitance_ends(20.0, pins, edges) == ends
+
+
+def test_capacitance_ends_of_a_pi_below_the_pins():
+    # 8.5 fF holds no wire beyond the 9 fF rising pins, and 0.5 fF beyond the falling ones
+    assert capacitance_ends(8.5, {"rise": 9.0, "fall": 8.0}) == (8.0, 9.5)
+
+
+def test_capacitance_ends_need_both_edges():
+    with pytest.raises(StaError, match="rise and fall"):
+        capacitance_ends(20.0, {"rise": 9.0})
+
+
+ENDS = """\
+Net n1
+ Pin capacitance: 8.000000-9.000000
+ Wire capacitance: 11.000000-12.000000
+ Total capacitance: 19.000000-21.000000
+"""
+
+
+@pytest.mark.parametrize("end", [0, 1], ids=["lower", "upper"])
+@pytest.mark.parametrize("share, missed", [(0.9, False), (1.1, True)], ids=["inside", "just_past"])
+def test_end_tolerance(end, share, missed):
+    ends = [19.0, 21.0]
+    ends[end] *= 1 + share * TOTAL_TOLERANCE
+    found = end_mismatches({"n1": tuple(ends)}, parse_report_net(ENDS))
+    assert [item.end for item in found] == (["lower", "upper"][end:end + 1] if missed else [])
+
+
+def test_end_of_an_absent_net():
+    found = end_mismatches({"n3": (1.0, 2.0)}, parse_report_net(ENDS))
+    assert [(item.net, item.end, item.theirs) for item in found] == [("n3", "lower", None), ("n3", "upper", None)]
+    assert "absent" in str(found[0])
+
+
+def test_ends_need_a_net():
+    with pytest.raises(StaError, match="no net"):
+        end_mismatches({}, parse_report_net(ENDS))
 
 
 def test_sta_pin():

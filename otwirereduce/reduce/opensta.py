@@ -1,4 +1,4 @@
-"""Capacitance of every net as OpenSTA reads a SPEF, against our own."""
+"""What OpenSTA holds and reports for the nets that reduce writes, against our own values."""
 
 from __future__ import annotations
 
@@ -14,6 +14,12 @@ from ..spice.deck import template_environment
 TCL = Path(__file__).resolve().parent.parent / "tcl"
 # OpenSTA keeps capacitance in single precision
 TOTAL_TOLERANCE = 1e-5
+
+RISE_FALL = ("rise", "fall")
+MIN_MAX = ("min", "max")
+EDGES = tuple((edge, limit) for edge in RISE_FALL for limit in ("max", "min"))
+# OpenSTA 3.1.0 keeps an R_NET for this edge and analysis only
+R_NET_EDGES = (("rise", "max"),)
 
 _environment = template_environment(TCL)
 _environment.filters["braced"] = lambda value: "{" + str(value) + "}"
@@ -38,6 +44,7 @@ class NetCapacitance:
 class ReadBack:
     net: str
     what: str
+    edge: str
     ours: float
     theirs: float | None
 
@@ -47,10 +54,11 @@ class Mismatch:
     net: str
     ours: float
     theirs: float | None
+    end: str = "upper"
 
     def __str__(self) -> str:
         theirs = "absent" if self.theirs is None else f"{self.theirs:.6g} fF"
-        return f"net {self.net}: ours {self.ours:.6g} fF, OpenSTA {theirs}"
+        return f"net {self.net}, {self.end} end: ours {self.ours:.6g} fF, OpenSTA {theirs}"
 
 
 def report_nets_script(liberty: Path, verilog: Path, top: str, spef: Path, sdf: Path | None = None,
@@ -136,6 +144,39 @@ def total_mismatches(ours: dict[str, float], theirs: dict[str, NetCapacitance],
     return found
 
 
+def capacitance_ends(pi_total: float, pins: dict[str, float], edges=EDGES) -> tuple[float, float]:
+    """Both ends of report_net's total capacitance for a net whose Pi OpenSTA holds on the edges given.
+
+    OpenSTA takes a Pi to hold the pins already. For each edge and analysis it keeps
+    as wire what the Pi holds beyond that edge's pin capacitance, and none where the
+    pins hold more or where it holds no Pi. report_net adds the least pin and the
+    least wire capacitance for its lower end, and the greatest of each for its upper.
+    """
+    if set(pins) != set(RISE_FALL):
+        raise StaError(f"pin capacitance needs rise and fall, not {', '.join(sorted(pins)) or 'nothing'}")
+    held = set(edges)
+    ends = []
+    for limit, pick in (("min", min), ("max", max)):
+        wires = [pi_total - pins[edge] if (edge, limit) in held and pi_total >= pins[edge] else 0.0
+                 for edge in RISE_FALL]
+        ends.append(pick(pins.values()) + pick(wires))
+    return ends[0], ends[1]
+
+
+def end_mismatches(expected: dict[str, tuple[float, float]], theirs: dict[str, NetCapacitance],
+                   tolerance: float = TOTAL_TOLERANCE) -> list[Mismatch]:
+    """Both ends of each net's total (fF) against OpenSTA's."""
+    if not expected:
+        raise StaError("no net to compare")
+    found = []
+    for net, ends in expected.items():
+        reported = theirs.get(net)
+        for end, ours, value in zip(("lower", "upper"), ends, reported.total if reported else (None, None)):
+            if value is None or abs(ours - value) > tolerance * max(abs(ours), abs(value), 1e-3):
+                found.append(Mismatch(net, ours, value, end))
+    return found
+
+
 _NET_ARCS = ("internal net arcs", "net arcs from primary inputs", "net arcs to primary outputs")
 
 
@@ -161,12 +202,17 @@ def sta_pin(name: str) -> str:
     return unescaped(name)
 
 
-def read_back_script(liberty: Path, verilog: Path, top: str, spef: Path, sdf: Path, nets: list[ReducedNet]) -> str:
+def read_back_script(liberty: Path, verilog: Path, top: str, nets: list[ReducedNet], spef: Path | None = None,
+                     tcl: Path | None = None, sdf: Path | None = None) -> str:
+    """The model as an R_NET SPEF or as Tcl, with the SDF where given."""
+    if (spef is None) == (tcl is None):
+        raise StaError("read back an R_NET SPEF or a Tcl model, one of them")
     records = [dict(driver=sta_pin(net.driver), loads=[sta_pin(pin) for pin, _ in net.loads]) for net in nets]
     return render_tcl(
         "read_back.tcl",
-        liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(), top=top, spef=Path(spef).resolve(),
-        sdf=Path(sdf).resolve(), nets=records,
+        liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(), top=top,
+        spef=None if spef is None else Path(spef).resolve(), tcl=None if tcl is None else Path(tcl).resolve(),
+        sdf=None if sdf is None else Path(sdf).resolve(), nets=records,
     )
 
 
@@ -177,30 +223,85 @@ def _value(word: str, line: str) -> float:
         raise StaError(f"cannot read {line!r}") from None
 
 
-def read_back_mismatches(output: str, nets: list[ReducedNet], tolerance: float = TOTAL_TOLERANCE) -> list[ReadBack]:
-    """Each Pi element and *RC that OpenSTA holds against the one written; an absent one is a mismatch."""
-    pis: dict[int, list[float]] = {}
-    rcs: dict[tuple[int, int], float] = {}
+def _index(word: str, line: str) -> int:
+    if not word.isdigit():
+        raise StaError(f"cannot read {line!r}")
+    return int(word)
+
+
+@dataclass(frozen=True)
+class Held:
+    """The Pi of each net (by its place in the list, from 1) and the value of each of its loads, per edge."""
+
+    pis: dict[tuple[int, str, str], tuple[float, ...] | None]
+    values: dict[tuple[int, int, str, str], float]
+
+
+def held_values(output: str) -> Held:
+    """The pi and rc lines of the read-back; a line that starts so and does not parse fails."""
+    pis: dict[tuple[int, str, str], tuple[float, ...] | None] = {}
+    values: dict[tuple[int, int, str, str], float] = {}
     for line in output.splitlines():
         words = line.split()
-        if words[:1] == ["pi"] and len(words) in (2, 5):
-            pis[int(words[1])] = [_value(word, line) for word in words[2:]]
-        elif words[:1] == ["rc"] and len(words) == 4:
-            rcs[(int(words[1]), int(words[2]))] = _value(words[3], line)
+        if words[:1] == ["pi"]:
+            if len(words) not in (4, 7) or words[2] not in RISE_FALL or words[3] not in MIN_MAX:
+                raise StaError(f"cannot read {line!r}")
+            key = (_index(words[1], line), words[2], words[3])
+            found = tuple(_value(word, line) for word in words[4:])
+            if key in pis:
+                raise StaError(f"{line!r} repeats a Pi")
+            pis[key] = found or None
+        elif words[:1] == ["rc"]:
+            if len(words) != 6 or words[3] not in RISE_FALL or words[4] not in MIN_MAX:
+                raise StaError(f"cannot read {line!r}")
+            key = (_index(words[1], line), _index(words[2], line), words[3], words[4])
+            if key in values:
+                raise StaError(f"{line!r} repeats a value")
+            values[key] = _value(words[5], line)
     if not pis:
         raise StaError("OpenSTA printed no Pi")
+    return Held(pis, values)
 
+
+def read_back_mismatches(output: str, nets: list[ReducedNet], edges=EDGES,
+                         tolerance: float = TOTAL_TOLERANCE) -> list[ReadBack]:
+    """Each Pi element and load value that OpenSTA holds on the edges given against ours; an absent one is a mismatch."""
+    held = held_values(output)
     found = []
 
-    def compare(net: str, what: str, ours: float, theirs: float | None, scale: float) -> None:
+    def compare(net: str, what: str, edge: str, ours: float, theirs: float | None, scale: float) -> None:
         if theirs is None or abs(ours - theirs) > tolerance * max(abs(ours), abs(theirs), scale):
-            found.append(ReadBack(net, what, ours, theirs))
+            found.append(ReadBack(net, what, edge, ours, theirs))
 
     for k, net in enumerate(nets, 1):
-        held = pis.get(k) or [None, None, None]
-        for what, ours, theirs, scale in zip(("C2", "R1", "C1"), (net.near, net.resistance, net.far), held,
-                                             (net.total_capacitance, 1.0, net.total_capacitance)):
-            compare(net.name, what, ours, theirs, scale)
-        for j, (pin, rc) in enumerate(net.loads, 1):
-            compare(net.name, f"*RC {pin}", rc, rcs.get((k, j)), 1e-15)
+        for edge, limit in edges:
+            label = f"{edge} {limit}"
+            pi = held.pis.get((k, edge, limit)) or (None, None, None)
+            for what, ours, theirs, scale in zip(("C2", "R1", "C1"), (net.near, net.resistance, net.far), pi,
+                                                 (net.total_capacitance, 1.0, net.total_capacitance)):
+                compare(net.name, what, label, ours, theirs, scale)
+            for j, (pin, rc) in enumerate(net.loads, 1):
+                compare(net.name, f"*RC {pin}", label, rc, held.values.get((k, j, edge, limit)), 1e-15)
+    return found
+
+
+def held_on(output: str, nets: list[ReducedNet], edges) -> list[str]:
+    """Every Pi and non-zero load value that OpenSTA holds on the edges given; a line missing for one fails.
+
+    sta::find_elmore gives 0 where it holds no value, so a zero counts as absent.
+    """
+    held = held_values(output)
+    found = []
+    for k, net in enumerate(nets, 1):
+        for edge, limit in edges:
+            if (k, edge, limit) not in held.pis:
+                raise StaError(f"net {net.name}: no Pi line for {edge} {limit}")
+            if held.pis[(k, edge, limit)] is not None:
+                found.append(f"net {net.name} {edge} {limit}: Pi")
+            for j, (pin, _) in enumerate(net.loads, 1):
+                value = held.values.get((k, j, edge, limit))
+                if value is None:
+                    raise StaError(f"net {net.name}: no value line for load {pin} {edge} {limit}")
+                if value != 0:
+                    found.append(f"net {net.name} {edge} {limit}: load {pin}")
     return found

@@ -46,6 +46,10 @@ class PinCapacitance:
 
     def capacitance(self, cell: str, pin: str) -> float:
         """The upper end of OpenSTA's pin capacitance range, in farads."""
+        return max(self.edges(cell, pin).values())
+
+    def edges(self, cell: str, pin: str) -> dict[str, float]:
+        """The pin's rise and fall capacitance, in farads."""
         if cell not in self._cells:
             raise ReceiverError(f"{self.path}: cell {cell} is not in this Liberty")
         found = self._cells[cell]
@@ -68,13 +72,13 @@ class PinCapacitance:
 
         # An edge without its own value takes capacitance, as OpenSTA does
         values = entry.values
-        edges = []
-        for name in ("rise_capacitance", "fall_capacitance"):
-            value = values.get(name, values.get("capacitance"))
+        edges = {}
+        for edge in ("rise", "fall"):
+            value = values.get(f"{edge}_capacitance", values.get("capacitance"))
             if value is None:
-                raise ReceiverError(f"{where} has neither {name} nor capacitance")
-            edges.append(value)
-        return max(edges)
+                raise ReceiverError(f"{where} has neither {edge}_capacitance nor capacitance")
+            edges[edge] = value
+        return edges
 
 
 # Liberty scan
