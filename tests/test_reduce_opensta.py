@@ -1,7 +1,7 @@
 import pytest
 
 from otwirereduce.reduce.opensta import (EDGES, R_NET_EDGES, TOTAL_TOLERANCE, StaError, annotated_net_arcs,
-                                         capacitance_ends, end_mismatches, held_on, parse_report_net,
+                                         capacitance_ends, end_mismatches, held_on, parse_dcalc, parse_report_net,
                                          read_back_mismatches, read_back_script, sta_pin, total_mismatches)
 from otwirereduce.spef import ReducedNet
 
@@ -286,6 +286,80 @@ def test_end_of_an_absent_net():
 def test_ends_need_a_net():
     with pytest.raises(StaError, match="no net"):
         end_mismatches({}, parse_report_net(ENDS))
+
+
+# report_dcalc with a model applied
+
+DCALC = """\
+Library: otwirereduce_tt_025C_1v80
+Cell: sky130_fd_sc_hd__buf_8
+Arc sense: positive_unate
+Arc type: combinational
+A ^ -> X ^
+Pi model C2=0.095232 Rpi=0.536817 C1=0.458723, Ceff=0.371915
+Table value = 0.422151
+PVT scale factor = 1.000000
+Delay = 0.422151
+Table value = 0.495053
+PVT scale factor = 1.000000
+Slew = 0.495053
+Driver waveform slew = 0.723129
+.............................................
+A v -> X v
+Pi model C2=0.095232 Rpi=0.536817 C1=0.458723, Ceff=0.200018
+Table value = 0.208927
+PVT scale factor = 1.000000
+Delay = 0.208927
+Table value = 0.113767
+PVT scale factor = 1.000000
+Slew = 0.113767
+Driver waveform slew = 0.257853
+.............................................
+load 1 rise 0.451928 0.724410
+load 1 fall 0.238216 0.262986
+load 2 rise 0.710914 0.910609
+load 2 fall 0.496213 0.613085
+"""
+
+
+def test_parse_dcalc():
+    arcs, loads = parse_dcalc(DCALC, "1ns", ["l1/A", "l2/A"])
+    assert arcs["rise"].delay == pytest.approx(0.422151e-9, rel=1e-12)
+    # the pin's slew is the driver waveform's, not the table's at Ceff
+    assert arcs["rise"].slew == pytest.approx(0.723129e-9, rel=1e-12)
+    assert arcs["fall"].delay == pytest.approx(0.208927e-9, rel=1e-12)
+    assert loads[("l2/A", "fall")].delay == pytest.approx(0.496213e-9, rel=1e-12)
+    assert loads[("l2/A", "fall")].slew == pytest.approx(0.613085e-9, rel=1e-12)
+    assert parse_dcalc(DCALC, "1ps", ["l1/A", "l2/A"])[0]["fall"].slew == pytest.approx(0.257853e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("Driver waveform slew = 0.257853\n", "", "no Driver waveform slew"),
+        ("Delay = 0.422151\n", "", "no Delay"),
+        ("Delay = 0.208927", "Delay = 0.2o8927", "cannot read"),
+        ("A v -> X v", "A ^ -> X ^", "twice"),
+        ("load 2 fall 0.496213 0.613085\n", "", "no fall arrival and slew at load l2/A"),
+        ("load 2 fall 0.496213 0.613085", "load 2 fall 0.496213", "cannot read"),
+        ("load 2 fall 0.496213 0.613085", "load 2 down 0.496213 0.613085", "cannot read"),
+        ("load 2 fall 0.496213 0.613085", "load 1 fall 0.496213 0.613085", "repeats"),
+        ("load 2 fall 0.496213 0.613085", "load 2 fall 0.496213 0.613085\nload 3 rise 1 1", "not asked for"),
+    ],
+    ids=["pin_slew", "delay", "garbled", "edge_twice", "missing_load", "short_load", "load_edge", "load_twice",
+         "extra_load"],
+)
+def test_parse_dcalc_refused(old, new, message):
+    assert old in DCALC
+    with pytest.raises(StaError, match=message):
+        parse_dcalc(DCALC.replace(old, new), "1ns", ["l1/A", "l2/A"])
+
+
+def test_parse_dcalc_needs_both_edges():
+    with pytest.raises(StaError, match="not rise and fall"):
+        parse_dcalc(DCALC.split("A v -> X v")[0], "1ns", [])
+    with pytest.raises(StaError, match="no output edges"):
+        parse_dcalc("Error: pin not found\n", "1ns", [])
 
 
 def test_sta_pin():

@@ -8,6 +8,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import units
 from ..spef import DELIMITER, DIVIDER, ReducedNet, unescaped
 from ..spice.deck import template_environment
 
@@ -59,6 +60,14 @@ class Mismatch:
     def __str__(self) -> str:
         theirs = "absent" if self.theirs is None else f"{self.theirs:.6g} fF"
         return f"net {self.net}, {self.end} end: ours {self.ours:.6g} fF, OpenSTA {theirs}"
+
+
+@dataclass(frozen=True)
+class ArcTiming:
+    """A delay from the driver input's threshold crossing and a slew, in seconds."""
+
+    delay: float
+    slew: float
 
 
 def report_nets_script(liberty: Path, verilog: Path, top: str, spef: Path, sdf: Path | None = None,
@@ -305,3 +314,74 @@ def held_on(output: str, nets: list[ReducedNet], edges) -> list[str]:
                 if value != 0:
                     found.append(f"net {net.name} {edge} {limit}: load {pin}")
     return found
+
+
+def dcalc_script(liberty: Path, verilog: Path, top: str, port: str, slew: float, driver_input: str, driver: str,
+                 loads: list[str], time_unit: str, tcl: Path | None = None, spef: Path | None = None) -> str:
+    """report_dcalc of one driver arc and the arrival and slew at its loads, with a Tcl model or an R_NET SPEF.
+
+    Pins are named as OpenSTA names them, and every time printed is in time_unit.
+    """
+    if (spef is None) == (tcl is None):
+        raise StaError("time an R_NET SPEF or a Tcl model, one of them")
+    return render_tcl(
+        "dcalc_arcs.tcl",
+        liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(), top=top,
+        tcl=None if tcl is None else Path(tcl).resolve(), spef=None if spef is None else Path(spef).resolve(),
+        port=port, slew=f"{slew / units.scale(time_unit, 's'):.9g}", driver_input=driver_input, driver=driver,
+        loads=loads, time_unit=time_unit,
+    )
+
+
+_ARC = re.compile(r"^\S+ ([\^v]) -> \S+ ([\^v])$")
+_ARROW = {"^": "rise", "v": "fall"}
+
+
+def parse_dcalc(output: str, time_unit: str,
+                loads: list[str]) -> tuple[dict[str, ArcTiming], dict[tuple[str, str], ArcTiming]]:
+    """The driver arc by output edge (its Delay and Driver waveform slew) and each load by pin and edge, in seconds.
+
+    Every number is read in time_unit; report_dcalc gives its table values in the
+    Liberty's unit whatever the command units, so the script sets them alike.
+    """
+    scale = units.scale(time_unit, "s")
+    arcs: dict[str, ArcTiming] = {}
+    found: dict[tuple[int, str], ArcTiming] = {}
+    edge, figures = None, {}
+
+    def close() -> None:
+        if edge is None:
+            return
+        missing = [name for name in ("Delay", "Driver waveform slew") if name not in figures]
+        if missing:
+            raise StaError(f"report_dcalc of the {edge} output has no {' or '.join(missing)}")
+        if edge in arcs:
+            raise StaError(f"report_dcalc gives the {edge} output twice")
+        arcs[edge] = ArcTiming(figures["Delay"] * scale, figures["Driver waveform slew"] * scale)
+
+    for line in output.splitlines():
+        if match := _ARC.match(line.strip()):
+            close()
+            edge, figures = _ARROW[match.group(2)], {}
+        elif edge is not None and (match := re.fullmatch(r"(Delay|Driver waveform slew) = (\S+)", line.strip())):
+            figures[match.group(1)] = _value(match.group(2), line)
+        elif line.startswith("load "):
+            words = line.split()
+            if len(words) != 5 or words[2] not in RISE_FALL:
+                raise StaError(f"cannot read {line!r}")
+            key = (_index(words[1], line), words[2])
+            if key in found:
+                raise StaError(f"{line!r} repeats a load")
+            found[key] = ArcTiming(_value(words[3], line) * scale, _value(words[4], line) * scale)
+    close()
+    if set(arcs) != set(RISE_FALL):
+        raise StaError(f"report_dcalc gives {', '.join(sorted(arcs)) or 'no'} output edges, not rise and fall")
+    timed = {}
+    for k, pin in enumerate(loads, 1):
+        for edge in RISE_FALL:
+            if (k, edge) not in found:
+                raise StaError(f"no {edge} arrival and slew at load {pin}")
+            timed[(pin, edge)] = found.pop((k, edge))
+    if found:
+        raise StaError(f"arrival and slew of {len(found)} loads not asked for")
+    return arcs, timed
