@@ -13,7 +13,7 @@ The machine must first have the tools below on the PATH and the kit under `$PDK_
 | Python 3.11 or later, with `venv` | the package and its tests |
 | ngspice 45 | every simulation |
 | Yosys | the mapping check, and signoff's Liberty read |
-| OpenSTA (`sta`) | signoff's Liberty read, the read of the SPEF that `wire` writes, and the read of every R_NET and SDF that `reduce` writes |
+| OpenSTA (`sta`) | signoff's Liberty read, the read of the SPEF that `wire` writes, the read of every R_NET, Tcl model and SDF that `reduce` writes, and `report_dcalc` of the Tcl model |
 | `signoff` | the project's sign-off, installed on the machine |
 | sky130A under `$PDK_ROOT` | models, cell netlists, LEF and the shipped Liberty headers |
 
@@ -205,8 +205,15 @@ m1 and m2 of every node and the driving-point moments y1, y2 and y3 come from pa
 | `STEM.METHOD.sp` | one `.subckt` a net: C2 at the pin, R1 and C1 behind it, and for each load a unity buffer, its pole (or, for elmore, a matched lossless line of delay m1) and a second buffer, so that a receiver hung on the load port does not change the pole |
 | `STEM.METHOD.sdf` | SDF 3.0 `INTERCONNECT` delays from each driver pin to each load pin, in ps |
 | `STEM.METHOD.csv` | after `#` lines of the header, a row per load: pin capacitance and where it came from, wire, total and coupling capacitance, the Π, m1, m2, `*RC` and delay, the driver cell, slew, class, both edges' R1/Rd and Rd, and the worst share at the pin and at the load, 50% time and slew apart |
+| `STEM.METHOD.tcl` | Tcl for OpenSTA, in fF, ohm and ps, which it sets: one `sta::set_pi_model DRIVER C2 R1 C1` a net and one `sta::set_elmore DRIVER LOAD VALUE` a load, VALUE being the load's `*RC` |
 
-OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warning but applies none of it. Such nets get no R_NET. Classed through `--driver`, their `.subckt` and SDF are written and their names are listed in the file's header, and the gap stands on `signoff/pending`.
+OpenSTA 3.1.0 keeps an R_NET for the rising edge at max only. Read back, `sta::find_pi_elmore` of the driver pin gives the Π for rise at max and nothing for fall or for min, and `sta::find_elmore` gives 0 there, so a falling output is timed with the pins alone and no wire. On the met3 0.3 × 1000 µm wire of `tests/cases/dcalc` at 125 C, from buf_8 to two inv_2 loads (our Liberty at tt_025C_1v80, 100 ps input), OpenSTA times the falling output of the pi R_NET at 117.59 ps with an 18.00 ps slew, against 167.36 ps and 75.36 ps with the Tcl form and 168.14 ps and 74.11 ps in ngspice. Made 5000 µm long (a run for this change, not kept as a test), the R_NET gives the same 117.59 ps and 18.00 ps, against 208.93 ps and 257.85 ps from the Tcl form and from the same net read as a D_NET. The R_NET stays as the standard's form, and the limit stands on `signoff/pending`.
+
+Every method therefore also writes its model as Tcl, which OpenSTA applies to both edges at min and max. Source it after `link_design` in place of reading the R_NET. Note that the file sets OpenSTA's command units to fF, ohm and ps with `set_cmd_units`, and they stay so for every command after it, so a script that gives times in ns must set its own units again. Pins are named as OpenSTA names them, braced, or escaped character by character where a brace or backslash is part of the name. A value that `sta::set_pi_model` or `sta::set_elmore` would refuse (negative or NaN), or one that is not finite (OpenSTA takes infinity), fails the command with the net's name before any file of the method is written. A net with no load gets its Π alone. The planted fault `tests/faults/tcl_cap_unit.patch` makes the writer set pF while it still writes fF, and the `[[fault]]` entry shows that the read-back of the Tcl form fails on it, with every C2 and C1 held at 1000 times ours.
+
+With a Π applied, OpenSTA takes the pins to be inside it. For each edge and analysis it keeps as wire what the Π holds beyond that edge's pin capacitance (none where it holds no Π), and `report_net` adds the least pin and the least wire capacitance for its lower end and the greatest of each for its upper. With the Tcl form the two ends are the Π's total less and plus the pins' rise and fall difference, and with the R_NET the lower end is the pins alone. The read-back tests work both ends out from our Π and the pins' Liberty capacitance and compare them, so a pin counted twice or not at all is seen.
+
+reduce writes no R_NET for a net driven by a top-level input port, lists such nets in each file's header, and the gap stands on `signoff/pending`. The Tcl holds them, because OpenSTA applies a Π set on a port: on a design of buf_8 and a port each driving a met3 0.3 × 5000 µm net to two inv_2 loads, tried once for this change, the port's wire delays and load slews with the Tcl form equalled those of the same net read as a D_NET on both edges, with and without `set_driving_cell`, and the read-back of gcd finds the Π of its 36 port-driven nets on all four edges and in `report_net`. Design review B4 found that OpenSTA applied none of such an R_NET. Run again on gcd for this change, OpenSTA 3.1.0 kept one on the rising edge at max, as it keeps any R_NET (`clk` shows 0 to 11.95 fF of wire in `report_net`).
 
 `otwirereduce reduce --bench` is the `[[bench]]` named `reduce`. It reads every SPEF file in `tests/cases/reduce` (four RC trees the project writes, made by `make_trees.py` beside them) and `tests/fixtures/gcd` (the routed gcd design, see its README), with only the loads that each file gives. One ngspice session per file steps every tree from an ideal source at once, with `$SIGNOFF_HEADER` included as signoff asks, and the 50% time of every node is measured from the step's midpoint. It prints `elmore_margin_pct`, the least (m1 − t50)/t50 over every node, which the locked row `reduce_elmore_bound` holds at 0 or above. A mesh cannot be judged against the bound and is counted in `elmore_meshes_not_judged`. The planted fault `tests/faults/spef_cap_unit.patch` makes the reader take every capacitance in fF whatever `*C_UNIT` says, and the `[[fault]]` entry shows that the total capacitance check against OpenSTA's reading of the gcd SPEF fails on it.
 
@@ -263,7 +270,11 @@ OpenSTA 3.1.0 reads an R_NET whose driver is a top-level input port with no warn
 | receivers' pin capacitance from the kit's and our Liberty, and cells from a hierarchical netlist | exact | `tests/test_reduce_receivers.py` |
 | Elmore margin just past 0, and the least of unequal margins in both orders | | `tests/test_reduce_bound.py` |
 | total capacitance of every net against OpenSTA's `report_net` of the source SPEF | 1e-5 | `tests/test_reduce_flow.py` |
-| OpenSTA reads every written R_NET and SDF with no warning; its Π and `*RC` equal ours, and every written arc is annotated | 1e-5 | `tests/test_reduce_flow.py` |
+| OpenSTA reads every written R_NET and SDF with no warning; its Π and `*RC` equal ours on the rising edge at max and it holds none on the other three, so that a change in OpenSTA is seen; both ends of `report_net` equal those worked out from our Π and the pins' Liberty capacitance; every written arc is annotated | 1e-5 | `tests/test_reduce_flow.py` |
+| OpenSTA reads every written Tcl model with no warning; its Π and every load's value equal ours on both edges at min and max, for every net of gcd and the four trees by every method, and both ends of `report_net` equal those worked out | 1e-5 | `tests/test_reduce_flow.py` |
+| the Tcl model: values in the units it sets, a net driven by a port, a net with no load, a negative, NaN or infinite value refused with the net's name and nothing written, and pin names that come back whole through OpenSTA's Tcl | 1e-11 | `tests/test_reduce_tcl_model.py` |
+| read-back, `report_net` and `report_dcalc` parsed: a case just past each tolerance, a missing value and a garbled line refused or found, a mismatch on one edge and analysis alone found (fall at min among them), both ends worked out with rise or fall the larger | | `tests/test_reduce_opensta.py` |
+| second simulation of the `report_dcalc` figure: OpenSTA with our Liberty and the Tcl model against ngspice with the kit's buf_8 netlist driving the written `.subckt`, the driver pin's delay and slew and each load's arrival and slew, both edges, elmore, pi and d2m; a swapped edge and the R_NET's missing falling wire are past the bound | 5% | `tests/test_reduce_dcalc.py` |
 | ngspice steps every written `.subckt` of gcd and the four trees; each load's 50% time equals its SDF delay | 0.2% | `tests/test_reduce_flow.py` |
 | playback error share: just past 5% above 40 ps and just past 2 ps below, the worst of unequal shares in both orders | | `tests/test_reduce_playback.py` |
 | class edges just below and above 0.25, 1 and 4, each edge by its own Rd, the higher class in both orders; one failing study point refuses its class | | `tests/test_reduce_classes.py` |
