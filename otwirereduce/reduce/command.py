@@ -319,7 +319,7 @@ def write_method(reduced: list[Reduced], receivers: Receivers, design: str, sour
     """The five files of one method, under their staged names where staged is given.
 
     The Tcl holds every net, those driven by a port too, because OpenSTA applies
-    a Pi set on a port where it applies no R_NET.
+    a Pi set on a port to both edges as it does on a cell's pin.
     """
     where = staged.path if staged is not None else Path
     method = reduced[0].method
