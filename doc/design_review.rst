@@ -189,8 +189,10 @@ for dfxtp_1 and the part that covers the cells built now.
        the cell of ``*D`` or ``--verilog``) before any moment.
        ``tests/test_reduce_flow.py`` compares the total of every gcd net with
        OpenSTA's ``report_net`` of the source SPEF, which adds the same pins
-       (504 nets, within 1e-5). Playback puts the kit's transistor netlist of
-       every receiver cell on its load, in the model and in the reference.
+       (504 nets, within 1e-5). Playback carries each receiver as the pin
+       capacitance that the model holds, on both sides, and the playback study
+       plays every reference again with the receivers' kit netlists and
+       reports that error beside the reduction's (fourth review).
    * - 2
      - On met1 at 2400 µm and 150 C the pin's 50% time is 13 to 22% off while
        the far-end load is 3 to 6% off. A near-end receiver inherits the pin
@@ -330,7 +332,12 @@ OpenSTA 3.1.0 or ngspice 45 on the gcd fixture.
        and get only their Elmore model.
      - ``tests/test_reduce_flow.py`` checks that the R_NETs and the listed
        nets together make every net. The gap stands on ``signoff/pending``
-       as ``miss:reduce:port-driven-r-net``.
+       as ``miss:reduce:port-driven-r-net``. Run again with the Tcl form
+       (fourth review, case 12), the finding did not hold: an R_NET on a
+       port, written with a stand-in cell, is kept on the rising edge at max
+       like any R_NET (``clk``: 0 to 11.95 fF of wire). No R_NET is written
+       because a port has no cell for ``*CELL``, and the Tcl form, which
+       OpenSTA applies on a port on both edges, carries these nets.
    * - B5
      - ``report_net`` on an R_NET subtracts the pins' rise capacitance from
        the Π and adds back their larger one, so its total differs from the
@@ -393,10 +400,10 @@ ngspice 45 on the bench's or the study's wires.
      - The bench and the study take Rd from the driver's delay tables measured
        by our characteriser on the netlist that playback runs, at the slews
        they use. The same point then reads 0.74.
-     - ``reduce`` itself still takes Rd from the Liberty it is given, which
-       at ss and ff is the kit's until our library of those corners is built.
-       The gap stands on ``signoff/pending`` as
-       ``miss:reduce:kit-liberty-rd``.
+     - ``reduce`` searches our library of the corner
+       (``lib/library/CORNER``) before the kit's, and there buf_8 reads
+       927.6 Ω at that point. ``tests/test_reduce_receivers.py`` checks the
+       search order at ss and ff.
    * - B9
      - A Liberty has no temperature axis, so Rd holds at the corner's
        temperature only. With the cells simulated at the wire's 0 C at
@@ -421,10 +428,12 @@ ngspice 45 on the bench's or the study's wires.
        tt_025C_1v80 moved by up to 0.07 (d2m on met1 at 319 µm, 0.57 against
        0.50).
      - low
-     - None; a finer step costs the bench its time in CI. The study and the
-       bench use the same step.
-     - Named here. The figures of ``reports/playback.md`` carry the same
-       uncertainty.
+     - At first none, because a finer step for the whole session cost the
+       bench its time in CI. Since the fourth review (case 13) each
+       transient's step is a fiftieth of the fastest edge expected in it, in
+       sessions of like time scale.
+     - ``tests/test_reduce_playback.py``; the study was run again with the
+       new step.
    * - B12
      - The bench's inv_2 cannot put met3 at 1.5 times its minimum width in
        class A within a table that ends at 331 fF (our inv_2 at
@@ -479,3 +488,109 @@ run at c1cf184, each its bench again at the three corners.
      - ``playback_d2m``
      - at least 376 to 608 of the bound (far ends that never cross, judged
        by the end of the run); without the fault 0.63 to 0.83
+
+Fourth design review
+--------------------
+
+Two measurements came first: a second simulation of the playback, with decks
+written apart from the product, showed that the study's refusal of class A for
+inv_2 came from the receivers and not from the reduction, and that the step of
+a four-hundredth of the run moved a short wire's reference slew by 5.6%. The
+plan was changed to judge the reduction alone, and one reviewer then read it
+with only the requirements and the plan. All five cases hold. Cases 12 and 13
+are built with the playback of OpenSTA's both edges and the time step; the
+others wait for their parts.
+
+.. list-table:: Table 7. Cases of the fourth design review
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - met3 0.3 × 5000 µm at 125 C from buf_8, class B on the falling edge.
+       In ngspice one Π puts the near load's slew 12.9% low and four
+       sections 1.3% low, but OpenSTA 3.1.0 reads the far load at the same
+       1016 ps for the 100-segment D_NET, the one-Π R_NET and four sections,
+       because its default calculator reduces a D_NET to one Π again.
+     - high
+     - For classes B to D the claim is ngspice's playback of the sections.
+       ``sta`` measures OpenSTA's ``report_dcalc`` on those nets, default and
+       ``arnoldi``, and reports it.
+     - Waits for the Π sections (``unbuilt:reduce:next-order``) and for
+       ``sta`` (``unbuilt:sta:command``).
+   * - 12
+     - The R_NET of the same wire: ``sta::find_pi_elmore`` returns the Π for
+       rise at max only and ``sta::find_elmore`` returns 0 for fall, so a
+       falling output is timed at 116.77 ps with no wire against 245.15 ps as
+       a D_NET. The read-back asked for rise at max only.
+     - high
+     - Every method also writes ``STEM.METHOD.tcl`` (``sta::set_pi_model``,
+       ``sta::set_elmore``), which OpenSTA applies to both edges at min and
+       max. The Π and every load's value are read back for both edges at min
+       and max, with both ends of the total capacitance, and
+       ``report_dcalc`` is compared with ngspice on both edges.
+     - ``tests/test_reduce_flow.py`` (both forms of every method on gcd and
+       the four trees, and the second simulation of ``report_dcalc``), and
+       the ``[[fault]]`` ``tcl-cap-unit``. The R_NET's limit stands on
+       ``signoff/pending``.
+   * - 13
+     - A class C gate wire of 43.5 mm (6.56 kΩ, 4.77 pF) takes 0.18 s at a
+       150 ps step and 20.6 s at 0.5 ps, a fiftieth of a class A edge in the
+       same session; over three corners that is about 10 minutes of CI.
+     - high
+     - Each transient's largest step is a fiftieth of the fastest edge
+       expected in it, the driver's transition at the net's total
+       capacitance, and circuits of like time scale are played together.
+     - ``tests/test_reduce_playback.py`` (a short wire's figures stay
+       within 0.1 ps when a long wire joins its run, the bins of the time
+       scale, the step), and the CI run measured in
+       ``reports/ci-budget.md``. See B15 for why each group is a session
+       of its own.
+   * - 14
+     - 11 of gcd's 12 most common driver kinds are not study drivers, so
+       their nets are written only where their own playback held, and a
+       bench that plays them again at the same slew reads at most 1 by
+       construction.
+     - medium
+     - The routed bench writes at 100 ps and judges at 20 and 500 ps, and a
+       listed net not written as one Π fails it.
+     - Waits for the routed bench (``unbuilt:reduce:routed-playback``).
+   * - 15
+     - A D_NET of four sections that carries the pins reads 563.57 to
+       564.30 fF in OpenSTA against 555.01 fF, because OpenSTA adds the pins
+       again.
+     - medium
+     - The reduced D_NET holds the wire alone, and playback adds each
+       receiver's rise capacitance on the rising edge and its fall
+       capacitance on the falling one.
+     - Waits for the Π sections (``unbuilt:reduce:next-order``).
+
+Found while building the time step
+----------------------------------
+
+.. list-table:: Table 8. Case found while building the time step
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B15
+     - In ngspice 45 a circuit that holds still costs as much per time point
+       as one that switches. Forty buf_8 cells, each on a 100-section line,
+       took 44.2 s of a 1 ns transient at a 0.5 ps step with every input
+       switching and 44.1 s with one. Transients of like time scale inside
+       one session would each pay for every circuit of the session.
+     - medium
+     - Each group of like time scale is a session of its own, at the cost of
+       one model load. A group takes circuits whose fastest edge and window
+       each lie within the same factor-of-two bin, and a bin depends on the
+       circuit alone, so a circuit joining a run never moves another.
+     - ``tests/test_reduce_playback.py`` and the CI run measured in
+       ``reports/ci-budget.md``.

@@ -144,7 +144,7 @@ def time_groups(units: Sequence[tuple[Circuit, object]], limit: int) -> list[lis
     circuit setting the item's time scale.
 
     Groups keep the order in which their bins first appear, and a bin depends on its circuit alone,
-    so an item joining never moves another item to another group.
+    so an item joining never moves another item to another bin.
     """
     if limit < 1:
         raise PlaybackError(f"{limit} items a session")

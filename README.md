@@ -213,7 +213,7 @@ Every method therefore also writes its model as Tcl, which OpenSTA applies to bo
 
 With a Π applied, OpenSTA takes the pins to be inside it. For each edge and analysis it keeps as wire what the Π holds beyond that edge's pin capacitance (none where it holds no Π), and `report_net` adds the least pin and the least wire capacitance for its lower end and the greatest of each for its upper. With the Tcl form the two ends are the Π's total less and plus the pins' rise and fall difference, and with the R_NET the lower end is the pins alone. The read-back tests work both ends out from our Π and the pins' Liberty capacitance and compare them, so a pin counted twice or not at all is seen.
 
-reduce writes no R_NET for a net driven by a top-level input port, lists such nets in each file's header, and the gap stands on `signoff/pending`. The Tcl holds them, because OpenSTA applies a Π set on a port: on a design of buf_8 and a port each driving a met3 0.3 × 5000 µm net to two inv_2 loads, tried once for this change, the port's wire delays and load slews with the Tcl form equalled those of the same net read as a D_NET on both edges, with and without `set_driving_cell`, and the read-back of gcd finds the Π of its 36 port-driven nets on all four edges and in `report_net`. Design review B4 found that OpenSTA applied none of such an R_NET. Run again on gcd for this change, OpenSTA 3.1.0 kept one on the rising edge at max, as it keeps any R_NET (`clk` shows 0 to 11.95 fF of wire in `report_net`).
+reduce writes no R_NET for a net driven by a top-level input port, because an R_NET names its driver's cell in `*CELL` and a port has none, and it lists such nets in each file's header. The Tcl form holds them. OpenSTA applies a Π set on a port on both edges: with a port driving met3 0.3 × 5000 µm to two inv_2 loads, in one run made for this change, the wire delays and load slews equalled those of the same net read as a D_NET, with and without `set_driving_cell`, and the read-back of gcd finds the Π of its 36 port-driven nets on all four edges. Design review B4 found that OpenSTA applied none of such an R_NET. Written with a stand-in cell name and read again on gcd for this change, OpenSTA 3.1.0 kept it on the rising edge at max like any R_NET (`clk` shows 0 to 11.95 fF of wire in `report_net`).
 
 `otwirereduce reduce --bench` is the `[[bench]]` named `reduce`. It reads every SPEF file in `tests/cases/reduce` (four RC trees the project writes, made by `make_trees.py` beside them) and `tests/fixtures/gcd` (the routed gcd design, see its README), with only the loads that each file gives. One ngspice session per file steps every tree from an ideal source at once, with `$SIGNOFF_HEADER` included as signoff asks, and the 50% time of every node is measured from the step's midpoint. It prints `elmore_margin_pct`, the least (m1 − t50)/t50 over every node, which the locked row `reduce_elmore_bound` holds at 0 or above. A mesh cannot be judged against the bound and is counted in `elmore_meshes_not_judged`. The planted fault `tests/faults/spef_cap_unit.patch` makes the reader take every capacitance in fF whatever `*C_UNIT` says, and the `[[fault]]` entry shows that the total capacitance check against OpenSTA's reading of the gcd SPEF fails on it.
 
