@@ -534,8 +534,11 @@ others wait for their parts.
        and max, with both ends of the total capacitance, and
        ``report_dcalc`` is compared with ngspice on both edges.
      - ``tests/test_reduce_flow.py`` (both forms of every method on gcd and
-       the four trees, and the second simulation of ``report_dcalc``), and
-       the ``[[fault]]`` ``tcl-cap-unit``. The R_NET's limit stands on
+       the four trees), ``tests/test_reduce_dcalc.py`` (``report_dcalc``
+       with the Tcl form within 3.1% of ngspice on both edges, the R_NET's
+       falling edge 30 to 77% off), and the ``[[fault]]`` ``tcl-cap-unit``,
+       which the read-back caught with every C2 and C1 of gcd held at 1000
+       times ours on all four edges. The R_NET's limit stands on
        ``signoff/pending``.
    * - 13
      - A class C gate wire of 43.5 mm (6.56 kΩ, 4.77 pF) takes 0.18 s at a
