@@ -453,10 +453,15 @@ ngspice 45 on the bench's or the study's wires.
        clkbuf_4 the same wire reads 0.39 and 0.51.
      - high
      - The class table is kept by driver cell, and a driver that the study did
-       not run writes nothing. Class A is written for buf_8 and clkbuf_4 only.
-       A receiver model that holds on such nets is not built.
+       not run writes nothing. Until the fourth review class A was written
+       for buf_8 and clkbuf_4 only. A receiver model that holds on such nets
+       is not built.
      - ``reports/playback.md``; each refused class stands on
-       ``signoff/pending`` (``miss:reduce:pi/inv_2/A`` and the others).
+       ``signoff/pending``. Since the fourth review, playback carries each
+       receiver as the model's pin capacitance and the study reports the
+       receivers' own error apart. The study at d8aab59 passed class A with
+       inv_2 (0.55 of the bound for pi, 0.85 for d2m), and the receivers
+       add at worst 1.47 there, on met4 0.3 µm × 50 µm.
    * - B14
      - The study's Pi with per-edge receiver capacitance was written under the
        same subckt names as the Pi itself. ngspice keeps the first of two

@@ -129,3 +129,19 @@ def test_class_is_decided_for_each_driver(order):
     assert found.written()["pi"] == {BUF: ("A",), INV: ()}
     assert list(found.refused()) == [("pi", INV, "A")]
     assert found.refused()[("pi", INV, "A")].startswith("1 of 1 points fail, worst ")
+
+
+# the refused classes on the pending list
+
+def test_every_refused_class_stands_on_the_pending_list():
+    from pathlib import Path
+
+    from otwirereduce.pending import read_rows
+    from otwirereduce.reduce.classes import REFUSED, WRITTEN
+
+    keys = {row.key for row in read_rows(Path(__file__).resolve().parents[1] / "signoff/pending")}
+    refused = {f"miss:reduce:{method}/{driver.rsplit('__', 1)[-1]}/{name}" for method, driver, name in REFUSED}
+    listed = {key for key in keys if key.startswith(("miss:reduce:pi/", "miss:reduce:d2m/"))}
+    assert refused == listed
+    for method, driver, name in REFUSED:
+        assert name not in WRITTEN[method][driver]

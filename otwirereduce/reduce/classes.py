@@ -14,69 +14,63 @@ GATE_RATIOS = {"A": (0.125, 0.225), "B": (0.625, 0.9), "C": (2.5, 3.6), "D": (4.
 
 # As the playback study printed them (reports/playback.md). The table is kept by driver cell, because a
 # class holds for one driver and not another; a driver the study did not run writes nothing.
-STUDY = "make playback-report at c4704ac"
+STUDY = "make playback-report at d8aab59"
 WRITTEN: dict[str, dict[str, tuple[str, ...]]] = {
     "pi": {
         "sky130_fd_sc_hd__buf_8": ("A",),
         "sky130_fd_sc_hd__clkbuf_4": ("A",),
-        "sky130_fd_sc_hd__inv_2": (),
+        "sky130_fd_sc_hd__inv_2": ("A",),
     },
     "d2m": {
         "sky130_fd_sc_hd__buf_8": ("A",),
         "sky130_fd_sc_hd__clkbuf_4": ("A",),
-        "sky130_fd_sc_hd__inv_2": (),
+        "sky130_fd_sc_hd__inv_2": ("A",),
     },
 }
 # each refused class's worst study point, by method, driver and class
 REFUSED: dict[tuple[str, str, str], str] = {
     ("pi", "sky130_fd_sc_hd__buf_8", "B"):
-        "68 of 112 points fail, worst met3 0.3 x 5000 um at 125 C, buf_8, 50 ps, load near nand3_1 slew, "
-        "input fall: 306.5 ps against 351.9 ps, 2.58 of the bound",
+        "71 of 112 points fail, worst met3 0.3 x 5000 um at 125 C, buf_8, 50 ps, load near nand3_1 slew, input "
+        "fall: 229.5 ps against 276.6 ps, 3.41 of the bound",
     ("pi", "sky130_fd_sc_hd__buf_8", "C"):
         "44 of 44 points fail, worst met1 0.28 x 5000 um at 125 C, buf_8, 50 ps, load near nand3_1 50% time, "
-        "input fall: 241.7 ps against 161.1 ps, 10 of the bound",
+        "input fall: 236.3 ps against 157.7 ps, 9.96 of the bound",
     ("pi", "sky130_fd_sc_hd__buf_8", "D"):
         "16 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, buf_8, 50 ps, load near nand3_1 50% time, "
-        "input fall: 318.3 ps against 144.9 ps, 23.9 of the bound",
+        "input fall: 314.1 ps against 145.4 ps, 23.2 of the bound",
     ("pi", "sky130_fd_sc_hd__clkbuf_4", "B"):
-        "40 of 56 points fail, worst met1 0.14 x 3200 um at -40 C, clkbuf_4, 50 ps, load near inv_2 slew, "
-        "input fall: 425.2 ps against 507.8 ps, 3.26 of the bound",
+        "36 of 56 points fail, worst met1 0.28 x 5000 um at 125 C, clkbuf_4, 50 ps, load near nand3_1 slew, input"
+        " fall: 781.2 ps against 939 ps, 3.36 of the bound",
     ("pi", "sky130_fd_sc_hd__clkbuf_4", "C"):
-        "20 of 20 points fail, worst met1 0.14 x 5000 um at 125 C, clkbuf_4, 50 ps, load near nand3_1 50% "
-        "time, input fall: 513 ps against 323.4 ps, 11.7 of the bound",
-    ("pi", "sky130_fd_sc_hd__inv_2", "A"):
-        "143 of 656 points fail, worst met2 0.14 x 50 um at 27 C, inv_2, 300 ps, load far nand3_1 50% time, "
-        "input rise: 87.3 ps against 80.08 ps, 1.8 of the bound",
+        "20 of 20 points fail, worst met1 0.14 x 5000 um at 125 C, clkbuf_4, 50 ps, load near nand3_1 50% time, "
+        "input fall: 485.4 ps against 296.1 ps, 12.8 of the bound",
     ("pi", "sky130_fd_sc_hd__inv_2", "B"):
-        "36 of 48 points fail, worst met1 0.14 x 3200 um at 27 C, inv_2, 50 ps, load near inv_2 slew, input "
-        "rise: 630.6 ps against 741.5 ps, 2.99 of the bound",
+        "36 of 48 points fail, worst met1 0.14 x 3200 um at 27 C, inv_2, 50 ps, load near inv_2 slew, input rise:"
+        " 626.4 ps against 736.9 ps, 3 of the bound",
     ("pi", "sky130_fd_sc_hd__inv_2", "C"):
         "16 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, inv_2, 50 ps, load near nand3_1 50% time, "
-        "input rise: 503 ps against 326.9 ps, 10.8 of the bound",
+        "input rise: 448.7 ps against 264.6 ps, 13.9 of the bound",
     ("d2m", "sky130_fd_sc_hd__buf_8", "B"):
-        "88 of 112 points fail, worst met3 0.3 x 5000 um at 125 C, buf_8, 50 ps, load far inv_2 slew, input "
-        "fall: 652.1 ps against 548.3 ps, 3.79 of the bound",
+        "101 of 112 points fail, worst met3 0.3 x 5000 um at 125 C, buf_8, 50 ps, load far inv_2 slew, input "
+        "fall: 605.1 ps against 496.8 ps, 4.36 of the bound",
     ("d2m", "sky130_fd_sc_hd__buf_8", "C"):
-        "44 of 44 points fail, worst met1 0.28 x 5000 um at 125 C, buf_8, 50 ps, load near nand3_1 slew, "
-        "input fall: 135.8 ps against 262.7 ps, 9.66 of the bound",
+        "44 of 44 points fail, worst met1 0.28 x 5000 um at 27 C, buf_8, 50 ps, load near nand3_1 slew, input "
+        "fall: 117.4 ps against 214.1 ps, 9.04 of the bound",
     ("d2m", "sky130_fd_sc_hd__buf_8", "D"):
-        "16 of 16 points fail, worst met1 0.14 x 5000 um at 27 C, buf_8, 50 ps, load near nand3_1 slew, "
-        "input rise: 291.4 ps against 608 ps, 10.4 of the bound",
+        "16 of 16 points fail, worst met1 0.14 x 5000 um at 27 C, buf_8, 50 ps, load near nand3_1 slew, input "
+        "rise: 291.5 ps against 609.1 ps, 10.4 of the bound",
     ("d2m", "sky130_fd_sc_hd__clkbuf_4", "B"):
-        "40 of 56 points fail, worst met1 0.14 x 3200 um at -40 C, clkbuf_4, 300 ps, load far nand3_1 slew, "
-        "input fall: 1101 ps against 904.7 ps, 4.33 of the bound",
+        "52 of 56 points fail, worst met1 0.28 x 5000 um at 125 C, clkbuf_4, 50 ps, load far inv_2 slew, input "
+        "fall: 1977 ps against 1631 ps, 4.25 of the bound",
     ("d2m", "sky130_fd_sc_hd__clkbuf_4", "C"):
-        "20 of 20 points fail, worst met1 0.14 x 5000 um at 125 C, clkbuf_4, 50 ps, load near nand3_1 slew, "
-        "input fall: 432.2 ps against 867.6 ps, 10 of the bound",
-    ("d2m", "sky130_fd_sc_hd__inv_2", "A"):
-        "143 of 656 points fail, worst met2 0.14 x 50 um at 27 C, inv_2, 300 ps, load far nand3_1 50% time, "
-        "input rise: 87.33 ps against 80.08 ps, 1.81 of the bound",
+        "20 of 20 points fail, worst met1 0.14 x 5000 um at 125 C, clkbuf_4, 50 ps, load near nand3_1 slew, input"
+        " fall: 338.3 ps against 658.3 ps, 9.72 of the bound",
     ("d2m", "sky130_fd_sc_hd__inv_2", "B"):
-        "44 of 48 points fail, worst met2 0.14 x 3200 um at 27 C, inv_2, 50 ps, load far nand3_1 slew, input "
-        "rise: 1411 ps against 1173 ps, 4.04 of the bound",
+        "46 of 48 points fail, worst met2 0.14 x 3200 um at 27 C, inv_2, 50 ps, load far nand3_1 slew, input "
+        "rise: 1406 ps against 1168 ps, 4.07 of the bound",
     ("d2m", "sky130_fd_sc_hd__inv_2", "C"):
-        "16 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, inv_2, 50 ps, load near nand3_1 slew, "
-        "input rise: 680.7 ps against 1207 ps, 8.72 of the bound",
+        "16 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, inv_2, 50 ps, load near nand3_1 slew, input "
+        "rise: 459.3 ps against 879.1 ps, 9.55 of the bound",
 }
 
 

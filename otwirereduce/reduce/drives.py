@@ -12,8 +12,9 @@ from ..liberty.table import Table
 from ..spice import Runner
 from .cells import DriveArc
 
-# Loads (F) from 0.5 fF to 1 pF, geometric
-LOADS = tuple(float(value) for value in np.geomspace(0.5e-15, 1e-12, 15))
+# Loads (F) from 0.5 fF to 1 pF, geometric, then 2 and 4 pF, which the class A gate points of inv_2 and
+# clkbuf_4 on met3 need at ss_100C_1v60; the points up to 1 pF are those that the study at d8aab59 used
+LOADS = tuple(float(value) for value in np.geomspace(0.5e-15, 1e-12, 15)) + (2e-12, 4e-12)
 
 
 def measured_arc(kit: Kit, corner: str, arc: DriveArc, slews: tuple[float, ...], runner: Runner) -> DriveArc:

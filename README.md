@@ -177,12 +177,12 @@ A net's class is its shielding ratio, R1 of its Π over the driver's resistance 
 
 Which classes each method writes is kept by driver cell in `WRITTEN` of `otwirereduce/reduce/classes.py`, with the study run that decided it, because a class can hold for one driver and not for another. A driver that the study did not run writes nothing for pi or d2m. For a net of a refused class, or with such a driver, reduce writes nothing for that method and says why, with the study's worst point for the class and the net's own playback error. A net with no class (driven by a port with no `--driver`, a tie cell, or a load beyond its driver's table) gets only its Elmore model. The command exits non-zero only if nothing at all could be written.
 
-The study at c4704ac (`reports/playback.md`, 2,160 points at tt_025C_1v80) passed class A for both methods with buf_8 (worst 0.62 of the bound for pi, 0.85 for d2m) and clkbuf_4 (0.97 both) and refused every other class. With inv_2, 143 of its 656 class A points fail, every one a wire of 50 or 100 µm: there the two receivers are most of the load, and their Liberty capacitance puts the pin 3 to 7 ps late (up to 1.8 of the bound). Class B fails on the loads' slew through one pole, up to 3.3 times the bound for pi and 4.3 for d2m. Each refused class stands on `signoff/pending` with its worst point. Built with each receiver's rise capacitance on the rising wire edge and its fall capacitance on the falling one, as OpenSTA takes them, the Π would bring the worst class A point from 1.8 to 1.68. The report's header reads c4704ac-dirty only because its histogram is written into the tree before its text; the clone was clean at c4704ac when the run began.
+The study at d8aab59 (`reports/playback.md`, 2,160 points at tt_025C_1v80, 220 CPU minutes in 129 sessions) passed class A for both methods with each of the three drivers it ran: buf_8 (worst 0.47 of the bound for pi, 0.74 for d2m), clkbuf_4 (0.50 and 0.78) and inv_2 (0.55 and 0.85). It refused every class B, C and D. Class B fails on the loads' slew through one pole, up to 3.4 times the bound for pi and 4.4 for d2m, and classes C and D fail at the pin as well. Each refused class stands on `signoff/pending` with its worst point. The study also plays every reference with the receivers' kit netlists and reports what taking a receiver as its pin capacitance adds on top of the reduction's error. In class A that is a median of 0.25 to 0.29 of the bound and at worst 1.47, with inv_2 on met4 0.3 × 50 µm, where the two receivers are most of the load. It does not decide the class table, because the receivers are judged in the whole path of `sta`. The first study, at c4704ac, played the transistor receivers in the reference and refused class A for inv_2 on that error alone.
 
 | method | buf_8 | clkbuf_4 | inv_2 | other drivers |
 |---|---|---|---|---|
-| pi | A | A | none | none |
-| d2m | A | A | none | none |
+| pi | A | A | A | none |
+| d2m | A | A | A | none |
 
 
 The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does. Before writing, reduce plays each classed net back in one ngspice session per driver cell, at the corner's temperature: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference. Each receiver is the pin capacitance that the model carries, on both sides (in the reference a capacitor at its load node, in the model the Π itself), so that playback measures what the reduction gives up and nothing else. The receivers' transistors are judged in the whole path of `sta`, and the playback study reports their own error. The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A transient's largest time step is a fiftieth of the fastest edge expected in it, the driver's output transition (from its Liberty table) at the net's total capacitance, and nets of like time scale share a session, so that a long net does not set the step of a short one. A session that fails is an error naming its nets, and a driver whose Liberty has no transition tables is refused before any session. `--no-playback` writes the same classes without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
@@ -217,7 +217,7 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 
 `otwirereduce reduce --bench` is the `[[bench]]` named `reduce`. It reads every SPEF file in `tests/cases/reduce` (four RC trees the project writes, made by `make_trees.py` beside them) and `tests/fixtures/gcd` (the routed gcd design, see its README), with only the loads that each file gives. One ngspice session per file steps every tree from an ideal source at once, with `$SIGNOFF_HEADER` included as signoff asks, and the 50% time of every node is measured from the step's midpoint. It prints `elmore_margin_pct`, the least (m1 − t50)/t50 over every node, which the locked row `reduce_elmore_bound` holds at 0 or above. A mesh cannot be judged against the bound and is counted in `elmore_meshes_not_judged`. The planted fault `tests/faults/spef_cap_unit.patch` makes the reader take every capacitance in fF whatever `*C_UNIT` says, and the `[[fault]]` entry shows that the total capacitance check against OpenSTA's reading of the gcd SPEF fails on it.
 
-`otwirereduce reduce --bench playback` is the `[[bench]]` named `playback`. At the corner that signoff gives, with `$SIGNOFF_HEADER` in every deck, it fits met1 and met3 as `wire` does, measures the delay and transition tables at 100 ps of every driver that the class table names, with the characteriser (so that Rd comes from the netlist that playback runs, not from the kit's Liberty), and places wires at each written class's gate points: lengths that put the net's shielding ratio at 0.9 of the class's upper edge and at its middle (class D at 4 and 8), on met1 at minimum width and met3 at 1.5 times it (a width the resistance fit never saw), at 0 and 150 C (temperatures the study never used), driven by each of those drivers at 100 ps, with an inv_2 at 5% of the length and a nand3_1 at the far end, each as its pin capacitance on both sides. Each wire goes through the SPEF writer and reader and `reduce` as a user's would, but its reference is built from its layer, width, length and temperature with the kit's resistor model and C from its geometry, so a reader fault moves the model and not the reference. The cells run at the corner's temperature and each reference line at its wire's own, and the wires of each driver share sessions by time scale as above. It prints `pi_worst_ratio` and `d2m_worst_ratio`, which the locked rows `playback_pi` and `playback_d2m` hold to at most 1 at every corner, and for reading `pi_classes`, `d2m_classes`, `points` and `points_not_placed`. A gate point whose load would lie beyond the driver's measured table (1 pF) is not placed; it is printed and counted. A method with no judged point fails the bench, and so does a point that the written SPEF reads back in another class than the one it was placed in. The planted faults `tests/faults/pi_caps_swapped.patch` (C1 and C2 swapped in the written `.subckt`) and `tests/faults/d2m_no_root.patch` (the D2M pole m1²/m2) must fail those rows.
+`otwirereduce reduce --bench playback` is the `[[bench]]` named `playback`. At the corner that signoff gives, with `$SIGNOFF_HEADER` in every deck, it fits met1 and met3 as `wire` does, measures the delay and transition tables at 100 ps of every driver that the class table names, with the characteriser (so that Rd comes from the netlist that playback runs, not from the kit's Liberty), and places wires at each written class's gate points: lengths that put the net's shielding ratio at 0.9 of the class's upper edge and at its middle (class D at 4 and 8), on met1 at minimum width and met3 at 1.5 times it (a width the resistance fit never saw), at 0 and 150 C (temperatures the study never used), driven by each of those drivers at 100 ps, with an inv_2 at 5% of the length and a nand3_1 at the far end, each as its pin capacitance on both sides. Each wire goes through the SPEF writer and reader and `reduce` as a user's would, but its reference is built from its layer, width, length and temperature with the kit's resistor model and C from its geometry, so a reader fault moves the model and not the reference. The cells run at the corner's temperature and each reference line at its wire's own, and the wires of each driver share sessions by time scale as above. It prints `pi_worst_ratio` and `d2m_worst_ratio`, which the locked rows `playback_pi` and `playback_d2m` hold to at most 1 at every corner, and for reading `pi_classes`, `d2m_classes`, `points` and `points_not_placed`. A gate point whose load would lie beyond the driver's measured table (4 pF) is not placed; it is printed and counted. A method with no judged point fails the bench, and so does a point that the written SPEF reads back in another class than the one it was placed in. The planted faults `tests/faults/pi_caps_swapped.patch` (C1 and C2 swapped in the written `.subckt`) and `tests/faults/d2m_no_root.patch` (the D2M pole m1²/m2) must fail those rows.
 
 `make playback-report` runs the playback study that decides the class table and writes `reports/playback.md` with its histogram. It is not part of CI.
 
