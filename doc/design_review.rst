@@ -580,7 +580,7 @@ others wait for their parts.
 Found while building the time step
 ----------------------------------
 
-.. list-table:: Table 8. Case found while building the time step
+.. list-table:: Table 8. Cases found while building the time step
    :header-rows: 1
    :widths: 5 30 8 30 27
 
@@ -602,3 +602,15 @@ Found while building the time step
        circuit alone, so a circuit joining a run never moves another.
      - ``tests/test_reduce_playback.py`` and the CI run measured in
        ``reports/ci-budget.md``.
+   * - B16
+     - A transient ran for four time constants of driver and wire past the
+       input ramp. A delay cell switches later than that on a short net:
+       gcd's clkdlybuf4s50_1 nets, once they shared a session only with
+       nets of their own time scale, ended before the driver pin crossed
+       50% and the session failed. Before, a long net in the same session
+       had hidden it.
+     - medium
+     - The run also takes the cell's own delay from its table.
+     - ``tests/test_reduce_playback.py`` (clkdlybuf4s50_1 into a short net,
+       which fails without the cell's delay, and the window's share of each
+       edge's delay) and the README's gcd example, run again.

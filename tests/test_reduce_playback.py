@@ -426,3 +426,40 @@ def test_short_wire_holds_when_a_long_wire_joins(tmp_path):
     for key, (model, reference) in alone.items():
         assert joined[key][0] == pytest.approx(model, abs=0.1 * PS)
         assert joined[key][1] == pytest.approx(reference, abs=0.1 * PS)
+
+
+def shifted(table: Table, by: float) -> Table:
+    return Table(table.index_1, table.index_2, tuple(tuple(value + by for value in row) for row in table.values))
+
+
+@pytest.mark.parametrize("edge, grows", [("rise", 400 * PS), ("fall", 390 * PS)])
+def test_window_holds_the_cells_own_delay(edge, grows):
+    from otwirereduce.reduce.playback import SETTLE, WINDOW_TAUS, window
+
+    arc = made_up_arc()
+    # at 10 ps and 1 fF the cell rises in 20 ps and falls in 10 ps; a delay cell adds 400 ps to one edge
+    slow = replace(arc, tables={**arc.tables, edge: shifted(arc.tables[edge], 400 * PS)})
+    rd = max(arc.resistance(which, 10 * PS, 1e-15) for which in ("rise", "fall"))
+    assert window(arc, (10 * PS,), 1e-15, 0.0) == pytest.approx(20 * PS + WINDOW_TAUS * rd * 1e-15 + SETTLE)
+    assert window(slow, (10 * PS,), 1e-15, 0.0) - window(arc, (10 * PS,), 1e-15, 0.0) == pytest.approx(grows)
+
+
+@pytest.mark.flow
+def test_delay_cell_into_a_short_net_is_played(tmp_path):
+    # clkdlybuf4s50_1 takes longer to switch than a few time constants of a short net
+    from otwirereduce.kit import Sky130A
+    from otwirereduce.reduce.methods import pi_model, reduce_network
+    from otwirereduce.reduce.replay import play_nets
+
+    kit = Sky130A()
+    corner = kit.corner("tt_025C_1v80")
+    arc = CellLibrary([kit.liberty(corner.name)]).drive_arc("sky130_fd_sc_hd__clkdlybuf4s50_1")
+    found = chain([5.0] * 4, [0.5e-15] * 5, {4: 2e-15}, net="short")
+    moments = found.moments()
+    rd = {edge: arc.resistance(edge, 100 * PS, found.total_capacitance) for edge in ("rise", "fall")}
+    item = NetPlay(found, arc, Shielding(pi_model(moments.y1, moments.y2, moments.y3).resistance, rd), 100 * PS)
+    assert arc.tables["rise"].at(100 * PS, found.total_capacitance) > 300 * PS
+    play_nets(kit, kit.header(corner.name), kit.model_line(corner), corner.vdd, corner.temp, [item],
+              {"pi": [reduce_network(found, "pi")]}, tmp_path / "files", Runner(tmp_path, jobs=1, use_cache=False),
+              lambda line: None)
+    assert len(item.errors["pi"]) == 8

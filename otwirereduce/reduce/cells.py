@@ -62,6 +62,13 @@ class DriveArc:
         """Rd of one output edge: the table's (d delay / dC) / ln 2 at this slew and load."""
         return drive_resistance(self.tables[edge], slew, load, f"{self.cell} {self.pin} to {self.output} cell_{edge}")
 
+    def delay(self, edge: str, slew: float, load: float) -> float:
+        """cell_rise or cell_fall at this slew and load, extrapolated linearly off the grid."""
+        try:
+            return self.tables[edge].at(slew, load)
+        except (KeyError, ValueError) as error:
+            raise CellError(f"{self.cell} {self.pin} to {self.output} cell_{edge}: {error}") from None
+
     def transition(self, edge: str, slew: float, load: float) -> float:
         """The output's transition on one edge, from its table, extrapolated linearly off the grid."""
         what = f"{self.cell} {self.pin} to {self.output} {edge}_transition"

@@ -76,10 +76,8 @@ def play_points(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: 
     for k, wire in enumerate(wires.values()):
         found, point = wire.network, wire.point
         slews = [item.slew for item in points if item.name == point.name]
-        slowest = max(point.driver.resistance(edge, slew, found.total_capacitance)
-                      for slew in slews for edge in ("rise", "fall"))
         lines, pin, loads = point.reference(f"r{k}")
-        span = window(slowest, found.total_capacitance, point.resistance * point.capacitance)
+        span = window(point.driver, slews, found.total_capacitance, point.resistance * point.capacitance)
         fastest = fastest_edge(point.driver, slews, found.total_capacitance)
         capacitances = tuple(load.capacitance for load in found.loads)
         wire.circuits.append(Circuit(f"r{k}", f"{point.label}, reference", point.driver, tuple(lines), pin,

@@ -124,8 +124,15 @@ class Circuit:
                 raise PlaybackError(f"{self.label}: receiver capacitance {receiver!r} F")
 
 
-def window(rd: float, capacitance: float, wire_rc: float) -> float:
-    return WINDOW_TAUS * (rd * capacitance + wire_rc) + SETTLE
+def window(driver: DriveArc, slews: Sequence[float], capacitance: float, wire_rc: float) -> float:
+    """Time after the input ramp for the slowest node: the cell's own delay, then driver and wire time constants.
+
+    The cell's delay counts, because a delay cell such as clkdlybuf4s50_1 takes longer than a few
+    time constants of a short net to reach its output's threshold at all.
+    """
+    delay = max(max(driver.delay(edge, slew, capacitance) for edge in ("rise", "fall")) for slew in slews)
+    rd = max(driver.resistance(edge, slew, capacitance) for edge in ("rise", "fall") for slew in slews)
+    return max(delay, 0.0) + WINDOW_TAUS * (rd * capacitance + wire_rc) + SETTLE
 
 
 def fastest_edge(driver: DriveArc, slews: Sequence[float], load: float) -> float:

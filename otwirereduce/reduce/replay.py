@@ -38,7 +38,7 @@ def reference_circuit(name: str, item: NetPlay) -> Circuit:
     lines, loads = relaid_lines(name, network, order) if order else network_lines(name, network)
     how = "the 100-segment line of its R and C" if order else "the network as read"
     wire_rc = sum(value for *_, value in network.resistors) * network.wire_capacitance
-    span = window(max(item.shielding.rd.values()), network.total_capacitance, wire_rc)
+    span = window(item.driver, (item.slew,), network.total_capacitance, wire_rc)
     fastest = fastest_edge(item.driver, (item.slew,), network.total_capacitance)
     return Circuit(name, f"net {network.net}, {how}", item.driver, tuple(lines), f"pin_{name}", tuple(loads),
                    tuple(load.capacitance for load in network.loads), span, fastest, reference=True)

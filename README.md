@@ -164,7 +164,7 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 
 ## Reduced nets
 
-`otwirereduce reduce build/wire/wire_met2_w0p14_l800_125C.spef --method elmore,pi`, run after the `wire` example above, reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. That wire is in class C for the kit's buf_8, so it writes the Elmore model and says on stderr why pi is not written (16 s, timed during issue 24). `otwirereduce reduce tests/fixtures/gcd/6_final.spef --method elmore,pi --verilog tests/fixtures/gcd/6_final.v` reduces the routed gcd design, with each receiver's cell from the netlist and its Liberty found by the search order below. Playing back its 504 nets took 16 min on eight cores (83 CPU min, with `--method pi,d2m`, timed during issue 15); `--no-playback` writes the same classes in seconds and says so in every file. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. pi and d2m are written only for the classes of shielding that the playback study passed, and each file written names them in its header.
+`otwirereduce reduce build/wire/wire_met2_w0p14_l800_125C.spef --method elmore,pi`, run after the `wire` example above, reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. That wire is in class C for the kit's buf_8, so it writes the Elmore model and says on stderr why pi is not written (16 s, timed during issue 24). `otwirereduce reduce tests/fixtures/gcd/6_final.spef --method elmore,pi --verilog tests/fixtures/gcd/6_final.v` reduces the routed gcd design, with each receiver's cell from the netlist and its Liberty found by the search order below. Playing back its 504 nets in 119 sessions took 5 min 40 s on four cores (21 CPU min, timed during issue 24); `--no-playback` writes the same classes in seconds and says so in every file. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. pi and d2m are written only for the classes of shielding that the playback study passed, and each file written names them in its header.
 
 A net's class is its shielding ratio, R1 of its Π over the driver's resistance Rd. Rd is (∂delay/∂C)/ln 2 of the driver's `cell_rise` or `cell_fall` table at the net's total capacitance (receivers included) and the input slew (`--slew`, default 100 ps). Each output edge is classed by its own Rd and the net takes the higher class, because a falling output is often twice as strong as a rising one (buf_8 at tt_025C_1v80 and 100 ps: about 1,350 Ω rising and 600 to 900 Ω falling). The Liberty should be characterised on the netlists that playback runs, which is why our own library comes before the kit's in the search order. The kit's Liberty was made from extracted layouts and puts Rd some 30% high at ss_100C_1v60 (buf_8 falling at 100 ps and 60 fF: 1,234 Ω, against 928 Ω from our library), so a cell that only the kit's Liberty holds gets an optimistic class. Such a cell is no driver of the class table and writes no pi or d2m.
 
@@ -185,7 +185,7 @@ The study at d8aab59 (`reports/playback.md`, 2,160 points at tt_025C_1v80, 220 C
 | d2m | A | A | A | none |
 
 
-The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does. Before writing, reduce plays each classed net back in one ngspice session per driver cell, at the corner's temperature: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference. Each receiver is the pin capacitance that the model carries, on both sides (in the reference a capacitor at its load node, in the model the Π itself), so that playback measures what the reduction gives up and nothing else. The receivers' transistors are judged in the whole path of `sta`, and the playback study reports their own error. The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A transient's largest time step is a fiftieth of the fastest edge expected in it, the driver's output transition (from its Liberty table) at the net's total capacitance, and nets of like time scale share a session, so that a long net does not set the step of a short one. A session that fails is an error naming its nets, and a driver whose Liberty has no transition tables is refused before any session. `--no-playback` writes the same classes without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
+The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does. Before writing, reduce plays each classed net back in one ngspice session per driver cell, at the corner's temperature: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference. Each receiver is the pin capacitance that the model carries, on both sides (in the reference a capacitor at its load node, in the model the Π itself), so that playback measures what the reduction gives up and nothing else. The receivers' transistors are judged in the whole path of `sta`, and the playback study reports their own error. The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A transient's largest time step is a fiftieth of the fastest edge expected in it, the driver's output transition (from its Liberty table) at the net's total capacitance, and nets of like time scale share a session, so that a long net does not set the step of a short one. A transient runs past the input ramp for the cell's own delay from its table plus four time constants of driver and wire and 100 ps. A session that fails is an error naming its nets, and a driver whose Liberty has no transition tables is refused before any session. `--no-playback` writes the same classes without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
 
 The SPEF holds only the wire, so the pin capacitance of every load is added at its node before any moment is taken. It comes from the load's `*L` where the SPEF gives one, and otherwise from the Liberty through the receiver's cell, named by `*D` or by the netlist (`--verilog`). The value is the larger of the pin's rise and fall capacitance, which is also the upper end of OpenSTA's `report_net`. An output port is a load of 0, as STA takes it with no `set_load`. Coupling capacitors are grounded at full value, with a note of how many and how much. A net with no driver or two, a node with no resistor path to the driver, a load whose capacitance cannot be found, an unknown section, a unit that cannot be read or a missing `*END` is an error naming the net or the line. A zero-ohm resistor joins its two nodes.
 
