@@ -145,3 +145,32 @@ def test_every_refused_class_stands_on_the_pending_list():
     assert refused == listed
     for method, driver, name in REFUSED:
         assert name not in WRITTEN[method][driver]
+
+
+# the receivers' own error in the study report
+
+def with_receivers(name: str, pi: float, d2m: float, receivers: float) -> Played:
+    entry = played(name, pi)
+    for key, value in (("d2m", d2m), ("receivers", receivers)):
+        entry.errors[key] = [Error(f"point {name} {key}", "load l1:A", "slew", "fall", (20 + 2 * value) * PS,
+                                   20 * PS)]
+    entry.point.label = f"wire {receivers}"
+    return entry
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worst_last", "worst_first"])
+def test_report_gives_the_receivers_median_and_worst(order):
+    from pathlib import Path
+
+    from otwirereduce.reduce.study import study_report
+
+    entries = [with_receivers("A", 0.2, 0.3, 0.1), with_receivers("A", 0.6, 0.4, 1.4),
+               with_receivers("A", 0.4, 0.9, 0.5)][::order]
+    for entry in entries:
+        entry.point.slew, entry.point.metal = 50 * PS, SimpleNamespace(name="met1")
+    text = study_report(result(*entries), "test", Path("picture.png"), "abc1234")
+    rows = [line for line in text.splitlines() if line.startswith("| buf_8 | A | 3 |")]
+    assert len(rows) == 1
+    cells = [cell.strip() for cell in rows[0].strip("|").split("|")]
+    assert cells[3:7] == ["0.6", "0.9", "0.5", "1.4"]
+    assert "1.4 of the bound" in cells[7]

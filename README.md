@@ -2,7 +2,7 @@
 
 otwirereduce turns a sky130 wire and the cell or transistor driving it into reduced models that ngspice and OpenSTA both read, and reports point by point how much accuracy each reduction gives up. The method is the per-unit-length line of the chapter on interconnect challenges for nanoelectronics (Section 23.2.2), with lumped sections and N-segment ladders standing in for the distributed line.
 
-Built so far are the kit layer, the ngspice runner, the Liberty characteriser and the `device`, `wire` and `reduce` commands. The characteriser writes sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists for CI, and `make libraries` writes those with nand3_1, o21ai_2 and clkbuf_4 at all three corners. `device` fits Thevenin ramp drivers to five kit transistors at the three corners. `wire` gives R, C and the default ladder of a met1 to met5 wire. `reduce` writes Elmore, Pi and D2M models of SPEF nets and plays Pi and D2M back against the full line with kit driver and receiver cells, writing them only for the classes of resistive shielding where the playback study showed them to hold. The `sta` command is not built yet, and `signoff/pending` lists it with every other unbuilt part.
+Built so far are the kit layer, the ngspice runner, the Liberty characteriser and the `device`, `wire` and `reduce` commands. The characteriser writes sky130_fd_sc_hd__inv_2, buf_8 and nand2_1 at tt_025C_1v80 from the kit's own transistor netlists for CI, and `make libraries` writes those with nand3_1, o21ai_2 and clkbuf_4 at all three corners. `device` fits Thevenin ramp drivers to five kit transistors at the three corners. `wire` gives R, C and the default ladder of a met1 to met5 wire. `reduce` writes Elmore, Pi and D2M models of SPEF nets, as R_NETs, SPICE subcircuits, SDF and Tcl that OpenSTA applies on both edges, and plays Pi and D2M back against the full line with kit driver cells, writing them only for the classes of resistive shielding where the playback study showed them to hold. The `sta` command is not built yet, and `signoff/pending` lists it with every other unbuilt part.
 
 ## Quick start
 
@@ -277,6 +277,15 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 | second simulation of the `report_dcalc` figure: OpenSTA with our Liberty and the Tcl model against ngspice with the kit's buf_8 netlist driving the written `.subckt`, the driver pin's delay and slew and each load's arrival and slew, both edges, elmore, pi and d2m; a swapped edge and the R_NET's missing falling wire are past the bound | 5% | `tests/test_reduce_dcalc.py` |
 | ngspice steps every written `.subckt` of gcd and the four trees; each load's 50% time equals its SDF delay | 0.2% | `tests/test_reduce_flow.py` |
 | playback error share: just past 5% above 40 ps and just past 2 ps below, the worst of unequal shares in both orders | | `tests/test_reduce_playback.py` |
+| playback time step: a fiftieth of the fastest edge with the fast circuit first or last; time-scale bins just inside and just past a factor of 2 in edge and window; a joining net never moves another to another bin; the least of unequal transitions over edges and slews in both orders; a missing or non-positive transition table fails | | `tests/test_reduce_playback.py` |
+| a short wire's playback figures with a long wire joining its run, against the short wire alone | 0.1 ps | `tests/test_reduce_playback.py` |
+| a transient outlasts the cell's own delay on either edge; clkdlybuf4s50_1 into a short net is played | | `tests/test_reduce_playback.py` |
+| each receiver of a reference is its load's pin capacitance, written as a capacitor, none for a load of 0; a negative or infinite capacitance fails | | `tests/test_reduce_playback.py` |
+| the Liberty search order (every `--lib`, `lib/library/CORNER`, `lib/CORNER`, the kit's), and our library's pin capacitance taken before the kit's at ss and ff | exact | `tests/test_reduce_receivers.py` |
+| the playback bench's drivers are every driver of the class table, and a table that writes no class fails | | `tests/test_reduce_gates.py` |
+| every refused class of the class table stands on `signoff/pending`, and no other | | `tests/test_reduce_classes.py` |
+| the study report's receiver error: median and worst of unequal shares in both orders | | `tests/test_reduce_classes.py` |
+| a driver whose Liberty has no transition tables is refused before any session; a receiver with `*L` and no Liberty, or with no kit netlist, is played as its capacitance | | `tests/test_reduce_cells.py` |
 | class edges just below and above 0.25, 1 and 4, each edge by its own Rd, the higher class in both orders; one failing study point refuses its class | | `tests/test_reduce_classes.py` |
 | Rd from a table of known slope against slope/ln 2, off the grid in both axes and in the last interval | 1e-9 | `tests/test_reduce_cells.py` |
 | the 100-section line against Sakurai's closed form for a step through Rd | 3% | `tests/test_reduce_playback.py` |
