@@ -475,8 +475,10 @@ ngspice 45 on the bench's or the study's wires.
      - ``tests/test_runner.py`` and ``tests/test_reduce_files.py``; the study
        was run again.
 
-The two faults of the playback rows were caught with these margins in the CI
-run at c1cf184, each its bench again at the three corners.
+The two faults of the playback rows were caught with these margins, each its
+bench again at the three corners. Since the fourth review the playback carries
+each receiver as the model's pin capacitance, and the bench judges buf_8,
+clkbuf_4 and inv_2.
 
 .. list-table:: Table 6. Margins of the playback faults
    :header-rows: 1
@@ -487,12 +489,14 @@ run at c1cf184, each its bench again at the three corners.
      - Figure at tt, ss and ff (at most 1)
    * - ``pi-caps-swapped``
      - ``playback_pi``
-     - 1.44 to 2.78 of the bound, the worst at ss_100C_1v60; without the
-       fault 0.39 to 0.69
+     - 4.55 to 4.80 of the bound in the CI run at 9922bdb, the worst at
+       ss_100C_1v60 (1.44 to 2.78 at c1cf184); without the fault 0.49 to
+       0.50
    * - ``d2m-no-root``
      - ``playback_d2m``
-     - at least 376 to 608 of the bound (far ends that never cross, judged
-       by the end of the run); without the fault 0.63 to 0.83
+     - at least 402 to 518 of the bound in the CI run at 9922bdb (far ends
+       that never cross, judged by the end of the run); without the fault
+       0.77 to 0.78
 
 Fourth design review
 --------------------

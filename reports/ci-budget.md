@@ -1,25 +1,25 @@
 # CI budget
 
-Measured on commit 21d9ed5 with `git clone` of the repository into a folder with a copy of `shared/` beside it, an empty HOME and `taskset -c 0,1 bash .ci/run`, so that the run had two cores. A two-core `make libraries` ran on two other cores meanwhile, and more work of this session on the rest. It exited 0 after 2,013 s, and the last signoff line was `SIGNOFF PASS otwirereduce: 8 passed; not applicable: goals`. Stage times are read from time stamps put on its output lines.
+Measured on commit 9922bdb with `git clone` of the repository into a folder with a copy of `shared/` beside it, an empty HOME and `taskset -c 5,6 bash .ci/run`, so that the run had two cores. A second CI run of an earlier commit ran on two other cores for part of the time, and more work of this session on the rest. It exited 0 after 2,182 s, and the last signoff line was `SIGNOFF PASS otwirereduce: 8 passed; not applicable: goals`. Stage times are read from time stamps put on its output lines.
 
 | stage | what runs | seconds |
 |---|---|---|
-| install | `.venv` and the packages from PyPI | 46 |
-| unit tests | `pytest -m "not flow"`, 1,591 tests and 1 strict xfail | 42 |
-| characterisation | `otwirereduce liberty` for inv_2, buf_8 and nand2_1 at tt_025C_1v80 | 291 |
-| mapping and flow tests | comparator mapping, `pytest -m flow`, 135 tests | 477 |
-| signoff | `signoff run`, whole | 1,155 |
-| total | | 2,013 (33 min 33 s) |
+| install | `.venv` and the packages from PyPI | 48 |
+| unit tests | `pytest -m "not flow"`, 1,683 tests and 1 strict xfail | 50 |
+| characterisation | `otwirereduce liberty` for inv_2, buf_8 and nand2_1 at tt_025C_1v80 | 235 |
+| mapping and flow tests | comparator mapping, `pytest -m flow`, 161 tests | 475 |
+| signoff | `signoff run`, whole | 1,372 |
+| total | | 2,182 (36 min 22 s) |
 
 signoff runs its checks side by side on the two cores, so its own times overlap.
 
 | signoff check | what runs | seconds |
 |---|---|---|
-| logic, arcs | fresh ngspice runs of the three cells | 390, 536 |
-| spec | the device, wire and playback benches at tt, ss and ff, and the reduce bench at tt | 674 |
-| faults | lvt-for-hvt, ladder-one-section, tc1-sign, pi-caps-swapped and d2m-no-root, each its bench again at three corners, and the rise-energy and SPEF-unit tests | 480 |
+| logic, arcs | fresh ngspice runs of the three cells | 149, 416 |
+| spec | the device, wire and playback benches at tt, ss and ff, and the reduce bench at tt | 587 |
+| faults | lvt-for-hvt, ladder-one-section, tc1-sign, pi-caps-swapped and d2m-no-root, each its bench again at three corners, and the rise-energy, SPEF-unit and Tcl-unit tests | 784 |
 
-CI must end within 60 minutes on two cores. The flow tests grew by about four minutes with the committed library of three corners. Two things cost most: the second simulation of nand3_1 and o21ai_2 at every corner (six tests of 20 to 27 s each, run alone), and the longest wire of `wire` at 500 K (15 s). Earlier measurements: 1,725 s at c1cf184, after the playback bench, and 2,369 s at f23be47, before it. The device bench runs each device at the corner's own temperature only, and that saving paid for the playback bench and its two faults. The playback bench measures its drivers' delay tables, fits met1 and met3, and plays 8 gate wires of buf_8 in one session at each corner. inv_2 writes no class, so it is not judged.
+CI must end within 60 minutes on two cores. Against 21d9ed5 the playback bench now judges every driver of the class table (buf_8, clkbuf_4 and inv_2, 24 gate wires a corner, in sessions of like time scale), which makes its two fault reruns longer, and the Tcl-unit fault and the flow tests of the Tcl form and of `report_dcalc` are new. The same run at f322b95, before the class table gained inv_2, took 2,178 s, and at b135190, with it, 2,069 s. Run alone with `signoff sim` on eight cores, the playback bench at three corners took 79 to 95 s of wall time and about 400 CPU s. Earlier measurements: 2,013 s at 21d9ed5, 1,725 s at c1cf184, after the playback bench, and 2,369 s at f23be47, before it.
 
 ## make library on two cores
 
