@@ -219,7 +219,7 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 
 `otwirereduce reduce --bench playback` is the `[[bench]]` named `playback`. At the corner that signoff gives, with `$SIGNOFF_HEADER` in every deck, it fits met1 and met3 as `wire` does, measures the delay and transition tables at 100 ps of every driver that the class table names, with the characteriser (so that Rd comes from the netlist that playback runs, not from the kit's Liberty), and places wires at each written class's gate points: lengths that put the net's shielding ratio at 0.9 of the class's upper edge and at its middle (class D at 4 and 8), on met1 at minimum width and met3 at 1.5 times it (a width the resistance fit never saw), at 0 and 150 C (temperatures the study never used), driven by each of those drivers at 100 ps, with an inv_2 at 5% of the length and a nand3_1 at the far end, each as its pin capacitance on both sides. Each wire goes through the SPEF writer and reader and `reduce` as a user's would, but its reference is built from its layer, width, length and temperature with the kit's resistor model and C from its geometry, so a reader fault moves the model and not the reference. The cells run at the corner's temperature and each reference line at its wire's own, and the wires of each driver share sessions by time scale as above. It prints `pi_worst_ratio` and `d2m_worst_ratio`, which the locked rows `playback_pi` and `playback_d2m` hold to at most 1 at every corner, and for reading `pi_classes`, `d2m_classes`, `points` and `points_not_placed`. A gate point whose load would lie beyond the driver's measured table (4 pF) is not placed; it is printed and counted. A method with no judged point fails the bench, and so does a point that the written SPEF reads back in another class than the one it was placed in. The planted faults `tests/faults/pi_caps_swapped.patch` (C1 and C2 swapped in the written `.subckt`) and `tests/faults/d2m_no_root.patch` (the D2M pole m1²/m2) must fail those rows.
 
-`make playback-report` runs the playback study that decides the class table and writes `reports/playback.md` with its histogram. It is not part of CI.
+`make playback-report` runs the playback study that decides the class table and writes `reports/playback.md` with its histogram. It is not part of CI. At d8aab59 it took 48 min on five cores (`--jobs 5`, 220 CPU min in 129 sessions) in a clean clone.
 
 `make reduce-report` writes `reports/reduce.md`: every gcd net by every method, the Elmore margins over the trees, and our CPU time per 1,000 nets beside OpenSTA's `read_spef` and `report_dcalc` on the same file.
 
