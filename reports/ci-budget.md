@@ -19,7 +19,7 @@ signoff runs its checks side by side on the two cores, so its own times overlap.
 | spec | the device, wire and playback benches at tt, ss and ff, and the reduce bench at tt | 587 |
 | faults | lvt-for-hvt, ladder-one-section, tc1-sign, pi-caps-swapped and d2m-no-root, each its bench again at three corners, and the rise-energy, SPEF-unit and Tcl-unit tests | 784 |
 
-CI must end within 60 minutes on two cores. Against 21d9ed5 the playback bench now judges every driver of the class table (buf_8, clkbuf_4 and inv_2, 24 gate wires a corner, in sessions of like time scale), which makes its two fault reruns longer, and the Tcl-unit fault and the flow tests of the Tcl form and of `report_dcalc` are new. The same run at f322b95, before the class table gained inv_2, took 2,178 s, and at b135190, with it, 2,069 s. Run alone with `signoff sim` on eight cores, the playback bench at three corners took 79 to 95 s of wall time and about 400 CPU s. Earlier measurements: 2,013 s at 21d9ed5, 1,725 s at c1cf184, after the playback bench, and 2,369 s at f23be47, before it.
+CI must end within 60 minutes on two cores. Against 21d9ed5 the playback bench now judges every driver of the class table (buf_8, clkbuf_4 and inv_2, 24 gate wires a corner, in sessions of like time scale), which makes its two fault reruns longer, and the Tcl-unit fault and the flow tests of the Tcl form and of `report_dcalc` are new. The same run at f322b95, before the class table gained inv_2, took 2,178 s, and at b135190, with it, 2,069 s. At 19ac483, whose code differs from 9922bdb by one unit test, it took 2,732 s on cores 0 and 1 with nothing else running, every stage slower in proportion (flow tests 563 s, signoff 1,671 s), so one run's wall time on this machine varies by a quarter and the budget is taken at the slower figure, 46 min. Run alone with `signoff sim` on eight cores, the playback bench at three corners took 79 to 95 s of wall time and about 400 CPU s. Earlier measurements: 2,013 s at 21d9ed5, 1,725 s at c1cf184, after the playback bench, and 2,369 s at f23be47, before it.
 
 ## make library on two cores
 
