@@ -138,6 +138,11 @@ def parse_report_net(output: str) -> dict[str, NetCapacitance]:
     return found
 
 
+def _differs(ours: float, theirs: float | None, tolerance: float) -> bool:
+    """Capacitances in fF apart by more than the tolerance, relative, or an absent one."""
+    return theirs is None or abs(ours - theirs) > tolerance * max(abs(ours), abs(theirs), 1e-3)
+
+
 def total_mismatches(ours: dict[str, float], theirs: dict[str, NetCapacitance],
                      tolerance: float = TOTAL_TOLERANCE) -> list[Mismatch]:
     """Our total (fF) against the upper end of OpenSTA's, which takes each pin's larger capacitance."""
@@ -146,10 +151,9 @@ def total_mismatches(ours: dict[str, float], theirs: dict[str, NetCapacitance],
     found = []
     for net, value in ours.items():
         reported = theirs.get(net)
-        if reported is None:
-            found.append(Mismatch(net, value, None))
-        elif abs(value - reported.total[1]) > tolerance * max(abs(value), abs(reported.total[1]), 1e-3):
-            found.append(Mismatch(net, value, reported.total[1]))
+        upper = None if reported is None else reported.total[1]
+        if _differs(value, upper, tolerance):
+            found.append(Mismatch(net, value, upper))
     return found
 
 
@@ -181,7 +185,7 @@ def end_mismatches(expected: dict[str, tuple[float, float]], theirs: dict[str, N
     for net, ends in expected.items():
         reported = theirs.get(net)
         for end, ours, value in zip(("lower", "upper"), ends, reported.total if reported else (None, None)):
-            if value is None or abs(ours - value) > tolerance * max(abs(ours), abs(value), 1e-3):
+            if _differs(ours, value, tolerance):
                 found.append(Mismatch(net, ours, value, end))
     return found
 

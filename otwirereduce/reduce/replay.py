@@ -53,16 +53,17 @@ def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: fl
     groups: dict[str, list[NetPlay]] = {}
     for item in items:
         groups.setdefault(item.driver.cell, []).append(item)
+    # each reference built once, its name unique within its driver's nets
     batches = []
     for group in groups.values():
-        batches += time_groups([(reference_circuit(f"r{k}", item), item) for k, item in enumerate(group)],
-                               SESSION_NETS)
+        units = [(reference_circuit(f"r{k}", item), item) for k, item in enumerate(group)]
+        batches += time_groups([(circuit, (circuit, item)) for circuit, item in units], SESSION_NETS)
 
-    def session(number: int, batch: list[NetPlay]) -> None:
+    def session(number: int, units: list[tuple[Circuit, NetPlay]]) -> None:
+        circuits = [circuit for circuit, _ in units]
+        batch = [item for _, item in units]
         title = f"playback {number} {batch[0].driver.cell.rsplit('__', 1)[-1]}"
-        circuits, pairs = [], []
-        for k, item in enumerate(batch):
-            circuits.append(reference_circuit(f"r{k}", item))
+        pairs = []
         nets = {item.network.net for item in batch}
         for method, found in reduced.items():
             chosen = [entry for entry in found if entry.network.net in nets]
