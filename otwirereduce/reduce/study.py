@@ -16,7 +16,7 @@ from .judge import RECEIVER_ERROR, Played, play_points
 from .playback import Error, worst
 from .wires import WirePoint, fit_metals
 
-DRIVERS = ("buf_8", "clkbuf_4", "inv_2")
+DRIVERS = ("inv_2", "buf_8", "nand2_1", "nand3_1", "o21ai_2", "clkbuf_4")
 # near and far receivers, swapped on every other length
 RECEIVERS = (("inv_2", "A"), ("nand3_1", "A"))
 WIDTH_SCALES = (1.0, 2.0, 7.0)
