@@ -24,7 +24,9 @@ from .reduce.classes import ClassError
 from .reduce.gates import GateError
 from .reduce.methods import ReduceError
 from .reduce.network import NetworkError
+from .reduce.opensta import StaError
 from .reduce.playback import PlaybackError
+from .reduce.routed import RoutedError
 from .reduce.receivers import ReceiverError
 from .reduce.wires import PlacementError
 from .sdf import SdfError
@@ -114,10 +116,12 @@ def wire(args) -> int:
 
 
 def reduce(args) -> int:
-    from .reduce.command import run_bench, run_playback_bench, run_reduce, run_report, run_study
+    from .reduce.command import run_bench, run_playback_bench, run_reduce, run_report, run_routed_bench, run_study
 
     if args.bench == "playback":
         return run_playback_bench(args)
+    if args.bench == "routed":
+        return run_routed_bench(args)
     if args.bench:
         return run_bench(args)
     if args.report:
@@ -238,9 +242,10 @@ def parser() -> argparse.ArgumentParser:
     reduced.add_argument("--out", default="build/reduce", help="folder for the .spef, .sp, .sdf and .csv (default: build/reduce)")
     reduced.add_argument("--report", help="write the reduce report here: every net by every method, the Elmore "
                                           "margins and the time beside OpenSTA's (default: none)")
-    reduced.add_argument("--bench", nargs="?", const="elmore", choices=("elmore", "playback"),
+    reduced.add_argument("--bench", nargs="?", const="elmore", choices=("elmore", "playback", "routed"),
                          help="signoff's bench: elmore, the Elmore bound on every RC tree of tests/cases/reduce and "
-                              "tests/fixtures/gcd, or playback, every written class at its gate points (default: elmore)")
+                              "tests/fixtures/gcd; playback, every written class at its gate points; or routed, the "
+                              "gcd nets of tests/cases/routed with their own drivers (default: elmore)")
     reduced.set_defaults(handler=reduce)
 
     mapped = subcommand("map", "map a design to a written library with Yosys")
@@ -255,7 +260,7 @@ def parser() -> argparse.ArgumentParser:
 ERRORS = (KitError, MappingError, CharacterisationError, SimulationError, NothingWritten, DeviceError, TableError,
           PendingError, WireError, SpefError, BenchError, ReduceError, NetworkError, BoundError, MomentError,
           ReceiverError, SdfError, SummaryError, CellError, ClassError, GateError, PlacementError, PlaybackError,
-          LibraryReportError)
+          LibraryReportError, RoutedError, StaError)
 
 
 def _interrupt(signal_number, frame) -> None:

@@ -247,7 +247,8 @@ def test_cli_pi(capsys, tmp_path, class_a):
     assert [line for line in tcl.splitlines() if line.startswith("# ")][:-2] == [
         line for line in table.splitlines() if line.startswith("# ")]
     assert any(line.startswith("// otwirereduce") and "--method pi" in line for line in spef.splitlines())
-    assert any(line.startswith("// pi is written only for the drivers and classes") for line in spef.splitlines())
+    assert any(line.startswith("// --no-playback: pi is written by the class table, not played back, only for the "
+                               "drivers and classes") for line in spef.splitlines())
 
     rows = list(csv.DictReader(line for line in table.splitlines() if not line.startswith("#")))
     assert list(rows[0]) == list(CSV_COLUMNS)
@@ -274,6 +275,7 @@ def test_cli_refused_class(capsys, tmp_path, monkeypatch):
     assert (code, printed) == (2, "")
     note, error = err.strip().splitlines()
     assert note.startswith(f"note: pi: net n1 not written: class A is refused for pi with {BUF} by the playback study")
+    assert note.endswith("not played back (--no-playback)")
     assert error.startswith("otwirereduce: nothing written: no net of ")
     assert not (out / "balanced.pi.spef").exists()
 

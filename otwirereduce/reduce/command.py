@@ -22,17 +22,20 @@ from .classes import STUDY, WRITTEN, Shielding, is_written, why_not
 from .files import write_subckts
 from .methods import METHODS, Reduced, ReduceError, reduce_network
 from .network import Network, NetworkError, network
-from .playback import Error, worst
+from .playback import SHARE_FLOOR, SHARE_PCT, Error, worst
 from .receivers import PinCapacitance, ReceiverError, read_instances, read_pin_capacitance
 from .replay import NetPlay, play_nets
 from .tcl_model import tcl_text
 
-def claim(method: str) -> list[str]:
+def claim(method: str, played: bool, slew: float = 100e-12) -> list[str]:
     if method == "elmore":
         return ["elmore is claimed only as an upper bound on the 50% step delay of an RC tree"]
+    if played:
+        return [f"{method} is written only for the nets whose own playback at {slew * 1e12:g} ps held within "
+                f"{SHARE_PCT:g}% or {SHARE_FLOOR * 1e12:g} ps at the driver pin and every load, both input edges"]
     passed = "; ".join(f"{driver} {', '.join(names) or 'none'}" for driver, names in WRITTEN[method].items())
-    return [f"{method} is written only for the drivers and classes of shielding that the playback study passed: "
-            f"{passed or 'none'} ({STUDY})"]
+    return [f"--no-playback: {method} is written by the class table, not played back, only for the drivers and "
+            f"classes of shielding that the playback study passed: {passed or 'none'} ({STUDY})"]
 BENCH_FOLDERS = ("tests/cases/reduce", "tests/fixtures/gcd")
 
 CSV_COLUMNS = (
@@ -162,10 +165,14 @@ class NetClass:
     reason: str | None = None
     play: NetPlay | None = None
 
-    def written(self, method: str) -> bool:
+    def written(self, method: str, played: bool) -> bool:
+        """Elmore always; with playback, where the net's own playback held; else by the class table."""
         if method == "elmore":
             return True
-        return self.shielding is not None and is_written(method, self.shielding.name, self.driver.cell)
+        if not played:
+            return self.shielding is not None and is_written(method, self.shielding.name, self.driver.cell)
+        errors = self.play.errors.get(method) if self.play is not None else None
+        return bool(errors) and worst(errors).share <= 1.0
 
 
 def _slew(text: str | None) -> float:
@@ -305,8 +312,9 @@ def r_nets(reduced: list[Reduced], receivers: Receivers) -> tuple[list[ReducedNe
 
 def write_method(reduced: list[Reduced], receivers: Receivers, design: str, source: Path, out: Path,
                  classes: dict[str, NetClass] | None = None, slew: float = DEFAULT_SLEW_PS * 1e-12,
-                 played: bool = False, staged: Staged | None = None) -> Written:
-    """The five files of one method, under their staged names where staged is given.
+                 played: bool = False, staged: Staged | None = None, refused: Sequence[NetClass] = ()) -> Written:
+    """The five files of one method, under their staged names where staged is given; the header names
+    each refused net and why.
 
     The Tcl holds every net, those driven by a port too, because OpenSTA applies
     a Pi set on a port to both edges as it does on a cell's pin.
@@ -315,7 +323,7 @@ def write_method(reduced: list[Reduced], receivers: Receivers, design: str, sour
     method = reduced[0].method
     classes = classes or {item.network.net: NetClass(item.network) for item in reduced}
     stem = out / f"{source.stem}.{method}"
-    comments = [f"otwirereduce {__version__} reduce --method {method}, from {source.name}"] + claim(method)
+    comments = [f"otwirereduce {__version__} reduce --method {method}, from {source.name}"] + claim(method, played, slew)
     written, ports, unloaded = r_nets(reduced, receivers)
     if ports:
         comments.append(f"no R_NET for {len(ports)} nets driven by a port: {' '.join(ports)}")
@@ -326,6 +334,7 @@ def write_method(reduced: list[Reduced], receivers: Receivers, design: str, sour
             entry = classes[item.network.net]
             shielding = "no class" if entry.shielding is None else f"{entry.shielding.describe()} at {slew * 1e12:g} ps"
             comments.append(f"net {item.network.net}: {shielding}; {_playback_note(entry, method, played)}")
+        comments += [f"not written: {_refusal(entry, method, played)}" for entry in refused]
 
     paths = Written(method, *(Path(f"{stem}.{suffix}") for suffix in ("spef", "sp", "sdf", "csv", "tcl")),
                     tuple(ports), tuple(unloaded))
@@ -351,8 +360,13 @@ def _refusal(entry: NetClass, method: str, played: bool) -> str:
     net = entry.network.net
     if entry.shielding is None:
         return f"{method}: net {net} not written: {entry.reason}"
+    errors = entry.play.errors.get(method) if played and entry.play is not None else None
+    if errors:
+        return f"{method}: net {net} not written: its own playback, {worst(errors).describe()}"
+    if played:
+        return f"{method}: net {net} not written: {_playback_note(entry, method, played)}"
     return (f"{method}: net {net} not written: {why_not(method, entry.shielding.name, entry.driver.cell)}, "
-            f"{STUDY}; this net: {_playback_note(entry, method, played)}")
+            f"{STUDY}; not played back (--no-playback)")
 
 
 def run_reduce(args) -> int:
@@ -399,8 +413,8 @@ def run_reduce(args) -> int:
     with Staged() as staged:
         for method in methods:
             entries = [by_net[item.network.net] for item in reduced[method]]
-            kept = [item for item, entry in zip(reduced[method], entries) if entry.written(method)]
-            refused = [entry for entry in entries if not entry.written(method)]
+            kept = [item for item, entry in zip(reduced[method], entries) if entry.written(method, played)]
+            refused = [entry for entry in entries if not entry.written(method, played)]
             for entry in refused[:PRINTED_NETS]:
                 print(f"note: {_refusal(entry, method, played)}", file=sys.stderr)
             if len(refused) > PRINTED_NETS:
@@ -413,7 +427,8 @@ def run_reduce(args) -> int:
                     entry = by_net[item.network.net]
                     print(f"{method} {item.network.net}: {entry.shielding.describe()} at {slew * 1e12:g} ps; "
                           f"{_playback_note(entry, method, played)}")
-            written_files = write_method(kept, receivers, spef.design, source, out, by_net, slew, played, staged)
+            written_files = write_method(kept, receivers, spef.design, source, out, by_net, slew, played, staged,
+                                         refused)
             if written_files.ports:
                 print(f"note: {method}: {len(written_files.ports)} nets driven by a port have no R_NET", file=sys.stderr)
             if written_files.unloaded:
@@ -489,6 +504,18 @@ def run_playback_bench(args) -> int:
     return 0
 
 
+def run_routed_bench(args) -> int:
+    from .routed import report, run_routed
+
+    kit = get_kit(args.kit)
+    _refuse_given(args, NOT_FOR_BENCH, "--bench routed takes its nets from tests/cases/routed and its corner from signoff")
+    bench = bench_corner(kit, "routed")
+    runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs)
+    result = run_routed(kit, bench.corner.name, bench.models, bench.vdd, bench.temp, bench.folder, runner,
+                        lambda line: print(line, file=sys.stderr, flush=True))
+    return report(result)
+
+
 def run_study(args) -> int:
     from ..report import commit
     from .study import histogram, points_table, run_study as study, study_report
@@ -520,7 +547,7 @@ def run_study(args) -> int:
 
 
 def run_report(args) -> int:
-    from .report import reduce_report
+    from .report import corner_playback, reduce_report
 
     kit = get_kit(args.kit)
     corner = kit.corner(args.corner or "tt_025C_1v80")
@@ -533,8 +560,11 @@ def run_report(args) -> int:
     out = writable(Path(args.out), "--out")
     receivers = Receivers(Path(args.lib[0]), Path(args.verilog))
     runner = Runner(writable(out / "runs", "--out"), jobs=args.jobs, use_cache=False)
+    plays = [corner_playback(kit, name, Path(args.spef), Path(args.verilog), out / "playback", args.jobs,
+                             lambda line: print(line, file=sys.stderr, flush=True))
+             for name in kit.corners()]
     text = reduce_report(args.command_line, Path(args.spef), receivers, Path(args.lib[0]), Path(args.verilog),
-                         bench_files(), runner, out / "timing")
+                         bench_files(), runner, out / "timing", plays)
     Path(args.report).write_text(text)
     print(f"{args.report} ({corner.name} Liberty given as --lib)")
     return 0

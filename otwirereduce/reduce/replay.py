@@ -18,17 +18,26 @@ from .playback import (Circuit, Error, PlaybackDeck, PlaybackError, chain_order,
 
 # nets in one session at most
 SESSION_NETS = 40
+EDGES = ("rise", "fall")
 
 
 @dataclass
 class NetPlay:
-    """One net to play: its network, driver arc and class."""
+    """One net to play: its network, driver arc and class, at the slew it is written for and any others judged."""
 
     network: Network
     driver: DriveArc
     shielding: Shielding
     slew: float
+    judged: tuple[float, ...] = ()
+    # by method, at slew
     errors: dict[str, list[Error]] = field(default_factory=dict)
+    # by method, at the judged slews
+    judged_errors: dict[str, list[Error]] = field(default_factory=dict)
+
+    @property
+    def slews(self) -> tuple[float, ...]:
+        return (self.slew, *self.judged)
 
 
 def reference_circuit(name: str, item: NetPlay) -> Circuit:
@@ -38,8 +47,8 @@ def reference_circuit(name: str, item: NetPlay) -> Circuit:
     lines, loads = relaid_lines(name, network, order) if order else network_lines(name, network)
     how = "the 100-segment line of its R and C" if order else "the network as read"
     wire_rc = sum(value for *_, value in network.resistors) * network.wire_capacitance
-    span = window(item.driver, (item.slew,), network.total_capacitance, wire_rc)
-    fastest = fastest_edge(item.driver, (item.slew,), network.total_capacitance)
+    span = window(item.driver, item.slews, network.total_capacitance, wire_rc)
+    fastest = fastest_edge(item.driver, item.slews, network.total_capacitance)
     return Circuit(name, f"net {network.net}, {how}", item.driver, tuple(lines), f"pin_{name}", tuple(loads),
                    tuple(load.capacitance for load in network.loads), span, fastest, reference=True)
 
@@ -47,22 +56,21 @@ def reference_circuit(name: str, item: NetPlay) -> Circuit:
 def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: float, items: Sequence[NetPlay],
               reduced: dict[str, list[Reduced]], folder: Path, runner: Runner,
               progress: Callable[[str], None]) -> None:
-    """Fills each item's errors by method; one session per driver cell, time scale and up to SESSION_NETS nets."""
+    """Fills each item's errors by method; one session per time scale and up to SESSION_NETS nets.
+
+    Driver cells share a session: the kit's cell netlists are loaded once a session whatever it
+    holds, and the models' load is most of a short net's cost.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    groups: dict[str, list[NetPlay]] = {}
-    for item in items:
-        groups.setdefault(item.driver.cell, []).append(item)
-    # each reference built once, its name unique within its driver's nets
-    batches = []
-    for group in groups.values():
-        units = [(reference_circuit(f"r{k}", item), item) for k, item in enumerate(group)]
-        batches += time_groups([(circuit, (circuit, item)) for circuit, item in units], SESSION_NETS)
+    # each reference built once, its name unique among all nets
+    units = [(reference_circuit(f"r{k}", item), item) for k, item in enumerate(items)]
+    batches = time_groups([(circuit, (circuit, item)) for circuit, item in units], SESSION_NETS)
 
     def session(number: int, units: list[tuple[Circuit, NetPlay]]) -> None:
         circuits = [circuit for circuit, _ in units]
         batch = [item for _, item in units]
-        title = f"playback {number} {batch[0].driver.cell.rsplit('__', 1)[-1]}"
+        title = f"playback {number}"
         pairs = []
         nets = {item.network.net for item in batch}
         for method, found in reduced.items():
@@ -80,7 +88,7 @@ def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: fl
                                         (None,) * len(entry.stages), reference.window, reference.fastest,
                                         path.resolve()))
                 pairs.append((batch[k], method, name, reference.name))
-        slews = tuple(sorted({item.slew for item in batch}))
+        slews = tuple(sorted({slew for item in batch for slew in item.slews}))
         deck = PlaybackDeck(kit, header, models, vdd, temp, circuits, slews, title)
         try:
             result = runner.run(deck.deck(), fresh=True)
@@ -90,9 +98,12 @@ def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: fl
         progress(f"{title}: {len(batch)} nets, {len(circuits)} circuits, {result.cpu_seconds:.1f} CPU s")
         for item, method, name, reference in pairs:
             places = ["driver"] + [load.pin for load in item.network.loads]
-            runs = [(item.slew, edge) for edge in ("rise", "fall")]
-            item.errors[method] = compare(f"net {item.network.net}", places, measures_of(measures, name),
-                                          measures_of(measures, reference), runs)
+            model, found = measures_of(measures, name), measures_of(measures, reference)
+            label = f"net {item.network.net}"
+            item.errors[method] = compare(label, places, model, found, [(item.slew, edge) for edge in EDGES])
+            if item.judged:
+                item.judged_errors[method] = compare(label, places, model, found,
+                                                     [(slew, edge) for slew in item.judged for edge in EDGES])
 
     with runner.executor() as pool:
         list(pool.map(lambda pair: session(*pair), enumerate(batches, 1)))

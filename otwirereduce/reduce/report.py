@@ -3,10 +3,13 @@
 from __future__ import annotations
 
 import math
+import os
 import re
 import statistics
 import subprocess
 import time
+from collections import Counter
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,12 +17,17 @@ from ..report import commit
 from ..spef import read_spef
 from ..spice import Runner
 from .bound import NodeDelay, least, run_bound
+from .cells import CellLibrary
+from .command import DEFAULT_SLEW_PS, NetClass, Receivers, classify, liberties, prepare_playback
 from .methods import METHODS, reduce_network
 from .network import network
 from .opensta import StaError, complaints, render_tcl, sta_pin
+from .playback import worst
+from .replay import play_nets
 
 # Timing runs, each a fresh read of every file; the report gives the median
 REPEATS = 5
+PLAYED = ("pi", "d2m")
 MARGIN_BINS = (0.0, 30.0, 40.0, 60.0, 100.0, 200.0, 500.0, math.inf)
 
 
@@ -28,18 +36,28 @@ class Timing:
     read_s: float
     method_s: dict[str, float]
     sta_s: float
+    # OpenSTA's whole process, user and system
+    sta_cpu_s: float
     nets: int
     drivers: int
 
 
-def _sta_seconds(script: Path) -> float:
+def _children_cpu() -> float:
+    now = os.times()
+    return now.children_user + now.children_system
+
+
+def _sta_seconds(script: Path) -> tuple[float, float]:
+    """Wall seconds inside OpenSTA's timed part, and the CPU seconds of its whole process."""
+    start = _children_cpu()
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=script.parent,
                           capture_output=True, text=True, timeout=600)
+    cpu = _children_cpu() - start
     output = done.stdout + done.stderr
     found = re.findall(r"^elapsed_us = (\d+)$", output, flags=re.M)
     if done.returncode != 0 or complaints(output) or len(found) != 1:
         raise StaError(f"{script}: OpenSTA failed, complained or printed no time: {(complaints(output) or [output[-200:]])[0]}")
-    return int(found[0]) * 1e-6
+    return int(found[0]) * 1e-6, cpu
 
 
 def measure(spef_path: Path, receivers, liberty: Path, verilog: Path, folder: Path) -> Timing:
@@ -55,7 +73,7 @@ def measure(spef_path: Path, receivers, liberty: Path, verilog: Path, folder: Pa
     # Liberty read before timing, as OpenSTA's is outside its timed part
     receivers(next(conn for net in spef.nets.values() for conn in net.conns if not conn.drives and not conn.is_port))
 
-    reads, methods, sta = [], {method: [] for method in METHODS}, []
+    reads, methods, sta, sta_cpu = [], {method: [] for method in METHODS}, [], []
     for _ in range(REPEATS):
         start = time.perf_counter()
         found = [network(net, receivers) for net in read_spef(spef_path).nets.values()]
@@ -65,14 +83,126 @@ def measure(spef_path: Path, receivers, liberty: Path, verilog: Path, folder: Pa
             for item in found:
                 reduce_network(item, method)
             methods[method].append(time.perf_counter() - start)
-        sta.append(_sta_seconds(script))
+        inside, cpu = _sta_seconds(script)
+        sta.append(inside)
+        sta_cpu.append(cpu)
     return Timing(
         read_s=statistics.median(reads),
         method_s={method: statistics.median(values) for method, values in methods.items()},
         sta_s=statistics.median(sta),
+        sta_cpu_s=statistics.median(sta_cpu),
         nets=len(spef.nets),
         drivers=len(drivers),
     )
+
+
+@dataclass
+class CornerPlay:
+    """Every net of a file played back at one corner as reduce plays it, and the CPU seconds it took."""
+
+    corner: str
+    classes: list[NetClass]
+    cpu_seconds: float
+
+    @property
+    def played(self) -> int:
+        return sum(1 for entry in self.classes if entry.play is not None)
+
+    def written(self, method: str) -> list[NetClass]:
+        return [entry for entry in self.classes if entry.written(method, True)]
+
+
+def _cpu() -> float:
+    now = os.times()
+    return now.user + now.system + now.children_user + now.children_system
+
+
+def corner_playback(kit, corner: str, spef_path: Path, verilog: Path, folder: Path, jobs: int | None,
+                    progress: Callable[[str], None]) -> CornerPlay:
+    """reduce's own playback of every net at one corner, with its default Liberty search order and slew."""
+    slew = DEFAULT_SLEW_PS * 1e-12
+    found_libs = liberties(kit, corner, None)
+    receivers = Receivers(found_libs, verilog)
+    found = [network(net, receivers) for net in read_spef(spef_path).nets.values()]
+    start = _cpu()
+    classes = classify(found, receivers, CellLibrary(found_libs), None, slew)
+    prepare_playback(kit, classes, slew)
+    items = [entry.play for entry in classes if entry.play is not None]
+    reduced = {method: [reduce_network(item.network, method) for item in items] for method in PLAYED}
+    where = kit.corner(corner)
+    play_nets(kit, kit.header(corner), kit.model_line(where), where.vdd, where.temp, items, reduced,
+              folder / corner / "playback", Runner(folder / corner / "runs", jobs=jobs, use_cache=False), progress)
+    return CornerPlay(corner, classes, _cpu() - start)
+
+
+def refusal_kind(entry: NetClass, method: str) -> str:
+    """Why a net is not written for a method with playback on, in a few words."""
+    if entry.shielding is None:
+        reason = entry.reason or ""
+        if reason.startswith("it is driven by a port"):
+            return "driven by a port"
+        if reason.startswith("its driver has no timing arc"):
+            return "driver has no timing arc"
+        if reason.startswith("its load is beyond"):
+            return "load beyond the driver's table"
+        return reason
+    if entry.driver.unplayable:
+        return "clocked driver, not played back"
+    return "own playback missed"
+
+
+def _short(cell: str | None) -> str:
+    return "port" if cell is None else cell.rsplit("__", 1)[-1]
+
+
+def playback_section(plays: list[CornerPlay], spef_name: str, sta_cpu_s: float) -> list[str]:
+    lines = [
+        "## Written with playback, by corner",
+        "",
+        f"`reduce` played every net of `{spef_name}` back at each corner, as the command does with its defaults: "
+        f"{DEFAULT_SLEW_PS:g} ps input slew, the Liberty search order of the README, the cells at the corner's "
+        "temperature. A method is written for a net only where the net's own playback holds at the driver pin and "
+        "every load within 5% or 2 ps, both input edges; Elmore is written for every net. CPU seconds are this "
+        "process's and its ngspice runs', from the classing to the last session. Against OpenSTA is that time over "
+        f"the CPU seconds of OpenSTA's whole process reading the same file and running `report_dcalc` at every "
+        f"driver pin ({sta_cpu_s:.3g} s, the median of the runs in the last section).",
+        "",
+        "| corner | nets | played | pi written | d2m written | pi worst written | d2m worst written | CPU s | "
+        "CPU s a played net | against OpenSTA |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for play in plays:
+        shares = []
+        for method in PLAYED:
+            kept = play.written(method)
+            shares.append(f"{max(worst(entry.play.errors[method]).share for entry in kept):.3g}" if kept else "none")
+        lines.append(f"| {play.corner} | {len(play.classes)} | {play.played} | {len(play.written('pi'))} | "
+                     f"{len(play.written('d2m'))} | {' | '.join(shares)} | {play.cpu_seconds:.0f} | "
+                     f"{play.cpu_seconds / max(play.played, 1):.3g} | {play.cpu_seconds / sta_cpu_s:.3g} |")
+    lines += [
+        "",
+        "Nets not written, by reason and driver kind:",
+        "",
+        "| corner | method | reason | nets | driver kinds |",
+        "|---|---|---|---|---|",
+    ]
+    for play in plays:
+        for method in PLAYED:
+            reasons: dict[str, Counter] = {}
+            for entry in play.classes:
+                if not entry.written(method, True):
+                    cell = entry.driver.cell if entry.driver is not None else entry.network.driver_cell
+                    reasons.setdefault(refusal_kind(entry, method), Counter())[_short(cell)] += 1
+            for reason, cells in sorted(reasons.items(), key=lambda pair: -sum(pair[1].values())):
+                kinds = ", ".join(f"{cell} {count}" for cell, count in cells.most_common())
+                lines.append(f"| {play.corner} | {method} | {reason} | {sum(cells.values())} | {kinds} |")
+    missed = [(play.corner, method, entry) for play in plays for method in PLAYED for entry in play.classes
+              if entry.play is not None and not entry.written(method, True)]
+    if missed:
+        lines += ["", "Nets whose own playback missed:", ""]
+        lines += [f"- {corner}, {method}: {worst(entry.play.errors[method]).describe()}"
+                  for corner, method, entry in missed]
+    return lines + [""]
 
 
 def _histogram(found: list[NodeDelay], files: list[Path]) -> list[str]:
@@ -87,7 +217,7 @@ def _histogram(found: list[NodeDelay], files: list[Path]) -> list[str]:
 
 
 def reduce_report(command: str, spef_path: Path, receivers, liberty: Path, verilog: Path, trees: list[Path],
-                  runner: Runner, folder: Path) -> str:
+                  runner: Runner, folder: Path, plays: list[CornerPlay] = ()) -> str:
     spef = read_spef(spef_path)
     found = [network(net, receivers) for net in spef.nets.values()]
     reduced = {method: [reduce_network(item, method) for item in found] for method in METHODS}
@@ -115,8 +245,9 @@ def reduce_report(command: str, spef_path: Path, receivers, liberty: Path, veril
         "SPICE and SDF models are written.",
         "",
         "Here every net is reduced by every method, with no class and no playback, so the delays below are the "
-        "models' own. The command writes pi and d2m only for the classes of shielding that the playback study "
-        "passed (`reports/playback.md`). The Elmore delay is claimed only as an upper bound on the 50% step delay.",
+        "models' own. With playback on, the command writes pi and d2m only for the nets whose own playback holds "
+        "(the next section); with `--no-playback`, for the classes of shielding that the playback study passed "
+        "(`reports/playback.md`). The Elmore delay is claimed only as an upper bound on the 50% step delay.",
         "",
         "| method | *RC of each load | load delay median (ps) | load delay max (ps) | R1 median (ohm) |",
         "|---|---|---|---|---|",
@@ -128,8 +259,8 @@ def reduce_report(command: str, spef_path: Path, receivers, liberty: Path, veril
         lines.append(f"| {method} | {rc} | {statistics.median(values):.4g} | {max(values):.4g} | "
                      f"{statistics.median(resistances):.4g} |")
 
+    lines += ["", *playback_section(list(plays), spef_path.name, timing.sta_cpu_s)] if plays else [""]
     lines += [
-        "",
         "## Elmore bound",
         "",
         f"Each RC tree of {', '.join(path.name for path in trees)} was stepped at its root in ngspice, with no "
