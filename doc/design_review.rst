@@ -86,7 +86,8 @@ First design review
        OpenSTA and steps every written ``.subckt``. The ``playback_pi`` and
        ``playback_d2m`` spec rows play the written ``.subckt`` against the
        kit's resistor line at every corner. ``report_dcalc`` against ngspice
-       waits for ``unbuilt:reduce:routed-playback``.
+       is compared on one net in ``tests/test_reduce_dcalc.py``; on routed
+       nets it waits for ``sta`` (``unbuilt:sta:command``).
    * - R6
      - On met1 at 2400 µm and 150 C (about 4.1 kΩ and 268 fF) the Π puts the
        pin's 50% time 13 to 22% off with a 0.5 to 1.5 kΩ driver, while the
@@ -497,6 +498,12 @@ clkbuf_4 and inv_2.
      - at least 402 to 518 of the bound in the CI run at 9922bdb (far ends
        that never cross, judged by the end of the run); without the fault
        0.77 to 0.78
+   * - ``spef-r-unit``
+     - ``playback_routed``
+     - the Elmore check stops the bench before any session, so the row is
+       not measured and fails: our m1 and OpenSTA's ``find_elmore`` 0.999
+       apart against a tolerance of 1e-4, at tt in ``signoff sim`` at
+       426d54b; without the fault 1.24e-7 apart
 
 Fourth design review
 --------------------
@@ -570,7 +577,8 @@ others wait for their parts.
      - medium
      - The routed bench writes at 100 ps and judges at 20 and 500 ps, and a
        listed net not written as one Π fails it.
-     - Waits for the routed bench (``unbuilt:reduce:routed-playback``).
+     - The ``routed`` bench and its row ``playback_routed`` at every corner,
+       and ``tests/test_reduce_routed.py`` (a listed net not written fails).
    * - 15
      - A D_NET of four sections that carries the pins reads 563.57 to
        564.30 fF in OpenSTA against 555.01 fF, because OpenSTA adds the pins
@@ -618,3 +626,39 @@ Found while building the time step
      - ``tests/test_reduce_playback.py`` (clkdlybuf4s50_1 into a short net,
        which fails without the cell's delay, and the window's share of each
        edge's delay) and the README's gcd example, run again.
+
+Found while building the routed bench
+-------------------------------------
+
+.. list-table:: Table 9. Cases found while building the routed bench
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B17
+     - OpenSTA 3.1.0, reading a SPEF without ``-keep_capacitive_coupling``,
+       drops the coupling capacitors at pins inside a hierarchical instance,
+       because their net is the inner one. On the routed bench's SPEF, 14 of
+       244 loads' ``find_elmore`` on nets net234 and net216 fell up to 12.9%
+       below our m1 (net234 reads 12.22 fF of wire against the 14.74 fF that
+       the SPEF gives), while the other 230 agreed within 1.3e-7.
+     - medium
+     - The bench reads the SPEF with ``-keep_capacitive_coupling``, as the
+       capacitance check of ``tests/test_reduce_flow.py`` already did; the
+       delay calculator then grounds the couplings at full value, as we do.
+     - The Elmore check of the ``routed`` bench at every corner.
+   * - B18
+     - The gcd extraction is written in ``*R_UNIT 1 OHM``, so a reader that
+       drops the unit's prefix reads it right, and the planned fault of the
+       architecture would pass unseen on the fixture itself.
+     - medium
+     - ``routed.spef`` holds the bench's nets in ``*C_UNIT 1 FF`` and
+       ``*R_UNIT 1 KOHM``, every value rescaled in decimal by
+       ``make_routed.py``, so both units carry a prefix.
+     - The ``spef-r-unit`` fault, which must fail ``playback_routed``, and
+       ``tests/test_reduce_routed.py`` (the committed SPEF equals what the
+       generator writes).

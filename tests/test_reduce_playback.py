@@ -428,6 +428,46 @@ def test_short_wire_holds_when_a_long_wire_joins(tmp_path):
         assert joined[key][1] == pytest.approx(reference, abs=0.1 * PS)
 
 
+@pytest.mark.flow
+def test_model_following_an_equal_pi_plays_as_if_driven(tmp_path):
+    # d2m's Pi is pi's, so in one session d2m's pin follows pi's; played alone it has its own driver
+    from otwirereduce.kit import Sky130A
+    from otwirereduce.reduce.methods import pi_model, reduce_network
+    from otwirereduce.reduce.replay import play_nets
+
+    kit = Sky130A()
+    corner = kit.corner("tt_025C_1v80")
+    library = Path(__file__).resolve().parents[1] / "lib" / "library" / corner.name / "otwirereduce.lib"
+    arc = CellLibrary([library]).drive_arc("sky130_fd_sc_hd__buf_8")
+    found = chain([300.0] * 4, [40e-15] * 5, {2: 2e-15, 4: 2e-15}, net="mid")
+    moments = found.moments()
+    rd = {edge: arc.resistance(edge, 100 * PS, found.total_capacitance) for edge in ("rise", "fall")}
+    shielding = Shielding(pi_model(moments.y1, moments.y2, moments.y3).resistance, rd)
+
+    def play(methods: tuple[str, ...], folder: str) -> dict:
+        item = NetPlay(found, arc, shielding, 100 * PS)
+        play_nets(kit, kit.header(corner.name), kit.model_line(corner), corner.vdd, corner.temp, [item],
+                  {method: [reduce_network(found, method)] for method in methods}, tmp_path / folder / "files",
+                  Runner(tmp_path / folder, jobs=1, use_cache=False), lambda line: None)
+        decks = list((tmp_path / folder).rglob("deck.sp"))
+        assert len(decks) == 1
+        assert decks[0].read_text().count("ef_") == (1 if len(methods) == 2 else 0)
+        return {(error.place, error.quantity, error.edge): error.model for error in item.errors["d2m"]}
+
+    shared, alone = play(("pi", "d2m"), "shared"), play(("d2m",), "alone")
+    assert shared.keys() == alone.keys() and len(shared) == 12
+    for key, value in alone.items():
+        assert shared[key] == pytest.approx(value, abs=0.01 * PS)
+
+
+def test_follower_has_no_driver_cell():
+    first = scaled("a", 20 * PS, 300 * PS)
+    second = replace(scaled("b", 20 * PS, 300 * PS), follows="pin_a")
+    text = deck_of([first, second]).deck().text
+    assert re.findall(r"^ef_b .*$", text, flags=re.M) == ["ef_b pin_b 0 pin_a 0 1"]
+    assert re.findall(r"^xd_\w+", text, flags=re.M) == ["xd_a"]
+
+
 def shifted(table: Table, by: float) -> Table:
     return Table(table.index_1, table.index_2, tuple(tuple(value + by for value in row) for row in table.values))
 

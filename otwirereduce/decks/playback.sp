@@ -12,7 +12,12 @@ vin in 0 pulse(0 0 {{ t_start|sp }} 1p 1p 1 2)
 {% for circuit in circuits %}
 
 * {{ circuit.label }}
+{% if circuit.follows %}
+* the pin follows {{ circuit.follows }}, whose driver sees the same Pi
+ef_{{ circuit.name }} {{ circuit.pin }} 0 {{ circuit.follows }} 0 1
+{% else %}
 xd_{{ circuit.name }} {{ circuit.driver_nodes|join(' ') }} {{ circuit.driver }}
+{% endif %}
 {% for line in circuit.lines %}
 {{ line }}
 {% endfor %}

@@ -112,6 +112,8 @@ class Circuit:
     include: Path | None = None
     # a reference must cross every threshold and settle; a model that does not is judged by a bound
     reference: bool = False
+    # the node of another circuit whose waveform drives this one's pin in place of its own driver cell
+    follows: str | None = None
 
     def __post_init__(self):
         if len(self.loads) != len(self.receivers):
@@ -287,7 +289,7 @@ class PlaybackDeck:
             receivers.append(dict(cell=cell.name, nodes=self._nodes(cell, pins)))
         return dict(name=circuit.name, label=circuit.label, driver=netlist.name,
                     driver_nodes=self._nodes(netlist, signals), lines=circuit.lines, receivers=receivers,
-                    capacitors=capacitors)
+                    capacitors=capacitors, pin=circuit.pin, follows=circuit.follows)
 
     def runs(self) -> list[Run]:
         return [Run(slew, edge) for slew in self.slews for edge in ("rise", "fall")]

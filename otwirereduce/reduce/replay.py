@@ -11,7 +11,7 @@ from ..spice import Runner, SimulationError
 from .cells import DriveArc
 from .classes import Shielding
 from .files import write_subckts
-from .methods import Reduced
+from .methods import Pi, Reduced
 from .network import Network
 from .playback import (Circuit, Error, PlaybackDeck, PlaybackError, chain_order, compare, fastest_edge, measures_of,
                        network_lines, relaid_lines, time_groups, window)
@@ -73,6 +73,8 @@ def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: fl
         title = f"playback {number}"
         pairs = []
         nets = {item.network.net for item in batch}
+        # the pin of each net's first model circuit, by its Pi
+        driven: dict[tuple[str, Pi], str] = {}
         for method, found in reduced.items():
             chosen = [entry for entry in found if entry.network.net in nets]
             path = folder / f"{title.replace(' ', '_')}.{method}.sp"
@@ -82,11 +84,15 @@ def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: fl
                 reference = circuits[k]
                 name = f"m{len(circuits)}"
                 ports = (f"pin_{name}", *(f"ld_{name}_{j}" for j in range(1, len(entry.stages) + 1)))
+                # A model whose Pi equals one already driven takes that pin's waveform, which is the same,
+                # and saves a driver cell; its loads, behind buffers, are its own
+                key = (entry.network.net, entry.pi)
                 # the subckt's Pi carries each load's pin capacitance, and its load ports are buffered
                 circuits.append(Circuit(name, f"net {entry.network.net}, {method}", batch[k].driver,
                                         (f"x_{name} {' '.join(ports)} {subckt}",), ports[0], ports[1:],
                                         (None,) * len(entry.stages), reference.window, reference.fastest,
-                                        path.resolve()))
+                                        path.resolve(), follows=driven.get(key)))
+                driven.setdefault(key, ports[0])
                 pairs.append((batch[k], method, name, reference.name))
         slews = tuple(sorted({slew for item in batch for slew in item.slews}))
         deck = PlaybackDeck(kit, header, models, vdd, temp, circuits, slews, title)

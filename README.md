@@ -164,7 +164,7 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 
 ## Reduced nets
 
-`otwirereduce reduce build/wire/wire_met2_w0p14_l800_125C.spef --method elmore,pi`, run after the `wire` example above, reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. That wire is in class C for the kit's buf_8, so it writes the Elmore model and says on stderr why pi is not written (16 s, timed during issue 24). `otwirereduce reduce tests/fixtures/gcd/6_final.spef --method elmore,pi --verilog tests/fixtures/gcd/6_final.v` reduces the routed gcd design, with each receiver's cell from the netlist and its Liberty found by the search order below. Playing back its 504 nets in 119 sessions took 5 min 40 s on four cores (21 CPU min, timed during issue 24); `--no-playback` writes the same classes in seconds and says so in every file. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. pi and d2m are written only for the classes of shielding that the playback study passed, and each file written names them in its header.
+`otwirereduce reduce build/wire/wire_met2_w0p14_l800_125C.spef --method elmore,pi`, run after the `wire` example above, reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. That wire is in class C for the kit's buf_8, so it writes the Elmore model and says on stderr why pi is not written (16 s, timed during issue 24). `otwirereduce reduce tests/fixtures/gcd/6_final.spef --method elmore,pi --verilog tests/fixtures/gcd/6_final.v` reduces the routed gcd design, with each receiver's cell from the netlist and its Liberty found by the search order below. Playing back its 504 nets in 119 sessions took 5 min 40 s on four cores (21 CPU min, timed during issue 24); `--no-playback` writes the same classes in seconds and says so in every file. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. With playback on, pi and d2m are written for a net only where that net's own playback holds at the driver pin and every load; with `--no-playback`, only for the classes of shielding that the playback study passed. Each file written says which rule chose its nets, and names every net it leaves out and why.
 
 A net's class is its shielding ratio, R1 of its Π over the driver's resistance Rd. Rd is (∂delay/∂C)/ln 2 of the driver's `cell_rise` or `cell_fall` table at the net's total capacitance (receivers included) and the input slew (`--slew`, default 100 ps). Each output edge is classed by its own Rd and the net takes the higher class, because a falling output is often twice as strong as a rising one (buf_8 at tt_025C_1v80 and 100 ps: about 1,350 Ω rising and 600 to 900 Ω falling). The Liberty should be characterised on the netlists that playback runs, which is why our own library comes before the kit's in the search order. The kit's Liberty was made from extracted layouts and puts Rd some 30% high at ss_100C_1v60 (buf_8 falling at 100 ps and 60 fF: 1,234 Ω, against 928 Ω from our library), so a cell that only the kit's Liberty holds gets an optimistic class. Such a cell is no driver of the class table and writes no pi or d2m.
 
@@ -175,7 +175,7 @@ A net's class is its shielding ratio, R1 of its Π over the driver's resistance 
 | C | 1 to 4 |
 | D | 4 and above |
 
-Which classes each method writes is kept by driver cell in `WRITTEN` of `otwirereduce/reduce/classes.py`, with the study run that decided it, because a class can hold for one driver and not for another. A driver that the study did not run writes nothing for pi or d2m. For a net of a refused class, or with such a driver, reduce writes nothing for that method and says why, with the study's worst point for the class and the net's own playback error. A net with no class (driven by a port with no `--driver`, a tie cell, or a load beyond its driver's table) gets only its Elmore model. The command exits non-zero only if nothing at all could be written.
+With playback on, a net's model is written for a method only where the net's own playback holds: its worst figure at the driver pin and every load, both input edges, within 5% or 2 ps. Otherwise reduce writes nothing for that method and says why on stderr and in the header of every file of the method, with the measured error (model against reference, and its share of the bound). So one net can be refused by d2m and written by pi. A net that cannot be played (driven by a port with no `--driver`, a tie cell, a load beyond its driver's table, or a clocked driver) gets only its Elmore model, with the reason. The class table is the study's summary: it says in advance where each method is expected to hold, and it alone decides what `--no-playback` writes. It is kept by driver cell in `WRITTEN` of `otwirereduce/reduce/classes.py`, with the study run that decided it, because a class can hold for one driver and not for another; under `--no-playback` a driver that the study did not run writes nothing for pi or d2m. The command exits non-zero only if nothing at all could be written.
 
 The study at d8aab59 (`reports/playback.md`, 2,160 points at tt_025C_1v80, 220 CPU minutes in 129 sessions) passed class A for both methods with each of the three drivers it ran: buf_8 (worst 0.47 of the bound for pi, 0.74 for d2m), clkbuf_4 (0.50 and 0.78) and inv_2 (0.55 and 0.85). It refused every class B, C and D. Class B fails on the loads' slew through one pole, up to 3.4 times the bound for pi and 4.4 for d2m, and classes C and D fail at the pin as well. Each refused class stands on `signoff/pending` with its worst point. The study also plays every reference with the receivers' kit netlists and reports what taking a receiver as its pin capacitance adds on top of the reduction's error. In class A that is a median of 0.25 to 0.29 of the bound and at worst 1.47, with inv_2 on met4 0.3 × 50 µm, where the two receivers are most of the load. It does not decide the class table, because the receivers are judged in the whole path of `sta`. The first study, at c4704ac, played the transistor receivers in the reference and refused class A for inv_2 on that error alone.
 
@@ -185,7 +185,7 @@ The study at d8aab59 (`reports/playback.md`, 2,160 points at tt_025C_1v80, 220 C
 | d2m | A | A | A | none |
 
 
-The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does. Before writing, reduce plays each classed net back in ngspice, in sessions by driver cell and time scale, at the corner's temperature: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference. Each receiver is the pin capacitance that the model carries, on both sides (in the reference a capacitor at its load node, in the model the Π itself), so that playback measures what the reduction gives up and nothing else. The receivers' transistors are judged in the whole path of `sta`, and the playback study reports their own error. The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A transient's largest time step is a fiftieth of the fastest edge expected in it, the driver's output transition (from its Liberty table) at the net's total capacitance, and nets of like time scale share a session, so that a long net does not set the step of a short one. A transient runs past the input ramp for the cell's own delay from its table plus four time constants of driver and wire and 100 ps. A session that fails is an error naming its nets, and a driver whose Liberty has no transition tables is refused before any session. `--no-playback` writes the same classes without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
+The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does. Before writing, reduce plays each classed net back in ngspice, in sessions by time scale (nets of every driver cell together, up to 40 a session), at the corner's temperature: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference. Each receiver is the pin capacitance that the model carries, on both sides (in the reference a capacitor at its load node, in the model the Π itself), so that playback measures what the reduction gives up and nothing else. The receivers' transistors are judged in the whole path of `sta`, and the playback study reports their own error. The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A transient's largest time step is a fiftieth of the fastest edge expected in it, the driver's output transition (from its Liberty table) at the net's total capacitance, and nets of like time scale share a session, so that a long net does not set the step of a short one. A transient runs past the input ramp for the cell's own delay from its table plus four time constants of driver and wire and 100 ps. A session that fails is an error naming its nets, and a driver whose Liberty has no transition tables is refused before any session. Where a net's d2m model has the same Π as its pi model, as it always does, the d2m model's pin follows the pi model's pin through an ideal buffer in place of a second copy of the driver cell, which sees the same Π and so gives the same waveform; its loads, behind their own buffers, are its own. `--no-playback` writes by the class table without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
 
 The SPEF holds only the wire, so the pin capacitance of every load is added at its node before any moment is taken. It comes from the load's `*L` where the SPEF gives one, and otherwise from the Liberty through the receiver's cell, named by `*D` or by the netlist (`--verilog`). The value is the larger of the pin's rise and fall capacitance, which is also the upper end of OpenSTA's `report_net`. An output port is a load of 0, as STA takes it with no `set_load`. Coupling capacitors are grounded at full value, with a note of how many and how much. A net with no driver or two, a node with no resistor path to the driver, a load whose capacitance cannot be found, an unknown section, a unit that cannot be read or a missing `*END` is an error naming the net or the line. A zero-ohm resistor joins its two nodes.
 
@@ -218,6 +218,8 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 `otwirereduce reduce --bench` is the `[[bench]]` named `reduce`. It reads every SPEF file in `tests/cases/reduce` (four RC trees the project writes, made by `make_trees.py` beside them) and `tests/fixtures/gcd` (the routed gcd design, see its README), with only the loads that each file gives. One ngspice session per file steps every tree from an ideal source at once, with `$SIGNOFF_HEADER` included as signoff asks, and the 50% time of every node is measured from the step's midpoint. It prints `elmore_margin_pct`, the least (m1 − t50)/t50 over every node, which the locked row `reduce_elmore_bound` holds at 0 or above. A mesh cannot be judged against the bound and is counted in `elmore_meshes_not_judged`. The planted fault `tests/faults/spef_cap_unit.patch` makes the reader take every capacitance in fF whatever `*C_UNIT` says, and the `[[fault]]` entry shows that the total capacitance check against OpenSTA's reading of the gcd SPEF fails on it.
 
 `otwirereduce reduce --bench playback` is the `[[bench]]` named `playback`. At the corner that signoff gives, with `$SIGNOFF_HEADER` in every deck, it fits met1 and met3 as `wire` does, measures the delay and transition tables at 100 ps of every driver that the class table names, with the characteriser (so that Rd comes from the netlist that playback runs, not from the kit's Liberty), and places wires at each written class's gate points: lengths that put the net's shielding ratio at 0.9 of the class's upper edge and at its middle (class D at 4 and 8), on met1 at minimum width and met3 at 1.5 times it (a width the resistance fit never saw), at 0 and 150 C (temperatures the study never used), driven by each of those drivers at 100 ps, with an inv_2 at 5% of the length and a nand3_1 at the far end, each as its pin capacitance on both sides. Each wire goes through the SPEF writer and reader and `reduce` as a user's would, but its reference is built from its layer, width, length and temperature with the kit's resistor model and C from its geometry, so a reader fault moves the model and not the reference. The cells run at the corner's temperature and each reference line at its wire's own, and the wires of each driver share sessions by time scale as above. It prints `pi_worst_ratio` and `d2m_worst_ratio`, which the locked rows `playback_pi` and `playback_d2m` hold to at most 1 at every corner, and for reading `pi_classes`, `d2m_classes`, `points` and `points_not_placed`. A gate point whose load would lie beyond the driver's measured table (4 pF) is not placed; it is printed and counted. A method with no judged point fails the bench, and so does a point that the written SPEF reads back in another class than the one it was placed in. The planted faults `tests/faults/pi_caps_swapped.patch` (C1 and C2 swapped in the written `.subckt`) and `tests/faults/d2m_no_root.patch` (the D2M pole m1²/m2) must fail those rows.
+
+`otwirereduce reduce --bench routed` is the `[[bench]]` named `routed`. It reads the 24 gcd nets of `tests/cases/routed/nets.txt` from `tests/cases/routed/routed.spef`, both written by `make_routed.py` beside them from the gcd fixture. The rule, at tt_025C_1v80 with the kit's Liberty and 100 ps, over the nets driven by a combinational cell: the twelve driver cells that drive the most nets, each once by its net of largest total capacitance, and the twelve other nets of highest shielding ratio. The SPEF keeps those D_NETs as extracted but in `*C_UNIT 1 FF` and `*R_UNIT 1 KOHM`, every value rescaled in decimal, so that our reading is checked with a prefix in both units. At the corner that signoff gives, with the kit's Liberty of that corner for the pins and the drivers (the design's cells are the kit's), it first has OpenSTA read the same SPEF (`read_spef -keep_capacitive_coupling`, because OpenSTA 3.1.0 otherwise drops coupling capacitors at pins inside a hierarchical instance) and takes `sta::find_elmore` of every load after `sta::find_delays`, on both edges at max. Each must equal our m1 with each pin's capacitance of that edge within 1e-4, or the bench stops before any session. It then plays every net with its own driver cell as `reduce` does, at 100 ps to decide what is written and at 20 and 500 ps to judge it, all three in one session. A listed net whose pi is not written at 100 ps fails the bench. It prints `worst_ratio`, the worst share of every written model at 20 and 500 ps, which the locked row `playback_routed` holds to at most 1 at every corner, and for reading `elmore_mismatch`, `elmore_loads`, `nets`, `pi_written` and `d2m_written`. The planted fault `tests/faults/spef_r_unit.patch` drops the `*R_UNIT` prefix in the reader, and the `[[fault]]` entry shows that `playback_routed` fails on it. A clocked driver (dfxtp_1 and edfxtp_1, CLK to Q) is not in the list until the sequential cells are built.
 
 `make playback-report` runs the playback study that decides the class table and writes `reports/playback.md` with its histogram. It is not part of CI. At d8aab59 it took 48 min on five cores (`--jobs 5`, 220 CPU min in 129 sessions) in a clean clone.
 
@@ -293,6 +295,11 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 | bad driver or receiver cell, a receiver with no netlist, a slew off the table fail before any session | | `tests/test_reduce_cells.py` |
 | an empty or repeated `--method`, a missing `--verilog`, `--lib` or `--nets`; a second run names what it replaced, an interrupted one leaves no file | | `tests/test_reduce_cli.py` |
 | playback bench: a point read back in another class, and a method with no judged point, fail | | `tests/test_reduce_gates.py` |
+| a net written by its own playback: a share just inside and just past 1, the worst of unequal figures in both orders, a net refused by d2m and written by pi, a net not played written only by the class table under `--no-playback`, and every file's header naming each refused net with its measured error | | `tests/test_reduce_written.py` |
+| a d2m model whose pin follows pi's against the same model driven by its own cell; a follower has no driver cell in the deck | 0.01 ps | `tests/test_reduce_playback.py` |
+| routed bench's list: a missing file, a line of too few or too many words, an unknown rule, a bad ratio, a net listed twice and a rule one net short or long fail; the committed list and SPEF equal what `make_routed.py` writes | | `tests/test_reduce_routed.py` |
+| routed bench's Elmore check: OpenSTA's lines parsed, a garbled or repeated line, a load not printed or an extra one fail; each edge's pin capacitance; a difference just inside and just past 1e-4; the widest of unequal differences in both orders; a listed net not written as one Π fails | | `tests/test_reduce_routed.py` |
+| the reduce report by corner: nets written and refused by reason and driver kind, the worst written share, with the nets in either order; OpenSTA's whole-process CPU seconds | | `tests/test_reduce_report.py` |
 | SDF delays read back, escaped names, and OpenSTA's annotation of them | 1e-6 | `tests/test_sdf.py` |
 
 The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C V^2 off the wrong edge. signoff only sums rise and fall energy, so it cannot see this, and the `[[fault]]` entry shows that `tests/test_characterise.py` catches it.
