@@ -90,9 +90,9 @@ def test_playback_section(order):
         played("n3", "sky130_fd_sc_hd__edfxtp_1"),
         played("n4", None),
     ][::order]
-    lines = report.playback_section([report.CornerPlay("tt_025C_1v80", classes, 40.0)], "gcd.spef", 0.5)
+    lines = report.playback_section([report.CornerPlay("tt_025C_1v80", classes, 40.0, 3, 9.5)], "gcd.spef", 0.5)
     row = next(line for line in lines if line.startswith("| tt_025C_1v80 | 4 |"))
-    assert row == "| tt_025C_1v80 | 4 | 2 | 2 | 1 | 0.7 | 0.9 | 40 | 20 | 80 |"
+    assert row == "| tt_025C_1v80 | 4 | 2 | 2 | 1 | 0.7 | 0.9 | 40 | 20 | 80 | 3 | 28 |"
     assert "| tt_025C_1v80 | d2m | own playback missed | 1 | buf_4 1 |" in lines
     assert "| tt_025C_1v80 | pi | clocked driver, not played back | 1 | edfxtp_1 1 |" in lines
     assert "| tt_025C_1v80 | pi | driven by a port | 1 | buf_8 1 |" in lines
@@ -103,3 +103,15 @@ def test_unknown_reason_is_kept_whole():
     entry = played("n1", None)
     entry.reason = "something new"
     assert report.refusal_kind(entry, "pi") == "something new"
+
+
+@pytest.mark.flow
+def test_load_seconds_against_a_second_run(tmp_path):
+    # the model load alone, timed twice
+    from otwirereduce.kit import Sky130A
+
+    kit = Sky130A()
+    first = report.load_seconds(kit, "tt_025C_1v80", tmp_path / "a")
+    second = report.load_seconds(kit, "tt_025C_1v80", tmp_path / "b")
+    assert 1.0 < first < 60.0
+    assert second == pytest.approx(first, rel=0.5)

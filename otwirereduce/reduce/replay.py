@@ -55,8 +55,9 @@ def reference_circuit(name: str, item: NetPlay) -> Circuit:
 
 def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: float, items: Sequence[NetPlay],
               reduced: dict[str, list[Reduced]], folder: Path, runner: Runner,
-              progress: Callable[[str], None]) -> None:
-    """Fills each item's errors by method; one session per time scale and up to SESSION_NETS nets.
+              progress: Callable[[str], None]) -> int:
+    """Fills each item's errors by method, and gives the number of sessions: one per time scale and up to
+    SESSION_NETS nets.
 
     Driver cells share a session: the kit's cell netlists are loaded once a session whatever it
     holds, and the models' load is most of a short net's cost.
@@ -113,3 +114,4 @@ def play_nets(kit: Kit, header: LibertyHeader, models: str, vdd: float, temp: fl
 
     with runner.executor() as pool:
         list(pool.map(lambda pair: session(*pair), enumerate(batches, 1)))
+    return len(batches)

@@ -22,7 +22,7 @@ from .command import DEFAULT_SLEW_PS, NetClass, Receivers, classify, liberties, 
 from .methods import METHODS, reduce_network
 from .network import network
 from .opensta import StaError, complaints, render_tcl, sta_pin
-from .playback import worst
+from .playback import PlaybackError, worst
 from .replay import play_nets
 
 # Timing runs, each a fresh read of every file; the report gives the median
@@ -103,6 +103,9 @@ class CornerPlay:
     corner: str
     classes: list[NetClass]
     cpu_seconds: float
+    sessions: int = 0
+    # an ngspice run that loads the corner's models and cell netlists and stops
+    load_cpu_seconds: float = 0.0
 
     @property
     def played(self) -> int:
@@ -130,9 +133,30 @@ def corner_playback(kit, corner: str, spef_path: Path, verilog: Path, folder: Pa
     items = [entry.play for entry in classes if entry.play is not None]
     reduced = {method: [reduce_network(item.network, method) for item in items] for method in PLAYED}
     where = kit.corner(corner)
-    play_nets(kit, kit.header(corner), kit.model_line(where), where.vdd, where.temp, items, reduced,
-              folder / corner / "playback", Runner(folder / corner / "runs", jobs=jobs, use_cache=False), progress)
-    return CornerPlay(corner, classes, _cpu() - start)
+    sessions = play_nets(kit, kit.header(corner), kit.model_line(where), where.vdd, where.temp, items, reduced,
+                         folder / corner / "playback", Runner(folder / corner / "runs", jobs=jobs, use_cache=False),
+                         progress)
+    cpu = _cpu() - start
+    return CornerPlay(corner, classes, cpu, sessions, load_seconds(kit, corner, folder / corner / "load"))
+
+
+def load_seconds(kit, corner: str, folder: Path) -> float:
+    """CPU seconds of an ngspice run that loads what a playback session loads, solves one point and stops."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "load.sp"
+    deck.write_text("\n".join([
+        "model load alone",
+        kit.model_line(kit.corner(corner)),
+        f'.include "{kit.cell_netlists}"',
+        f"vvdd vdd 0 {kit.corner(corner).vdd:g}",
+        "vin in 0 0",
+        "xd in 0 0 vdd vdd out sky130_fd_sc_hd__buf_4",
+        ".control", "op", ".endc", ".end", ""]))
+    start = _children_cpu()
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    if done.returncode != 0:
+        raise PlaybackError(f"{deck}: ngspice exited with {done.returncode}")
+    return _children_cpu() - start
 
 
 def refusal_kind(entry: NetClass, method: str) -> str:
@@ -165,11 +189,14 @@ def playback_section(plays: list[CornerPlay], spef_name: str, sta_cpu_s: float) 
         "every load within 5% or 2 ps, both input edges; Elmore is written for every net. CPU seconds are this "
         "process's and its ngspice runs', from the classing to the last session. Against OpenSTA is that time over "
         f"the CPU seconds of OpenSTA's whole process reading the same file and running `report_dcalc` at every "
-        f"driver pin ({sta_cpu_s:.3g} s, the median of the runs in the last section).",
+        f"driver pin ({sta_cpu_s:.3g} s, the median of the runs in the last section). Each session first "
+        "loads the corner's device models and the cell netlists; model loads is the sessions times the CPU "
+        "seconds of one ngspice run, made in this run, that loads them, solves one operating point and stops. "
+        "The rest is the transients, which step every circuit of a session at every time point.",
         "",
         "| corner | nets | played | pi written | d2m written | pi worst written | d2m worst written | CPU s | "
-        "CPU s a played net | against OpenSTA |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "CPU s a played net | against OpenSTA | sessions | model loads, CPU s |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for play in plays:
         shares = []
@@ -178,7 +205,8 @@ def playback_section(plays: list[CornerPlay], spef_name: str, sta_cpu_s: float) 
             shares.append(f"{max(worst(entry.play.errors[method]).share for entry in kept):.3g}" if kept else "none")
         lines.append(f"| {play.corner} | {len(play.classes)} | {play.played} | {len(play.written('pi'))} | "
                      f"{len(play.written('d2m'))} | {' | '.join(shares)} | {play.cpu_seconds:.0f} | "
-                     f"{play.cpu_seconds / max(play.played, 1):.3g} | {play.cpu_seconds / sta_cpu_s:.3g} |")
+                     f"{play.cpu_seconds / max(play.played, 1):.3g} | {play.cpu_seconds / sta_cpu_s:.3g} | "
+                     f"{play.sessions} | {play.sessions * play.load_cpu_seconds:.0f} |")
     lines += [
         "",
         "Nets not written, by reason and driver kind:",
