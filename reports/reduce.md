@@ -1,16 +1,49 @@
 # Reduced nets
 
-Made by `otwirereduce reduce tests/fixtures/gcd/6_final.spef --lib /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --verilog tests/fixtures/gcd/6_final.v --out build/reduce-report --report reports/reduce.md` at commit 55608b1.
+Made by `otwirereduce --jobs 3 reduce tests/fixtures/gcd/6_final.spef --lib /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --verilog tests/fixtures/gcd/6_final.v --out build/reduce-report --report reports/reduce.md` at commit f480cd1.
 
 Every net of `6_final.spef` (gcd, 504 nets, 926 loads) was reduced by each method. The receivers' pin capacitance is the larger of rise and fall capacitance from `sky130_fd_sc_hd__tt_025C_1v80.lib`, with each cell named by `*D`. 7544 coupling capacitors (896.4 fF) were grounded at full value. 36 nets are driven by a top-level port, so they have no R_NET; their SPICE and SDF models are written.
 
-Here every net is reduced by every method, with no class and no playback, so the delays below are the models' own. The command writes pi and d2m only for the classes of shielding that the playback study passed (`reports/playback.md`). The Elmore delay is claimed only as an upper bound on the 50% step delay.
+Here every net is reduced by every method, with no class and no playback, so the delays below are the models' own. With playback on, the command writes pi and d2m only for the nets whose own playback holds (the next section); with `--no-playback`, for the classes of shielding that the playback study passed (`reports/playback.md`). The Elmore delay is claimed only as an upper bound on the 50% step delay.
 
 | method | *RC of each load | load delay median (ps) | load delay max (ps) | R1 median (ohm) |
 |---|---|---|---|---|
 | elmore | m1, a delay | 0.3671 | 18.97 | 0 |
 | pi | m1, a pole | 0.2544 | 13.15 | 36.25 |
 | d2m | m1^2/sqrt(m2), a pole | 0.2512 | 14.21 | 36.25 |
+
+## Written with playback, by corner
+
+`reduce` played every net of `6_final.spef` back at each corner, as the command does with its defaults: 100 ps input slew, the Liberty search order of the README, the cells at the corner's temperature. A method is written for a net only where the net's own playback holds at the driver pin and every load within 5% or 2 ps, both input edges; Elmore is written for every net. CPU seconds are this process's and its ngspice runs', from the classing to the last session. Against OpenSTA is that time over the CPU seconds of OpenSTA's whole process reading the same file and running `report_dcalc` at every driver pin (1.47 s, the median of the runs in the last section). Each session first loads the corner's device models and the cell netlists; model loads is the sessions times the CPU seconds of one ngspice run, made in this run, that loads them, solves one operating point and stops. The rest is the transients, which step every circuit of a session at every time point.
+
+| corner | nets | played | pi written | d2m written | pi worst written | d2m worst written | CPU s | CPU s a played net | against OpenSTA | sessions | model loads, CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 504 | 431 | 431 | 431 | 0.182 | 0.29 | 1445 | 3.35 | 983 | 18 | 138 |
+| ss_100C_1v60 | 504 | 431 | 431 | 431 | 0.108 | 0.15 | 1374 | 3.19 | 935 | 20 | 220 |
+| ff_n40C_1v95 | 504 | 431 | 431 | 431 | 0.199 | 0.321 | 1661 | 3.85 | 1.13e+03 | 18 | 200 |
+
+Nets not written, by reason and driver kind:
+
+| corner | method | reason | nets | driver kinds |
+|---|---|---|---|---|
+| tt_025C_1v80 | pi | driven by a port | 36 | port 36 |
+| tt_025C_1v80 | pi | clocked driver, not played back | 35 | edfxtp_1 32, dfxtp_1 2, dfxtp_4 1 |
+| tt_025C_1v80 | pi | driver has no timing arc | 2 | conb_1 2 |
+| tt_025C_1v80 | d2m | driven by a port | 36 | port 36 |
+| tt_025C_1v80 | d2m | clocked driver, not played back | 35 | edfxtp_1 32, dfxtp_1 2, dfxtp_4 1 |
+| tt_025C_1v80 | d2m | driver has no timing arc | 2 | conb_1 2 |
+| ss_100C_1v60 | pi | driven by a port | 36 | port 36 |
+| ss_100C_1v60 | pi | clocked driver, not played back | 35 | edfxtp_1 32, dfxtp_1 2, dfxtp_4 1 |
+| ss_100C_1v60 | pi | driver has no timing arc | 2 | conb_1 2 |
+| ss_100C_1v60 | d2m | driven by a port | 36 | port 36 |
+| ss_100C_1v60 | d2m | clocked driver, not played back | 35 | edfxtp_1 32, dfxtp_1 2, dfxtp_4 1 |
+| ss_100C_1v60 | d2m | driver has no timing arc | 2 | conb_1 2 |
+| ff_n40C_1v95 | pi | driven by a port | 36 | port 36 |
+| ff_n40C_1v95 | pi | clocked driver, not played back | 35 | edfxtp_1 32, dfxtp_1 2, dfxtp_4 1 |
+| ff_n40C_1v95 | pi | driver has no timing arc | 2 | conb_1 2 |
+| ff_n40C_1v95 | d2m | driven by a port | 36 | port 36 |
+| ff_n40C_1v95 | d2m | clocked driver, not played back | 35 | edfxtp_1 32, dfxtp_1 2, dfxtp_4 1 |
+| ff_n40C_1v95 | d2m | driver has no timing arc | 2 | conb_1 2 |
 
 ## Elmore bound
 
@@ -32,8 +65,8 @@ Wall seconds inside each process, past start-up and the Liberty read, the median
 
 | step | s | per 1,000 nets | against OpenSTA |
 |---|---|---|---|
-| read and receivers | 0.316 | 0.627 | |
-| read and elmore | 0.372 | 0.737 | 1.00 |
-| read and pi | 0.381 | 0.756 | 1.03 |
-| read and d2m | 0.389 | 0.773 | 1.05 |
-| OpenSTA read_spef and report_dcalc | 0.371 | 0.737 | 1 |
+| read and receivers | 0.325 | 0.645 | |
+| read and elmore | 0.395 | 0.783 | 0.75 |
+| read and pi | 0.391 | 0.777 | 0.74 |
+| read and d2m | 0.392 | 0.778 | 0.74 |
+| OpenSTA read_spef and report_dcalc | 0.527 | 1.05 | 1 |
