@@ -478,8 +478,9 @@ ngspice 45 on the bench's or the study's wires.
 
 The two faults of the playback rows were caught with these margins, each its
 bench again at the three corners. Since the fourth review the playback carries
-each receiver as the model's pin capacitance, and the bench judges buf_8,
-clkbuf_4 and inv_2.
+each receiver as the model's pin capacitance; the bench judged buf_8, clkbuf_4
+and inv_2 in the runs below, and judges the six drivers of the study at 546b28f
+since.
 
 .. list-table:: Table 6. Margins of the playback faults
    :header-rows: 1

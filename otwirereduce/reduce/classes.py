@@ -14,24 +14,30 @@ GATE_RATIOS = {"A": (0.125, 0.225), "B": (0.625, 0.9), "C": (2.5, 3.6), "D": (4.
 
 # As the playback study printed them (reports/playback.md). The table is kept by driver cell, because a
 # class holds for one driver and not another; a driver the study did not run writes nothing.
-STUDY = "make playback-report at d8aab59"
+STUDY = "make playback-report at 546b28f"
 WRITTEN: dict[str, dict[str, tuple[str, ...]]] = {
     "pi": {
         "sky130_fd_sc_hd__buf_8": ("A",),
         "sky130_fd_sc_hd__clkbuf_4": ("A",),
         "sky130_fd_sc_hd__inv_2": ("A",),
+        "sky130_fd_sc_hd__nand2_1": ("A",),
+        "sky130_fd_sc_hd__nand3_1": ("A",),
+        "sky130_fd_sc_hd__o21ai_2": ("A",),
     },
     "d2m": {
         "sky130_fd_sc_hd__buf_8": ("A",),
         "sky130_fd_sc_hd__clkbuf_4": ("A",),
         "sky130_fd_sc_hd__inv_2": ("A",),
+        "sky130_fd_sc_hd__nand2_1": ("A",),
+        "sky130_fd_sc_hd__nand3_1": ("A",),
+        "sky130_fd_sc_hd__o21ai_2": ("A",),
     },
 }
 # each refused class's worst study point, by method, driver and class
 REFUSED: dict[tuple[str, str, str], str] = {
     ("pi", "sky130_fd_sc_hd__buf_8", "B"):
-        "71 of 112 points fail, worst met3 0.3 x 5000 um at 125 C, buf_8, 50 ps, load near nand3_1 slew, input "
-        "fall: 229.5 ps against 276.6 ps, 3.41 of the bound",
+        "71 of 112 points fail, worst met3 0.3 x 5000 um at 125 C, buf_8, 50 ps, load near nand3_1 slew, "
+        "input fall: 229.5 ps against 276.6 ps, 3.41 of the bound",
     ("pi", "sky130_fd_sc_hd__buf_8", "C"):
         "44 of 44 points fail, worst met1 0.28 x 5000 um at 125 C, buf_8, 50 ps, load near nand3_1 50% time, "
         "input fall: 236.3 ps against 157.7 ps, 9.96 of the bound",
@@ -39,38 +45,62 @@ REFUSED: dict[tuple[str, str, str], str] = {
         "16 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, buf_8, 50 ps, load near nand3_1 50% time, "
         "input fall: 314.1 ps against 145.4 ps, 23.2 of the bound",
     ("pi", "sky130_fd_sc_hd__clkbuf_4", "B"):
-        "36 of 56 points fail, worst met1 0.28 x 5000 um at 125 C, clkbuf_4, 50 ps, load near nand3_1 slew, input"
-        " fall: 781.2 ps against 939 ps, 3.36 of the bound",
+        "36 of 56 points fail, worst met1 0.28 x 5000 um at 125 C, clkbuf_4, 50 ps, load near nand3_1 slew, "
+        "input fall: 781.2 ps against 939 ps, 3.36 of the bound",
     ("pi", "sky130_fd_sc_hd__clkbuf_4", "C"):
-        "20 of 20 points fail, worst met1 0.14 x 5000 um at 125 C, clkbuf_4, 50 ps, load near nand3_1 50% time, "
-        "input fall: 485.4 ps against 296.1 ps, 12.8 of the bound",
+        "20 of 20 points fail, worst met1 0.14 x 5000 um at 125 C, clkbuf_4, 50 ps, load near nand3_1 50% "
+        "time, input fall: 485.4 ps against 296.1 ps, 12.8 of the bound",
     ("pi", "sky130_fd_sc_hd__inv_2", "B"):
-        "36 of 48 points fail, worst met1 0.14 x 3200 um at 27 C, inv_2, 50 ps, load near inv_2 slew, input rise:"
-        " 626.4 ps against 736.9 ps, 3 of the bound",
+        "36 of 48 points fail, worst met1 0.14 x 3200 um at 27 C, inv_2, 50 ps, load near inv_2 slew, input "
+        "rise: 626.4 ps against 737 ps, 3 of the bound",
     ("pi", "sky130_fd_sc_hd__inv_2", "C"):
         "16 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, inv_2, 50 ps, load near nand3_1 50% time, "
         "input rise: 448.7 ps against 264.6 ps, 13.9 of the bound",
+    ("pi", "sky130_fd_sc_hd__nand2_1", "B"):
+        "8 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, nand2_1, 300 ps, load far inv_2 slew, input "
+        "rise: 5764 ps against 5316 ps, 1.69 of the bound",
+    ("pi", "sky130_fd_sc_hd__nand3_1", "B"):
+        "4 of 8 points fail, worst met1 0.14 x 5000 um at 125 C, nand3_1, 50 ps, load far inv_2 slew, input "
+        "rise: 7311 ps against 6940 ps, 1.07 of the bound",
+    ("pi", "sky130_fd_sc_hd__o21ai_2", "B"):
+        "24 of 40 points fail, worst met2 0.14 x 5000 um at 27 C, o21ai_2, 50 ps, load near nand3_1 slew, "
+        "input rise: 1782 ps against 2045 ps, 2.57 of the bound",
+    ("pi", "sky130_fd_sc_hd__o21ai_2", "C"):
+        "4 of 4 points fail, worst met1 0.14 x 5000 um at 125 C, o21ai_2, 50 ps, load near nand3_1 slew, "
+        "input rise: 1617 ps against 2013 ps, 3.93 of the bound",
     ("d2m", "sky130_fd_sc_hd__buf_8", "B"):
         "101 of 112 points fail, worst met3 0.3 x 5000 um at 125 C, buf_8, 50 ps, load far inv_2 slew, input "
         "fall: 605.1 ps against 496.8 ps, 4.36 of the bound",
     ("d2m", "sky130_fd_sc_hd__buf_8", "C"):
         "44 of 44 points fail, worst met1 0.28 x 5000 um at 27 C, buf_8, 50 ps, load near nand3_1 slew, input "
-        "fall: 117.4 ps against 214.1 ps, 9.04 of the bound",
+        "fall: 117.3 ps against 214.1 ps, 9.04 of the bound",
     ("d2m", "sky130_fd_sc_hd__buf_8", "D"):
         "16 of 16 points fail, worst met1 0.14 x 5000 um at 27 C, buf_8, 50 ps, load near nand3_1 slew, input "
         "rise: 291.5 ps against 609.1 ps, 10.4 of the bound",
     ("d2m", "sky130_fd_sc_hd__clkbuf_4", "B"):
-        "52 of 56 points fail, worst met1 0.28 x 5000 um at 125 C, clkbuf_4, 50 ps, load far inv_2 slew, input "
-        "fall: 1977 ps against 1631 ps, 4.25 of the bound",
+        "52 of 56 points fail, worst met1 0.28 x 5000 um at 125 C, clkbuf_4, 50 ps, load far inv_2 slew, "
+        "input fall: 1977 ps against 1631 ps, 4.25 of the bound",
     ("d2m", "sky130_fd_sc_hd__clkbuf_4", "C"):
-        "20 of 20 points fail, worst met1 0.14 x 5000 um at 125 C, clkbuf_4, 50 ps, load near nand3_1 slew, input"
-        " fall: 338.3 ps against 658.3 ps, 9.72 of the bound",
+        "20 of 20 points fail, worst met1 0.14 x 5000 um at 125 C, clkbuf_4, 50 ps, load near nand3_1 slew, "
+        "input fall: 338.3 ps against 658.3 ps, 9.72 of the bound",
     ("d2m", "sky130_fd_sc_hd__inv_2", "B"):
-        "46 of 48 points fail, worst met2 0.14 x 3200 um at 27 C, inv_2, 50 ps, load far nand3_1 slew, input "
-        "rise: 1406 ps against 1168 ps, 4.07 of the bound",
+        "46 of 48 points fail, worst met1 0.14 x 3200 um at 27 C, inv_2, 50 ps, load far nand3_1 slew, input "
+        "rise: 1451 ps against 1206 ps, 4.07 of the bound",
     ("d2m", "sky130_fd_sc_hd__inv_2", "C"):
-        "16 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, inv_2, 50 ps, load near nand3_1 slew, input "
-        "rise: 459.3 ps against 879.1 ps, 9.55 of the bound",
+        "16 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, inv_2, 50 ps, load near nand3_1 slew, "
+        "input rise: 459.3 ps against 879.1 ps, 9.55 of the bound",
+    ("d2m", "sky130_fd_sc_hd__nand2_1", "B"):
+        "16 of 16 points fail, worst met1 0.14 x 5000 um at 125 C, nand2_1, 300 ps, load far inv_2 slew, "
+        "input rise: 5997 ps against 5316 ps, 2.56 of the bound",
+    ("d2m", "sky130_fd_sc_hd__nand3_1", "B"):
+        "8 of 8 points fail, worst met1 0.14 x 5000 um at 125 C, nand3_1, 50 ps, load far inv_2 slew, input "
+        "rise: 7509 ps against 6940 ps, 1.64 of the bound",
+    ("d2m", "sky130_fd_sc_hd__o21ai_2", "B"):
+        "36 of 40 points fail, worst met2 0.14 x 5000 um at 27 C, o21ai_2, 50 ps, load far inv_2 slew, input "
+        "rise: 3655 ps against 3079 ps, 3.74 of the bound",
+    ("d2m", "sky130_fd_sc_hd__o21ai_2", "C"):
+        "4 of 4 points fail, worst met1 0.14 x 5000 um at 125 C, o21ai_2, 50 ps, load near nand3_1 slew, "
+        "input rise: 1553 ps against 2013 ps, 4.56 of the bound",
 }
 
 

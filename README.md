@@ -177,12 +177,12 @@ A net's class is its shielding ratio, R1 of its Π over the driver's resistance 
 
 With playback on, a net's model is written for a method only where the net's own playback holds: its worst figure at the driver pin and every load, both input edges, within 5% or 2 ps. Otherwise reduce writes nothing for that method and says why on stderr and in the header of every file of the method, with the measured error (model against reference, and its share of the bound). So one net can be refused by d2m and written by pi. A net that cannot be played (driven by a port with no `--driver`, a tie cell, a load beyond its driver's table, or a clocked driver) gets only its Elmore model, with the reason. The class table is the study's summary: it says in advance where each method is expected to hold, and it alone decides what `--no-playback` writes. It is kept by driver cell in `WRITTEN` of `otwirereduce/reduce/classes.py`, with the study run that decided it, because a class can hold for one driver and not for another; under `--no-playback` a driver that the study did not run writes nothing for pi or d2m. The command exits non-zero only if nothing at all could be written.
 
-The study at d8aab59 (`reports/playback.md`, 2,160 points at tt_025C_1v80, 220 CPU minutes in 129 sessions) passed class A for both methods with each of the three drivers it ran: buf_8 (worst 0.47 of the bound for pi, 0.74 for d2m), clkbuf_4 (0.50 and 0.78) and inv_2 (0.55 and 0.85). It refused every class B, C and D. Class B fails on the loads' slew through one pole, up to 3.4 times the bound for pi and 4.4 for d2m, and classes C and D fail at the pin as well. Each refused class stands on `signoff/pending` with its worst point. The study also plays every reference with the receivers' kit netlists and reports what taking a receiver as its pin capacitance adds on top of the reduction's error. In class A that is a median of 0.25 to 0.29 of the bound and at worst 1.47, with inv_2 on met4 0.3 × 50 µm, where the two receivers are most of the load. It does not decide the class table, because the receivers are judged in the whole path of `sta`. The first study, at c4704ac, played the transistor receivers in the reference and refused class A for inv_2 on that error alone.
+The study at 546b28f (`reports/playback.md`, 4,320 points at tt_025C_1v80, 443 CPU minutes in 236 sessions) passed class A for both methods with each of the six combinational drivers: inv_2 (worst 0.55 of the bound for pi, 0.85 for d2m), buf_8 (0.47 and 0.74), nand2_1 (0.58 and 0.91), nand3_1 (0.50 and 0.79), o21ai_2 (0.59 and 0.92) and clkbuf_4 (0.50 and 0.78). It refused every class B, C and D that it reached; within 5 mm only buf_8 reaches class D, and nand2_1 and nand3_1 reach no class C. Class B fails on the loads' slew through one pole, up to 3.4 times the bound for pi and 4.4 for d2m; classes C and D of buf_8, clkbuf_4 and inv_2 fail at the pin as well, while o21ai_2's few class C points fail at the loads only. Each refused class stands on `signoff/pending` with its worst point. The study also plays every reference with the receivers' kit netlists and reports what taking a receiver as its pin capacitance adds on top of the reduction's error. In class A that is a median of 0.25 to 0.30 of the bound and at worst 1.81, with nand3_1 on met4 0.3 × 50 µm, where the two receivers are most of the load. It does not decide the class table, because the receivers are judged in the whole path of `sta`. The first study, at c4704ac, played the transistor receivers in the reference and refused class A for inv_2 on that error alone; the second, at d8aab59, ran buf_8, clkbuf_4 and inv_2 and passed the same class A for them.
 
-| method | buf_8 | clkbuf_4 | inv_2 | other drivers |
-|---|---|---|---|---|
-| pi | A | A | A | none |
-| d2m | A | A | A | none |
+| method | inv_2 | buf_8 | nand2_1 | nand3_1 | o21ai_2 | clkbuf_4 | other drivers |
+|---|---|---|---|---|---|---|---|
+| pi | A | A | A | A | A | A | none |
+| d2m | A | A | A | A | A | A | none |
 
 
 The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does. Before writing, reduce plays each classed net back in ngspice, in sessions by time scale (nets of every driver cell together, up to 40 a session), at the corner's temperature: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference. Each receiver is the pin capacitance that the model carries, on both sides (in the reference a capacitor at its load node, in the model the Π itself), so that playback measures what the reduction gives up and nothing else. The receivers' transistors are judged in the whole path of `sta`, and the playback study reports their own error. The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A transient's largest time step is a fiftieth of the fastest edge expected in it, the driver's output transition (from its Liberty table) at the net's total capacitance, and nets of like time scale share a session, so that a long net does not set the step of a short one. A transient runs past the input ramp for the cell's own delay from its table plus four time constants of driver and wire and 100 ps. A session that fails is an error naming its nets, and a driver whose Liberty has no transition tables is refused before any session. Where a net's d2m model has the same Π as its pi model, as it always does, the d2m model's pin follows the pi model's pin through an ideal buffer in place of a second copy of the driver cell, which sees the same Π and so gives the same waveform; its loads, behind their own buffers, are its own. `--no-playback` writes by the class table without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
@@ -217,11 +217,11 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 
 `otwirereduce reduce --bench` is the `[[bench]]` named `reduce`. It reads every SPEF file in `tests/cases/reduce` (four RC trees the project writes, made by `make_trees.py` beside them) and `tests/fixtures/gcd` (the routed gcd design, see its README), with only the loads that each file gives. One ngspice session per file steps every tree from an ideal source at once, with `$SIGNOFF_HEADER` included as signoff asks, and the 50% time of every node is measured from the step's midpoint. It prints `elmore_margin_pct`, the least (m1 − t50)/t50 over every node, which the locked row `reduce_elmore_bound` holds at 0 or above. A mesh cannot be judged against the bound and is counted in `elmore_meshes_not_judged`. The planted fault `tests/faults/spef_cap_unit.patch` makes the reader take every capacitance in fF whatever `*C_UNIT` says, and the `[[fault]]` entry shows that the total capacitance check against OpenSTA's reading of the gcd SPEF fails on it.
 
-`otwirereduce reduce --bench playback` is the `[[bench]]` named `playback`. At the corner that signoff gives, with `$SIGNOFF_HEADER` in every deck, it fits met1 and met3 as `wire` does, measures the delay and transition tables at 100 ps of every driver that the class table names, with the characteriser (so that Rd comes from the netlist that playback runs, not from the kit's Liberty), and places wires at each written class's gate points: lengths that put the net's shielding ratio at 0.9 of the class's upper edge and at its middle (class D at 4 and 8), on met1 at minimum width and met3 at 1.5 times it (a width the resistance fit never saw), at 0 and 150 C (temperatures the study never used), driven by each of those drivers at 100 ps, with an inv_2 at 5% of the length and a nand3_1 at the far end, each as its pin capacitance on both sides. Each wire goes through the SPEF writer and reader and `reduce` as a user's would, but its reference is built from its layer, width, length and temperature with the kit's resistor model and C from its geometry, so a reader fault moves the model and not the reference. The cells run at the corner's temperature and each reference line at its wire's own, and the wires of each driver share sessions by time scale as above. It prints `pi_worst_ratio` and `d2m_worst_ratio`, which the locked rows `playback_pi` and `playback_d2m` hold to at most 1 at every corner, and for reading `pi_classes`, `d2m_classes`, `points` and `points_not_placed`. A gate point whose load would lie beyond the driver's measured table (4 pF) is not placed; it is printed and counted. A method with no judged point fails the bench, and so does a point that the written SPEF reads back in another class than the one it was placed in. The planted faults `tests/faults/pi_caps_swapped.patch` (C1 and C2 swapped in the written `.subckt`) and `tests/faults/d2m_no_root.patch` (the D2M pole m1²/m2) must fail those rows.
+`otwirereduce reduce --bench playback` is the `[[bench]]` named `playback`. At the corner that signoff gives, with `$SIGNOFF_HEADER` in every deck, it fits met1 and met3 as `wire` does, measures the delay and transition tables at 100 ps of every driver that the class table names, with the characteriser (so that Rd comes from the netlist that playback runs, not from the kit's Liberty), and places wires at each written class's gate points: lengths that put the net's shielding ratio at 0.9 of the class's upper edge and at its middle (class D at 4 and 8), on met1 at minimum width and met3 at 1.5 times it (a width the resistance fit never saw), at 0 and 150 C (temperatures the study never used), driven by each of those drivers at 100 ps, with an inv_2 at 5% of the length and a nand3_1 at the far end, each as its pin capacitance on both sides. Each wire goes through the SPEF writer and reader and `reduce` as a user's would, but its reference is built from its layer, width, length and temperature with the kit's resistor model and C from its geometry, so a reader fault moves the model and not the reference. The cells run at the corner's temperature and each reference line at its wire's own, and the wires of each driver share sessions by time scale as above. It prints `pi_worst_ratio` and `d2m_worst_ratio`, which the locked rows `playback_pi` and `playback_d2m` hold to at most 1 at every corner, and for reading `pi_classes`, `d2m_classes`, `points` and `points_not_placed`. A gate point whose load would lie beyond the driver's measured table (4 pF), or whose ratio 20 mm of wire does not reach, is not placed; it is printed and counted. With the six drivers of the study at 546b28f, the weaker three (nand2_1, nand3_1 and o21ai_2) on met3 at 1.5 times minimum width miss 6, 9 and 3 of the 48 planned points at tt, ss and ff, which stand on `signoff/pending`; all of buf_8's, clkbuf_4's and inv_2's are placed. With those drivers the bench read `pi_worst_ratio` 0.49 to 0.50 and `d2m_worst_ratio` 0.77 to 0.78 in that run. A method with no judged point fails the bench, and so does a point that the written SPEF reads back in another class than the one it was placed in. The planted faults `tests/faults/pi_caps_swapped.patch` (C1 and C2 swapped in the written `.subckt`) and `tests/faults/d2m_no_root.patch` (the D2M pole m1²/m2) must fail those rows.
 
-`otwirereduce reduce --bench routed` is the `[[bench]]` named `routed`. It reads the 24 gcd nets of `tests/cases/routed/nets.txt` from `tests/cases/routed/routed.spef`, both written by `make_routed.py` beside them from the gcd fixture. The rule, at tt_025C_1v80 with the kit's Liberty and 100 ps, over the nets driven by a combinational cell: the twelve driver cells that drive the most nets, each once by its net of largest total capacitance, and the twelve other nets of highest shielding ratio. The SPEF keeps those D_NETs as extracted but in `*C_UNIT 1 FF` and `*R_UNIT 1 KOHM`, every value rescaled in decimal, so that our reading is checked with a prefix in both units. At the corner that signoff gives, with the kit's Liberty of that corner for the pins and the drivers (the design's cells are the kit's), it first has OpenSTA read the same SPEF (`read_spef -keep_capacitive_coupling`, because OpenSTA 3.1.0 otherwise drops coupling capacitors at pins inside a hierarchical instance) and takes `sta::find_elmore` of every load after `sta::find_delays`, on both edges at max. Each must equal our m1 with each pin's capacitance of that edge within 1e-4, or the bench stops before any session. It then plays every net with its own driver cell as `reduce` does, at 100 ps to decide what is written and at 20 and 500 ps to judge it, all three in one session. A listed net whose pi is not written at 100 ps fails the bench. It prints `worst_ratio`, the worst share of every written model at 20 and 500 ps, which the locked row `playback_routed` holds to at most 1 at every corner, and for reading `elmore_mismatch`, `elmore_loads`, `nets`, `pi_written` and `d2m_written`. The planted fault `tests/faults/spef_r_unit.patch` drops the `*R_UNIT` prefix in the reader, and the `[[fault]]` entry shows that `playback_routed` fails on it. A clocked driver (dfxtp_1 and edfxtp_1, CLK to Q) is not in the list until the sequential cells are built.
+`otwirereduce reduce --bench routed` is the `[[bench]]` named `routed`. It reads the 24 gcd nets of `tests/cases/routed/nets.txt` from `tests/cases/routed/routed.spef`, both written by `make_routed.py` beside them from the gcd fixture. The rule, at tt_025C_1v80 with the kit's Liberty and 100 ps, over the nets driven by a combinational cell: the twelve driver cells that drive the most nets, each once by its net of largest total capacitance, and the twelve other nets of highest shielding ratio. The SPEF keeps those D_NETs as extracted but in `*C_UNIT 1 FF` and `*R_UNIT 1 KOHM`, every value rescaled in decimal, so that our reading is checked with a prefix in both units. At the corner that signoff gives, with the kit's Liberty of that corner for the pins and the drivers (the design's cells are the kit's), it first has OpenSTA read the same SPEF (`read_spef -keep_capacitive_coupling`, because OpenSTA 3.1.0 otherwise drops coupling capacitors at pins inside a hierarchical instance) and takes `sta::find_elmore` of every load after `sta::find_delays`, on both edges at max. Each must equal our m1 with each pin's capacitance of that edge within 1e-4, or the bench stops before any session. It then plays every net with its own driver cell as `reduce` does, at 100 ps to decide what is written and at 20 and 500 ps to judge it, all three in one session. A listed net whose pi is not written at 100 ps fails the bench. It prints `worst_ratio`, the worst share of every written model at 20 and 500 ps, which the locked row `playback_routed` holds to at most 1 at every corner, and for reading `elmore_mismatch`, `elmore_loads`, `nets`, `pi_written` and `d2m_written`. The planted fault `tests/faults/spef_r_unit.patch` drops the `*R_UNIT` prefix in the reader, and the `[[fault]]` entry shows that `playback_routed` fails on it. A clocked driver (dfxtp_1 and edfxtp_1, CLK to Q) is not in the list until the sequential cells are built. Run with `signoff sim` at ab3dc27, every listed net was written by both methods at every corner, the Elmore delays agreed within 1.6e-7, and `worst_ratio` read 0.29, 0.15 and 0.33 at tt, ss and ff, each time at net242's load `_183_:S`, slew, 20 ps, falling input. The sessions took about 290, 170 and 300 CPU s.
 
-`make playback-report` runs the playback study that decides the class table and writes `reports/playback.md` with its histogram. It is not part of CI. At d8aab59 it took 48 min on five cores (`--jobs 5`, 220 CPU min in 129 sessions) in a clean clone.
+`make playback-report` runs the playback study that decides the class table and writes `reports/playback.md` with its histogram. It is not part of CI. At 546b28f it took 97 min on five cores (`--jobs 5`, 443 CPU min in 236 sessions) in a clean worktree, while other runs of this session shared the machine.
 
 `make reduce-report` writes `reports/reduce.md`: every gcd net by every method, the Elmore margins over the trees, our time per 1,000 nets beside OpenSTA's `read_spef` and `report_dcalc` on the same file, and at each corner every gcd net played back as `reduce` plays it with its defaults: how many nets each method writes, how many it refuses and why (by reason and driver kind), the worst share of the written ones, and the CPU seconds of the playback a net, against OpenSTA's and with the model loads' share. It is not part of CI.
 
