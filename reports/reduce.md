@@ -70,3 +70,15 @@ Wall seconds inside each process, past start-up and the Liberty read, the median
 | read and pi | 0.391 | 0.777 | 0.74 |
 | read and d2m | 0.392 | 0.778 | 0.74 |
 | OpenSTA read_spef and report_dcalc | 0.527 | 1.05 | 1 |
+
+## Whole-process time, measured apart
+
+This section is not written by the command above. At ab3dc27 the command `otwirereduce --jobs 3 reduce tests/fixtures/gcd/6_final.spef --method pi,d2m --verilog tests/fixtures/gcd/6_final.v` (tt_025C_1v80, its defaults, playback on) was timed as a whole process, ngspice runs included, three times in turn with OpenSTA running the `dcalc_time.tcl` of the last section (`read_spef` of the same file and `report_dcalc` at each of its 468 driver pins, after reading the Liberty and the netlist), while the playback study used five other cores. Medians of the three:
+
+| process | CPU s | wall s | CPU s a played net (431) | against OpenSTA, CPU |
+|---|---|---|---|---|
+| otwirereduce reduce, playback on | 1,504 | 606 | 3.49 | 1,187 |
+| OpenSTA | 1.27 | 1.39 | | 1 |
+
+Most of that time is the transients, as the table above gives: the model loads of its 18 sessions are some 140 CPU s. A transient steps every circuit of its session, each with its driver cell at transistor level (buf_12 alone is 32 transistors), at a fiftieth of the fastest edge expected in it. Sessions of 12 nets cost the same per net as sessions of 40 (3.2 to 3.3 CPU s a net in a trial on 160 gcd nets at d6dbd7f, one job each, while other runs shared the machine), so session size is not the lever.
+
