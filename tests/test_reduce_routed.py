@@ -167,20 +167,18 @@ def test_both_zero_agree():
 
 # Verdict
 
-def error(share: float) -> Error:
+def error(share: float, slew: str) -> Error:
     reference = 100e-12
-    return Error("net n1, 500 ps", "load l1:A", "slew", "fall", reference + share * allowed(reference), reference)
+    return Error(f"net n1, {slew}", "load l1:A", "slew", "fall", reference + share * allowed(reference), reference)
 
 
 def result(mismatch: float = 0.0, written_share: float = 0.3, judged_share: float = 0.6) -> RoutedResult:
     item = NetPlay(hand_network(), SimpleNamespace(cell="sky130_fd_sc_hd__buf_4"), Shielding(10.0, {"rise": 1e3}),
                    100e-12, routed.JUDGED_SLEWS)
     for method in routed.METHODS:
-        item.errors[method] = [error(written_share)]
-        item.judged_errors[method] = [error(judged_share)]
-    found = RoutedResult([ElmoreDiff("n1", "l1:A", "rise", 1e-12, 1e-12 * (1 + mismatch))], [item], [])
-    found.unwritten = [] if written_share <= 1 else ["net n1: not written"]
-    return found
+        item.errors[method] = [error(written_share, "100 ps")]
+        item.judged_errors[method] = [error(judged_share, "500 ps")]
+    return RoutedResult([ElmoreDiff("n1", "l1:A", "rise", 1e-12, 1e-12 * (1 + mismatch))], [item])
 
 
 def figures(text: str) -> dict[str, float]:
@@ -204,5 +202,5 @@ def test_elmore_tolerance(capsys, mismatch, code):
 def test_listed_net_not_written_fails(capsys):
     assert report(result(written_share=1.2)) == 1
     captured = capsys.readouterr()
-    assert "not written as one Pi at 100 ps: net n1" in captured.err
+    assert "not written as one Pi at 100 ps: net n1, 100 ps, load l1:A slew, input fall: " in captured.err
     assert figures(captured.out)["pi_written"] == 0

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from helpers import hand_network
+from helpers import hand_network, run
 from otwirereduce.reduce.classes import WRITTEN, Shielding
 from otwirereduce.reduce.command import NetClass, Receivers, _refusal, claim, write_method
 from otwirereduce.reduce.methods import reduce_network
@@ -87,3 +87,38 @@ def test_headers_name_each_refused_net(tmp_path):
         assert any("net n1: class A" in line and "worst 0.4 of the bound" in line for line in lines)
         assert any("not written: pi: net n2 not written: its own playback" in line and "2.5 of the bound" in line
                    for line in lines), path
+
+
+# the command, its playback stood in for by given shares
+
+BALANCED = Path(__file__).parent / "cases" / "reduce" / "balanced.spef"
+
+
+def played_at(monkeypatch, shares: dict[str, float]):
+    from otwirereduce.reduce import command
+
+    def play(kit, header, models, vdd, temp, items, reduced, folder, runner, progress):
+        for item in items:
+            for method in reduced:
+                item.errors[method] = [error(0.1), error(shares[method], "load l1:A", "slew")]
+        return 1
+
+    monkeypatch.setattr(command, "play_nets", play)
+
+
+def test_command_writes_the_method_that_held(monkeypatch, capsys, tmp_path):
+    played_at(monkeypatch, {"pi": 0.5, "d2m": 1.5})
+    code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi,d2m", "--out", str(tmp_path)])
+    assert code == 0, err
+    assert printed.splitlines()[1:] == [str(tmp_path / f"balanced.pi.{suffix}")
+                                        for suffix in ("spef", "sp", "sdf", "csv", "tcl")]
+    assert "note: d2m: net n1 not written: its own playback, net n1, 100 ps, load l1:A slew, input rise" in err
+    assert not (tmp_path / "balanced.d2m.spef").exists()
+
+
+def test_command_with_nothing_held_fails(monkeypatch, capsys, tmp_path):
+    played_at(monkeypatch, {"pi": 1.01})
+    code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi", "--out", str(tmp_path)])
+    assert (code, printed) == (2, "")
+    assert err.strip().splitlines()[-1] == (f"otwirereduce: nothing written: no net of {BALANCED} held its own "
+                                            "playback for pi")

@@ -437,7 +437,8 @@ def run_reduce(args) -> int:
             listed += [written_files.spef, written_files.subckts, written_files.sdf, written_files.table,
                        written_files.tcl]
         if not wrote:
-            raise ReduceError(f"nothing written: no net of {source} is in a class that {', '.join(methods)} writes")
+            rule = "held its own playback" if played else "is in a class that the class table writes"
+            raise ReduceError(f"nothing written: no net of {source} {rule} for {', '.join(methods)}")
         for path in staged.publish():
             print(f"replaced {path}", file=sys.stderr)
     for path in listed:

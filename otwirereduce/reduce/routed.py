@@ -165,11 +165,16 @@ def widest(diffs: list[ElmoreDiff]) -> ElmoreDiff:
 class RoutedResult:
     elmore: list[ElmoreDiff]
     played: list[NetPlay]
-    unwritten: list[str]
 
     def written(self, item: NetPlay, method: str) -> bool:
         errors = item.errors.get(method)
         return bool(errors) and worst(errors).share <= 1.0
+
+    @property
+    def unwritten(self) -> list[str]:
+        """Each listed net whose pi is not written, and why."""
+        return [worst(item.errors["pi"]).describe() if item.errors.get("pi") else f"net {item.network.net}: not played"
+                for item in self.played if not self.written(item, "pi")]
 
     def judged(self) -> list[Error]:
         return [error for item in self.played for method in METHODS if self.written(item, method)
@@ -201,18 +206,12 @@ def run_routed(kit: Kit, corner: str, models: str, vdd: float, temp: float, fold
         raise RoutedError(f"OpenSTA: {said[0]}")
     diffs = elmore_diffs(nets, read_pin_capacitance(liberty), parse_elmore(output))
 
-    classes = classify(nets, receivers, CellLibrary([liberty]), None, WRITE_SLEW)
-    items = []
-    for entry in classes:
-        items.append(_play_item(entry))
+    items = [_play_item(entry) for entry in classify(nets, receivers, CellLibrary([liberty]), None, WRITE_SLEW)]
+    # a reading that differs from OpenSTA's is not played
     if widest(diffs).relative <= ELMORE_TOLERANCE:
         reduced = {method: [reduce_network(net, method) for net in nets] for method in METHODS}
         play_nets(kit, kit.header(corner), models, vdd, temp, items, reduced, folder / "playback", runner, progress)
-    result = RoutedResult(diffs, items, [])
-    result.unwritten = [f"net {item.network.net}: " + (worst(item.errors["pi"]).describe() if item.errors.get("pi")
-                                                       else "not played")
-                        for item in items if not result.written(item, "pi")]
-    return result
+    return RoutedResult(diffs, items)
 
 
 def _play_item(entry: NetClass) -> NetPlay:
