@@ -138,7 +138,7 @@ def test_the_net_is_in_a_class_that_pi_and_d2m_write():
     found = [network(net, receivers) for net in read_spef(CASE.with_suffix(".spef")).nets.values()]
     classes = classify(found, receivers, CellLibrary([LIBERTY]), None, SLEW)
     assert [entry.shielding.name for entry in classes] == ["A"]
-    assert all(entry.written(method) for entry in classes for method in METHODS)
+    assert all(entry.written(method, False) for entry in classes for method in METHODS)
 
 
 @pytest.mark.parametrize("method", METHODS)

@@ -56,7 +56,7 @@ def written_nets(spef: Path, verilog: Path, method: str) -> list[str]:
     receivers = Receivers(KIT_LIBERTY, verilog)
     found = [network(net, receivers) for net in read_spef(spef).nets.values()]
     classes = classify(found, receivers, CellLibrary([KIT_LIBERTY]), None, DEFAULT_SLEW_PS * 1e-12)
-    return [entry.network.net for entry in classes if entry.written(method)]
+    return [entry.network.net for entry in classes if entry.written(method, False)]
 
 
 def nothing_written(stem: Path) -> bool:
