@@ -164,7 +164,7 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 
 ## Reduced nets
 
-`otwirereduce reduce build/wire/wire_met2_w0p14_l800_125C.spef --method elmore,pi`, run after the `wire` example above, reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. That wire is in class C for the kit's buf_8, so it writes the Elmore model and says on stderr why pi is not written (16 s, timed during issue 24). `otwirereduce reduce tests/fixtures/gcd/6_final.spef --method elmore,pi --verilog tests/fixtures/gcd/6_final.v` reduces the routed gcd design, with each receiver's cell from the netlist and its Liberty found by the search order below. At each of the three corners its own playback passes every one of the 431 nets it can play, for pi and for d2m alike (the worst at 0.32 of the bound, d2m at ff_n40C_1v95), and it refuses the other 73 with their reason: 36 driven by a top-level port, 35 with a clocked driver (edfxtp_1 32, dfxtp_1 2, dfxtp_4 1) and 2 tied by conb_1 (`make reduce-report` at f480cd1, in `reports/reduce.md`). That playback took 1,374 to 1,661 CPU s a corner, 3.2 to 3.9 CPU s a played net, in 18 to 20 sessions; some 10 to 15% of it is the sessions' model loads and the rest their transients. Timed as a whole process at tt (three runs at ab3dc27), the command took a median of 1,504 CPU s, about 1,200 times OpenSTA's `read_spef` and `report_dcalc` of the same file. `--no-playback` writes by the class table in seconds and says so in every file. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. With playback on, pi and d2m are written for a net only where that net's own playback holds at the driver pin and every load; with `--no-playback`, only for the classes of shielding that the playback study passed. Each file written says which rule chose its nets, and names every net it leaves out and why.
+`otwirereduce reduce build/wire/wire_met2_w0p14_l800_125C.spef --method elmore,pi`, run after the `wire` example above, reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. That wire is in class C for the kit's buf_8, so it writes the Elmore model and says on stderr why pi is not written (16 s, timed during issue 24). `otwirereduce reduce tests/fixtures/gcd/6_final.spef --method elmore,pi --verilog tests/fixtures/gcd/6_final.v` reduces the routed gcd design, with each receiver's cell from the netlist and its Liberty found by the search order below. At each of the three corners its own playback passes every one of the 431 nets it can play, for pi and for d2m alike (the worst at 0.32 of the bound, d2m at ff_n40C_1v95), and it refuses the other 73 with their reason: 36 driven by a top-level port, 35 with a clocked driver (edfxtp_1 32, dfxtp_1 2, dfxtp_4 1) and 2 tied by conb_1 (`make reduce-report` at f480cd1, in `reports/reduce.md`). That playback took 1,374 to 1,661 CPU s a corner, 3.2 to 3.9 CPU s a played net, in 18 to 20 sessions; some 10 to 15% of it is the sessions' model loads and the rest their transients. Timed as a whole process at tt (three runs at ab3dc27), the command took a median of 1,504 CPU s, about 1,200 times OpenSTA's `read_spef` and `report_dcalc` of the same file; against the code of 39a2031, which gave each driver cell its own sessions and d2m its own copy of the driver, it takes 0.63 of the CPU time (two runs each, with the playback code of 0550edf). `--no-playback` writes by the class table in seconds and says so in every file. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. With playback on, pi and d2m are written for a net only where that net's own playback holds at the driver pin and every load; with `--no-playback`, only for the classes of shielding that the playback study passed. Each file written says which rule chose its nets, and names every net it leaves out and why.
 
 A net's class is its shielding ratio, R1 of its Π over the driver's resistance Rd. Rd is (∂delay/∂C)/ln 2 of the driver's `cell_rise` or `cell_fall` table at the net's total capacitance (receivers included) and the input slew (`--slew`, default 100 ps). Each output edge is classed by its own Rd and the net takes the higher class, because a falling output is often twice as strong as a rising one (buf_8 at tt_025C_1v80 and 100 ps: about 1,350 Ω rising and 600 to 900 Ω falling). The Liberty should be characterised on the netlists that playback runs, which is why our own library comes before the kit's in the search order. The kit's Liberty was made from extracted layouts and puts Rd some 30% high at ss_100C_1v60 (buf_8 falling at 100 ps and 60 fF: 1,234 Ω, against 928 Ω from our library), so a cell that only the kit's Liberty holds gets an optimistic class. Such a cell is no driver of the class table and writes no pi or d2m.
 

@@ -80,5 +80,7 @@ This section is not written by the command above. At ab3dc27 the command `otwire
 | otwirereduce reduce, playback on | 1,504 | 606 | 3.49 | 1,187 |
 | OpenSTA | 1.27 | 1.39 | | 1 |
 
+Against the code of 39a2031, which ran one session a driver cell and time scale and a second copy of the driver for d2m, the same command took 0.63 of the CPU time (medians of two runs each, taken in turn, with the playback code of 0550edf, while CI and test runs used other cores: 1,320 against 2,096 CPU s, 3.06 against 4.86 CPU s a played net).
+
 Most of that time is the transients, as the table above gives: the model loads of its 18 sessions are some 140 CPU s. A transient steps every circuit of its session, each with its driver cell at transistor level (buf_12 alone is 32 transistors), at a fiftieth of the fastest edge expected in it. Sessions of 12 nets cost the same per net as sessions of 40 (3.2 to 3.3 CPU s a net in a trial on 160 gcd nets at d6dbd7f, one job each, while other runs shared the machine), so session size is not the lever.
 
