@@ -501,10 +501,12 @@ since.
        0.77 to 0.78
    * - ``spef-r-unit``
      - ``playback_routed``
-     - the Elmore check stops the bench before any session, so the row is
-       not measured and fails: our m1 and OpenSTA's ``find_elmore`` 0.999
-       apart against a tolerance of 1e-4, at tt in ``signoff sim`` at
-       426d54b; without the fault 1.24e-7 apart
+     - 9,990 at tt in ``signoff sim`` after 881b35e: our m1 and OpenSTA's
+       ``find_elmore`` 0.999 apart against a tolerance of 1e-4, and nothing
+       played; without the fault 1.2e-7 to 1.5e-7 apart and 0.15 to 0.33
+       from the playback. When the bench stopped with an error instead, in
+       the CI run at 881b35e, signoff did not count the row as failed by
+       the fault, so the Elmore share is part of ``worst_ratio``
 
 Fourth design review
 --------------------

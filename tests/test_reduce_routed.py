@@ -192,15 +192,32 @@ def test_report_of_a_passing_run(capsys):
     assert (found["nets"], found["pi_written"], found["d2m_written"]) == (1, 1, 1)
 
 
-@pytest.mark.parametrize("mismatch, code", [(0.99e-4, 0), (1.01e-4, 1)])
-def test_elmore_tolerance(capsys, mismatch, code):
-    assert report(result(mismatch)) == code
-    printed = capsys.readouterr().out
-    assert ("worst_ratio" in printed) == (code == 0)
+@pytest.mark.parametrize("mismatch, share", [(0.99e-4, 0.99), (1.01e-4, 1.01)])
+def test_elmore_share_in_the_ratio(capsys, mismatch, share):
+    # a difference past 1e-4 reads above 1, and nothing is played
+    assert report(result(mismatch, judged_share=0.3)) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["worst_ratio"] == pytest.approx(share, rel=2e-4)
+    assert ("nets" in found) == (share < 1)
 
 
-def test_listed_net_not_written_fails(capsys):
-    assert report(result(written_share=1.2)) == 1
+@pytest.mark.parametrize("elmore, judged", [(0.5e-4, 0.8), (0.8e-4, 0.5)])
+def test_the_larger_share_in_either_order(capsys, elmore, judged):
+    report(result(elmore, judged_share=judged))
+    assert figures(capsys.readouterr().out)["worst_ratio"] == pytest.approx(0.8, rel=2e-4)
+
+
+def test_listed_net_not_written_reads_above_one(capsys):
+    assert report(result(written_share=1.2)) == 0
     captured = capsys.readouterr()
     assert "not written as one Pi at 100 ps: net n1, 100 ps, load l1:A slew, input fall: " in captured.err
-    assert figures(captured.out)["pi_written"] == 0
+    found = figures(captured.out)
+    assert found["pi_written"] == 0
+    assert found["worst_ratio"] == pytest.approx(1.2)
+
+
+def test_net_not_played_fails(capsys):
+    found = result()
+    found.played[0].errors.clear()
+    assert report(found) == 1
+    assert "net n1 was not played" in capsys.readouterr().err

@@ -226,25 +226,33 @@ def _play_item(entry: NetClass) -> NetPlay:
 
 
 def report(result: RoutedResult) -> int:
-    """The bench's figures on stdout; non-zero where the Elmore check or a listed net's Pi fails."""
+    """The bench's figures on stdout; non-zero only where a listed net was not played.
+
+    worst_ratio is the worst share of its own bound over all that the bench judges: each load's
+    Elmore delay against OpenSTA's (1e-4), pi of a listed net not written at the slew it is written
+    for, and every written model at the judged slews. A reading unlike OpenSTA's is not played.
+    """
     wide = widest(result.elmore)
+    elmore_share = wide.relative / ELMORE_TOLERANCE
     print(f"widest Elmore difference: {wide.describe()}", file=sys.stderr)
     print(f"elmore_mismatch = {wide.relative:.6g}")
     print(f"elmore_loads = {len(result.elmore)}")
-    if wide.relative > ELMORE_TOLERANCE:
+    if elmore_share > 1:
         print(f"routed: our reading of {SPEF} differs from OpenSTA's by more than {ELMORE_TOLERANCE:g}; "
               "nothing was played", file=sys.stderr)
+        print(f"worst_ratio = {elmore_share:.6g}")
+        return 0
+    unplayed = [item.network.net for item in result.played if not item.errors.get("pi")]
+    if unplayed:
+        print(f"routed: net {unplayed[0]} was not played", file=sys.stderr)
         return 1
     print(f"nets = {len(result.played)}")
     for method in METHODS:
         print(f"{method}_written = {sum(1 for item in result.played if result.written(item, method))}")
-    judged = result.judged()
-    if judged:
-        found = worst(judged)
-        print(f"worst: {found.describe()}", file=sys.stderr)
-        print(f"worst_ratio = {found.share:.6g}")
     for line in result.unwritten:
         print(f"routed: not written as one Pi at {WRITE_SLEW * 1e12:g} ps: {line}", file=sys.stderr)
-    if result.unwritten or not judged:
-        return 1
+    found = worst(result.judged() + [worst(item.errors["pi"]) for item in result.played
+                                     if not result.written(item, "pi")])
+    print(f"worst: {found.describe()}", file=sys.stderr)
+    print(f"worst_ratio = {max(found.share, elmore_share):.6g}")
     return 0
