@@ -491,14 +491,14 @@ since.
      - Figure at tt, ss and ff (at most 1)
    * - ``pi-caps-swapped``
      - ``playback_pi``
-     - 4.55 to 4.80 of the bound in the CI run at 9922bdb, the worst at
-       ss_100C_1v60 (1.44 to 2.78 at c1cf184); without the fault 0.49 to
-       0.50
+     - 4.85 to 4.96 of the bound in the CI run at 881b35e with the six
+       drivers, the worst at ss_100C_1v60 (4.55 to 4.80 at 9922bdb with
+       three, 1.44 to 2.78 at c1cf184); without the fault 0.49 to 0.50
    * - ``d2m-no-root``
      - ``playback_d2m``
-     - at least 402 to 518 of the bound in the CI run at 9922bdb (far ends
-       that never cross, judged by the end of the run); without the fault
-       0.77 to 0.78
+     - at least 627 to 933 of the bound in the CI run at 881b35e with the
+       six drivers (402 to 518 at 9922bdb with three; far ends that never
+       cross, judged by the end of the run); without the fault 0.77 to 0.78
    * - ``spef-r-unit``
      - ``playback_routed``
      - 9,990 at tt in ``signoff sim`` after 881b35e: our m1 and OpenSTA's
@@ -581,7 +581,8 @@ others wait for their parts.
      - The routed bench writes at 100 ps and judges at 20 and 500 ps, and a
        listed net not written as one Π fails it.
      - The ``routed`` bench and its row ``playback_routed`` at every corner,
-       and ``tests/test_reduce_routed.py`` (a listed net not written fails).
+       and ``tests/test_reduce_routed.py`` (a listed net not written reads
+       above 1).
    * - 15
      - A D_NET of four sections that carries the pins reads 563.57 to
        564.30 fF in OpenSTA against 555.01 fF, because OpenSTA adds the pins

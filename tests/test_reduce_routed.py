@@ -194,11 +194,11 @@ def test_report_of_a_passing_run(capsys):
 
 @pytest.mark.parametrize("mismatch, share", [(0.99e-4, 0.99), (1.01e-4, 1.01)])
 def test_elmore_share_in_the_ratio(capsys, mismatch, share):
-    # a difference past 1e-4 reads above 1, and nothing is played
+    # a difference past 1e-4 reads above 1
     assert report(result(mismatch, judged_share=0.3)) == 0
-    found = figures(capsys.readouterr().out)
-    assert found["worst_ratio"] == pytest.approx(share, rel=2e-4)
-    assert ("nets" in found) == (share < 1)
+    captured = capsys.readouterr()
+    assert figures(captured.out)["worst_ratio"] == pytest.approx(share, rel=2e-4)
+    assert ("differs from OpenSTA's" in captured.err) == (share > 1)
 
 
 @pytest.mark.parametrize("elmore, judged", [(0.5e-4, 0.8), (0.8e-4, 0.5)])

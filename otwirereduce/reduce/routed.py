@@ -207,10 +207,8 @@ def run_routed(kit: Kit, corner: str, models: str, vdd: float, temp: float, fold
     diffs = elmore_diffs(nets, read_pin_capacitance(liberty), parse_elmore(output))
 
     items = [_play_item(entry) for entry in classify(nets, receivers, CellLibrary([liberty]), None, WRITE_SLEW)]
-    # a reading that differs from OpenSTA's is not played
-    if widest(diffs).relative <= ELMORE_TOLERANCE:
-        reduced = {method: [reduce_network(net, method) for net in nets] for method in METHODS}
-        play_nets(kit, kit.header(corner), models, vdd, temp, items, reduced, folder / "playback", runner, progress)
+    reduced = {method: [reduce_network(net, method) for net in nets] for method in METHODS}
+    play_nets(kit, kit.header(corner), models, vdd, temp, items, reduced, folder / "playback", runner, progress)
     return RoutedResult(diffs, items)
 
 
@@ -230,18 +228,13 @@ def report(result: RoutedResult) -> int:
 
     worst_ratio is the worst share of its own bound over all that the bench judges: each load's
     Elmore delay against OpenSTA's (1e-4), pi of a listed net not written at the slew it is written
-    for, and every written model at the judged slews. A reading unlike OpenSTA's is not played.
+    for, and every written model at the judged slews.
     """
     wide = widest(result.elmore)
     elmore_share = wide.relative / ELMORE_TOLERANCE
     print(f"widest Elmore difference: {wide.describe()}", file=sys.stderr)
     print(f"elmore_mismatch = {wide.relative:.6g}")
     print(f"elmore_loads = {len(result.elmore)}")
-    if elmore_share > 1:
-        print(f"routed: our reading of {SPEF} differs from OpenSTA's by more than {ELMORE_TOLERANCE:g}; "
-              "nothing was played", file=sys.stderr)
-        print(f"worst_ratio = {elmore_share:.6g}")
-        return 0
     unplayed = [item.network.net for item in result.played if not item.errors.get("pi")]
     if unplayed:
         print(f"routed: net {unplayed[0]} was not played", file=sys.stderr)
@@ -249,6 +242,9 @@ def report(result: RoutedResult) -> int:
     print(f"nets = {len(result.played)}")
     for method in METHODS:
         print(f"{method}_written = {sum(1 for item in result.played if result.written(item, method))}")
+    if elmore_share > 1:
+        print(f"routed: our reading of {SPEF} differs from OpenSTA's by more than {ELMORE_TOLERANCE:g}",
+              file=sys.stderr)
     for line in result.unwritten:
         print(f"routed: not written as one Pi at {WRITE_SLEW * 1e12:g} ps: {line}", file=sys.stderr)
     found = worst(result.judged() + [worst(item.errors["pi"]) for item in result.played

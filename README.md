@@ -298,7 +298,7 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 | a net written by its own playback: a share just inside and just past 1, the worst of unequal figures in both orders, a net refused by d2m and written by pi, a net not played written only by the class table under `--no-playback`, and every file's header naming each refused net with its measured error | | `tests/test_reduce_written.py` |
 | a d2m model whose pin follows pi's against the same model driven by its own cell; a follower has no driver cell in the deck | 0.01 ps | `tests/test_reduce_playback.py` |
 | routed bench's list: a missing file, a line of too few or too many words, an unknown rule, a bad ratio, a net listed twice and a rule one net short or long fail; the committed list and SPEF equal what `make_routed.py` writes | | `tests/test_reduce_routed.py` |
-| routed bench's Elmore check: OpenSTA's lines parsed, a garbled or repeated line, a load not printed or an extra one fail; each edge's pin capacitance; a difference just inside and just past 1e-4; the widest of unequal differences in both orders; a listed net not written as one Π fails | | `tests/test_reduce_routed.py` |
+| routed bench's Elmore check and verdict: OpenSTA's lines parsed, a garbled or repeated line, a load not printed or an extra one fail; each edge's pin capacitance; a difference just inside and just past 1e-4 reads just under and just over 1 in `worst_ratio`; the widest of unequal differences, and the larger of the Elmore and playback shares, in both orders; a listed net not written as one Π reads above 1, and one not played fails | | `tests/test_reduce_routed.py` |
 | the reduce report by corner: nets written and refused by reason and driver kind, the worst written share, with the nets in either order; OpenSTA's whole-process CPU seconds | | `tests/test_reduce_report.py` |
 | SDF delays read back, escaped names, and OpenSTA's annotation of them | 1e-6 | `tests/test_sdf.py` |
 
