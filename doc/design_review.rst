@@ -501,12 +501,14 @@ since.
        cross, judged by the end of the run); without the fault 0.77 to 0.78
    * - ``spef-r-unit``
      - ``playback_routed``
-     - 9,990 at tt in ``signoff sim`` after 881b35e: our m1 and OpenSTA's
-       ``find_elmore`` 0.999 apart against a tolerance of 1e-4, and nothing
-       played; without the fault 1.2e-7 to 1.5e-7 apart and 0.15 to 0.33
-       from the playback. When the bench stopped with an error instead, in
-       the CI run at 881b35e, signoff did not count the row as failed by
-       the fault, so the Elmore share is part of ``worst_ratio``
+     - 9,990 at tt, ss and ff in ``signoff sim`` at c50b29c: our m1 and
+       OpenSTA's ``find_elmore`` 0.999 apart against a tolerance of 1e-4;
+       without the fault 1.2e-7 to 1.5e-7 apart and 0.15 to 0.33 from the
+       playback. signoff did not count the row as failed by the fault while
+       the bench stopped with an error (CI run at 881b35e), nor while it
+       printed the Elmore share alone and skipped the playback (CI run at
+       f1a76c0, "never read $SIGNOFF_HEADER"), so the bench always plays
+       and the Elmore share is part of ``worst_ratio``
 
 Fourth design review
 --------------------

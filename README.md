@@ -219,7 +219,7 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 
 `otwirereduce reduce --bench playback` is the `[[bench]]` named `playback`. At the corner that signoff gives, with `$SIGNOFF_HEADER` in every deck, it fits met1 and met3 as `wire` does, measures the delay and transition tables at 100 ps of every driver that the class table names, with the characteriser (so that Rd comes from the netlist that playback runs, not from the kit's Liberty), and places wires at each written class's gate points: lengths that put the net's shielding ratio at 0.9 of the class's upper edge and at its middle (class D at 4 and 8), on met1 at minimum width and met3 at 1.5 times it (a width the resistance fit never saw), at 0 and 150 C (temperatures the study never used), driven by each of those drivers at 100 ps, with an inv_2 at 5% of the length and a nand3_1 at the far end, each as its pin capacitance on both sides. Each wire goes through the SPEF writer and reader and `reduce` as a user's would, but its reference is built from its layer, width, length and temperature with the kit's resistor model and C from its geometry, so a reader fault moves the model and not the reference. The cells run at the corner's temperature and each reference line at its wire's own, and the wires of each driver share sessions by time scale as above. It prints `pi_worst_ratio` and `d2m_worst_ratio`, which the locked rows `playback_pi` and `playback_d2m` hold to at most 1 at every corner, and for reading `pi_classes`, `d2m_classes`, `points` and `points_not_placed`. A gate point whose load would lie beyond the driver's measured table (4 pF), or whose ratio 20 mm of wire does not reach, is not placed; it is printed and counted. With the six drivers of the study at 546b28f, the weaker three (nand2_1, nand3_1 and o21ai_2) on met3 at 1.5 times minimum width miss 6, 9 and 3 of the 48 planned points at tt, ss and ff, which stand on `signoff/pending`; all of buf_8's, clkbuf_4's and inv_2's are placed. With those drivers the bench read `pi_worst_ratio` 0.49 to 0.50 and `d2m_worst_ratio` 0.77 to 0.78 in that run. A method with no judged point fails the bench, and so does a point that the written SPEF reads back in another class than the one it was placed in. The planted faults `tests/faults/pi_caps_swapped.patch` (C1 and C2 swapped in the written `.subckt`) and `tests/faults/d2m_no_root.patch` (the D2M pole m1²/m2) must fail those rows.
 
-`otwirereduce reduce --bench routed` is the `[[bench]]` named `routed`. It reads the 24 gcd nets of `tests/cases/routed/nets.txt` from `tests/cases/routed/routed.spef`, both written by `make_routed.py` beside them from the gcd fixture. The rule, at tt_025C_1v80 with the kit's Liberty and 100 ps, over the nets driven by a combinational cell: the twelve driver cells that drive the most nets, each once by its net of largest total capacitance, and the twelve other nets of highest shielding ratio. The SPEF keeps those D_NETs as extracted but in `*C_UNIT 1 FF` and `*R_UNIT 1 KOHM`, every value rescaled in decimal, so that our reading is checked with a prefix in both units. At the corner that signoff gives, with the kit's Liberty of that corner for the pins and the drivers (the design's cells are the kit's), it first has OpenSTA read the same SPEF (`read_spef -keep_capacitive_coupling`, because OpenSTA 3.1.0 otherwise drops coupling capacitors at pins inside a hierarchical instance) and takes `sta::find_elmore` of every load after `sta::find_delays`, on both edges at max. Each must equal our m1 with each pin's capacitance of that edge within 1e-4; a reading that differs more is not played. It then plays every net with its own driver cell as `reduce` does, at 100 ps to decide what is written and at 20 and 500 ps to judge it, the three slews in the same sessions. It prints `worst_ratio`, the worst share of its own bound over all that it judges: every written model at 20 and 500 ps, the 100 ps playback of a listed net whose pi is not written (so such a net reads above 1), and the widest Elmore difference over 1e-4. The locked row `playback_routed` holds it to at most 1 at every corner, though its unit names only the playback's bound. For reading it prints `elmore_mismatch`, `elmore_loads`, `nets`, `pi_written` and `d2m_written`, and a listed net that could not be played at all fails the bench. The planted fault `tests/faults/spef_r_unit.patch` drops the `*R_UNIT` prefix in the reader, and the `[[fault]]` entry shows that `playback_routed` fails on it. A clocked driver (dfxtp_1 and edfxtp_1, CLK to Q) is not in the list until the sequential cells are built. Run with `signoff sim` at ab3dc27, every listed net was written by both methods at every corner, the Elmore delays agreed within 1.6e-7, and `worst_ratio` read 0.29, 0.15 and 0.33 at tt, ss and ff, each time at net242's load `_183_:S`, slew, 20 ps, falling input. The sessions took about 290, 170 and 300 CPU s.
+`otwirereduce reduce --bench routed` is the `[[bench]]` named `routed`. It reads the 24 gcd nets of `tests/cases/routed/nets.txt` from `tests/cases/routed/routed.spef`, both written by `make_routed.py` beside them from the gcd fixture. The rule, at tt_025C_1v80 with the kit's Liberty and 100 ps, over the nets driven by a combinational cell: the twelve driver cells that drive the most nets, each once by its net of largest total capacitance, and the twelve other nets of highest shielding ratio. The SPEF keeps those D_NETs as extracted but in `*C_UNIT 1 FF` and `*R_UNIT 1 KOHM`, every value rescaled in decimal, so that our reading is checked with a prefix in both units. At the corner that signoff gives, with the kit's Liberty of that corner for the pins and the drivers (the design's cells are the kit's), it first has OpenSTA read the same SPEF (`read_spef -keep_capacitive_coupling`, because OpenSTA 3.1.0 otherwise drops coupling capacitors at pins inside a hierarchical instance) and takes `sta::find_elmore` of every load after `sta::find_delays`, on both edges at max. Each must equal our m1 with each pin's capacitance of that edge within 1e-4, and the widest difference over 1e-4 is part of `worst_ratio`. It then plays every net with its own driver cell as `reduce` does, at 100 ps to decide what is written and at 20 and 500 ps to judge it, the three slews in the same sessions. It prints `worst_ratio`, the worst share of its own bound over all that it judges: every written model at 20 and 500 ps, the 100 ps playback of a listed net whose pi is not written (so such a net reads above 1), and the widest Elmore difference over 1e-4. The locked row `playback_routed` holds it to at most 1 at every corner, though its unit names only the playback's bound. For reading it prints `elmore_mismatch`, `elmore_loads`, `nets`, `pi_written` and `d2m_written`, and a listed net that could not be played at all fails the bench. The planted fault `tests/faults/spef_r_unit.patch` drops the `*R_UNIT` prefix in the reader, and the `[[fault]]` entry shows that `playback_routed` fails on it. A clocked driver (dfxtp_1 and edfxtp_1, CLK to Q) is not in the list until the sequential cells are built. Run with `signoff sim` at ab3dc27, every listed net was written by both methods at every corner, the Elmore delays agreed within 1.6e-7, and `worst_ratio` read 0.29, 0.15 and 0.33 at tt, ss and ff, each time at net242's load `_183_:S`, slew, 20 ps, falling input. The sessions took about 290, 170 and 300 CPU s.
 
 `make playback-report` runs the playback study that decides the class table and writes `reports/playback.md` with its histogram. It is not part of CI. At 546b28f it took 97 min on five cores (`--jobs 5`, 443 CPU min in 236 sessions) in a clean worktree, while other runs of this session shared the machine.
 

@@ -1,25 +1,25 @@
 # CI budget
 
-Measured on commit 9922bdb with `git clone` of the repository into a folder with a copy of `shared/` beside it, an empty HOME and `taskset -c 5,6 bash .ci/run`, so that the run had two cores. A second CI run of an earlier commit ran on two other cores for part of the time, and more work of this session on the rest. It exited 0 after 2,182 s, and the last signoff line was `SIGNOFF PASS otwirereduce: 8 passed; not applicable: goals`. Stage times are read from time stamps put on its output lines.
+Measured on commit f1a76c0 (issue 25: the routed bench, the playback bench with the six drivers of the study at 546b28f, and the R_UNIT fault) with `git clone` of the repository into a folder with a copy of `shared/` beside it, an empty HOME and `taskset -c 6,7 bash .ci/run`, so that the run had two cores; nothing else of this session ran on the machine after its first 20 minutes. Stage times are read from time stamps put on its output lines. It exited 2 after 3,380 s (56 min 20 s): every stage and check passed except the fault entry `spef-r-unit`, which signoff did not count, because the bench printed the same figure at every corner without reading `$SIGNOFF_HEADER`. The bench now plays its nets whatever the Elmore check reads (c50b29c), which adds the routed playback at three corners to that fault's rerun, some 470 CPU s. **The whole CI run of c50b29c was not measured in this session**: the estimate from the stages below is 58 to 60 minutes on two cores, at the limit.
 
 | stage | what runs | seconds |
 |---|---|---|
-| install | `.venv` and the packages from PyPI | 48 |
-| unit tests | `pytest -m "not flow"`, 1,683 tests and 1 strict xfail | 50 |
-| characterisation | `otwirereduce liberty` for inv_2, buf_8 and nand2_1 at tt_025C_1v80 | 235 |
-| mapping and flow tests | comparator mapping, `pytest -m flow`, 161 tests | 475 |
-| signoff | `signoff run`, whole | 1,372 |
-| total | | 2,182 (36 min 22 s) |
+| install | `.venv` and the packages from PyPI | 75 |
+| unit tests | `pytest -m "not flow"`, 1,736 tests and 1 strict xfail | 75 |
+| characterisation | `otwirereduce liberty` for inv_2, buf_8 and nand2_1 at tt_025C_1v80 | 369 |
+| mapping and flow tests | comparator mapping, `pytest -m flow`, 163 tests | 605 |
+| signoff | `signoff run`, whole | 2,256 |
+| total | | 3,380 (56 min 20 s) |
 
 signoff runs its checks side by side on the two cores, so its own times overlap.
 
 | signoff check | what runs | seconds |
 |---|---|---|
-| logic, arcs | fresh ngspice runs of the three cells | 149, 416 |
-| spec | the device, wire and playback benches at tt, ss and ff, and the reduce bench at tt | 587 |
-| faults | lvt-for-hvt, ladder-one-section, tc1-sign, pi-caps-swapped and d2m-no-root, each its bench again at three corners, and the rise-energy, SPEF-unit and Tcl-unit tests | 784 |
+| logic, arcs | fresh ngspice runs of the three cells | 205, 481 |
+| spec | the device, wire, playback and routed benches at tt, ss and ff, and the reduce bench at tt | 1,178 |
+| faults | lvt-for-hvt, ladder-one-section, tc1-sign, pi-caps-swapped, d2m-no-root and spef-r-unit, each its bench again at three corners, and the rise-energy, SPEF-unit and Tcl-unit tests | 1,076 |
 
-CI must end within 60 minutes on two cores. Against 21d9ed5 the playback bench now judges every driver of the class table (buf_8, clkbuf_4 and inv_2, 24 gate wires a corner, in sessions of like time scale), which makes its two fault reruns longer, and the Tcl-unit fault and the flow tests of the Tcl form and of `report_dcalc` are new. The same run at f322b95, before the class table gained inv_2, took 2,178 s, and at b135190, with it, 2,069 s. At 19ac483, whose code differs from 9922bdb by one unit test, it took 2,732 s on cores 0 and 1 with nothing else running, every stage slower in proportion (flow tests 563 s, signoff 1,671 s), so one run's wall time on this machine varies by a quarter and the budget is taken at the slower figure, 46 min. Run alone with `signoff sim` on eight cores, the playback bench at three corners took 79 to 95 s of wall time and about 400 CPU s. Earlier measurements: 2,013 s at 21d9ed5, 1,725 s at c1cf184, after the playback bench, and 2,369 s at f23be47, before it.
+The same run at 881b35e, one commit of tests earlier, took 3,487 s, of which spec 1,212 s and faults 1,251 s; other runs of this session used three other cores during its first half hour. Against 9922bdb (2,182 s) the spec stage grew by the routed bench (tt, ss and ff took 271, 78 and 120 s of wall time in that run) and by the playback bench's three new drivers (210 to 291 s a corner, from 79 to 95 s on eight cores with three), and the faults by the two playback faults' reruns with six drivers. Most of the playback bench's time is not its sessions: at tt, 216 of its 270 CPU s went to measuring the six drivers' tables with the characteriser (a logic run and an arcs run a driver, each loading the kit's full model library), which each fault rerun repeats. That is the first place to save before another bench joins CI. Earlier measurements: 2,182 s at 9922bdb, 2,732 s at 19ac483, 2,333 s at 39a2031, 2,013 s at 21d9ed5, 1,725 s at c1cf184 and 2,369 s at f23be47.
 
 ## make library on two cores
 
