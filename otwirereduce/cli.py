@@ -170,8 +170,8 @@ def parser() -> argparse.ArgumentParser:
     _shared(top, lambda value: value)
     commands = top.add_subparsers(dest="command", required=True)
 
-    def subcommand(name: str, text: str) -> argparse.ArgumentParser:
-        sub = commands.add_parser(name, help=text, description=text)
+    def subcommand(name: str, text: str, epilog: str | None = None) -> argparse.ArgumentParser:
+        sub = commands.add_parser(name, help=text, description=text, epilog=epilog)
         _shared(sub, lambda value: argparse.SUPPRESS)
         return sub
 
@@ -221,25 +221,35 @@ def parser() -> argparse.ArgumentParser:
     line.add_argument("--bench", action="store_true", help="signoff's bench: every metal at the corner signoff gives")
     line.set_defaults(handler=wire)
 
-    reduced = subcommand("reduce", "Elmore, D2M and Pi models of SPEF nets, written as R_NET SPEF, SPICE and SDF")
+    reduced = subcommand("reduce", "Elmore, D2M and Pi models of SPEF nets, written as R_NET SPEF, SPICE and SDF",
+                         "exit status: 0 when the files of one method or more are written; 1 if nothing is written "
+                         "because no net held its own playback (or, with --no-playback, is in a class that the class "
+                         "table writes), each net's figures and reason then being in STEM.nets.csv; 2 for bad input or "
+                         "a failed ngspice or OpenSTA run, with one line on stderr; 130 or 143 when interrupted")
     reduced.add_argument("spef", nargs="?", help="SPEF file with D_NET sections (default: none, required unless --bench)")
     reduced.add_argument("--method", help="elmore, d2m or pi, or several separated by commas (default: none, required)")
     reduced.add_argument("--net", help="reduce this net only (default: every net)")
     reduced.add_argument("--nets", help="file naming the nets to reduce, one a line (default: every net)")
     reduced.add_argument("--lib", action="append", help="Liberty giving the driver's delay table and the receivers' pin "
                                                         "capacitance where the SPEF has no *L; give it again for more, "
-                                                        "searched in order (default: lib/CORNER/otwirereduce.lib, then "
+                                                        "searched in order before the defaults (default: "
+                                                        "lib/library/CORNER/otwirereduce.lib, then "
+                                                        "lib/CORNER/otwirereduce.lib, both of the clone that the "
+                                                        "package is installed from, whatever the working folder, then "
                                                         "the kit's Liberty of the corner)")
     reduced.add_argument("--verilog", help="netlist giving each receiver's cell where the SPEF has no *D (default: none)")
     reduced.add_argument("--corner", help="corner of the playback and the default Liberty (default: tt_025C_1v80)")
-    reduced.add_argument("--driver", help="driver cell of nets whose SPEF gives no *D and whose cell --verilog does not "
-                                          "name, such as nets driven by a port (default: none)")
+    reduced.add_argument("--driver", help="driver cell, full or short name, of nets whose SPEF gives no *D and whose "
+                                          "cell --verilog does not name, such as nets driven by a port; where they "
+                                          "name one, theirs is taken and a note says so (default: none)")
     reduced.add_argument("--slew", help="input slew of the driver in ps, for its class and the playback (default: 100)")
     reduced.add_argument("--no-playback", action="store_true", help="class the nets and write them without playing "
                                                                    "them back (default: play back)")
     reduced.add_argument("--playback-report", help="run the playback study and write its report here, with its "
                                                    "histogram beside it (default: none)")
-    reduced.add_argument("--out", default="build/reduce", help="folder for the .spef, .sp, .sdf and .csv (default: build/reduce)")
+    reduced.add_argument("--out", default="build/reduce", help="folder for the .spef, .sp, .sdf, .csv, .tcl and "
+                                                               "STEM.nets.csv (default: build/reduce under the working "
+                                                               "folder)")
     reduced.add_argument("--report", help="write the reduce report here: every net by every method, the Elmore "
                                           "margins and the time beside OpenSTA's (default: none)")
     reduced.add_argument("--bench", nargs="?", const="elmore", choices=("elmore", "playback", "routed"),

@@ -2,12 +2,7 @@
 
 from __future__ import annotations
 
-import subprocess
-
-
-def commit() -> str:
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, check=False)
-    return done.stdout.strip() or "no commit"
+from .clone import commit
 
 
 def per_table_point(cpu_seconds: float, arcs: int, grid: tuple[int, int]) -> float:

@@ -59,8 +59,8 @@ def test_repeated_method_writes_and_lists_each_file_once(capsys, out):
     assert code == 0, stderr
     lines = stdout.splitlines()
     assert lines[0].startswith("pi n1: class A")
-    assert lines[1:] == listed(out, "pi", "elmore")
-    assert sorted(path.name for path in out.iterdir()) == sorted(Path(name).name for name in listed(out, "pi", "elmore"))
+    assert lines[1:] == listed(out, "pi", "elmore") + [str(out / "wire.nets.csv")]
+    assert sorted(path.name for path in out.iterdir()) == sorted(Path(name).name for name in lines[1:])
 
 
 # input files
@@ -88,7 +88,7 @@ def test_second_run_names_the_files_it_replaced(capsys, out):
     assert run(capsys, words(out, "--no-playback", method="elmore"))[0] == 0
     code, stdout, stderr = run(capsys, words(out, "--no-playback", method="pi,elmore"))
     assert code == 0, stderr
-    assert stderr.splitlines() == [f"replaced {name}" for name in listed(out, "elmore")]
+    assert stderr.splitlines() == [f"replaced {name}" for name in listed(out, "elmore") + [str(out / "wire.nets.csv")]]
 
 
 def test_interrupted_writing_leaves_no_file(capsys, monkeypatch, out):

@@ -235,7 +235,7 @@ def test_cli_pi(capsys, tmp_path, class_a):
     assert code == 0, err
     paths = [out / f"balanced.pi.{suffix}" for suffix in ("spef", "sp", "sdf", "csv", "tcl")]
     lines = printed.splitlines()
-    assert lines[1:] == [str(path) for path in paths]
+    assert lines[1:] == [str(path) for path in paths] + [str(out / "balanced.nets.csv")]
     assert lines[0].startswith("pi n1: class A: R1 ") and lines[0].endswith(NOT_PLAYED_BACK)
 
     spef, subckts, sdf, table, tcl = (path.read_text() for path in paths)
@@ -272,7 +272,7 @@ def test_cli_refused_class(capsys, tmp_path, monkeypatch):
     monkeypatch.setitem(WRITTEN, "pi", {BUF: ("B",)})
     out = tmp_path / "out"
     code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi", "--out", str(out), "--no-playback"])
-    assert (code, printed) == (2, "")
+    assert (code, printed) == (1, f"{out / 'balanced.nets.csv'}\n")
     note, error = err.strip().splitlines()
     assert note.startswith(f"note: pi: net n1 not written: class A is refused for pi with {BUF} by the playback study")
     assert note.endswith("not played back (--no-playback)")
@@ -288,7 +288,7 @@ def test_cli_refused_class_beside_elmore(capsys, tmp_path, monkeypatch):
     assert code == 0, err
     assert f"note: pi: net n1 not written: class A is refused for pi with {BUF}" in err
     assert printed.splitlines() == [str(out / f"balanced.elmore.{suffix}")
-                                    for suffix in ("spef", "sp", "sdf", "csv", "tcl")]
+                                    for suffix in ("spef", "sp", "sdf", "csv", "tcl")] + [str(out / "balanced.nets.csv")]
 
 
 def test_cli_values_match_the_model(capsys, tmp_path, class_a):

@@ -451,8 +451,9 @@ def test_search_order_given_then_ours_then_the_kit():
 
     kit = Sky130A(PDK_ROOT)
     found = liberties(kit, "ss_100C_1v60", ["a.lib", "b.lib"])
-    assert found == [Path("a.lib"), Path("b.lib"), Path("lib/library/ss_100C_1v60/otwirereduce.lib"),
-                     Path("lib/ss_100C_1v60/otwirereduce.lib"), kit.liberty("ss_100C_1v60")]
+    clone = Path(__file__).resolve().parent.parent
+    assert found == [Path("a.lib"), Path("b.lib"), clone / "lib/library/ss_100C_1v60/otwirereduce.lib",
+                     clone / "lib/ss_100C_1v60/otwirereduce.lib", kit.liberty("ss_100C_1v60")]
     assert liberties(kit, "ss_100C_1v60", None) == found[2:]
 
 

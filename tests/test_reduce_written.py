@@ -111,7 +111,8 @@ def test_command_writes_the_method_that_held(monkeypatch, capsys, tmp_path):
     code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi,d2m", "--out", str(tmp_path)])
     assert code == 0, err
     assert printed.splitlines()[1:] == [str(tmp_path / f"balanced.pi.{suffix}")
-                                        for suffix in ("spef", "sp", "sdf", "csv", "tcl")]
+                                        for suffix in ("spef", "sp", "sdf", "csv", "tcl")] + [
+        str(tmp_path / "balanced.nets.csv")]
     assert "note: d2m: net n1 not written: its own playback, net n1, 100 ps, load l1:A slew, input rise" in err
     assert not (tmp_path / "balanced.d2m.spef").exists()
 
@@ -119,6 +120,7 @@ def test_command_writes_the_method_that_held(monkeypatch, capsys, tmp_path):
 def test_command_with_nothing_held_fails(monkeypatch, capsys, tmp_path):
     played_at(monkeypatch, {"pi": 1.01})
     code, printed, err = run(capsys, ["reduce", str(BALANCED), "--method", "pi", "--out", str(tmp_path)])
-    assert (code, printed) == (2, "")
+    assert (code, printed) == (1, f"{tmp_path / 'balanced.nets.csv'}\n")
     assert err.strip().splitlines()[-1] == (f"otwirereduce: nothing written: no net of {BALANCED} held its own "
-                                            "playback for pi")
+                                            f"playback for pi; each net's figures and reason are in "
+                                            f"{tmp_path / 'balanced.nets.csv'}")

@@ -222,6 +222,25 @@ def _outputs(pins: dict) -> list[str]:
     return [name for name, pin in pins.items() if _word(pin["direction"]) == "output"]
 
 
+def liberty_corner(path: Path) -> tuple[float, float]:
+    """nom_voltage and nom_temperature of a Liberty file; a file with no library group, or not one of each, fails."""
+    text = Path(path).read_text(errors="replace")
+    first = _CELL_HEAD.search(text)
+    head = text[:first.start() if first else len(text)]
+    if not re.search(r"^[ \t]*library[ \t]*\(", head, flags=re.M):
+        raise CellError("not a Liberty file: no library group before its first cell")
+    values = []
+    for name in ("nom_voltage", "nom_temperature"):
+        found = re.findall(rf"^[ \t]*{name}[ \t]*:[ \t]*([^;\n]*);", head, flags=re.M)
+        if len(found) != 1:
+            raise CellError(f"a Liberty file with {len(found)} {name} attributes before its first cell, not one")
+        try:
+            values.append(float(found[0].strip().strip('"')))
+        except ValueError:
+            raise CellError(f"{name} {found[0].strip()!r} is not a number") from None
+    return values[0], values[1]
+
+
 class CellLibrary:
     """Cells from Liberty files searched in order; the first file that holds a cell gives all of it."""
 
@@ -231,7 +250,7 @@ class CellLibrary:
             raise CellError("no Liberty file given")
         self._libraries: dict[Path, _Library] = {}
 
-    def _library(self, cell: str) -> _Library:
+    def _find(self, cell: str) -> _Library | None:
         for path in self.paths:
             if not path.is_file():
                 continue
@@ -239,8 +258,17 @@ class CellLibrary:
                 self._libraries[path] = _Library(path)
             if cell in self._libraries[path].starts:
                 return self._libraries[path]
-        given = ", ".join(f"{path}" + ("" if path.is_file() else " (not found)") for path in self.paths)
-        raise CellError(f"cell {cell} is in no Liberty given: {given}")
+        return None
+
+    def _library(self, cell: str) -> _Library:
+        found = self._find(cell)
+        if found is None:
+            given = ", ".join(f"{path}" + ("" if path.is_file() else " (not found)") for path in self.paths)
+            raise CellError(f"cell {cell} is in no Liberty given: {given}")
+        return found
+
+    def holds(self, cell: str) -> bool:
+        return self._find(cell) is not None
 
     def source(self, cell: str) -> Path:
         return self._library(cell).path

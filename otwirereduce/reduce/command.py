@@ -10,14 +10,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import __version__
-from ..bench import bench_corner, writable
+from ..bench import bench_corner, writable, writable_file
+from ..clone import ROOT, commit
 from ..kit import KitError, get_kit
 from ..sdf import Interconnect, write_sdf
 from ..spef import DELIMITER, Conn, ReducedNet, read_spef, unescaped, write_reduced_spef
 from ..spice import Runner
 from ..staging import Staged
 from .bound import least, run_bound
-from .cells import CellLibrary, DriveArc, LoadRangeError, NoArcError
+from .cells import CellError, CellLibrary, DriveArc, LoadRangeError, NoArcError, liberty_corner
 from .classes import STUDY, WRITTEN, Shielding, is_written, why_not
 from .files import write_subckts
 from .methods import METHODS, Reduced, ReduceError, reduce_network
@@ -37,6 +38,7 @@ def claim(method: str, played: bool, slew: float = 100e-12) -> list[str]:
     return [f"--no-playback: {method} is written by the class table, not played back, only for the drivers and "
             f"classes of shielding that the playback study passed: {passed or 'none'} ({STUDY})"]
 BENCH_FOLDERS = ("tests/cases/reduce", "tests/fixtures/gcd")
+SUFFIXES = ("spef", "sp", "sdf", "csv", "tcl")
 
 CSV_COLUMNS = (
     "net", "driver", "load", "source", "pin_ff", "wire_ff", "total_ff", "coupling", "coupling_ff", "tree",
@@ -140,14 +142,43 @@ def _methods(text: str) -> list[str]:
     return methods
 
 
-def check_inputs(args) -> None:
-    """Every input file given exists, whether or not anything else could stand in for it."""
+def check_inputs(args, corner) -> None:
+    """Every input file given exists and is of its kind, whether or not anything else could stand in for it;
+    a Liberty given is of the corner."""
     # a missing SPEF file is named by its reader
     given = [("--verilog", args.verilog), ("--nets", args.nets)]
     given += [("--lib", path) for path in args.lib or ()]
     for name, path in given:
+        if path is not None and Path(path).is_dir():
+            raise ReduceError(f"{name} {path}: is a folder")
         if path is not None and not Path(path).is_file():
             raise ReduceError(f"{name} {path}: no such file")
+    for path in args.lib or ():
+        try:
+            vdd, temp = liberty_corner(Path(path))
+        except CellError as error:
+            raise ReduceError(f"--lib {path}: {error}") from None
+        if not (math.isclose(vdd, corner.vdd, abs_tol=1e-6) and math.isclose(temp, corner.temp, abs_tol=1e-6)):
+            raise ReduceError(f"--lib {path}: its nom_voltage and nom_temperature are {vdd:g} V, {temp:g} C, "
+                              f"not those of --corner {corner.name} ({corner.vdd:g} V, {corner.temp:g} C)")
+    if args.verilog is not None:
+        try:
+            instances = read_instances(Path(args.verilog))
+        except ReceiverError as error:
+            raise ReduceError(f"--verilog {args.verilog}: {error}") from None
+        if not instances:
+            raise ReduceError(f"--verilog {args.verilog}: no cell instance under its top module")
+
+
+def driver_cell(name: str | None, cells: CellLibrary, kit) -> str | None:
+    """The cell that --driver names, by its full or short name; a cell in no Liberty searched fails."""
+    if name is None:
+        return None
+    for cell in dict.fromkeys((name, kit.cell_name(name))):
+        if cells.holds(cell):
+            return cell
+    searched = ", ".join(f"{path}" + ("" if path.is_file() else " (not found)") for path in cells.paths)
+    raise ReduceError(f"--driver {name}: in no Liberty searched: {searched}")
 
 
 DEFAULT_SLEW_PS = 100.0
@@ -198,6 +229,9 @@ def classify(found: list[Network], receivers: Receivers, cells: CellLibrary, dri
     for net in found:
         entry = NetClass(net)
         classes.append(entry)
+        if not net.loads:
+            entry.reason = "it has no load, so it has no wire delay to model"
+            continue
         cell = receivers.cell(Conn(net.driver, "O", net.driver_cell)) if DELIMITER in net.driver else None
         output = net.driver.rpartition(DELIMITER)[2] if cell else None
         cell = cell or driver
@@ -312,7 +346,8 @@ def r_nets(reduced: list[Reduced], receivers: Receivers) -> tuple[list[ReducedNe
 
 def write_method(reduced: list[Reduced], receivers: Receivers, design: str, source: Path, out: Path,
                  classes: dict[str, NetClass] | None = None, slew: float = DEFAULT_SLEW_PS * 1e-12,
-                 played: bool = False, staged: Staged | None = None, refused: Sequence[NetClass] = ()) -> Written:
+                 played: bool = False, staged: Staged | None = None, refused: Sequence[NetClass] = (),
+                 made_by: Sequence[str] = ()) -> Written:
     """The five files of one method, under their staged names where staged is given; the header names
     each refused net and why.
 
@@ -323,7 +358,8 @@ def write_method(reduced: list[Reduced], receivers: Receivers, design: str, sour
     method = reduced[0].method
     classes = classes or {item.network.net: NetClass(item.network) for item in reduced}
     stem = out / f"{source.stem}.{method}"
-    comments = [f"otwirereduce {__version__} reduce --method {method}, from {source.name}"] + claim(method, played, slew)
+    comments = [f"otwirereduce {__version__} reduce --method {method}, from {source.name}", *made_by]
+    comments += claim(method, played, slew)
     written, ports, unloaded = r_nets(reduced, receivers)
     if ports:
         comments.append(f"no R_NET for {len(ports)} nets driven by a port: {' '.join(ports)}")
@@ -336,7 +372,7 @@ def write_method(reduced: list[Reduced], receivers: Receivers, design: str, sour
             comments.append(f"net {item.network.net}: {shielding}; {_playback_note(entry, method, played)}")
         comments += [f"not written: {_refusal(entry, method, played)}" for entry in refused]
 
-    paths = Written(method, *(Path(f"{stem}.{suffix}") for suffix in ("spef", "sp", "sdf", "csv", "tcl")),
+    paths = Written(method, *(Path(f"{stem}.{suffix}") for suffix in SUFFIXES),
                     tuple(ports), tuple(unloaded))
     model = tcl_text(reduced, comments)
     write_reduced_spef(where(paths.spef), design, written, comments=comments)
@@ -356,17 +392,98 @@ def write_method(reduced: list[Reduced], receivers: Receivers, design: str, sour
     return paths
 
 
-def _refusal(entry: NetClass, method: str, played: bool) -> str:
-    net = entry.network.net
+def _reason(entry: NetClass, method: str, played: bool) -> str:
+    """Why a net is not written for a method."""
     if entry.shielding is None:
-        return f"{method}: net {net} not written: {entry.reason}"
+        return entry.reason
     errors = entry.play.errors.get(method) if played and entry.play is not None else None
     if errors:
-        return f"{method}: net {net} not written: its own playback, {worst(errors).describe()}"
+        return f"its own playback, {worst(errors).describe()}"
     if played:
-        return f"{method}: net {net} not written: {_playback_note(entry, method, played)}"
-    return (f"{method}: net {net} not written: {why_not(method, entry.shielding.name, entry.driver.cell)}, "
-            f"{STUDY}; not played back (--no-playback)")
+        return _playback_note(entry, method, played)
+    return f"{why_not(method, entry.shielding.name, entry.driver.cell)}, {STUDY}; not played back (--no-playback)"
+
+
+def _refusal(entry: NetClass, method: str, played: bool) -> str:
+    return f"{method}: net {entry.network.net} not written: {_reason(entry, method, played)}"
+
+
+NETS_COLUMNS = (
+    "net", "driver", "driver_cell", "loads", "total_ff", "slew_ps", "shield_class", "ratio_rise", "ratio_fall",
+    "rd_rise_ohm", "rd_fall_ohm", "method", "written", "worst_share", "worst_place", "worst_quantity", "worst_edge",
+    "pin_delay_share", "pin_slew_share", "load_delay_share", "load_slew_share", "reason",
+)
+
+
+def _load_share(errors: list[Error], quantity: str) -> str:
+    chosen = [error.share for error in errors if error.place.startswith("load ") and error.quantity == quantity]
+    return f"{max(chosen):.4g}" if chosen else ""
+
+
+def nets_rows(classes: list[NetClass], methods: list[str], played: bool, slew: float) -> list[dict]:
+    """A row per net and method: its class, its own playback's figures, whether it is written and why not."""
+    rows = []
+    for entry in classes:
+        net, shielding = entry.network, entry.shielding
+        shared = dict(
+            net=net.net, driver=net.driver, driver_cell="" if entry.driver is None else entry.driver.cell,
+            loads=len(net.loads), total_ff=f"{net.total_capacitance * 1e15:.6g}", slew_ps=f"{slew * 1e12:g}",
+            shield_class="" if shielding is None else shielding.name,
+            ratio_rise="" if shielding is None else f"{shielding.ratio('rise'):.4g}",
+            ratio_fall="" if shielding is None else f"{shielding.ratio('fall'):.4g}",
+            rd_rise_ohm="" if shielding is None else f"{shielding.rd['rise']:.5g}",
+            rd_fall_ohm="" if shielding is None else f"{shielding.rd['fall']:.5g}",
+        )
+        for method in methods:
+            errors = entry.play.errors.get(method, []) if played and entry.play is not None else []
+            written = entry.written(method, played)
+            row = dict(shared, method=method, written="yes" if written else "no",
+                       pin_delay_share=_shares(errors, "pin driver", "delay"),
+                       pin_slew_share=_shares(errors, "pin driver", "slew"),
+                       load_delay_share=_load_share(errors, "delay"), load_slew_share=_load_share(errors, "slew"),
+                       reason="" if written else _reason(entry, method, played))
+            if errors:
+                found = worst(errors)
+                row.update(worst_share=f"{found.share:.4g}", worst_place=found.place, worst_quantity=found.quantity,
+                           worst_edge=found.edge)
+            rows.append(row)
+    return rows
+
+
+def write_nets(path: Path, rows: list[dict], comments: list[str]) -> None:
+    with open(path, "w", newline="") as stream:
+        stream.writelines(f"# {comment}\n" for comment in comments)
+        writer = csv.DictWriter(stream, fieldnames=NETS_COLUMNS, restval="")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def provenance(command_line: str, corner, searched: Sequence[Path]) -> list[str]:
+    """The header lines that say which run made a file."""
+    line = " ".join(command_line.split())
+    found = "; ".join(f"{path}" + ("" if path.is_file() else " (not found)") for path in searched)
+    return [f"command: {line}", f"commit {commit()}", f"corner {corner.name}: {corner.vdd:g} V, {corner.temp:g} C",
+            f"Liberty searched in order: {found}"]
+
+
+STALE = ".stale"
+
+
+def move_stale(out: Path, stem: str, methods: Sequence[str]) -> list[tuple[Path, Path]]:
+    """The files of an earlier run of methods that this run did not write, renamed aside."""
+    moved = []
+    for method in methods:
+        for suffix in SUFFIXES:
+            path = out / f"{stem}.{method}.{suffix}"
+            if path.is_file():
+                aside = path.with_name(path.name + STALE)
+                path.replace(aside)
+                moved.append((path, aside))
+    return moved
+
+
+# exit status of a run that read its input and wrote no model
+NOTHING_WRITTEN = 1
 
 
 def run_reduce(args) -> int:
@@ -377,7 +494,7 @@ def run_reduce(args) -> int:
     if args.method is None:
         raise ReduceError(f"give --method: {', '.join(METHODS)}, or several separated by commas")
     methods = _methods(args.method)
-    check_inputs(args)
+    check_inputs(args, corner)
     slew = _slew(args.slew)
     source = Path(args.spef)
     spef = read_spef(source)
@@ -385,8 +502,15 @@ def run_reduce(args) -> int:
     found_libs = liberties(kit, corner.name, args.lib)
     receivers = Receivers(found_libs, Path(args.verilog) if args.verilog else None)
     found = [network(spef.nets[name], receivers) for name in names]
+    unloaded = [net.net for net in found if not net.loads]
+    if len(unloaded) == len(found):
+        listed = ", ".join(unloaded[:5]) + (f" and {len(unloaded) - 5} more" if len(unloaded) > 5 else "")
+        raise ReduceError(f"net {listed} has no load" if len(unloaded) == 1 else f"nets {listed} have no load"
+                          f": nothing to reduce in {source}")
     cells = CellLibrary(found_libs)
-    classes = classify(found, receivers, cells, args.driver, slew)
+    driver = driver_cell(args.driver, cells, kit)
+    classes = classify(found, receivers, cells, driver, slew)
+    _note_driver(args.driver, driver, found, receivers)
     by_net = {entry.network.net: entry for entry in classes}
     played = not args.no_playback and any(method != "elmore" for method in methods)
     if played:
@@ -409,7 +533,8 @@ def run_reduce(args) -> int:
                       out / "playback", Runner(writable(out / "runs", "--out"), jobs=args.jobs),
                       lambda line: print(line, file=sys.stderr, flush=True))
 
-    wrote, listed = 0, []
+    made_by = provenance(args.command_line, corner, found_libs)
+    written_methods, listed = [], []
     with Staged() as staged:
         for method in methods:
             entries = [by_net[item.network.net] for item in reduced[method]]
@@ -421,14 +546,14 @@ def run_reduce(args) -> int:
                 print(f"note: {method}: {len(refused) - PRINTED_NETS} more nets not written", file=sys.stderr)
             if not kept:
                 continue
-            wrote += 1
+            written_methods.append(method)
             if method != "elmore" and len(kept) <= PRINTED_NETS:
                 for item in kept:
                     entry = by_net[item.network.net]
                     print(f"{method} {item.network.net}: {entry.shielding.describe()} at {slew * 1e12:g} ps; "
                           f"{_playback_note(entry, method, played)}")
             written_files = write_method(kept, receivers, spef.design, source, out, by_net, slew, played, staged,
-                                         refused)
+                                         refused, made_by)
             if written_files.ports:
                 print(f"note: {method}: {len(written_files.ports)} nets driven by a port have no R_NET", file=sys.stderr)
             if written_files.unloaded:
@@ -436,14 +561,40 @@ def run_reduce(args) -> int:
                       file=sys.stderr)
             listed += [written_files.spef, written_files.subckts, written_files.sdf, written_files.table,
                        written_files.tcl]
-        if not wrote:
-            rule = "held its own playback" if played else "is in a class that the class table writes"
-            raise ReduceError(f"nothing written: no net of {source} {rule} for {', '.join(methods)}")
+        table = out / f"{source.stem}.nets.csv"
+        rule = "its own playback" if played else "the class table (--no-playback)"
+        write_nets(staged.path(table), nets_rows(classes, methods, played, slew),
+                   [f"otwirereduce {__version__} reduce: every net by every method, written or not, by {rule}",
+                    *made_by])
+        listed.append(table)
         for path in staged.publish():
             print(f"replaced {path}", file=sys.stderr)
+    for path, aside in move_stale(out, source.stem, [method for method in methods if method not in written_methods]):
+        print(f"moved aside {path} to {aside}: not written by this run", file=sys.stderr)
     for path in listed:
         print(path)
+    if not written_methods:
+        rule = "held its own playback" if played else "is in a class that the class table writes"
+        print(f"otwirereduce: nothing written: no net of {source} {rule} for {', '.join(methods)}; "
+              f"each net's figures and reason are in {table}", file=sys.stderr)
+        return NOTHING_WRITTEN
     return 0
+
+
+def _note_driver(given: str | None, driver: str | None, found: list[Network], receivers: Receivers) -> None:
+    """Say where --driver does not stand in because *D or the netlist names another cell."""
+    if driver is None:
+        return
+    other = []
+    for net in found:
+        own = receivers.cell(Conn(net.driver, "O", net.driver_cell)) if DELIMITER in net.driver else None
+        if own is not None and own != driver:
+            other.append((net.net, own))
+    if other:
+        name, cell = other[0]
+        print(f"note: --driver {given} not used for {len(other)} net{'s' if len(other) > 1 else ''} whose *D or "
+              f"--verilog names another driver cell (net {name}: {cell}); --driver stands in only where neither "
+              f"names one", file=sys.stderr)
 
 
 def bench_files(root: Path = Path(".")) -> list[Path]:
@@ -475,9 +626,10 @@ def run_bench(args) -> int:
 
 
 def liberties(kit, corner: str, given: list[str] | None) -> list[Path]:
-    """Liberty files searched in order for a cell: those given, our library of the corner, our CI sample and the kit's."""
-    return [*(Path(path) for path in given or ()), Path("lib") / "library" / corner / "otwirereduce.lib",
-            Path("lib") / corner / "otwirereduce.lib", kit.liberty(corner)]
+    """Liberty files searched in order for a cell: those given, the clone's library of the corner, its CI sample
+    and the kit's."""
+    return [*(Path(path) for path in given or ()), ROOT / "lib" / "library" / corner / "otwirereduce.lib",
+            ROOT / "lib" / corner / "otwirereduce.lib", kit.liberty(corner)]
 
 
 def _refuse_given(args, names: tuple[str, ...], why: str) -> None:
@@ -525,9 +677,8 @@ def run_study(args) -> int:
     corner = kit.corner(args.corner or "tt_025C_1v80")
     _refuse_given(args, ("spef", "method", "net", "nets", "verilog", "report", "driver", "slew", "no_playback"),
                   "--playback-report takes its wires and drivers from the study")
-    check_inputs(args)
-    report_path = Path(args.playback_report)
-    writable(report_path.parent, "report folder")
+    check_inputs(args, corner)
+    report_path = writable_file(Path(args.playback_report), "--playback-report")
     out = writable(Path(args.out), "--out")
     found = liberties(kit, corner.name, args.lib)
     runner = Runner(writable(out / "runs", "--out"), jobs=args.jobs)
@@ -556,8 +707,8 @@ def run_report(args) -> int:
         raise ReduceError("--report takes a SPEF file, one --lib and --verilog")
     if args.method or args.net or args.nets:
         raise ReduceError("--report takes every net by every method; give no --method, --net or --nets")
-    check_inputs(args)
-    writable(Path(args.report).parent, "report folder")
+    check_inputs(args, corner)
+    writable_file(Path(args.report), "--report")
     out = writable(Path(args.out), "--out")
     receivers = Receivers(Path(args.lib[0]), Path(args.verilog))
     runner = Runner(writable(out / "runs", "--out"), jobs=args.jobs, use_cache=False)

@@ -40,7 +40,7 @@ Then these two commands do all the set-up. Each creates `.venv` and installs the
 
 The package is installed into `.venv` from the clone, with its dependencies from PyPI, and its commands live in `.venv/bin` once `make library` has run; `. .venv/bin/activate` puts them on the PATH. Every command takes `--kit` (default sky130A) and `--jobs` (ngspice sessions at once, default the cores that the process may use), before or after the subcommand, and `--help` gives every option with its default.
 
-Bad input fails with exit status 2 and one line on stderr before any session starts. This covers:
+Bad input fails with exit status 2 and one line on stderr before any session starts (`reduce` exits with 1 where it ran and wrote nothing; see Reduced nets). This covers:
 
 - an unknown kit, corner or cell, or an empty `--cells` (cell names are exact and lower case, as in the kit, and `inv_2` and `sky130_fd_sc_hd__inv_2` name the same cell once);
 - an option given an empty or blank value, which the line names;
@@ -87,6 +87,8 @@ A point that an earlier round simulated is not simulated again, so a later round
 | Verilog specify delays | the cell_rise and cell_fall tables at the middle grid point |
 
 The transients run for twice the input ramp plus 0.5 ns plus 15 static output resistances times the load. A point whose output has not settled within 1% of its rail fails the session.
+
+`otwirereduce map --lib build/lib/tt_025C_1v80/otwirereduce.lib --design tests/cases/comparator4.v --top comparator4` maps a design onto a written library with Yosys, as `make check` does with the comparator. It prints the count of each cell used and the path of the mapped netlist, which goes with the Yosys script and log under `--workdir` (default `out/map`). A library that lacks an inverter or a non-linear two-input gate, or a Yosys line that does not parse, fails naming the library and what it lacks.
 
 ## The library at three corners
 
@@ -164,7 +166,16 @@ NAME is `wire_LAYER_wWIDTH_lLENGTH_TEMPC`, with `p` for the decimal point and `m
 
 ## Reduced nets
 
-`otwirereduce reduce build/wire/wire_met2_w0p14_l800_125C.spef --method elmore,pi`, run after the `wire` example above, reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. That wire is in class C for the kit's buf_8, so it writes the Elmore model and says on stderr why pi is not written (16 s, timed during issue 24). `otwirereduce reduce tests/fixtures/gcd/6_final.spef --method elmore,pi --verilog tests/fixtures/gcd/6_final.v` reduces the routed gcd design, with each receiver's cell from the netlist and its Liberty found by the search order below. At each of the three corners its own playback passes every one of the 431 nets it can play, for pi and for d2m alike (the worst at 0.32 of the bound, d2m at ff_n40C_1v95), and it refuses the other 73 with their reason: 36 driven by a top-level port, 35 with a clocked driver (edfxtp_1 32, dfxtp_1 2, dfxtp_4 1) and 2 tied by conb_1 (`make reduce-report` at f480cd1, in `reports/reduce.md`). That playback took 1,374 to 1,661 CPU s a corner, 3.2 to 3.9 CPU s a played net, in 18 to 20 sessions; some 10 to 15% of it is the sessions' model loads and the rest their transients. Timed as a whole process at tt (three runs at ab3dc27), the command took a median of 1,504 CPU s, about 1,200 times OpenSTA's `read_spef` and `report_dcalc` of the same file; against the code of 39a2031, which gave each driver cell its own sessions and d2m its own copy of the driver, it takes 0.63 of the CPU time (two runs each, with the playback code of 0550edf). `--no-playback` writes by the class table in seconds and says so in every file. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. With playback on, pi and d2m are written for a net only where that net's own playback holds at the driver pin and every load; with `--no-playback`, only for the classes of shielding that the playback study passed. Each file written says which rule chose its nets, and names every net it leaves out and why.
+`otwirereduce reduce build/wire/wire_met2_w0p14_l800_125C.spef --method elmore,pi`, run after the `wire` example above, reads every D_NET of a SPEF file, classes each net by its resistive shielding, plays the model back in ngspice and writes it. That wire is in class C for the kit's buf_8, so it writes the Elmore model and says on stderr why pi is not written (16 s, timed during issue 24). `otwirereduce reduce tests/fixtures/gcd/6_final.spef --method pi,d2m --verilog tests/fixtures/gcd/6_final.v` reduces the routed gcd design, with each receiver's cell from the netlist and its Liberty found by the search order below. At each of the three corners its own playback passes every one of the 431 nets it can play, for pi and for d2m alike (the worst at 0.32 of the bound, d2m at ff_n40C_1v95), and it refuses the other 73 with their reason: 36 driven by a top-level port, 35 with a clocked driver (edfxtp_1 32, dfxtp_1 2, dfxtp_4 1) and 2 tied by conb_1 (`make reduce-report` at f480cd1, in `reports/reduce.md`). That playback took 1,374 to 1,661 CPU s a corner, 3.2 to 3.9 CPU s a played net, in 18 to 20 sessions; some 10 to 15% of it is the sessions' model loads and the rest their transients. Timed as a whole process at tt (three runs at ab3dc27), the command took a median of 1,504 CPU s, about 1,200 times OpenSTA's `read_spef` and `report_dcalc` of the same file; against the code of 39a2031, which gave each driver cell its own sessions and d2m its own copy of the driver, it takes 0.63 of the CPU time (two runs each, with the playback code of 0550edf). `--no-playback` writes by the class table in seconds and says so in every file. `--method` takes elmore, pi or d2m, or several separated by commas (it has no default). `--net NAME` or `--nets FILE` (one net a line) picks nets. Elmore is claimed only as an upper bound on the 50% step delay of an RC tree, and is written for every net. With playback on, pi and d2m are written for a net only where that net's own playback holds at the driver pin and every load; with `--no-playback`, only for the classes of shielding that the playback study passed. Each file written says which rule chose its nets, and names every net it leaves out and why.
+
+Every file's header also gives the command line, the commit of the clone (`git describe --dirty`), the corner with its supply and temperature, and the Liberty files searched, in order, each marked `(not found)` where it is missing. `STEM.nets.csv` is written by every run that gets as far as writing, whether or not any model is: a row for each net and method with the net's class, both edges' R1/Rd and Rd, whether it is written, its own playback's worst share with its place, figure and edge, the worst share at the pin and over the loads for the 50% time and the slew apart, and the reason where it is not written. Where a method given is not written by this run, the files of an earlier run of that method in `--out` are renamed to `NAME.stale` and named on stderr (`moved aside`), so that none of them reads as this run's result.
+
+| exit status | meaning |
+|---|---|
+| 0 | the files of one method or more are written |
+| 1 | nothing is written: no net held its own playback (or, with `--no-playback`, is in a class that the class table writes); `STEM.nets.csv` gives each net's figures and reason |
+| 2 | bad input, refused before any session, or a failed ngspice or OpenSTA run, with one line on stderr |
+| 130, 143 | interrupted by SIGINT or SIGTERM |
 
 A net's class is its shielding ratio, R1 of its Π over the driver's resistance Rd. Rd is (∂delay/∂C)/ln 2 of the driver's `cell_rise` or `cell_fall` table at the net's total capacitance (receivers included) and the input slew (`--slew`, default 100 ps). Each output edge is classed by its own Rd and the net takes the higher class, because a falling output is often twice as strong as a rising one (buf_8 at tt_025C_1v80 and 100 ps: about 1,350 Ω rising and 600 to 900 Ω falling). The Liberty should be characterised on the netlists that playback runs, which is why our own library comes before the kit's in the search order. The kit's Liberty was made from extracted layouts and puts Rd some 30% high at ss_100C_1v60 (buf_8 falling at 100 ps and 60 fF: 1,234 Ω, against 928 Ω from our library), so a cell that only the kit's Liberty holds gets an optimistic class. Such a cell is no driver of the class table and writes no pi or d2m.
 
@@ -175,7 +186,7 @@ A net's class is its shielding ratio, R1 of its Π over the driver's resistance 
 | C | 1 to 4 |
 | D | 4 and above |
 
-With playback on, a net's model is written for a method only where the net's own playback holds: its worst figure at the driver pin and every load, both input edges, within 5% or 2 ps. Otherwise reduce writes nothing for that method and says why on stderr and in the header of every file of the method, with the measured error (model against reference, and its share of the bound). So one net can be refused by d2m and written by pi. A net that cannot be played (driven by a port with no `--driver`, a tie cell, a load beyond its driver's table, or a clocked driver) gets only its Elmore model, with the reason. The class table is the study's summary: it says in advance where each method is expected to hold, and it alone decides what `--no-playback` writes. It is kept by driver cell in `WRITTEN` of `otwirereduce/reduce/classes.py`, with the study run that decided it, because a class can hold for one driver and not for another; under `--no-playback` a driver that the study did not run writes nothing for pi or d2m. The command exits non-zero only if nothing at all could be written.
+With playback on, a net's model is written for a method only where the net's own playback holds: its worst figure at the driver pin and every load, both input edges, within 5% or 2 ps. Otherwise reduce writes nothing for that method and says why on stderr and in the header of every file of the method, with the measured error (model against reference, and its share of the bound). So one net can be refused by d2m and written by pi. A net that cannot be played (driven by a port with no `--driver`, a tie cell, a load beyond its driver's table, a clocked driver, or no load at all) gets only its Elmore model, with the reason. The class table is the study's summary: it says in advance where each method is expected to hold, and it alone decides what `--no-playback` writes. It is kept by driver cell in `WRITTEN` of `otwirereduce/reduce/classes.py`, with the study run that decided it, because a class can hold for one driver and not for another; under `--no-playback` a driver that the study did not run writes nothing for pi or d2m. The command exits non-zero only if nothing at all could be written.
 
 The study at 546b28f (`reports/playback.md`, 4,320 points at tt_025C_1v80, 443 CPU minutes in 236 sessions) passed class A for both methods with each of the six combinational drivers: inv_2 (worst 0.55 of the bound for pi, 0.85 for d2m), buf_8 (0.47 and 0.74), nand2_1 (0.58 and 0.91), nand3_1 (0.50 and 0.79), o21ai_2 (0.59 and 0.92) and clkbuf_4 (0.50 and 0.78). It refused every class B, C and D that it reached; within 5 mm only buf_8 reaches class D, and nand2_1 and nand3_1 reach no class C. Class B fails on the loads' slew through one pole, up to 3.4 times the bound for pi and 4.4 for d2m; classes C and D of buf_8, clkbuf_4 and inv_2 fail at the pin as well, while o21ai_2's few class C points fail at the loads only. Each refused class stands on `signoff/pending` with its worst point. The study also plays every reference with the receivers' kit netlists and reports what taking a receiver as its pin capacitance adds on top of the reduction's error. In class A that is a median of 0.25 to 0.30 of the bound and at worst 1.81, with nand3_1 on met4 0.3 × 50 µm, where the two receivers are most of the load. It does not decide the class table, because the receivers are judged in the whole path of `sta`. The first study, at c4704ac, played the transistor receivers in the reference and refused class A for inv_2 on that error alone; the second, at d8aab59, ran buf_8, clkbuf_4 and inv_2 and passed the same class A for them.
 
@@ -185,11 +196,11 @@ The study at 546b28f (`reports/playback.md`, 4,320 points at tt_025C_1v80, 443 C
 | d2m | A | A | A | A | A | A | none |
 
 
-The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does. Before writing, reduce plays each classed net back in ngspice, in sessions by time scale (nets of every driver cell together, up to 40 a session), at the corner's temperature: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference. Each receiver is the pin capacitance that the model carries, on both sides (in the reference a capacitor at its load node, in the model the Π itself), so that playback measures what the reduction gives up and nothing else. The receivers' transistors are judged in the whole path of `sta`, and the playback study reports their own error. The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A transient's largest time step is a fiftieth of the fastest edge expected in it, the driver's output transition (from its Liberty table) at the net's total capacitance, and nets of like time scale share a session, so that a long net does not set the step of a short one. A transient runs past the input ramp for the cell's own delay from its table plus four time constants of driver and wire and 100 ps. A session that fails is an error naming its nets, and a driver whose Liberty has no transition tables is refused before any session. Where a net's d2m model has the same Π as its pi model, as it always does, the d2m model's pin follows the pi model's pin through an ideal buffer in place of a second copy of the driver cell, which sees the same Π and so gives the same waveform; its loads, behind their own buffers, are its own. `--no-playback` writes by the class table without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
+The driver is the cell that `*D` or `--verilog` names, or `--driver` where neither does; where they name another cell than `--driver`, theirs is taken and one note on stderr says so. `--driver` takes a full or short name (`buf_8`), and a cell in no Liberty searched is refused whether or not any net would use it. Before writing, reduce plays each classed net back in ngspice, in sessions by time scale (nets of every driver cell together, up to 40 a session), at the corner's temperature: the driver's kit netlist, its input ramp shaped and measured as the corner's Liberty header says, drives the written `.subckt` and, beside it, the reference. Each receiver is the pin capacitance that the model carries, on both sides (in the reference a capacitor at its load node, in the model the Π itself), so that playback measures what the reduction gives up and nothing else. The receivers' transistors are judged in the whole path of `sta`, and the playback study reports their own error. The reference is the network as read, except that a net which is one chain from the driver (as `wire` writes) is re-laid as a 100-section line of its total R and C, each load at the section nearest its share of R. The 50% time and the 20-80% slew are measured at the driver pin and at every load from the input's threshold crossing, both input edges, and a figure's error is its share of 5% or 2 ps, whichever is larger. The class and the worst share go to stdout for each net (up to 20 nets) and into every file's header and the CSV. A transient's largest time step is a fiftieth of the fastest edge expected in it, the driver's output transition (from its Liberty table) at the net's total capacitance, and nets of like time scale share a session, so that a long net does not set the step of a short one. A transient runs past the input ramp for the cell's own delay from its table plus four time constants of driver and wire and 100 ps. A session that fails is an error naming its nets, and a driver whose Liberty has no transition tables is refused before any session. Where a net's d2m model has the same Π as its pi model, as it always does, the d2m model's pin follows the pi model's pin through an ideal buffer in place of a second copy of the driver cell, which sees the same Π and so gives the same waveform; its loads, behind their own buffers, are its own. `--no-playback` writes by the class table without the sessions, and says so in every file. A clocked driver (dfxtp_1 CLK to Q) is classed from its clock-to-output tables but not played back yet.
 
 The SPEF holds only the wire, so the pin capacitance of every load is added at its node before any moment is taken. It comes from the load's `*L` where the SPEF gives one, and otherwise from the Liberty through the receiver's cell, named by `*D` or by the netlist (`--verilog`). The value is the larger of the pin's rise and fall capacitance, which is also the upper end of OpenSTA's `report_net`. An output port is a load of 0, as STA takes it with no `set_load`. Coupling capacitors are grounded at full value, with a note of how many and how much. A net with no driver or two, a node with no resistor path to the driver, a load whose capacitance cannot be found, an unknown section, a unit that cannot be read or a missing `*END` is an error naming the net or the line. A zero-ohm resistor joins its two nodes.
 
-Liberty files are searched in order for each cell, the driver's timing tables and the receivers' capacitance and function alike: every `--lib` given, then our library of the corner (`lib/library/CORNER/otwirereduce.lib`, from `make libraries`), then the CI sample (`lib/CORNER/otwirereduce.lib`) and last the kit's Liberty of the corner (`--corner`, default tt_025C_1v80).
+Liberty files are searched in order for each cell, the driver's timing tables and the receivers' capacitance and function alike: every `--lib` given, then our library of the corner (`lib/library/CORNER/otwirereduce.lib`, from `make libraries`), then the CI sample (`lib/CORNER/otwirereduce.lib`) and last the kit's Liberty of the corner (`--corner`, default tt_025C_1v80). The two `lib` files are those of the clone that the package is installed from (editable, by `make library`), whatever the working folder; `--out` is under the working folder. A `--lib` must open a `library` group and give one `nom_voltage` and one `nom_temperature`, equal to those of `--corner`, and `--verilog` must hold a cell instance under its top module; a folder given for any input file is refused as one. A selection of nets none of which has a load is refused before any session, naming them.
 
 m1 and m2 of every node and the driving-point moments y1, y2 and y3 come from path tracing on a tree and from a sparse LU solve on a mesh (`otwirereduce/moments.py`, which names the papers it follows).
 
@@ -294,6 +305,7 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 | a chain re-laid as 100 sections summing to its R and C; a tree kept as read | 1e-9 | `tests/test_reduce_playback.py` |
 | bad driver or receiver cell, a receiver with no netlist, a slew off the table fail before any session | | `tests/test_reduce_cells.py` |
 | an empty or repeated `--method`, a missing `--verilog`, `--lib` or `--nets`; a second run names what it replaced, an interrupted one leaves no file | | `tests/test_reduce_cli.py` |
+| reduce from another folder takes the clone's Liberty; every file names the command, commit, corner and Liberty files searched; `*D` beside another `--driver` is noted, an unknown `--driver` refused, a short one taken; an earlier run's files of a method not written now are moved aside; a folder as `--playback-report`, `--report` or `--nets`, a text file as `--lib` or `--verilog`, a Liberty of another corner and nets with no load are refused before any session; a net with no load beside others gets Elmore only; `STEM.nets.csv` keeps every net's class, figures and reason; exit 1 for nothing written against 2 for bad input, stated in `--help`; every `otwirereduce` command in this README parses, and the gcd example is the timed one | | `tests/test_reduce_use.py` |
 | playback bench: a point read back in another class, and a method with no judged point, fail | | `tests/test_reduce_gates.py` |
 | a net written by its own playback: a share just inside and just past 1, the worst of unequal figures in both orders, a net refused by d2m and written by pi, a net not played written only by the class table under `--no-playback`, and every file's header naming each refused net with its measured error | | `tests/test_reduce_written.py` |
 | a d2m model whose pin follows pi's against the same model driven by its own cell; a follower has no driver cell in the deck | 0.01 ps | `tests/test_reduce_playback.py` |
