@@ -25,6 +25,8 @@ $(VENV)/.installed: pyproject.toml
 
 # summary.json of an earlier run, compared in the report when given
 BASELINE ?=
+# commit of an earlier make libraries, whose reports/library.md the library report compares when given
+LIBRARY_BASELINE ?=
 
 library: $(VENV)/.installed
 	$(BIN)/otwirereduce liberty --cells $(CELLS) --corner $(CORNER) --report $(BUILT)/report.md \
@@ -62,7 +64,9 @@ libraries: $(VENV)/.installed
 			--report $(LIBRARY)/$$corner/report.md || exit 1; \
 	done
 	signoff run signoff/library.toml > $(LIBRARY)/signoff.log 2>&1; status=$$?; cat $(LIBRARY)/signoff.log; \
-	$(BIN)/otwirereduce liberty --library-report reports/library.md --corner $(CORNERS) --out $(LIBRARY) || status=1; \
+	$(if $(LIBRARY_BASELINE),git show $(LIBRARY_BASELINE):reports/library.md > $(LIBRARY)/baseline.md || exit 1;) \
+	$(BIN)/otwirereduce liberty --library-report reports/library.md --corner $(CORNERS) --out $(LIBRARY) \
+		$(if $(LIBRARY_BASELINE),--library-baseline $(LIBRARY)/baseline.md) || status=1; \
 	exit $$status
 
 # Copy the built library into the tree, to be committed

@@ -46,7 +46,7 @@ def _jobs() -> int:
 
 
 def library_report(args) -> int:
-    from .liberty.library_report import library_report as report_text
+    from .liberty.library_report import library_report as report_text, read_baseline
     from .report import commit
 
     kit = get_kit(args.kit)
@@ -55,7 +55,8 @@ def library_report(args) -> int:
         kit.corner(name)
     path = writable_file(Path(args.library_report), "--library-report")
     out = Path(args.out)
-    path.write_text(report_text(corners, out, Path(args.signoff_folder), out / "signoff.log", commit()))
+    baseline = read_baseline(Path(args.library_baseline)) if args.library_baseline else None
+    path.write_text(report_text(corners, out, Path(args.signoff_folder), out / "signoff.log", commit(), baseline))
     print(path)
     return 0
 
@@ -185,6 +186,8 @@ def parser() -> argparse.ArgumentParser:
     lib.add_argument("--baseline", help="summary.json of an earlier run, compared in the report (default: none)")
     lib.add_argument("--library-report", help="write the report of make libraries here, from the summaries under "
                                               "--out at every --corner and signoff's run (default: none)")
+    lib.add_argument("--library-baseline", help="an earlier reports/library.md, whose CPU seconds per table point the "
+                                                "library report compares (default: none)")
     lib.add_argument("--signoff-folder", default="build/signoff/library",
                      help="signoff's folder of that run (default: build/signoff/library)")
     lib.set_defaults(handler=liberty)

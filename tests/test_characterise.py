@@ -14,7 +14,7 @@ from otwirereduce.liberty.characterise import (
     SimArc,
     _round_note,
 )
-from otwirereduce.liberty.table import OffGridMiss, midpoints
+from otwirereduce.liberty.table import OffGridMiss, midpoints, off_grid_misses
 from otwirereduce.spice import Result
 from otwirereduce.spice.progress import Progress
 
@@ -424,17 +424,20 @@ def test_characterise_refines_a_bent_surface(kit, corner, header):
 
     assert result.rounds > 1 and result.misses == {} and result.cell is not None
     assert len(slews) > 7 and len(loads) > 7
-    assert result.history[0].startswith("round 1: 7 x 7, 340 runs, ")
-    assert "midpoints miss, worst A/Y/fall/delay" in result.history[0]
+    # the square in the load bends every cell alike, so a screened cell's quarter points show what its midpoint did
+    assert result.history[0].startswith("round 1: 7 x 7, ")
+    assert "points miss, worst A/Y/fall/delay" in result.history[0]
     assert result.history[-1].startswith(f"round {result.rounds}: {len(slews)} x {len(loads)}, ")
-    assert result.history[-1].endswith(" reused, every midpoint within its limit")
+    assert result.history[-1].endswith(" within its limit")
 
-    # each round simulates only the points that no earlier round did
-    assert len(runner.decks) == 1 + result.rounds
+    # each round, its quarter points included, simulates only the points that no earlier session did
+    rounds = [deck_round(deck) for deck in runner.decks[1:]]
+    assert sorted(set(rounds)) == list(range(1, result.rounds + 1))
     simulated = [{(arc, slew, load) for arc, _, slew, load in points(deck.text)} for deck in runner.decks[1:]]
     assert all(not (earlier & later) for k, earlier in enumerate(simulated) for later in simulated[k + 1:])
     assert result.runs == 4 + sum(len(found) for found in simulated)
-    assert f"{len(simulated[1])} runs and " in result.history[1]
+    second = sum(len(found) for found, number in zip(simulated, rounds) if number == 2)
+    assert f"{second} runs and " in result.history[1]
 
     # the deck prints ten digits, so a split point runs up to 5e-11 off its index
     timing = next(pin for pin in result.cell.pins if pin.name == "Y").timing[0]
@@ -444,6 +447,65 @@ def test_characterise_refines_a_bent_surface(kit, corner, header):
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             assert table.values[i][j] == pytest.approx(bent(NAND_ARCS[0], slew, load)["delay"], rel=1e-5)
+
+
+def bend_in_slew(kit, interval=2):
+    """A surface whose A-to-Y falling delay bends near the end of one slew interval, with a flat load, and the bend's
+    size: the midpoint error is 0.8 of the 2 ps floor and the three-quarter point's 1.2 of it."""
+    slews, _ = kit.index_grid(CORNER, "nand2_1")
+    start, end = slews[interval], slews[interval + 1]
+    width = end - start
+    knee = start + 0.9 * width
+    # f(end) is scale (width / 10)^2; bilinear reads half of it at the midpoint and three quarters at 0.75
+    scale = 1.6 * 0.002 / (0.1 * width) ** 2
+
+    def bend(slew):
+        if slew <= end:
+            return scale * max(0.0, slew - knee) ** 2
+        return scale * (0.1 * width) ** 2 + 2 * scale * 0.1 * width * (slew - end)
+
+    def surface(arc, slew, load):
+        figures = plane(arc, slew, load)
+        if arc.name == "a0":
+            # small enough everywhere that the 2 ps floor is the limit
+            figures["delay"] = 0.001 + 0.0001 * slew + 0.0005 * load + bend(slew)
+        return figures
+
+    return surface, (start, end)
+
+
+def test_characterise_splits_a_bend_that_its_midpoint_passes(kit, corner, header):
+    surface, (start, end) = bend_in_slew(kit)
+    runner = FakeRunner(NAND_STATES, surface)
+    result = make(kit, corner, header, runner=runner).characterise()
+    slews, _ = result.grid
+
+    assert result.misses == {} and result.cell is not None
+    assert result.rounds == 2
+    assert "cells screened" in result.history[0] and "points miss, worst A/Y/fall/delay" in result.history[0]
+    # the bent interval is split at its midpoint; the others stay whole
+    first, _ = kit.index_grid(CORNER, "nand2_1")
+    assert sorted(set(slews) - set(first)) == [pytest.approx((start + end) / 2)]
+    assert any(deck.name.endswith("round 1 quarter points") for deck in runner.decks)
+
+
+def test_characterise_midpoints_alone_pass_the_bend(kit, corner, header):
+    # the check before quarter points: every midpoint of the same bend within its limit
+    surface, _ = bend_in_slew(kit)
+    characteriser = make(kit, corner, header, runner=FakeRunner(NAND_STATES, surface))
+    slews, loads = kit.index_grid(CORNER, "nand2_1")
+    arcs = [arc for arc in characteriser.sim_arcs({"Y": NAND_TABLE}) if arc.name == "a0"]
+    every = [(slew, load) for slew in slews for load in loads]
+    every += [(slew, load) for slew in midpoints(slews) for load in midpoints(loads)]
+    for slew, load in every:
+        characteriser.measured[("a0", slew, load)] = point_values(arcs[0], surface(arcs[0], slew, load), load * 1e-12, 1e-9)
+    supply = {vector: 1e-9 for vector in NAND_TABLE}
+    tables, mid, _ = characteriser._collect(arcs, slews, loads, supply, (slews[3], loads[3]))
+    assert off_grid_misses(tables["A/Y/fall/delay"], mid["A/Y/fall/delay"], 5.0, 0.002) == []
+
+
+def deck_round(deck) -> int:
+    return int(re.search(r" round (\d+)", deck.name).group(1))
 
 
 def test_characterise_leaves_out_a_miss_after_last_round(kit, corner, header):
@@ -466,7 +528,8 @@ def test_characterise_leaves_out_a_miss_after_last_round(kit, corner, header):
     assert worst.simulated == pytest.approx(simulated, rel=1e-5)
     assert worst.error_pct == pytest.approx(100 * (interpolated - simulated) / simulated, rel=1e-4)
     assert worst.error_pct > 15
-    assert result.history == [_round_note(1, slews, loads, result.misses, 340)]
+    quarters = sum(len(points(deck.text)) for deck in runner.decks if deck.name.endswith("round 1 quarter points"))
+    assert result.history == [_round_note(1, slews, loads, result.misses, 340 + quarters, 0, 1)]
 
 
 def test_characterise_fails_on_unsettled_arc(kit, corner, header):
@@ -500,10 +563,15 @@ def test_second_round_reuses_every_point_it_can(kit, corner, header):
         return {(float(f"{s:.10g}"), float(f"{c:.10g}")) for s, c in found}
 
     old, new = printed(wanted(first_slews, first_loads)), printed(wanted(slews, loads))
-    second = {(slew, load) for arc, _, slew, load in points(runner.decks[2].text) if arc == "a0"}
-    assert second == new - old
+    # a split cell's quarter points are its halves' midpoints, so round 2 takes them from round 1's quarter points
+    (deck,) = [deck for deck in runner.decks if deck.name.endswith(" round 2")]
+    quarters = {(slew, load) for deck in runner.decks if deck.name.endswith(" round 1 quarter points")
+                for arc, _, slew, load in points(deck.text) if arc == "a0"}
+    assert quarters
+    second = {(slew, load) for arc, _, slew, load in points(deck.text) if arc == "a0"}
+    assert second == new - old - quarters
     assert len(new & old) > 49
-    assert result.history[1].startswith(f"round 2: {len(slews)} x {len(loads)}, {4 * len(new - old)} runs and {4 * len(new & old)} reused")
+    assert result.history[1].startswith(f"round 2: {len(slews)} x {len(loads)}, ")
 
 
 # round notes

@@ -9,6 +9,7 @@ from otwirereduce.liberty.library_report import (
     arc_errors,
     kit_medians,
     library_report,
+    read_baseline,
     verdict,
     worst,
 )
@@ -130,19 +131,19 @@ def run(tmp_path):
     out, folder = tmp_path / "library", tmp_path / "signoff"
     (out / CORNER).mkdir(parents=True)
     (folder / "models").mkdir(parents=True)
-    cell = {"written": True, "grid": [9, 12], "rounds": 2, "sessions": 3, "cpu_seconds": 103.6}
+    cell = {"written": True, "grid": [9, 12], "rounds": 2, "sessions": 3, "cpu_seconds": 103.6, "arcs": 2}
     (out / CORNER / "summary.json").write_text(json.dumps(
         {"command": "otwirereduce liberty", "commit": "abc1234", "cells": {NAND: cell, INV: dict(cell, written=False)}}))
     (out / "signoff.log").write_text(VERDICT + "\n")
     (folder / "models" / f"reference.{CORNER}.csv").write_text(
         reference(tmp_path, [(NAND, 105, 100), (NAND, 115, 100)]).read_text())
 
-    def write(figure):
+    def write(figure, baseline=None):
         (folder / "report.json").write_text(json.dumps(report(
             item(f"{NAND}/{CORNER}/delay/A-Y/fall", 102.0, [100.0]),
             item(f"{NAND}/{CORNER}/delay/A-Y/fall/between", 93.0, [90.0, 100.0]),
             figures={f"kit_median_error_{CORNER}_plain_pct": figure})))
-        return library_report([CORNER], out, folder, out / "signoff.log", "abc1234")
+        return library_report([CORNER], out, folder, out / "signoff.log", "abc1234", baseline)
 
     return write
 
@@ -150,8 +151,9 @@ def run(tmp_path):
 def test_report_rows(run):
     text = run(10.0)
     assert VERDICT in text
-    assert f"| {NAND} | yes | 2 | 10.00 | 2.00 | 7.00 | 9 x 12 | 2 | 3 | 104 |" in text
-    assert f"| {INV} | no | 0 |  |  |  | 9 x 12 | 2 | 3 | 104 |" in text
+    # 103.6 CPU s over 2 arcs of four 9 x 12 tables: 0.1199 s a point
+    assert f"| {NAND} | yes | 2 | 10.00 | 2.00 | 7.00 | 9 x 12 | 2 | 3 | 104 | 0.1199 |" in text
+    assert f"| {INV} | no | 0 |  |  |  | 9 x 12 | 2 | 3 | 104 | 0.1199 |" in text
 
 
 @pytest.mark.parametrize("figure", [10.011, 9.989])
@@ -170,3 +172,60 @@ def test_written_cell_with_no_judged_arc_fails(run, tmp_path):
 @pytest.mark.parametrize("figure", [10.009, 9.991])
 def test_corner_median_just_inside_passes(run, figure):
     assert "taken here again: 10.00%" in run(figure)
+
+
+# the earlier run's CPU seconds per table point
+
+EARLIER = f"""# The combinational library at three corners
+
+Made by `make libraries` at commit 5b44589: `otwirereduce liberty` at each corner.
+
+## {CORNER}
+
+| cell | written | arcs judged | kit median (%) | worst on grid (%) | worst between (%) | grid | rounds | sessions | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| {NAND} | yes | 16 | 6.99 | 0.63 | 3.39 | 6 x 8 | 2 | 3 | 51 |
+| {INV} | yes | 8 | 6.31 | 0.46 | 1.56 | 12 x 13 | 3 | 4 | 86 |
+"""
+
+
+def test_baseline_read_from_an_earlier_report(tmp_path):
+    path = tmp_path / "earlier.md"
+    path.write_text(EARLIER)
+    found = read_baseline(path)
+    assert found.commit == "5b44589"
+    assert found.cells == {CORNER: {NAND: (51.0, (6, 8)), INV: (86.0, (12, 13))}}
+
+
+def test_report_against_the_baseline(run, tmp_path):
+    path = tmp_path / "earlier.md"
+    path.write_text(EARLIER)
+    text = run(10.0, read_baseline(path))
+    # then 51 s over 2 arcs of four 6 x 8 tables, 0.1328 s a point; the corner adds INV, 86 s on 12 x 13
+    assert f"| {NAND} | yes | 2 | 10.00 | 2.00 | 7.00 | 9 x 12 | 2 | 3 | 104 | 0.1199 | 0.1328 |" in text
+    now = 2 * 103.6 / (2 * 2 * 4 * 9 * 12)
+    then = (51 + 86) / (2 * 4 * 6 * 8 + 2 * 4 * 12 * 13)
+    assert f"over the corner: {now:.4f}, against {then:.4f} at 5b44589 ({now / then:.2f} times)" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Made by `make libraries` at commit 5b44589", "Made at 5b44589"), "no line"),
+    ((f"| {NAND} | yes | 16 | 6.99 | 0.63 | 3.39 | 6 x 8 |", f"| {NAND} | yes | 16 | 6.99 | 0.63 | 3.39 | 6 by 8 |"),
+     ":9: not a cell row"),
+    ((f"| {NAND} | yes | 16 |", "| nothing | yes | 16 |"), None),
+])
+def test_garbled_baseline_fails(tmp_path, run, change, message):
+    path = tmp_path / "earlier.md"
+    path.write_text(EARLIER.replace(*change))
+    if message is None:
+        # a cell of this run that the earlier report lacks
+        with pytest.raises(LibraryReportError, match=f"has no {NAND} at {CORNER}"):
+            run(10.0, read_baseline(path))
+    else:
+        with pytest.raises(LibraryReportError, match=message):
+            read_baseline(path)
+
+
+def test_missing_baseline_fails(tmp_path):
+    with pytest.raises(LibraryReportError, match="cannot read"):
+        read_baseline(tmp_path / "missing.md")

@@ -6,8 +6,12 @@ from otwirereduce.liberty.table import (
     OffGridMiss,
     Table,
     midpoints,
+    curvature_bounds,
     off_grid_misses,
+    point_misses,
+    quarter_points,
     refine,
+    screened_cells,
 )
 
 
@@ -282,3 +286,149 @@ def test_refined_table_passes():
     new_1, new_2 = refine(table.index_1, table.index_2, misses)
     finer = surface_table(new_1, new_2)
     assert off_grid_misses(finer, simulate_midpoints(finer)) == []
+
+
+# screened cells and their quarter points
+
+def quadratic(x1, x2):
+    # f'' is 6 along index_1 and 10 along index_2; the cross term bends neither axis
+    return 1.0 + 3.0 * x1**2 + 5.0 * x2**2 + 0.7 * x1 * x2 + 0.2 * x1
+
+
+def quadratic_table(index_1=(0.1, 0.3, 0.4, 1.0), index_2=(0.01, 0.05, 0.2)):
+    return Table(tuple(index_1), tuple(index_2), tuple(tuple(quadratic(a, b) for b in index_2) for a in index_1))
+
+
+def test_curvature_bound_of_a_quadratic_against_hand_values():
+    table = quadratic_table()
+    assert len({value for row in table.values for value in row}) == 12
+    bounds = curvature_bounds(table)
+    assert bounds.shape == (3, 2)
+    for i, (a, b) in enumerate(zip(table.index_1, table.index_1[1:])):
+        for j, (c, d) in enumerate(zip(table.index_2, table.index_2[1:])):
+            assert bounds[i, j] == pytest.approx((b - a) ** 2 * 6.0 / 8 + (d - c) ** 2 * 10.0 / 8, rel=1e-9)
+
+
+def test_curvature_bound_of_a_quadratic_is_its_midpoint_error():
+    # the error of bilinear interpolation of a quadratic is greatest at the midpoint, where it equals the bound
+    table = quadratic_table()
+    bounds = curvature_bounds(table)
+    for i, m1 in enumerate(midpoints(table.index_1)):
+        for j, m2 in enumerate(midpoints(table.index_2)):
+            assert table.at(m1, m2) - quadratic(m1, m2) == pytest.approx(bounds[i, j], rel=1e-9)
+
+
+def test_plane_has_no_curvature():
+    table = surface_table((0.1, 0.2, 0.5), (0.01, 0.03, 0.04))
+    flat = Table(table.index_1, table.index_2,
+                 tuple(tuple(2.0 + a - 3.0 * b + 0.5 * a * b for b in table.index_2) for a in table.index_1))
+    assert curvature_bounds(flat).max() == pytest.approx(0.0, abs=1e-12)
+    assert screened_cells(flat) == []
+
+
+def test_two_entry_index_has_no_curvature_along_it():
+    table = quadratic_table(index_1=(0.1, 1.0))
+    bounds = curvature_bounds(table)
+    assert bounds[0, 0] == pytest.approx((0.05 - 0.01) ** 2 * 10.0 / 8, rel=1e-9)
+
+
+def scaled_table(scale):
+    """Along index_2 only, f'' = 2 scale on a cell 0.2 wide, so its bound is scale / 100 against a floor of 2e-3."""
+    index_1, index_2 = (0.0, 1.0), (0.0, 0.2, 0.4)
+    return Table(index_1, index_2, tuple(tuple(1e-5 * a + scale * b**2 for b in index_2) for a in index_1))
+
+
+@pytest.mark.parametrize("scale, screened", [(0.2 * 0.999999, False), (0.2 * 1.000001, True)])
+def test_screen_at_the_floor_just_inside_and_past(scale, screened):
+    # every corner value lies below 0.04, where 5% is under the 2e-3 floor
+    table = scaled_table(scale)
+    assert max(value for row in table.values for value in row) < 0.04
+    found = screened_cells(table)
+    assert bool(found) is screened
+    if screened:
+        assert {(i, j) for i, j, _ in found} == {(0, 0), (0, 1)}
+        assert found[0][2] == pytest.approx(1.000001, rel=1e-9)
+
+
+def test_screen_by_percent_of_the_least_corner():
+    # 5% of the least corner, 20, is 1.0: the bound of a cell 1 wide with f'' 8 is 1.0, of one with f'' 8.01 just over
+    for curvature, screened in ((8.0 * 0.999999, False), (8.0 * 1.000001, True)):
+        index = (0.0, 1.0, 2.0)
+        table = Table(index, (0.0, 1.0), tuple(tuple(20.0 + curvature / 2 * a**2 + 3.0 * b for b in (0.0, 1.0))
+                                               for a in index))
+        assert bool(screened_cells(table)) is screened
+
+
+def kinked(x):
+    # zero up to 0.9, a square to 1 and its tangent beyond: the bend sits next to the end of the cell [0, 1]
+    if x <= 1.0:
+        return 0.35 * max(0.0, x - 0.9) ** 2
+    return 0.0035 + 0.07 * (x - 1.0)
+
+
+def test_bend_inside_a_cell_passes_its_midpoint_and_misses_a_quarter_point():
+    index_1, index_2 = (0.0, 1.0, 1.2, 1.4), (0.0, 1.0)
+    table = Table(index_1, index_2, tuple(tuple(kinked(a) + 1e-4 * b for b in index_2) for a in index_1))
+    mids = {(i, j): kinked(m1) + 1e-4 * m2 for i, m1 in enumerate(midpoints(index_1))
+            for j, m2 in enumerate(midpoints(index_2))}
+    assert off_grid_misses(table, mids) == []
+    assert (0, 0) in {(i, j) for i, j, _ in screened_cells(table)}
+    quarters = quarter_points(index_1, index_2, [(0, 0)])
+    found = point_misses(table, {(x1, x2): kinked(x1) + 1e-4 * x2 for x1, x2 in quarters})
+    assert {(miss.i, miss.j) for miss in found} == {(0, 0)}
+    assert {miss.x1 for miss in found} == {0.75}
+    # the table reads 0.75 of f(1) there, 2.625e-3, where the wire is flat
+    assert found[0].error == pytest.approx(0.75 * kinked(1.0), rel=1e-9)
+
+
+def test_quarter_points_of_cells_each_once_in_order():
+    found = quarter_points((0.0, 1.0, 3.0), (0.0, 0.4, 0.8), [(1, 1), (0, 0), (1, 1)])
+    assert found == sorted(found)
+    assert found == [pytest.approx(point) for point in [(0.25, 0.1), (0.25, 0.3), (0.75, 0.1), (0.75, 0.3),
+                                                         (1.5, 0.5), (1.5, 0.7), (2.5, 0.5), (2.5, 0.7)]]
+
+
+@pytest.mark.parametrize("cell", [(2, 0), (0, 2), (-1, 0)])
+def test_quarter_points_of_a_cell_outside_raise(cell):
+    with pytest.raises(ValueError, match="outside the indexes"):
+        quarter_points((0.0, 1.0, 3.0), (0.0, 0.4, 0.8), [cell])
+
+
+def test_point_misses_off_grid_in_both_axes_and_in_the_last_interval():
+    table = quadratic_table()
+    points = [(0.2, 0.03), (0.85, 0.15), (0.35, 0.12)]
+    found = point_misses(table, {point: quadratic(*point) for point in points}, 0.0, 0.0)
+    assert {(miss.i, miss.j) for miss in found} == {(0, 0), (2, 1), (1, 1)}
+    for miss in found:
+        assert miss.interpolated == pytest.approx(table.at(miss.x1, miss.x2), rel=1e-12)
+        assert miss.interpolated > miss.simulated
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_point_misses_worst_first_in_either_order(order):
+    table = quadratic_table()
+    # a wider cell, so a larger error against the same floor
+    points = [(0.7, 0.1), (0.2, 0.03)][::order]
+    found = point_misses(table, {point: quadratic(*point) for point in points}, 0.0, 1e-9)
+    assert [miss.x1 for miss in found] == [0.7, 0.2]
+    assert found[0].error > found[1].error
+
+
+@pytest.mark.parametrize("share, missed", [(0.999999, False), (1.000001, True)])
+def test_point_miss_just_inside_and_past_the_floor(share, missed):
+    table = Table((0.0, 1.0), (0.0, 1.0), ((0.0, 0.0), (0.0, 0.0)))
+    assert bool(point_misses(table, {(0.5, 0.5): share * 0.002})) is missed
+
+
+@pytest.mark.parametrize("point", [(0.0, 0.5), (0.5, 1.0), (1.5, 0.5), (0.5, -0.1)])
+def test_point_not_inside_the_table_raises(point):
+    table = Table((0.0, 1.0), (0.0, 1.0), ((0.0, 0.1), (0.2, 0.4)))
+    with pytest.raises(ValueError, match="not inside the table"):
+        point_misses(table, {point: 0.1})
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_point_value_not_finite_raises(bad):
+    table = Table((0.0, 1.0), (0.0, 1.0), ((0.0, 0.1), (0.2, 0.4)))
+    with pytest.raises(ValueError, match="simulated value"):
+        point_misses(table, {(0.5, 0.5): bad})

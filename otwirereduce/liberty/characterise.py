@@ -12,7 +12,7 @@ from ..spice import Deck, Runner, render
 from ..spice.progress import Progress
 from . import function
 from .model import Cell, InternalPower, Leakage, Pin, TimingArc
-from .table import OffGridMiss, Table, midpoints, off_grid_misses, refine
+from .table import OffGridMiss, Table, midpoints, off_grid_misses, point_misses, quarter_points, refine, screened_cells
 
 
 class CharacterisationError(Exception):
@@ -75,15 +75,19 @@ class CellResult:
 QUANTITIES = ("tin", "tout", "tlow", "thigh", "qdd", "qin", "vend", "tstop")
 
 
-def _round_note(number, slews, loads, misses, runs=None, reused=0) -> str:
+def _round_note(number, slews, loads, misses, runs=None, reused=0, screened=0) -> str:
     note = f"round {number}: {len(slews)} x {len(loads)}"
     if runs is not None:
         note += f", {runs} runs" + (f" and {reused} reused" if reused else "")
+    if screened:
+        note += f", {screened} cells screened"
+    points = "midpoint and quarter point" if screened else "midpoint"
     every = [(miss, label) for label, found in misses.items() for miss in found]
     if not every:
-        return note + ", every midpoint within its limit"
+        return note + f", every {points} within its limit"
     miss, label = max(every, key=lambda item: item[0].excess)
-    return note + f", {len(every)} midpoints miss, worst {label} {miss.error_pct:.1f}% at ({miss.x1:g}, {miss.x2:g})"
+    return note + f", {len(every)} {'points' if screened else 'midpoints'} miss, worst {label} {miss.error_pct:.1f}% at " \
+                  f"({miss.x1:g}, {miss.x2:g})"
 
 
 class CellCharacteriser:
@@ -287,7 +291,8 @@ class CellCharacteriser:
             start = end
         return pieces
 
-    def simulate(self, arcs: list[SimArc], points: list[tuple[float, float]], number: int) -> tuple[int, int]:
+    def simulate(self, arcs: list[SimArc], points: list[tuple[float, float]], number: int,
+                 what: str = "") -> tuple[int, int]:
         """Measure every (arc, point) not measured in an earlier round; the new and the reused counts."""
         wanted = [(arc, slew, load) for arc in arcs for slew, load in points if (arc.name, slew, load) not in self.measured]
         reused = len(arcs) * len(points) - len(wanted)
@@ -299,7 +304,7 @@ class CellCharacteriser:
 
         def run(item):
             part, piece = item
-            title = f"round {number}" + (f", part {part} of {len(pieces)}" if len(pieces) > 1 else "")
+            title = f"round {number}{what}" + (f", part {part} of {len(pieces)}" if len(pieces) > 1 else "")
             values = self._run(self.arcs_deck(piece, title), f"arcs {title}", len(piece)).values
             for index, (arc, slew, load) in enumerate(piece):
                 name = f"{arc.name}/{index}"
@@ -333,7 +338,23 @@ class CellCharacteriser:
                     found = off_grid_misses(table, mid_values[label], self.limits.arc_pct, limit_abs)
                 if found:
                     misses[label] = found
-            history.append(_round_note(number, slews, loads, misses, runs, reused))
+
+            # quarter points of the delay and transition cells that curvature screens, less those split already
+            split = {(miss.i, miss.j) for found in misses.values() for miss in found}
+            screened = sorted({(i, j) for label, table in grid_tables.items() if not label.endswith("energy")
+                               for i, j, _ in screened_cells(table, self.limits.arc_pct, limit_abs)} - split)
+            if screened:
+                quarters = quarter_points(slews, loads, screened)
+                more, again = self.simulate(arcs, quarters, number, " quarter points")
+                runs, reused = runs + more, reused + again
+                values = self._values_at(arcs, quarters, supply)
+                for label, table in grid_tables.items():
+                    if label.endswith("energy"):
+                        continue
+                    found = point_misses(table, values[label], self.limits.arc_pct, limit_abs)
+                    if found:
+                        misses[label] = sorted(misses.get(label, []) + found, key=lambda miss: (-miss.excess, miss.i, miss.j))
+            history.append(_round_note(number, slews, loads, misses, runs, reused, len(screened)))
             if not misses:
                 break
             if number < self.limits.rounds:
@@ -377,6 +398,19 @@ class CellCharacteriser:
             rows = [[entry[(i, j)] for j in range(len(loads))] for i in range(len(slews))]
             tables[label] = Table(tuple(slews), tuple(loads), tuple(tuple(row) for row in rows))
         return tables, mid, capacitance
+
+    def _values_at(self, arcs, points, supply) -> dict[str, dict[tuple[float, float], float]]:
+        """Each table's value at each point: the slowest side state, and the larger energy."""
+        found: dict[str, dict[tuple[float, float], float]] = {}
+        for arc in arcs:
+            base = "/".join(arc.key)
+            for slew, load in points:
+                figures = self._figures(arc, self.measured[(arc.name, slew, load)], f"{arc.name} at ({slew:g}, {load:g})",
+                                        load, supply)
+                for quantity in ("delay", "transition", "energy"):
+                    entry = found.setdefault(f"{base}/{quantity}", {})
+                    entry[(slew, load)] = max(entry.get((slew, load), figures[quantity]), figures[quantity])
+        return found
 
     def _cell(self, tables, supply, grid_tables, capacitance, slews, loads, reference) -> Cell:
         inputs = self.netlist.inputs

@@ -10,9 +10,12 @@ from __future__ import annotations
 import csv
 import json
 import math
+import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
+
+from ..report import per_table_point
 
 
 class LibraryReportError(Exception):
@@ -119,7 +122,51 @@ def _worst_text(found: ArcError | None) -> str:
     return "" if found is None else f"{found.pct:.2f}"
 
 
-def library_report(corners: list[str], out: Path, signoff_folder: Path, log: Path, made_at: str) -> str:
+@dataclass(frozen=True)
+class Baseline:
+    """An earlier reports/library.md: its commit, and each cell's CPU seconds and grid by corner."""
+
+    commit: str
+    cells: dict[str, dict[str, tuple[float, tuple[int, int]]]]
+
+
+_ROW = re.compile(r"^\| (\S+) \| (?:yes|no) \|.*\| (\d+) x (\d+) \| \d+ \| \d+ \| ([\d.]+) \|")
+
+
+def read_baseline(path: Path) -> Baseline:
+    """The commit and per-cell CPU seconds and grid of an earlier library report; a report without them fails."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LibraryReportError(f"{path}: cannot read the earlier library report ({error.strerror})") from None
+    made = re.search(r"^Made by `make libraries` at commit (\w+)", text, flags=re.M)
+    if made is None:
+        raise LibraryReportError(f"{path}: no line 'Made by `make libraries` at commit'")
+    cells: dict[str, dict[str, tuple[float, tuple[int, int]]]] = {}
+    corner = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("## "):
+            corner = line[3:].strip()
+            cells[corner] = {}
+        elif line.startswith("| sky130"):
+            found = _ROW.match(line)
+            if found is None or corner is None:
+                raise LibraryReportError(f"{path}:{number}: not a cell row under a corner: {line}")
+            name, rows, columns, cpu = found.groups()
+            cells[corner][name] = (float(cpu), (int(rows), int(columns)))
+    if not any(cells.values()):
+        raise LibraryReportError(f"{path}: no cell row")
+    return Baseline(made.group(1), cells)
+
+
+def _per_point(cells: dict) -> float:
+    """CPU seconds over the table points of every written arc of the cells given."""
+    points = sum(max(cell["arcs"], 1) * 4 * cell["grid"][0] * cell["grid"][1] for cell in cells.values())
+    return sum(cell["cpu_seconds"] for cell in cells.values()) / points
+
+
+def library_report(corners: list[str], out: Path, signoff_folder: Path, log: Path, made_at: str,
+                   baseline: Baseline | None = None) -> str:
     report = _read_json(signoff_folder / "report.json", "signoff report")
     last = verdict(log)
     errors = arc_errors(report)
@@ -135,7 +182,10 @@ def library_report(corners: list[str], out: Path, signoff_folder: Path, log: Pat
         "Per corner and cell: signoff's delay and slew items (arcs judged), the median error of our tables against "
         "the kit's (kit median, from signoff's reference table), the worst of signoff's items on the grid and between "
         "grid points against the slowest side state in ngspice, and the characteriser's grid, rounds, sessions and "
-        "CPU time. The committed files are `lib/library/CORNER/otwirereduce.lib`.",
+        "CPU time, with the CPU seconds per point of the four timing tables of every arc"
+        + (f", and those of the run at {baseline.commit} on its own grid (from its `reports/library.md`), with the "
+           "same arcs" if baseline else "")
+        + ". The committed files are `lib/library/CORNER/otwirereduce.lib`.",
     ]
     for corner in corners:
         summary = _read_json(out / corner / "summary.json", "summary")
@@ -147,19 +197,28 @@ def library_report(corners: list[str], out: Path, signoff_folder: Path, log: Pat
         if abs(overall - figure) > MEDIAN_AGREEMENT_PCT:
             raise LibraryReportError(f"{corner}: the median of signoff's reference table is {overall:.4f}%, "
                                      f"but signoff's figure is {figure:.4f}%")
+        cells = summary.get("cells", {})
+        earlier = _earlier(baseline, corner, cells) if baseline else {}
+        against = ""
+        if baseline:
+            then = _per_point({name: dict(cells[name], cpu_seconds=cpu, grid=grid)
+                               for name, (cpu, grid) in earlier.items()})
+            now = _per_point(cells)
+            against = (f" CPU seconds per table point over the corner: {now:.4f}, against {then:.4f} at "
+                       f"{baseline.commit} ({now / then:.2f} times).")
         lines += [
             "",
             f"## {corner}",
             "",
             f"Made by `{summary.get('command')}` at commit {summary.get('commit')}. "
             f"signoff's kit median over the corner: {figure:.2f}% (the median of its reference table, taken here "
-            f"again: {overall:.2f}%).",
+            f"again: {overall:.2f}%).{against}",
             "",
             "| cell | written | arcs judged | kit median (%) | worst on grid (%) | worst between (%) | grid | rounds | "
-            "sessions | CPU s |",
-            "|---|---|---|---|---|---|---|---|---|---|",
+            "sessions | CPU s | CPU s a table point |" + (f" at {baseline.commit} |" if baseline else ""),
+            "|---|---|---|---|---|---|---|---|---|---|---|" + ("---|" if baseline else ""),
         ]
-        for name, cell in summary.get("cells", {}).items():
+        for name, cell in cells.items():
             found = errors.get((name, corner), [])
             if cell["written"] and not found:
                 raise LibraryReportError(f"signoff judged no arc of {name} at {corner}")
@@ -168,6 +227,18 @@ def library_report(corners: list[str], out: Path, signoff_folder: Path, log: Pat
                 f"| {name} | {'yes' if cell['written'] else 'no'} | {len(found)} | "
                 f"{'' if median is None else f'{median:.2f}'} | {_worst_text(worst(found, False))} | "
                 f"{_worst_text(worst(found, True))} | {cell['grid'][0]} x {cell['grid'][1]} | {cell['rounds']} | "
-                f"{cell['sessions']} | {cell['cpu_seconds']:.0f} |"
+                f"{cell['sessions']} | {cell['cpu_seconds']:.0f} | {_per_point({name: cell}):.4f} |"
+                + (f" {_per_point({name: dict(cell, cpu_seconds=earlier[name][0], grid=earlier[name][1])}):.4f} |"
+                   if baseline else "")
             )
     return "\n".join(lines) + "\n"
+
+
+def _earlier(baseline: Baseline, corner: str, cells: dict) -> dict[str, tuple[float, tuple[int, int]]]:
+    found = baseline.cells.get(corner)
+    if not found:
+        raise LibraryReportError(f"the report of {baseline.commit} has no corner {corner}")
+    missing = sorted(set(cells) - set(found))
+    if missing:
+        raise LibraryReportError(f"the report of {baseline.commit} has no {missing[0]} at {corner}")
+    return {name: found[name] for name in cells}

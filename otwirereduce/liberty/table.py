@@ -162,3 +162,91 @@ def refine(
         new_2.add(mid_2[miss.j])
 
     return sorted(new_1), sorted(new_2)
+
+
+# Screened cells: a midpoint alone does not bound the error where the function bends inside its cell,
+# so a cell whose neighbouring curvature allows more than the limit is also checked at its quarter points.
+
+QUARTERS = (0.25, 0.75)
+
+
+def _curvature(index: np.ndarray, values: np.ndarray) -> np.ndarray:
+    """|f''| at each grid line from the second divided difference through it; an end line takes its neighbour's."""
+    n = len(index)
+    found = np.zeros(n)
+    for k in range(1, n - 1):
+        left = (values[k] - values[k - 1]) / (index[k] - index[k - 1])
+        right = (values[k + 1] - values[k]) / (index[k + 1] - index[k])
+        found[k] = abs(2.0 * (right - left) / (index[k + 1] - index[k - 1]))
+    if n > 2:
+        found[0], found[-1] = found[1], found[-2]
+    return found
+
+
+def curvature_bounds(table: Table) -> np.ndarray:
+    """Per grid cell, the bilinear error that the curvature at its corners allows: h^2 max|f''| / 8 in each axis, summed."""
+    index_1, index_2 = np.asarray(table.index_1), np.asarray(table.index_2)
+    grid = np.asarray(table.values)
+    along_1 = np.stack([_curvature(index_1, grid[:, j]) for j in range(len(index_2))], axis=1)
+    along_2 = np.stack([_curvature(index_2, grid[i, :]) for i in range(len(index_1))], axis=0)
+    bounds = np.zeros((len(index_1) - 1, len(index_2) - 1))
+    for i in range(len(index_1) - 1):
+        for j in range(len(index_2) - 1):
+            h_1, h_2 = index_1[i + 1] - index_1[i], index_2[j + 1] - index_2[j]
+            bounds[i, j] = (h_1**2 * along_1[i:i + 2, j:j + 2].max() + h_2**2 * along_2[i:i + 2, j:j + 2].max()) / 8.0
+    return bounds
+
+
+def screened_cells(table: Table, limit_pct: float = 5.0, limit_abs: float = 0.002) -> list[tuple[int, int, float]]:
+    """Cells whose curvature bound exceeds the limit at the least of their corner values, with its share, by cell."""
+    bounds = curvature_bounds(table)
+    grid = np.abs(np.asarray(table.values))
+    found = []
+    for i in range(bounds.shape[0]):
+        for j in range(bounds.shape[1]):
+            allowed = max(limit_pct / 100.0 * grid[i:i + 2, j:j + 2].min(), limit_abs)
+            if bounds[i, j] > allowed:
+                found.append((i, j, float(bounds[i, j] / allowed)))
+    return found
+
+
+def quarter_points(index_1: Sequence[float], index_2: Sequence[float],
+                   cells: Iterable[tuple[int, int]]) -> list[tuple[float, float]]:
+    """The four points at a quarter and three quarters of each cell in both axes, in order, each once."""
+    index_1 = _check_index("index_1", index_1)
+    index_2 = _check_index("index_2", index_2)
+    points = set()
+    for i, j in cells:
+        if not (0 <= i < len(index_1) - 1 and 0 <= j < len(index_2) - 1):
+            raise ValueError(f"cell ({i}, {j}) is outside the indexes")
+        for a in QUARTERS:
+            for b in QUARTERS:
+                points.add((index_1[i] + a * (index_1[i + 1] - index_1[i]), index_2[j] + b * (index_2[j + 1] - index_2[j])))
+    return sorted(points)
+
+
+def point_misses(
+    table: Table,
+    simulated: Mapping[tuple[float, float], float],
+    limit_pct: float = 5.0,
+    limit_abs: float = 0.002,
+) -> list[OffGridMiss]:
+    """Points strictly inside the table whose interpolation misses, worst first, each with the cell that holds it."""
+    misses = []
+    for (x1, x2), value in sorted(simulated.items()):
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError(f"simulated value at ({x1}, {x2}) is {value}")
+        if not (table.index_1[0] < x1 < table.index_1[-1] and table.index_2[0] < x2 < table.index_2[-1]):
+            raise ValueError(f"point ({x1}, {x2}) is not inside the table")
+        i, _ = _interval(np.asarray(table.index_1), x1)
+        j, _ = _interval(np.asarray(table.index_2), x2)
+        interpolated = table.at(x1, x2)
+        error = abs(interpolated - value)
+        allowed = max(limit_pct / 100.0 * abs(value), limit_abs)
+        if error <= allowed:
+            continue
+        error_pct = 100.0 * error / abs(value) if value != 0.0 else math.inf
+        misses.append(OffGridMiss(i, j, x1, x2, value, interpolated, error_pct, allowed))
+    misses.sort(key=lambda miss: (-miss.excess, miss.i, miss.j))
+    return misses
