@@ -25,7 +25,7 @@ $(VENV)/.installed: pyproject.toml
 
 # summary.json of an earlier run, compared in the report when given
 BASELINE ?=
-# commit of an earlier make libraries, whose reports/library.md the library report compares when given
+# a commit holding an earlier reports/library.md, which the library report compares when given
 LIBRARY_BASELINE ?=
 
 library: $(VENV)/.installed

@@ -30,8 +30,9 @@ def characterisation_report(build, baseline: dict | None = None, baseline_name: 
     time_unit, load_unit = build.units
     lines += [
         "",
-        "Each round simulates the grid and the midpoint of every interval in both axes, less the points that an "
-        f"earlier round simulated. Points are (input transition in {time_unit}, load in {load_unit}).",
+        "Each round simulates the grid and the midpoint of every interval in both axes, and the quarter points of "
+        "every cell that curvature screens, less the points that an earlier round simulated. Points are (input "
+        f"transition in {time_unit}, load in {load_unit}).",
     ]
     for name, result in build.results.items():
         lines += ["", f"{name}:", ""] + [f"- {note}" for note in result.history]

@@ -73,7 +73,7 @@ The Python packages that the specification names (numpy, scipy, Jinja2, liberty-
 
 The function of each output is the minimal sum of products of the simulated truth table. Every side state that sensitises an arc is simulated, and the slowest is kept. The input ramp, the delay thresholds, the slew thresholds and the slew derate are read from the header of the shipped Liberty of the same corner, and they are written into our library unchanged.
 
-The grids start from the seven input transitions and seven loads of the cell's first delay table in the shipped Liberty of the same corner; the table's `lu_table_template` in that file's header says which index is the input transition and which the load, and a table whose template is missing, names other variables or holds another count of indexes fails. Each round also simulates the midpoint of every grid interval in both axes, the last interval included, and compares it with the table's bilinear interpolation. Where a delay or transition midpoint misses by more than 5% or 2 ps, whichever is larger, both intervals are split and the round is run again, up to four rounds. Internal energy is held to 5% or 0.1 fJ in the same way. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
+The grids start from the seven input transitions and seven loads of the cell's first delay table in the shipped Liberty of the same corner; the table's `lu_table_template` in that file's header says which index is the input transition and which the load, and a table whose template is missing, names other variables or holds another count of indexes fails. Each round also simulates the midpoint of every grid interval in both axes, the last interval included, and compares it with the table's bilinear interpolation. Where a delay or transition midpoint misses by more than 5% or 2 ps, whichever is larger, both intervals are split and the round is run again, up to four rounds. A midpoint alone does not bound the error where a table bends inside its cell: the ss library of 5b44589 put buf_8's A to X rise_transition 5.09% (1.02 of the bound) off at a quarter point of a cell whose midpoint passed. So each round also screens every cell of the delay and transition tables by the curvature at its four corners. Along each axis, |f''| at a grid line is twice the second divided difference through it and its neighbours (an end line takes its neighbour's), and the cell's bound is h1² max|f''1|/8 + h2² max|f''2|/8, which for a quadratic is its midpoint error. A cell whose bound exceeds 5% of its least corner value or 2 ps, and whose midpoint passed, is simulated at its four quarter points in both axes; a quarter point that misses splits both intervals of its cell as a midpoint does. A split cell's quarter points are the midpoints of its halves, so the next round takes them from this one. In a run for this change (not kept as a test), every quarter point of every cell of buf_8, clkbuf_4 and o21ai_2 in the ss and ff libraries of 5b44589 was simulated: the cells that the screen passes lay within 0.73 of the bound (o21ai_2 B1 to Y rise_transition at ff), and the only misses, those of buf_8 above, lay in screened cells. Internal energy is held to 5% or 0.1 fJ at the midpoints only. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
 
 A point that an earlier round simulated is not simulated again, so a later round runs only the new grid points and the midpoints of the split intervals. All cells run at once, and the runner holds ngspice to `--jobs` sessions. A round's new points are split into sessions of about 2,400 runs times the cell's transistors, about five model loads' worth of transients, so that the rounds of a large cell such as buf_8 run on both cores. A line on stderr reports each session as it ends, with its cell, kind, round, runs, CPU seconds and the sessions done of those planned so far. A last line gives the totals and how many sessions came from the cache.
 
@@ -243,6 +243,8 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 | check | bound | test |
 |---|---|---|
 | off-grid midpoints of every delay and transition table | 5% or 2 ps | characteriser; `tests/test_table.py` |
+| quarter points of every cell whose curvature bound exceeds the limit: the bound of a quadratic against its hand value and its midpoint error, a plane and a two-entry index unscreened, the screen just inside and past the floor and the percent, a bend near a cell's end that passes its midpoint and misses a quarter point, misses off the grid in both axes and in the last interval, worst first in both orders, a point outside the table or not finite refused; the characteriser splits such a bend in its second round | 5% or 2 ps | characteriser; `tests/test_table.py`, `tests/test_characterise.py` |
+| the committed library at the review's two ff points and at buf_8's ss quarter point, simulated afresh with the characteriser's deck, and the two ff points with a second deck (piecewise-linear inputs, 1 ps steps) | 5% or 2 ps; 0.5 ps | `tests/test_library_points.py` |
 | off-grid midpoints of every internal energy table | 5% or 0.1 fJ | characteriser |
 | pin capacitance and leakage against the second simulation (the CI sample at tt; nand3_1 and o21ai_2 of the committed library at every corner) | 2% | `tests/test_second_simulation.py`, `tests/test_library_corners.py` |
 | o21ai_2's side states of every arc worked out from its function, and the slowest of unequal side-state delays kept in any order | | `tests/test_characterise.py` |
