@@ -668,3 +668,49 @@ Found while building the routed bench
      - The ``spef-r-unit`` fault, which must fail ``playback_routed``, and
        ``tests/test_reduce_routed.py`` (the committed SPEF equals what the
        generator writes).
+
+Found while checking the library between grid lines
+---------------------------------------------------
+
+.. list-table:: Table 10. Cases found while checking the library between grid lines
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B19
+     - A review drew points between the grid lines of the ff library of
+       5b44589 and simulated two of them 1.74 and 1.25 of the bound off:
+       buf_8 A to X cell_rise at 4.15624 ns and 0.269557 pF (0.076606 ns
+       against the table's 0.083291 ns), and o21ai_2 B1 to Y
+       rise_transition at 0.0362677 ns and 7.40126 fF (0.051467 ns against
+       0.054672 ns). The characteriser's own deck gives 0.083450 and
+       0.054111 ns there, 0.16 and 0.56 ps from the table, and a second deck
+       (piecewise-linear inputs, steps of 1 ps) agrees with it within
+       0.05 ps. The review's deck is not known here, and at that slew the
+       delay is a difference of two late crossings: 10 mV less supply moves
+       it 8 ps.
+     - low
+     - None to the library: neither deck reproduces the review's values.
+       The search for the cause found B20.
+     - ``tests/test_library_points.py`` (both points against the committed
+       table with the characteriser's deck, and the second deck against it).
+   * - B20
+     - The midpoint of a cell does not bound its error where the table bends
+       inside the cell. In the ss library of 5b44589, buf_8 A to X
+       rise_transition at 4.59685 ns and 0.0955198 pF, a quarter point of a
+       cell whose midpoint passed, read 0.236230 ns against 0.224800 ns in
+       ngspice, 1.017 of the bound.
+     - high
+     - Each round screens every cell of the delay and transition tables by
+       the curvature at its corners and simulates the quarter points of a
+       screened cell whose midpoint passed; a quarter point that misses
+       splits the cell. ``make libraries`` at f8f3914 split that cell, and
+       in a fresh clone the CPU seconds per table point were 1.34 to 1.58
+       times those of 5b44589 (``reports/library.md``).
+     - ``tests/test_table.py``, ``tests/test_characterise.py`` and
+       ``tests/test_library_points.py`` (the point against the committed ss
+       library).

@@ -24,7 +24,7 @@ Then these two commands do all the set-up. Each creates `.venv` and installs the
 | `make library` | characterises the first cells at tt_025C_1v80 and prints where the Liberty went (`build/lib/tt_025C_1v80/otwirereduce.lib`) |
 | `make check` | the test command: unit tests, the same characterisation afresh, the mapping check and the flow tests, then `signoff run` (with the device and wire benches at every corner) and the pending list |
 
-`make library` took 4 min 46 s on two cores with an empty cache, at commit c5ffdf2 (`reports/ci-budget.md`), and prints a line on stderr as each ngspice session ends. It writes these files.
+`make library` took 10 min 10 s on two cores with an empty cache in a fresh clone at fb515e9, set-up included (4 min 46 s at c5ffdf2, before the quarter points; `reports/ci-budget.md`), and prints a line on stderr as each ngspice session ends. It writes these files.
 
 | file | contents |
 |---|---|
@@ -98,11 +98,11 @@ The transients run for twice the input ramp plus 0.5 ns plus 15 static output re
 |---|---|
 | `build/library/CORNER/otwirereduce.lib`, `verilog/CELL.v`, `summary.json`, `report.md` | as for `make library`, one folder a corner |
 | `build/library/signoff.log` | signoff's output; its last line is the verdict |
-| `reports/library.md` | per corner and cell: arcs judged, kit median, the worst of signoff's items on and between grid points, grid, rounds, sessions and CPU time, and the verdict, with the commit |
+| `reports/library.md` | per corner and cell: arcs judged, kit median, the worst of signoff's items on and between grid points, grid, rounds, sessions, CPU time and CPU seconds per table point (against an earlier run's report with `LIBRARY_BASELINE=COMMIT`), and the verdict, with the commit |
 
-`make libraries-sample` copies the three libraries into `lib/library/CORNER/otwirereduce.lib`, to be committed; the first line of each names the commit and command that made it. In a fresh clone at 5b44589 with an empty cache, `make libraries` took 895 s on eight cores, of which the characterisation took 219, 218 and 375 s at tt, ss and ff, and 3,017 s on two (`taskset -c 2,3`, characterisation 732, 798 and 1,396 s); `reports/ci-budget.md` keeps both runs. Run again from its cache, it took 67 s.
+`make libraries-sample` copies the three libraries into `lib/library/CORNER/otwirereduce.lib`, to be committed; the first line of each names the commit and command that made it. In a fresh clone at fb515e9 with an empty cache, `make libraries LIBRARY_BASELINE=21d9ed5` took 1,667 s on six cores (`taskset -c 0-5`), of which the characterisation took 518, 329 and 738 s at tt, ss and ff. At 5b44589, before the quarter points, it took 895 s on eight cores and 3,017 s on two; `reports/ci-budget.md` keeps those runs.
 
-The committed library, made by `make libraries` at 5b44589, holds all six cells at all three corners, and signoff's verdict on it was `SIGNOFF PASS library: 6 passed; not applicable: spec, goals, faults`. Against the kit's tables (made from extracted layouts, so the plain-netlist bound of 25% applies) its median error is 8.61% at tt, 18.41% at ss and 11.42% at ff, with buf_8 furthest at ss (27.0%); every table point that signoff simulated again lies within 4.24% of ngspice (`reports/library.md`).
+The committed library, characterised at f8f3914 and made again with the same grids in that fresh clone at fb515e9, holds all six cells at all three corners, and signoff's verdict on it was `SIGNOFF PASS library: 6 passed; not applicable: spec, goals, faults`. Against the kit's tables (made from extracted layouts, so the plain-netlist bound of 25% applies) its median error is 8.76% at tt, 18.47% at ss and 11.42% at ff, with buf_8 furthest at ss (27.2%); every table point that signoff simulated again lies within 4.24% of ngspice. The quarter points cost 1.58, 1.39 and 1.34 times the CPU seconds per table point of 5b44589 at tt, ss and ff, and grew the grids of inv_2 and buf_8 at tt and of buf_8 at ss and ff (`reports/library.md`).
 
 The committed files are checked in CI by `tests/test_library_corners.py`: Yosys and OpenSTA read each with no warning, the comparator maps with each, a cell missing from one stands on `signoff/pending`, and the pin capacitance and leakage of nand3_1 and o21ai_2 at every corner lie within 2% of the second simulation.
 

@@ -1,5 +1,7 @@
 # CI budget
 
+Measured on commit 9c90a73 (issue 28: the reduce command-line repair) the same way, on two cores (`taskset -c 6,7`), with nothing else of this session on those cores: `.ci/run` ended `SIGNOFF PASS otwirereduce: 8 passed; not applicable: goals` and exited 0 after 2,721 s (45 min 21 s): install 47 s, unit tests 63 s, characterisation 265 s, mapping and flow tests 488 s and signoff 1,857 s (spec 918 s, faults 938 s). It is faster than the run at f1a76c0 below with the same benches; that run shared the machine with other work in its first 20 minutes. The quarter points of fb515e9 add to CI the characteriser's screen in `make library` (610 s wall in a fresh clone on two cores, against 286 s at c5ffdf2; see below) and `tests/test_library_points.py` (about 60 CPU s).
+
 Measured on commit f1a76c0 (issue 25: the routed bench, the playback bench with the six drivers of the study at 546b28f, and the R_UNIT fault) with `git clone` of the repository into a folder with a copy of `shared/` beside it, an empty HOME and `taskset -c 6,7 bash .ci/run`, so that the run had two cores; nothing else of this session ran on the machine after its first 20 minutes. Stage times are read from time stamps put on its output lines. It exited 2 after 3,380 s (56 min 20 s): every stage and check passed except the fault entry `spef-r-unit`, which signoff did not count, because the bench printed the same figure at every corner without reading `$SIGNOFF_HEADER`. The bench now plays its nets whatever the Elmore check reads (c50b29c), which adds the routed playback at three corners to that fault's rerun, some 470 CPU s. **The whole CI run of c50b29c was not measured in this session**: the estimate from the stages below is 58 to 60 minutes on two cores, at the limit.
 
 | stage | what runs | seconds |
@@ -29,6 +31,7 @@ The same run at 881b35e, one commit of tests earlier, took 3,487 s, of which spe
 |---|---|---|---|---|---|
 | 4244cda | one session a cell and round, every grid point and midpoint simulated again in each round | 649 s (10 min 49 s) | 866 | 11 | 3,542 |
 | c5ffdf2 | points of earlier rounds reused, vectors freed after each transient, rounds split into sessions by work | 286 s (4 min 46 s) | 507 | 14 | 2,294 |
+| fb515e9 | also the quarter points of every cell that curvature screens | 610 s (10 min 10 s), timed by `date` | 897 (ngspice sessions only) | 25 | 3,580 |
 
 Before, each cell ran in one worker, so buf_8 alone (570 CPU s in four sessions) set the wall time. Now all cells run at once and buf_8's second and third rounds run as two and three sessions side by side. The per-cell figures and the CPU seconds per table point before and after are in `reports/characterisation.md`.
 
