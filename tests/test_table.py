@@ -432,3 +432,10 @@ def test_point_value_not_finite_raises(bad):
     table = Table((0.0, 1.0), (0.0, 1.0), ((0.0, 0.1), (0.2, 0.4)))
     with pytest.raises(ValueError, match="simulated value"):
         point_misses(table, {(0.5, 0.5): bad})
+
+
+@pytest.mark.parametrize("limits", [(-1.0, 0.002), (5.0, math.nan)])
+def test_point_misses_bad_limit_raises(limits):
+    table = Table((0.0, 1.0), (0.0, 1.0), ((0.0, 0.1), (0.2, 0.4)))
+    with pytest.raises(ValueError, match="must be finite and not negative"):
+        point_misses(table, {(0.5, 0.5): 0.1}, *limits)

@@ -12,7 +12,8 @@ from ..spice import Deck, Runner, render
 from ..spice.progress import Progress
 from . import function
 from .model import Cell, InternalPower, Leakage, Pin, TimingArc
-from .table import OffGridMiss, Table, midpoints, off_grid_misses, point_misses, quarter_points, refine, screened_cells
+from .table import (OffGridMiss, Table, midpoints, off_grid_misses, point_misses, quarter_points, refine,
+                    screened_cells, worst_first)
 
 
 class CharacterisationError(Exception):
@@ -353,7 +354,7 @@ class CellCharacteriser:
                         continue
                     found = point_misses(table, values[label], self.limits.arc_pct, limit_abs)
                     if found:
-                        misses[label] = sorted(misses.get(label, []) + found, key=lambda miss: (-miss.excess, miss.i, miss.j))
+                        misses[label] = worst_first(misses.get(label, []) + found)
             history.append(_round_note(number, slews, loads, misses, runs, reused, len(screened)))
             if not misses:
                 break

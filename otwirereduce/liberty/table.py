@@ -106,10 +106,7 @@ def off_grid_misses(
     simulated[(i, j)] is the simulated value at midpoint i of index_1 and
     midpoint j of index_2. Every midpoint must be present.
     """
-    if not (math.isfinite(limit_pct) and limit_pct >= 0.0):
-        raise ValueError(f"limit_pct must be finite and not negative, got {limit_pct}")
-    if not (math.isfinite(limit_abs) and limit_abs >= 0.0):
-        raise ValueError(f"limit_abs must be finite and not negative, got {limit_abs}")
+    _check_limits(limit_pct, limit_abs)
 
     mid_1 = midpoints(table.index_1)
     mid_2 = midpoints(table.index_2)
@@ -126,18 +123,33 @@ def off_grid_misses(
         value = float(simulated[(i, j)])
         if not math.isfinite(value):
             raise ValueError(f"simulated value at midpoint {(i, j)} is {value}")
-        interpolated = table.at(mid_1[i], mid_2[j])
-        error = abs(interpolated - value)
-        allowed = max(limit_pct / 100.0 * abs(value), limit_abs)
-        if error <= allowed:
-            continue
-        error_pct = 100.0 * error / abs(value) if value != 0.0 else math.inf
-        misses.append(
-            OffGridMiss(i, j, mid_1[i], mid_2[j], value, interpolated, error_pct, allowed)
-        )
+        if found := _judged(table, i, j, mid_1[i], mid_2[j], value, limit_pct, limit_abs):
+            misses.append(found)
+    return worst_first(misses)
 
-    misses.sort(key=lambda miss: (-miss.excess, miss.i, miss.j))
-    return misses
+
+def _check_limits(limit_pct: float, limit_abs: float) -> None:
+    if not (math.isfinite(limit_pct) and limit_pct >= 0.0):
+        raise ValueError(f"limit_pct must be finite and not negative, got {limit_pct}")
+    if not (math.isfinite(limit_abs) and limit_abs >= 0.0):
+        raise ValueError(f"limit_abs must be finite and not negative, got {limit_abs}")
+
+
+def _judged(table: Table, i: int, j: int, x1: float, x2: float, value: float, limit_pct: float,
+            limit_abs: float) -> OffGridMiss | None:
+    """The miss of the table at one simulated point, None within 5% or the floor."""
+    interpolated = table.at(x1, x2)
+    error = abs(interpolated - value)
+    allowed = max(limit_pct / 100.0 * abs(value), limit_abs)
+    if error <= allowed:
+        return None
+    error_pct = 100.0 * error / abs(value) if value != 0.0 else math.inf
+    return OffGridMiss(i, j, x1, x2, value, interpolated, error_pct, allowed)
+
+
+def worst_first(misses: list[OffGridMiss]) -> list[OffGridMiss]:
+    """Greatest excess first, then by cell."""
+    return sorted(misses, key=lambda miss: (-miss.excess, miss.i, miss.j))
 
 
 def refine(
@@ -232,6 +244,7 @@ def point_misses(
     limit_abs: float = 0.002,
 ) -> list[OffGridMiss]:
     """Points strictly inside the table whose interpolation misses, worst first, each with the cell that holds it."""
+    _check_limits(limit_pct, limit_abs)
     misses = []
     for (x1, x2), value in sorted(simulated.items()):
         value = float(value)
@@ -241,12 +254,6 @@ def point_misses(
             raise ValueError(f"point ({x1}, {x2}) is not inside the table")
         i, _ = _interval(np.asarray(table.index_1), x1)
         j, _ = _interval(np.asarray(table.index_2), x2)
-        interpolated = table.at(x1, x2)
-        error = abs(interpolated - value)
-        allowed = max(limit_pct / 100.0 * abs(value), limit_abs)
-        if error <= allowed:
-            continue
-        error_pct = 100.0 * error / abs(value) if value != 0.0 else math.inf
-        misses.append(OffGridMiss(i, j, x1, x2, value, interpolated, error_pct, allowed))
-    misses.sort(key=lambda miss: (-miss.excess, miss.i, miss.j))
-    return misses
+        if found := _judged(table, i, j, x1, x2, value, limit_pct, limit_abs):
+            misses.append(found)
+    return worst_first(misses)
