@@ -5,9 +5,14 @@ from __future__ import annotations
 from .clone import commit
 
 
+def table_points(arcs: int, grid: tuple[int, int]) -> int:
+    """Points of the four timing tables of every arc; a cell left out counts as one arc."""
+    return max(arcs, 1) * 4 * grid[0] * grid[1]
+
+
 def per_table_point(cpu_seconds: float, arcs: int, grid: tuple[int, int]) -> float:
     """CPU seconds over the points of the four timing tables of every arc."""
-    return cpu_seconds / (max(arcs, 1) * 4 * grid[0] * grid[1])
+    return cpu_seconds / table_points(arcs, grid)
 
 
 def characterisation_report(build, baseline: dict | None = None, baseline_name: str = "") -> str:

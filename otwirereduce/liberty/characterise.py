@@ -376,28 +376,21 @@ class CellCharacteriser:
         )
 
     def _collect(self, arcs, slews, loads, supply, reference):
+        """The grid's tables, the midpoints' values by interval, and each input's capacitance at the reference."""
         mids = (midpoints(slews), midpoints(loads))
-        grid: dict[str, dict[tuple[int, int], float]] = {}
-        mid: dict[str, dict[tuple[int, int], float]] = {}
+        grid = self._values_at(arcs, [(slew, load) for slew in slews for load in loads], supply)
+        at_mids = self._values_at(arcs, [(slew, load) for slew in mids[0] for load in mids[1]], supply)
+        mid = {label: {(i, j): entry[(slew, load)] for i, slew in enumerate(mids[0]) for j, load in enumerate(mids[1])}
+               for label, entry in at_mids.items()}
+        tables = {label: Table(tuple(slews), tuple(loads),
+                               tuple(tuple(entry[(slew, load)] for load in loads) for slew in slews))
+                  for label, entry in grid.items()}
         capacitance: dict[tuple[str, str], float] = {}
         for arc in arcs:
-            base = "/".join(arc.key)
-            for store, (index_1, index_2) in ((grid, (slews, loads)), (mid, mids)):
-                for i, slew in enumerate(index_1):
-                    for j, load in enumerate(index_2):
-                        where = f"{arc.name} at ({slew:g}, {load:g})"
-                        figures = self._figures(arc, self.measured[(arc.name, slew, load)], where, load, supply)
-                        for quantity in ("delay", "transition", "energy"):
-                            entry = store.setdefault(f"{base}/{quantity}", {})
-                            # slowest side state, and the larger energy
-                            entry[(i, j)] = max(entry.get((i, j), figures[quantity]), figures[quantity])
-                        if store is grid and (slew, load) == reference:
-                            key = (arc.pin, arc.in_edge)
-                            capacitance[key] = max(capacitance.get(key, 0.0), figures["capacitance"])
-        tables = {}
-        for label, entry in grid.items():
-            rows = [[entry[(i, j)] for j in range(len(loads))] for i in range(len(slews))]
-            tables[label] = Table(tuple(slews), tuple(loads), tuple(tuple(row) for row in rows))
+            figures = self._figures(arc, self.measured[(arc.name, *reference)], f"{arc.name} at {reference}",
+                                    reference[1], supply)
+            key = (arc.pin, arc.in_edge)
+            capacitance[key] = max(capacitance.get(key, 0.0), figures["capacitance"])
         return tables, mid, capacitance
 
     def _values_at(self, arcs, points, supply) -> dict[str, dict[tuple[float, float], float]]:
@@ -410,6 +403,7 @@ class CellCharacteriser:
                                         load, supply)
                 for quantity in ("delay", "transition", "energy"):
                     entry = found.setdefault(f"{base}/{quantity}", {})
+                    # slowest side state, and the larger energy
                     entry[(slew, load)] = max(entry.get((slew, load), figures[quantity]), figures[quantity])
         return found
 

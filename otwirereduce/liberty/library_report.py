@@ -15,7 +15,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..report import per_table_point
+from ..report import table_points
 
 
 class LibraryReportError(Exception):
@@ -161,7 +161,7 @@ def read_baseline(path: Path) -> Baseline:
 
 def _per_point(cells: dict) -> float:
     """CPU seconds over the table points of every written arc of the cells given."""
-    points = sum(max(cell["arcs"], 1) * 4 * cell["grid"][0] * cell["grid"][1] for cell in cells.values())
+    points = sum(table_points(cell["arcs"], cell["grid"]) for cell in cells.values())
     return sum(cell["cpu_seconds"] for cell in cells.values()) / points
 
 

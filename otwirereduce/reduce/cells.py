@@ -222,6 +222,11 @@ def _outputs(pins: dict) -> list[str]:
     return [name for name, pin in pins.items() if _word(pin["direction"]) == "output"]
 
 
+def searched(paths, separator: str) -> str:
+    """Liberty files in search order, each marked where it is missing."""
+    return separator.join(f"{path}" + ("" if Path(path).is_file() else " (not found)") for path in paths)
+
+
 def liberty_corner(path: Path) -> tuple[float, float]:
     """nom_voltage and nom_temperature of a Liberty file; a file with no library group, or not one of each, fails."""
     text = Path(path).read_text(errors="replace")
@@ -263,8 +268,7 @@ class CellLibrary:
     def _library(self, cell: str) -> _Library:
         found = self._find(cell)
         if found is None:
-            given = ", ".join(f"{path}" + ("" if path.is_file() else " (not found)") for path in self.paths)
-            raise CellError(f"cell {cell} is in no Liberty given: {given}")
+            raise CellError(f"cell {cell} is in no Liberty given: {searched(self.paths, ', ')}")
         return found
 
     def holds(self, cell: str) -> bool:

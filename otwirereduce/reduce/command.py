@@ -18,7 +18,7 @@ from ..spef import DELIMITER, Conn, ReducedNet, read_spef, unescaped, write_redu
 from ..spice import Runner
 from ..staging import Staged
 from .bound import least, run_bound
-from .cells import CellError, CellLibrary, DriveArc, LoadRangeError, NoArcError, liberty_corner
+from .cells import CellError, CellLibrary, DriveArc, LoadRangeError, NoArcError, liberty_corner, searched
 from .classes import STUDY, WRITTEN, Shielding, is_written, why_not
 from .files import write_subckts
 from .methods import METHODS, Reduced, ReduceError, reduce_network
@@ -66,6 +66,12 @@ class Receivers:
         if conn.cell is not None:
             return conn.cell
         return self.instances().get(unescaped(conn.pin.rpartition(DELIMITER)[0]))
+
+    def driver_cell(self, network: Network) -> str | None:
+        """The cell that *D or the netlist names for the net's driver, None for a port or an unnamed cell."""
+        if DELIMITER not in network.driver:
+            return None
+        return self.cell(Conn(network.driver, "O", network.driver_cell))
 
     def tables(self) -> list[PinCapacitance]:
         found = []
@@ -177,8 +183,7 @@ def driver_cell(name: str | None, cells: CellLibrary, kit) -> str | None:
     for cell in dict.fromkeys((name, kit.cell_name(name))):
         if cells.holds(cell):
             return cell
-    searched = ", ".join(f"{path}" + ("" if path.is_file() else " (not found)") for path in cells.paths)
-    raise ReduceError(f"--driver {name}: in no Liberty searched: {searched}")
+    raise ReduceError(f"--driver {name}: in no Liberty searched: {searched(cells.paths, ', ')}")
 
 
 DEFAULT_SLEW_PS = 100.0
@@ -232,7 +237,7 @@ def classify(found: list[Network], receivers: Receivers, cells: CellLibrary, dri
         if not net.loads:
             entry.reason = "it has no load, so it has no wire delay to model"
             continue
-        cell = receivers.cell(Conn(net.driver, "O", net.driver_cell)) if DELIMITER in net.driver else None
+        cell = receivers.driver_cell(net)
         output = net.driver.rpartition(DELIMITER)[2] if cell else None
         cell = cell or driver
         if cell is None:
@@ -333,8 +338,7 @@ def r_nets(reduced: list[Reduced], receivers: Receivers) -> tuple[list[ReducedNe
     """
     found, ports, unloaded = [], [], []
     for item in reduced:
-        driver = item.network.driver
-        cell = None if DELIMITER not in driver else receivers.cell(Conn(driver, "O", item.network.driver_cell))
+        cell = receivers.driver_cell(item.network)
         if cell is None:
             ports.append(item.network.net)
         elif not item.stages:
@@ -458,12 +462,11 @@ def write_nets(path: Path, rows: list[dict], comments: list[str]) -> None:
         writer.writerows(rows)
 
 
-def provenance(command_line: str, corner, searched: Sequence[Path]) -> list[str]:
+def provenance(command_line: str, corner, libraries: Sequence[Path]) -> list[str]:
     """The header lines that say which run made a file."""
     line = " ".join(command_line.split())
-    found = "; ".join(f"{path}" + ("" if path.is_file() else " (not found)") for path in searched)
     return [f"command: {line}", f"commit {commit()}", f"corner {corner.name}: {corner.vdd:g} V, {corner.temp:g} C",
-            f"Liberty searched in order: {found}"]
+            f"Liberty searched in order: {searched(libraries, '; ')}"]
 
 
 STALE = ".stale"
@@ -587,7 +590,7 @@ def _note_driver(given: str | None, driver: str | None, found: list[Network], re
         return
     other = []
     for net in found:
-        own = receivers.cell(Conn(net.driver, "O", net.driver_cell)) if DELIMITER in net.driver else None
+        own = receivers.driver_cell(net)
         if own is not None and own != driver:
             other.append((net.net, own))
     if other:
