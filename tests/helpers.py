@@ -12,6 +12,24 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 TECH = Path("libs.tech/magic/sky130A.tech")
 
 
+def kit_init():
+    from otwirereduce.kit import Sky130A
+
+    return Sky130A(PDK_ROOT).ngspice_init
+
+
+def second_run(folder: Path, text: str) -> str:
+    """ngspice's output for a deck run apart from the runner, in its own folder with the kit's spinit as init."""
+    shutil.copyfile(PDK_ROOT / "sky130A/libs.tech/ngspice/spinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output[-2000:]
+    assert "Note: Compatibility modes selected: hs a\n" in done.stdout, "ngspice did not read the kit's init"
+    return done.stdout
+
+
 def tool_output(command, cwd: Path) -> str:
     if shutil.which(command[0]) is None:
         pytest.fail(f"{command[0]} not on PATH")
