@@ -11,6 +11,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .spice.init import Init, InitError
+
 
 class KitError(Exception):
     pass
@@ -409,6 +411,11 @@ class Kit:
         """The deck line that loads the kit's models of a corner's section."""
         raise NotImplementedError
 
+    @property
+    def ngspice_init(self) -> Init:
+        """The kit's own ngspice start-up file, which every run folder holds as .spiceinit."""
+        raise NotImplementedError
+
     def corner(self, name: str) -> Corner:
         corners = self.corners()
         if name not in corners:
@@ -473,6 +480,14 @@ class Sky130A(Kit):
 
     def model_line(self, corner: Corner) -> str:
         return f'.lib "{self.model_library}" {corner.section}'
+
+    @cached_property
+    def ngspice_init(self) -> Init:
+        # set ngbehavior=hsa picks the bin of a device on a bin edge, such as the hd cells' pfets at W = 1 um
+        try:
+            return Init.read(self.root / "libs.tech/ngspice/spinit")
+        except InitError as error:
+            raise KitError(str(error)) from None
 
     @property
     def cell_netlists(self) -> Path:

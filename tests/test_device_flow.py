@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from helpers import kit_init
 from otwirereduce.device.build import DeviceSpec, driver_setups
 from otwirereduce.device.characterise import DeviceError
 from otwirereduce.device.ramp import model_crossings, sensitivity_rth
@@ -44,7 +45,8 @@ def test_ramp_deck_matches_closed_form(kit, tmp_path, model, edge):
     setup = setup_of(kit, model)
     assert setup.out_edge == edge
     points = setup.ramp_points(RAMPS)
-    values = Runner(tmp_path, jobs=1, use_cache=False).run(setup.ramp_deck(points, f"ramp {model}")).values
+    runner = Runner(tmp_path, jobs=1, use_cache=False, init=kit_init())
+    values = runner.run(setup.ramp_deck(points, f"ramp {model}")).values
 
     for (rth, t0, dt, load), found in zip(RAMPS, setup.ramp_crossings(points, values)):
         expected = model_crossings(setup.shares, rth, load, t0, dt)
@@ -78,7 +80,7 @@ def session(kit, tmp_path_factory):
         if model not in found:
             setup = setup_of(kit, model)
             blocks = setup.blocks({TEMP: [(SLEW, load) for load in LOADS]}, iv=True)
-            runner = Runner(tmp_path_factory.mktemp("driver"), jobs=1, use_cache=False)
+            runner = Runner(tmp_path_factory.mktemp("driver"), jobs=1, use_cache=False, init=kit_init())
             values = runner.run(setup.driver_deck(blocks, f"transistor {setup.label}")).values
             points, reff = setup.iv(0, values)
             found[model] = setup, setup.transients(blocks, values)[TEMP], points, reff
@@ -110,7 +112,8 @@ def test_written_rth_where_not_lowered_is_the_delay_slope(kit, tmp_path, model):
     loads = (1e-15, 4e-15, 16e-15)
     slow = 300e-12
     blocks = setup.blocks({TEMP: [(slow, load) for load in loads]}, iv=False)
-    values = Runner(tmp_path / "run", jobs=1, use_cache=False).run(setup.driver_deck(blocks, "written rth")).values
+    runner = Runner(tmp_path / "run", jobs=1, use_cache=False, init=kit_init())
+    values = runner.run(setup.driver_deck(blocks, "written rth")).values
     crossings = setup.transients(blocks, values)[TEMP]
     delays = [crossings[(slow, load)].delay for load in loads]
     by_hand = (delays[2] - delays[0]) / (loads[2] - loads[0]) / math.log(2.0)

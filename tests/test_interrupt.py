@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from helpers import kit_init
 from otwirereduce.spice.deck import Deck
 from otwirereduce.spice.runner import Interrupted, Runner, sessions
 
@@ -50,7 +51,7 @@ def log(tmp_path, monkeypatch):
 
 
 def test_stop_ends_running_sessions_and_starts_no_more(tmp_path, log):
-    runner = Runner(tmp_path / "out", jobs=2, executable=str(FAKE))
+    runner = Runner(tmp_path / "out", jobs=2, executable=str(FAKE), init=kit_init())
     with ThreadPoolExecutor(max_workers=3) as pool:
         futures = [pool.submit(runner.run, deck(number)) for number in range(3)]
         pids = started(log, 2)
@@ -75,7 +76,7 @@ def test_second_stop_does_nothing(log):
 def test_run_after_stop_fails_at_once(tmp_path, log):
     sessions.stop(signal.SIGINT)
     with pytest.raises(Interrupted):
-        Runner(tmp_path, jobs=1, executable=str(FAKE)).run(deck(0))
+        Runner(tmp_path, jobs=1, executable=str(FAKE), init=kit_init()).run(deck(0))
     assert not log.exists()
 
 

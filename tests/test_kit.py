@@ -557,3 +557,18 @@ def test_cell_names_missing_lef(sky130, tmp_path, monkeypatch):
     monkeypatch.setattr(Sky130A, "cell_lef", property(lambda self: tmp_path / "absent.lef"))
     with pytest.raises(KitError, match="absent.lef: cell LEF not found"):
         sky130.cell_names(TT, ["inv_2"])
+
+
+# ngspice init
+
+def test_ngspice_init_is_the_kit_file(sky130):
+    init = sky130.ngspice_init
+    assert init.source == sky130.root / "libs.tech/ngspice/spinit"
+    assert init.text.startswith(init.source.read_text().rstrip("\n") + "\n")
+    assert init.modes == ("hs", "a")
+
+
+def test_ngspice_init_missing(tmp_path):
+    (tmp_path / "sky130A").mkdir()
+    with pytest.raises(KitError, match="libs.tech/ngspice/spinit: the kit's ngspice start-up file is missing"):
+        Sky130A(tmp_path).ngspice_init

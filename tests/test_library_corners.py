@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import complaints, tool_output
+from helpers import complaints, kit_init, tool_output
 from otwirereduce.kit import get_kit
 from otwirereduce.liberty.characterise import CellCharacteriser
 from otwirereduce.liberty.second import LIMIT_PCT, SecondSimulation, compare, liberty_figures
@@ -88,10 +88,11 @@ def test_pin_capacitance_and_leakage_against_the_second_simulation(tmp_path, cor
     assert name in library_cells(path.read_text()), f"{name} is left out at {corner_name}"
     kit = get_kit("sky130A")
     corner = kit.corner(corner_name)
-    characteriser = CellCharacteriser(kit, corner, kit.header(corner_name), name, Runner(tmp_path, jobs=1))
+    runner = Runner(tmp_path, jobs=1, init=kit_init())
+    characteriser = CellCharacteriser(kit, corner, kit.header(corner_name), name, runner)
     truth, _ = characteriser.logic()
     _, loads = kit.index_grid(corner_name, name)
-    second = SecondSimulation(Runner(tmp_path, jobs=1)).figures(characteriser, truth, loads[len(loads) // 2])
+    second = SecondSimulation(runner).figures(characteriser, truth, loads[len(loads) // 2])
 
     found = compare(liberty_figures(path, [name]), second)
     # each input's rise and fall capacitance, and the leakage of all eight input states

@@ -2,13 +2,13 @@
 and, at the review's two points, with a second deck of a finer time step."""
 
 import re
-import subprocess
 from collections import defaultdict
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
+from helpers import kit_init, second_run
 from otwirereduce.kit import get_kit
 from otwirereduce.liberty.characterise import CellCharacteriser
 from otwirereduce.liberty.table import Table
@@ -31,8 +31,8 @@ POINTS = {
     "quarter buf_8": (SS, BUF, "A", "X", "rise_transition", 4.59685, 0.0955198),
 }
 
-# the review's ngspice values, which neither deck here reproduces
-REVIEW_NS = {"review buf_8": 0.076606, "review o21ai_2": 0.051467}
+# the review's ngspice values and how near our decks come to them; its o21ai_2 deck is not known here
+REVIEW_NS = {"review buf_8": (0.076606, 0.0001), "review o21ai_2": (0.051467, 0.002)}
 
 
 def committed_table(corner: str, cell: str, pin: str, output: str, kind: str) -> Table:
@@ -59,7 +59,7 @@ def simulated(tmp_path_factory):
     found = {}
     for (corner_name, cell), points in wanted.items():
         corner = kit.corner(corner_name)
-        runner = Runner(tmp_path_factory.mktemp("points"), jobs=1, use_cache=False)
+        runner = Runner(tmp_path_factory.mktemp("points"), jobs=1, use_cache=False, init=kit_init())
         characteriser = CellCharacteriser(kit, corner, kit.header(corner_name), cell, runner)
         truth, supply = characteriser.logic()
         arcs = characteriser.sim_arcs(truth)
@@ -132,11 +132,8 @@ def second_deck() -> str:
 
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("second")
-    (folder / "second.sp").write_text(second_deck())
-    done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)$", done.stdout, flags=re.M))
+    stdout = second_run(tmp_path_factory.mktemp("second"), second_deck())
+    values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)$", stdout, flags=re.M))
     names = ["tin_a", "tout_x"] + [f"{edge}_{k}" for k in range(3) for edge in ("tlow", "thigh")]
     missing = [name for name in names if name not in values]
     assert not missing, f"no {missing} in ngspice's output"
@@ -152,5 +149,5 @@ def test_second_deck_agrees_with_the_characterisers(simulated, second, name):
     corner, cell, pin, output, kind, slew, load = POINTS[name]
     own = simulated[(corner, cell)][label(pin, output, kind)][(slew, load)]
     assert second[name] == pytest.approx(own, abs=0.0005)
-    # neither deck comes within 2 ps of the review's value
-    assert abs(REVIEW_NS[name] - own) > 0.002
+    review, near = REVIEW_NS[name]
+    assert abs(review - own) <= near

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import PDK_ROOT
+from helpers import PDK_ROOT, kit_init
 from otwirereduce.kit import Sky130A, read_liberty_header
 from otwirereduce.reduce.cells import CellLibrary
 from otwirereduce.reduce.command import DEFAULT_SLEW_PS, Receivers, classify, write_method
@@ -126,7 +126,7 @@ def errors(theirs: dict, ours: dict) -> dict[tuple[str, str, str], float]:
 
 @pytest.fixture(scope="module")
 def simulated(written, header, tmp_path_factory):
-    runner = Runner(tmp_path_factory.mktemp("ngspice"), jobs=3, use_cache=False)
+    runner = Runner(tmp_path_factory.mktemp("ngspice"), jobs=3, use_cache=False, init=kit_init())
     decks = {method: ngspice_deck(method, item, files.subckts, header) for method, (item, files) in written.items()}
     with runner.executor() as pool:
         results = dict(zip(decks, pool.map(lambda deck: runner.run(deck, fresh=True), decks.values())))

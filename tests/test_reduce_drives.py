@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from helpers import kit_init
 from otwirereduce.kit import Sky130A
 from otwirereduce.reduce.cells import CellLibrary
 from otwirereduce.reduce.drives import LOADS, measured_arc
@@ -19,7 +20,7 @@ PS, FF = 1e-12, 1e-15
 def measured(tmp_path_factory):
     kit = Sky130A()
     arc = CellLibrary([OURS]).drive_arc("sky130_fd_sc_hd__buf_8")
-    runner = Runner(tmp_path_factory.mktemp("drives"), jobs=2)
+    runner = Runner(tmp_path_factory.mktemp("drives"), jobs=2, init=kit_init())
     return arc, measured_arc(kit, CORNER, arc, (100 * PS,), runner)
 
 

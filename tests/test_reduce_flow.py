@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import PDK_ROOT
+from helpers import PDK_ROOT, kit_init
 from otwirereduce.cli import main
 from otwirereduce.kit import Sky130A
 from otwirereduce.reduce.bound import BoundDeck, read_trees
@@ -185,7 +185,7 @@ def test_ngspice_steps_each_written_subckt(written, tmp_path, name, spef, verilo
     names = subckt_names(reduced_nets)
     assert names == re.findall(r"^\.subckt (\S+) ", Path(f"{stem}.sp").read_text(), flags=re.M)
 
-    runner = Runner(tmp_path, jobs=2, use_cache=False)
+    runner = Runner(tmp_path, jobs=2, use_cache=False, init=kit_init())
     decks = [step_deck(f"{method} {name}", Path(f"{stem}.sp"), subckt, item)
              for subckt, item in zip(names, reduced_nets)]
     with runner.executor() as pool:
@@ -223,7 +223,7 @@ def test_bound_deck_on_one_pole(tmp_path):
     write_spef(path, "pole", [Net("n1", (Conn("drv:X", "O"), Conn("load:A", "I")), (("load:A", 20e-15),),
                                   (("drv:X", "load:A", 500.0),))])
     deck = BoundDeck(read_trees(path), "", "one pole")
-    result = Runner(tmp_path / "run", jobs=1, use_cache=False).run(deck.deck, fresh=True)
+    result = Runner(tmp_path / "run", jobs=1, use_cache=False, init=kit_init()).run(deck.deck, fresh=True)
     found = deck.delays(result.values)
     assert [item.node for item in found] == ["load:A"]
     assert found[0].m1 == pytest.approx(500.0 * 20e-15, rel=1e-12)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from helpers import hand_network
+from helpers import hand_network, kit_init
 from otwirereduce.liberty.table import Table
 from otwirereduce.reduce.cells import CellError, CellLibrary
 from otwirereduce.reduce.classes import Shielding
@@ -228,7 +228,7 @@ def test_relaid_line_against_sakurai(tmp_path, r, c, rd, cl):
     stop = 5 * expected
     text = SAKURAI_DECK.format(name="s", rise=STEP_RISE, rd=rd, lines="\n".join(lines), load=loads[0], cl=cl,
                                step=stop / 5000, stop=stop)
-    result = Runner(tmp_path, jobs=1, use_cache=False).run(Deck("sakurai", text, required=["t50"]))
+    result = Runner(tmp_path, jobs=1, use_cache=False, init=kit_init()).run(Deck("sakurai", text, required=["t50"]))
     measured = result.values["t50"] - STEP_RISE / 2
     assert measured == pytest.approx(expected, rel=0.03)
 
@@ -414,7 +414,7 @@ def test_short_wire_holds_when_a_long_wire_joins(tmp_path):
 
     def play(items: list[NetPlay], folder: str) -> dict:
         reduced = {"pi": [reduce_network(entry.network, "pi") for entry in items]}
-        runner = Runner(tmp_path / folder, jobs=2, use_cache=False)
+        runner = Runner(tmp_path / folder, jobs=2, use_cache=False, init=kit_init())
         play_nets(kit, kit.header(corner.name), kit.model_line(corner), corner.vdd, corner.temp, items, reduced,
                   tmp_path / folder / "files", runner, lambda line: None)
         return {(error.place, error.quantity, error.edge): (error.model, error.reference)
@@ -448,7 +448,7 @@ def test_model_following_an_equal_pi_plays_as_if_driven(tmp_path):
         item = NetPlay(found, arc, shielding, 100 * PS)
         play_nets(kit, kit.header(corner.name), kit.model_line(corner), corner.vdd, corner.temp, [item],
                   {method: [reduce_network(found, method)] for method in methods}, tmp_path / folder / "files",
-                  Runner(tmp_path / folder, jobs=1, use_cache=False), lambda line: None)
+                  Runner(tmp_path / folder, jobs=1, use_cache=False, init=kit_init()), lambda line: None)
         decks = list((tmp_path / folder).rglob("deck.sp"))
         assert len(decks) == 1
         assert decks[0].read_text().count("ef_") == (1 if len(methods) == 2 else 0)
@@ -500,6 +500,7 @@ def test_delay_cell_into_a_short_net_is_played(tmp_path):
     item = NetPlay(found, arc, Shielding(pi_model(moments.y1, moments.y2, moments.y3).resistance, rd), 100 * PS)
     assert arc.tables["rise"].at(100 * PS, found.total_capacitance) > 300 * PS
     play_nets(kit, kit.header(corner.name), kit.model_line(corner), corner.vdd, corner.temp, [item],
-              {"pi": [reduce_network(found, "pi")]}, tmp_path / "files", Runner(tmp_path, jobs=1, use_cache=False),
+              {"pi": [reduce_network(found, "pi")]}, tmp_path / "files",
+              Runner(tmp_path, jobs=1, use_cache=False, init=kit_init()),
               lambda line: None)
     assert len(item.errors["pi"]) == 8

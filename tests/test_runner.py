@@ -1,16 +1,22 @@
 import json
 import os
+import shutil
 from pathlib import Path
 
 import jinja2
 import pytest
 
+from helpers import kit_init
 from otwirereduce.spice import runner as runner_module
 from otwirereduce.spice.deck import Deck, render
+from otwirereduce.spice.init import Init, InitError
 from otwirereduce.spice.runner import Runner, SimulationError, cache_key, ngspice_version, parse_output
 
 RUNNER = Path(__file__).parent / "cases" / "runner"
 RAMP = RUNNER / "ramp.sp"
+
+# an init that sets the kit's modes, for the tests that start no simulator
+HSA = Init(Path("spinit"), "set ngbehavior=hsa\n")
 
 # crossing times of the divider output on the input ramp (0 V at 1 ns, 1 V at 3 ns, gain 0.75)
 RAMP_START, RAMP_LENGTH, GAIN = 1e-9, 2e-9, 0.75
@@ -35,9 +41,9 @@ def fixed_version(monkeypatch):
 @pytest.mark.flow
 def test_required_measure_out_of_interval_fails(tmp_path):
     deck = ramp_deck(["t_low", "t_beyond"])
-    key = cache_key(deck, Path.cwd())
+    key = cache_key(deck, Path.cwd(), kit_init())
     with pytest.raises(SimulationError) as caught:
-        Runner(tmp_path, jobs=1).run(deck)
+        Runner(tmp_path, jobs=1, init=kit_init()).run(deck)
 
     message = str(caught.value)
     assert str(tmp_path / "run" / key / "deck.sp") in message
@@ -47,7 +53,7 @@ def test_required_measure_out_of_interval_fails(tmp_path):
 
 @pytest.mark.flow
 def test_optional_measure_out_of_interval_is_absent(tmp_path):
-    result = Runner(tmp_path, jobs=1).run(ramp_deck(["t_low", "t_high"], ["t_beyond"]))
+    result = Runner(tmp_path, jobs=1, init=kit_init()).run(ramp_deck(["t_low", "t_high"], ["t_beyond"]))
 
     assert result.absent == ["t_beyond"]
     assert set(result.values) == {"t_low", "t_high"}
@@ -58,7 +64,7 @@ def test_optional_measure_out_of_interval_is_absent(tmp_path):
 
 @pytest.mark.flow
 def test_cache_hit_repeats_the_fresh_run(tmp_path):
-    runner = Runner(tmp_path, jobs=1)
+    runner = Runner(tmp_path, jobs=1, init=kit_init())
     deck = ramp_deck(["t_low", "t_high"], ["t_beyond"])
 
     first = runner.run(deck)
@@ -66,6 +72,7 @@ def test_cache_hit_repeats_the_fresh_run(tmp_path):
     assert (tmp_path / "cache" / f"{first.key}.json").is_file()
     folder = tmp_path / "run" / first.key
     assert (folder / "deck.sp").read_text() == deck.text
+    assert (folder / ".spiceinit").read_text() == kit_init().text
 
     second = runner.run(deck)
     assert second.cached
@@ -84,7 +91,7 @@ def test_cache_hit_repeats_the_fresh_run(tmp_path):
 
 @pytest.mark.flow
 def test_cache_entry_holds_the_values(tmp_path):
-    result = Runner(tmp_path, jobs=1).run(ramp_deck(["t_low"], ["t_beyond"]))
+    result = Runner(tmp_path, jobs=1, init=kit_init()).run(ramp_deck(["t_low"], ["t_beyond"]))
     stored = json.loads((tmp_path / "cache" / f"{result.key}.json").read_text())
     assert stored["values"] == result.values
     assert stored["absent"] == ["t_beyond"]
@@ -93,14 +100,14 @@ def test_cache_entry_holds_the_values(tmp_path):
 def test_missing_include_fails_before_the_run(tmp_path, fixed_version):
     deck = Deck("missing", f"* missing include\n.include {tmp_path / 'absent.sp'}\n.end\n", required=["t"])
     with pytest.raises(FileNotFoundError, match="absent.sp"):
-        Runner(tmp_path / "out", jobs=1).run(deck)
+        Runner(tmp_path / "out", jobs=1, init=HSA).run(deck)
     assert not (tmp_path / "out" / "run").exists()
 
 
 def test_missing_absolute_include_fails(tmp_path, fixed_version):
     deck = Deck("missing", "* missing include\n.include /nonexistent/file.sp\n.end\n", required=["t"])
     with pytest.raises(FileNotFoundError, match="/nonexistent/file.sp"):
-        Runner(tmp_path, jobs=1).run(deck)
+        Runner(tmp_path, jobs=1, init=HSA).run(deck)
     assert not (tmp_path / "run").exists()
 
 
@@ -111,7 +118,7 @@ def test_ngspice_missing_from_path(tmp_path, monkeypatch):
     ngspice_version.cache_clear()
     try:
         with pytest.raises(SimulationError, match="not found on PATH"):
-            Runner(tmp_path / "out", jobs=1).run(ramp_deck(["t_low"]))
+            Runner(tmp_path / "out", jobs=1, init=HSA).run(ramp_deck(["t_low"]))
     finally:
         ngspice_version.cache_clear()
     assert not (tmp_path / "out" / "run").exists()
@@ -123,6 +130,8 @@ DECK_PATH = Path("/tmp/session/deck.sp")
 PARSED = Deck("parsed", "* parsed\n.end\n", required=["t1", "t2"], optional=["t3"])
 
 GOOD_STDOUT = """
+Note: Compatibility modes selected: hs a
+
 Circuit: * parsed
 No. of Data Rows : 314
 t1                  =  1.200000e-09
@@ -134,8 +143,8 @@ Note: Simulation executed from .control section
 """
 
 
-def parse(stdout: str, stderr: str = "", returncode: int = 0):
-    return parse_output(PARSED, stdout, stderr, DECK_PATH, returncode)
+def parse(stdout: str, stderr: str = "", returncode: int = 0, init: Init = HSA):
+    return parse_output(PARSED, stdout, stderr, DECK_PATH, returncode, init)
 
 
 def test_parse_good_output():
@@ -222,6 +231,87 @@ def test_parse_error_line_fails(line, stream):
         parse(stdout, stderr)
 
 
+# the init that a run read
+
+@pytest.mark.parametrize("line, why", [
+    ("Note: No compatibility mode selected!", "no compatibility mode"),
+    ("Note: Compatibility modes selected: hs", "modes hs,"),
+    ("Note: Compatibility modes selected: a", "modes a,"),
+    ("Note: Compatibility modes selected: ps a", "modes ps a,"),
+    ("Note: Compatibility modes selected: hs spe a", "modes hs spe a,"),
+    ("", "no compatibility mode line"),
+    ("Note: Compatibility modes: hs a", "no compatibility mode line"),
+])
+def test_parse_run_without_the_kit_modes_fails(line, why):
+    stdout = GOOD_STDOUT.replace("Note: Compatibility modes selected: hs a", line)
+    with pytest.raises(SimulationError, match=f"deck.sp: ngspice ran in {why}|deck.sp: ngspice printed {why}"):
+        parse(stdout)
+
+
+def test_parse_modes_in_ngspice_order():
+    values, _ = parse(GOOD_STDOUT)
+    assert values["t2"] == 3.4e-9
+    with pytest.raises(SimulationError, match="modes a hs"):
+        parse(GOOD_STDOUT.replace("selected: hs a", "selected: a hs"))
+
+
+def test_parse_init_without_modes_takes_none():
+    plain = Init(Path("spinit"), "set ng_nomodcheck\n")
+    stdout = GOOD_STDOUT.replace("Note: Compatibility modes selected: hs a", "Note: No compatibility mode selected!")
+    assert parse(stdout, init=plain)[0]["t1"] == 1.2e-9
+    with pytest.raises(SimulationError, match="modes hs a, and spinit sets none"):
+        parse(GOOD_STDOUT, init=plain)
+
+
+@pytest.mark.parametrize("text, modes", [
+    ("set ngbehavior=hsa\n", ("hs", "a")),
+    ("* ngspice initialization\nset ngbehavior=hsa\nset ng_nomodcheck\n", ("hs", "a")),
+    ("*set ngbehavior=hsa\nosdi 'psp103.osdi'\n", ()),
+    ("set ngbehavior=hs\nset ngbehavior=ltpsa\n", ("ps", "lt", "a")),
+    ("  SET NGBEHAVIOR = \"hsa\"\n", ("hs", "a")),
+    ("", ()),
+])
+def test_init_modes(text, modes):
+    assert Init(Path("spinit"), text).modes == modes
+
+
+def test_init_read_appends_the_runner_lines(tmp_path):
+    source = tmp_path / "spinit"
+    source.write_text("set ngbehavior=hsa\nset ng_nomodcheck")
+    init = Init.read(source)
+    assert init.text == "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
+    assert init.modes == ("hs", "a")
+
+
+def test_init_read_missing_file_fails(tmp_path):
+    with pytest.raises(InitError, match="start-up file is missing"):
+        Init.read(tmp_path / "spinit")
+
+
+@pytest.mark.flow
+def test_run_reads_its_own_init_under_another_init_folder(tmp_path, monkeypatch):
+    # signoff points SPICE_USERINIT_DIR at its own init for the benches it starts
+    other = tmp_path / "other"
+    other.mkdir()
+    (other / ".spiceinit").write_text("set ngbehavior=ps\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(other))
+    result = Runner(tmp_path / "out", jobs=1, use_cache=False, init=kit_init()).run(ramp_deck(["t_low"]))
+    assert result.values["t_low"] == pytest.approx(crossing(0.15), rel=1e-3)
+    output = (tmp_path / "out" / "run" / result.key / "stdout.txt").read_text()
+    assert "Compatibility modes selected: hs a" in output
+
+
+@pytest.mark.flow
+def test_run_that_skips_the_init_fails(tmp_path):
+    # ngspice -n reads no init file at all
+    skipping = tmp_path / "ngspice"
+    skipping.write_text(f"#!/bin/sh\nexec {shutil.which('ngspice')} -n \"$@\"\n")
+    skipping.chmod(0o755)
+    with pytest.raises(SimulationError, match="ngspice ran in no compatibility mode, and .*spinit sets hs a"):
+        Runner(tmp_path / "out", jobs=1, executable=str(skipping), init=kit_init()).run(ramp_deck(["t_low"]))
+    assert not (tmp_path / "out" / "cache").exists()
+
+
 # cache key
 
 def include_deck(path: Path) -> Deck:
@@ -232,13 +322,13 @@ def test_key_follows_included_content(tmp_path, fixed_version):
     included = tmp_path / "models.sp"
     included.write_text("r1 a 0 1k\n")
     deck = include_deck(included)
-    first = cache_key(deck, tmp_path)
+    first = cache_key(deck, tmp_path, HSA)
 
     included.write_text("r1 a 0 1k\n")
-    assert cache_key(deck, tmp_path) == first
+    assert cache_key(deck, tmp_path, HSA) == first
 
     included.write_text("r1 a 0 10k\n")
-    assert cache_key(deck, tmp_path) != first
+    assert cache_key(deck, tmp_path, HSA) != first
 
 
 def test_key_ignores_folder_of_equal_include(tmp_path, fixed_version):
@@ -247,22 +337,22 @@ def test_key_ignores_folder_of_equal_include(tmp_path, fixed_version):
     for path in (first, second):
         path.parent.mkdir()
         path.write_text("r1 a 0 1k\n")
-    assert cache_key(include_deck(first), tmp_path) == cache_key(include_deck(second), tmp_path)
+    assert cache_key(include_deck(first), tmp_path, HSA) == cache_key(include_deck(second), tmp_path, HSA)
 
     second.write_text("r1 a 0 2k\n")
-    assert cache_key(include_deck(first), tmp_path) != cache_key(include_deck(second), tmp_path)
+    assert cache_key(include_deck(first), tmp_path, HSA) != cache_key(include_deck(second), tmp_path, HSA)
 
 
 def test_key_follows_same_size_edit(tmp_path, fixed_version):
     included = tmp_path / "models.sp"
     included.write_text("r1 a 0 1k\n")
     deck = include_deck(included)
-    first = cache_key(deck, tmp_path)
+    first = cache_key(deck, tmp_path, HSA)
     stamp = included.stat()
 
     included.write_text("r1 a 0 2k\n")
     os.utime(included, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
-    assert cache_key(deck, tmp_path) != first
+    assert cache_key(deck, tmp_path, HSA) != first
 
 
 def test_key_follows_nested_include(tmp_path, fixed_version):
@@ -270,17 +360,24 @@ def test_key_follows_nested_include(tmp_path, fixed_version):
     outer.write_text(".include inner.sp\nr1 a b 1k\n")
     inner.write_text("r2 b 0 1k\n")
     deck = include_deck(outer)
-    first = cache_key(deck, tmp_path)
-    assert cache_key(deck, tmp_path) == first
+    first = cache_key(deck, tmp_path, HSA)
+    assert cache_key(deck, tmp_path, HSA) == first
 
     inner.write_text("r2 b 0 4.7k\n")
-    assert cache_key(deck, tmp_path) != first
+    assert cache_key(deck, tmp_path, HSA) != first
+
+
+def test_key_follows_init(tmp_path, fixed_version):
+    deck = ramp_deck(["t_low"])
+    first = cache_key(deck, tmp_path, HSA)
+    assert cache_key(deck, tmp_path, Init(Path("elsewhere"), HSA.text)) == first
+    assert cache_key(deck, tmp_path, Init(Path("spinit"), "set ngbehavior=ps\n")) != first
 
 
 def test_key_follows_names(tmp_path, fixed_version):
     text = RAMP.read_text()
-    required = cache_key(Deck("ramp", text, required=["t_low", "t_beyond"]), tmp_path)
-    optional = cache_key(Deck("ramp", text, required=["t_low"], optional=["t_beyond"]), tmp_path)
+    required = cache_key(Deck("ramp", text, required=["t_low", "t_beyond"]), tmp_path, HSA)
+    optional = cache_key(Deck("ramp", text, required=["t_low"], optional=["t_beyond"]), tmp_path, HSA)
     assert required != optional
 
 

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from helpers import kit_init
 from otwirereduce.kit import get_kit
 from otwirereduce.liberty.characterise import CellCharacteriser
 from otwirereduce.liberty.second import (
@@ -83,7 +84,7 @@ def test_written_capacitance_and_leakage_match_second_simulation(tmp_path):
     kit = get_kit("sky130A")
     corner = kit.corner(CORNER)
     header = kit.header(CORNER)
-    runner = Runner(tmp_path, jobs=1)
+    runner = Runner(tmp_path, jobs=1, init=kit_init())
     text = BUILT.read_text()
     cells = [name for name in ("inv_2", "buf_8", "nand2_1") if f"cell (sky130_fd_sc_hd__{name})" in text]
     assert cells, "the built library holds none of the first cells"

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from helpers import PDK_ROOT
+from helpers import PDK_ROOT, kit_init
 from otwirereduce.kit import Sky130A
 from otwirereduce.spice import Runner
 from otwirereduce.wire.build import WireSpec, search_layer
@@ -23,7 +23,8 @@ def test_fit_against_the_card(tmp_path):
     kit = Sky130A(PDK_ROOT)
     corner = kit.corner(CORNER)
     setup = LineSetup(kit, corner, kit.header(CORNER), kit.model_line(corner), corner.vdd, corner.temp)
-    found = search_layer(setup, "met2", [WireSpec("met2", 0.14, 100.0, corner.temp)], Runner(tmp_path, jobs=1),
+    runner = Runner(tmp_path, jobs=1, init=kit_init())
+    found = search_layer(setup, "met2", [WireSpec("met2", 0.14, 100.0, corner.temp)], runner,
                          "fit check", progress=lambda line: None)
 
     continuous = PDK_ROOT / "sky130A/libs.tech/combined/continuous"

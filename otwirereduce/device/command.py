@@ -55,7 +55,7 @@ def run_device(args) -> int:
             writable(Path(report).parent, "report folder")
     for line in extrapolated(temps, kit.temperature_range):
         print(line, file=sys.stderr)
-    runner = Runner(run_folder, jobs=args.jobs)
+    runner = Runner(run_folder, jobs=args.jobs, init=kit.ngspice_init)
 
     command = args.command_line
     builds = []
@@ -95,7 +95,7 @@ def run_bench(args) -> int:
 
     specs = [DeviceSpec(model, 1.0, kit.device(model).least_length(1.0)) for model in kit.drivers]
     found = driver_setups(kit, corner.name, specs, models=f'.include "{header}"', vdd=vdd)
-    runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
+    runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs, init=kit.ngspice_init)
     # the corner's own temperature only; make device-reports gives all three
     result = build(found, (temp,), folder, runner, "otwirereduce device --bench")
     check_written(result)

@@ -57,7 +57,7 @@ def build_library(
 ) -> Build:
     corner = kit.corner(corner_name)
     header = kit.header(corner_name)
-    runner = Runner(run_folder, jobs=jobs)
+    runner = Runner(run_folder, jobs=jobs, init=kit.ngspice_init)
     names = list(kit.cell_names(corner_name, cells))
 
     # every cell at once; the runner holds ngspice to its job count

@@ -533,7 +533,7 @@ def run_reduce(args) -> int:
         chosen = {method: found for method, found in reduced.items() if method != "elmore"}
         if items:
             play_nets(kit, kit.header(corner.name), kit.model_line(corner), corner.vdd, corner.temp, items, chosen,
-                      out / "playback", Runner(writable(out / "runs", "--out"), jobs=args.jobs),
+                      out / "playback", Runner(writable(out / "runs", "--out"), jobs=args.jobs, init=kit.ngspice_init),
                       lambda line: print(line, file=sys.stderr, flush=True))
 
     made_by = provenance(args.command_line, corner, found_libs)
@@ -614,7 +614,8 @@ def run_bench(args) -> int:
     kit = get_kit(args.kit)
     _refuse_given(args, NOT_FOR_BENCH, f"--bench takes its trees from {' and '.join(BENCH_FOLDERS)}")
     bench = bench_corner(kit, "reduce")
-    runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs, use_cache=False)
+    runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs, use_cache=False,
+                    init=kit.ngspice_init)
 
     found = run_bound(bench_files(), bench.models, runner)
     worst = least(found.delays)
@@ -653,7 +654,7 @@ def run_playback_bench(args) -> int:
     kit = get_kit(args.kit)
     _refuse_given(args, NOT_FOR_BENCH, "--bench playback takes its wires, drivers and corner from signoff")
     bench = bench_corner(kit, "playback")
-    runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs)
+    runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs, init=kit.ngspice_init)
     found = liberties(kit, bench.corner.name, None)
     result = run_gates(kit, bench, found, Receivers(found, None), runner)
     report(result)
@@ -666,7 +667,7 @@ def run_routed_bench(args) -> int:
     kit = get_kit(args.kit)
     _refuse_given(args, NOT_FOR_BENCH, "--bench routed takes its nets from tests/cases/routed and its corner from signoff")
     bench = bench_corner(kit, "routed")
-    runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs)
+    runner = Runner(writable(bench.folder / "runs", "signoff folder"), jobs=args.jobs, init=kit.ngspice_init)
     result = run_routed(kit, bench.corner.name, bench.models, bench.vdd, bench.temp, bench.folder, runner,
                         lambda line: print(line, file=sys.stderr, flush=True))
     return report(result)
@@ -684,7 +685,7 @@ def run_study(args) -> int:
     report_path = writable_file(Path(args.playback_report), "--playback-report")
     out = writable(Path(args.out), "--out")
     found = liberties(kit, corner.name, args.lib)
-    runner = Runner(writable(out / "runs", "--out"), jobs=args.jobs)
+    runner = Runner(writable(out / "runs", "--out"), jobs=args.jobs, init=kit.ngspice_init)
     # taken before the report and its histogram change the tree
     made_at = commit()
     result = study(kit, corner.name, found, Receivers(found, None), runner, out / "study",
@@ -714,7 +715,7 @@ def run_report(args) -> int:
     writable_file(Path(args.report), "--report")
     out = writable(Path(args.out), "--out")
     receivers = Receivers(Path(args.lib[0]), Path(args.verilog))
-    runner = Runner(writable(out / "runs", "--out"), jobs=args.jobs, use_cache=False)
+    runner = Runner(writable(out / "runs", "--out"), jobs=args.jobs, use_cache=False, init=kit.ngspice_init)
     plays = [corner_playback(kit, name, Path(args.spef), Path(args.verilog), out / "playback", args.jobs,
                              lambda line: print(line, file=sys.stderr, flush=True))
              for name in kit.corners()]

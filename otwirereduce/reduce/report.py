@@ -133,9 +133,9 @@ def corner_playback(kit, corner: str, spef_path: Path, verilog: Path, folder: Pa
     items = [entry.play for entry in classes if entry.play is not None]
     reduced = {method: [reduce_network(item.network, method) for item in items] for method in PLAYED}
     where = kit.corner(corner)
+    runner = Runner(folder / corner / "runs", jobs=jobs, use_cache=False, init=kit.ngspice_init)
     sessions = play_nets(kit, kit.header(corner), kit.model_line(where), where.vdd, where.temp, items, reduced,
-                         folder / corner / "playback", Runner(folder / corner / "runs", jobs=jobs, use_cache=False),
-                         progress)
+                         folder / corner / "playback", runner, progress)
     cpu = _cpu() - start
     return CornerPlay(corner, classes, cpu, sessions, load_seconds(kit, corner, folder / corner / "load"))
 
@@ -152,10 +152,14 @@ def load_seconds(kit, corner: str, folder: Path) -> float:
         "vin in 0 0",
         "xd in 0 0 vdd vdd out sky130_fd_sc_hd__buf_4",
         ".control", "op", ".endc", ".end", ""]))
+    kit.ngspice_init.write(folder)
     start = _children_cpu()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
     if done.returncode != 0:
         raise PlaybackError(f"{deck}: ngspice exited with {done.returncode}")
+    unread = kit.ngspice_init.unread(done.stdout)
+    if unread:
+        raise PlaybackError(f"{deck}: {unread}")
     return _children_cpu() - start
 
 

@@ -1,4 +1,5 @@
 from .deck import Deck, render
+from .init import Init, InitError
 from .runner import Result, Runner, SimulationError
 
-__all__ = ["Deck", "Result", "Runner", "SimulationError", "render"]
+__all__ = ["Deck", "Init", "InitError", "Result", "Runner", "SimulationError", "render"]

@@ -17,6 +17,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .deck import Deck, included_files, keyed_text
+from .init import Init
 
 
 class SimulationError(Exception):
@@ -117,9 +118,10 @@ def _file_digest(path: Path) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def cache_key(deck: Deck, base: Path, executable: str = "ngspice") -> str:
+def cache_key(deck: Deck, base: Path, init: Init, executable: str = "ngspice") -> str:
     digest = hashlib.sha256()
     digest.update(keyed_text(deck.text, base, _file_digest).encode())
+    digest.update(init.text.encode())
     digest.update(ngspice_version(executable).encode())
     for path in included_files(deck.text, base):
         digest.update(_file_digest(path).encode())
@@ -128,8 +130,10 @@ def cache_key(deck: Deck, base: Path, executable: str = "ngspice") -> str:
 
 
 class Runner:
-    def __init__(self, out: Path, jobs: int | None = None, executable: str = "ngspice", use_cache: bool = True):
+    def __init__(self, out: Path, jobs: int | None = None, executable: str = "ngspice", use_cache: bool = True, *,
+                 init: Init):
         self.out = Path(out)
+        self.init = init
         self.jobs = jobs or os.cpu_count() or 1
         self.executable = executable
         self.use_cache = use_cache
@@ -141,7 +145,7 @@ class Runner:
 
     def run(self, deck: Deck, fresh: bool = False) -> Result:
         folder_base = self.out / "run"
-        key = cache_key(deck, Path.cwd(), self.executable)
+        key = cache_key(deck, Path.cwd(), self.init, self.executable)
         entry = self.out / "cache" / f"{key}.json"
         if self.use_cache and not fresh and entry.is_file():
             stored = json.loads(entry.read_text())
@@ -154,6 +158,7 @@ class Runner:
             folder.mkdir(parents=True)
             deck_path = folder / "deck.sp"
             deck_path.write_text(deck.text)
+            self.init.write(folder)
             environment = dict(os.environ, OMP_NUM_THREADS="1")
             stdout_path, stderr_path = folder / "stdout.txt", folder / "stderr.txt"
             with open(stdout_path, "w") as stdout, open(stderr_path, "w") as stderr:
@@ -175,7 +180,7 @@ class Runner:
         cpu_seconds = usage.ru_utime + usage.ru_stime
         done = subprocess.CompletedProcess(process.args, process.returncode, stdout_path.read_text(), stderr_path.read_text())
 
-        values, absent = parse_output(deck, done.stdout, done.stderr, deck_path, done.returncode)
+        values, absent = parse_output(deck, done.stdout, done.stderr, deck_path, done.returncode, self.init)
         result = Result(deck.name, key, values, absent, cpu_seconds, cached=False)
         if self.use_cache:
             entry.parent.mkdir(parents=True, exist_ok=True)
@@ -186,7 +191,8 @@ class Runner:
         return result
 
 
-def parse_output(deck: Deck, stdout: str, stderr: str, deck_path: Path, returncode: int) -> tuple[dict[str, float], list[str]]:
+def parse_output(deck: Deck, stdout: str, stderr: str, deck_path: Path, returncode: int,
+                 init: Init) -> tuple[dict[str, float], list[str]]:
     """Values the deck printed; any fault fails the whole session."""
 
     def fail(reason: str, line: str = "") -> SimulationError:
@@ -198,6 +204,11 @@ def parse_output(deck: Deck, stdout: str, stderr: str, deck_path: Path, returnco
         lines = [line for line in (stderr + stdout).splitlines() if line.strip()]
         first = next((line for line in lines if _ERROR.search(line)), lines[0] if lines else "")
         raise fail(f"ngspice exited with {returncode}", first)
+
+    # the model bin of a device on a bin edge depends on the init
+    unread = init.unread(stdout)
+    if unread:
+        raise fail(unread)
 
     for line in stderr.splitlines() + stdout.splitlines():
         if _FAILED_MEASURE.match(line):

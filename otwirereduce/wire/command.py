@@ -94,7 +94,7 @@ def run_wire(args) -> int:
     run_folder = writable(Path(args.run_folder), "--run-folder")
     for line in extrapolated([spec.temp], kit.temperature_range):
         print(line, file=sys.stderr)
-    runner = Runner(run_folder, jobs=args.jobs)
+    runner = Runner(run_folder, jobs=args.jobs, init=kit.ngspice_init)
 
     setup = LineSetup(kit, corner, kit.header(corner.name), kit.model_line(corner), corner.vdd, spec.temp)
     wire = search_layer(setup, spec.layer, [spec], runner, f"wire {spec.name} {corner.name}").wires[0]
@@ -111,7 +111,7 @@ def run_bench(args) -> int:
         options = ", ".join("--" + name.replace("_", "-") for name in given) or "--section"
         raise WireError(f"--bench takes its wires, temperature and corner from signoff; {options} given")
     bench = bench_corner(kit, "wire")
-    runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
+    runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs, init=kit.ngspice_init)
 
     name = bench.corner.name
     found = survey(kit, name, kit.header(name), bench.models, bench.vdd, bench.temp, runner, bench.folder,
@@ -153,7 +153,7 @@ def run_reports(args) -> int:
         if report:
             writable(Path(report).parent, "report folder")
     out = writable(Path(args.out), "--out")
-    runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs)
+    runner = Runner(writable(Path(args.run_folder), "--run-folder"), jobs=args.jobs, init=kit.ngspice_init)
     command = args.command_line
 
     if args.report:
