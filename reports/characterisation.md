@@ -1,12 +1,12 @@
 # Characterisation at tt_025C_1v80
 
-Made by `otwirereduce liberty --cells inv_2,buf_8,nand2_1 --corner tt_025C_1v80` at commit 0a65f08.
+Made by `otwirereduce liberty --cells inv_2,buf_8,nand2_1 --corner tt_025C_1v80` at commit 2e24f53.
 
 | cell | written | arcs | grid | rounds | sessions | runs | CPU s | CPU s per table point |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_2 | yes | 1 | 12 x 14 | 3 | 7 | 848 | 130 | 0.193 |
-| sky130_fd_sc_hd__buf_8 | yes | 1 | 12 x 17 | 4 | 13 | 1440 | 580 | 0.711 |
-| sky130_fd_sc_hd__nand2_1 | yes | 2 | 9 x 12 | 2 | 5 | 1292 | 149 | 0.173 |
+| sky130_fd_sc_hd__inv_2 | yes | 1 | 12 x 14 | 3 | 7 | 848 | 73 | 0.108 |
+| sky130_fd_sc_hd__buf_8 | yes | 1 | 12 x 17 | 4 | 13 | 1440 | 336 | 0.412 |
+| sky130_fd_sc_hd__nand2_1 | yes | 2 | 9 x 12 | 2 | 5 | 1292 | 84 | 0.097 |
 
 Each round simulates the grid and the midpoint of every interval in both axes, and the quarter points of every cell that curvature screens, less the points that an earlier round simulated. Points are (input transition in ns, load in pF).
 
