@@ -687,23 +687,30 @@ Found while checking the library between grid lines
        buf_8 A to X cell_rise at 4.15624 ns and 0.269557 pF (0.076606 ns
        against the table's 0.083291 ns), and o21ai_2 B1 to Y
        rise_transition at 0.0362677 ns and 7.40126 fF (0.051467 ns against
-       0.054672 ns). The characteriser's own deck gives 0.083450 and
-       0.054111 ns there, 0.16 and 0.56 ps from the table, and a second deck
-       (piecewise-linear inputs, steps of 1 ps) agrees with it within
-       0.05 ps. The review's deck is not known here, and at that slew the
-       delay is a difference of two late crossings: 10 mV less supply moves
-       it 8 ps.
-     - low
-     - None to the library: neither deck reproduces the review's values.
-       The search for the cause found B20.
+       0.054672 ns). The runner wrote no ``.spiceinit``, so the
+       characteriser ran ngspice without the kit's ``ngbehavior=hsa`` and
+       took the narrower bin of the pfet_01v8_hvt pull-ups, which lie on a
+       bin edge at W = 1 µm. The second deck ran without it too, so it
+       agreed with the table.
+     - high
+     - Every run reads the kit's spinit as ``.spiceinit`` in its own
+       folder, the init is part of the cache key, and a run whose output
+       lacks its ``hs a`` modes fails. ``make libraries`` at 2e24f53
+       rebuilt all three corners (``SIGNOFF PASS library``). With the
+       init the characteriser's deck gives 0.076630 and 0.052736 ns at the
+       two points, against 0.076506 and 0.053307 ns in the rebuilt tables
+       (0.03 and 0.22 of the bound). The review's o21ai_2 value stays
+       1.27 ps below ours; its deck is not known here.
      - ``tests/test_library_points.py`` (both points against the committed
-       table with the characteriser's deck, and the second deck against it).
+       table with the characteriser's deck, and a second deck run apart
+       with the kit's spinit), ``tests/test_library_init.py`` and
+       ``tests/test_runner.py``.
    * - B20
      - The midpoint of a cell does not bound its error where the table bends
        inside the cell. In the ss library of 5b44589, buf_8 A to X
        rise_transition at 4.59685 ns and 0.0955198 pF, a quarter point of a
        cell whose midpoint passed, read 0.236230 ns against 0.224800 ns in
-       ngspice, 1.017 of the bound.
+       ngspice, 1.017 of the bound (both without the kit's init, B19).
      - high
      - Each round screens every cell of the delay and transition tables by
        the curvature at its corners and simulates the quarter points of a

@@ -19,6 +19,7 @@ pytestmark = pytest.mark.flow
 ROOT = Path(__file__).resolve().parents[1]
 BUF = "sky130_fd_sc_hd__buf_8"
 O21AI = "sky130_fd_sc_hd__o21ai_2"
+CLKBUF = "sky130_fd_sc_hd__clkbuf_4"
 FF, SS = "ff_n40C_1v95", "ss_100C_1v60"
 LIMIT_PCT, LIMIT_NS = 5.0, 0.002
 
@@ -29,6 +30,12 @@ POINTS = {
     "review o21ai_2": (FF, O21AI, "B1", "Y", "rise_transition", 0.0362677, 0.00740126),
     # a quarter point of a cell whose midpoint passed in the ss library of 5b44589, 1.018 of the bound off
     "quarter buf_8": (SS, BUF, "A", "X", "rise_transition", 4.59685, 0.0955198),
+    # points past the bound in the ff library of aed5b48, which was made without the kit's init
+    "init buf_8 rise, two thirds": (FF, BUF, "A", "X", "cell_rise", 4.7312, 0.20173),
+    "init buf_8 rise, midpoint": (FF, BUF, "A", "X", "cell_rise", 4.5968, 0.20932),
+    "init buf_8 fall": (FF, BUF, "A", "X", "fall_transition", 2.85, 0.514),
+    "init clkbuf_4": (FF, CLKBUF, "A", "X", "rise_transition", 0.528, 0.0326),
+    "init clkbuf_4, midpoint": (FF, CLKBUF, "A", "X", "rise_transition", 0.863, 0.0397),
 }
 
 # the review's ngspice values and how near our decks come to them; its o21ai_2 deck is not known here

@@ -24,7 +24,7 @@ Then these two commands do all the set-up. Each creates `.venv` and installs the
 | `make library` | characterises the first cells at tt_025C_1v80 and prints where the Liberty went (`build/lib/tt_025C_1v80/otwirereduce.lib`) |
 | `make check` | the test command: unit tests, the same characterisation afresh, the mapping check and the flow tests, then `signoff run` (with the device and wire benches at every corner) and the pending list |
 
-`make library` took 10 min 10 s on two cores with an empty cache in a fresh clone at fb515e9, set-up included (4 min 46 s at c5ffdf2, before the quarter points; `reports/ci-budget.md`), and prints a line on stderr as each ngspice session ends. It writes these files.
+`make library` took 5 min 32 s on two cores (`taskset -c 6,7`) with an empty cache and an empty HOME in a fresh clone at 2e24f53, set-up included (`reports/ci-budget.md`), and prints a line on stderr as each ngspice session ends. It writes these files.
 
 | file | contents |
 |---|---|
@@ -51,6 +51,8 @@ Bad input fails with exit status 2 and one line on stderr before any session sta
 
 The temperature range starts at the dissertation's lowest, 200 K (its Tables 5.3 and 5.4), and stops at 500 K, below where the kit's transistor models fail: an operating point of the five drivers at ff, run once on this machine and not kept as a test, ran at 300 C and stopped on `Vsat ... is not positive` at 400 C. A temperature outside the kit's −40 to 125 C runs, gets a line on stderr and is marked `extrapolated` in the files. Where ngspice itself fails, the message quotes its first fatal line, not a warning printed before it.
 
+Each ngspice session runs in a folder of its own under `out/run`, which holds the deck and, as `.spiceinit`, the kit's own start-up file (`libs.tech/ngspice/spinit`) followed by `set num_threads=1` and `set numdgt=10`. ngspice 45 reads that file in preference to the one that `SPICE_USERINIT_DIR` names, which signoff sets for the benches it starts, so a figure does not depend on whether signoff or a `make` target ran it. The kit's file sets `ngbehavior=hsa`, which decides the model bin of a device whose width lies on a bin edge, as the pfet_01v8_hvt pull-ups of the hd cells at W = 1 µm do. A session whose output does not show the modes that the file sets (`hs a`) fails, and the file's text is part of the cache key. The reports `device.md`, `device-temperature.md`, `wire.md`, `wire-temperature.md`, `reduce.md` and `playback.md` were made before the runs read the kit's init, and so were the figures that this README quotes from them.
+
 Output files are written under a temporary name (`.NAME.part`) in the output folder and renamed into place when the run has finished them, so that a run that stops early leaves only files that were finished before. Each file that a run replaces is named on stderr (`replaced PATH`).
 
 The first SIGINT or SIGTERM ends the running ngspice sessions, starts no more and leaves no cache entry for them. The command then prints `interrupted; N sessions finished and cached` and exits with 130 or 143.
@@ -63,7 +65,7 @@ The Python packages that the specification names (numpy, scipy, Jinja2, liberty-
 
 ## Characterisation
 
-`otwirereduce liberty --cells inv_2,buf_8,nand2_1 --corner tt_025C_1v80` runs three kinds of ngspice session per cell. Each session loads the combined model library once, which costs about 9 s of CPU, and runs its points one after another inside `.control`, freeing each transient's vectors (`destroy all`) once they are measured.
+`otwirereduce liberty --cells inv_2,buf_8,nand2_1 --corner tt_025C_1v80` runs three kinds of ngspice session per cell. Each session loads the combined model library once, which cost 4.1 to 4.5 s of CPU in three runs at 2e24f53, and runs its points one after another inside `.control`, freeing each transient's vectors (`destroy all`) once they are measured.
 
 | session | what it gives |
 |---|---|
@@ -73,7 +75,7 @@ The Python packages that the specification names (numpy, scipy, Jinja2, liberty-
 
 The function of each output is the minimal sum of products of the simulated truth table. Every side state that sensitises an arc is simulated, and the slowest is kept. The input ramp, the delay thresholds, the slew thresholds and the slew derate are read from the header of the shipped Liberty of the same corner, and they are written into our library unchanged.
 
-The grids start from the seven input transitions and seven loads of the cell's first delay table in the shipped Liberty of the same corner; the table's `lu_table_template` in that file's header says which index is the input transition and which the load, and a table whose template is missing, names other variables or holds another count of indexes fails. Each round also simulates the midpoint of every grid interval in both axes, the last interval included, and compares it with the table's bilinear interpolation. Where a delay or transition midpoint misses by more than 5% or 2 ps, whichever is larger, both intervals are split and the round is run again, up to four rounds. A midpoint alone does not bound the error where a table bends inside its cell: the ss library of 5b44589 put buf_8's A to X rise_transition 5.09% (1.02 of the bound) off at a quarter point of a cell whose midpoint passed. So each round also screens every cell of the delay and transition tables by the curvature at its four corners. Along each axis, |f''| at a grid line is twice the second divided difference through it and its neighbours (an end line takes its neighbour's), and the cell's bound is h1² max|f''1|/8 + h2² max|f''2|/8, which for a quadratic is its midpoint error. A cell whose bound exceeds 5% of its least corner value or 2 ps, and whose midpoint passed, is simulated at its four quarter points in both axes; a quarter point that misses splits both intervals of its cell as a midpoint does. A split cell's quarter points are the midpoints of its halves, so the next round takes them from this one. In a run for this change (not kept as a test), every quarter point of every cell of buf_8, clkbuf_4 and o21ai_2 in the ss and ff libraries of 5b44589 was simulated: the cells that the screen passes lay within 0.73 of the bound (o21ai_2 B1 to Y rise_transition at ff), and the only misses, those of buf_8 above, lay in screened cells. Internal energy is held to 5% or 0.1 fJ at the midpoints only. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
+The grids start from the seven input transitions and seven loads of the cell's first delay table in the shipped Liberty of the same corner; the table's `lu_table_template` in that file's header says which index is the input transition and which the load, and a table whose template is missing, names other variables or holds another count of indexes fails. Each round also simulates the midpoint of every grid interval in both axes, the last interval included, and compares it with the table's bilinear interpolation. Where a delay or transition midpoint misses by more than 5% or 2 ps, whichever is larger, both intervals are split and the round is run again, up to four rounds. A midpoint alone does not bound the error where a table bends inside its cell: the ss library of 5b44589, made without the kit's init, put buf_8's A to X rise_transition 5.09% (1.02 of the bound) off at a quarter point of a cell whose midpoint passed. So each round also screens every cell of the delay and transition tables by the curvature at its four corners. Along each axis, |f''| at a grid line is twice the second divided difference through it and its neighbours (an end line takes its neighbour's), and the cell's bound is h1² max|f''1|/8 + h2² max|f''2|/8, which for a quadratic is its midpoint error. A cell whose bound exceeds 5% of its least corner value or 2 ps, and whose midpoint passed, is simulated at its four quarter points in both axes; a quarter point that misses splits both intervals of its cell as a midpoint does. A split cell's quarter points are the midpoints of its halves, so the next round takes them from this one. In a run for this change (not kept as a test, and without the kit's init), every quarter point of every cell of buf_8, clkbuf_4 and o21ai_2 in the ss and ff libraries of 5b44589 was simulated: the cells that the screen passes lay within 0.73 of the bound (o21ai_2 B1 to Y rise_transition at ff), and the only misses, those of buf_8 above, lay in screened cells. Internal energy is held to 5% or 0.1 fJ at the midpoints only. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
 
 A point that an earlier round simulated is not simulated again, so a later round runs only the new grid points and the midpoints of the split intervals. All cells run at once, and the runner holds ngspice to `--jobs` sessions. A round's new points are split into sessions of about 2,400 runs times the cell's transistors, about five model loads' worth of transients, so that the rounds of a large cell such as buf_8 run on both cores. A line on stderr reports each session as it ends, with its cell, kind, round, runs, CPU seconds and the sessions done of those planned so far. A last line gives the totals and how many sessions came from the cache.
 
@@ -100,9 +102,9 @@ The transients run for twice the input ramp plus 0.5 ns plus 15 static output re
 | `build/library/signoff.log` | signoff's output; its last line is the verdict |
 | `reports/library.md` | per corner and cell: arcs judged, kit median, the worst of signoff's items on and between grid points, grid, rounds, sessions, CPU time and CPU seconds per table point (against an earlier run's report with `LIBRARY_BASELINE=COMMIT`), and the verdict, with the commit |
 
-`make libraries-sample` copies the three libraries into `lib/library/CORNER/otwirereduce.lib`, to be committed; the first line of each names the commit and command that made it. In a fresh clone at fb515e9 with an empty cache, `make libraries LIBRARY_BASELINE=21d9ed5` took 1,667 s on six cores (`taskset -c 0-5`), of which the characterisation took 518, 329 and 738 s at tt, ss and ff. At 5b44589, before the quarter points, it took 895 s on eight cores and 3,017 s on two; `reports/ci-budget.md` keeps those runs.
+`make libraries-sample` copies the three libraries into `lib/library/CORNER/otwirereduce.lib`, to be committed; the first line of each names the commit and command that made it. In a fresh clone at 2e24f53 with an empty cache and an empty HOME, `make libraries LIBRARY_BASELINE=aed5b48` took 884 s on six cores (`taskset -c 0-5`), of which the characterisation took 267, 212 and 363 s at tt, ss and ff. Its signoff run failed only in rebuilt, against the files committed before, and after `make libraries-sample` the same clone ran again from its cache in 57 s to `SIGNOFF PASS`. The CPU seconds per table point in `reports/library.md` are 0.53 to 0.63 times those of fb515e9 on nearly the same grids. The init does not explain that: a model load took 4.1 to 4.5 s of CPU here with or without it, against the 9 s that this README gave before. `reports/ci-budget.md` keeps the earlier runs.
 
-The committed library, characterised at f8f3914 and made again with the same grids in that fresh clone at fb515e9, holds all six cells at all three corners, and signoff's verdict on it was `SIGNOFF PASS library: 6 passed; not applicable: spec, goals, faults`. Against the kit's tables (made from extracted layouts, so the plain-netlist bound of 25% applies) its median error is 8.76% at tt, 18.47% at ss and 11.42% at ff, with buf_8 furthest at ss (27.2%); every table point that signoff simulated again lies within 4.24% of ngspice. The quarter points cost 1.58, 1.39 and 1.34 times the CPU seconds per table point of 5b44589 at tt, ss and ff, and grew the grids of inv_2 and buf_8 at tt and of buf_8 at ss and ff (`reports/library.md`).
+The committed library, characterised with the kit's init in that fresh clone at 2e24f53, holds all six cells at all three corners, and signoff's verdict on it was `SIGNOFF PASS library: 6 passed; not applicable: spec, goals, faults`. Against the kit's tables (made from extracted layouts, so the plain-netlist bound of 25% applies) its median error is 8.76% at tt, 18.43% at ss and 10.84% at ff, with buf_8 furthest at ss (27.05%). Every table point that signoff simulated again lies within 5% or 2 ps of ngspice. Nearest the bound is buf_8's A to X cell_rise between grid points at ss (4.18%, 0.84 of the bound), and the largest error in percent is nand3_1's B to Y cell_fall between grid points at ff (5.84%, which is 1.37 ps and so under the 2 ps floor). The grids are those of fb515e9 except at ff, where inv_2 went from 17 x 21 to 14 x 20 and nand3_1 from 12 x 14 to 11 x 13 (`reports/library.md`).
 
 The committed files are checked in CI by `tests/test_library_corners.py`: Yosys and OpenSTA read each with no warning, the comparator maps with each, a cell missing from one stands on `signoff/pending`, and the pin capacitance and leakage of nand3_1 and o21ai_2 at every corner lie within 2% of the second simulation.
 
@@ -244,7 +246,8 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 |---|---|---|
 | off-grid midpoints of every delay and transition table | 5% or 2 ps | characteriser; `tests/test_table.py` |
 | quarter points of every cell whose curvature bound exceeds the limit: the bound of a quadratic against its hand value and its midpoint error, a plane and a two-entry index unscreened, the screen just inside and past the floor and the percent, a bend near a cell's end that passes its midpoint and misses a quarter point, misses off the grid in both axes and in the last interval, worst first in both orders, a point outside the table or not finite refused; the characteriser splits such a bend in its second round | 5% or 2 ps | characteriser; `tests/test_table.py`, `tests/test_characterise.py` |
-| the committed library at the review's two ff points and at buf_8's ss quarter point, simulated afresh with the characteriser's deck, and the two ff points with a second deck (piecewise-linear inputs, 1 ps steps) | 5% or 2 ps; 0.5 ps | `tests/test_library_points.py` |
+| the committed library at the review's two ff points, at buf_8's ss quarter point and at five ff points of buf_8 and clkbuf_4 that the library of aed5b48 missed, simulated afresh with the characteriser's deck, and the two ff points with a second deck (piecewise-linear inputs, 1 ps steps, run apart from the runner in its own folder with the kit's spinit) | 5% or 2 ps; 0.5 ps | `tests/test_library_points.py` |
+| buf_8 A to X cell_rise of the committed ff library a third into a cell and at a grid point, against a deck of its own run apart from the runner with the kit's spinit | 5% or 2 ps | `tests/test_library_init.py` |
 | off-grid midpoints of every internal energy table | 5% or 0.1 fJ | characteriser |
 | pin capacitance and leakage against the second simulation (the CI sample at tt; nand3_1 and o21ai_2 of the committed library at every corner) | 2% | `tests/test_second_simulation.py`, `tests/test_library_corners.py` |
 | o21ai_2's side states of every arc worked out from its function, and the slowest of unequal side-state delays kept in any order | | `tests/test_characterise.py` |
@@ -270,6 +273,7 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 | temperatures just inside and just past 200 and 500 K | | `tests/test_device_temperature.py` |
 | an empty or blank value of every option of every command fails, naming the option | | `tests/test_cli.py` |
 | a failed ngspice session quotes its first fatal line, not a warning before it | | `tests/test_runner.py` |
+| every session reads the kit's init: its modes against those that ngspice prints (none, one short, another, out of order, no line), a file with no `ngbehavior`, a run under another `SPICE_USERINIT_DIR`, as signoff sets one, a run that reads no init (`ngspice -n`) failing, the init in the cache key, the kit's file missing | | `tests/test_runner.py`, `tests/test_kit.py` |
 | resistance fit: the law recovered, the design review's R7 case, fewer than three widths refused, proportionality just past its limit | 1e-9 | `tests/test_wire_fit.py` |
 | resistance fit of met2 against the numbers in the kit's model text (Rs, bias, tc1, tc2) | 1e-6 to 1e-3 | `tests/test_wire_flow.py` |
 | formula (3.2) and εr against hand calculations | 1e-9, 1e-4 | `tests/test_wire_geometry.py` |
@@ -329,4 +333,4 @@ The planted fault `tests/faults/rise_energy_keeps_load.patch` takes the load's C
 | `reports/` | short reports, each naming the command and commit that made it |
 | `doc/` | design notes and the design review table |
 
-Runs go under `out/` (one folder per ngspice session, and a cache keyed by the SHA-256 of the deck, the ngspice version and every included file), and built files under `build/`. Neither is committed. After a change that moves the sample, `make library sample` copies the new Liberty and its report into `lib/` and `reports/`.
+Runs go under `out/` (one folder per ngspice session, and a cache keyed by the SHA-256 of the deck, the init, the ngspice version and every included file), and built files under `build/`. Neither is committed. After a change that moves the sample, `make library sample` copies the new Liberty and its report into `lib/` and `reports/`.

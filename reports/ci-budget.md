@@ -32,6 +32,7 @@ The same run at 881b35e, one commit of tests earlier, took 3,487 s, of which spe
 | 4244cda | one session a cell and round, every grid point and midpoint simulated again in each round | 649 s (10 min 49 s) | 866 | 11 | 3,542 |
 | c5ffdf2 | points of earlier rounds reused, vectors freed after each transient, rounds split into sessions by work | 286 s (4 min 46 s) | 507 | 14 | 2,294 |
 | fb515e9 | also the quarter points of every cell that curvature screens | 610 s (10 min 10 s), timed by `date` | 897 (ngspice sessions only) | 25 | 3,580 |
+| 2e24f53 | every run reads the kit's init; the same grids | 332 s (5 min 32 s), empty HOME, `taskset -c 6,7` | 525 | 25 | 3,580 |
 
 Before, each cell ran in one worker, so buf_8 alone (570 CPU s in four sessions) set the wall time. Now all cells run at once and buf_8's second and third rounds run as two and three sessions side by side. The per-cell figures and the CPU seconds per table point before and after are in `reports/characterisation.md`.
 
@@ -45,3 +46,5 @@ Before, each cell ran in one worker, so buf_8 alone (570 CPU s in four sessions)
 | two (`taskset -c 2,3`), with `lib/library` copied in | 732, 798 and 1,396 s | 3,017 s (50 min 17 s) | `SIGNOFF PASS library: 6 passed; not applicable: spec, goals, faults`: this fresh build equals the committed one, which the eight-core run made, within rebuilt's 1% |
 
 The same clone of the eight-core run, after `make libraries-sample`, ran again from its cache in 67 s and ended in `SIGNOFF PASS library: 6 passed; not applicable: spec, goals, faults`; that run wrote `reports/library.md`.
+
+At 2e24f53, where every run reads the kit's init, a fresh clone with an empty cache and an empty HOME took 884 s on six cores (`taskset -c 0-5`, `LIBRARY_BASELINE=aed5b48`), with the characterisation at 267, 212 and 363 s wall at tt, ss and ff. It ended `SIGNOFF FAIL` only in rebuilt, against the libraries committed before. After `make libraries-sample` the clone ran again from its cache in 57 s to `SIGNOFF PASS library: 6 passed; not applicable: spec, goals, faults`, and that run at 60539b3 wrote `reports/library.md`. A model load took 4.1 to 4.5 s of CPU in three runs on this machine with or without the kit's init, so the init does not explain the drop against the runs above.

@@ -2,6 +2,8 @@
 
 Made by `otwirereduce device --all --temps 250K,300K,350K,400K,450K --out build/device-temperature --temperature-report reports/device-temperature.md` at commit 0f84e2a.
 
+Its ngspice sessions ran without the kit's init (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`), which every run has read since 2e24f53.
+
 Rth and the transistor's 50% delay at 100 ps and 16 fF, over the dissertation's 250 to 450 K. Points outside the kit's -40 to 125 C are extrapolated by the models, and are marked so here and drawn hollow in the plot (device-temperature.png).
 
 | device | corner | temp (K) | temp (C) | extrapolated | Rth (kOhm) | Rth lowered | delay (ps) | table written |

@@ -2,6 +2,8 @@
 
 Made by `otwirereduce device --all --corner tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --out build/device --report reports/device.md` at commit 0f84e2a.
 
+Its ngspice sessions ran without the kit's init (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`), which every run has read since 2e24f53.
+
 Each table is a ramp behind Rth, fitted at every grid point and played back in ngspice against a fresh transistor run at the midpoint of every grid interval in both axes. The errors are those of the midpoint worst against its bound, and a share is the error over 5% or 2 ps, whichever is larger, so a table passes where both shares are at most 1. Rth and Reff are in kOhm.
 
 | device | corner | temp (C) | written | grid | rounds | Rth lowered | Rth range | Reff I-V | delay error (ps) | delay share | slew error (%) | slew share |

@@ -2,6 +2,8 @@
 
 Made by `otwirereduce --jobs 5 reduce --playback-report reports/playback.md --out build/playback-report` at commit 546b28f, corner tt_025C_1v80.
 
+Its ngspice sessions ran without the kit's init (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`), which every run has read since 2e24f53.
+
 Each wire was written as `wire` gives it (R from the fitted resistor law, C from formula (3.2)), as a SPEF net of 20 Pi sections with a receiver one section (5%) from the driver and one at the far end. `reduce` read it back, with each receiver's pin capacitance from the Liberty, and wrote its Pi and D2M models. The kit driver cell, at the corner's temperature, drove the written subcircuit and, beside it, the 100-segment line of the kit's resistor model at the wire's temperature, with each receiver as the pin capacitance that the model carries, so that the figures are the reduction's alone. The 50% time (from the input's threshold crossing) and the 20-80% slew at the driver pin and both loads were compared for both input edges. A figure's error is given as its share of 5% or 2 ps, whichever is larger. Each transient's largest time step was a fiftieth of the driver's output transition at the net's total capacitance, and wires of like time scale shared a session.
 
 | swept | values |

@@ -2,6 +2,8 @@
 
 Made by `otwirereduce --jobs 3 reduce tests/fixtures/gcd/6_final.spef --lib /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --verilog tests/fixtures/gcd/6_final.v --out build/reduce-report --report reports/reduce.md` at commit f480cd1.
 
+Its ngspice sessions ran without the kit's init (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`), which every run has read since 2e24f53.
+
 Every net of `6_final.spef` (gcd, 504 nets, 926 loads) was reduced by each method. The receivers' pin capacitance is the larger of rise and fall capacitance from `sky130_fd_sc_hd__tt_025C_1v80.lib`, with each cell named by `*D`. 7544 coupling capacitors (896.4 fF) were grounded at full value. 36 nets are driven by a top-level port, so they have no R_NET; their SPICE and SDF models are written.
 
 Here every net is reduced by every method, with no class and no playback, so the delays below are the models' own. With playback on, the command writes pi and d2m only for the nets whose own playback holds (the next section); with `--no-playback`, for the classes of shielding that the playback study passed (`reports/playback.md`). The Elmore delay is claimed only as an upper bound on the 50% step delay.

@@ -2,6 +2,8 @@
 
 Made by `otwirereduce wire --temperature-report reports/wire-temperature.md --out build/wire-temperature` at commit 084aebc.
 
+Its ngspice sessions ran without the kit's init (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`), which every run has read since 2e24f53.
+
 Each metal at its minimum width, 800 um long, at tt_025C_1v80, over the 250 to 450 K of the dissertation on temperature-dependent SWCNT interconnects (Chapter 5). R is the fitted law at each temperature, and N is the default ladder, searched again at each temperature. The delays are the far-end 50% delays of that ladder, played back from its written file and driven by the kit's buf_8 at the 30 ps input. Rise and fall name the edge at the driver's input. The playback error is the worst of either edge at either input slew against a fresh 100-segment line of the kit's resistor model. Points outside the kit's -40 to 125 C are extrapolated by the fitted law and the kit's models, and are marked so here and drawn hollow in the plot (wire-temperature.png).
 
 The plot's left panel is each layer's R over its own R at 300 K, and its right panel is the far-end rise delay at the 30 ps input. The kit's range is shaded.

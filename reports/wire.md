@@ -2,6 +2,8 @@
 
 Made by `otwirereduce wire --report reports/wire.md --corner tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --out build/wire-report` at commit 084aebc.
 
+Its ngspice sessions ran without the kit's init (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`), which every run has read since 2e24f53.
+
 Each metal was taken at its minimum width, 800, 2400 and 3200 um long, at each corner and the temperature listed with it below. Its resistance is a fit of sheet resistance, width bias, tc1 and tc2 to the kit's res_generic model of that metal (sky130_fd_pr__res_generic_m1 for met1, and so on), simulated 100 um long at 1, 2 and 7 times the minimum width and at -40, 27 and 125 C. C is from the dissertation on temperature-dependent SWCNT interconnects, Section 3.1, formula (3.2), with no neighbours, so coupling to other wires is not in these figures. The default ladder is the least number of Pi sections whose far-end 50% delay, driven by the kit's buf_8, is within 0.5% of the 100-segment line of the kit's resistor model. The search asks for 0.49%, because the search and the playback run on different time grids.
 
 Each ladder was then played back from its written file against a fresh 100-segment line at input slews of 30 and 300 ps. Its playback error is the worst far-end delay error of either input edge at either slew. The fit was checked against the kit's model at 1, 1.5, 4 and 12 times the minimum width, 800 um long, at 0, 85 and 150 C, none of which the fit saw.
