@@ -1,5 +1,7 @@
 # CI budget
 
+Measured on commit c9786c6 (issue 38: every run reads the kit's init, and the libraries rebuilt with it) the same way, on two cores (`taskset -c 6,7`), with nothing else of this session on those cores: `.ci/run` ended `SIGNOFF PASS otwirereduce: 8 passed; not applicable: goals` and exited 0 after 1,798 s (29 min 58 s). The unit tests took 44 s, the characterisation 289 s wall, the flow tests 315 s, and signoff's logic, arcs, spec and faults 150, 332, 513 and 601 s, side by side on the two cores. A model load took 4.1 to 4.5 s of CPU on this machine with or without the kit's init, so the init does not explain the drop against the runs below.
+
 Measured on commit 9c90a73 (issue 28: the reduce command-line repair) the same way, on two cores (`taskset -c 6,7`), with nothing else of this session on those cores: `.ci/run` ended `SIGNOFF PASS otwirereduce: 8 passed; not applicable: goals` and exited 0 after 2,721 s (45 min 21 s): install 47 s, unit tests 63 s, characterisation 265 s, mapping and flow tests 488 s and signoff 1,857 s (spec 918 s, faults 938 s). It is faster than the run at f1a76c0 below with the same benches; that run shared the machine with other work in its first 20 minutes. The quarter points of fb515e9 add to CI the characteriser's screen in `make library` (610 s wall in a fresh clone on two cores, against 286 s at c5ffdf2; see below) and `tests/test_library_points.py` (about 60 CPU s).
 
 Measured on commit f1a76c0 (issue 25: the routed bench, the playback bench with the six drivers of the study at 546b28f, and the R_UNIT fault) with `git clone` of the repository into a folder with a copy of `shared/` beside it, an empty HOME and `taskset -c 6,7 bash .ci/run`, so that the run had two cores; nothing else of this session ran on the machine after its first 20 minutes. Stage times are read from time stamps put on its output lines. It exited 2 after 3,380 s (56 min 20 s): every stage and check passed except the fault entry `spef-r-unit`, which signoff did not count, because the bench printed the same figure at every corner without reading `$SIGNOFF_HEADER`. The bench now plays its nets whatever the Elmore check reads (c50b29c), which adds the routed playback at three corners to that fault's rerun, some 470 CPU s. **The whole CI run of c50b29c was not measured in this session**: the estimate from the stages below is 58 to 60 minutes on two cores, at the limit.
