@@ -5,14 +5,13 @@ import re
 import pytest
 
 from helpers import PDK_ROOT, second_run
-from test_library_points import committed_table
+from test_library_points import LIMIT_NS, LIMIT_PCT, committed_table
 
 pytestmark = pytest.mark.flow
 
 FF = "ff_n40C_1v95"
 BUF = "sky130_fd_sc_hd__buf_8"
 VDD = 1.95
-LIMIT_PCT, LIMIT_NS = 5.0, 0.002
 
 # input transition (ns), load (pF): a third into a cell, and a grid point
 POINTS = {
