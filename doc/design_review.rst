@@ -669,10 +669,10 @@ Found while building the routed bench
        ``tests/test_reduce_routed.py`` (the committed SPEF equals what the
        generator writes).
 
-Found while checking the library between grid lines
----------------------------------------------------
+Found while checking the library
+--------------------------------
 
-.. list-table:: Table 10. Cases found while checking the library between grid lines
+.. list-table:: Table 10. Cases found while checking the library
    :header-rows: 1
    :widths: 5 30 8 30 27
 
@@ -721,3 +721,10 @@ Found while checking the library between grid lines
      - ``tests/test_table.py``, ``tests/test_characterise.py`` and
        ``tests/test_library_points.py`` (the point against the committed ss
        library).
+   * - B21
+     - OpenSTA on the committed library fails the whole-path bound of 10%
+       through o21ai_2 B1 with A1 and A2 both high, and on a slow edge into
+       kit receivers.
+     - high
+     - None yet.
+     - ``unbuilt:sta:command``.

@@ -364,6 +364,32 @@ def test_o21ai_2_keeps_the_slowest_b1_side_state(kit, corner, header, order):
     assert mid["B1/Y/fall/delay"] == {(0, 0): pytest.approx(0.5)}
 
 
+@pytest.mark.parametrize("order", [(0.3, 0.5, 0.4), (0.5, 0.3, 0.4), (0.4, 0.3, 0.5)])
+def test_o21ai_2_b1_tables_keep_their_own_largest_side_state(kit, corner, header, order):
+    characteriser = make(kit, corner, header, "o21ai_2")
+    arcs = [arc for arc in characteriser.sim_arcs({"Y": o21ai_table()}) if arc.pin == "B1" and arc.in_edge == "rise"]
+    names = [arc.name for arc in arcs]
+    # each quantity largest in another side state
+    delays = dict(zip(names, order))
+    transitions = dict(zip(names, order[1:] + order[:1]))
+    energies = dict(zip(names, order[2:] + order[:2]))
+    slews, loads = (0.1, 0.2), (0.01, 0.02)
+    supply = {vector: 1e-9 for vector in o21ai_table()}
+
+    def surface(arc, slew, load):
+        figures = plane(arc, slew, load)
+        figures["delay"] = delays[arc.name]
+        figures["transition"] = transitions[arc.name]
+        figures["energy"] = energies[arc.name] / 100
+        return figures
+
+    measure(characteriser, arcs, slews, loads, surface)
+    tables, mid, _ = characteriser._collect(arcs, slews, loads, supply, (0.2, 0.02))
+    for quantity, largest in (("delay", 0.5), ("transition", 0.5), ("energy", 0.005)):
+        assert [value for row in tables[f"B1/Y/fall/{quantity}"].values for value in row] == pytest.approx([largest] * 4)
+        assert mid[f"B1/Y/fall/{quantity}"] == {(0, 0): pytest.approx(largest)}
+
+
 # whole cell
 
 def test_characterise_plane_in_one_round(kit, corner, header):

@@ -58,7 +58,7 @@ def committed_table(corner: str, cell: str, pin: str, output: str, kind: str) ->
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    """Each point's value in the characteriser's deck: the slowest side state, and the larger transition."""
+    """Each point's value in the characteriser's deck: each table's largest over the side states."""
     kit = get_kit("sky130A")
     wanted = defaultdict(list)
     for name, (corner, cell, *_rest, slew, load) in POINTS.items():

@@ -394,7 +394,7 @@ class CellCharacteriser:
         return tables, mid, capacitance
 
     def _values_at(self, arcs, points, supply) -> dict[str, dict[tuple[float, float], float]]:
-        """Each table's value at each point: the slowest side state, and the larger energy."""
+        """Each table's value at each point: its largest over the side states."""
         found: dict[str, dict[tuple[float, float], float]] = {}
         for arc in arcs:
             base = "/".join(arc.key)
@@ -403,7 +403,7 @@ class CellCharacteriser:
                                         load, supply)
                 for quantity in ("delay", "transition", "energy"):
                     entry = found.setdefault(f"{base}/{quantity}", {})
-                    # slowest side state, and the larger energy
+                    # each table's own largest
                     entry[(slew, load)] = max(entry.get((slew, load), figures[quantity]), figures[quantity])
         return found
 

@@ -73,7 +73,7 @@ The Python packages that the specification names (numpy, scipy, Jinja2, liberty-
 | arcs | delay, transition, supply charge and input charge of every arc at a list of slew and load points, by `tran` |
 | second simulation (tests only) | pin charge through a 100 kOhm resistor and leakage from a long transient |
 
-The function of each output is the minimal sum of products of the simulated truth table. Every side state that sensitises an arc is simulated, and the slowest is kept. The input ramp, the delay thresholds, the slew thresholds and the slew derate are read from the header of the shipped Liberty of the same corner, and they are written into our library unchanged.
+The function of each output is the minimal sum of products of the simulated truth table. Every side state that sensitises an arc is simulated, and each table keeps its largest value over those states, so a transition or an energy can come from another state than the delay. One table per arc does not serve every path: OpenSTA on the committed library fails the whole-path bound of 10% on a path through o21ai_2 B1 with A1 and A2 both high, which the B1 table of the slowest side state times slow, so a hold check there is optimistic, and on a slow input edge into kit receivers, whose pin capacitance from the middle grid point overstates their load. Those paths were timed outside the project's benches, and its own comparison of whole paths is not built (`unbuilt:sta:command` on `signoff/pending`), so no figure of ours is given. The input ramp, the delay thresholds, the slew thresholds and the slew derate are read from the header of the shipped Liberty of the same corner, and they are written into our library unchanged.
 
 The grids start from the seven input transitions and seven loads of the cell's first delay table in the shipped Liberty of the same corner; the table's `lu_table_template` in that file's header says which index is the input transition and which the load, and a table whose template is missing, names other variables or holds another count of indexes fails. Each round also simulates the midpoint of every grid interval in both axes, the last interval included, and compares it with the table's bilinear interpolation. Where a delay or transition midpoint misses by more than 5% or 2 ps, whichever is larger, both intervals are split and the round is run again, up to four rounds. A midpoint alone does not bound the error where a table bends inside its cell: the ss library of 5b44589, made without the kit's init, put buf_8's A to X rise_transition 5.09% (1.02 of the bound) off at a quarter point of a cell whose midpoint passed. So each round also screens every cell of the delay and transition tables by the curvature at its four corners. Along each axis, |f''| at a grid line is twice the second divided difference through it and its neighbours (an end line takes its neighbour's), and the cell's bound is h1² max|f''1|/8 + h2² max|f''2|/8, which for a quadratic is its midpoint error. A cell whose bound exceeds 5% of its least corner value or 2 ps, and whose midpoint passed, is simulated at its four quarter points in both axes; a quarter point that misses splits both intervals of its cell as a midpoint does. A split cell's quarter points are the midpoints of its halves, so the next round takes them from this one. In a run for this change (not kept as a test, and without the kit's init), every quarter point of every cell of buf_8, clkbuf_4 and o21ai_2 in the ss and ff libraries of 5b44589 was simulated: the cells that the screen passes lay within 0.73 of the bound (o21ai_2 B1 to Y rise_transition at ff), and the only misses, those of buf_8 above, lay in screened cells. Internal energy is held to 5% or 0.1 fJ at the midpoints only. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
 
@@ -250,7 +250,7 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 | buf_8 A to X cell_rise of the committed ff library a third into a cell and at a grid point, against a deck of its own run apart from the runner with the kit's spinit | 5% or 2 ps | `tests/test_library_init.py` |
 | off-grid midpoints of every internal energy table | 5% or 0.1 fJ | characteriser |
 | pin capacitance and leakage against the second simulation (the CI sample at tt; nand3_1 and o21ai_2 of the committed library at every corner) | 2% | `tests/test_second_simulation.py`, `tests/test_library_corners.py` |
-| o21ai_2's side states of every arc worked out from its function, and the slowest of unequal side-state delays kept in any order | | `tests/test_characterise.py` |
+| o21ai_2's side states of every arc worked out from its function, and the largest of unequal side-state delays, transitions and energies kept in any order, each table apart | | `tests/test_characterise.py` |
 | the index grid of each corner's shipped Liberty by its template; a missing or garbled template, or indexes unlike it, fail | | `tests/test_kit_grid.py` |
 | `reports/library.md`: each cell's kit median against one worked out in the test, the corner's median against signoff's figure, the worst item in any order, a garbled input refused | 0.01 points | `tests/test_library_report.py` |
 | rise energy flat against load (the load's C V^2 removed) | 5% of the load's C V^2 span | `tests/test_library.py` |
