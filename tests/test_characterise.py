@@ -345,29 +345,10 @@ def test_o21ai_2_arcs_take_every_side_state(kit, corner, header):
 
 
 @pytest.mark.parametrize("order", [(0.3, 0.5, 0.4), (0.5, 0.3, 0.4), (0.4, 0.3, 0.5)])
-def test_o21ai_2_keeps_the_slowest_b1_side_state(kit, corner, header, order):
-    characteriser = make(kit, corner, header, "o21ai_2")
-    arcs = [arc for arc in characteriser.sim_arcs({"Y": o21ai_table()}) if arc.pin == "B1" and arc.in_edge == "rise"]
-    assert [arc.side for arc in arcs] == O21AI_SIDES["B1"]
-    delays = dict(zip((arc.name for arc in arcs), order))
-    slews, loads = (0.1, 0.2), (0.01, 0.02)
-    supply = {vector: 1e-9 for vector in o21ai_table()}
-
-    def surface(arc, slew, load):
-        figures = plane(arc, slew, load)
-        figures["delay"] = delays[arc.name]
-        return figures
-
-    measure(characteriser, arcs, slews, loads, surface)
-    tables, mid, _ = characteriser._collect(arcs, slews, loads, supply, (0.2, 0.02))
-    assert [value for row in tables["B1/Y/fall/delay"].values for value in row] == pytest.approx([0.5] * 4)
-    assert mid["B1/Y/fall/delay"] == {(0, 0): pytest.approx(0.5)}
-
-
-@pytest.mark.parametrize("order", [(0.3, 0.5, 0.4), (0.5, 0.3, 0.4), (0.4, 0.3, 0.5)])
 def test_o21ai_2_b1_tables_keep_their_own_largest_side_state(kit, corner, header, order):
     characteriser = make(kit, corner, header, "o21ai_2")
     arcs = [arc for arc in characteriser.sim_arcs({"Y": o21ai_table()}) if arc.pin == "B1" and arc.in_edge == "rise"]
+    assert [arc.side for arc in arcs] == O21AI_SIDES["B1"]
     names = [arc.name for arc in arcs]
     # each quantity largest in another side state
     delays = dict(zip(names, order))
