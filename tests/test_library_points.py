@@ -1,5 +1,5 @@
-"""Points between the grid lines of the committed library, simulated afresh with the characteriser's own deck
-and, at the review's two points, with a second deck of a finer time step."""
+"""Points between the grid lines of the committed library, on a cell's edge or inside it, simulated afresh with the
+characteriser's own deck and, at the review's two points, with a second deck of a finer time step."""
 
 import re
 from collections import defaultdict
@@ -36,6 +36,9 @@ POINTS = {
     "init buf_8 fall": (FF, BUF, "A", "X", "fall_transition", 2.85, 0.514),
     "init clkbuf_4": (FF, CLKBUF, "A", "X", "rise_transition", 0.528, 0.0326),
     "init clkbuf_4, midpoint": (FF, CLKBUF, "A", "X", "rise_transition", 0.863, 0.0397),
+    # the ss library of 1f84adf past the bound on a cell's least-load edge, a third of the way along, and just inside
+    "edge o21ai_2": (SS, O21AI, "A2", "Y", "rise_transition", 0.135, 0.0005),
+    "edge o21ai_2, inside": (SS, O21AI, "A2", "Y", "rise_transition", 0.12745, 0.000594),
 }
 
 # the review's ngspice values and how near our decks come to them; its o21ai_2 deck is not known here
@@ -85,8 +88,8 @@ def label(pin: str, output: str, kind: str) -> str:
 def test_committed_table_between_grid_lines(simulated, name):
     corner, cell, pin, output, kind, slew, load = POINTS[name]
     table = committed_table(corner, cell, pin, output, kind)
-    assert table.index_1[0] < slew < table.index_1[-1] and table.index_2[0] < load < table.index_2[-1]
-    assert slew not in table.index_1 and load not in table.index_2
+    assert table.index_1[0] <= slew <= table.index_1[-1] and table.index_2[0] <= load <= table.index_2[-1]
+    assert slew not in table.index_1 or load not in table.index_2
     value = simulated[(corner, cell)][label(pin, output, kind)][(slew, load)]
     looked_up = table.at(slew, load)
     allowed = max(LIMIT_PCT / 100 * abs(value), LIMIT_NS)
