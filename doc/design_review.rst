@@ -728,3 +728,9 @@ Found while checking the library
      - high
      - None yet.
      - ``unbuilt:sta:command``.
+   * - B22
+     - The error along an edge can peak off its midpoint: o21ai_2 A2 to Y
+       rise_transition at ss (1f84adf), 1.075 of the bound at 135 ps.
+     - low
+     - Each round searches each edge for its peak.
+     - ``tests/test_table.py``, ``tests/test_library_points.py``.

@@ -35,9 +35,10 @@ def characterisation_report(build, baseline: dict | None = None, baseline_name: 
     time_unit, load_unit = build.units
     lines += [
         "",
-        "Each round simulates the grid and the midpoint of every interval in both axes, and the quarter points of "
-        "every cell that curvature screens, less the points that an earlier round simulated. Points are (input "
-        f"transition in {time_unit}, load in {load_unit}).",
+        "Each round simulates the grid, the midpoint of every cell and of every edge between grid points, the "
+        "quarter points of every cell that curvature screens, and up to three more points along each edge toward "
+        "where its error peaks, less the points that an earlier round simulated. Points are (input transition in "
+        f"{time_unit}, load in {load_unit}).",
     ]
     for name, result in build.results.items():
         lines += ["", f"{name}:", ""] + [f"- {note}" for note in result.history]

@@ -379,10 +379,11 @@ def test_characterise_plane_in_one_round(kit, corner, header):
     slews, loads = kit.index_grid(CORNER, "nand2_1")
 
     assert result.rounds == 1 and result.misses == {} and result.worst is None
-    assert result.history == ["round 1: 7 x 7, 340 runs, every midpoint within its limit"]
+    # the grid, the cell midpoints and the midpoints of 42 edges along each axis
+    assert result.history == ["round 1: 7 x 7, 676 runs, every point within its limit"]
     assert result.grid == (slews, loads)
     assert result.sessions == 2 and len(runner.decks) == 2
-    assert result.runs == 4 + 4 * (49 + 36)
+    assert result.runs == 4 + 4 * (49 + 36 + 84)
     assert result.cpu_seconds == pytest.approx(1.0)
 
     cell = result.cell
@@ -458,7 +459,8 @@ def test_characterise_refines_a_bent_surface(kit, corner, header):
 
 def bend_in_slew(kit, interval=2):
     """A surface whose A-to-Y falling delay bends near the end of one slew interval, with a flat load, and the bend's
-    size: the midpoint error is 0.8 of the 2 ps floor and the three-quarter point's 1.2 of it."""
+    size: the midpoint error is 0.8 of the 2 ps floor, the three-quarter point's 1.2 and the peak's, at 0.905 of the
+    interval, 1.44 of it."""
     slews, _ = kit.index_grid(CORNER, "nand2_1")
     start, end = slews[interval], slews[interval + 1]
     width = end - start
@@ -481,19 +483,72 @@ def bend_in_slew(kit, interval=2):
     return surface, (start, end)
 
 
+def fall_delay(result):
+    timing = next(pin for pin in result.cell.pins if pin.name == "Y").timing[0]
+    assert timing.related_pin == "A"
+    return timing.cell_fall
+
+
 def test_characterise_splits_a_bend_that_its_midpoint_passes(kit, corner, header):
     surface, (start, end) = bend_in_slew(kit)
     runner = FakeRunner(NAND_STATES, surface)
     result = make(kit, corner, header, runner=runner).characterise()
-    slews, _ = result.grid
+    slews, loads = result.grid
+
+    assert result.misses == {} and result.cell is not None
+    assert "cells screened" in result.history[0] and "points miss, worst A/Y/fall/delay" in result.history[0]
+    assert any(deck.name.endswith("round 1 quarter points") for deck in runner.decks)
+    # the bent interval is halved toward its knee until the peak past the knee is within the floor (1.30 and then
+    # 1.02 of it in the halves); the others stay whole
+    first, _ = kit.index_grid(CORNER, "nand2_1")
+    halves = [(start + end) / 2]
+    halves += [(halves[-1] + end) / 2, ((halves[-1] + end) / 2 + end) / 2]
+    assert sorted(set(slews) - set(first)) == pytest.approx(halves)
+    table = fall_delay(result)
+    for k in range(1, 200):
+        slew = start + k / 200 * (end - start)
+        for load in loads:
+            assert abs(table.at(slew, load) - surface(NAND_ARCS[0], slew, load)["delay"]) <= 0.002
+
+
+def knee_on_least_load(kit, interval=2):
+    """A surface whose A-to-Y falling delay kinks at 0.4 of one slew interval on the least load only, fading to
+    none at the next load: along that edge the error is 0.69, 0.92 and 0.46 of the 2 ps floor at a quarter, a
+    half and three quarters, and 1.1 of it at the knee, where the cell's centre reads half the midpoint's."""
+    slews, loads = kit.index_grid(CORNER, "nand2_1")
+    start, end = slews[interval], slews[interval + 1]
+    knee = start + 0.4 * (end - start)
+    # the chord over the interval reads 0.6 of the rise past the knee at 0.4: 0.24 of slope x width
+    slope = 1.1 * 0.002 / (0.24 * (end - start))
+
+    def surface(arc, slew, load):
+        figures = plane(arc, slew, load)
+        if arc.name == "a0":
+            fade = max(0.0, 1.0 - (load - loads[0]) / (loads[1] - loads[0]))
+            figures["delay"] = 0.001 + 0.0001 * slew + 0.0005 * load + fade * slope * max(0.0, slew - knee)
+        return figures
+
+    return surface, (start, end), knee
+
+
+def test_characterise_splits_an_edge_whose_peak_its_midpoints_pass(kit, corner, header):
+    surface, (start, end), knee = knee_on_least_load(kit)
+    runner = FakeRunner(NAND_STATES, surface)
+    result = make(kit, corner, header, runner=runner).characterise()
+    slews, loads = result.grid
 
     assert result.misses == {} and result.cell is not None
     assert result.rounds == 2
-    assert "cells screened" in result.history[0] and "points miss, worst A/Y/fall/delay" in result.history[0]
-    # the bent interval is split at its midpoint; the others stay whole
-    first, _ = kit.index_grid(CORNER, "nand2_1")
-    assert sorted(set(slews) - set(first)) == [pytest.approx((start + end) / 2)]
-    assert any(deck.name.endswith("round 1 quarter points") for deck in runner.decks)
+    # found by the edge's second step, at the knee, where the envelope through its quarter points peaks
+    assert re.search(r"round 1: .*, 1 edges searched, 1 points miss, worst A/Y/fall/delay [\d.]+% at "
+                     rf"\({knee:g}, {loads[0]:g}\)$", result.history[0]), result.history[0]
+    assert any(deck.name.endswith("round 1 edge step 2") for deck in runner.decks)
+    # the slew interval alone is split; the loads stay the kit's
+    first_slews, first_loads = kit.index_grid(CORNER, "nand2_1")
+    assert sorted(set(slews) - set(first_slews)) == [pytest.approx((start + end) / 2)]
+    assert loads == first_loads
+    table = fall_delay(result)
+    assert abs(table.at(knee, loads[0]) - surface(NAND_ARCS[0], knee, loads[0])["delay"]) <= 0.002
 
 
 def test_characterise_midpoints_alone_pass_the_bend(kit, corner, header):
@@ -524,19 +579,19 @@ def test_characterise_leaves_out_a_miss_after_last_round(kit, corner, header):
     assert result.grid == (slews, loads)
     assert list(result.misses) == ["A/Y/fall/delay"]
 
-    # worst at the smallest slew, where the delay is shortest, in the widest load step
+    # worst on the edge of the smallest slew, where the delay is shortest, in the widest load step
     worst = result.worst
-    x1 = (slews[0] + slews[1]) / 2
+    x1 = slews[0]
     x2 = (loads[5] + loads[6]) / 2
     simulated = 0.05 + 0.3 * x1 + 20.0 * x2**2
     interpolated = 0.05 + 0.3 * x1 + 20.0 * (loads[5] ** 2 + loads[6] ** 2) / 2
-    assert (worst.i, worst.j) == (0, 5)
+    assert (worst.i, worst.j, worst.axis) == (0, 5, 2)
     assert (worst.x1, worst.x2) == pytest.approx((x1, x2))
     assert worst.simulated == pytest.approx(simulated, rel=1e-5)
     assert worst.error_pct == pytest.approx(100 * (interpolated - simulated) / simulated, rel=1e-4)
     assert worst.error_pct > 15
     quarters = sum(len(points(deck.text)) for deck in runner.decks if deck.name.endswith("round 1 quarter points"))
-    assert result.history == [_round_note(1, slews, loads, result.misses, 340 + quarters, 0, 1)]
+    assert result.history == [_round_note(1, slews, loads, result.misses, 340 + 336 + quarters, 0, 1)]
 
 
 def test_characterise_fails_on_unsettled_arc(kit, corner, header):
@@ -562,23 +617,31 @@ def test_second_round_reuses_every_point_it_can(kit, corner, header):
     slews, loads = result.grid
 
     # round 2 holds the old grid, the old midpoints where both axes split, and the old midpoints of unsplit cells
+    # and edges
     def wanted(index_1, index_2):
         mids_1, mids_2 = midpoints(index_1), midpoints(index_2)
-        return {(s, c) for s in index_1 for c in index_2} | {(s, c) for s in mids_1 for c in mids_2}
+        return ({(s, c) for s in index_1 for c in index_2} | {(s, c) for s in mids_1 for c in mids_2}
+                | {(s, c) for s in mids_1 for c in index_2} | {(s, c) for s in index_1 for c in mids_2})
 
     def printed(found):
         return {(float(f"{s:.10g}"), float(f"{c:.10g}")) for s, c in found}
 
     old, new = printed(wanted(first_slews, first_loads)), printed(wanted(slews, loads))
-    # a split cell's quarter points are its halves' midpoints, so round 2 takes them from round 1's quarter points
+    # a split cell's or edge's quarter points are its halves' midpoints, so round 2 takes them from round 1's
     (deck,) = [deck for deck in runner.decks if deck.name.endswith(" round 2")]
     quarters = {(slew, load) for deck in runner.decks if deck.name.endswith(" round 1 quarter points")
                 for arc, _, slew, load in points(deck.text) if arc == "a0"}
-    assert quarters
+    assert quarters & new
     second = {(slew, load) for arc, _, slew, load in points(deck.text) if arc == "a0"}
     assert second == new - old - quarters
     assert len(new & old) > 49
     assert result.history[1].startswith(f"round 2: {len(slews)} x {len(loads)}, ")
+
+
+@pytest.mark.parametrize("given, message", [({"rounds": 0}, "round"), ({"edge_steps": 0}, "edge step")])
+def test_limits_refuse_no_rounds_or_edge_steps(given, message):
+    with pytest.raises(ValueError, match=f"at least one {message}"):
+        Limits(**given)
 
 
 # round notes
@@ -588,7 +651,7 @@ def miss(error, i=0, j=0):
 
 
 def test_round_note_without_misses():
-    assert _round_note(1, (0.1, 0.2, 0.4), (0.01, 0.02), {}) == "round 1: 3 x 2, every midpoint within its limit"
+    assert _round_note(1, (0.1, 0.2, 0.4), (0.01, 0.02), {}) == "round 1: 3 x 2, every point within its limit"
 
 
 @pytest.mark.parametrize("order", [("A/Y/rise/delay", "B/Y/fall/energy"), ("B/Y/fall/energy", "A/Y/rise/delay")])
@@ -599,7 +662,7 @@ def test_round_note_names_worst_miss(order):
     }
     misses = {label: found[label] for label in order}
     assert _round_note(2, (0.1, 0.2), (0.01, 0.02, 0.04), misses) == (
-        "round 2: 2 x 3, 3 midpoints miss, worst B/Y/fall/energy 12.5% at (0.1, 0.02)"
+        "round 2: 2 x 3, 3 points miss, worst B/Y/fall/energy 12.5% at (0.1, 0.02)"
     )
 
 
@@ -636,11 +699,11 @@ def test_round_split_into_sessions_measures_each_point_once(kit, corner, header)
 
     # the parts run side by side, so they come back in any order
     arcs_decks = sorted(runner.decks[1:], key=lambda deck: deck.name)
-    assert len(arcs_decks) == 4 * 85 * 4 // 400
+    assert len(arcs_decks) == 4 * 169 * 4 // 400
     assert [deck.name for deck in arcs_decks] == [f"arcs {NAND} {CORNER} round 1, part {k} of {len(arcs_decks)}" for k in range(1, len(arcs_decks) + 1)]
     found = [(arc, slew, load) for deck in arcs_decks for arc, _, slew, load in points(deck.text)]
-    assert len(found) == len(set(found)) == 4 * 85
-    assert result.sessions == 1 + len(arcs_decks) and result.runs == 4 + 4 * 85
+    assert len(found) == len(set(found)) == 4 * 169
+    assert result.sessions == 1 + len(arcs_decks) and result.runs == 4 + 4 * 169
     assert result.cell is not None
 
 
@@ -673,12 +736,12 @@ def test_progress_line_per_session(kit, corner, header):
     CellCharacteriser(kit, corner, header, "nand2_1", runner, Limits(), Progress(stream)).characterise()
     assert stream.getvalue().splitlines() == [
         f"{NAND} logic: 4 runs, 0.5 CPU s; session 1 of 1 planned",
-        f"{NAND} arcs round 1: 340 runs, 0.5 CPU s; session 2 of 2 planned",
+        f"{NAND} arcs round 1: 676 runs, 0.5 CPU s; session 2 of 2 planned",
     ]
 
 
 @pytest.mark.parametrize("reused, text", [(0, "170 runs"), (142, "170 runs and 142 reused")])
 def test_round_note_counts_runs(reused, text):
     assert _round_note(2, (0.1, 0.2), (0.01, 0.02, 0.04), {}, 170, reused) == (
-        f"round 2: 2 x 3, {text}, every midpoint within its limit"
+        f"round 2: 2 x 3, {text}, every point within its limit"
     )

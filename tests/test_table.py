@@ -3,10 +3,15 @@ import math
 import pytest
 
 from otwirereduce.liberty.table import (
+    Edge,
     OffGridMiss,
     Table,
+    cell_edges,
     midpoints,
     curvature_bounds,
+    edge_misses,
+    edge_next,
+    envelope_peaks,
     off_grid_misses,
     point_misses,
     quarter_points,
@@ -271,6 +276,21 @@ def test_refine_splits_both_axes():
     assert new_2 == pytest.approx([0.001, 0.0055, 0.01, 0.03, 0.05])
 
 
+def test_refine_splits_one_axis_of_an_edge_miss():
+    index_1 = [0.01, 0.1, 0.5, 1.5]
+    index_2 = [0.001, 0.01, 0.05]
+    along_1 = OffGridMiss(2, 1, 1.0, 0.05, 1.0, 2.0, 100.0, 0.05, axis=1)
+    along_2 = OffGridMiss(0, 0, 0.01, 0.0055, 1.0, 2.0, 100.0, 0.05, axis=2)
+    new_1, new_2 = refine(index_1, index_2, [along_1, along_2])
+    assert new_1 == pytest.approx([0.01, 0.1, 0.5, 1.0, 1.5])
+    assert new_2 == pytest.approx([0.001, 0.0055, 0.01, 0.05])
+
+
+def test_refine_miss_of_no_axis_raises():
+    with pytest.raises(ValueError, match="axis 3"):
+        refine([0.1, 0.5], [0.0, 1.0], [OffGridMiss(0, 0, 0.3, 0.5, 1.0, 2.0, 100.0, 0.05, axis=3)])
+
+
 def test_refine_without_misses_keeps_indexes():
     assert refine([0.1, 0.5], [0.0, 1.0], []) == ([0.1, 0.5], [0.0, 1.0])
 
@@ -439,3 +459,160 @@ def test_point_misses_bad_limit_raises(limits):
     table = Table((0.0, 1.0), (0.0, 1.0), ((0.0, 0.1), (0.2, 0.4)))
     with pytest.raises(ValueError, match="must be finite and not negative"):
         point_misses(table, {(0.5, 0.5): 0.1}, *limits)
+
+
+# edges: the search for an error's peak along a grid line
+
+def test_edges_of_a_grid_each_once():
+    found = cell_edges((0.0, 1.0, 3.0), (0.0, 0.4))
+    assert found == [Edge(1, 0, 0), Edge(1, 0, 1), Edge(1, 1, 0), Edge(1, 1, 1), Edge(2, 0, 0), Edge(2, 0, 1),
+                     Edge(2, 0, 2)]
+
+
+def test_edge_points_ends_and_cells_in_both_axes_and_the_last_interval():
+    index_1, index_2 = GRID.index_1, GRID.index_2
+    along_1 = Edge(1, 1, 2)
+    along_2 = Edge(2, 1, 2)
+    assert along_1.point(index_1, index_2, 0.5) == pytest.approx((0.3, 0.05))
+    assert along_1.point(index_1, index_2, 0.3) == pytest.approx((0.22, 0.05))
+    assert along_2.point(index_1, index_2, 0.25) == pytest.approx((0.5, 0.02))
+    assert along_1.ends(GRID) == (0.171, 0.255)
+    assert along_2.ends(GRID) == (0.133, 0.255)
+    # the last grid line belongs to the cell below it
+    assert along_1.cell(GRID) == (1, 1) and along_2.cell(GRID) == (1, 1)
+    assert Edge(1, 0, 0).cell(GRID) == (0, 0) and Edge(2, 0, 1).cell(GRID) == (1, 0)
+
+
+def test_edge_halves_and_quarters_are_the_midpoints_of_split_intervals():
+    low, high = 0.0793701, 0.223607
+    middle = (low + high) / 2
+    edge = Edge(1, 0, 0)
+    assert edge.point((low, high), (0.1, 0.2), 0.5)[0] == midpoints((low, high))[0]
+    assert edge.point((low, high), (0.1, 0.2), 0.25)[0] == midpoints((low, middle))[0]
+    assert edge.point((low, high), (0.1, 0.2), 0.75)[0] == midpoints((middle, high))[0]
+
+
+@pytest.mark.parametrize("t", [0.0, 1.0, -0.1])
+def test_edge_point_not_strictly_inside_raises(t):
+    with pytest.raises(ValueError, match="strictly between"):
+        Edge(1, 0, 0).point((0.0, 1.0), (0.0, 1.0), t)
+
+
+def test_envelope_of_a_tent_peaks_at_its_corner():
+    # a tent of height 1 at 0.4: the lines through (0, 0) and the quarter point and through the half and
+    # three-quarter points meet at its corner
+    tent = [(t, min(t / 0.4, (1 - t) / 0.6)) for t in (0.0, 0.25, 0.5, 0.75, 1.0)]
+    found = envelope_peaks(tent)
+    assert found[1] == pytest.approx((0.4, 1.0))
+    assert max(value for _, value in found) == pytest.approx(1.0)
+
+
+def test_envelope_of_a_parabola_by_hand():
+    # 4 t (1 - t) at the quarters: 3 t meets 1 + (0.5 - t) at 0.375, at 1.125
+    found = envelope_peaks([(t, 4 * t * (1 - t)) for t in (0.0, 0.25, 0.5, 0.75, 1.0)])
+    assert found[1] == pytest.approx((0.375, 1.125)) and found[2] == pytest.approx((0.625, 1.125))
+    assert found[0] == pytest.approx((0.125, 0.75)) and found[3] == pytest.approx((0.875, 0.75))
+
+
+def test_envelope_of_a_midpoint_alone_peaks_on_the_ends():
+    assert envelope_peaks([(0.0, 0.0), (0.5, 1.0), (1.0, 0.0)]) == [pytest.approx((0.0, 2.0)), pytest.approx((1.0, 2.0))]
+
+
+def test_envelope_never_below_its_own_samples():
+    # not concave: the line through the first two samples passes under the third
+    found = envelope_peaks([(0.0, 0.0), (0.25, 0.1), (0.5, 0.9), (0.75, 0.1), (1.0, 0.0)])
+    assert all(value >= 0.9 for _, value in found[1:3])
+
+
+@pytest.mark.parametrize("samples", [[(0.0, 0.0), (1.0, 0.0)], [(0.0, 0.0), (0.5, 1.0), (0.5, 0.9), (1.0, 0.0)],
+                                     [(0.0, 0.0), (0.6, 1.0), (0.5, 0.9), (1.0, 0.0)]])
+def test_envelope_of_too_few_or_unordered_samples_raises(samples):
+    with pytest.raises(ValueError):
+        envelope_peaks(samples)
+
+
+def kinked_edge(knee=0.3, rise=0.18):
+    """Table 1 to 1 + rise along index_1 on line 0, and the function under it: flat up to the knee, then straight."""
+    table = Table((0.0, 1.0), (0.0, 1.0), ((1.0, 5.0), (1.0 + rise, 6.0)))
+    return table, (lambda t: 1.0 + rise * max(0.0, t - knee) / (1.0 - knee))
+
+
+def test_edge_search_finds_a_knee_that_its_midpoint_and_quarter_points_pass():
+    # the table reads 0.054 high at the knee, 5.4% of 1; 3.67% at the midpoint, 4.5% and 1.73% at the quarters
+    table, under = kinked_edge()
+    edge = Edge(1, 0, 0)
+    simulated = {0.5: under(0.5)}
+    assert edge_next(table, edge, simulated) == [0.25, 0.75]
+    simulated |= {t: under(t) for t in (0.25, 0.75)}
+    assert edge_misses(table, edge, simulated) == []
+    # the first interval's envelope reaches 0.0514 at its outer end, so it is halved
+    assert edge_next(table, edge, simulated) == [0.125, pytest.approx(0.3)]
+    simulated |= {t: under(t) for t in (0.125, 0.3)}
+    (found,) = edge_misses(table, edge, simulated)
+    assert (found.i, found.j, found.axis) == (0, 0, 1)
+    assert (found.x1, found.x2) == pytest.approx((0.3, 0.0))
+    assert found.error == pytest.approx(0.054) and found.error_pct == pytest.approx(5.4)
+    assert edge_next(table, edge, simulated) == []
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_edge_search_alike_for_either_sign_of_error(sign):
+    table, under = kinked_edge()
+    mirrored = Table(table.index_1, table.index_2, tuple(tuple(2.0 - value for value in row) for row in table.values))
+    edge = Edge(1, 0, 0)
+    chosen = table if sign > 0 else mirrored
+    simulated = {t: under(t) if sign > 0 else 2.0 - under(t) for t in (0.25, 0.5, 0.75)}
+    assert edge_next(chosen, edge, simulated) == [0.125, pytest.approx(0.3)]
+
+
+def half_share_edge(share, increasing):
+    """An edge from 1 to 2, or 2 to 1, whose midpoint error is share of half the limit at the least value, 0.05."""
+    ends = (1.0, 2.0) if increasing else (2.0, 1.0)
+    table = Table((0.0, 1.0), (0.0, 1.0), ((ends[0], 9.0), (ends[1], 9.0)))
+    return table, {0.5: 1.5 - share * 0.025}
+
+
+@pytest.mark.parametrize("increasing", [True, False])
+@pytest.mark.parametrize("share, wanted", [(0.999999, []), (1.000001, [0.25, 0.75])])
+def test_edge_searched_just_past_half_the_limit_at_its_least_value(share, wanted, increasing):
+    table, simulated = half_share_edge(share, increasing)
+    assert edge_next(table, Edge(1, 0, 0), simulated) == wanted
+
+
+def test_edge_search_stops_at_a_miss():
+    table, under = kinked_edge(knee=0.5, rise=0.3)
+    simulated = {0.5: under(0.5)}
+    assert edge_misses(table, Edge(1, 0, 0), simulated)
+    assert edge_next(table, Edge(1, 0, 0), simulated) == []
+
+
+@pytest.mark.parametrize("share, missed", [(0.999999, False), (1.000001, True)])
+def test_edge_miss_just_inside_and_past_the_floor(share, missed):
+    table = Table((0.0, 1.0), (0.0, 1.0), ((0.0, 0.0), (0.0, 0.0)))
+    assert bool(edge_misses(table, Edge(2, 0, 1), {0.3: share * 0.002})) is missed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_misses_worst_first_in_either_order(order):
+    table = Table((0.0, 1.0), (0.0, 1.0), ((0.0, 0.0), (0.0, 0.0)))
+    simulated = dict([(0.3, 0.003), (0.6, 0.005)][::order])
+    found = edge_misses(table, Edge(2, 0, 1), simulated)
+    assert [(miss.x1, miss.x2) for miss in found] == [pytest.approx((1.0, 0.6)), pytest.approx((1.0, 0.3))]
+    assert {(miss.i, miss.j, miss.axis) for miss in found} == {(0, 0, 2)}
+
+
+@pytest.mark.parametrize("edge", [Edge(1, 1, 0), Edge(2, 0, 2), Edge(3, 0, 0)])
+def test_edge_outside_the_table_raises(edge):
+    with pytest.raises(ValueError, match="outside the table"):
+        edge_misses(SMALL, edge, {0.5: 0.2})
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_edge_value_not_finite_raises(bad):
+    with pytest.raises(ValueError, match="simulated value"):
+        edge_misses(SMALL, Edge(1, 0, 0), {0.5: bad})
+
+
+def test_edge_with_no_simulated_point_raises():
+    with pytest.raises(ValueError, match="no simulated point"):
+        edge_next(SMALL, Edge(1, 0, 0), {})

@@ -12,8 +12,8 @@ from ..spice import Deck, Runner, render
 from ..spice.progress import Progress
 from . import function
 from .model import Cell, InternalPower, Leakage, Pin, TimingArc
-from .table import (OffGridMiss, Table, midpoints, off_grid_misses, point_misses, quarter_points, refine,
-                    screened_cells, worst_first)
+from .table import (Edge, OffGridMiss, Table, cell_edges, edge_misses, edge_next, midpoints, off_grid_misses,
+                    point_misses, quarter_points, refine, screened_cells, worst_first)
 
 
 class CharacterisationError(Exception):
@@ -27,11 +27,15 @@ class Limits:
     power_pct: float = 5.0
     power_joules: float = 0.1e-15
     rounds: int = 4
+    # simulations along an edge after its midpoint, each where the error's envelope still exceeds the limit
+    edge_steps: int = 3
     settled_fraction: float = 0.01
 
     def __post_init__(self):
         if self.rounds < 1:
             raise ValueError("at least one round is needed")
+        if self.edge_steps < 1:
+            raise ValueError("at least one edge step is needed")
 
 
 @dataclass(frozen=True)
@@ -76,19 +80,30 @@ class CellResult:
 QUANTITIES = ("tin", "tout", "tlow", "thigh", "qdd", "qin", "vend", "tstop")
 
 
-def _round_note(number, slews, loads, misses, runs=None, reused=0, screened=0) -> str:
+def _round_note(number, slews, loads, misses, runs=None, reused=0, screened=0, searched=0) -> str:
     note = f"round {number}: {len(slews)} x {len(loads)}"
     if runs is not None:
         note += f", {runs} runs" + (f" and {reused} reused" if reused else "")
     if screened:
         note += f", {screened} cells screened"
-    points = "midpoint and quarter point" if screened else "midpoint"
+    if searched:
+        note += f", {searched} edges searched"
     every = [(miss, label) for label, found in misses.items() for miss in found]
     if not every:
-        return note + f", every {points} within its limit"
+        return note + ", every point within its limit"
     miss, label = max(every, key=lambda item: item[0].excess)
-    return note + f", {len(every)} {'points' if screened else 'midpoints'} miss, worst {label} {miss.error_pct:.1f}% at " \
-                  f"({miss.x1:g}, {miss.x2:g})"
+    return note + f", {len(every)} points miss, worst {label} {miss.error_pct:.1f}% at ({miss.x1:g}, {miss.x2:g})"
+
+
+def _join(misses: dict[str, list[OffGridMiss]], label: str, found: list[OffGridMiss]) -> None:
+    if found:
+        misses[label] = worst_first(misses.get(label, []) + found)
+
+
+def _split(edge: Edge, misses: dict[str, list[OffGridMiss]]) -> bool:
+    """Whether a miss already splits the interval that the edge runs along."""
+    return any(miss.axis in (0, edge.axis) and (miss.i if edge.axis == 1 else miss.j) == edge.interval
+               for found in misses.values() for miss in found)
 
 
 class CellCharacteriser:
@@ -328,7 +343,9 @@ class CellCharacteriser:
         for number in range(1, self.limits.rounds + 1):
             grid = [(slew, load) for slew in slews for load in loads]
             mids = [(slew, load) for slew in midpoints(slews) for load in midpoints(loads)]
-            runs, reused = self.simulate(arcs, grid + mids, number)
+            edges = cell_edges(slews, loads)
+            halves = [edge.point(slews, loads, 0.5) for edge in edges]
+            runs, reused = self.simulate(arcs, grid + mids + halves, number)
 
             grid_tables, mid_values, capacitance = self._collect(arcs, slews, loads, supply, reference)
             misses = {}
@@ -339,23 +356,49 @@ class CellCharacteriser:
                     found = off_grid_misses(table, mid_values[label], self.limits.arc_pct, limit_abs)
                 if found:
                     misses[label] = found
+            timing = {label: table for label, table in grid_tables.items() if not label.endswith("energy")}
 
             # quarter points of the delay and transition cells that curvature screens, less those split already
             split = {(miss.i, miss.j) for found in misses.values() for miss in found}
-            screened = sorted({(i, j) for label, table in grid_tables.items() if not label.endswith("energy")
+            screened = sorted({(i, j) for table in timing.values()
                                for i, j, _ in screened_cells(table, self.limits.arc_pct, limit_abs)} - split)
-            if screened:
-                quarters = quarter_points(slews, loads, screened)
-                more, again = self.simulate(arcs, quarters, number, " quarter points")
-                runs, reused = runs + more, reused + again
-                values = self._values_at(arcs, quarters, supply)
-                for label, table in grid_tables.items():
-                    if label.endswith("energy"):
-                        continue
-                    found = point_misses(table, values[label], self.limits.arc_pct, limit_abs)
-                    if found:
-                        misses[label] = worst_first(misses.get(label, []) + found)
-            history.append(_round_note(number, slews, loads, misses, runs, reused, len(screened)))
+            quarters = quarter_points(slews, loads, screened) if screened else []
+
+            # each edge from its midpoint toward where its error peaks
+            at_halves = self._values_at(arcs, halves, supply)
+            along = {(label, edge): {0.5: at_halves[label][point]}
+                     for label in timing for edge, point in zip(edges, halves)}
+            for (label, edge), found in along.items():
+                _join(misses, label, edge_misses(timing[label], edge, found, self.limits.arc_pct, limit_abs))
+            searched = set()
+            for step in range(1, self.limits.edge_steps + 1):
+                wanted = {}
+                for (label, edge), found in along.items():
+                    if not _split(edge, misses) and (fractions := edge_next(timing[label], edge, found,
+                                                                             self.limits.arc_pct, limit_abs)):
+                        wanted[(label, edge)] = fractions
+                points = {edge.point(slews, loads, t) for (_, edge), fractions in wanted.items() for t in fractions}
+                if step == 1:
+                    points |= set(quarters)
+                if not points:
+                    break
+                new, old = self.simulate(arcs, sorted(points), number,
+                                         " quarter points" if step == 1 else f" edge step {step}")
+                runs, reused = runs + new, reused + old
+                values = self._values_at(arcs, sorted(points), supply)
+                for (label, edge), fractions in wanted.items():
+                    for t in fractions:
+                        along[(label, edge)][t] = values[label][edge.point(slews, loads, t)]
+                searched |= {edge for _, edge in wanted}
+                if step == 1:
+                    for label, table in timing.items():
+                        _join(misses, label, point_misses(table, {point: values[label][point] for point in quarters},
+                                                          self.limits.arc_pct, limit_abs))
+                for label, edge in wanted:
+                    _join(misses, label, edge_misses(timing[label], edge, along[(label, edge)], self.limits.arc_pct,
+                                                     limit_abs))
+
+            history.append(_round_note(number, slews, loads, misses, runs, reused, len(screened), len(searched)))
             if not misses:
                 break
             if number < self.limits.rounds:

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import math
 from collections.abc import Iterable, Mapping, Sequence
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -70,9 +70,26 @@ def midpoints(index: Sequence[float]) -> list[float]:
     return [(a + b) / 2.0 for a, b in zip(values, values[1:])]
 
 
+def _along(low: float, high: float, t: float) -> float:
+    # Halves and quarters are taken as midpoints of split intervals, bit for bit, so that a later round finds
+    # them measured.
+    middle = (low + high) / 2.0
+    if t == 0.5:
+        return middle
+    if t == 0.25:
+        return (low + middle) / 2.0
+    if t == 0.75:
+        return (middle + high) / 2.0
+    return low + t * (high - low)
+
+
 @dataclass(frozen=True)
 class OffGridMiss:
-    """A grid cell whose midpoint is off the table by more than allowed."""
+    """A grid cell whose midpoint, or another point of it, is off the table by more than allowed.
+
+    axis 0 splits both intervals of the cell; a miss on an edge splits only the interval of index 1 or 2
+    that the edge runs along.
+    """
 
     i: int
     j: int
@@ -82,6 +99,7 @@ class OffGridMiss:
     interpolated: float
     error_pct: float
     allowed: float
+    axis: int = 0
 
     @property
     def error(self) -> float:
@@ -157,7 +175,7 @@ def refine(
     index_2: Sequence[float],
     misses: Iterable[OffGridMiss],
 ) -> tuple[list[float], list[float]]:
-    """Indexes with the failing intervals split at their midpoints."""
+    """Indexes with the failing intervals split at their midpoints, both of a cell's and one of an edge's."""
     index_1 = _check_index("index_1", index_1)
     index_2 = _check_index("index_2", index_2)
     mid_1 = midpoints(index_1)
@@ -170,8 +188,12 @@ def refine(
     for miss in misses:
         if not (0 <= miss.i < len(mid_1) and 0 <= miss.j < len(mid_2)):
             raise ValueError(f"miss at interval ({miss.i}, {miss.j}) is outside the indexes")
-        new_1.add(mid_1[miss.i])
-        new_2.add(mid_2[miss.j])
+        if miss.axis not in (0, 1, 2):
+            raise ValueError(f"miss at interval ({miss.i}, {miss.j}) has axis {miss.axis}")
+        if miss.axis != 2:
+            new_1.add(mid_1[miss.i])
+        if miss.axis != 1:
+            new_2.add(mid_2[miss.j])
 
     return sorted(new_1), sorted(new_2)
 
@@ -233,7 +255,7 @@ def quarter_points(index_1: Sequence[float], index_2: Sequence[float],
             raise ValueError(f"cell ({i}, {j}) is outside the indexes")
         for a in QUARTERS:
             for b in QUARTERS:
-                points.add((index_1[i] + a * (index_1[i + 1] - index_1[i]), index_2[j] + b * (index_2[j + 1] - index_2[j])))
+                points.add((_along(index_1[i], index_1[i + 1], a), _along(index_2[j], index_2[j + 1], b)))
     return sorted(points)
 
 
@@ -257,3 +279,138 @@ def point_misses(
         if found := _judged(table, i, j, x1, x2, value, limit_pct, limit_abs):
             misses.append(found)
     return worst_first(misses)
+
+
+# Edges: on a grid line the table is a straight line between two grid points, so its error there is a function
+# of one variable, zero at both ends, which peaks off the midpoint where the curve bends near one end.
+
+@dataclass(frozen=True)
+class Edge:
+    """Interval `interval` of index `axis` (1 or 2), on grid line `line` of the other index."""
+
+    axis: int
+    interval: int
+    line: int
+
+    def point(self, index_1: Sequence[float], index_2: Sequence[float], t: float) -> tuple[float, float]:
+        """The point a fraction t along the edge, 0 < t < 1."""
+        if not 0.0 < t < 1.0:
+            raise ValueError(f"edge fraction {t} is not strictly between 0 and 1")
+        along, across = (index_1, index_2) if self.axis == 1 else (index_2, index_1)
+        x = _along(along[self.interval], along[self.interval + 1], t)
+        return (x, across[self.line]) if self.axis == 1 else (across[self.line], x)
+
+    def ends(self, table: Table) -> tuple[float, float]:
+        """The table's values at t = 0 and t = 1."""
+        k, line = self.interval, self.line
+        if self.axis == 1:
+            return table.values[k][line], table.values[k + 1][line]
+        return table.values[line][k], table.values[line][k + 1]
+
+    def cell(self, table: Table) -> tuple[int, int]:
+        """The cell whose split mends a miss on this edge; the last grid line belongs to the cell below it."""
+        if self.axis == 1:
+            return self.interval, min(self.line, len(table.index_2) - 2)
+        return min(self.line, len(table.index_1) - 2), self.interval
+
+
+def cell_edges(index_1: Sequence[float], index_2: Sequence[float]) -> list[Edge]:
+    """Every edge of the grid once, those along index 1 first."""
+    index_1 = _check_index("index_1", index_1)
+    index_2 = _check_index("index_2", index_2)
+    along_1 = [Edge(1, k, line) for k in range(len(index_1) - 1) for line in range(len(index_2))]
+    along_2 = [Edge(2, k, line) for line in range(len(index_1)) for k in range(len(index_2) - 1)]
+    return along_1 + along_2
+
+
+def _edge_samples(table: Table, edge: Edge, simulated: Mapping[float, float]) -> list[tuple[float, float, float]]:
+    """(t, table value, simulated value) at both ends and every simulated fraction, in order."""
+    if not (edge.axis in (1, 2) and 0 <= edge.interval < len(table.index_1 if edge.axis == 1 else table.index_2) - 1
+            and 0 <= edge.line < len(table.index_2 if edge.axis == 1 else table.index_1)):
+        raise ValueError(f"edge {edge} is outside the table")
+    first, last = edge.ends(table)
+    samples = [(0.0, first, first), (1.0, last, last)]
+    for t, value in simulated.items():
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError(f"simulated value at {t} along {edge} is {value}")
+        x1, x2 = edge.point(table.index_1, table.index_2, t)
+        samples.append((float(t), table.at(x1, x2), value))
+    return sorted(samples)
+
+
+def edge_misses(table: Table, edge: Edge, simulated: Mapping[float, float], limit_pct: float = 5.0,
+                limit_abs: float = 0.002) -> list[OffGridMiss]:
+    """Simulated points along an edge, by fraction t, whose interpolation misses, worst first."""
+    _check_limits(limit_pct, limit_abs)
+    i, j = edge.cell(table)
+    misses = []
+    for t, _, value in _edge_samples(table, edge, simulated)[1:-1]:
+        x1, x2 = edge.point(table.index_1, table.index_2, t)
+        if found := _judged(table, i, j, x1, x2, value, limit_pct, limit_abs):
+            misses.append(replace(found, axis=edge.axis))
+    return worst_first(misses)
+
+
+def _line(a: tuple[float, float], b: tuple[float, float]):
+    slope = (b[1] - a[1]) / (b[0] - a[0])
+    return lambda t: a[1] + slope * (t - a[0])
+
+
+def envelope_peaks(samples: Sequence[tuple[float, float]]) -> list[tuple[float, float]]:
+    """Per interval between samples (t, g) in order, where the concave envelope through them peaks, and its value.
+
+    Each interval is bounded by the lines through the two samples beyond either side of it, which bound any
+    concave g there; an end interval has one such line. The value is never below the interval's own samples.
+    """
+    if len(samples) < 3:
+        raise ValueError(f"an envelope needs at least 3 samples, got {len(samples)}")
+    if any(b[0] <= a[0] for a, b in zip(samples, samples[1:])):
+        raise ValueError("samples are not in strictly increasing order")
+    found = []
+    for k in range(len(samples) - 1):
+        low, high = samples[k][0], samples[k + 1][0]
+        lines = []
+        if k >= 1:
+            lines.append((samples[k - 1], samples[k]))
+        if k + 2 < len(samples):
+            lines.append((samples[k + 1], samples[k + 2]))
+        candidates = [low, high]
+        if len(lines) == 2:
+            (a, b), (c, d) = lines
+            left = (b[1] - a[1]) / (b[0] - a[0])
+            right = (d[1] - c[1]) / (d[0] - c[0])
+            if left != right:
+                cross = (c[1] - right * c[0] - b[1] + left * b[0]) / (left - right)
+                if low < cross < high:
+                    candidates.append(cross)
+        functions = [_line(*pair) for pair in lines]
+        t, value = max(((t, min(f(t) for f in functions)) for t in candidates), key=lambda item: item[1])
+        own = max(samples[k][1], samples[k + 1][1])
+        found.append((t, value) if value > own else ((low + high) / 2, own))
+    return found
+
+
+def edge_next(table: Table, edge: Edge, simulated: Mapping[float, float], limit_pct: float = 5.0,
+              limit_abs: float = 0.002) -> list[float]:
+    """Fractions along an edge to simulate next: none where a sample misses or the envelope of the error stays
+    within the limit at the least value along the edge, else where it peaks in each interval that exceeds it.
+
+    The error's sign is that of its largest sample. A peak on an existing sample, as on an end, takes the
+    interval's midpoint instead.
+    """
+    if not simulated:
+        raise ValueError(f"no simulated point along {edge}")
+    if edge_misses(table, edge, simulated, limit_pct, limit_abs):
+        return []
+    samples = _edge_samples(table, edge, simulated)
+    allowed = min(max(limit_pct / 100.0 * abs(value), limit_abs) for _, _, value in samples)
+    errors = [(t, interpolated - value) for t, interpolated, value in samples]
+    sign = math.copysign(1.0, max(errors, key=lambda item: abs(item[1]))[1])
+    wanted = []
+    for k, (t, bound) in enumerate(envelope_peaks([(t, sign * error) for t, error in errors])):
+        if bound <= allowed:
+            continue
+        low, high = errors[k][0], errors[k + 1][0]
+        wanted.append(t if low < t < high else (low + high) / 2)
+    return wanted
