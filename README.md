@@ -86,7 +86,7 @@ The grids start from the seven input transitions and seven loads of the cell's f
 
 A midpoint alone does not bound the error where a table bends inside its cell: the ss library of 5b44589, made without the kit's init, put buf_8's A to X rise_transition 5.09% (1.02 of the bound) off at a quarter point of a cell whose midpoint passed. So each round also screens every cell of the delay and transition tables by the curvature at its four corners. Along each axis, |f''| at a grid line is twice the second divided difference through it and its neighbours (an end line takes its neighbour's), and the cell's bound is h1² max|f''1|/8 + h2² max|f''2|/8, which for a quadratic is its midpoint error. A cell whose bound exceeds 5% of its least corner value or 2 ps is simulated at its quarter points. In a run for that screen (not kept as a test, and without the kit's init), every quarter point of every cell of buf_8, clkbuf_4 and o21ai_2 in the ss and ff libraries of 5b44589 was simulated: the cells that the screen passes lay within 0.73 of the bound (o21ai_2 B1 to Y rise_transition at ff), and the only misses, those of buf_8 above, lay in screened cells.
 
-On a grid line the table is a straight line between two grid points, so the error along an edge is a function of one variable, zero at both ends, and where the curve bends near one end the error peaks off the midpoint. The ss library of 1f84adf put o21ai_2's A2 to Y rise_transition 5.38% (1.075 of the bound) off at 135 ps on its least-load line, a third of the way along a cell whose centre read 5.00%. The edge search finds such a peak. An error that bends one way only lies under the lines through the two samples beyond either side of each interval, and the lower of the two lines bounds the interval. With the midpoint alone that bound is twice the midpoint's error, so an edge whose midpoint lies past half the limit, taken at the least value along the edge, is next simulated at its quarter points. Each later step simulates, in every interval whose bound still exceeds the limit, the point where the bound peaks, or the interval's midpoint where that peak is on a sample. An edge stops at a miss, or when every interval's bound is within the limit, and an edge whose interval a miss already splits is not searched. A miss on an edge splits only the interval along it, because on a grid line the table does not depend on the other axis. Halves and quarters are taken as the midpoints of the split intervals, so the next round takes them from this one. Internal energy is held to 5% or 0.1 fJ at the cell midpoints only. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
+On a grid line the table is a straight line between two grid points, so the error along an edge is a function of one variable, zero at both ends, and where the curve bends near one end the error peaks off the midpoint. The ss library of 1f84adf put o21ai_2's A2 to Y rise_transition 5.38% (1.075 of the bound) off at 135 ps on its least-load line, a third of the way along a cell whose centre read 5.00%. So each round searches every edge of the delay and transition tables for such a peak. An error that bends one way only lies under the lines through the two samples beyond either side of each interval, and the lower of the two lines bounds the interval. Where it bends both ways the lines bound nothing, and the search only guides where to look. With the midpoint alone that bound is twice the midpoint's error, so an edge whose midpoint lies past half the limit, taken at the least value along the edge, is next simulated at its quarter points. Each later step simulates, in every interval whose bound still exceeds the limit, the point where the bound peaks, or the interval's midpoint where that peak is on a sample. An edge stops at a miss, or when every interval's bound is within the limit, and an edge whose interval a miss already splits is not searched. A miss on an edge splits only the interval along it, because the error on a grid line comes from that axis alone. Halves and quarters are taken as the midpoints of the split intervals, so the next round takes them from this one. Internal energy is held to 5% or 0.1 fJ at the cell midpoints only. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
 
 A point that an earlier round simulated is not simulated again, so a later round runs only the new grid points and the midpoints of the new cells and edges. All cells run at once, and the runner holds ngspice to `--jobs` sessions. A round's new points are split into sessions of about 2,400 runs times the cell's transistors, about five model loads' worth of transients, so that the rounds of a large cell such as buf_8 run on both cores. A line on stderr reports each session as it ends, with its cell, kind, round, runs, CPU seconds and the sessions done of those planned so far. A last line gives the totals and how many sessions came from the cache.
 
