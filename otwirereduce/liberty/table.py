@@ -352,9 +352,10 @@ def edge_misses(table: Table, edge: Edge, simulated: Mapping[float, float], limi
     return worst_first(misses)
 
 
-def _line(a: tuple[float, float], b: tuple[float, float]):
+def _line(a: tuple[float, float], b: tuple[float, float]) -> tuple[float, float]:
+    """Slope and intercept of the line through two samples."""
     slope = (b[1] - a[1]) / (b[0] - a[0])
-    return lambda t: a[1] + slope * (t - a[0])
+    return slope, a[1] - slope * a[0]
 
 
 def envelope_peaks(samples: Sequence[tuple[float, float]]) -> list[tuple[float, float]]:
@@ -372,20 +373,16 @@ def envelope_peaks(samples: Sequence[tuple[float, float]]) -> list[tuple[float, 
         low, high = samples[k][0], samples[k + 1][0]
         lines = []
         if k >= 1:
-            lines.append((samples[k - 1], samples[k]))
+            lines.append(_line(samples[k - 1], samples[k]))
         if k + 2 < len(samples):
-            lines.append((samples[k + 1], samples[k + 2]))
+            lines.append(_line(samples[k + 1], samples[k + 2]))
         candidates = [low, high]
-        if len(lines) == 2:
-            (a, b), (c, d) = lines
-            left = (b[1] - a[1]) / (b[0] - a[0])
-            right = (d[1] - c[1]) / (d[0] - c[0])
-            if left != right:
-                cross = (c[1] - right * c[0] - b[1] + left * b[0]) / (left - right)
-                if low < cross < high:
-                    candidates.append(cross)
-        functions = [_line(*pair) for pair in lines]
-        t, value = max(((t, min(f(t) for f in functions)) for t in candidates), key=lambda item: item[1])
+        if len(lines) == 2 and lines[0][0] != lines[1][0]:
+            cross = (lines[1][1] - lines[0][1]) / (lines[0][0] - lines[1][0])
+            if low < cross < high:
+                candidates.append(cross)
+        t, value = max(((t, min(slope * t + intercept for slope, intercept in lines)) for t in candidates),
+                       key=lambda item: item[1])
         own = max(samples[k][1], samples[k + 1][1])
         found.append((t, value) if value > own else ((low + high) / 2, own))
     return found

@@ -257,7 +257,7 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 |---|---|---|
 | off-grid midpoints of every cell and edge of every delay and transition table | 5% or 2 ps | characteriser; `tests/test_table.py` |
 | quarter points of every cell whose curvature bound exceeds the limit: the bound of a quadratic against its hand value and its midpoint error, a plane and a two-entry index unscreened, the screen just inside and past the floor and the percent, a bend near a cell's end that passes its midpoint and misses a quarter point, misses off the grid in both axes and in the last interval, worst first in both orders, a point outside the table or not finite refused | 5% or 2 ps | characteriser; `tests/test_table.py` |
-| the edge search: each edge once, halves and quarters bit for bit the midpoints of split intervals, the envelope of a tent at its corner and of a parabola by hand, a midpoint alone bounding twice its error, a knee that the midpoint and quarter points pass found at the second step, either sign of error alike, the search just inside and past half the limit at the least value along an edge in either order, an edge miss just inside and past the floor, worst first in both orders and splitting only its axis, an edge outside the table, a value not finite or no point refused; the characteriser splits such a knee on the least-load line in slew alone, and halves a bend near a cell's end until its peak is within the floor | 5% or 2 ps | characteriser; `tests/test_table.py`, `tests/test_characterise.py` |
+| the edge search: each edge once, halves and quarters bit for bit the midpoints of split intervals, the envelope of a tent at its corner and of a parabola against values worked out in the test, a midpoint alone bounding twice its error, a knee that the midpoint and quarter points pass found at the second step, either sign of error alike, the search just inside and past half the limit at the least value along an edge in either order, an edge miss just inside and past the floor, worst first in both orders and splitting only its axis, an edge outside the table, a value not finite or no point refused; the characteriser splits such a knee on the least-load line in slew alone, and halves a bend near a cell's end until its peak is within the floor | 5% or 2 ps | characteriser; `tests/test_table.py`, `tests/test_characterise.py` |
 | the committed library at the review's two ff points, at buf_8's ss quarter point, at five ff points of buf_8 and clkbuf_4 that the library of aed5b48 missed and at two ss points of o21ai_2 on and near its least-load edge that the library of 1f84adf missed, simulated afresh with the characteriser's deck, and the two ff points with a second deck (piecewise-linear inputs, 1 ps steps, run apart from the runner in its own folder with the kit's spinit) | 5% or 2 ps; 0.5 ps | `tests/test_library_points.py` |
 | buf_8 A to X cell_rise of the committed ff library a third into a cell and at a grid point, against a deck of its own run apart from the runner with the kit's spinit | 5% or 2 ps | `tests/test_library_init.py` |
 | off-grid midpoints of every internal energy table | 5% or 0.1 fJ | characteriser |
