@@ -566,17 +566,18 @@ def test_edge_search_alike_for_either_sign_of_error(sign):
 
 
 def half_share_edge(share, increasing):
-    """An edge from 1 to 2, or 2 to 1, whose midpoint error is share of half the limit at the least value, 0.05."""
+    """An edge from 1 to 2, or 2 to 1, whose midpoint error is share of half the limit at 1, 0.05."""
     ends = (1.0, 2.0) if increasing else (2.0, 1.0)
     table = Table((0.0, 1.0), (0.0, 1.0), ((ends[0], 9.0), (ends[1], 9.0)))
     return table, {0.5: 1.5 - share * 0.025}
 
 
-@pytest.mark.parametrize("increasing", [True, False])
-@pytest.mark.parametrize("share, wanted", [(0.999999, []), (1.000001, [0.25, 0.75])])
-def test_edge_searched_just_past_half_the_limit_at_its_least_value(share, wanted, increasing):
+@pytest.mark.parametrize("increasing, half", [(True, [0.25]), (False, [0.75])])
+@pytest.mark.parametrize("share, searched", [(0.999999, False), (1.000001, True)])
+def test_edge_searched_just_past_half_the_limit_at_the_lesser_end_of_an_interval(share, searched, increasing, half):
+    # the half toward 2 allows 5% of 1.5 there, so it is not searched
     table, simulated = half_share_edge(share, increasing)
-    assert edge_next(table, Edge(1, 0, 0), simulated) == wanted
+    assert edge_next(table, Edge(1, 0, 0), simulated) == (half if searched else [])
 
 
 def test_edge_search_stops_at_a_miss():

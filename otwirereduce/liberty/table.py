@@ -391,7 +391,7 @@ def envelope_peaks(samples: Sequence[tuple[float, float]]) -> list[tuple[float, 
 def edge_next(table: Table, edge: Edge, simulated: Mapping[float, float], limit_pct: float = 5.0,
               limit_abs: float = 0.002) -> list[float]:
     """Fractions along an edge to simulate next: none where a sample misses or the envelope of the error stays
-    within the limit at the least value along the edge, else where it peaks in each interval that exceeds it.
+    within the limit at the lesser value of each interval, else where it peaks in each interval that exceeds it.
 
     The error's sign is that of its largest sample. A peak on an existing sample, as on an end, takes the
     interval's midpoint instead.
@@ -401,11 +401,11 @@ def edge_next(table: Table, edge: Edge, simulated: Mapping[float, float], limit_
     if edge_misses(table, edge, simulated, limit_pct, limit_abs):
         return []
     samples = _edge_samples(table, edge, simulated)
-    allowed = min(max(limit_pct / 100.0 * abs(value), limit_abs) for _, _, value in samples)
     errors = [(t, interpolated - value) for t, interpolated, value in samples]
     sign = math.copysign(1.0, max(errors, key=lambda item: abs(item[1]))[1])
     wanted = []
     for k, (t, bound) in enumerate(envelope_peaks([(t, sign * error) for t, error in errors])):
+        allowed = max(limit_pct / 100.0 * min(abs(samples[k][2]), abs(samples[k + 1][2])), limit_abs)
         if bound <= allowed:
             continue
         low, high = errors[k][0], errors[k + 1][0]

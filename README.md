@@ -86,7 +86,7 @@ The grids start from the seven input transitions and seven loads of the cell's f
 
 A midpoint alone does not bound the error where a table bends inside its cell: the ss library of 5b44589, made without the kit's init, put buf_8's A to X rise_transition 5.09% (1.02 of the bound) off at a quarter point of a cell whose midpoint passed. So each round also screens every cell of the delay and transition tables by the curvature at its four corners. Along each axis, |f''| at a grid line is twice the second divided difference through it and its neighbours (an end line takes its neighbour's), and the cell's bound is h1² max|f''1|/8 + h2² max|f''2|/8, which for a quadratic is its midpoint error. A cell whose bound exceeds 5% of its least corner value or 2 ps is simulated at its quarter points. In a run for that screen (not kept as a test, and without the kit's init), every quarter point of every cell of buf_8, clkbuf_4 and o21ai_2 in the ss and ff libraries of 5b44589 was simulated: the cells that the screen passes lay within 0.73 of the bound (o21ai_2 B1 to Y rise_transition at ff), and the only misses, those of buf_8 above, lay in screened cells.
 
-On a grid line the table is a straight line between two grid points, so the error along an edge is a function of one variable, zero at both ends, and where the curve bends near one end the error peaks off the midpoint. The ss library of 1f84adf put o21ai_2's A2 to Y rise_transition 5.38% (1.075 of the bound) off at 135 ps on its least-load line, a third of the way along a cell whose centre read 5.00%. So each round searches every edge of the delay and transition tables for such a peak. An error that bends one way only lies under the lines through the two samples beyond either side of each interval, and the lower of the two lines bounds the interval. Where it bends both ways the lines bound nothing, and the search only guides where to look. With the midpoint alone that bound is twice the midpoint's error, so an edge whose midpoint lies past half the limit, taken at the least value along the edge, is next simulated at its quarter points. Each later step simulates, in every interval whose bound still exceeds the limit, the point where the bound peaks, or the interval's midpoint where that peak is on a sample. An edge stops at a miss, or when every interval's bound is within the limit, and an edge whose interval a miss already splits is not searched. A miss on an edge splits only the interval along it, because the error on a grid line comes from that axis alone. Halves and quarters are taken as the midpoints of the split intervals, so the next round takes them from this one. Internal energy is held to 5% or 0.1 fJ at the cell midpoints only. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
+On a grid line the table is a straight line between two grid points, so the error along an edge is a function of one variable, zero at both ends, and where the curve bends near one end the error peaks off the midpoint. The ss library of 1f84adf put o21ai_2's A2 to Y rise_transition 5.38% (1.075 of the bound) off at 135 ps on its least-load line, a third of the way along a cell whose centre read 5.00%. So each round searches every edge of the delay and transition tables for such a peak. An error that bends one way only lies under the lines through the two samples beyond either side of each interval, and the lower of the two lines bounds the interval. Where it bends both ways the lines bound nothing, and the search only guides where to look. Each interval is held to the limit at the lesser of its two values. With the midpoint alone the bound of each half is twice the midpoint's error, so a half whose midpoint error lies past half its limit is next simulated at its quarter point. Each later step simulates, in every interval whose bound still exceeds its limit, the point where the bound peaks, or the interval's midpoint where that peak is on a sample. An edge stops at a miss, when every interval's bound is within its limit, or after the third step, where it is judged on its samples alone. An edge whose interval a miss already splits is not searched. A miss on an edge splits only the interval along it, because the error on a grid line comes from that axis alone. Halves and quarters are taken as the midpoints of the split intervals, so the next round takes them from this one. Internal energy is held to 5% or 0.1 fJ at the cell midpoints only. A cell that still misses is left out of the written library and listed on `signoff/pending` with its measured error.
 
 A point that an earlier round simulated is not simulated again, so a later round runs only the new grid points and the midpoints of the new cells and edges. All cells run at once, and the runner holds ngspice to `--jobs` sessions. A round's new points are split into sessions of about 2,400 runs times the cell's transistors, about five model loads' worth of transients, so that the rounds of a large cell such as buf_8 run on both cores. A line on stderr reports each session as it ends, with its cell, kind, round, runs, CPU seconds and the sessions done of those planned so far. A last line gives the totals and how many sessions came from the cache.
 
@@ -257,7 +257,7 @@ reduce writes no R_NET for a net driven by a top-level input port, because an R_
 |---|---|---|
 | off-grid midpoints of every cell and edge of every delay and transition table | 5% or 2 ps | characteriser; `tests/test_table.py` |
 | quarter points of every cell whose curvature bound exceeds the limit: the bound of a quadratic against its hand value and its midpoint error, a plane and a two-entry index unscreened, the screen just inside and past the floor and the percent, a bend near a cell's end that passes its midpoint and misses a quarter point, misses off the grid in both axes and in the last interval, worst first in both orders, a point outside the table or not finite refused | 5% or 2 ps | characteriser; `tests/test_table.py` |
-| the edge search: each edge once, halves and quarters bit for bit the midpoints of split intervals, the envelope of a tent at its corner and of a parabola against values worked out in the test, a midpoint alone bounding twice its error, a knee that the midpoint and quarter points pass found at the second step, either sign of error alike, the search just inside and past half the limit at the least value along an edge in either order, an edge miss just inside and past the floor, worst first in both orders and splitting only its axis, an edge outside the table, a value not finite or no point refused; the characteriser splits such a knee on the least-load line in slew alone, and halves a bend near a cell's end until its peak is within the floor | 5% or 2 ps | characteriser; `tests/test_table.py`, `tests/test_characterise.py` |
+| the edge search: each edge once, halves and quarters bit for bit the midpoints of split intervals, the envelope of a tent at its corner and of a parabola against values worked out in the test, a midpoint alone bounding twice its error, a knee that the midpoint and quarter points pass found at the second step, either sign of error alike, the search just inside and past half the limit at the lesser end of an interval, the edge rising or falling, an edge miss just inside and past the floor, worst first in both orders and splitting only its axis, an edge outside the table, a value not finite or no point refused; the characteriser splits such a knee on the least-load line in slew alone, and halves a bend near a cell's end until its peak is within the floor | 5% or 2 ps | characteriser; `tests/test_table.py`, `tests/test_characterise.py` |
 | the committed library at the review's two ff points, at buf_8's ss quarter point, at five ff points of buf_8 and clkbuf_4 that the library of aed5b48 missed and at two ss points of o21ai_2 on and near its least-load edge that the library of 1f84adf missed, simulated afresh with the characteriser's deck, and the two ff points with a second deck (piecewise-linear inputs, 1 ps steps, run apart from the runner in its own folder with the kit's spinit) | 5% or 2 ps; 0.5 ps | `tests/test_library_points.py` |
 | buf_8 A to X cell_rise of the committed ff library a third into a cell and at a grid point, against a deck of its own run apart from the runner with the kit's spinit | 5% or 2 ps | `tests/test_library_init.py` |
 | off-grid midpoints of every internal energy table | 5% or 0.1 fJ | characteriser |
