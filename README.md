@@ -24,7 +24,7 @@ Then these two commands do all the set-up. Each creates `.venv` and installs the
 | `make library` | characterises the first cells at tt_025C_1v80 and prints where the Liberty went (`build/lib/tt_025C_1v80/otwirereduce.lib`) |
 | `make check` | the test command: unit tests, the same characterisation afresh, the mapping check and the flow tests, then `signoff run` (with the device and wire benches at every corner) and the pending list |
 
-`make library` took 6 min 10 s on two cores (`taskset -c 0,1`) with an empty cache and an empty HOME in a fresh clone at 1ea620a, with the virtual environment made beforehand (`reports/ci-budget.md`), and prints a line on stderr as each ngspice session ends. It writes these files.
+`make library` took 6 min 42 s on two cores (`taskset -c 0,1`) with an empty cache and an empty HOME in a fresh clone at d184823, with the virtual environment made beforehand (`reports/ci-budget.md`), and prints a line on stderr as each ngspice session ends. It writes these files.
 
 | file | contents |
 |---|---|

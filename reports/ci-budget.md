@@ -36,6 +36,7 @@ The same run at 881b35e, one commit of tests earlier, took 3,487 s, of which spe
 | fb515e9 | also the quarter points of every cell that curvature screens | 610 s (10 min 10 s), timed by `date` | 897 (ngspice sessions only) | 25 | 3,580 |
 | 2e24f53 | every run reads the kit's init; the same grids | 332 s (5 min 32 s), empty HOME, `taskset -c 6,7` | 525 | 25 | 3,580 |
 | 1ea620a | also the midpoint of every edge and the search along each edge toward its error's peak; buf_8 11 x 17 in three rounds | 370 s (6 min 10 s), empty HOME, `taskset -c 0,1`, the virtual environment made beforehand | 652 | 34 | 5,480 |
+| d184823 | each interval of an edge held to the limit at the lesser of its two values; the same grids | 402 s (6 min 42 s), the same way | 698 | 30 | 5,348 |
 
 Before, each cell ran in one worker, so buf_8 alone (570 CPU s in four sessions) set the wall time. Now all cells run at once and buf_8's second and third rounds run as two and three sessions side by side. The per-cell figures and the CPU seconds per table point before and after are in `reports/characterisation.md`.
 
