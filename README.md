@@ -113,9 +113,9 @@ The transients run for twice the input ramp plus 0.5 ns plus 15 static output re
 | `build/library/signoff.log` | signoff's output; its last line is the verdict |
 | `reports/library.md` | per corner and cell: arcs judged, kit median, the worst of signoff's items on and between grid points, grid, rounds, sessions, CPU time and CPU seconds per table point (against an earlier run's report with `LIBRARY_BASELINE=COMMIT`), and the verdict, with the commit |
 
-`make libraries-sample` copies the three libraries into `lib/library/CORNER/otwirereduce.lib`, to be committed; the first line of each names the commit and command that made it. In a fresh clone at 1ea620a with an empty cache and an empty HOME, `make libraries LIBRARY_BASELINE=1f84adf` took 1,259 s on six cores (`taskset -c 2-7`), of which the characterisation took 336, 381 and 501 s at tt, ss and ff. Its signoff run failed only in rebuilt, against the files committed before, and after `make libraries-sample` the same clone, at 138f1cc, ran again from its cache in 119 s to `SIGNOFF PASS`. The CPU seconds per table point in `reports/library.md` are 1.34 to 1.51 times those of the run at 60539b3, on the same grids but two, because every edge's midpoint and its search are simulated as well. `reports/ci-budget.md` keeps the earlier runs.
+`make libraries-sample` copies the three libraries into `lib/library/CORNER/otwirereduce.lib`, to be committed; the first line of each names the commit and command that made it. In a fresh clone at d184823 with an empty cache and an empty HOME, `make libraries LIBRARY_BASELINE=1f84adf` took 1,295 s on six cores (`taskset -c 2-7`), of which the characterisation took 380, 323 and 547 s at tt, ss and ff, and every file differed from the one committed before in its first line only. That clone had no copy of `shared` beside it, so signoff judged no lock there. After `make libraries-sample` the same clone, at 97dd405 with the copy, ran again from its cache in 94 s to `SIGNOFF PASS library: 6 passed`. The CPU seconds per table point in `reports/library.md` are 1.54 to 1.61 times those of the run at 60539b3, on the same grids but two, because every edge's midpoint and its search are simulated as well. `reports/ci-budget.md` keeps the earlier runs.
 
-The committed library, characterised in that fresh clone at 1ea620a, holds all six cells at all three corners, and signoff's verdict on it was `SIGNOFF PASS library: 6 passed; not applicable: spec, goals, faults`. Against the kit's tables (made from extracted layouts, so the plain-netlist bound of 25% applies) its median error is 8.67% at tt, 18.59% at ss and 10.84% at ff, with buf_8 furthest at ss (27.05%). Every table point that signoff simulated again lies within 5% or 2 ps of ngspice. Nearest the bound is buf_8's A to X cell_rise between grid points at ss (4.18%, 0.84 of the bound), and the largest error in percent is nand3_1's B to Y cell_fall between grid points at ff (5.84%, which is 1.37 ps and so under the 2 ps floor). The grids are those of the library of 2e24f53 except o21ai_2 at ss, which went from 9 x 13 to 10 x 13 (151.49 ps added between 79.37 and 223.61 ps), and buf_8 at tt, which went from 12 x 17 in four rounds to 11 x 17 in three (`reports/library.md`).
+The committed library, characterised in that fresh clone at d184823, holds all six cells at all three corners, and signoff's verdict on it was `SIGNOFF PASS library: 6 passed; not applicable: spec, goals, faults`. Against the kit's tables (made from extracted layouts, so the plain-netlist bound of 25% applies) its median error is 8.67% at tt, 18.59% at ss and 10.84% at ff, with buf_8 furthest at ss (27.05%). Every table point that signoff simulated again lies within 5% or 2 ps of ngspice. Nearest the bound is buf_8's A to X cell_rise between grid points at ss (4.18%, 0.84 of the bound), and the largest error in percent is nand3_1's B to Y cell_fall between grid points at ff (5.84%, which is 1.37 ps and so under the 2 ps floor). The grids are those of the library of 2e24f53 except o21ai_2 at ss, which went from 9 x 13 to 10 x 13 (151.49 ps added between 79.37 and 223.61 ps), and buf_8 at tt, which went from 12 x 17 in four rounds to 11 x 17 in three (`reports/library.md`).
 
 The committed files are checked in CI by `tests/test_library_corners.py`: Yosys and OpenSTA read each with no warning, the comparator maps with each, a cell missing from one stands on `signoff/pending`, and the pin capacitance and leakage of nand3_1 and o21ai_2 at every corner lie within 2% of the second simulation.
 
