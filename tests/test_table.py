@@ -286,6 +286,14 @@ def test_refine_splits_one_axis_of_an_edge_miss():
     assert new_2 == pytest.approx([0.001, 0.0055, 0.01, 0.05])
 
 
+def test_refine_splits_both_axes_of_a_device_grid_cell():
+    from otwirereduce.device.characterise import _Cell
+
+    new_1, new_2 = refine([0.01, 0.03, 0.1], [1.0, 4.0, 16.0], [_Cell(1, 0)])
+    assert new_1 == pytest.approx([0.01, 0.03, 0.065, 0.1])
+    assert new_2 == pytest.approx([1.0, 2.5, 4.0, 16.0])
+
+
 def test_refine_miss_of_no_axis_raises():
     with pytest.raises(ValueError, match="axis 3"):
         refine([0.1, 0.5], [0.0, 1.0], [OffGridMiss(0, 0, 0.3, 0.5, 1.0, 2.0, 100.0, 0.05, axis=3)])

@@ -338,8 +338,11 @@ def fit_grid(setup: DriverSetup, slews, loads, measured: dict[tuple[float, float
 
 @dataclass(frozen=True)
 class _Cell:
+    """A grid cell to split in both axes, as refine takes it."""
+
     i: int
     j: int
+    axis: int = 0
 
 
 class DriverCharacteriser:
