@@ -36,7 +36,7 @@ def characterisation_report(build, baseline: dict | None = None, baseline_name: 
     lines += [
         "",
         "Each round simulates the grid, the midpoint of every cell and of every edge between grid points, the "
-        "quarter points of every cell that curvature screens, and up to three more points along each edge toward "
+        "quarter points of every cell that curvature screens, and up to three more steps along each edge toward "
         "where its error peaks, less the points that an earlier round simulated. Points are (input transition in "
         f"{time_unit}, load in {load_unit}).",
     ]

@@ -41,6 +41,9 @@ POINTS = {
     "edge o21ai_2, inside": (SS, O21AI, "A2", "Y", "rise_transition", 0.12745, 0.000594),
 }
 
+# points on a grid line of the load, between slew lines
+ON_A_LOAD_LINE = {"edge o21ai_2"}
+
 # the review's ngspice values and how near our decks come to them; its o21ai_2 deck is not known here
 REVIEW_NS = {"review buf_8": (0.076606, 0.0001), "review o21ai_2": (0.051467, 0.002)}
 
@@ -88,8 +91,11 @@ def label(pin: str, output: str, kind: str) -> str:
 def test_committed_table_between_grid_lines(simulated, name):
     corner, cell, pin, output, kind, slew, load = POINTS[name]
     table = committed_table(corner, cell, pin, output, kind)
-    assert table.index_1[0] <= slew <= table.index_1[-1] and table.index_2[0] <= load <= table.index_2[-1]
-    assert slew not in table.index_1 or load not in table.index_2
+    assert table.index_1[0] < slew < table.index_1[-1] and slew not in table.index_1
+    if name in ON_A_LOAD_LINE:
+        assert load in table.index_2
+    else:
+        assert table.index_2[0] < load < table.index_2[-1] and load not in table.index_2
     value = simulated[(corner, cell)][label(pin, output, kind)][(slew, load)]
     looked_up = table.at(slew, load)
     allowed = max(LIMIT_PCT / 100 * abs(value), LIMIT_NS)

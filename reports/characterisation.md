@@ -8,7 +8,7 @@ Made by `otwirereduce liberty --cells inv_2,buf_8,nand2_1 --corner tt_025C_1v80`
 | sky130_fd_sc_hd__buf_8 | yes | 1 | 11 x 17 | 3 | 18 | 1878 | 455 | 0.609 |
 | sky130_fd_sc_hd__nand2_1 | yes | 2 | 9 x 12 | 2 | 5 | 2080 | 134 | 0.155 |
 
-Each round simulates the grid, the midpoint of every cell and of every edge between grid points, the quarter points of every cell that curvature screens, and up to three more points along each edge toward where its error peaks, less the points that an earlier round simulated. Points are (input transition in ns, load in pF).
+Each round simulates the grid, the midpoint of every cell and of every edge between grid points, the quarter points of every cell that curvature screens, and up to three more steps along each edge toward where its error peaks, less the points that an earlier round simulated. Points are (input transition in ns, load in pF).
 
 sky130_fd_sc_hd__inv_2:
 
